@@ -1,0 +1,231 @@
+"""Benches: fills the SPICE templates of char/bench/ and runs them in one ngspice session.
+
+One session per cell and corner loads the models once (`ngspice -p`, commands on stdin);
+every point is a block of commands sent to it, answered with `@V <id> key value ...` lines
+that measure.py reads. Every answer is checked by logcheck before it is used, and the whole
+session output is kept in a log beside the results.
+"""
+import os
+import pathlib
+import queue
+import re
+import subprocess
+import threading
+
+import logcheck
+import spec
+
+HERE = pathlib.Path(__file__).resolve().parent
+BENCH = HERE / "bench"
+PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
+
+# A hard guard against a hung ngspice, far beyond any real block; hitting it fails the run.
+BLOCK_TIMEOUT_S = 900
+
+
+class BenchError(Exception):
+    pass
+
+
+def fill(template_name, **values):
+    """Template text from char/bench/ with every @NAME@ replaced; a placeholder left over is an error."""
+    text = (BENCH / template_name).read_text()
+
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise BenchError(f"bench {template_name}: no value for @{key}@")
+        return str(values[key])
+
+    out = PLACEHOLDER.sub(sub, text)
+    return out
+
+
+def si(x):
+    """A number for SPICE, full precision, plain exponent form."""
+    return f"{x:.9e}"
+
+
+def read_ports(netlist, cell):
+    """Ports of `.subckt cell ...` in the netlist, in order (continuation lines joined)."""
+    lines = pathlib.Path(netlist).read_text().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell:
+            return [p for p in w[2:] if "=" not in p]
+    raise BenchError(f"{netlist}: no .subckt {cell}")
+
+
+def has_devices(netlist):
+    """True when the netlist instantiates a kit device (so the models must be loaded)."""
+    return re.search(r"^\s*X\S*\s.*\bsky130_fd_pr__", pathlib.Path(netlist).read_text(), re.M | re.I) is not None
+
+
+def pwl(points):
+    return " ".join(f"{si(t)} {si(v)}" for t, v in points)
+
+
+def input_pwl(level0, level1, t1, t2, ramp, tstop):
+    """Six corners: level0 until t1, ramp to level1, hold, at t2 ramp back, hold until tstop.
+
+    Times in ns, levels in V. Every input source always has these six corners, so `alter`
+    keeps the vector length the deck was parsed with.
+    """
+    ns = 1e-9
+    return [(0.0, level0), (t1 * ns, level0), ((t1 + ramp) * ns, level1),
+            (t2 * ns, level1), ((t2 + ramp) * ns, level0), (tstop * ns, level0)]
+
+
+def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=False):
+    c = spec.CORNERS[corner]
+    pdk = os.environ.get("PDK_ROOT")
+    models = ""
+    if has_devices(netlist):
+        if not pdk:
+            raise BenchError("PDK_ROOT is not set")
+        lib = pathlib.Path(pdk) / spec.MODEL_LIB
+        if not lib.is_file():
+            raise BenchError(f"model library missing: {lib}")
+        models = f'.lib "{lib}" {c["section"]}'
+    elif not physical:
+        raise BenchError(f"{netlist}: a {cell} netlist with no device")
+    ins = "".join(fill("input.sp", PIN=p.lower(), PWL=pwl(input_pwl(0, 0, 1, 3, 1, 5))) for p in inputs)
+    loads = "".join(fill("load.sp", PIN=p.lower(), CLOAD=si(spec.LOAD_MIN * 1e-12)) for p in outputs)
+    # Physical cells may tie VPB to VPWR and VNB to VGND inside (taps): one source each then.
+    supply = {"VPWR": "n_vpwr", "VGND": "n_vgnd",
+              "VPB": "n_vpwr" if physical else "n_vpb", "VNB": "n_vgnd" if physical else "n_vnb"}
+    nodes = []
+    for p in ports:
+        if p in supply:
+            nodes.append(supply[p])
+        elif p in inputs or p in outputs:
+            nodes.append("n_" + p.lower())
+        else:
+            raise BenchError(f"{netlist}: port {p} is not a pin of {cell} in the cell table")
+    text = fill("deck.sp", CELL=cell, CORNER=corner, MODELS=models, NETLIST=pathlib.Path(netlist).resolve(),
+                TEMP=c["temp"], VDD=c["vdd"], INPUTS=ins.rstrip("\n"), LOADS=loads.rstrip("\n"),
+                PORTS=" ".join(nodes))
+    if physical:
+        text = text.replace("vpb n_vpb 0", "* vpb tied to n_vpwr:").replace("vnb n_vnb 0", "* vnb tied to n_vgnd:")
+    pathlib.Path(path).write_text(text)
+    (pathlib.Path(path).parent / ".spiceinit").write_text((BENCH / "spiceinit").read_text())
+
+
+class Session:
+    """One ngspice process holding the deck; `run` sends a block and returns its output."""
+
+    def __init__(self, deck, log_path):
+        self.deck = pathlib.Path(deck)
+        self.log = open(log_path, "w")
+        self.count = 0
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._reader, daemon=True).start()
+        self.run("", "model load")
+
+    def _reader(self):
+        for line in self.proc.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, block, where):
+        self.count += 1
+        tag = f"@@END{self.count}@@"
+        try:
+            self.proc.stdin.write(block + f"\necho {tag}\n")
+            self.proc.stdin.flush()
+        except (BrokenPipeError, OSError) as e:
+            raise BenchError(f"{where}: ngspice is gone ({e})")
+        out = []
+        while True:
+            try:
+                line = self.lines.get(timeout=BLOCK_TIMEOUT_S)
+            except queue.Empty:
+                self.proc.kill()
+                raise BenchError(f"{where}: ngspice gave no answer within {BLOCK_TIMEOUT_S} s")
+            if line is None:
+                self.log.write("".join(out))
+                self.log.flush()
+                raise BenchError(f"{where}: ngspice ended (exit {self.proc.wait()})")
+            if line.strip() == tag:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.write(text)
+        self.log.flush()
+        logcheck.check(text, where)
+        return text
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        try:
+            self.proc.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.proc.kill()
+        self.log.close()
+
+
+def point_plan(slew, cload):
+    """Edge times (ns) of one table point: slew in ns (20-80 %), load in pF.
+
+    The hold after each ramp lets the output settle before the next edge; measure.py checks
+    that it did (a hold too short fails the point, it never yields a figure). The step limit
+    resolves the fastest ramp and the output edge alike.
+    """
+    ramp = slew * spec.RAMP_PER_SLEW
+    hold = 2.0 * ramp + 1.0 + 60.0 * cload
+    t1 = 0.1
+    t2 = t1 + ramp + hold
+    tstop = t2 + ramp + hold
+    tmax = min(ramp / 10.0, 0.02)
+    return {"ramp": ramp, "t1": t1, "t2": t2, "tstop": tstop, "tmax": tmax}
+
+
+def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
+    """Commands for one table point of a combinational arc; returns (text, plan)."""
+    plan = point_plan(slew, cload)
+    ns = 1e-9
+    alters = []
+    for p in inputs:
+        if p == arc["related"]:
+            lv0, lv1 = 0.0, vdd
+        else:
+            lv0 = lv1 = vdd if arc["side"][p] else 0.0
+        pts = input_pwl(lv0, lv1, plan["t1"], plan["t2"], plan["ramp"], plan["tstop"])
+        alters.append(f"alter @v_{p.lower()}[pwl] = [ {pwl(pts)} ]")
+    out_edge1 = "rise" if y1 > y0 else "fall"
+    out_edge2 = "fall" if out_edge1 == "rise" else "rise"
+
+    def slew_pts(edge):
+        lo, hi = spec.SLEW_LOW * vdd, spec.SLEW_HIGH * vdd
+        return (lo, hi) if edge == "rise" else (hi, lo)
+
+    a1, b1 = slew_pts(out_edge1)
+    a2, b2 = slew_pts(out_edge2)
+    text = fill("arc_point.cmd", REL=arc["related"].lower(), OUT=arc["output"].lower(), ID=pid,
+                ALTER_INPUTS="\n".join(alters), CLOAD=si(cload * 1e-12),
+                TSTEP=si(plan["tmax"] * ns), TSTOP=si(plan["tstop"] * ns), TMAX=si(plan["tmax"] * ns),
+                VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns),
+                IN1="rise", IN2="fall", OUT1=out_edge1, OUT2=out_edge2,
+                OUT1_A=si(a1), OUT1_B=si(b1), OUT2_A=si(a2), OUT2_B=si(b2))
+    return text, plan
+
+
+def leak_block(pid, inputs, state, vdd):
+    alters = []
+    for p in inputs:
+        lv = vdd if state[p] else 0.0
+        alters.append(f"alter @v_{p.lower()}[pwl] = [ {pwl(input_pwl(lv, lv, 1, 3, 1, 5))} ]")
+    return fill("leak_state.cmd", ID=pid, ALTER_INPUTS="\n".join(alters))

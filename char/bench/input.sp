@@ -1,0 +1,1 @@
+v_@PIN@ n_@PIN@ 0 pwl(@PWL@)

@@ -1,0 +1,1 @@
+c_@PIN@ n_@PIN@ 0 @CLOAD@

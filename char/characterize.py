@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Characterizer driver (Library specification, §7): one cell, one template, one corner.
+
+    characterize.py CELL TEMPLATE CORNER [--netlist PEX.spice] [--lef CELL.lef] [--out-dir DIR]
+
+Defaults follow docs/flow.md: build/<t>/<cell>/pex/<cell>.spice, build/<t>/<cell>/<cell>.lef,
+output in build/<t>/char/: <cell>__<suffix>.lib (a complete library with this one cell),
+<cell>__<suffix>.json (the measured data, for the merged library) and, in
+<cell>__<suffix>.run/, the deck and the whole ngspice session log.
+
+One ngspice session per run: the models are loaded once, then every point is sent to it.
+Order: leakage of every static input state; for each arc, max_capacitance by bisection at the
+largest input slew; then the 7 x 7 tables on the spec's slew axis and the load axis that ends
+at the output's max_capacitance. Input pin capacitance is read at one stated table point
+(PINCAP_SLEW_INDEX, PINCAP_LOAD_INDEX). Any failed, missing or non-finite measurement, or any
+model parameter error in the ngspice output, stops the run with exit 1 and writes no library.
+"""
+import argparse
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import bench  # noqa: E402
+import cells as celltable  # noqa: E402
+import liberty  # noqa: E402
+import logcheck  # noqa: E402
+import measure  # noqa: E402
+import spec  # noqa: E402
+
+TOP = HERE.parent
+# Input pin capacitance (rise and fall) is read at input slew 0.0531329 ns (index 2) with the
+# output loaded by 0.0005 pF (load index 0), integrating the source current from the start of
+# the input ramp until the next edge, when the output has settled (measure.SETTLE_FRACTION).
+PINCAP_SLEW_INDEX = 2
+PINCAP_LOAD_INDEX = 0
+
+
+def lef_area(lef, cell):
+    """Area (um^2) from the LEF's `SIZE w BY h` of MACRO cell."""
+    text = pathlib.Path(lef).read_text()
+    m = re.search(r"^\s*MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^\s*END\s+" + re.escape(cell) + r"\s*$",
+                  text, re.M | re.S)
+    if not m:
+        raise measure.MeasureError(f"{lef}: no MACRO {cell}")
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise measure.MeasureError(f"{lef}: MACRO {cell} has no SIZE")
+    w, h = float(s.group(1)), float(s.group(2))
+    if not (w > 0 and h > 0):
+        raise measure.MeasureError(f"{lef}: SIZE {w} BY {h}")
+    return round(w * h, 6)
+
+
+def run_leakage(sess, cell, entry, vdd, physical):
+    out = []
+    states = [None] if physical else celltable.input_states(cell)
+    for k, st in enumerate(states):
+        pid = f"leak{k}"
+        text = sess.run(bench.leak_block(pid, entry["inputs"], st or {}, vdd), pid)
+        raw = measure.parse_record(text, pid, ("ivpwr",))
+        out.append({"when": celltable.when_string(st) if st else None,
+                    "value": measure.leakage_nw(raw["ivpwr"], vdd, pid)})
+    return out
+
+
+def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
+    if cell not in celltable.CELLS:
+        raise measure.MeasureError(f"{cell} is not in the cell table (char/cells.py)")
+    if corner not in spec.CORNERS:
+        raise measure.MeasureError(f"unknown corner {corner}")
+    entry = celltable.CELLS[cell]
+    c = spec.CORNERS[corner]
+    vdd = c["vdd"]
+    physical = entry["kind"] == "physical"
+    if entry["kind"] not in ("comb", "physical"):
+        raise measure.MeasureError(f"{cell}: kind {entry['kind']} has no bench yet")
+    for f in (netlist, lef):
+        if not pathlib.Path(f).is_file():
+            raise measure.MeasureError(f"missing input {f}")
+    ports = bench.read_ports(netlist, cell)
+    want = set(celltable.SUPPLY_PINS) | set(entry["inputs"]) | set(entry["outputs"])
+    if set(ports) != want or len(ports) != len(want):
+        raise measure.MeasureError(f"{netlist}: ports {ports}, the cell table wants {sorted(want)}")
+    area = lef_area(lef, cell)
+
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    base = f"{cell}__{c['suffix']}"
+    run_dir = out_dir / f"{base}.run"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir()
+    deck = run_dir / "bench.sp"
+    bench.write_deck(deck, cell, corner, netlist, ports, entry["inputs"], list(entry["outputs"]), physical)
+
+    data = {"cell": cell, "template": template, "corner": corner, "suffix": c["suffix"], "vdd": vdd,
+            "temp": c["temp"], "kind": entry["kind"], "area": area, "netlist": str(netlist)}
+    sess = bench.Session(deck, run_dir / "ngspice.log")
+    try:
+        data["leakage"] = run_leakage(sess, cell, entry, vdd, physical)
+        if not physical:
+            data["inputs"], data["outputs"] = run_arcs(sess, cell, entry, vdd, progress)
+    finally:
+        sess.close()
+
+    name = liberty.library_name(template, corner, cell)
+    text = liberty.library_text(name, corner, [data], [
+        f"{cell}, template {template}, corner {c['suffix']}: section {c['section']} of "
+        f"$PDK_ROOT/{spec.MODEL_LIB}, {c['temp']} C, VDD {vdd} V;",
+        "written by char/characterize.py from ngspice on the Magic extraction with parasitics;",
+        f"pin capacitance read at input slew {spec.SLEW_AXIS[PINCAP_SLEW_INDEX]} ns and output load "
+        f"{spec.LOAD_MIN} pF over the whole input edge;",
+        "internal_power = energy from VPWR over the output edge - 1/2 C_load VDD^2 (pJ)"])
+    # Write both results only once everything is complete (a failed run leaves none).
+    (out_dir / f"{base}.json").write_text(json.dumps(data, indent=1) + "\n")
+    tmp = out_dir / f"{base}.lib.tmp"
+    tmp.write_text(text)
+    tmp.replace(out_dir / f"{base}.lib")
+    return data
+
+
+def run_arcs(sess, cell, entry, vdd, progress):
+    slews = list(spec.SLEW_AXIS)
+    arcs_done = []
+    for a_i, arc in enumerate(entry["arcs"]):
+        y0, y1, sense = celltable.arc_edges(cell, arc)
+        tag = f"{arc['related']}_{arc['output']}"
+        memo = {}
+
+        def point(slew, cload, pid):
+            text, _ = bench.arc_point_block(pid, cell, arc, y0, y1, entry["inputs"], slew, cload, vdd)
+            raw = measure.parse_record(sess.run(text, pid), pid, measure.ARC_KEYS)
+            return measure.arc_point_figures(raw, y0, y1, vdd, cload, pid)
+
+        def worst_at(cload):
+            pid = f"{tag}_mc{len(memo)}"
+            fig = point(slews[-1], cload, pid)
+            memo[cload] = fig
+            return measure.worst_transition(fig)
+
+        cmax, tried = measure.find_max_capacitance(worst_at)
+        progress(f"{cell} {tag}: max_capacitance {cmax:.6g} pF after {len(tried)} points")
+        arcs_done.append({"arc": arc, "y": (y0, y1), "sense": sense, "cmax": cmax, "tag": tag,
+                          "point": point, "tried": tried})
+
+    # An output's max_capacitance is the least over the arcs that drive it.
+    outputs = {}
+    for p in entry["outputs"]:
+        caps = [a["cmax"] for a in arcs_done if a["arc"]["output"] == p]
+        outputs[p] = {"function": entry["outputs"][p], "max_capacitance": measure.output_max_capacitance(caps),
+                      "arcs": []}
+    pincap = {}
+    for a in arcs_done:
+        p = a["arc"]["output"]
+        loads = measure.load_axis(outputs[p]["max_capacitance"])
+        tables = {k: [[None] * len(loads) for _ in slews] for k in
+                  ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        for i, s in enumerate(slews):
+            for j, cl in enumerate(loads):
+                fig = a["point"](s, cl, f"{a['tag']}_s{i}l{j}")
+                for k in tables:
+                    tables[k][i][j] = fig[k]
+                if i == PINCAP_SLEW_INDEX and j == PINCAP_LOAD_INDEX:
+                    rel = a["arc"]["related"]
+                    pincap.setdefault(rel, []).append({"rise_capacitance": fig["rise_capacitance"],
+                                                       "fall_capacitance": fig["fall_capacitance"]})
+        for k, t in tables.items():
+            measure.table_ok(t, len(slews), len(loads), f"{cell} {a['tag']} {k}")
+        measure.check_corner_transition(tables)
+        progress(f"{cell} {a['tag']}: {len(slews) * len(loads)} table points")
+        outputs[p]["arcs"].append({"related": a["arc"]["related"], "sense": a["sense"],
+                                   "side": a["arc"]["side"], "slews": slews, "loads": loads,
+                                   "tables": tables, "max_capacitance_search": a["tried"]})
+    inputs = {}
+    for p in entry["inputs"]:
+        if p not in pincap:
+            raise measure.MeasureError(f"{cell}: input {p} is the related pin of no arc; no capacitance")
+        # One figure per input: the largest over the arcs it drives (the worst load it presents).
+        inputs[p] = {k: max(x[k] for x in pincap[p]) for k in ("rise_capacitance", "fall_capacitance")}
+    return inputs, outputs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cell")
+    ap.add_argument("template")
+    ap.add_argument("corner", choices=sorted(spec.CORNERS))
+    ap.add_argument("--netlist")
+    ap.add_argument("--lef")
+    ap.add_argument("--out-dir")
+    a = ap.parse_args(argv)
+    build = TOP / "build" / a.template
+    netlist = a.netlist or build / a.cell / "pex" / f"{a.cell}.spice"
+    lef = a.lef or build / a.cell / f"{a.cell}.lef"
+    out_dir = a.out_dir or build / "char"
+    try:
+        characterize(a.cell, a.template, a.corner, netlist, lef, out_dir)
+    except (measure.MeasureError, bench.BenchError, logcheck.SimulationError, liberty.LibertyError,
+            celltable.FunctionError, OSError) as e:
+        print(f"characterize.py {a.cell} {a.template} {a.corner}: FAIL: {e}", file=sys.stderr)
+        return 1
+    print(f"characterize.py {a.cell} {a.template} {a.corner}: wrote {pathlib.Path(out_dir) / (a.cell + '__' + spec.CORNERS[a.corner]['suffix'] + '.lib')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+"""Measurement: turns ngspice answers into Liberty figures, and every selection on them.
+
+Nothing here runs ngspice: the functions take numbers (or a callable that returns them), so
+the tests feed them fabricated inputs. Anything missing, non-numeric, non-finite or
+physically inconsistent raises MeasureError; a figure is never replaced by a zero.
+
+Definitions are the Library specification's, §7:
+  delay        input 50 % to output 50 %;
+  transition   output 20 % to 80 % time;
+  internal_power of an output edge = energy drawn from VPWR over the edge - 1/2 C_load VDD^2;
+  pin capacitance = charge delivered by the driving source over the input edge / VDD;
+  leakage      = VPWR current x VDD in a static input state;
+  max_capacitance = the load at which the slower output transition, at the largest input
+               slew, reaches max_transition (1.5 ns).
+"""
+import math
+import re
+
+import spec
+
+# An output must sit within this fraction of VDD of its rail before each edge and at the end
+# (else the hold was too short and the edge's energy or the next edge would be wrong).
+SETTLE_FRACTION = 0.01
+# Bisection for max_capacitance runs a fixed count of halvings (by count, never by time).
+MAXCAP_BRACKET_STEPS = 16      # doublings allowed to find a load past the limit
+MAXCAP_BISECTIONS = 12         # halvings of the bracket, in log(C)
+MAXCAP_START = 0.01            # pF, first trial load
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_record(text, pid, keys):
+    """The values of the one `@V pid k v ...` line in text, as floats; every key must be there."""
+    rec = None
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) >= 2 and w[0] == "@V" and w[1] == pid:
+            if rec is not None:
+                raise MeasureError(f"{pid}: two answers")
+            rec = w[2:]
+    if rec is None:
+        raise MeasureError(f"{pid}: no answer")
+    vals = {}
+    i = 0
+    while i < len(rec):
+        k = rec[i]
+        if i + 1 >= len(rec) or rec[i + 1] in keys:
+            raise MeasureError(f"{pid}: {k} has no value")
+        try:
+            v = float(rec[i + 1])
+        except ValueError:
+            raise MeasureError(f"{pid}: {k} = {rec[i + 1]!r} is not a number")
+        if not math.isfinite(v):
+            raise MeasureError(f"{pid}: {k} = {rec[i + 1]} is not finite")
+        if k in vals:
+            raise MeasureError(f"{pid}: {k} given twice")
+        vals[k] = v
+        i += 2
+    missing = [k for k in keys if k not in vals]
+    if missing:
+        raise MeasureError(f"{pid}: missing {missing}")
+    return vals
+
+
+ARC_KEYS = ("d1", "d2", "s1", "s2", "q1", "q2", "qin1", "qin2", "v0", "v1", "v2")
+
+
+def arc_point_figures(raw, y0, y1, vdd, cload, pid="point"):
+    """Figures of one table point from its raw answer.
+
+    Edge 1 is the related input rising (output y0 -> y1), edge 2 falling (y1 -> y0).
+    Returns cell_rise, cell_fall, rise_transition, fall_transition (ns), rise_power,
+    fall_power (internal energy, pJ), rise_capacitance, fall_capacitance of the input (pF).
+    """
+    tol = SETTLE_FRACTION * vdd
+    for k, want in (("v0", y0), ("v1", y1), ("v2", y0)):
+        if abs(raw[k] - want * vdd) > tol:
+            raise MeasureError(f"{pid}: output {raw[k]:.4g} V at {k}, not settled at {want * vdd:.4g} V")
+    for k in ("s1", "s2"):
+        if raw[k] <= 0:
+            raise MeasureError(f"{pid}: transition {k} = {raw[k]} is not positive")
+    half_cv2 = 0.5 * cload * vdd * vdd                   # pF * V^2 = pJ
+    e1 = -vdd * raw["q1"] * 1e12                          # A*s*V = J -> pJ
+    e2 = -vdd * raw["q2"] * 1e12
+    q_in_rise = -raw["qin1"]                              # charge the source delivers (C)
+    q_in_fall = -raw["qin2"]
+    if q_in_rise <= 0 or q_in_fall >= 0:
+        raise MeasureError(f"{pid}: input charge has the wrong sign ({q_in_rise}, {q_in_fall})")
+    out = {
+        "rise_capacitance": q_in_rise / vdd * 1e12,
+        "fall_capacitance": -q_in_fall / vdd * 1e12,
+    }
+    e1_name = "rise" if y1 > y0 else "fall"
+    e2_name = "fall" if e1_name == "rise" else "rise"
+    for name, d, s, e in ((e1_name, "d1", "s1", e1), (e2_name, "d2", "s2", e2)):
+        out[f"cell_{name}"] = raw[d] * 1e9
+        out[f"{name}_transition"] = raw[s] * 1e9
+        out[f"{name}_power"] = e - half_cv2
+    return out
+
+
+def worst_transition(fig):
+    """The slower of the two output transitions of a point (ns)."""
+    return max(fig["rise_transition"], fig["fall_transition"])
+
+
+def find_max_capacitance(worst_at, limit=spec.MAX_TRANSITION, start=MAXCAP_START,
+                         bracket_steps=MAXCAP_BRACKET_STEPS, bisections=MAXCAP_BISECTIONS):
+    """The load (pF) at which worst_at(load) -- the slower transition at the largest input
+    slew -- reaches `limit`.
+
+    Brackets by doubling or halving from `start`, then halves the bracket in log(C) a fixed
+    number of times and interpolates linearly between its ends. Fails when no bracket is
+    found within `bracket_steps` or when the transition does not grow with the load.
+    Returns (max_capacitance, list of (load, transition) tried).
+    """
+    tried = []
+
+    def f(c):
+        t = worst_at(c)
+        if not (isinstance(t, (int, float)) and math.isfinite(t)):
+            raise MeasureError(f"max_capacitance: transition at {c} pF is {t!r}")
+        tried.append((c, t))
+        return t
+
+    lo = hi = None
+    c = start
+    t = f(c)
+    if t < limit:
+        lo, t_lo = c, t
+        for _ in range(bracket_steps):
+            c *= 2.0
+            t = f(c)
+            if t >= limit:
+                hi, t_hi = c, t
+                break
+            if t < t_lo:
+                raise MeasureError(f"max_capacitance: transition falls from {t_lo} to {t} as the load grows")
+            lo, t_lo = c, t
+    else:
+        hi, t_hi = c, t
+        for _ in range(bracket_steps):
+            c /= 2.0
+            t = f(c)
+            if t < limit:
+                lo, t_lo = c, t
+                break
+            hi, t_hi = c, t
+    if lo is None or hi is None:
+        raise MeasureError(f"max_capacitance: no load between {start / 2 ** bracket_steps} and "
+                           f"{start * 2 ** bracket_steps} pF brings the transition to {limit} ns")
+    for _ in range(bisections):
+        mid = math.sqrt(lo * hi)
+        t = f(mid)
+        if t >= limit:
+            hi, t_hi = mid, t
+        else:
+            lo, t_lo = mid, t
+    if not t_lo < limit <= t_hi:
+        raise MeasureError("max_capacitance: bracket lost")
+    cmax = lo + (limit - t_lo) * (hi - lo) / (t_hi - t_lo)
+    return cmax, tried
+
+
+def output_max_capacitance(per_arc):
+    """An output's max_capacitance is the smallest over the arcs that drive it."""
+    if not per_arc:
+        raise MeasureError("max_capacitance: no arc")
+    return min(per_arc)
+
+
+def load_axis(cmax, n=spec.LOAD_POINTS, cmin=spec.LOAD_MIN):
+    """Library specification, §7: n loads geometric from cmin to cmax (pF)."""
+    if not cmax > cmin:
+        raise MeasureError(f"max_capacitance {cmax} pF is not above the first load {cmin} pF")
+    r = (cmax / cmin) ** (1.0 / (n - 1))
+    axis = [cmin * r ** k for k in range(n)]
+    axis[-1] = cmax
+    return axis
+
+
+def leakage_nw(ivpwr, vdd, pid="leakage"):
+    """VPWR current (ngspice branch current, A, negative when the source delivers) x VDD, in nW."""
+    if not math.isfinite(ivpwr):
+        raise MeasureError(f"{pid}: VPWR current {ivpwr} is not finite")
+    return -ivpwr * vdd * 1e9
+
+
+def table_ok(values, rows, cols, name="table"):
+    """Check that a table is rows x cols of finite numbers (raises MeasureError)."""
+    if not isinstance(values, (list, tuple)) or len(values) != rows:
+        raise MeasureError(f"{name}: {len(values) if isinstance(values, (list, tuple)) else values!r} rows, want {rows}")
+    for i, row in enumerate(values):
+        if not isinstance(row, (list, tuple)) or len(row) != cols:
+            raise MeasureError(f"{name}: row {i} has the wrong length")
+        for j, v in enumerate(row):
+            if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+                raise MeasureError(f"{name}[{i}][{j}] = {v!r} is not a finite number")
+    return True
+
+
+def check_corner_transition(tables, limit=spec.MAX_TRANSITION, rel=0.01):
+    """At the largest slew and the last load (= max_capacitance) the slower transition must be
+    the limit itself (within rel): the table and the search agree, else something is wrong."""
+    w = max(tables["rise_transition"][-1][-1], tables["fall_transition"][-1][-1])
+    if abs(w - limit) > rel * limit:
+        raise MeasureError(f"slower transition at max slew and max_capacitance is {w:.4f} ns, "
+                           f"not {limit} ns")
+    return w

@@ -1,0 +1,36 @@
+"""Figures the characterizer takes from the Library specification; nothing here is tuned.
+
+Corners are §6; axes, thresholds and limits are §7.
+"""
+
+# Library specification, §6: name -> model section, temperature (C), VDD (V), Liberty suffix.
+CORNERS = {
+    "tt": {"section": "tt", "temp": 25.0, "vdd": 1.80, "suffix": "tt_025C_1v80"},
+    "ss": {"section": "ss", "temp": 100.0, "vdd": 1.60, "suffix": "ss_100C_1v60"},
+    "ff": {"section": "ff", "temp": -40.0, "vdd": 1.95, "suffix": "ff_n40C_1v95"},
+}
+
+# Library specification, §7: the kit's seven input-slew points (ns, 20-80 % time).
+SLEW_AXIS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+# Library specification, §7: load axis, seven points geometric from 0.0005 pF to max_capacitance.
+LOAD_MIN = 0.0005
+LOAD_POINTS = 7
+
+# Library specification, §7: thresholds (fractions of VDD).
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+# Slew is the 20-80 % time, so the linear source ramp (0-100 %) lasts slew / 0.6.
+RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
+
+# Library specification, §7: max_transition, and the transition that defines max_capacitance.
+MAX_TRANSITION = 1.5
+
+# Units written to Liberty (Library specification, §7: as sky130_fd_sc_hd).
+TIME_UNIT = "1ns"
+CAP_UNIT = "pf"
+VOLTAGE_UNIT = "1V"
+CURRENT_UNIT = "1mA"
+LEAKAGE_UNIT = "1nW"
+
+MODEL_LIB = "sky130A/libs.tech/ngspice/sky130.lib.spice"   # under $PDK_ROOT (§6: discrete models)

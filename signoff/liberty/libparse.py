@@ -1,0 +1,269 @@
+"""A small strict Liberty reader for the Liberty gates (Library specification, §8).
+
+It reads groups `name (args) { ... }`, simple attributes `name : value ;` and complex
+attributes `name (args) ;` (index_1, values, capacitive_load_unit, define, ...), with
+/* */ comments and backslash-newline continuations. Anything else is an error: an
+unknown token, a missing `;`, an unbalanced brace, a file that ends inside a group, text
+after the library group, an empty file. A gate that cannot read its input fails, so every
+error raises LibertyError with the file and line.
+"""
+import re
+
+
+class LibertyError(Exception):
+    pass
+
+
+class Attr:
+    """A simple attribute (kind 'simple', one value) or a complex one (kind 'complex', args)."""
+
+    def __init__(self, name, kind, values, quoted, line):
+        self.name = name
+        self.kind = kind
+        self.values = values      # list of str (the raw text of each value)
+        self.quoted = quoted      # list of bool, one per value
+        self.line = line
+
+    @property
+    def value(self):
+        return self.values[0]
+
+    def __repr__(self):
+        return f"Attr({self.name}, {self.values})"
+
+
+class Group:
+    def __init__(self, name, args, line):
+        self.name = name
+        self.args = args          # list of str
+        self.line = line
+        self.items = []           # Attr and Group, in file order
+
+    @property
+    def groups(self):
+        return [i for i in self.items if isinstance(i, Group)]
+
+    @property
+    def attrs(self):
+        return [i for i in self.items if isinstance(i, Attr)]
+
+    def sub(self, name):
+        return [g for g in self.groups if g.name == name]
+
+    def attr(self, name):
+        """The one simple/complex attribute of that name, or None; two of them is an error."""
+        found = [a for a in self.attrs if a.name == name]
+        if len(found) > 1:
+            raise LibertyError(f"line {found[1].line}: attribute {name} given twice in {self.name}")
+        return found[0] if found else None
+
+    def get(self, name, default=None):
+        a = self.attr(name)
+        return a.value if a is not None else default
+
+    def __repr__(self):
+        return f"Group({self.name}, {self.args}, {len(self.items)} items)"
+
+
+_TOKEN = re.compile(r"""
+    (?P<ws>[ \t\r\n]+|\\\r?\n)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"(?:[^"\\\n]|\\.)*")
+  | (?P<punct>[{}():;,])
+  | (?P<word>[A-Za-z0-9_.+\-!&|^*'\[\]<>=~$%@#/?]+)
+""", re.S | re.X)
+
+
+def tokenize(text, fname):
+    toks = []
+    pos, line = 0, 1
+    n = len(text)
+    while pos < n:
+        m = _TOKEN.match(text, pos)
+        if not m:
+            snippet = text[pos:pos + 20].splitlines()[0] if text[pos:pos + 20] else ""
+            raise LibertyError(f"{fname}:{line}: cannot read text starting {snippet!r}")
+        kind = m.lastgroup
+        s = m.group(kind)
+        if kind == "word" and s.startswith("/*"):
+            raise LibertyError(f"{fname}:{line}: unterminated comment")
+        if kind == "string":
+            toks.append(("string", s[1:-1], line))
+        elif kind in ("punct", "word"):
+            toks.append((kind if kind == "word" else s, s, line))
+        line += s.count("\n")
+        pos = m.end()
+    return toks
+
+
+class _Parser:
+    def __init__(self, toks, fname):
+        self.t = toks
+        self.i = 0
+        self.fname = fname
+
+    def err(self, msg, line=None):
+        if line is None:
+            line = self.t[self.i][2] if self.i < len(self.t) else (self.t[-1][2] if self.t else 0)
+        raise LibertyError(f"{self.fname}:{line}: {msg}")
+
+    def peek(self, k=0):
+        j = self.i + k
+        return self.t[j] if j < len(self.t) else None
+
+    def take(self, kind=None):
+        tok = self.peek()
+        if tok is None:
+            self.err("file ends too early (truncated, or a group not closed)")
+        if kind is not None and tok[0] != kind:
+            self.err(f"expected {kind!r}, found {tok[1]!r}")
+        self.i += 1
+        return tok
+
+    def value(self):
+        tok = self.take()
+        if tok[0] == "string":
+            return tok[1], True
+        if tok[0] == "word":
+            return tok[1], False
+        self.err(f"expected a value, found {tok[1]!r}")
+
+    def args(self):
+        self.take("(")
+        vals, quoted = [], []
+        if self.peek() and self.peek()[0] == ")":
+            self.take(")")
+            return vals, quoted
+        while True:
+            v, q = self.value()
+            vals.append(v)
+            quoted.append(q)
+            tok = self.take()
+            if tok[0] == ")":
+                return vals, quoted
+            if tok[0] != ",":
+                self.err(f"expected ',' or ')' in an argument list, found {tok[1]!r}")
+
+    def statement(self, parent):
+        name_tok = self.take("word")
+        name, line = name_tok[1], name_tok[2]
+        nxt = self.peek()
+        if nxt is None:
+            self.err("file ends too early after " + name)
+        if nxt[0] == ":":
+            self.take(":")
+            v, q = self.value()
+            # an unquoted expression value may run over several words (e.g. `A & B`)
+            while self.peek() and self.peek()[0] == "word":
+                v2, _ = self.value()
+                v = v + " " + v2
+            self.take(";")
+            parent.items.append(Attr(name, "simple", [v], [q], line))
+            return
+        if nxt[0] == "(":
+            vals, quoted = self.args()
+            nxt = self.peek()
+            if nxt is None:
+                self.err(f"file ends too early after {name}(...)")
+            if nxt[0] == ";":
+                self.take(";")
+                parent.items.append(Attr(name, "complex", vals, quoted, line))
+                return
+            if nxt[0] == "{":
+                self.take("{")
+                g = Group(name, vals, line)
+                while True:
+                    tok = self.peek()
+                    if tok is None:
+                        self.err(f"file ends inside group {name}({', '.join(vals)}) opened at line {line}")
+                    if tok[0] == "}":
+                        self.take("}")
+                        break
+                    self.statement(g)
+                parent.items.append(g)
+                return
+            self.err(f"expected ';' or '{{' after {name}(...), found {nxt[1]!r}")
+        self.err(f"expected ':' or '(' after {name}, found {nxt[1]!r}")
+
+
+def parse_text(text, fname="<text>"):
+    toks = tokenize(text, fname)
+    if not toks:
+        raise LibertyError(f"{fname}: empty Liberty file")
+    p = _Parser(toks, fname)
+    root = Group("<file>", [], 0)
+    p.statement(root)
+    if p.i != len(toks):
+        p.err(f"text after the library group: {toks[p.i][1]!r}")
+    lib = root.items[0]
+    if not isinstance(lib, Group) or lib.name != "library":
+        raise LibertyError(f"{fname}: the file is not one library group")
+    return lib
+
+
+def parse_file(path):
+    try:
+        with open(path, "r", encoding="ascii") as f:
+            text = f.read()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: missing Liberty file")
+    except UnicodeDecodeError as e:
+        raise LibertyError(f"{path}: not ASCII text ({e})")
+    return parse_text(text, str(path))
+
+
+_FLOAT = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def is_number(s):
+    return bool(_FLOAT.match(s.strip()))
+
+
+def numbers(s, where=""):
+    """The numbers of a values/index string "a, b, c"; anything else is an error."""
+    parts = [p.strip() for p in s.split(",")]
+    out = []
+    for p in parts:
+        if not is_number(p):
+            raise LibertyError(f"{where}: not a number: {p!r}")
+        out.append(float(p))
+    return out
+
+
+def table(group, where=""):
+    """(index lists, values as a list of rows) of a table group such as cell_rise."""
+    idx = {}
+    for k in ("index_1", "index_2", "index_3"):
+        a = group.attr(k)
+        if a is not None:
+            if len(a.values) != 1:
+                raise LibertyError(f"{where}: {k} must have one string")
+            idx[k] = numbers(a.values[0], f"{where}/{k}")
+    v = group.attr("values")
+    if v is None:
+        raise LibertyError(f"{where}: table without values")
+    rows = [numbers(r, f"{where}/values") for r in v.values]
+    return idx, rows
+
+
+def time_unit_ns(lib):
+    """The library's time unit in ns (only the units this project may write)."""
+    u = lib.get("time_unit")
+    units = {"1ns": 1.0, "1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1}
+    if u not in units:
+        raise LibertyError(f"unknown or missing time_unit {u!r}")
+    return units[u]
+
+
+def cap_unit_pf(lib):
+    a = lib.attr("capacitive_load_unit")
+    if a is None or len(a.values) != 2 or not is_number(a.values[0]):
+        raise LibertyError("missing or unreadable capacitive_load_unit")
+    scale = {"pf": 1.0, "ff": 1e-3}.get(a.values[1].lower())
+    if scale is None:
+        raise LibertyError(f"unknown capacitive_load_unit {a.values[1]!r}")
+    return float(a.values[0]) * scale
+
+
+def cells(lib):
+    return {c.args[0]: c for c in lib.sub("cell")}

@@ -1,0 +1,66 @@
+# Row templates (Library specification, §4). Every number of a template lives here and only here.
+# Lengths are in um. Layout code converts them to Magic internal units (0.005 um).
+#
+# T272 abuts sky130_fd_sc_hd: its height, SITE, rail, well and implant edges are the kit's
+# (read off the kit's hd cells' GDS: nwell 1.305..2.91 with 0.19 overhang, NSDM -0.19..1.015,
+# PSDM 1.355..2.91, HVTP 1.25..2.72, met1 rails 0.48 tall centred on the edges).
+# T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE.
+
+namespace eval ir::templates {
+    variable T [dict create]
+
+    dict set T t272 {
+        name            T272
+        height          2.72
+        site            {unithd 0.46 2.72}
+        rail_layer      metal1
+        rail_width      0.48
+        li_rail_width   0.17
+        rail_via_pitch  0.46
+        rail_via_offset 0.23
+        pin_grid        {0.23 0.46 0.17 0.34}
+        nwell           {1.305 2.91 0.19}
+        nsdm            {-0.19 1.015}
+        psdm            {1.355 2.91}
+        hvtp_policy     {band 1.25 2.72 cells {ir_tap ir_fill_*}}
+        nfet            {ybot 0.235 wmax 0.65}
+        pfet            {ytop 2.485 wmax 1.00}
+        gate_y          1.16
+        tap_policy      {cell ir_tap distance 14}
+        tap_implants    {NSDM -0.19 0.19 PSDM 0.19 0.975 NSDM 1.395 2.53 PSDM 2.53 2.91}
+        tap_ptie        {0.33 0.75}
+        tap_ntie        {1.96 2.38}
+        tracks          platform
+    }
+
+    dict set T t238 {
+        name            T238
+        height          2.38
+        site            {ir_t238 0.46 2.38}
+        rail_layer      metal1
+        rail_width      0.48
+        li_rail_width   0.17
+        rail_via_pitch  0.46
+        rail_via_offset 0.23
+        pin_grid        {0.23 0.46 0.17 0.34}
+        nwell           {1.175 2.57 0.19}
+        nsdm            {-0.19 0.92}
+        psdm            {1.23 2.57}
+        hvtp_policy     {none}
+        nfet            {ybot 0.235 wmax 0.52}
+        pfet            {ytop 2.145 wmax 0.79}
+        gate_y          1.03
+        tap_policy      {cell ir_tap distance 14}
+        tap_implants    {NSDM -0.19 0.19 PSDM 0.19 0.92 NSDM 1.23 2.19 PSDM 2.19 2.57}
+        tap_ptie        {0.33 0.75}
+        tap_ntie        {1.56 1.98}
+        tracks          {li1 {0.23 0.46 0.17 0.34} met1 {0.17 0.34 0.17 0.34}}
+    }
+
+    proc names {} { variable T; return [dict keys $T] }
+    proc get {name} {
+        variable T
+        if {![dict exists $T $name]} { error "unknown template" }
+        return [dict get $T $name]
+    }
+}
