@@ -7,10 +7,11 @@ SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 TOP        := $(abspath .)
 BUILD      := $(TOP)/build
-PDK_ROOT   ?= /opt/pdk
 PDK        := sky130A
 PYTHON_EXE ?= python3
-FLOW_HOME  ?= /opt/orfs/flow
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds the sky130A kit)
+endif
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
@@ -27,17 +28,26 @@ CORNERS    := tt ss ff
 all: library
 
 cells: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/$(c).gds))
+extract: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/pex/$(c).spice))
 
-# Emission: one Magic run per cell and template.
-$(BUILD)/%.gds: $(TOP)/retarget/*.tcl $(TOP)/templates/templates.tcl
-	@t=$(word 1,$(subst /, ,$*)); c=$(word 2,$(subst /, ,$*)); \
-	$(TOP)/retarget/emit.sh $(TOP)/cells/$$c/$$c.tcl $$t $(BUILD)/$$t/$$c
+RETARGETER := $(wildcard $(TOP)/retarget/*.tcl $(TOP)/retarget/*.sh) $(TOP)/templates/templates.tcl
+
+# Emission: one Magic run per cell and template (writes .mag, .gds, .lef).
+define cell_rules
+$(BUILD)/$(1)/$(2)/$(2).gds: $(TOP)/cells/$(2)/$(2).tcl $(RETARGETER)
+	$(TOP)/retarget/emit.sh $(TOP)/cells/$(2)/$(2).tcl $(1) $(BUILD)/$(1)/$(2)
+$(BUILD)/$(1)/$(2)/$(2).lef $(BUILD)/$(1)/$(2)/$(2).mag: $(BUILD)/$(1)/$(2)/$(2).gds
+$(BUILD)/$(1)/$(2)/pex/$(2).spice: $(BUILD)/$(1)/$(2)/$(2).gds $(TOP)/signoff/extract.tcl $(TOP)/signoff/extract.sh
+	$(TOP)/signoff/extract.sh $(BUILD)/$(1)/$(2) $(2) $(BUILD)/$(1)/$(2)
+$(BUILD)/$(1)/$(2)/ext/$(2).spice: $(BUILD)/$(1)/$(2)/pex/$(2).spice
+endef
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(eval $(call cell_rules,$(t),$(c)))))
 
 -include $(TOP)/signoff/signoff.mk
 -include $(TOP)/char/char.mk
 -include $(TOP)/block/block.mk
 
-library: cells
+library: cells extract
 
 test:
 	$(PYTHON_EXE) -m pytest -q tests

@@ -573,7 +573,8 @@ def main(argv=None):
         rep.append("verdict: PASS")
         code = 0
     except Fail as e:
-        rep.append(f"verdict: FAIL ({e})")
+        reason = " | ".join(l.strip() for l in str(e).splitlines() if l.strip())
+        rep.append(f"verdict: FAIL ({reason})")
         code = 1
     rpt.write_text("\n".join(rep) + "\n")
     print(f"{rpt}: {rep[-1]}")

@@ -188,9 +188,10 @@ def point_plan(slew, cload):
     hold = 2.0 * ramp + 1.0 + 60.0 * cload
     t1 = 0.1
     t2 = t1 + ramp + hold
-    tstop = t2 + ramp + hold
+    tend = t2 + ramp + hold         # edge 2 is read until here, just inside the run
+    tstop = tend + 0.01
     tmax = min(ramp / 10.0, 0.02)
-    return {"ramp": ramp, "t1": t1, "t2": t2, "tstop": tstop, "tmax": tmax}
+    return {"ramp": ramp, "t1": t1, "t2": t2, "tend": tend, "tstop": tstop, "tmax": tmax}
 
 
 def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
@@ -217,7 +218,7 @@ def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
     text = fill("arc_point.cmd", REL=arc["related"].lower(), OUT=arc["output"].lower(), ID=pid,
                 ALTER_INPUTS="\n".join(alters), CLOAD=si(cload * 1e-12),
                 TSTEP=si(plan["tmax"] * ns), TSTOP=si(plan["tstop"] * ns), TMAX=si(plan["tmax"] * ns),
-                VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns),
+                VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns), TEND=si(plan["tend"] * ns),
                 IN1="rise", IN2="fall", OUT1=out_edge1, OUT2=out_edge2,
                 OUT1_A=si(a1), OUT1_B=si(b1), OUT2_A=si(a2), OUT2_B=si(b2))
     return text, plan

@@ -31,6 +31,8 @@ OTHER_ERRORS = [
 # hsa compatibility mode (the kit's spinit) announces how it treats m= on .subckt lines.
 BENIGN = [
     re.compile(r"^Warning: m=xx on \.subckt line will override multiplier m hierarchy!$"),
+    # the kit's model files set `.option scale`, and ngspice says so once per file.
+    re.compile(r"^option SCALE: Scale is set to 1e-06 for instance and model parameters$"),
 ]
 # Lines that echo a command back (pipe mode prompt) are not output of the run.
 PROMPT = re.compile(r"^ngspice \d+ -> ")
@@ -44,7 +46,8 @@ def model_errors(text):
     """Lines that report a model parameter error."""
     out = []
     for line in text.splitlines():
-        if PROMPT.match(line):
+        line = line.rstrip()
+        if PROMPT.match(line) or any(p.search(line) for p in BENIGN):
             continue
         if any(p.search(line) for p in MODEL_CHECK):
             out.append(line.strip())

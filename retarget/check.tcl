@@ -61,6 +61,12 @@ proc ir::check_description {d} {
         if {[dict get $t pol] eq "n" && $bulk ne "VNB"} { fail "device $dn" "nfet bulk must be VNB" }
         if {[dict get $t pol] eq "p" && $bulk ne "VPB"} { fail "device $dn" "pfet bulk must be VPB" }
     }
+    # A net with no device: an inner net must join at least two device terminals, one of them not a gate.
+    dict for {net tl} $terms {
+        if {[dict exists $pins $net]} continue
+        if {[llength $tl] < 2} { fail "net $net" "net with no device at its other end (only $tl)" }
+        if {[llength [lsearch -all -inline -not -glob $tl *.G]] == 0} { fail "net $net" "net with no device driving it (only gates: $tl)" }
+    }
     # A pin with no net: every pin of a logic cell must reach a device terminal.
     if {$kind eq "logic"} {
         foreach p [dict get $d pinorder] {
@@ -70,12 +76,6 @@ proc ir::check_description {d} {
     } else {
         if {[dict size [dict get $d devices]] > 0} { fail "cell $name" "a $kind cell holds no devices" }
         if {[dict get $d sites] < 1} { fail "cell $name" "a $kind cell needs -sites" }
-    }
-    # A net with no device: an inner net must join at least two device terminals, one of them not a gate.
-    dict for {net tl} $terms {
-        if {[dict exists $pins $net]} continue
-        if {[llength $tl] < 2} { fail "net $net" "net with no device at its other end (only $tl)" }
-        if {[llength [lsearch -all -inline -not -glob $tl *.G]] == 0} { fail "net $net" "net with no device driving it (only gates: $tl)" }
     }
     # Columns: every device in exactly one column, at most one pfet and one nfet per column.
     set seen [dict create]

@@ -24,27 +24,35 @@ proc ir::column_shapes {d tpl folded col outdir padoff} {
     set rails [list [list railli VGND {-1000000 -17 1000000 17}] [list railli VPWR [list -1000000 [expr {$H - 17}] 1000000 [expr {$H + 17}]]]]
     foreach dn $col {
         set dev [dict get $d devices $dn]
-        # Highest contact coverage whose signal contact columns keep li1 spacing to the rails.
+        # Signal contact columns must keep li1 spacing to the rails: move a device that is
+        # narrower than the template allows away from its rail, then lower the contact coverage.
+        set placed 0
         foreach diffcov {100 90 80 70 60 50} {
             set g [make_device $dn $dev [dict get $folded $dn] $outdir $diffcov]
             lassign [dict get $g diff] dx1 dy1 dx2 dy2
             set ox [expr {-(($dx1 + $dx2) / 2)}]
-            if {[dict get $g pol] eq "n"} {
-                set oy [expr {[tv $tpl nfet ybot] - $dy1}]
-                set rail VGND
-            } else {
-                set oy [expr {[tv $tpl pfet ytop] - $dy2}]
-                set rail VPWR
+            set pol [dict get $g pol]
+            set slack [expr {[tv $tpl [expr {$pol eq "n" ? "nfet" : "pfet"}] wmax] - ($dy2 - $dy1)}]
+            for {set sh 0} {$sh <= $slack} {incr sh 2} {
+                if {$pol eq "n"} {
+                    set oy [expr {[tv $tpl nfet ybot] - $dy1 + $sh}]
+                    set rail VGND
+                } else {
+                    set oy [expr {[tv $tpl pfet ytop] - $dy2 - $sh}]
+                    set rail VPWR
+                }
+                set k 0
+                set trial {}
+                foreach li [dict get $g columns] {
+                    set net [dict get $dev [expr {$k % 2 == 0 ? "S" : "D"}]]
+                    if {$net ne $rail} { lappend trial [list locali $net [r_shift $li $ox $oy]] }
+                    incr k
+                }
+                if {[spacing_conflict $rails $trial] eq ""} { set placed 1; break }
             }
-            set k 0
-            set trial {}
-            foreach li [dict get $g columns] {
-                set net [dict get $dev [expr {$k % 2 == 0 ? "S" : "D"}]]
-                if {$net ne $rail} { lappend trial [list locali $net [r_shift $li $ox $oy]] }
-                incr k
-            }
-            if {[spacing_conflict $rails $trial] eq ""} break
+            if {$placed} break
         }
+        if {!$placed} { fail "device $dn" "its contacts cannot keep the li1 spacing to the rails in this template" }
         lappend insts [list $dn [dict get $g cell] $ox $oy]
         lappend shapes [list diff $dn [r_shift [dict get $g diff] $ox $oy]]
         # Source and drain columns alternate S, D, S, ... from the left.

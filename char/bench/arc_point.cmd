@@ -8,11 +8,11 @@ meas tran d2 trig v(n_@REL@) val=@VMID@ td=@T2@ @IN2@=1 targ v(n_@OUT@) val=@VMI
 meas tran s1 trig v(n_@OUT@) val=@OUT1_A@ td=@T1@ @OUT1@=1 targ v(n_@OUT@) val=@OUT1_B@ td=@T1@ @OUT1@=1
 meas tran s2 trig v(n_@OUT@) val=@OUT2_A@ td=@T2@ @OUT2@=1 targ v(n_@OUT@) val=@OUT2_B@ td=@T2@ @OUT2@=1
 meas tran q1 integ i(vpwr) from=@T1@ to=@T2@
-meas tran q2 integ i(vpwr) from=@T2@ to=@TSTOP@
+meas tran q2 integ i(vpwr) from=@T2@ to=@TEND@
 meas tran qin1 integ i(v_@REL@) from=@T1@ to=@T2@
-meas tran qin2 integ i(v_@REL@) from=@T2@ to=@TSTOP@
+meas tran qin2 integ i(v_@REL@) from=@T2@ to=@TEND@
 meas tran v0 find v(n_@OUT@) at=@T1@
 meas tran v1 find v(n_@OUT@) at=@T2@
-meas tran v2 find v(n_@OUT@) at=@TSTOP@
+meas tran v2 find v(n_@OUT@) at=@TEND@
 echo @V @ID@ d1 $&d1 d2 $&d2 s1 $&s1 s2 $&s2 q1 $&q1 q2 $&q2 qin1 $&qin1 qin2 $&qin2 v0 $&v0 v1 $&v1 v2 $&v2
 destroy all

@@ -15,7 +15,7 @@ Cells without logic (--mode tap, --mode fill), the stated DC test:
   1. no path between VPWR and VGND: VPWR and VPB at VDD, VGND and VNB at 0 V (DC operating
      point); the current drawn from the VDD sources must stay below DC_LEAK_MAX (1 nA, i.e.
      any path below 1.8 GOhm at tt fails);
-  2. tap only, the ties conduct: with VPWR at VDD and VGND at 0 V, a current TIE_I (1 mA) is
+  2. tap only, the ties conduct: with VPWR and VGND held at 0 V by their sources, a current TIE_I (1 mA) is
      forced into VPB with nothing else driving it, and out of VNB likewise; the tie passes if
      V(VPB)-V(VPWR) and V(VGND)-V(VNB) stay below TIE_V_MAX (1 mV, a tie under 1 Ohm) and the
      forced current returns through the VPWR (VGND) source within 1 %. An open tie leaves the
@@ -282,7 +282,9 @@ def dc_decks(cell, ports, corner, netlist, mode):
                                + op([("ileak_pwr", "i(VPWR)"), ("ileak_pb", "i(VPB)")])
                                + [".end\n"])}
     if mode == "tap":
-        decks["tie"] = "\n".join([h, "VPWR VPWR 0 %g" % vdd, "VGND VGND 0 0",
+        # Both supplies at 0 V here: a 1e-12 Ohm short at 1.8 V loses the forced current in
+        # round-off. The current must come back through the source of its own supply.
+        decks["tie"] = "\n".join([h, "VPWR VPWR 0 0", "VGND VGND 0 0",
                                   "IPB 0 VPB %g" % TIE_I, "INB VNB 0 %g" % TIE_I, x]
                                  + op([("vpb", "v(VPB)"), ("vpwr", "v(VPWR)"), ("vnb", "v(VNB)"),
                                        ("vgnd", "v(VGND)"), ("ipwr", "i(VPWR)"),

@@ -5,7 +5,10 @@ Library specification, §7, and implements them on its own:
   - delays at 50 % of VDD, transitions between 20 % and 80 % of VDD; the input is a ramp
     whose 20-80 % time is the table's input slew (so the full ramp lasts slew / 0.6);
   - input pin capacitance (rise, fall): charge delivered by the driving source over the input
-    edge (from the start of the ramp until the cell has settled), divided by VDD;
+    edge (the ramp, from its start to its end), divided by VDD. Integrated until the cell has
+    settled instead, rise and fall would be equal (the gate charges are conservative), so the
+    ramp is the window that tells them apart; it is also the one that gives the kit's own
+    rise/fall asymmetry on a kit inverter extracted by Magic;
   - internal power per output edge: energy drawn from VPWR over the edge minus
     1/2 * C_load * VDD^2;
   - leakage: VPWR current x VDD in each static input state (DC operating point);
@@ -173,6 +176,7 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
         ctl.append(f"tran 1p {tend:.6e}")
         h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
         for k, (slew, load) in enumerate(points):
+            ramp = slew / 0.6 * 1e-9
             for e, td, te in (("r", T0, t1), ("f", t1, tend)):
                 m = f"k{k}{e}"
                 ctl += [
@@ -182,7 +186,7 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
                     f"targ v(y{k}) val={h} td={td:.6e} cross=1",
                     f"meas tran {m}t20 when v(y{k})={lo} td={td:.6e} cross=1",
                     f"meas tran {m}t80 when v(y{k})={hi} td={td:.6e} cross=1",
-                    f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={te:.6e}",
+                    f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={td + ramp:.6e}",
                     f"meas tran {m}qvp integ i(Vpwr{k}) from={td:.6e} to={te:.6e}",
                     f"meas tran {m}iin find i(Vin{k}) at={te:.6e}",
                 ]

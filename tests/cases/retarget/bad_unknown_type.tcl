@@ -1,0 +1,11 @@
+# Deliberately bad test description: unknown device type
+cell tc_bad
+pin A    input  signal
+pin VGND inout  ground
+pin VNB  inout  ground
+pin VPB  inout  power
+pin VPWR inout  power
+pin Y    output signal
+device MN nfet_05v0 W 0.52 L 0.15 D Y G A S VGND B VNB
+device MP pfet_01v8 W 1.00 L 0.15 D Y G A S VPWR B VPB
+column MP MN

@@ -1,0 +1,65 @@
+"""Helpers of the DRC gate tests: run the gate, read the kit deck's rule values, write small layouts."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+TOP = pathlib.Path(__file__).resolve().parent.parent
+GATE = TOP / "signoff" / "drc" / "drcgate.py"
+CASES = TOP / "tests" / "cases" / "drc"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
+DECK = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+KIT_MAG = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+
+sys.path.insert(0, str(GATE.parent))
+import drcgate  # noqa: E402  (the gate's own parsers, tested directly on garbled reports)
+
+# Layer groups: GDS layer, the deck's spacing rule, Magic's rule tag in its "why" text.
+GROUPS = {
+    "poly": {"gds": (66, 20), "klayout": "poly.2", "magic": "(poly.2)"},
+    "li1": {"gds": (67, 20), "klayout": "li.3", "magic": "(li.3)"},
+    "met1": {"gds": (68, 20), "klayout": "m1.2", "magic": "(met1.2)"},
+}
+
+
+def deck_spacing(rule):
+    """The spacing value (um) of a rule, read from the kit's deck, e.g. li.3 -> 0.17."""
+    text = DECK.read_text()
+    m = re.search(r"\.space\(([\d.]+),[^)]*\)\.output\(\"" + re.escape(rule) + r"\"", text)
+    assert m, f"rule {rule} not found in {DECK}"
+    return float(m.group(1))
+
+
+def gate(*args, timeout=1800):
+    """Run drcgate.py; return CompletedProcess (never raises on exit code)."""
+    return subprocess.run([sys.executable, str(GATE), *map(str, args)], capture_output=True,
+                          text=True, timeout=timeout)
+
+
+def write_pairs_gds(path, gaps, top="drctop"):
+    """A small hierarchical layout: for each layer group, two 0.5 x 0.5 um squares `gaps[group]`
+    um apart, in a child cell placed once in the top cell (so an error lies inside a subcell)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    child = ly.create_cell(top + "_pairs")
+    for i, (g, gap) in enumerate(sorted(gaps.items())):
+        layer = ly.layer(*GROUPS[g]["gds"])
+        y = 3000 * i
+        d = int(round(gap * 1000))
+        child.shapes(layer).insert(kdb.Box(0, y, 500, y + 500))
+        child.shapes(layer).insert(kdb.Box(500 + d, y, 1000 + d, y + 500))
+    t = ly.create_cell(top)
+    t.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(kdb.Point(1000, 1000))))
+    ly.write(str(path))
+    return pathlib.Path(path)
+
+
+def magic_report(path):
+    return drcgate.read_magic_report(path, pathlib.Path(path).name.split(".")[0])
+
+
+def rule_counts(out):
+    """Rule tags and counts printed by a gate run ('N x rule text' lines)."""
+    return re.findall(r": (\d+) x (.+)$", out, re.M)

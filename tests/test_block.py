@@ -1,0 +1,367 @@
+"""Gates of the routed block (Library specification, §8 row "routed block", §10).
+
+The block is built by `make block` (build/block/); a missing build product
+fails these tests. Each gate is also run (block/gate.py, outputs in a tmp
+folder) on a removed, garbled or damaged copy of its input and must fail.
+"""
+import importlib.util
+import json
+import pathlib
+import shutil
+
+import pytest
+
+from block_util import (BLOCK, CASES, SPEC_CORNERS, TOP, apply_patch, gate, verdict)
+
+BUILD = TOP / "build"
+OUT = BUILD / "block"
+CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
+STEPS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs", "sta_tt", "sta_ss", "sta_ff", "block"]
+
+_spec = importlib.util.spec_from_file_location("block_gate", BLOCK / "gate.py")
+G = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(G)
+
+
+def need(path):
+    p = pathlib.Path(path)
+    assert p.is_file() and p.stat().st_size > 0, f"build product missing: {p} (run `make block`)"
+    return p
+
+
+def run_gate(tmp_path, step, *args):
+    out = tmp_path / "out"
+    rc, text = gate("--out", out, step, *args)
+    name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout"}.get(step, step)
+    if step == "sta":
+        name = f"sta_{args[0]}"
+    rpt = out / f"{name}.rpt"
+    v = verdict(rpt) if rpt.exists() else ""
+    return rc, v, text
+
+
+def assert_fails(tmp_path, step, *args):
+    rc, v, text = run_gate(tmp_path, step, *args)
+    assert rc != 0, f"{step} passed on a damaged input: {text}"
+    assert v.startswith("verdict: FAIL"), v
+    return v
+
+
+# ------------------------------------------------ the block as built
+
+@pytest.mark.parametrize("step", STEPS)
+def test_block_report_passes(step):
+    rpt = need(OUT / f"{step}.rpt")
+    assert verdict(rpt) == "verdict: PASS", rpt.read_text()
+
+
+def test_block_uses_every_cell():
+    text = need(OUT / "pnr.rpt").read_text()
+    for c in CELLS:
+        n = [int(l.split()[2]) for l in text.splitlines() if l.startswith(f"instances {c} ")]
+        assert n and n[0] > 0, f"{c} not placed in the block"
+
+
+@pytest.mark.parametrize("corner", sorted(SPEC_CORNERS))
+def test_sta_ran_with_the_corner_rc_rules(corner):
+    # Library specification, §6: each corner with its own Liberty and RC rules.
+    suffix, rules = SPEC_CORNERS[corner]
+    text = need(OUT / f"sta_{corner}.rpt").read_text()
+    assert f"corner {corner} liberty irsc_t272__{suffix}.lib rc {rules}" in text
+    assert f"rcx.tcl: {corner} with {rules}" in need(OUT / f"rcx_{corner}.log").read_text()
+
+
+# ------------------------------------------------ removed or garbled inputs
+
+def _truncated(src, dst, frac=0.5):
+    data = need(src).read_bytes()
+    pathlib.Path(dst).write_bytes(data[: int(len(data) * frac)])
+    return dst
+
+
+def test_synth_fails_on_garbled_verilog(tmp_path):
+    v = tmp_path / "bad.v"
+    v.write_text((BLOCK / "block_inv.v").read_text().replace("endmodule", "endmodul", 1))
+    assert_fails(tmp_path, "synth", "--verilog", v)
+
+
+def test_synth_fails_on_missing_liberty(tmp_path):
+    assert_fails(tmp_path, "synth", "--lib", tmp_path / "none.lib")
+
+
+def test_pnr_fails_on_missing_netlist(tmp_path):
+    assert_fails(tmp_path, "pnr", "--netlist", tmp_path / "none.v")
+
+
+def test_pnr_fails_on_garbled_netlist(tmp_path):
+    assert_fails(tmp_path, "pnr", "--netlist", _truncated(OUT / "block_inv.v", tmp_path / "bad.v"))
+
+
+def test_gds_fails_on_missing_def(tmp_path):
+    assert_fails(tmp_path, "gds", "--def-file", tmp_path / "none.def")
+
+
+def test_gds_fails_on_garbled_def(tmp_path):
+    assert_fails(tmp_path, "gds", "--def-file", _truncated(OUT / "block.def", tmp_path / "bad.def"))
+
+
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "lvs"])
+def test_gds_gates_fail_on_missing_gds(tmp_path, step):
+    assert_fails(tmp_path, step, "--gds", tmp_path / "none.gds")
+
+
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "lvs"])
+def test_gds_gates_fail_on_garbled_gds(tmp_path, step):
+    assert_fails(tmp_path, step, "--gds", _truncated(OUT / "block.gds", tmp_path / "bad.gds", 0.3))
+
+
+def test_lvs_fails_on_empty_netlist(tmp_path):
+    (tmp_path / "empty.v").write_text("")
+    assert_fails(tmp_path, "lvs", "--netlist", tmp_path / "empty.v")
+
+
+def test_sta_fails_on_missing_spef(tmp_path):
+    assert_fails(tmp_path, "sta", "tt", "--spef", tmp_path / "none.spef")
+
+
+def test_sta_fails_on_truncated_liberty(tmp_path):
+    lib = BUILD / "t272" / "char" / f"irsc_t272__{SPEC_CORNERS['tt'][0]}.lib"
+    assert_fails(tmp_path, "sta", "tt", "--spef", need(OUT / "block_tt.spef"),
+                 "--lib", _truncated(lib, tmp_path / "bad.lib"))
+
+
+# ------------------------------------------------ planted damage
+
+def _patched_netlist(tmp_path, patch):
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    shutil.copy(need(OUT / "block_inv.v"), tmp_path / "build" / "block" / "block_inv.v")
+    apply_patch(CASES / patch, tmp_path)
+    return tmp_path / "build" / "block" / "block_inv.v"
+
+
+def test_lvs_fails_on_netlist_with_a_swapped_net(tmp_path):
+    net = _patched_netlist(tmp_path, "netlist_swap_net.patch")
+    assert_fails(tmp_path, "lvs", "--netlist", net, "--gds", need(OUT / "block.gds"))
+
+
+def test_lvs_passes_on_an_undamaged_copy(tmp_path):
+    shutil.copy(need(OUT / "block_inv.v"), tmp_path / "copy.v")
+    rc, v, text = run_gate(tmp_path, "lvs", "--netlist", tmp_path / "copy.v", "--gds", OUT / "block.gds")
+    assert rc == 0 and v == "verdict: PASS", text
+
+
+def test_sta_fails_on_a_black_box(tmp_path):
+    net = _patched_netlist(tmp_path, "netlist_black_box.patch")
+    v = assert_fails(tmp_path, "sta", "tt", "--netlist", net, "--spef", need(OUT / "block_tt.spef"))
+    assert "ir_inv_9" in v
+
+
+def test_sta_fails_on_unconstrained_outputs(tmp_path):
+    shutil.copytree(BLOCK, tmp_path / "block")
+    apply_patch(CASES / "sdc_output_delay_missing.patch", tmp_path)
+    v = assert_fails(tmp_path, "sta", "tt", "--sdc", tmp_path / "block" / "block.sdc",
+                     "--spef", need(OUT / "block_tt.spef"))
+    assert "output" in v
+
+
+def _gds_with_met1_pair(tmp_path, gap_um):
+    """The block's GDS with two 0.3 x 0.3 um met1 squares gap_um apart, outside
+    the core (tests/cases/block/met1_pair.json); met1 spacing is 0.14 um."""
+    import klayout.db as db
+    case = json.loads((CASES / "met1_pair.json").read_text())
+    ly = db.Layout()
+    ly.read(str(need(OUT / "block.gds")))
+    top = ly.cell("block_inv")
+    li = ly.layer(*case["layer"])
+    x, y, s = case["x"], case["y"], case["size"]
+    for x0 in (x, x + s + gap_um):
+        top.shapes(li).insert(db.DBox(x0, y, x0 + s, y + s))
+    out = tmp_path / f"pair_{gap_um}.gds"
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout"])
+def test_drc_fails_on_spacing_just_below_the_rule(tmp_path, step):
+    v = assert_fails(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.135))
+    assert "1 " in v or "DRC errors" in v
+
+
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout"])
+def test_drc_passes_with_spacing_at_the_rule(tmp_path, step):
+    rc, v, text = run_gate(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.14))
+    assert rc == 0 and v == "verdict: PASS", text
+
+
+# ------------------------------------------------ the judges on written cases
+
+def _checks(tmp_path, text):
+    f = tmp_path / "pnr_checks.rpt"
+    f.write_text(text)
+    d = tmp_path / "block.def"
+    d.write_text("VERSION 5.8 ;\nDESIGN block_inv ;\nEND DESIGN\n")
+    return f, tmp_path / "route_drc.rpt", d
+
+
+GOOD_CHECKS = ("route_violations 0\ninstances ir_inv_1 36\ninstances ir_tap 6\n"
+               "instances ir_fill_1 400\nsignal_nets 44\nunrouted_nets 0\n")
+
+
+def test_pnr_judge_passes_a_clean_case(tmp_path):
+    G.judge_pnr(*_checks(tmp_path, GOOD_CHECKS), [])
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD_CHECKS.replace("route_violations 0", "route_violations 1"),
+    GOOD_CHECKS.replace("unrouted_nets 0", "unrouted_nets 1"),
+    GOOD_CHECKS + "unrouted_net n3\n",
+    GOOD_CHECKS.replace("instances ir_tap 6\n", ""),
+    GOOD_CHECKS.replace("instances ir_fill_1 400\n", ""),
+    GOOD_CHECKS.replace("instances ir_inv_1 36\n", ""),
+    GOOD_CHECKS + "instances sky130_fd_sc_hd__buf_1 1\n",
+    GOOD_CHECKS.replace("signal_nets 44", "signal_nets 0"),
+    GOOD_CHECKS.replace("route_violations 0\n", ""),
+    GOOD_CHECKS + "garbage\n",
+], ids=["violation", "unrouted-count", "unrouted-net", "no-tap", "no-fill", "no-inv", "foreign-cell",
+        "no-net", "no-violation-line", "garbage"])
+def test_pnr_judge_fails(tmp_path, bad):
+    with pytest.raises(G.Fail):
+        G.judge_pnr(*_checks(tmp_path, bad), [])
+
+
+def test_pnr_judge_fails_on_route_drc_entries(tmp_path):
+    f, drc, d = _checks(tmp_path, GOOD_CHECKS)
+    drc.write_text("violation type: Short\n")
+    with pytest.raises(G.Fail):
+        G.judge_pnr(f, drc, d, [])
+
+
+def test_pnr_judge_fails_on_truncated_def(tmp_path):
+    f, drc, d = _checks(tmp_path, GOOD_CHECKS)
+    d.write_text("VERSION 5.8 ;\nDESIGN block_inv ;\n")
+    with pytest.raises(G.Fail):
+        G.judge_pnr(f, drc, d, [])
+
+
+STA_OK = """instances 36
+black_boxes 0
+check_setup_begin
+check_setup_end
+Found 0 unannotated drivers.
+corner tt
+worst_setup_slack {setup}
+worst_hold_slack {hold}
+max_slew_violations 0
+sta_done
+"""
+
+
+@pytest.mark.parametrize("setup,hold", [("0.0000", "3.0"), ("5.0", "0.0000")])
+def test_sta_judge_passes_slack_at_zero(setup, hold):
+    G.judge_sta(0, STA_OK.format(setup=setup, hold=hold), "tt", [])
+
+
+@pytest.mark.parametrize("setup,hold", [("-0.0001", "3.0"), ("5.0", "-0.0001"),
+                                        ("1000000043329398871556523614962693701632.0000", "3.0"),
+                                        ("5.0", "1000000043329398871556523614962693701632.0000")])
+def test_sta_judge_fails_negative_or_unconstrained_slack(setup, hold):
+    with pytest.raises(G.Fail):
+        G.judge_sta(0, STA_OK.format(setup=setup, hold=hold), "tt", [])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("black_boxes 0", "black_box u5 ir_inv_9\nblack_boxes 1"),
+    lambda t: t.replace("check_setup_end", "Warning: There are 8 output ports missing set_output_delay.\n"
+                                           "check_setup_end"),
+    lambda t: t.replace("sta_done", ""),
+    lambda t: t.replace("max_slew_violations 0", "max_slew_violations 2"),
+    lambda t: t.replace("Found 0 unannotated", "Found 3 unannotated"),
+    lambda t: "Warning: irsc_t272__tt_025C_1v80.lib line 12, unknown attribute.\n" + t,
+    lambda t: t.replace("corner tt", "corner ss"),
+    lambda t: t.replace("worst_hold_slack 3.0\n", ""),
+], ids=["black-box", "unconstrained", "unfinished", "max-transition", "unannotated", "liberty-warning",
+        "wrong-corner", "no-hold"])
+def test_sta_judge_fails(edit):
+    with pytest.raises(G.Fail):
+        G.judge_sta(0, edit(STA_OK.format(setup="5.0", hold="3.0")), "tt", [])
+
+
+def test_sta_judge_fails_on_nonzero_exit():
+    with pytest.raises(G.Fail):
+        G.judge_sta(1, STA_OK.format(setup="5.0", hold="3.0"), "tt", [])
+
+
+def test_worst_slack_is_the_least_in_either_order():
+    assert G.worst({"tt": 1.0, "ss": 2.0}) == ("tt", 1.0)
+    assert G.worst({"tt": 2.0, "ss": 1.0}) == ("ss", 1.0)
+
+
+def test_magic_judge(tmp_path):
+    raw = tmp_path / "raw"
+    raw.write_text("bbox 0 0 1 1\ntotal 0\ndone\n")
+    G.judge_drc_magic(raw, [])
+    for bad in ["bbox 0 0 1 1\ntotal 0\n",                                  # unfinished
+                "bbox 0 0 1 1\nrule 1 Metal1 spacing < 0.14um (met1.2)\ntotal 1\ndone\n",
+                "bbox 0 0 1 1\nrule 1 Metal1 spacing\ntotal 0\ndone\n",    # total disagrees
+                "error: no cell block_inv\n",
+                "bbox 0 0 1 1\ntotal 0\nsomething else\ndone\n"]:
+        raw.write_text(bad)
+        with pytest.raises(G.Fail):
+            G.judge_drc_magic(raw, [])
+    raw.unlink()
+    with pytest.raises(G.Fail):
+        G.judge_drc_magic(raw, [])
+
+
+def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path):
+    # The deck run with FEOL off reports no FEOL category: that run checked nothing of it.
+    db = need(OUT / "drc_klayout.lyrdb")
+    log = need(OUT / "drc_klayout.log")
+    G.judge_drc_klayout(db, log, [])
+    for group, names in G.KLAYOUT_GROUPS.items():
+        text = db.read_text()
+        for n in names:
+            text = text.replace(f"<name>{n}</name>", f"<name>{n}_off</name>")
+        bad = tmp_path / f"{group}.lyrdb"
+        bad.write_text(text)
+        with pytest.raises(G.Fail):
+            G.judge_drc_klayout(bad, log, [])
+
+
+def test_klayout_judge_fails_on_garbled_report(tmp_path):
+    bad = _truncated(OUT / "drc_klayout.lyrdb", tmp_path / "bad.lyrdb")
+    with pytest.raises(G.Fail):
+        G.judge_drc_klayout(bad, need(OUT / "drc_klayout.log"), [])
+
+
+def test_lvs_judge_fails_on_property_errors(tmp_path):
+    out, js = need(OUT / "lvs.out"), need(OUT / "lvs.json")
+    G.judge_lvs(out, js, [])
+    bad = tmp_path / "lvs.out"
+    bad.write_text(out.read_text() + "\nThere were property errors.\nProperty errors were found.\n")
+    with pytest.raises(G.Fail):
+        G.judge_lvs(bad, js, [])
+    data = json.loads(js.read_text())
+    data[-1]["badnets"] = [["n1"]]
+    badjs = tmp_path / "lvs.json"
+    badjs.write_text(json.dumps(data))
+    with pytest.raises(G.Fail):
+        G.judge_lvs(out, badjs, [])
+
+
+def test_summary_fails_on_one_failed_or_missing_report(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    names = G.STEP_REPORTS + [f"sta_{c}" for c in SPEC_CORNERS]
+    for n in names:
+        (out / f"{n}.rpt").write_text("x\nverdict: PASS\n")
+    rc, _ = gate("--out", out, "summary")
+    assert rc == 0
+    for n in names:
+        (out / f"{n}.rpt").write_text("x\nverdict: FAIL (planted)\n")
+        rc, _ = gate("--out", out, "summary")
+        assert rc != 0, n
+        (out / f"{n}.rpt").unlink()
+        rc, _ = gate("--out", out, "summary")
+        assert rc != 0, n
+        (out / f"{n}.rpt").write_text("x\nverdict: PASS\n")

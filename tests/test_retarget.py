@@ -1,0 +1,131 @@
+"""Tests of the retargeter (Library specification, §3 and §4): bad input stops emission with a
+message naming the file, the item and the rule and leaves no output; folding keeps total W;
+matched groups keep one finger count; a 0.36 um nfet is drawn as the kit's standard-cell nfet."""
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import TOP, run
+
+CASES = TOP / "tests" / "cases" / "retarget"
+EMIT = TOP / "retarget" / "emit.sh"
+EXTRACT = TOP / "signoff" / "extract.sh"
+
+# bad case -> (item, words of the rule) expected in the message
+BAD = {
+    "unknown_type": ("device type nfet_05v0", "unknown device type"),
+    "hvt": ("device type pfet_01v8_hvt", "hvt, lvt and mvt devices are not allowed"),
+    "lvt": ("device type sky130_fd_pr__nfet_01v8_lvt", "hvt, lvt and mvt devices are not allowed"),
+    "w_offgrid": ("device MN", "W 0.521 is off the kit's 0.005 um grid"),
+    "l_offgrid": ("device MN", "L 0.152 is off the kit's 0.005 um grid"),
+    "w_below": ("device MN", "below the minimum, 0.36 um"),
+    "pw_below": ("device MP", "below the minimum, the kit's 0.42 um"),
+    "l_below": ("device MN", "below the kit's minimum 0.15 um"),
+    "net_no_device": ("net nx", "net with no device"),
+    "pin_no_net": ("pin Z", "pin with no net"),
+    "duplicate": ("device MN", "duplicate name"),
+    "matched_split": ("matched group pair", "cannot be kept in template t238"),
+}
+
+
+def emit(desc, tmpl, out, emit_sh=EMIT):
+    return run([str(emit_sh), str(desc), tmpl, str(out)], timeout=300)
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_description_stops_emission(case, tmp_path):
+    desc = CASES / f"bad_{case}.tcl"
+    out = tmp_path / "out"
+    r = emit(desc, "t238", out)
+    item, rule = BAD[case]
+    assert r.returncode != 0
+    msg = r.stderr.strip().splitlines()[0]
+    assert msg.startswith(f"irowretarget: {desc}: {item}: "), msg
+    assert rule in msg, msg
+    assert not out.exists(), "emission left partial output behind"
+
+
+def test_unknown_template_stops_emission(tmp_path):
+    desc = TOP / "cells" / "ir_inv_1" / "ir_inv_1.tcl"
+    out = tmp_path / "out"
+    r = emit(desc, "nokit", out)
+    assert r.returncode != 0
+    assert f"irowretarget: {desc}: template nokit: unknown template" in r.stderr
+    assert not out.exists()
+
+
+def test_missing_description_stops_emission(tmp_path):
+    r = emit(tmp_path / "absent.tcl", "t272", tmp_path / "out")
+    assert r.returncode != 0 and "file not readable" in r.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_description_stops_emission(tmp_path):
+    desc = tmp_path / "garbled.tcl"
+    desc.write_text((TOP / "cells" / "ir_inv_1" / "ir_inv_1.tcl").read_text()[:-40] + " {\n")
+    r = emit(desc, "t272", tmp_path / "out")
+    assert r.returncode != 0 and "cannot be read" in r.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def extracted_devices(spice):
+    devs = []
+    for line in spice.read_text().splitlines():
+        m = re.match(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+) .*\bw=([\d.]+) l=([\d.]+)", line)
+        if m:
+            devs.append(dict(d=m[1], g=m[2], s=m[3], b=m[4], model=m[5], w=float(m[6]), l=float(m[7])))
+    return devs
+
+
+def emit_and_extract(desc, cell, tmpl, tmp_path):
+    out = tmp_path / tmpl
+    r = emit(desc, tmpl, out)
+    assert r.returncode == 0, r.stderr
+    r = run([str(EXTRACT), str(out), cell, str(out)], timeout=300)
+    assert r.returncode == 0, r.stderr
+    return extracted_devices(out / "ext" / f"{cell}.spice")
+
+
+@pytest.mark.parametrize("tmpl", ["t272", "t238"])
+def test_folding_keeps_total_width(tmpl, tmp_path):
+    """ir_inv_1's 1.00 um pfet fits T272 whole and folds into two 0.50 um fingers in T238."""
+    devs = emit_and_extract(TOP / "cells" / "ir_inv_1" / "ir_inv_1.tcl", "ir_inv_1", tmpl, tmp_path)
+    p = [x for x in devs if x["model"] == "sky130_fd_pr__pfet_01v8"]
+    n = [x for x in devs if x["model"] == "sky130_fd_pr__nfet_01v8"]
+    assert round(sum(x["w"] for x in p), 3) == 1.00
+    assert round(sum(x["w"] for x in n), 3) == 0.52
+    assert len(p) == {"t272": 1, "t238": 2}[tmpl]
+    assert all(x["l"] == 0.15 for x in devs)
+
+
+@pytest.mark.parametrize("tmpl", ["t272", "t238"])
+def test_narrow_nfet_is_the_standard_cell_device(tmpl, tmp_path):
+    devs = emit_and_extract(CASES / "good_narrow.tcl", "tc_narrow", tmpl, tmp_path)
+    n = [x for x in devs if "nfet" in x["model"]]
+    assert [(x["model"], x["w"]) for x in n] == [("sky130_fd_pr__special_nfet_01v8", 0.36)]
+
+
+@pytest.mark.parametrize("tmpl", ["t272", "t238"])
+def test_matched_groups_keep_one_finger_count(tmpl, tmp_path):
+    devs = emit_and_extract(CASES / "good_buf.tcl", "tc_buf", tmpl, tmp_path)
+    p = [x for x in devs if x["model"] == "sky130_fd_pr__pfet_01v8"]
+    # Both pfets of the matched group fold alike: equal finger widths, W kept.
+    assert len({x["w"] for x in p}) == 1
+    assert round(sum(x["w"] for x in p), 3) == 2.00
+
+
+def test_planted_matched_fold_split_is_caught(tmp_path):
+    """Deliberate test bug applied to a copy: one device of a matched pair folded differently."""
+    work = tmp_path / "copy"
+    shutil.copytree(TOP / "retarget", work / "retarget")
+    shutil.copytree(TOP / "templates", work / "templates")
+    p = subprocess.run(["patch", "-p1", "-i", str(CASES / "fold_matched_split.patch")], cwd=work,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = tmp_path / "out"
+    r = emit(CASES / "good_buf.tcl", "t272", out, emit_sh=work / "retarget" / "emit.sh")
+    assert r.returncode != 0
+    assert "matched group pgroup: cannot be kept in template t272" in r.stderr
+    assert not out.exists()
