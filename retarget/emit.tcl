@@ -55,7 +55,7 @@ proc ir::draw_row {tpl width cellname kind} {
         property MASKHINTS_$layer $coords
     }
     property FIXED_BBOX [list 0 0 $width $H]
-    property LEFclass CORE
+    property LEFclass [dict get {logic CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
     property LEFsite [lindex [dict get $tpl site] 0]
     property LEFsymmetry "X Y"
 }

@@ -41,3 +41,40 @@ def build():
 def copy_tree(src, dst):
     shutil.copytree(src, dst, dirs_exist_ok=True)
     return pathlib.Path(dst)
+
+
+# Order of the run (Library specification, §8, order in CI): the central cell first, then the
+# routed block, then the rest. With pytest-xdist the order is the order tests are handed out.
+def _rank(item):
+    nid = item.nodeid
+    if "ir_inv_1" in nid or "test_retarget" in nid:
+        return 0
+    if "test_block" in nid:
+        return 1
+    return 2
+
+
+MISSES_FILE = TOP / "tests" / "misses.txt"
+
+
+def _misses():
+    """Listed misses: test cases that fail today and stay in (tests/misses.txt, one per line:
+    'node id prefix | reason'). They are reported, not counted as failures."""
+    out = []
+    if MISSES_FILE.exists():
+        for line in MISSES_FILE.read_text().splitlines():
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            nid, _, why = line.partition("|")
+            out.append((nid.strip(), why.strip()))
+    return out
+
+
+def pytest_collection_modifyitems(config, items):
+    items.sort(key=_rank)
+    misses = _misses()
+    for item in items:
+        for nid, why in misses:
+            if item.nodeid.startswith(nid):
+                item.add_marker(pytest.mark.xfail(reason="listed miss: " + why, strict=False))

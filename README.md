@@ -1,0 +1,44 @@
+# irowretarget
+
+A Magic Tcl retargeter and the SKY130 standard-cell library it emits: cells for soft-error and
+timing-error work, each written once as a Tcl description and emitted into a named row
+template (T272, 2.72 um, abutting sky130_fd_sc_hd; T238, a dense 2.38 um row). What the
+library must be, with every limit, is the *Library specification*
+(`../shared/spec/library-specification.md`); what it does not meet yet is `UNMET.md`.
+
+## Two commands
+
+On a fresh machine with the sky130A kit under `$PDK_ROOT` and `$PYTHON_EXE` set to a Python
+with the `klayout` module:
+
+1. Set up, then build and sign off the library (the main job):
+
+       bash setup.sh && make -j$(nproc) library
+
+2. Run the tests (builds what is missing first; the last line is `N passed, N failed`):
+
+       make test
+
+CI (`.ci/run`) runs `setup.sh`, then `make test`, then prints `UNMET.md` and the closing line.
+
+## Where things are
+
+`docs/flow.md` lists the folders (descriptions and views per cell in `cells/`, the template
+file `templates/templates.tcl`, the retargeter `retarget/`, sign-off `signoff/`,
+characterization `char/`, the routed block `block/`, tests `tests/`) and every build product
+under `build/`, which is never committed.
+
+## Writing a cell
+
+A description (`cells/<cell>/<cell>.tcl`) names the cell, its pins in port order, its devices
+(type, W, L, fingers, drain, gate, source, bulk), its columns and its matched groups:
+
+    cell ir_inv_1
+    pin A    input  signal
+    ...
+    device MN nfet_01v8 W 0.52 L 0.15 fingers 1 D Y G A S VGND B VNB
+    device MP pfet_01v8 W 1.00 L 0.15 fingers 1 D Y G A S VPWR B VPB
+    column MP MN
+
+`retarget/emit.sh DESCRIPTION TEMPLATE OUTDIR` emits it; bad input stops with
+`irowretarget: FILE: ITEM: RULE` and leaves nothing behind.

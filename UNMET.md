@@ -1,0 +1,68 @@
+# The unmet list (Library specification, §12)
+
+Every figure not yet met and every cell, row, report and fault of the *Library specification*
+not yet built. CI prints this file on every run. No release is cut while it holds a row.
+
+## Cells not yet built (§5)
+
+| release | cell | why not yet |
+|---|---|---|
+| 1 | ir_c2_1 | not drawn yet: needs columns whose two devices have different gate nets (series stacks), which the retargeter does not draw yet |
+| 1 | ir_dly4_1 | not drawn yet |
+| 1 | ir_dlat_1 | not drawn yet: needs transmission gates / clocked stacks (two gate nets per column) |
+| 2 | ir_inv_2, ir_inv_4 | not drawn yet |
+| 2 | ir_buf_2, ir_buf_4 | not drawn yet |
+| 2 | ir_tiehilo | not drawn yet |
+| 2 | ir_fill_2, ir_fill_4 | not drawn yet |
+| 2 | ir_dly2_1, ir_dly4_2 | not drawn yet |
+| 2 | ir_xor2_1 | not drawn yet |
+| 2 | ir_mux2_1 | not drawn yet |
+| 2 | ir_dff_1 | not drawn yet |
+| 2 | ir_biserff_1 | not drawn yet |
+| 2 | ir_razorff_1 | not drawn yet |
+| 3 | ir_gfcmux2_1 | not drawn yet |
+| 3 | ir_clkdiv2_1 | not drawn yet |
+| 3 | block `reg8_ft` (T238, BISER and Razor bits, delayed-clock chain) | not built: needs the flops, delay and buffer cells, and a T238 SITE/tracks set-up for OpenROAD |
+| later | more drives; the 3.33 um template (abutting sky130_fd_sc_hs) | not built |
+
+## Rows and templates (§4)
+
+| item | why not yet |
+|---|---|
+| T238 tracks file and SITE definition for OpenROAD | the template file holds T238's SITE and tracks; no OpenROAD tracks/SITE LEF is written from it yet (no T238 block yet) |
+| T333 (3.33 um, abutting sky130_fd_sc_hs) | later template, not built |
+
+## Characterization and Liberty (§6, §7)
+
+| item | why not yet |
+|---|---|
+| mismatch runs (tt_mm, ss_mm, ff_mm; 50 samples, seed 1; zero spread without mismatch) | not built: no cell of this release needs a sigma yet (ir_dly4_1 does) |
+| setup, hold, min_pulse_width and clock arcs | not built: no latch or flop yet |
+| ir_razorff_1 shadow hold arc (D against CLKD) | not built |
+| comparison benches on kit cells' own layouts extracted by Magic | not built |
+
+## Sign-off faults (§8)
+
+| item | why not yet |
+|---|---|
+| damaged copy "two inputs of an asymmetric cell swapped" | no asymmetric cell in this release (ir_inv_1 has one input) |
+
+## Fault and timing-error tests (§9)
+
+| item | why not yet |
+|---|---|
+| upset pulse (5 ps / 50 ps, 50 fC) on ir_dlat_1, ir_dff_1, ir_biserff_1; critical charge per latch node | cells not built |
+| C-element hold test on the extracted netlist | ir_c2_1 not built |
+| Razor ERR test (late data, data meeting setup) | ir_razorff_1 not built |
+| short-path rule at ss with 3-sigma mismatch figures; fraction of failing samples | cells and block not built |
+| planted patch: shadow latch clocked by CLK instead of CLKD | ir_razorff_1 not built |
+| planted patch: ir_dly4_1 shortened until the short-path rule breaks | ir_dly4_1 not built |
+
+## Reports (§11)
+
+| item | why not yet |
+|---|---|
+| ir_dly4_1 delay at tt, ss, ff and mismatch sigma beside sky130_fd_sc_hd__dlygate4sd3_1 | ir_dly4_1 not built |
+| ir_dlat_1 beside sky130_fd_sc_hd__dlxtp_1 | ir_dlat_1 not built |
+| C-element hold waveform picture | ir_c2_1 not built |
+| every cell's area, delay and energy beside the nearest kit cell; T238 area ratio to T272 | not built as a report step yet |
