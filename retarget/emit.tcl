@@ -51,8 +51,14 @@ proc ir::draw_row {tpl width cellname kind} {
     }
     # areaid.standardc over the whole cell, devices or not.
     dict lappend hints STDCELL 0 0 $width $H
+    # NPC across the whole cell on the gate-contact row, as the kit's hd cells draw it.
+    if {$kind eq "logic"} {
+        lassign [dict get $tpl npc_band] y1 y2
+        dict lappend hints NPC 0 [u $y1] $width [u $y2]
+    }
+    # Magic keeps a mask-hint property only when its coordinates come as separate words.
     dict for {layer coords} $hints {
-        property MASKHINTS_$layer $coords
+        property MASKHINTS_$layer {*}$coords
     }
     property FIXED_BBOX [list 0 0 $width $H]
     property LEFclass [dict get {logic CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
@@ -92,7 +98,10 @@ proc ir::draw_tap {tpl width} {
     set cx [expr {$width / 2}]
     foreach {diff cont y1 y2 rail} [list psd psc {*}[dict get $tpl tap_ptie] VGND nsd nsc {*}[dict get $tpl tap_ntie] VPWR] {
         set y1 [u $y1]; set y2 [u $y2]
-        paint_rect $diff [list [expr {$cx - 29}] $y1 [expr {$cx + 29}] $y2]
+        # The tie is about as wide as its contact (the kit's isolated-tap enclosure rule asks
+        # for 0.12 um on one pair of sides only), so it keeps 0.135 um or more from the edges.
+        set hw [expr {[tv $tpl tap_tie_w] / 2}]
+        paint_rect $diff [list [expr {$cx - $hw}] $y1 [expr {$cx + $hw}] $y2]
         set cy [expr {($y1 + $y2) / 2}]
         paint_rect $cont [list [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]]
         if {$rail eq "VGND"} {

@@ -4,7 +4,8 @@
 # T272 abuts sky130_fd_sc_hd: its height, SITE, rail, well and implant edges are the kit's
 # (read off the kit's hd cells' GDS: nwell 1.305..2.91 with 0.19 overhang, NSDM -0.19..1.015,
 # PSDM 1.355..2.91, HVTP 1.25..2.72, met1 rails 0.48 tall centred on the edges).
-# T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE.
+# T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE. Its tap bands keep 0.38 um
+# (nsdm.1/psdm.1) corner to corner from the neighbours' NSDM top (0.92) and PSDM bottom (1.23).
 
 namespace eval ir::templates {
     variable T [dict create]
@@ -26,9 +27,11 @@ namespace eval ir::templates {
         nfet            {ybot 0.235 wmax 0.65}
         pfet            {ytop 2.485 wmax 1.00}
         gate_y          1.16
+        npc_band        {0.975 1.345}
         tap_policy      {cell ir_tap distance 14}
         tap_implants    {NSDM -0.19 0.19 PSDM 0.19 0.975 NSDM 1.395 2.53 PSDM 2.53 2.91}
         tap_ptie        {0.33 0.75}
+        tap_tie_w       0.17
         tap_ntie        {1.96 2.38}
         tracks          platform
     }
@@ -50,9 +53,11 @@ namespace eval ir::templates {
         nfet            {ybot 0.235 wmax 0.52}
         pfet            {ytop 2.145 wmax 0.79}
         gate_y          1.03
+        npc_band        {0.845 1.215}
         tap_policy      {cell ir_tap distance 14}
-        tap_implants    {NSDM -0.19 0.19 PSDM 0.19 0.92 NSDM 1.23 2.19 PSDM 2.19 2.57}
-        tap_ptie        {0.33 0.75}
+        tap_implants    {NSDM -0.19 0.19 PSDM 0.19 0.85 NSDM 1.30 2.19 PSDM 2.19 2.57}
+        tap_ptie        {0.315 0.725}
+        tap_tie_w       0.19
         tap_ntie        {1.56 1.98}
         tracks          {li1 {0.23 0.46 0.17 0.34} met1 {0.17 0.34 0.17 0.34}}
     }

@@ -20,6 +20,7 @@ MAG_LAYER = {"li1": "locali", "met1": "metal1"}
 GDS_LAYER = {"li1": (67, 20), "met1": (68, 20)}
 STEP_UM = 0.005   # the kit's manufacturing grid
 MAG_UNIT_UM = 0.005  # magscale 1 2
+SEARCH_UM = 4.0   # more than any row height
 
 
 def main(mag, gds, cell, layer, rule_um):
@@ -42,8 +43,9 @@ def main(mag, gds, cell, layer, rule_um):
         return [i for i, poly in enumerate(shapes) if poly.touches(edge)]
 
     best = None
-    # Facing edges (projection metrics) closer than a generous search distance.
-    for ep in region.space_check(rule * 6, False, kdb.Metrics.Projection).each():
+    # Facing edges (projection metrics) up to a cell height apart: a cell's only met1 may be
+    # its two rails.
+    for ep in region.space_check(int(round(SEARCH_UM / dbu)), False, kdb.Metrics.Projection).each():
         e1, e2 = ep.first, ep.second
         d = ep.distance()
         if d < rule or owner(e1) == owner(e2):   # a notch of one shape is not two shapes
