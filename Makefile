@@ -47,7 +47,7 @@ include $(TOP)/signoff/signoff.mk
 -include $(TOP)/char/char.mk
 -include $(TOP)/block/block.mk
 
-library: cells extract drc
+library: cells extract drc cellgates
 
 # Committed views: the LEF of every cell and template, copied from the build (the LEF gate
 # then holds the committed copy identical to the regenerated one).

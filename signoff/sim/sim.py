@@ -15,11 +15,14 @@ Cells without logic (--mode tap, --mode fill), the stated DC test:
   1. no path between VPWR and VGND: VPWR and VPB at VDD, VGND and VNB at 0 V (DC operating
      point); the current drawn from the VDD sources must stay below DC_LEAK_MAX (1 nA, i.e.
      any path below 1.8 GOhm at tt fails);
-  2. tap only, the ties conduct: with VPWR and VGND held at 0 V by their sources, a current TIE_I (1 mA) is
+  2. tap only, the ties conduct. A tap with VPB and VNB ports: with VPWR and VGND held at
+     0 V by their sources, a current TIE_I (1 mA) is
      forced into VPB with nothing else driving it, and out of VNB likewise; the tie passes if
      V(VPB)-V(VPWR) and V(VGND)-V(VNB) stay below TIE_V_MAX (1 mV, a tie under 1 Ohm) and the
      forced current returns through the VPWR (VGND) source within 1 %. An open tie leaves the
-     node floating and fails (huge voltage, or no solution).
+     node floating and fails (huge voltage, or no solution). A tap with only VPWR and VGND
+     ports: Magic merges a tied nwell (substrate) into VPWR (VGND), and an untied one shows as
+     a node of its own, so the extracted netlist must name no node besides its ports.
 
 Any ngspice output line that reports an error, a model parameter problem or a warning fails
 the corner (no suppression); so does a missing measurement, a missing netlist or model, or a
@@ -264,11 +267,44 @@ def judge_logic(meas, expected, outs, vdd):
     return rows
 
 
+def body_nodes(text, cell):
+    """Every node named by an element line inside .subckt cell (R, C, V, I: first two fields;
+    X: all fields but the last; M: four)."""
+    nodes, inside = set(), False
+    for raw in text.splitlines():
+        t = raw.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt" and len(t) > 1 and t[1] == cell:
+            inside = True
+        elif k.startswith(".ends"):
+            inside = False
+        elif inside:
+            if t[0].startswith("+"):
+                raise SimError("continuation line in the netlist body is not parsed: %r" % raw)
+            c = k[0]
+            if c in "rcvil":
+                nodes.update(t[1:3])
+            elif c == "m":
+                nodes.update(t[1:5])
+            elif c == "x":
+                nodes.update(x for x in t[1:-1] if "=" not in x)
+            else:
+                raise SimError("netlist line not parsed: %r" % raw)
+    return nodes
+
+
 def dc_decks(cell, ports, corner, netlist, mode):
     h, vdd = head(corner, netlist)
-    missing = [n for n in SUPPLIES if n not in ports]
-    if missing:
-        raise SimError("netlist .subckt %s lacks ports %s" % (cell, " ".join(missing)))
+    for n in ("VPWR", "VGND"):
+        if n not in ports:
+            raise SimError("netlist .subckt %s lacks port %s" % (cell, n))
+    hi = [n for n in ("VPWR", "VPB") if n in ports]
+    lo = [n for n in ("VGND", "VNB") if n in ports]
+    other = [n for n in ports if n not in hi + lo]
+    if other:
+        raise SimError("cell without logic has signal ports %s" % " ".join(other))
     x = "Xdut %s %s" % (" ".join(ports), cell)
 
     def op(values):
@@ -277,33 +313,32 @@ def dc_decks(cell, ports, corner, netlist, mode):
         for name, expr in values:
             c += ["let %s = %s" % (name, expr), "print %s" % name]
         return c + [".endc"]
-    decks = {"path": "\n".join([h, "VPWR VPWR 0 %g" % vdd, "VPB VPB 0 %g" % vdd,
-                                "VGND VGND 0 0", "VNB VNB 0 0", x]
-                               + op([("ileak_pwr", "i(VPWR)"), ("ileak_pb", "i(VPB)")])
-                               + [".end\n"])}
-    if mode == "tap":
+    src = ["V%s %s 0 %g" % (n, n, vdd) for n in hi] + ["V%s %s 0 0" % (n, n) for n in lo]
+    leak = " + ".join("i(V%s)" % n for n in hi)
+    decks = {"path": "\n".join([h] + src + [x] + op([("ileak", leak)]) + [".end\n"])}
+    if mode == "tap" and "VPB" in ports and "VNB" in ports:
         # Both supplies at 0 V here: a 1e-12 Ohm short at 1.8 V loses the forced current in
         # round-off. The current must come back through the source of its own supply.
-        decks["tie"] = "\n".join([h, "VPWR VPWR 0 0", "VGND VGND 0 0",
+        decks["tie"] = "\n".join([h, "VVPWR VPWR 0 0", "VVGND VGND 0 0",
                                   "IPB 0 VPB %g" % TIE_I, "INB VNB 0 %g" % TIE_I, x]
                                  + op([("vpb", "v(VPB)"), ("vpwr", "v(VPWR)"), ("vnb", "v(VNB)"),
-                                       ("vgnd", "v(VGND)"), ("ipwr", "i(VPWR)"),
-                                       ("ignd", "i(VGND)")])
+                                       ("vgnd", "v(VGND)"), ("ipwr", "i(VVPWR)"),
+                                       ("ignd", "i(VVGND)")])
                                  + [".end\n"])
     return decks, vdd
 
 
-def judge_dc(meas_by_deck, mode):
+def judge_dc(meas_by_deck, mode, ports=None, nodes=None):
     rows = []
 
     def get(d, k):
         if k not in meas_by_deck.get(d, {}):
             raise SimError("missing measurement %s in %s test" % (k, d))
         return meas_by_deck[d][k]
-    ileak = abs(get("path", "ileak_pwr") + get("path", "ileak_pb"))
+    ileak = abs(get("path", "ileak"))
     rows.append(("no VPWR-VGND path: |I(VDD)| = %.3e A < %.0e A" % (ileak, DC_LEAK_MAX),
                  ileak < DC_LEAK_MAX))
-    if mode == "tap":
+    if mode == "tap" and "tie" in meas_by_deck:
         dvp = get("tie", "vpb") - get("tie", "vpwr")
         dvn = get("tie", "vgnd") - get("tie", "vnb")
         # ngspice: current through a voltage source is positive flowing into its + node.
@@ -316,6 +351,12 @@ def judge_dc(meas_by_deck, mode):
                      abs(ip - TIE_I) <= TIE_I_TOL * TIE_I))
         rows.append(("VNB current returns at VGND: %.4e A of %.0e A" % (-ig, TIE_I),
                      abs(-ig - TIE_I) <= TIE_I_TOL * TIE_I))
+    elif mode == "tap":
+        # A tap with only VPWR and VGND ports: Magic merges a tied well into its supply net;
+        # an untied nwell or substrate shows as a node of its own in the extraction.
+        extra = sorted(set(nodes or ()) - set(ports or ()) - {"0"})
+        rows.append(("ties merged: nodes besides the ports: %s" % (" ".join(extra) or "none"),
+                     nodes is not None and not extra))
     return rows
 
 
@@ -349,7 +390,8 @@ def run_corner(cell, netlist, mode, corner, work, ins=None, outs=None, seq=None,
         else:
             decks, vdd = dc_decks(cell, ports, corner, netlist, mode)
             meas = {name: run_ngspice(d, name, cw) for name, d in decks.items()}
-            rows = judge_dc(meas, mode)
+            nodes = body_nodes(pathlib.Path(netlist).read_text(), cell)
+            rows = judge_dc(meas, mode, ports, nodes)
             for what, ok1 in rows:
                 lines.append("%s %s  %s" % (corner, what, "ok" if ok1 else "FAIL"))
             ok = bool(rows) and all(r[1] for r in rows)

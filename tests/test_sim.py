@@ -1,0 +1,153 @@
+"""Simulation gate (signoff/sim/sim.py; Library specification, §8): the built cells pass at tt and
+ss; the verdict needs every corner; levels are judged at 10 % of VDD on both sides; bad inputs
+and bad ngspice output fail."""
+import pytest
+
+from cellgate_util import BUILD, TOP, gate, need, verdict_line
+
+TEMPLATES = ["t272", "t238"]
+MODES = {"ir_inv_1": "logic", "ir_tap": "tap", "ir_fill_1": "fill"}
+
+
+def sim(tmp_path, cell, netlist, mode=None, verilog=None):
+    args = ["--cell", cell, "--mode", mode or MODES[cell], "--netlist", netlist,
+            "--report", tmp_path / "sim.rpt", "--work", tmp_path / "w"]
+    if verilog is not None:
+        args += ["--verilog", verilog]
+    return gate("sim/sim.py", *args)
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("cell", list(MODES))
+def test_built_cell_passes(tmp_path, cell, t):
+    v = TOP / "cells" / cell / (cell + ".v")
+    rc, text = sim(tmp_path, cell, need(BUILD / t / cell / "pex" / (cell + ".spice")),
+                   verilog=need(v) if MODES[cell] == "logic" else None)
+    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
+    assert "corner tt PASS" in text and "corner ss PASS" in text, text
+
+
+# ---- verdict over corners: a single corner failing fails the gate, in either position
+@pytest.mark.parametrize("bad", ["tt", "ss"])
+def test_single_corner_failing_fails(bad):
+    import sim.sim as S
+    res = {c: (c != bad, []) for c in ("tt", "ss")}
+    assert S.verdict(res) is False
+    assert S.verdict({"tt": (True, []), "ss": (True, [])}) is True
+
+
+@pytest.mark.parametrize("missing", ["tt", "ss"])
+def test_missing_corner_fails(missing):
+    import sim.sim as S
+    res = {c: (True, []) for c in ("tt", "ss") if c != missing}
+    assert S.verdict(res) is False
+
+
+def test_only_ss_level_marginal_fails():
+    """Synthetic per-corner measurements: tt well inside, ss just past 10 % of VDD on the low
+    side and on the high side; the ss corner and the gate fail."""
+    import sim.sim as S
+    exp, outs = [[1], [0]], ["Y"]
+    tt = S.judge_logic({"o0_0": 1.79, "o0_1": 0.01}, exp, outs, 1.80)
+    ss_lo = S.judge_logic({"o0_0": 0.9 * 1.60 - 0.001, "o0_1": 0.0}, exp, outs, 1.60)
+    ss_hi = S.judge_logic({"o0_0": 1.60, "o0_1": 0.1 * 1.60 + 0.001}, exp, outs, 1.60)
+    assert all(r[4] for r in tt)
+    for ss in (ss_lo, ss_hi):
+        assert not all(r[4] for r in ss)
+        res = {"tt": (all(r[4] for r in tt), []), "ss": (all(r[4] for r in ss), [])}
+        assert S.verdict(res) is False
+
+
+def test_level_at_limit_passes():
+    import sim.sim as S
+    rows = S.judge_logic({"o0_0": 0.9 * 1.6, "o0_1": 0.1 * 1.6}, [[1], [0]], ["Y"], 1.6)
+    assert all(r[4] for r in rows)
+
+
+def test_missing_measurement_fails():
+    import sim.sim as S
+    with pytest.raises(S.SimError):
+        S.judge_logic({"o0_0": 1.8}, [[1], [0]], ["Y"], 1.8)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown parameter xyz",
+    "Warning: Model issue on model sky130_fd_pr__nfet_01v8__model.0",
+    "Fatal error: parameter out of range",
+    "Warning: singular matrix:  check node y",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+])
+def test_bad_ngspice_output_fails(line):
+    import sim.sim as S
+    with pytest.raises(S.SimError):
+        S.parse_ngspice("y0 = 1.0\n" + line + "\n")
+
+
+def test_ngspice_nonzero_exit_fails():
+    import sim.sim as S
+    with pytest.raises(S.SimError):
+        S.parse_ngspice("y0 = 1.0\n", rc=1)
+
+
+def test_model_is_evaluated_not_typed(tmp_path):
+    """The expectation comes from the Verilog model: a model with Y = A (wrong for the cell)
+    makes the built inverter fail."""
+    v = need(TOP / "cells/ir_inv_1/ir_inv_1.v").read_text()
+    assert "~A" in v
+    bad = tmp_path / "ir_inv_1.v"
+    bad.write_text(v.replace("~A", "A"))
+    rc, text = sim(tmp_path, "ir_inv_1", need(BUILD / "t272/ir_inv_1/pex/ir_inv_1.spice"),
+                   verilog=bad)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_model"])
+def test_bad_input_fails(tmp_path, damage):
+    good = need(BUILD / "t272/ir_inv_1/pex/ir_inv_1.spice")
+    net, v = tmp_path / "n.spice", need(TOP / "cells/ir_inv_1/ir_inv_1.v")
+    if damage == "missing":
+        net = tmp_path / "absent.spice"
+    elif damage == "empty":
+        net.write_text("")
+    elif damage == "garbled":
+        net.write_text(good.read_text()[: len(good.read_text()) // 3])
+    else:
+        net.write_text(good.read_text())
+        v = tmp_path / "absent.v"
+    rc, text = sim(tmp_path, "ir_inv_1", net, verilog=v)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+
+
+def test_tap_untied_well_fails(tmp_path):
+    """A tap whose nwell is not tied: the well shows as a node of its own."""
+    pex = need(BUILD / "t272/ir_tap/pex/ir_tap.spice").read_text()
+    lines = pex.splitlines()
+    i = max(k for k, l in enumerate(lines) if l.lower().startswith(".ends"))
+    lines.insert(i, "Cfloat VPWR w_floating_well# 0.01f")
+    net = tmp_path / "ir_tap.spice"
+    net.write_text("\n".join(lines) + "\n")
+    rc, text = sim(tmp_path, "ir_tap", net)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+
+
+@pytest.mark.parametrize("cell", ["ir_tap", "ir_fill_1"])
+def test_supply_path_fails(tmp_path, cell):
+    """A 1 MOhm path between VPWR and VGND (far above any tie, far below the bound) fails the
+    no-path test of a cell without logic."""
+    pex = need(BUILD / "t272" / cell / "pex" / (cell + ".spice")).read_text()
+    lines = pex.splitlines()
+    i = max(k for k, l in enumerate(lines) if l.lower().startswith(".ends"))
+    lines.insert(i, "Rleak VPWR VGND 1e6")
+    net = tmp_path / (cell + ".spice")
+    net.write_text("\n".join(lines) + "\n")
+    rc, text = sim(tmp_path, cell, net)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+    assert "no VPWR-VGND path" in text and "FAIL" in text
+
+
+def test_sequence_covers_every_state():
+    import sim.sim as S
+    for n in range(0, 4):
+        seq = S.sequence(n)
+        assert {tuple(s) for s in seq} == {tuple((k >> (n - 1 - i)) & 1 for i in range(n))
+                                           for k in range(2 ** n)}
