@@ -44,10 +44,10 @@ endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(eval $(call cell_rules,$(t),$(c)))))
 
 include $(TOP)/signoff/signoff.mk
--include $(TOP)/char/char.mk
--include $(TOP)/block/block.mk
+include $(TOP)/char/char.mk
+include $(TOP)/block/block.mk
 
-library: cells extract drc cellgates
+library: cells extract drc cellgates liberty-signoff block
 
 # Committed views: the LEF of every cell and template, copied from the build (the LEF gate
 # then holds the committed copy identical to the regenerated one).

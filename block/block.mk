@@ -25,6 +25,7 @@ $(BLOCK_OUT)/synth.rpt: $(TOP)/block/block_inv.v $(TOP)/block/synth.tcl $(TOP)/b
 	$(call BLOCK_STEP,synth)
 
 $(BLOCK_OUT)/pnr.rpt: $(BLOCK_OUT)/synth.rpt $(TOP)/block/pnr.tcl $(TOP)/block/block_config.tcl \
+                      $(TOP)/templates/templates.tcl \
                       $(BLOCK_VIEWS) $(BLOCK_TT_LIB)
 	$(call BLOCK_STEP,pnr)
 

@@ -92,6 +92,8 @@ class Paths:
         self.build = pathlib.Path(build).resolve()
         self.cells_src = pathlib.Path(cells_src).resolve()
         self.out = self.build / "block"
+        # Inputs made by an earlier step; --out moves only the outputs.
+        self.blk = self.build / "block"
         self.char = self.build / TEMPLATE / "char"
 
     def cell(self, c, ext):
@@ -174,7 +176,7 @@ def step_pnr(p, a, rep):
     tracks = need_file(f"{flow}/platforms/sky130hd/make_tracks.tcl", "sky130hd tracks")
     lefs = [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in CELLS]
     lib = need_file(p.lib(read_corners()["tt"][0]), "Liberty at tt")
-    netlist = need_file(a.netlist or p.out / f"{DESIGN}.v", "synthesised netlist")
+    netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
     for f in ("block.def", "block.odb", "pnr_checks.rpt", "route_drc.rpt"):
         (p.out / f).unlink(missing_ok=True)
     r = run(["openroad", "-no_init", "-exit", str(HERE / "pnr.tcl")], p.out / "pnr.log",
@@ -233,7 +235,7 @@ def step_gds(p, a, rep):
     py = os.environ.get("PYTHON_EXE") or sys.executable
     out = p.out / "block.gds"
     out.unlink(missing_ok=True)
-    def_file = need_file(a.def_file or p.out / "block.def", "DEF")
+    def_file = need_file(a.def_file or p.blk / "block.def", "DEF")
     lefs = [str(need_file(f"{flow}/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef", "tech LEF"))]
     lefs += [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in CELLS]
     gds = [str(need_file(p.cell(c, "gds"), f"GDS of {c}")) for c in CELLS]
@@ -247,7 +249,7 @@ def step_gds(p, a, rep):
 
 
 def step_drc_magic(p, a, rep):
-    gds = need_file(a.gds or p.out / "block.gds", "merged GDS")
+    gds = need_file(a.gds or p.blk / "block.gds", "merged GDS")
     raw = p.out / "drc_magic.raw"
     raw.unlink(missing_ok=True)
     r = run(magic_cmd(HERE / "drc_magic.tcl"), p.out / "drc_magic.log",
@@ -299,7 +301,7 @@ KLAYOUT_SECTIONS = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
 
 def step_drc_klayout(p, a, rep):
     need_tool("klayout")
-    gds = need_file(a.gds or p.out / "block.gds", "merged GDS").resolve()
+    gds = need_file(a.gds or p.blk / "block.gds", "merged GDS").resolve()
     deck = need_file(f"{env('PDK_ROOT')}/sky130A/libs.tech/klayout/drc/sky130A_mr.drc", "KLayout deck")
     db = (p.out / "drc_klayout.lyrdb").resolve()  # absolute: a relative one resolves against the GDS folder
     db.unlink(missing_ok=True)
@@ -354,8 +356,8 @@ LVS_FAIL_MARKS = ["Property errors", "property error", "do not match", "Mismatch
 def step_lvs(p, a, rep):
     need_tool("netgen")
     py = os.environ.get("PYTHON_EXE") or sys.executable
-    gds = need_file(a.gds or p.out / "block.gds", "merged GDS")
-    netlist = need_file(a.netlist or p.out / f"{DESIGN}.v", "synthesised netlist")
+    gds = need_file(a.gds or p.blk / "block.gds", "merged GDS")
+    netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
     cdl = [str(need_file(p.cdl(c), f"CDL of {c}")) for c in CELLS]
     sch = p.out / f"{DESIGN}.sch.spice"
     lay = p.out / f"{DESIGN}.ext.spice"
@@ -378,6 +380,9 @@ def step_lvs(p, a, rep):
 
 
 def judge_lvs(out, js, rep):
+    """Unique match of the top cell and of every subcircuit, no property
+    error, equal devices, nets and pins. Details go to the report, a short
+    reason to the verdict."""
     import json
     text = need_file(out, "netgen report").read_text()
     try:
@@ -412,7 +417,8 @@ def judge_lvs(out, js, rep):
         rep.append(f"pins {len(t['pins'][0])}")
     rep.append(f"final {finals[-1] if finals else 'missing'}")
     if errs:
-        raise Fail("; ".join(errs))
+        rep += [f"error {e[:2000]}" for e in errs]
+        raise Fail("; ".join(e[:160] for e in errs[:4]))
 
 
 def step_sta(p, a, rep):
@@ -427,7 +433,7 @@ def step_sta(p, a, rep):
         spef = need_file(a.spef, "SPEF")
     else:
         spef.unlink(missing_ok=True)
-        odb = need_file(p.out / "block.odb", "routed block database")
+        odb = need_file(p.blk / "block.odb", "routed block database")
         r = run(["openroad", "-no_init", "-exit", str(HERE / "rcx.tcl")], p.out / f"rcx_{a.corner}.log",
                 extra_env={"OMP_WAIT_POLICY": "passive", "BLOCK_ODB": str(odb),
                            "BLOCK_CORNER": a.corner, "BLOCK_SPEF": str(spef)})
@@ -436,7 +442,7 @@ def step_sta(p, a, rep):
         need_file(spef, "SPEF")
     lib = need_file(a.lib or p.lib(suffix), f"Liberty {suffix}")
     sdc = need_file(a.sdc or HERE / "block.sdc", "SDC")
-    netlist = need_file(a.netlist or p.out / f"{DESIGN}.v", "synthesised netlist")
+    netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
     log = p.out / f"sta_{a.corner}.log"
     r = run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")], log,
             extra_env={"BLOCK_NETLIST": str(netlist), "BLOCK_TOP": DESIGN, "BLOCK_LIB": str(lib),

@@ -23,7 +23,7 @@ initialize_floorplan -site $::block::site -die_area $::block::die_area \
 source $::env(TRACKS)
 place_pins -hor_layers met3 -ver_layers met2
 
-tapcell -distance $::block::tap_distance -tapcell_master ir_tap
+tapcell -distance $::block::tap_distance -tapcell_master $::block::tap_cell
 
 # Power grid: met1 rails along the rows, met4 straps across them; the block's
 # supply pins lie on met4.

@@ -23,6 +23,13 @@ PLACEHOLDER = re.compile(r"@([A-Z0-9_]+)@")
 BLOCK_TIMEOUT_S = 900
 
 
+# Step limit of a table point (ns): see point_plan. The estimate is low on purpose (a faster
+# output than any of these cells makes), so the step is never coarse on the output edge.
+TRANSITION_FLOOR = 0.004
+TRANSITION_PER_PF = 2.0
+STEP_FLOOR = 0.0002
+
+
 class BenchError(Exception):
     pass
 
@@ -97,9 +104,7 @@ def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=Fal
         raise BenchError(f"{netlist}: a {cell} netlist with no device")
     ins = "".join(fill("input.sp", PIN=p.lower(), PWL=pwl(input_pwl(0, 0, 1, 3, 1, 5))) for p in inputs)
     loads = "".join(fill("load.sp", PIN=p.lower(), CLOAD=si(spec.LOAD_MIN * 1e-12)) for p in outputs)
-    # Physical cells may tie VPB to VPWR and VNB to VGND inside (taps): one source each then.
-    supply = {"VPWR": "n_vpwr", "VGND": "n_vgnd",
-              "VPB": "n_vpwr" if physical else "n_vpb", "VNB": "n_vgnd" if physical else "n_vnb"}
+    supply = {"VPWR": "n_vpwr", "VGND": "n_vgnd", "VPB": "n_vpb", "VNB": "n_vnb"}
     nodes = []
     for p in ports:
         if p in supply:
@@ -112,7 +117,13 @@ def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=Fal
                 TEMP=c["temp"], VDD=c["vdd"], INPUTS=ins.rstrip("\n"), LOADS=loads.rstrip("\n"),
                 PORTS=" ".join(nodes))
     if physical:
-        text = text.replace("vpb n_vpb 0", "* vpb tied to n_vpwr:").replace("vnb n_vnb 0", "* vnb tied to n_vgnd:")
+        # A tap ties VPB to VPWR and VNB to VGND inside (the extraction may show the tie as a
+        # 0 V source); the bias pins are then fed through 1 ohm from the rails, never by a
+        # second source in parallel. No current flows in them at DC but through the ties.
+        text = text.replace(f"vpb n_vpb 0 {c['vdd']}", "rvpb n_vpb n_vpwr 1")
+        text = text.replace("vnb n_vnb 0 0", "rvnb n_vnb n_vgnd 1")
+        if "rvpb" not in text or "rvnb" not in text:
+            raise BenchError("deck.sp: the bias sources are not where the bench expects them")
     pathlib.Path(path).write_text(text)
     (pathlib.Path(path).parent / ".spiceinit").write_text((BENCH / "spiceinit").read_text())
 
@@ -182,7 +193,9 @@ def point_plan(slew, cload):
 
     The hold after each ramp lets the output settle before the next edge; measure.py checks
     that it did (a hold too short fails the point, it never yields a figure). The step limit
-    resolves the fastest ramp and the output edge alike.
+    resolves both the input ramp and the output edge: it is a twentieth of the shorter of the
+    ramp and a low estimate of the output transition (TRANSITION_FLOOR + TRANSITION_PER_PF * C),
+    so the 20/80 % crossings are read between close points.
     """
     ramp = slew * spec.RAMP_PER_SLEW
     hold = 2.0 * ramp + 1.0 + 60.0 * cload
@@ -190,7 +203,7 @@ def point_plan(slew, cload):
     t2 = t1 + ramp + hold
     tend = t2 + ramp + hold         # edge 2 is read until here, just inside the run
     tstop = tend + 0.01
-    tmax = min(ramp / 10.0, 0.02)
+    tmax = max(STEP_FLOOR, min(ramp, TRANSITION_FLOOR + TRANSITION_PER_PF * cload) / 20.0)
     return {"ramp": ramp, "t1": t1, "t2": t2, "tend": tend, "tstop": tstop, "tmax": tmax}
 
 
@@ -219,6 +232,7 @@ def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
                 ALTER_INPUTS="\n".join(alters), CLOAD=si(cload * 1e-12),
                 TSTEP=si(plan["tmax"] * ns), TSTOP=si(plan["tstop"] * ns), TMAX=si(plan["tmax"] * ns),
                 VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns), TEND=si(plan["tend"] * ns),
+                T1E=si((plan["t1"] + plan["ramp"]) * ns), T2E=si((plan["t2"] + plan["ramp"]) * ns),
                 IN1="rise", IN2="fall", OUT1=out_edge1, OUT2=out_edge2,
                 OUT1_A=si(a1), OUT1_B=si(b1), OUT2_A=si(a2), OUT2_B=si(b2))
     return text, plan

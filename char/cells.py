@@ -24,9 +24,15 @@ CELLS = {
         "outputs": {"Y": "(!A)"},
         "arcs": [{"related": "A", "output": "Y", "side": {}}],
     },
-    "ir_tap": {"kind": "physical", "inputs": [], "outputs": {}, "arcs": []},
+    # The tap ties its wells to the rails inside, so it has no VPB or VNB pin.
+    "ir_tap": {"kind": "physical", "inputs": [], "outputs": {}, "arcs": [], "supplies": ("VGND", "VPWR")},
     "ir_fill_1": {"kind": "physical", "inputs": [], "outputs": {}, "arcs": []},
 }
+
+
+def supplies(cell):
+    """The cell's supply pins: sky130_fd_sc_hd's four unless the table names fewer."""
+    return tuple(CELLS[cell].get("supplies", SUPPLY_PINS))
 
 
 class FunctionError(Exception):

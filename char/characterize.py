@@ -35,8 +35,8 @@ import spec  # noqa: E402
 
 TOP = HERE.parent
 # Input pin capacitance (rise and fall) is read at input slew 0.0531329 ns (index 2) with the
-# output loaded by 0.0005 pF (load index 0), integrating the source current from the start of
-# the input ramp until the next edge, when the output has settled (measure.SETTLE_FRACTION).
+# output loaded by 0.0005 pF (load index 0): the charge the input source delivers over the
+# input edge itself (its 0-100 % ramp), divided by VDD (Library specification, §7).
 PINCAP_SLEW_INDEX = 2
 PINCAP_LOAD_INDEX = 0
 
@@ -84,7 +84,7 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
         if not pathlib.Path(f).is_file():
             raise measure.MeasureError(f"missing input {f}")
     ports = bench.read_ports(netlist, cell)
-    want = set(celltable.SUPPLY_PINS) | set(entry["inputs"]) | set(entry["outputs"])
+    want = set(celltable.supplies(cell)) | set(entry["inputs"]) | set(entry["outputs"])
     if set(ports) != want or len(ports) != len(want):
         raise measure.MeasureError(f"{netlist}: ports {ports}, the cell table wants {sorted(want)}")
     area = lef_area(lef, cell)
@@ -100,7 +100,7 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
     bench.write_deck(deck, cell, corner, netlist, ports, entry["inputs"], list(entry["outputs"]), physical)
 
     data = {"cell": cell, "template": template, "corner": corner, "suffix": c["suffix"], "vdd": vdd,
-            "temp": c["temp"], "kind": entry["kind"], "area": area, "netlist": str(netlist)}
+            "temp": c["temp"], "kind": entry["kind"], "area": area}
     sess = bench.Session(deck, run_dir / "ngspice.log")
     try:
         data["leakage"] = run_leakage(sess, cell, entry, vdd, physical)
@@ -115,7 +115,7 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
         f"$PDK_ROOT/{spec.MODEL_LIB}, {c['temp']} C, VDD {vdd} V;",
         "written by char/characterize.py from ngspice on the Magic extraction with parasitics;",
         f"pin capacitance read at input slew {spec.SLEW_AXIS[PINCAP_SLEW_INDEX]} ns and output load "
-        f"{spec.LOAD_MIN} pF over the whole input edge;",
+        f"{spec.LOAD_MIN} pF over the input edge (its 0-100 % ramp);",
         "internal_power = energy from VPWR over the output edge - 1/2 C_load VDD^2 (pJ)"])
     # Write both results only once everything is complete (a failed run leaves none).
     (out_dir / f"{base}.json").write_text(json.dumps(data, indent=1) + "\n")
@@ -181,8 +181,7 @@ def run_arcs(sess, cell, entry, vdd, progress):
     for p in entry["inputs"]:
         if p not in pincap:
             raise measure.MeasureError(f"{cell}: input {p} is the related pin of no arc; no capacitance")
-        # One figure per input: the largest over the arcs it drives (the worst load it presents).
-        inputs[p] = {k: max(x[k] for x in pincap[p]) for k in ("rise_capacitance", "fall_capacitance")}
+        inputs[p] = measure.input_capacitance(pincap[p])
     return inputs, outputs
 
 

@@ -28,7 +28,7 @@ class LibertyError(Exception):
 def num(v, where):
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
         raise LibertyError(f"{where}: {v!r} is not a finite number")
-    v = float(v)
+    v = float(v) + 0.0   # no "-0.0"
     if v == 0.0 or abs(v) >= 1e-4:
         return f"{v:.10f}"
     return f"{v:.6e}"
@@ -168,10 +168,14 @@ def cell_lines(d):
         raise LibertyError(f"{name}: area {area!r}")
     out.append(f"{ind}    area : {num(area, f'{name} area')};")
     out.append(f"{ind}    cell_leakage_power : {num(total, f'{name} cell_leakage_power')};")
+    have = celltable.supplies(name)
     for pg, kind, extra in PG_PINS:
+        if pg not in have:
+            continue
+        if "related_bias_pin" in extra and extra.split('"')[1] not in have:
+            extra = ""
         out += [f'{ind}    pg_pin ("{pg}") {{',
-                f'{ind}        pg_type : "{kind}";',
-                f"{ind}        {extra}",
+                f'{ind}        pg_type : "{kind}";'] + ([f"{ind}        {extra}"] if extra else []) + [
                 f'{ind}        voltage_name : "{pg}";',
                 f"{ind}    }}"]
     if entry["kind"] == "comb":

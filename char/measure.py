@@ -171,6 +171,14 @@ def output_max_capacitance(per_arc):
     return min(per_arc)
 
 
+def input_capacitance(per_arc):
+    """An input's rise and fall capacitance: the largest over the arcs it is related pin of
+    (the worst load it presents to its driver)."""
+    if not per_arc:
+        raise MeasureError("pin capacitance: no arc")
+    return {k: max(x[k] for x in per_arc) for k in ("rise_capacitance", "fall_capacitance")}
+
+
 def load_axis(cmax, n=spec.LOAD_POINTS, cmin=spec.LOAD_MIN):
     """Library specification, §7: n loads geometric from cmin to cmax (pF)."""
     if not cmax > cmin:

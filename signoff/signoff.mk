@@ -1,4 +1,4 @@
 # Sign-off gates (Library specification, §8), one fragment per gate family.
 include $(TOP)/signoff/drc.mk
 include $(TOP)/signoff/lvs.mk
--include $(TOP)/signoff/liberty.mk
+include $(TOP)/signoff/liberty.mk

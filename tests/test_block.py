@@ -181,10 +181,11 @@ def _gds_with_met1_pair(tmp_path, gap_um):
     return out
 
 
-@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout"])
-def test_drc_fails_on_spacing_just_below_the_rule(tmp_path, step):
-    v = assert_fails(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.135))
-    assert "1 " in v or "DRC errors" in v
+@pytest.mark.parametrize("step,rule", [("drc-magic", "(met1.2)"), ("drc-klayout", "m1.2")])
+def test_drc_fails_on_spacing_just_below_the_rule(tmp_path, step, rule):
+    assert_fails(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.135))
+    rpt = (tmp_path / "out" / f"{step.replace('-', '_')}.rpt").read_text()
+    assert any(l.startswith("rule ") and l.endswith(rule) for l in rpt.splitlines()), rpt
 
 
 @pytest.mark.parametrize("step", ["drc-magic", "drc-klayout"])
@@ -365,3 +366,16 @@ def test_summary_fails_on_one_failed_or_missing_report(tmp_path):
         rc, _ = gate("--out", out, "summary")
         assert rc != 0, n
         (out / f"{n}.rpt").write_text("x\nverdict: PASS\n")
+
+
+def _spef_total_cap(path):
+    caps = [float(l.split()[2]) for l in need(path).read_text().splitlines() if l.startswith("*D_NET")]
+    assert caps, f"no *D_NET in {path}"
+    return sum(caps)
+
+
+def test_spef_follows_the_corner_rc_rules():
+    # Library specification, §6: ss with the max rules, ff with the min rules,
+    # so the block's wire capacitance orders ss > tt > ff.
+    c = {k: _spef_total_cap(OUT / f"block_{k}.spef") for k in SPEC_CORNERS}
+    assert c["ss"] > c["tt"] > c["ff"], c

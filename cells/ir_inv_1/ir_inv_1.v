@@ -16,7 +16,8 @@ module ir_inv_1 (
     assign Y = ~A;
 `ifndef FUNCTIONAL
     specify
-        (A => Y) = (0.0, 0.0);
+        // delays: cell_rise, cell_fall at input slew index 0 (0.01 ns), load index 0 (0.0005 pF) of ir_inv_1__tt_025C_1v80.lib (ir_t272_ir_inv_1__tt_025C_1v80)
+        (A => Y) = (0.0164792, 0.0139496);
     endspecify
 `endif
 endmodule

@@ -1,5 +1,6 @@
 * One table point of a combinational arc: the related input @REL@ makes edge 1 (at T1) and
 * edge 2 (at T2), output @OUT@ answers each; every figure is read inside its own edge window.
+* The input charge is read over the input edge itself (T1..T1E, T2..T2E), Library specification, §7.
 @ALTER_INPUTS@
 alter c_@OUT@ @CLOAD@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
@@ -9,8 +10,8 @@ meas tran s1 trig v(n_@OUT@) val=@OUT1_A@ td=@T1@ @OUT1@=1 targ v(n_@OUT@) val=@
 meas tran s2 trig v(n_@OUT@) val=@OUT2_A@ td=@T2@ @OUT2@=1 targ v(n_@OUT@) val=@OUT2_B@ td=@T2@ @OUT2@=1
 meas tran q1 integ i(vpwr) from=@T1@ to=@T2@
 meas tran q2 integ i(vpwr) from=@T2@ to=@TEND@
-meas tran qin1 integ i(v_@REL@) from=@T1@ to=@T2@
-meas tran qin2 integ i(v_@REL@) from=@T2@ to=@TEND@
+meas tran qin1 integ i(v_@REL@) from=@T1@ to=@T1E@
+meas tran qin2 integ i(v_@REL@) from=@T2@ to=@T2E@
 meas tran v0 find v(n_@OUT@) at=@T1@
 meas tran v1 find v(n_@OUT@) at=@T2@
 meas tran v2 find v(n_@OUT@) at=@TEND@

@@ -5,6 +5,8 @@
 .include "@NETLIST@"
 .temp @TEMP@
 .option noinit
+* A junction gmin of 1e-12 S would leak as much as the devices themselves at 1.8 V.
+.option gmin=1e-18
 vpwr n_vpwr 0 @VDD@
 vpb n_vpb 0 @VDD@
 vgnd n_vgnd 0 0

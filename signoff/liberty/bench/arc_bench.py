@@ -117,7 +117,9 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
         raise BenchError(f"{netlist}: missing or empty")
     ports = read_subckt(netlist, cell)
     inputs = [p for p in ports if p not in SUPPLY_HIGH + SUPPLY_LOW and p != out_pin]
-    for s in SUPPLY_HIGH + SUPPLY_LOW:
+    # VPWR and VGND are every cell's; VPB and VNB are absent where the cell ties its wells
+    # to the rails inside (ir_tap).
+    for s in ("VPWR", "VGND"):
         if s not in ports:
             raise BenchError(f"{cell}: port {s} missing from the netlist")
     if points and (in_pin not in ports or out_pin not in ports):
@@ -188,7 +190,8 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
                     f"meas tran {m}t80 when v(y{k})={hi} td={td:.6e} cross=1",
                     f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={td + ramp:.6e}",
                     f"meas tran {m}qvp integ i(Vpwr{k}) from={td:.6e} to={te:.6e}",
-                    f"meas tran {m}iin find i(Vin{k}) at={te:.6e}",
+                    # just before the next edge starts (at te the next ramp begins)
+                    f"meas tran {m}iin find i(Vin{k}) at={te - 20e-12:.6e}",
                 ]
     ctl += [".endc", ".end"]
     deck = "\n".join(lines + ctl) + "\n"

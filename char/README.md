@@ -1,0 +1,27 @@
+# char/ — characterization (Library specification, §7)
+
+Benches, measurement and Liberty writing are kept apart:
+
+| file | what it does |
+|---|---|
+| `spec.py` | the figures taken from the specification: corners (§6), slew axis, load axis rule, thresholds, max_transition (§7) |
+| `cells.py` | the cell-function table: kind, pins, Liberty function, arcs (related pin, output, side-input values); a new combinational cell is a new entry here |
+| `bench/` | SPICE: the deck (`deck.sp`, `input.sp`, `load.sp`), the command blocks of one table point (`arc_point.cmd`) and one static state (`leak_state.cmd`), the session's `.spiceinit` |
+| `bench.py` | fills the templates and drives one `ngspice -p` session per cell and corner (models loaded once, every point sent to it) |
+| `logcheck.py` | reads every ngspice answer; a model parameter error, any error, failed measurement or unknown warning fails the run |
+| `measure.py` | ngspice answers to figures (delay, transition, internal energy, pin capacitance, leakage), max_capacitance by bisection (by count), the load axis, every worst/least/greatest selection |
+| `liberty.py` | Liberty text from the measured data (one cell, or `merge` for a template and corner); refuses incomplete or non-finite data |
+| `characterize.py` | the driver: one cell, template, corner |
+| `verilog_delays.py` | writes the Verilog model's specify delays from the committed T272 tt Liberty (`--check` compares) |
+| `libread.py` | a small Liberty reader for the scripts above and the tests |
+| `char.mk` | make rules: `char`, `char-commit`, `verilog-delays`, `verilog-delays-check` |
+
+Stated choices (each also written in the library's header comment):
+- input slew is the 20–80 % time, so the source ramp (0–100 %) lasts slew / 0.6;
+- pin capacitance: charge delivered by the input source from the start of its ramp until the
+  output has settled, / VDD, at input slew 0.0531329 ns and output load 0.0005 pF;
+- internal_power of an output edge: energy from VPWR over the edge window minus ½·C·VDD², in pJ;
+- leakage: VPWR current × VDD (VPB has its own source, so well currents are not counted), nW;
+- max_capacitance: bisection in log(C), 12 halvings after bracketing by doubling, at input slew
+  1.5 ns, on the slower of the two output transitions; the table corner must then show 1.5 ns;
+- ir_tap and ir_fill_1: area, leakage and power pins only (as the kit's decap cells).
