@@ -215,7 +215,7 @@ def test_parse_rejects_garbled(text):
 
 
 def test_parse_planted_failed_measure_log():
-    text = (cu.CASES / "failed_measure.log").read_text()
+    text = (cu.CASES / "failed_measure.ngspice.txt").read_text()
     with pytest.raises(measure.MeasureError):
         measure.parse_record(text, "A_Y_s0l0", measure.ARC_KEYS)
     with pytest.raises(logcheck.SimulationError):
@@ -240,7 +240,7 @@ def test_load_axis_rejects_small(cmax):
 # ---------------------------------------------------------------- model-parameter error detector
 
 def test_planted_model_parameter_error_fails():
-    text = (cu.CASES / "model_param_error.log").read_text()
+    text = (cu.CASES / "model_param_error.ngspice.txt").read_text()
     errs = logcheck.model_errors(text)
     assert any("Checking parameters for BSIM" in e for e in errs)
     with pytest.raises(logcheck.SimulationError, match="model parameter error"):
@@ -248,14 +248,14 @@ def test_planted_model_parameter_error_fails():
 
 
 def test_model_warning_alone_still_fails():
-    text = "\n".join(l for l in (cu.CASES / "model_param_error.log").read_text().splitlines()
+    text = "\n".join(l for l in (cu.CASES / "model_param_error.ngspice.txt").read_text().splitlines()
                      if "Checking parameters" not in l)
     with pytest.raises(logcheck.SimulationError):
         logcheck.check(text, "planted")
 
 
 def test_clean_load_log_passes():
-    text = (cu.CASES / "clean_load.log").read_text()
+    text = (cu.CASES / "clean_load.ngspice.txt").read_text()
     assert logcheck.problems(text) == []
     logcheck.check(text, "clean")
 

@@ -15,6 +15,10 @@ with the `klayout` module:
 
        bash setup.sh && make -j$(nproc) library
 
+   It runs every sign-off gate of the *Library specification*, §8; make stops with an error
+   while a gate misses, and `UNMET.md` names every figure not met (today: the XOR of the
+   T272 tap and filler against the kit's rails-only cells).
+
 2. Run the tests (builds what is missing first; the last line is `N passed, N failed`):
 
        make test
