@@ -24,6 +24,9 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from verdict import close_report  # noqa: E402
+
 # LEF layer -> GDS (layer, datatype) of the drawn shapes (sky130A).
 DRAWN = {"nwell": (64, 20), "tap": (65, 44), "licon": (66, 44), "li1": (67, 20),
          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20)}
@@ -242,12 +245,7 @@ def main(argv=None):
         lines.append("ERROR cannot read LEF or GDS: %s" % e)
     lines.append("pins     %s" % ("PASS" if ok_pins else "FAIL"))
     v = ok_id and ok_pins
-    lines.append("VERDICT: %s" % ("PASS" if v else "FAIL"))
-    rpt = pathlib.Path(a.report)
-    rpt.parent.mkdir(parents=True, exist_ok=True)
-    rpt.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0 if v else 1
+    return close_report(a.report, lines, v)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from verdict import close_report  # noqa: E402
+
 HERE = pathlib.Path(__file__).resolve().parent
 SETUP = HERE / "setup.tcl"
 WRAP = "ir_lvs_wrap"
@@ -218,14 +221,9 @@ def main(argv=None):
     except (LvsError, OSError) as e:
         lines.append("ERROR    %s" % e)
         verdict = False
-    lines.append("VERDICT: %s" % ("PASS" if verdict else "FAIL"))
-    rpt = pathlib.Path(a.report)
-    rpt.parent.mkdir(parents=True, exist_ok=True)
-    rpt.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
     if tmp:
         tmp.cleanup()
-    return 0 if verdict else 1
+    return close_report(a.report, lines, verdict)
 
 
 if __name__ == "__main__":

@@ -39,6 +39,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from verdict import close_report  # noqa: E402
+
 # Library specification, §6 (model section, temperature, VDD) and §8 (gate corners tt, ss).
 CORNERS = {"tt": ("tt", 25.0, 1.80), "ss": ("ss", 100.0, 1.60), "ff": ("ff", -40.0, 1.95)}
 GATE_CORNERS = ("tt", "ss")
@@ -447,14 +450,9 @@ def main(argv=None):
     except (SimError, OSError) as e:
         lines.append("ERROR %s" % e)
     v = verdict(results)
-    lines.append("VERDICT: %s" % ("PASS" if v else "FAIL"))
-    rpt = pathlib.Path(a.report)
-    rpt.parent.mkdir(parents=True, exist_ok=True)
-    rpt.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
     if tmp:
         tmp.cleanup()
-    return 0 if v else 1
+    return close_report(a.report, lines, v)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,9 @@ import os
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from verdict import close_report  # noqa: E402
+
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "met1": (68, 20)}
 BOUNDARY = [(235, 4), (236, 0)]  # Magic writes 235/4; the kit GDS has prBoundary 236/0
 KIT_PREFIX = "sky130_fd_sc_hd__"
@@ -128,12 +131,7 @@ def main(argv=None):
         v = len(rows) > 0 and not eq
     except XorError as e:
         lines.append("ERROR %s" % e)
-    lines.append("VERDICT: %s" % ("PASS" if v else "FAIL"))
-    rpt = pathlib.Path(a.report)
-    rpt.parent.mkdir(parents=True, exist_ok=True)
-    rpt.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    return 0 if v else 1
+    return close_report(a.report, lines, v)
 
 
 if __name__ == "__main__":
