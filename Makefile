@@ -24,7 +24,7 @@ LOGIC_CELLS := ir_inv_1
 TEMPLATES  := t272 t238
 CORNERS    := tt ss ff
 
-.PHONY: all library cells extract views test clean
+.PHONY: all library central cells extract views test clean
 all: library
 
 cells: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/$(c).gds))
@@ -55,11 +55,21 @@ views: cells
 	for t in $(TEMPLATES); do for c in $(CELLS); do \
 	  mkdir -p $(TOP)/cells/$$c/$$t; cp $(BUILD)/$$t/$$c/$$c.lef $(TOP)/cells/$$c/$$t/$$c.lef; done; done
 
+# The central cell's gates on their own (Library specification, §8, order in CI).
+CENTRAL := ir_inv_1
+central: $(foreach t,$(TEMPLATES),$(foreach c,$(CENTRAL),\
+           $(foreach g,lvs sim lef xor,$(BUILD)/$(t)/$(c)/$(g).ok) \
+           $(BUILD)/$(t)/arrays/sandwich_$(c).magic_drc.ok $(BUILD)/$(t)/arrays/sandwich_$(c).klayout_drc.ok \
+           $(foreach k,$(CORNERS),$(BUILD)/$(t)/$(c)/liberty_arc_$(k).rpt)))
+
 # The tests read what `make library` built and run every gate on damaged copies. The library
-# is built first with -k, so that one gate's miss still lets every other gate report; each
-# gate's verdict is itself a test, so a miss fails the run.
+# is built first (central cell, then the routed block, then the rest) with -k, so that one
+# gate's miss still lets every other gate report; each gate's verdict is itself a test, so a
+# miss fails the run.
 NPROC ?= $(shell nproc)
 test:
+	-$(MAKE) -k -j$(NPROC) central
+	-$(MAKE) -k -j$(NPROC) block
 	-$(MAKE) -k -j$(NPROC) library
 	$(PYTHON_EXE) -m pytest -q -p no:cacheprovider -n $(NPROC) --junitxml=$(BUILD)/tests.xml tests > $(BUILD)/tests.txt 2>&1 || true
 	tail -n 30 $(BUILD)/tests.txt
