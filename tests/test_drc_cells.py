@@ -26,7 +26,9 @@ def layouts(t):
 @pytest.mark.parametrize("t,name", [(t, n) for t in TEMPLATES for n in layouts(t)])
 def test_built_layout_passes_both_decks(t, name):
     d = BUILD / t / "arrays"
-    inputs = [BUILD / t / c / f"{c}.mag" for c in CELLS]
+    # A sandwich covers its cell and ir_tap; an array covers every cell.
+    covered = [name[len("sandwich_"):], "ir_tap"] if name.startswith("sandwich_") else CELLS
+    inputs = [BUILD / t / c / f"{c}.mag" for c in covered]
     for f in inputs:
         assert f.is_file(), f"missing built cell {f} (run make library)"
     mrep = d / f"{name}.magic_drc.rpt"
