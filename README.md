@@ -13,11 +13,12 @@ with the `klayout` module:
 
 1. Set up, then build and sign off the library (the main job):
 
-       bash setup.sh && make -j$(nproc) library
+       bash setup.sh && make -k -j$(nproc) library
 
-   It runs every sign-off gate of the *Library specification*, §8; make stops with an error
-   while a gate misses, and `UNMET.md` names every figure not met (today: the XOR of the
-   T272 tap and filler against the kit's rails-only cells).
+   It runs every sign-off gate of the *Library specification*, §8 (`-k`: every gate runs even
+   after one misses); make ends with an error while a gate misses, and `UNMET.md` names every
+   figure not met (today: the XOR of the T272 tap and filler against the kit's rails-only
+   cells).
 
 2. Run the tests (builds what is missing first; the last line is `N passed, N failed`):
 
