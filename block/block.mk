@@ -32,14 +32,14 @@ $(BLOCK_OUT)/pnr.rpt: $(BLOCK_OUT)/synth.rpt $(TOP)/block/pnr.tcl $(TOP)/block/b
 $(BLOCK_OUT)/gds.rpt: $(BLOCK_OUT)/pnr.rpt $(TOP)/block/def2gds.py $(BLOCK_VIEWS)
 	$(call BLOCK_STEP,gds)
 
-$(BLOCK_OUT)/drc_magic.rpt: $(BLOCK_OUT)/gds.rpt $(TOP)/block/drc_magic.tcl
+$(BLOCK_OUT)/drc_magic.rpt: $(BLOCK_OUT)/gds.rpt $(TOP)/signoff/drc/drcgate.py $(TOP)/signoff/drc/drc_magic.tcl
 	$(call BLOCK_STEP,drc-magic)
 
 $(BLOCK_OUT)/drc_klayout.rpt: $(BLOCK_OUT)/gds.rpt
 	$(call BLOCK_STEP,drc-klayout)
 
 $(BLOCK_OUT)/lvs.rpt: $(BLOCK_OUT)/gds.rpt $(TOP)/block/extract.tcl $(TOP)/block/v2spice.py \
-                      $(TOP)/block/lvs_setup.tcl $(BLOCK_CDL)
+                      $(TOP)/signoff/lvs/setup.tcl $(BLOCK_CDL)
 	$(call BLOCK_STEP,lvs)
 
 $(BLOCK_OUT)/sta_%.rpt: $(BLOCK_OUT)/pnr.rpt $(TOP)/block/sta.tcl $(TOP)/block/rcx.tcl \

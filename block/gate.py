@@ -248,49 +248,34 @@ def step_gds(p, a, rep):
     rep.append(r.stdout.strip())
 
 
+# The block's DRC runs the library's DRC gate (signoff/drc/drcgate.py) on the merged GDS; this
+# file only adds what is the block's own: the upper metal categories it must see run.
+sys.path.insert(0, str(TOP / "signoff" / "drc"))
+import drcgate  # noqa: E402
+
+
 def step_drc_magic(p, a, rep):
     gds = need_file(a.gds or p.blk / "block.gds", "merged GDS")
-    raw = p.out / "drc_magic.raw"
-    raw.unlink(missing_ok=True)
-    r = run(magic_cmd(HERE / "drc_magic.tcl"), p.out / "drc_magic.log",
-            extra_env={"BLOCK_GDS": str(gds), "BLOCK_TOP": DESIGN, "BLOCK_RAW": str(raw)})
-    if r.returncode != 0:
-        raise Fail(f"magic exited {r.returncode}")
-    judge_drc_magic(raw, rep)
+    detail = p.out / "drc_magic.magic_drc.rpt"
+    detail.unlink(missing_ok=True)
+    drcgate.main(["magic", str(gds), DESIGN, str(detail)])
+    judge_drc_magic(detail, rep)
 
 
-def judge_drc_magic(raw, rep):
-    if not raw.exists():
-        raise Fail("Magic wrote no DRC result (script error?)")
-    lines = raw.read_text().splitlines()
-    total, rules, done, bbox = None, [], False, None
-    for line in lines:
-        f = line.split(None, 2)
-        if f and f[0] == "bbox" and len(f) >= 2:
-            bbox = line
-        elif f and f[0] == "rule" and len(f) == 3 and f[1].isdigit():
-            rules.append((int(f[1]), f[2]))
-        elif f and f[0] == "total" and len(f) == 2 and f[1].isdigit():
-            total = int(f[1])
-        elif line == "done":
-            done = True
-        elif f and f[0] == "error":
-            raise Fail(f"Magic: {line}")
-        else:
-            raise Fail(f"{raw}: cannot parse {line!r}")
-    if not done or total is None or bbox is None:
-        raise Fail("Magic DRC did not finish")
-    if total != sum(n for n, _ in rules):
-        raise Fail(f"Magic DRC total {total} differs from the sum over rules")
-    rep.append(bbox)
-    rep += [f"rule {n} {w}" for n, w in rules]
+def judge_drc_magic(detail, rep):
+    """Read the library gate's Magic report (drc(full), counted with `drc listall why`)."""
+    try:
+        total, rules = drcgate.read_magic_report(detail, DESIGN)
+    except drcgate.GateError as e:
+        raise Fail(f"Magic DRC: {e}")
+    rep += [f"rule {n} {w}" for w, n in sorted(rules.items())]
     rep.append(f"errors {total}")
     if total != 0:
         raise Fail(f"{total} Magic DRC errors")
 
 
 # Categories that show each rule group ran (Library specification, §8: "the
-# report shows the rule categories were run").
+# report shows the rule categories were run"), up to the block's met4 power grid.
 KLAYOUT_GROUPS = {
     "FEOL": ["nwell.1", "difftap.1", "poly.1a", "licon.1", "nsdm.1", "psdm.1"],
     "BEOL": ["li.1", "ct.1", "m1.1", "via.1a", "m2.1", "via2.1a", "m3.1", "via3.1", "m4.1"],
@@ -300,44 +285,30 @@ KLAYOUT_SECTIONS = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
 
 
 def step_drc_klayout(p, a, rep):
-    need_tool("klayout")
     gds = need_file(a.gds or p.blk / "block.gds", "merged GDS").resolve()
-    deck = need_file(f"{env('PDK_ROOT')}/sky130A/libs.tech/klayout/drc/sky130A_mr.drc", "KLayout deck")
-    db = (p.out / "drc_klayout.lyrdb").resolve()  # absolute: a relative one resolves against the GDS folder
-    db.unlink(missing_ok=True)
-    log = p.out / "drc_klayout.log"
-    r = run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={DESIGN}",
-             "-rd", f"report={db}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
-             "-rd", "thr=1"], log)
-    if r.returncode != 0:
-        raise Fail(f"klayout exited {r.returncode}: {r.stderr.strip()[-300:]}")
-    judge_drc_klayout(db, log, rep)
+    base = (p.out / "drc_klayout").resolve()
+    drcgate.main(["klayout", str(gds), DESIGN, str(base), "--threads", "1"])
+    judge_drc_klayout(base.with_name("drc_klayout.klayout_drc.lyrdb"),
+                      base.with_name("drc_klayout.klayout_drc.log"), rep)
 
 
 def judge_drc_klayout(db, log, rep):
-    if not db.exists():
-        raise Fail("KLayout wrote no report database")
+    """Read the kit deck's report with the library gate's reader, then the block's own groups."""
     try:
-        root = ET.parse(db).getroot()
-    except ET.ParseError as e:
-        raise Fail(f"{db}: cannot parse: {e}")
-    top = root.findtext("top-cell")
-    if top != DESIGN:
-        raise Fail(f"{db}: top cell {top!r}, expected {DESIGN}")
-    cats = {c.findtext("name") for c in root.iter("category")}
+        items, cats = drcgate.read_lyrdb(db, DESIGN)
+    except drcgate.GateError as e:
+        raise Fail(f"KLayout DRC: {e}")
+    if not pathlib.Path(log).exists():
+        raise Fail(f"no KLayout log {log}")
     logtext = pathlib.Path(log).read_text()
     errs = []
     for g, names in KLAYOUT_GROUPS.items():
         miss = [n for n in names if n not in cats]
         if miss:
             errs.append(f"{g} categories not run: {miss}")
-    for s in KLAYOUT_SECTIONS:
-        if s not in logtext:
-            errs.append(f"log has no {s!r}")
-    items = {}
-    for it in root.iter("item"):
-        c = (it.findtext("category") or "?").strip("'")
-        items[c] = items.get(c, 0) + 1
+    for sec in KLAYOUT_SECTIONS:
+        if sec not in logtext:
+            errs.append(f"log has no {sec!r}")
     rep.append(f"categories {len(cats)}")
     rep += [f"rule {n} {c}" for c, n in sorted(items.items())]
     total = sum(items.values())
@@ -372,7 +343,7 @@ def step_lvs(p, a, rep):
     if r.returncode != 0 or "extract.tcl: done" not in r.stdout:
         raise Fail(f"Magic extraction did not finish (exit {r.returncode})")
     need_file(lay, "extracted netlist")
-    r = run(["netgen", "-batch", "lvs", f"{lay} {DESIGN}", f"{sch} {DESIGN}", str(HERE / "lvs_setup.tcl"),
+    r = run(["netgen", "-batch", "lvs", f"{lay} {DESIGN}", f"{sch} {DESIGN}", str(TOP / "signoff" / "lvs" / "setup.tcl"),
              str(p.out / "lvs.out"), "-json"], p.out / "lvs.log", cwd=p.out)
     if r.returncode != 0:
         raise Fail(f"netgen exited {r.returncode}")

@@ -299,13 +299,15 @@ def test_worst_slack_is_the_least_in_either_order():
 
 def test_magic_judge(tmp_path):
     raw = tmp_path / "raw"
-    raw.write_text("bbox 0 0 1 1\ntotal 0\ndone\n")
+    head = "magic_drc style drc(full) top block_inv layout block.gds\n"
+    tail = "limit 0\nverdict PASS\ncomplete\n"
+    raw.write_text(head + "total 0\n" + tail)
     G.judge_drc_magic(raw, [])
-    for bad in ["bbox 0 0 1 1\ntotal 0\n",                                  # unfinished
-                "bbox 0 0 1 1\nrule 1 Metal1 spacing < 0.14um (met1.2)\ntotal 1\ndone\n",
-                "bbox 0 0 1 1\nrule 1 Metal1 spacing\ntotal 0\ndone\n",    # total disagrees
-                "error: no cell block_inv\n",
-                "bbox 0 0 1 1\ntotal 0\nsomething else\ndone\n"]:
+    for bad in [head + "total 0\nlimit 0\nverdict PASS\n",                       # unfinished
+                head + "rule 1 Metal1 spacing < 0.14um (met1.2)\ntotal 1\nlimit 0\nverdict FAIL\ncomplete\n",
+                head + "rule 1 Metal1 spacing\ntotal 0\n" + tail,                # total disagrees
+                "magic_drc style drc(full) top other layout block.gds\ntotal 0\n" + tail,
+                head + "total 0\nsomething else\n" + tail]:
         raw.write_text(bad)
         with pytest.raises(G.Fail):
             G.judge_drc_magic(raw, [])
@@ -316,8 +318,8 @@ def test_magic_judge(tmp_path):
 
 def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path):
     # The deck run with FEOL off reports no FEOL category: that run checked nothing of it.
-    db = need(OUT / "drc_klayout.lyrdb")
-    log = need(OUT / "drc_klayout.log")
+    db = need(OUT / "drc_klayout.klayout_drc.lyrdb")
+    log = need(OUT / "drc_klayout.klayout_drc.log")
     G.judge_drc_klayout(db, log, [])
     for group, names in G.KLAYOUT_GROUPS.items():
         text = db.read_text()
@@ -330,9 +332,9 @@ def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path):
 
 
 def test_klayout_judge_fails_on_garbled_report(tmp_path):
-    bad = _truncated(OUT / "drc_klayout.lyrdb", tmp_path / "bad.lyrdb")
+    bad = _truncated(OUT / "drc_klayout.klayout_drc.lyrdb", tmp_path / "bad.lyrdb")
     with pytest.raises(G.Fail):
-        G.judge_drc_klayout(bad, need(OUT / "drc_klayout.log"), [])
+        G.judge_drc_klayout(bad, need(OUT / "drc_klayout.klayout_drc.log"), [])
 
 
 def test_lvs_judge_fails_on_property_errors(tmp_path):
