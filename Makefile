@@ -18,13 +18,26 @@ NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 KIT_HD     := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
 export PDK_ROOT PDK PYTHON_EXE FLOW_HOME
 
-# The cells of this release, central cells first (Library specification, §8, order in CI).
-CELLS      := ir_inv_1 ir_tap ir_fill_1
-LOGIC_CELLS := ir_inv_1
-TEMPLATES  := t272 t238
-CORNERS    := tt ss ff
+# The one list of cells, templates and corners (library.tcl), read here, by the
+# characterizer, the gates, the block and the tests (Library specification, §5, §4, §6).
+LIST        := $(TOP)/library.tcl
+list_names   = $(shell awk '$$1 == "$(1)" {print $$2}' $(LIST))
+CELLS       := $(call list_names,cell)
+TEMPLATES   := $(call list_names,template)
+CORNERS     := $(call list_names,corner)
+# Central cells first in CI (Library specification, §8, order in CI).
+CENTRAL     := $(shell awk '$$1 == "cell" && $$3 == "central" {print $$2}' $(LIST))
+ifeq ($(and $(CELLS),$(TEMPLATES),$(CORNERS)),)
+$(error $(LIST) names no cell, template or corner)
+endif
+# Liberty name suffix of each corner: SUFFIX_tt, SUFFIX_ss, ...
+$(foreach k,$(CORNERS),$(eval SUFFIX_$(k) := $(shell awk '$$1 == "corner" && $$2 == "$(k)" {print $$6}' $(LIST))))
+# A cell's kind is its description's (`cell NAME -kind K`; logic when not given).
+cell_kind    = $(or $(shell awk '$$1 == "cell" {for (i = 3; i < NF; i++) if ($$i == "-kind") print $$(i+1)}' $(TOP)/cells/$(1)/$(1).tcl),logic)
+LOGIC_CELLS := $(strip $(foreach c,$(CELLS),$(if $(filter logic,$(call cell_kind,$(c))),$(c))))
+TAP_CELL    := $(firstword $(foreach c,$(CELLS),$(if $(filter tap,$(call cell_kind,$(c))),$(c))))
 
-.PHONY: all library central cells extract views test clean
+.PHONY: all library central cells extract views test clean list-verdicts
 all: library
 
 cells: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/$(c).gds))
@@ -49,18 +62,22 @@ include $(TOP)/block/block.mk
 
 library: cells extract drc cellgates liberty-signoff block
 
+# Every verdict report the main job writes; each gate fragment adds its own to VERDICTS.
+# tests/test_verdicts.py reads each of them and holds this list equal to its own.
+list-verdicts:
+	@printf '%s\n' $(sort $(VERDICTS))
+
 # Committed views: the LEF of every cell and template, copied from the build (the LEF gate
 # then holds the committed copy identical to the regenerated one).
 views: cells
 	for t in $(TEMPLATES); do for c in $(CELLS); do \
 	  mkdir -p $(TOP)/cells/$$c/$$t; cp $(BUILD)/$$t/$$c/$$c.lef $(TOP)/cells/$$c/$$t/$$c.lef; done; done
 
-# The central cell's gates on their own (Library specification, §8, order in CI).
-CENTRAL := ir_inv_1
+# The central cells' gates on their own (Library specification, §8, order in CI).
 central: $(foreach t,$(TEMPLATES),$(foreach c,$(CENTRAL),\
            $(foreach g,lvs sim lef xor,$(BUILD)/$(t)/$(c)/$(g).ok) \
            $(BUILD)/$(t)/arrays/sandwich_$(c).magic_drc.ok $(BUILD)/$(t)/arrays/sandwich_$(c).klayout_drc.ok \
-           $(foreach k,$(CORNERS),$(BUILD)/$(t)/$(c)/liberty_arc_$(k).rpt)))
+           $(foreach k,$(CORNERS),$(foreach g,$(LIB_CASE_GATES),$(BUILD)/$(t)/$(c)/liberty_$(g)_$(k).rpt.ok))))
 
 # The tests read what `make library` built and run every gate on damaged copies. The library
 # is built first (central cell, then the routed block, then the rest) with -k, so that one

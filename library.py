@@ -82,3 +82,15 @@ def kind(cell, top=TOP):
         raise ListError(f"{description(cell, top)}: no `cell {cell}` line")
     k = re.search(r"-kind\s+(\w+)", m.group(2))
     return k.group(1) if k else "logic"
+
+
+def pins(cell, top=TOP):
+    """{pin: (direction, use)} in the description's order, from its `pin NAME DIR USE` lines."""
+    out = {}
+    for m in re.finditer(r"^\s*pin\s+(\S+)\s+(\S+)\s+(\S+)\s*$", description(cell, top).read_text(), re.M):
+        if m.group(1) in out:
+            raise ListError(f"{description(cell, top)}: pin {m.group(1)} given twice")
+        out[m.group(1)] = (m.group(2), m.group(3))
+    if not out:
+        raise ListError(f"{description(cell, top)}: no pin")
+    return out

@@ -9,11 +9,16 @@ import os
 import pathlib
 import queue
 import re
+import signal
 import subprocess
+import sys
 import threading
 
 import logcheck
 import spec
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "signoff"))
+from tool import ToolError, limit_s, which  # noqa: E402  (the gates' tool lookup and limit)
 
 HERE = pathlib.Path(__file__).resolve().parent
 BENCH = HERE / "bench"
@@ -133,11 +138,17 @@ class Session:
 
     def __init__(self, deck, log_path):
         self.deck = pathlib.Path(deck)
+        try:
+            exe = which("ngspice")
+            self.limit = limit_s(BLOCK_TIMEOUT_S)
+        except ToolError as e:
+            raise BenchError(str(e))
         self.log = open(log_path, "w")
         self.count = 0
-        self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+        self.proc = subprocess.Popen([exe, "-p", self.deck.name], cwd=self.deck.parent,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                     start_new_session=True)
         self.lines = queue.Queue()
         threading.Thread(target=self._reader, daemon=True).start()
         self.run("", "model load")
@@ -158,10 +169,10 @@ class Session:
         out = []
         while True:
             try:
-                line = self.lines.get(timeout=BLOCK_TIMEOUT_S)
+                line = self.lines.get(timeout=self.limit)
             except queue.Empty:
-                self.proc.kill()
-                raise BenchError(f"{where}: ngspice gave no answer within {BLOCK_TIMEOUT_S} s")
+                self._kill()
+                raise BenchError(f"{where}: ngspice: no answer within the limit of {self.limit:g} s")
             if line is None:
                 self.log.write("".join(out))
                 self.log.flush()
@@ -184,8 +195,14 @@ class Session:
         try:
             self.proc.wait(timeout=60)
         except subprocess.TimeoutExpired:
-            self.proc.kill()
+            self._kill()
         self.log.close()
+
+    def _kill(self):
+        try:
+            os.killpg(self.proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
 
 
 def point_plan(slew, cload):

@@ -1,37 +1,91 @@
-"""The cell-function table: what the characterizer needs to know about each cell.
+"""The characterizer's view of each cell: kind, signal pins with their Liberty function, arcs.
 
-A new cell is added here, not in the machinery. Each entry gives the cell kind, its
-signal pins with their Liberty function, and the arcs to characterize. The direction of
-each output edge and the timing_sense follow from the function, evaluated by `evaluate`.
+Nothing here lists cells. The cells are the one list's (library.tcl, read by library.py); each
+cell's pins and kind come from its description (cells/<cell>/<cell>.tcl), and a logic cell's
+output functions and timed arcs from cells/<cell>/<cell>.arcs.tcl, beside its other views:
+    function OUTPUT "LIBERTY FUNCTION"
+    arc RELATED OUTPUT ?SIDE_PIN VALUE ...?
+The direction of each output edge and the timing_sense follow from the function, evaluated by
+`evaluate`.
 
 kinds:
   comb      combinational: every arc is timed over the spec's slew x load tables, every
             input state gets a leakage figure, every input a pin capacitance.
-  physical  no signal pins (taps, fillers): area, leakage and power pins only.
+  physical  no signal pins (the description's kinds tap and fill): area, leakage and power
+            pins only.
 Sequential kinds (latches, flops, the C-element's holding state) need their own benches
-(setup, hold, clock arcs, initial state) and are not in this table yet.
+(setup, hold, clock arcs, initial state) and are not read here yet.
 
 An arc is (related input, output, side): `side` fixes the other inputs so that the output
 follows the related input (for ir_inv_1 there is no other input).
 """
+import pathlib
+import shlex
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import library  # noqa: E402
 
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")   # Library specification, §2: as sky130_fd_sc_hd
 
-CELLS = {
-    "ir_inv_1": {
-        "kind": "comb",
-        "inputs": ["A"],
-        "outputs": {"Y": "(!A)"},
-        "arcs": [{"related": "A", "output": "Y", "side": {}}],
-    },
-    # The tap ties its wells to the rails inside, so it has no VPB or VNB pin.
-    "ir_tap": {"kind": "physical", "inputs": [], "outputs": {}, "arcs": [], "supplies": ("VGND", "VPWR")},
-    "ir_fill_1": {"kind": "physical", "inputs": [], "outputs": {}, "arcs": []},
-}
+
+class CellTableError(Exception):
+    pass
+
+
+def read_arcs(path):
+    """(functions {output: expr}, arcs [...]) of a cell's arcs file; a line it cannot read fails."""
+    functions, arcs = {}, []
+    for n, raw in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        s = raw.strip()
+        if not s or s.startswith("#"):
+            continue
+        try:
+            f = shlex.split(s)
+        except ValueError as e:
+            raise CellTableError(f"{path}:{n}: {e}")
+        if f[0] == "function" and len(f) == 3:
+            functions[f[1]] = f[2]
+        elif f[0] == "arc" and len(f) >= 3 and len(f) % 2 == 1:
+            side = {f[i]: int(f[i + 1]) for i in range(3, len(f), 2)}
+            arcs.append({"related": f[1], "output": f[2], "side": side})
+        else:
+            raise CellTableError(f"{path}:{n}: cannot read {s!r}")
+    return functions, arcs
+
+
+def entry(cell, top=library.TOP):
+    """The characterizer's entry for one listed cell."""
+    pins = library.pins(cell, top)
+    kind = library.kind(cell, top)
+    supplies = tuple(sorted(p for p, (_, use) in pins.items() if use in ("power", "ground")))
+    inputs = [p for p, (d, use) in pins.items() if d == "input" and use in ("signal", "clock")]
+    outputs = [p for p, (d, _) in pins.items() if d == "output"]
+    if kind in ("tap", "fill"):
+        if inputs or outputs:
+            raise CellTableError(f"{cell}: a {kind} cell with signal pins")
+        return {"kind": "physical", "inputs": [], "outputs": {}, "arcs": [], "supplies": supplies}
+    arcs_file = pathlib.Path(top) / "cells" / cell / f"{cell}.arcs.tcl"
+    if not arcs_file.is_file():
+        raise CellTableError(f"{cell}: no {arcs_file.relative_to(top)} (output functions and arcs)")
+    functions, arcs = read_arcs(arcs_file)
+    if sorted(functions) != sorted(outputs):
+        raise CellTableError(f"{arcs_file.name}: functions for {sorted(functions)}, "
+                             f"the description's outputs are {sorted(outputs)}")
+    for a in arcs:
+        if a["related"] not in inputs or a["output"] not in outputs:
+            raise CellTableError(f"{arcs_file.name}: arc {a['related']}->{a['output']} names no "
+                                 f"input/output of the description")
+    return {"kind": "comb", "inputs": inputs, "outputs": {o: functions[o] for o in outputs},
+            "arcs": arcs, "supplies": supplies}
+
+
+# Every cell of the one list, in its order.
+CELLS = {c: entry(c) for c in library.cells()}
 
 
 def supplies(cell):
-    """The cell's supply pins: sky130_fd_sc_hd's four unless the table names fewer."""
+    """The cell's supply pins, as its description names them."""
     return tuple(CELLS[cell].get("supplies", SUPPLY_PINS))
 
 

@@ -8,14 +8,12 @@
 # emission (its .gds run also writes build/<t>/<cell>/<cell>.lef, read for the area).
 
 CHAR_DIR      := $(TOP)/char
-CHAR_SRC      := $(filter-out %/verilog_delays.py,$(wildcard $(CHAR_DIR)/*.py)) $(wildcard $(CHAR_DIR)/bench/*)
-CHAR_SUFFIX_tt := tt_025C_1v80
-CHAR_SUFFIX_ss := ss_100C_1v60
-CHAR_SUFFIX_ff := ff_n40C_1v95
+CHAR_SRC      := $(filter-out %/verilog_delays.py,$(wildcard $(CHAR_DIR)/*.py)) $(wildcard $(CHAR_DIR)/bench/*) \
+                 $(LIST) $(TOP)/library.py
 
-char_lib = $(BUILD)/$(1)/char/$(2)__$(CHAR_SUFFIX_$(3)).lib
+char_lib = $(BUILD)/$(1)/char/$(2)__$(SUFFIX_$(3)).lib
 CHAR_LIBS   := $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(call char_lib,$(t),$(c),$(k)))))
-CHAR_MERGED := $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),$(BUILD)/$(t)/char/irsc_$(t)__$(CHAR_SUFFIX_$(k)).lib))
+CHAR_MERGED := $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),$(BUILD)/$(t)/char/irsc_$(t)__$(SUFFIX_$(k)).lib))
 
 .PHONY: char char-commit verilog-delays verilog-delays-check
 char: $(CHAR_LIBS) $(CHAR_MERGED)
@@ -23,20 +21,21 @@ library: char
 
 # One rule per cell x template x corner.
 define CHAR_RULE
-$(call char_lib,$(1),$(2),$(3)): $(BUILD)/$(1)/$(2)/pex/$(2).spice $(BUILD)/$(1)/$(2)/$(2).gds $(CHAR_SRC)
+$(call char_lib,$(1),$(2),$(3)): $(BUILD)/$(1)/$(2)/pex/$(2).spice $(BUILD)/$(1)/$(2)/$(2).gds $(CHAR_SRC) \
+    $(TOP)/cells/$(2)/$(2).tcl $(wildcard $(TOP)/cells/$(2)/$(2).arcs.tcl)
 	$(PYTHON_EXE) $(CHAR_DIR)/characterize.py $(2) $(1) $(3)
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(eval $(call CHAR_RULE,$(t),$(c),$(k))))))
 
 # One merged library per template and corner, from the per-cell measurement data.
 define CHAR_MERGE_RULE
-$(BUILD)/$(1)/char/irsc_$(1)__$(CHAR_SUFFIX_$(2)).lib: $(foreach c,$(CELLS),$(call char_lib,$(1),$(c),$(2)))
+$(BUILD)/$(1)/char/irsc_$(1)__$(SUFFIX_$(2)).lib: $(foreach c,$(CELLS),$(call char_lib,$(1),$(c),$(2)))
 	$(PYTHON_EXE) $(CHAR_DIR)/liberty.py merge -o $$@ $$(patsubst %.lib,%.json,$$^)
 endef
 $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),$(eval $(call CHAR_MERGE_RULE,$(t),$(k)))))
 
 char-commit: $(CHAR_LIBS)
-	@set -e; for t in $(TEMPLATES); do for c in $(CELLS); do for k in $(foreach k,$(CORNERS),$(CHAR_SUFFIX_$(k))); do \
+	@set -e; for t in $(TEMPLATES); do for c in $(CELLS); do for k in $(foreach k,$(CORNERS),$(SUFFIX_$(k))); do \
 	  mkdir -p $(TOP)/cells/$$c/$$t; cp $(BUILD)/$$t/char/$${c}__$$k.lib $(TOP)/cells/$$c/$$t/$${c}__$$k.lib; \
 	done; done; done; echo "char-commit: copied $(words $(CHAR_LIBS)) libraries into cells/"
 

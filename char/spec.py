@@ -2,13 +2,15 @@
 
 Corners are §6; axes, thresholds and limits are §7.
 """
+import pathlib
+import sys
 
-# Library specification, §6: name -> model section, temperature (C), VDD (V), Liberty suffix.
-CORNERS = {
-    "tt": {"section": "tt", "temp": 25.0, "vdd": 1.80, "suffix": "tt_025C_1v80"},
-    "ss": {"section": "ss", "temp": 100.0, "vdd": 1.60, "suffix": "ss_100C_1v60"},
-    "ff": {"section": "ff", "temp": -40.0, "vdd": 1.95, "suffix": "ff_n40C_1v95"},
-}
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import library  # noqa: E402
+
+# Library specification, §6: name -> model section, temperature (C), VDD (V), Liberty suffix,
+# read from the one list (library.tcl).
+CORNERS = library.corners()
 
 # Library specification, §7: the kit's seven input-slew points (ns, 20-80 % time).
 SLEW_AXIS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)

@@ -1,60 +1,66 @@
-# Liberty gates (Library specification, §8), included from signoff/signoff.mk.
-#   make liberty-signoff   every gate below; each report is written only when its gate passes
-#                          (a failing run leaves <report>.tmp beside it)
-# Inputs: committed cells/<cell>/<t>/<cell>__<suffix>.lib, regenerated
-# build/<t>/char/<cell>__<suffix>.lib and merged build/<t>/char/irsc_<t>__<suffix>.lib
-# (char/char.mk makes them), the extraction with parasitics build/<t>/<cell>/pex/<cell>.spice,
-# and the Verilog models cells/<cell>/<cell>.v.
+# Liberty gates (Library specification, §8), included from signoff/signoff.mk. Each gate writes
+# its report whether it passes or fails (the report's last line tells the verdict) and a stamp
+# <report>.ok only on a pass, so a failed gate runs again on the next make. Per cell <c>,
+# template <t> and corner <k> (lists from library.tcl, read by the top Makefile):
+#   build/<t>/<c>/liberty_compare_<k>.rpt  committed against regenerated: 1 % or 0.5 ps
+#   build/<t>/<c>/liberty_arc_<k>.rpt      one arc re-simulated by the independent bench
+#   build/<t>/<c>/liberty_sta_<k>.rpt      OpenSTA reads the committed and the regenerated file
+# per template and corner:
+#   build/<t>/char/liberty_sta_<k>.rpt     OpenSTA reads the merged library
+# per cell:
+#   build/liberty/verilog_delays_<c>.rpt   the Verilog model's delays equal the T272 tt Liberty's
+#   make liberty-signoff   every gate above
 
 LIBGATE       := $(TOP)/signoff/liberty
-LIBGATE_SRC   := $(LIBGATE)/libparse.py
-LIB_SUFFIX_tt := tt_025C_1v80
-LIB_SUFFIX_ss := ss_100C_1v60
-LIB_SUFFIX_ff := ff_n40C_1v95
-LIB_COMMITTED := $(foreach c,$(CELLS),$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
-                   $(TOP)/cells/$(c)/$(t)/$(c)__$(LIB_SUFFIX_$(k)).lib)))
-LIB_REGEN     := $(foreach c,$(CELLS),$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
-                   $(BUILD)/$(t)/char/$(c)__$(LIB_SUFFIX_$(k)).lib)))
-LIB_MERGED    := $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
-                   $(BUILD)/$(t)/char/irsc_$(t)__$(LIB_SUFFIX_$(k)).lib))
-LIB_ARC_RPTS  := $(foreach c,$(CELLS),$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
-                   $(BUILD)/$(t)/$(c)/liberty_arc_$(k).rpt)))
+LIBGATE_SRC   := $(LIBGATE)/libparse.py $(TOP)/signoff/tool.py
+lib_committed  = $(TOP)/cells/$(2)/$(1)/$(2)__$(SUFFIX_$(3)).lib
+lib_regen      = $(BUILD)/$(1)/char/$(2)__$(SUFFIX_$(3)).lib
+lib_merged     = $(BUILD)/$(1)/char/irsc_$(1)__$(SUFFIX_$(2)).lib
+LIB_CASE_GATES := compare arc sta
+LIB_OKS := $(foreach c,$(CELLS),$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
+             $(foreach g,$(LIB_CASE_GATES),$(BUILD)/$(t)/$(c)/liberty_$(g)_$(k).rpt.ok)))) \
+           $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),$(BUILD)/$(t)/char/liberty_sta_$(k).rpt.ok)) \
+           $(foreach c,$(CELLS),$(BUILD)/liberty/verilog_delays_$(c).rpt.ok)
 
-.PHONY: liberty-signoff liberty-compare liberty-arc liberty-sta liberty-verilog
-liberty-signoff: liberty-compare liberty-arc liberty-sta liberty-verilog
-liberty-compare: $(BUILD)/liberty/compare.rpt
-liberty-arc: $(LIB_ARC_RPTS)
-liberty-sta: $(BUILD)/liberty/sta_read.rpt
-liberty-verilog: $(BUILD)/liberty/verilog_delays.rpt
+.PHONY: liberty-signoff $(foreach g,$(LIB_CASE_GATES),liberty-$(g)) liberty-verilog
+liberty-signoff: $(LIB_OKS)
+$(foreach g,$(LIB_CASE_GATES),$(eval liberty-$(g): $(filter %/liberty_$(g)_tt.rpt.ok %/liberty_$(g)_ss.rpt.ok %/liberty_$(g)_ff.rpt.ok,$(LIB_OKS))))
+liberty-verilog: $(filter %/verilog_delays_%,$(LIB_OKS))
 
-# committed against regenerated: 1 % or 0.5 ps for times, 1 % otherwise
-$(BUILD)/liberty/compare.rpt: $(LIB_COMMITTED) $(LIB_REGEN) $(LIBGATE)/compare.py $(LIBGATE_SRC)
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(LIBGATE)/compare.py --all --top $(TOP) --report $@.tmp
-	@mv $@.tmp $@
+# Run a gate: remove the stamp and the old report, run it with --report, stamp on a pass.
+lib_gate = rm -f $@ $(@:.ok=); mkdir -p $(@D); $(1) --report $(@:.ok=) && touch $@
 
-# one arc per cell re-simulated by the independent bench: 5 % or 2 ps
-define LIB_ARC_RULE
-$(BUILD)/$(1)/$(2)/liberty_arc_$(3).rpt: $(TOP)/cells/$(2)/$(1)/$(2)__$(LIB_SUFFIX_$(3)).lib \
-    $(BUILD)/$(1)/$(2)/pex/$(2).spice $(LIBGATE)/arc_check.py $(LIBGATE)/bench/arc_bench.py $(LIBGATE_SRC)
-	@mkdir -p $$(@D)
-	$(PYTHON_EXE) $(LIBGATE)/arc_check.py --lib $$< --netlist $(BUILD)/$(1)/$(2)/pex/$(2).spice \
-	    --corner $(3) --workdir $(BUILD)/$(1)/$(2)/liberty_arc_$(3) --report $$@.tmp
-	@mv $$@.tmp $$@
+define LIB_CASE_RULES
+$(BUILD)/$(1)/$(2)/liberty_compare_$(3).rpt.ok: $(call lib_committed,$(1),$(2),$(3)) \
+    $(call lib_regen,$(1),$(2),$(3)) $(LIBGATE)/compare.py $(LIBGATE_SRC)
+	$$(call lib_gate,$(PYTHON_EXE) $(LIBGATE)/compare.py $(call lib_committed,$(1),$(2),$(3)) $(call lib_regen,$(1),$(2),$(3)))
+
+$(BUILD)/$(1)/$(2)/liberty_arc_$(3).rpt.ok: $(call lib_committed,$(1),$(2),$(3)) \
+    $(BUILD)/$(1)/$(2)/pex/$(2).spice $(LIBGATE)/arc_check.py $(wildcard $(LIBGATE)/bench/*.py) $(LIBGATE_SRC) $(LIST)
+	$$(call lib_gate,$(PYTHON_EXE) $(LIBGATE)/arc_check.py --lib $(call lib_committed,$(1),$(2),$(3)) \
+	    --netlist $(BUILD)/$(1)/$(2)/pex/$(2).spice --corner $(3) --workdir $(BUILD)/$(1)/$(2)/liberty_arc_$(3))
+
+$(BUILD)/$(1)/$(2)/liberty_sta_$(3).rpt.ok: $(call lib_committed,$(1),$(2),$(3)) \
+    $(call lib_regen,$(1),$(2),$(3)) $(LIBGATE)/sta_read.py $(LIBGATE)/sta_read.tcl $(TOP)/signoff/tool.py
+	$$(call lib_gate,$(PYTHON_EXE) $(LIBGATE)/sta_read.py $(call lib_committed,$(1),$(2),$(3)) $(call lib_regen,$(1),$(2),$(3)))
 endef
 $(foreach c,$(CELLS),$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),\
-  $(eval $(call LIB_ARC_RULE,$(t),$(c),$(k))))))
+  $(eval $(call LIB_CASE_RULES,$(t),$(c),$(k))))))
 
-# OpenSTA reads every Liberty file, per cell and merged, with no error or warning
-$(BUILD)/liberty/sta_read.rpt: $(LIB_COMMITTED) $(LIB_REGEN) $(LIB_MERGED) $(LIBGATE)/sta_read.py \
-    $(LIBGATE)/sta_read.tcl
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(LIBGATE)/sta_read.py --all --top $(TOP) --report $@.tmp
-	@mv $@.tmp $@
+# OpenSTA reads each merged library; it must hold every cell of its template and corner.
+define LIB_MERGED_RULE
+$(BUILD)/$(1)/char/liberty_sta_$(2).rpt.ok: $(call lib_merged,$(1),$(2)) \
+    $(foreach c,$(CELLS),$(call lib_regen,$(1),$(c),$(2))) $(LIBGATE)/sta_read.py $(LIBGATE)/sta_read.tcl $(TOP)/signoff/tool.py
+	$$(call lib_gate,$(PYTHON_EXE) $(LIBGATE)/sta_read.py $(call lib_merged,$(1),$(2)) $(foreach c,$(CELLS),$(call lib_regen,$(1),$(c),$(2))))
+endef
+$(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),$(eval $(call LIB_MERGED_RULE,$(t),$(k)))))
 
-# the Verilog models' specify delays equal the T272 tt Liberty's cell_rise/cell_fall [0][0]
-$(BUILD)/liberty/verilog_delays.rpt: $(foreach c,$(CELLS),$(TOP)/cells/$(c)/$(c).v \
-    $(TOP)/cells/$(c)/t272/$(c)__tt_025C_1v80.lib) $(LIBGATE)/verilog_delays_check.py $(LIBGATE_SRC)
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) $(LIBGATE)/verilog_delays_check.py --top $(TOP) --report $@.tmp $(CELLS)
-	@mv $@.tmp $@
+# The Verilog model's specify delays equal the T272 tt Liberty's cell_rise/cell_fall [0][0].
+define LIB_VERILOG_RULE
+$(BUILD)/liberty/verilog_delays_$(1).rpt.ok: $(TOP)/cells/$(1)/$(1).v $(call lib_committed,t272,$(1),tt) \
+    $(LIBGATE)/verilog_delays_check.py $(LIBGATE_SRC)
+	$$(call lib_gate,$(PYTHON_EXE) $(LIBGATE)/verilog_delays_check.py --top $(TOP) $(1))
+endef
+$(foreach c,$(CELLS),$(eval $(call LIB_VERILOG_RULE,$(c))))
+
+VERDICTS += $(LIB_OKS:.ok=)

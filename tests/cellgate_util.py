@@ -73,8 +73,9 @@ def kit_tolerance(device="sky130_fd_pr__nfet_01v8"):
     pytest.fail("device %s not in the kit's netgen set-up" % device)
 
 
-def scale_param(text, cell, param, factor, nth=0):
-    """Copy of netlist text with `param=` of the nth device line inside .subckt cell scaled."""
+def scale_param(text, cell, param, factor, device):
+    """Copy of netlist text with `param=` of every line of model `device` inside .subckt cell
+    scaled: one schematic device, whatever the number of fingers it was folded into."""
     lines = text.splitlines()
     inside, k = False, 0
     for i, l in enumerate(lines):
@@ -83,15 +84,13 @@ def scale_param(text, cell, param, factor, nth=0):
             inside = True
         elif t and t[0].lower().startswith(".ends"):
             inside = False
-        elif inside and t and t[0][0] in "XxMm":
+        elif inside and t and t[0][0] in "XxMm" and device in t:
             m = re.search(r"\b%s=([0-9.eE+-]+)" % param, l)
-            if m:
-                if k == nth:
-                    v = float(m.group(1)) * factor
-                    lines[i] = l[:m.start(1)] + ("%.9g" % v) + l[m.end(1):]
-                    return "\n".join(lines) + "\n"
-                k += 1
-    raise AssertionError("no device %d with %s= in %s" % (nth, param, cell))
+            assert m, "device line without %s=: %r" % (param, l)
+            lines[i] = l[:m.start(1)] + ("%.9g" % (float(m.group(1)) * factor)) + l[m.end(1):]
+            k += 1
+    assert k, "no %s line in %s" % (device, cell)
+    return "\n".join(lines) + "\n"
 
 
 def copy(src, dst):

@@ -7,15 +7,20 @@ import os
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 TOP = pathlib.Path(__file__).resolve().parent.parent
 BUILD = TOP / "build"
-CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
-LOGIC_CELLS = ["ir_inv_1"]
-TEMPLATES = ["t272", "t238"]
-CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+sys.path.insert(0, str(TOP))
+import library  # noqa: E402  (the one list: library.tcl)
+import misses  # noqa: E402
+
+CELLS = library.cells()
+LOGIC_CELLS = [c for c in CELLS if library.kind(c) == "logic"]
+TEMPLATES = library.templates()
+CORNERS = {k: v["suffix"] for k, v in library.corners().items()}
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 
 
@@ -43,38 +48,50 @@ def copy_tree(src, dst):
     return pathlib.Path(dst)
 
 
-# Order of the run (Library specification, §8, order in CI): the central cell first, then the
+# Order of the run (Library specification, §8, order in CI): the central cells first, then the
 # routed block, then the rest. With pytest-xdist the order is the order tests are handed out.
+CENTRAL = library.central_cells()
+
+
 def _rank(item):
     nid = item.nodeid
-    if "ir_inv_1" in nid or "test_retarget" in nid:
+    if any(c in nid for c in CENTRAL) or "test_retarget" in nid:
         return 0
     if "test_block" in nid:
         return 1
     return 2
 
 
-MISSES_FILE = TOP / "tests" / "misses.txt"
-
-
-def _misses():
-    """Listed misses: test cases that fail today and stay in (tests/misses.txt, one per line:
-    'node id prefix | reason'). They are reported, not counted as failures."""
-    out = []
-    if MISSES_FILE.exists():
-        for line in MISSES_FILE.read_text().splitlines():
-            line = line.strip()
-            if not line or line.startswith("#"):
-                continue
-            nid, _, why = line.partition("|")
-            out.append((nid.strip(), why.strip()))
-    return out
+MISSES = misses.read()
 
 
 def pytest_collection_modifyitems(config, items):
     items.sort(key=_rank)
-    misses = _misses()
     for item in items:
-        for nid, why in misses:
-            if item.nodeid.startswith(nid):
-                item.add_marker(pytest.mark.xfail(reason="listed miss: " + why, strict=False))
+        # The node id goes into the JUnit report, where tests/summary.py matches listed misses.
+        item.user_properties.append(("nodeid", item.nodeid))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A listed miss (tests/misses.txt) is reported as an expected failure only when it fails
+    with the assertion it is listed for. A pass fails until its row leaves tests/misses.txt and
+    UNMET.md; a crash or another assertion stays a failure."""
+    outcome = yield
+    rep = outcome.get_result()
+    listed = MISSES.get(item.nodeid)
+    if listed is None or rep.when != "call":
+        return
+    failure, reason = listed
+    if rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"listed miss now passes: remove its row from tests/misses.txt and "
+                        f"UNMET.md ({item.nodeid})")
+    elif rep.failed:
+        exc = call.excinfo
+        if exc is not None and exc.errisinstance(AssertionError) and failure in str(exc.value):
+            rep.outcome = "skipped"
+            rep.wasxfail = f"listed miss: {reason}"
+        else:
+            rep.longrepr = (f"{rep.longrepr}\n\nlisted miss {item.nodeid} failed otherwise than "
+                            f"listed: its row expects an assertion holding {failure!r}")

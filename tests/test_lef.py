@@ -4,8 +4,6 @@ import pytest
 
 from cellgate_util import BUILD, CASES, TOP, apply_patch, copy, gate, need, verdict_line
 
-CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
-TEMPLATES = ["t272", "t238"]
 
 
 def lef(tmp_path, cell, t, committed=None, regenerated=None, gds=None):
@@ -14,16 +12,6 @@ def lef(tmp_path, cell, t, committed=None, regenerated=None, gds=None):
                 "--regenerated", regenerated or BUILD / t / cell / (cell + ".lef"),
                 "--gds", gds or BUILD / t / cell / (cell + ".gds"),
                 "--report", tmp_path / "lef.rpt")
-
-
-@pytest.mark.parametrize("t", TEMPLATES)
-@pytest.mark.parametrize("cell", CELLS)
-def test_built_cell_passes(tmp_path, cell, t):
-    need(TOP / "cells" / cell / t / (cell + ".lef"))
-    need(BUILD / t / cell / (cell + ".lef"))
-    need(BUILD / t / cell / (cell + ".gds"))
-    rc, text = lef(tmp_path, cell, t)
-    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
 
 
 def test_pin_moved_off_its_shape(tmp_path):

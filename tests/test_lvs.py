@@ -6,9 +6,7 @@ import pytest
 
 from cellgate_util import (BUILD, CASES, TOP, apply_patch, copy, gate, kit_tolerance, need,
                            scale_param, verdict_line)
-
-CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
-TEMPLATES = ["t272", "t238"]
+from conftest import TEMPLATES
 
 
 def lvs(tmp_path, cell, layout, schematic, tag="r"):
@@ -35,35 +33,32 @@ def inv_cdl():
     return need(TOP / "cells/ir_inv_1/ir_inv_1.cdl")
 
 
-@pytest.mark.parametrize("t", TEMPLATES)
-@pytest.mark.parametrize("cell", CELLS)
-def test_built_cell_passes(tmp_path, cell, t):
-    rc, text = lvs(tmp_path, cell, need(BUILD / t / cell / "ext" / (cell + ".spice")),
-                   need(TOP / "cells" / cell / (cell + ".cdl")))
-    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
-    assert rows(text) == {"ports": "PASS", "cell": "PASS", "position": "PASS"}, text
-
-
 def test_kit_tolerance_is_read():
     w, l = kit_tolerance()
     assert 0 < w < 0.5 and 0 < l < 0.5
 
 
-# W and L just past the kit set-up's tolerance, on each side, and just inside it.
-# netgen's delta is |a-b| / mean(a, b); with tolerance tol, a factor 1 +- (tol + 0.0001) gives a
-# delta above tol on both sides, and 1 + tol*0.9 one below.
+# W and L of each device type just past the kit set-up's tolerance for that type, on each side,
+# and just inside it. netgen's delta is |a-b| / mean(a, b); with tolerance tol, a factor
+# 1 +- (tol + margin) gives a delta above tol on both sides, and 1 +- 0.9 tol one below.
+DEVICES = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("device", DEVICES, ids=["nfet", "pfet"])
 @pytest.mark.parametrize("param", ["w", "l"])
 @pytest.mark.parametrize("side", [+1, -1])
 @pytest.mark.parametrize("margin,expect", [(0.0001, "FAIL"), (0.001, "FAIL"), (-0.1, "PASS")])
-def test_device_size_at_tolerance(tmp_path, param, side, margin, expect):
-    wtol, ltol = kit_tolerance()
+def test_device_size_at_tolerance(tmp_path, t, device, param, side, margin, expect):
+    wtol, ltol = kit_tolerance(device)
     tol = wtol if param == "w" else ltol
     if margin < 0:
         factor = 1 + side * tol * (1 + margin)   # 90 % of the tolerance: inside
     else:
         factor = 1 + side * (tol + margin)       # e.g. +-1.01 % and +-1.1 % for tol 1 %
+    ext = need(BUILD / t / "ir_inv_1/ext/ir_inv_1.spice")
     lay = tmp_path / "ir_inv_1.spice"
-    lay.write_text(scale_param(inv_ext().read_text(), "ir_inv_1", param, factor))
+    lay.write_text(scale_param(ext.read_text(), "ir_inv_1", param, factor, device))
     rc, text = lvs(tmp_path, "ir_inv_1", lay, inv_cdl())
     assert verdict_line(text) == "VERDICT: " + expect, text
     assert (rc == 0) == (expect == "PASS")

@@ -1,6 +1,14 @@
 """Damaged layouts (Library specification, §8): the only contact of a node removed and an inner
 node cut, each applied by a patch to a copy of the built T272 ir_inv_1 layout, extracted with the
-project's extraction script, and caught by LVS and by the simulation gate."""
+project's extraction script, and caught by LVS and by the simulation gate.
+
+A damage can leave a node that only capacitors reach (the gate poly without its contact); on the
+netlist as extracted, ngspice then stops on a singular matrix, which the simulation gate fails
+as an error. That case stays, and each damage is also run with every node that the damage made
+tied to VGND through HOLD_OHM, so that the matrix is regular and the gate's output-level
+comparison itself must catch it."""
+import re
+
 import pytest
 
 from cellgate_util import (BUILD, CASES, TOP, apply_patch, copy, extract_copy, gate, need,
@@ -25,9 +33,44 @@ def test_damaged_layout_caught_by_lvs(tmp_path, damaged):
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
 
 
+def sim(tmp_path, pex):
+    return gate("sim/sim.py", "--cell", "ir_inv_1", "--mode", "logic", "--netlist", pex,
+                "--verilog", need(TOP / "cells/ir_inv_1/ir_inv_1.v"),
+                "--report", tmp_path / "sim.rpt", "--work", tmp_path / "w")
+
+
 def test_damaged_layout_caught_by_sim(tmp_path, damaged):
     _, pex = damaged
-    rc, text = gate("sim/sim.py", "--cell", "ir_inv_1", "--mode", "logic", "--netlist", pex,
-                    "--verilog", need(TOP / "cells/ir_inv_1/ir_inv_1.v"),
-                    "--report", tmp_path / "sim.rpt", "--work", tmp_path / "w")
+    rc, text = sim(tmp_path, pex)
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+
+
+HOLD_OHM = 1e12  # far above any device path: it only makes a floating node's voltage defined
+
+
+def nodes(text):
+    """Node names of the element lines of a flat extracted netlist."""
+    out = set()
+    for line in text.splitlines():
+        t = line.split()
+        if not t or t[0][0] not in "XxCcRr":
+            continue
+        out.update(t[1:5] if t[0][0] in "Xx" else t[1:3])
+    return {n for n in out if "=" not in n}
+
+
+def test_damaged_layout_caught_by_output_levels(tmp_path, damaged):
+    _, pex = damaged
+    good = need(BUILD / "t272/ir_inv_1/pex/ir_inv_1.spice").read_text()
+    text = pex.read_text()
+    new = sorted(nodes(text) - nodes(good) - {"ir_inv_1", "sky130_fd_pr__pfet_01v8",
+                                               "sky130_fd_pr__nfet_01v8"})
+    assert new, "the damage made no node of its own"
+    holds = "".join(f"Rhold{i} {n} VGND {HOLD_OHM:g}\n" for i, n in enumerate(new))
+    tied = tmp_path / "tied.spice"
+    tied.write_text(re.sub(r"^\.ends", holds + ".ends", text, count=1, flags=re.M))
+    rc, out = sim(tmp_path, tied)
+    assert rc != 0 and verdict_line(out) == "VERDICT: FAIL", out
+    # caught by the level comparison, not by an ngspice error
+    assert "ERROR" not in out and "singular" not in out.lower(), out
+    assert re.search(r"^tt step \d+ in \d+: Y expected \d, [-0-9.]+ V  FAIL$", out, re.M), out

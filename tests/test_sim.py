@@ -3,10 +3,11 @@ ss; the verdict needs every corner; levels are judged at 10 % of VDD on both sid
 and bad ngspice output fail."""
 import pytest
 
-from cellgate_util import BUILD, TOP, gate, need, verdict_line
+from cellgate_util import BUILD, CASES, TOP, apply_patch, copy, gate, need, verdict_line
+from conftest import CELLS, library
 
-TEMPLATES = ["t272", "t238"]
-MODES = {"ir_inv_1": "logic", "ir_tap": "tap", "ir_fill_1": "fill"}
+# The gate's mode is the cell's kind (its description's), as signoff/lvs.mk passes it.
+MODES = {c: library.kind(c) for c in CELLS}
 
 
 def sim(tmp_path, cell, netlist, mode=None, verilog=None):
@@ -15,16 +16,6 @@ def sim(tmp_path, cell, netlist, mode=None, verilog=None):
     if verilog is not None:
         args += ["--verilog", verilog]
     return gate("sim/sim.py", *args)
-
-
-@pytest.mark.parametrize("t", TEMPLATES)
-@pytest.mark.parametrize("cell", list(MODES))
-def test_built_cell_passes(tmp_path, cell, t):
-    v = TOP / "cells" / cell / (cell + ".v")
-    rc, text = sim(tmp_path, cell, need(BUILD / t / cell / "pex" / (cell + ".spice")),
-                   verilog=need(v) if MODES[cell] == "logic" else None)
-    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
-    assert "corner tt PASS" in text and "corner ss PASS" in text, text
 
 
 # ---- verdict over corners: a single corner failing fails the gate, in either position
@@ -90,15 +81,14 @@ def test_ngspice_nonzero_exit_fails():
 
 
 def test_model_is_evaluated_not_typed(tmp_path):
-    """The expectation comes from the Verilog model: a model with Y = A (wrong for the cell)
-    makes the built inverter fail."""
-    v = need(TOP / "cells/ir_inv_1/ir_inv_1.v").read_text()
-    assert "~A" in v
-    bad = tmp_path / "ir_inv_1.v"
-    bad.write_text(v.replace("~A", "A"))
+    """The expectation comes from the Verilog model: a copy of the model patched into a buffer
+    (tests/cases/sim/ir_inv_1_model_buffer.patch) makes the built inverter fail."""
+    bad = copy(need(TOP / "cells/ir_inv_1/ir_inv_1.v"), tmp_path / "model" / "ir_inv_1.v")
+    apply_patch(CASES / "sim" / "ir_inv_1_model_buffer.patch", bad)
     rc, text = sim(tmp_path, "ir_inv_1", need(BUILD / "t272/ir_inv_1/pex/ir_inv_1.spice"),
                    verilog=bad)
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+    assert "ERROR" not in text and " FAIL" in text, text
 
 
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_model"])
@@ -118,16 +108,39 @@ def test_bad_input_fails(tmp_path, damage):
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
 
 
-def test_tap_untied_well_fails(tmp_path):
-    """A tap whose nwell is not tied: the well shows as a node of its own."""
-    pex = need(BUILD / "t272/ir_tap/pex/ir_tap.spice").read_text()
+def _with_floating_well(cell, hold=None):
+    """The built tap's netlist plus a well node of its own, coupled to VPWR by a capacitor only
+    (an untied well); with `hold`, also tied to VGND through that many ohms."""
+    pex = need(BUILD / "t272" / cell / "pex" / (cell + ".spice")).read_text()
     lines = pex.splitlines()
     i = max(k for k, l in enumerate(lines) if l.lower().startswith(".ends"))
-    lines.insert(i, "Cfloat VPWR w_floating_well# 0.01f")
+    extra = ["Cfloat VPWR w_floating_well# 0.01f"]
+    if hold:
+        extra.append("Rhold w_floating_well# VGND %g" % hold)
+    lines[i:i] = extra
+    return "\n".join(lines) + "\n"
+
+
+def test_tap_untied_well_fails(tmp_path):
+    """A tap whose nwell is not tied: the well shows as a node of its own. As written, ngspice
+    finds the node floating (a singular matrix), which the gate fails as an error."""
     net = tmp_path / "ir_tap.spice"
-    net.write_text("\n".join(lines) + "\n")
+    net.write_text(_with_floating_well("ir_tap"))
     rc, text = sim(tmp_path, "ir_tap", net)
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+
+
+def test_tap_untied_well_caught_by_the_tie_check(tmp_path):
+    """The same untied well, held at a defined voltage by 1 TOhm to VGND so that the matrix is
+    regular: the gate's own check (no node besides the ports) must catch it."""
+    net = tmp_path / "ir_tap.spice"
+    net.write_text(_with_floating_well("ir_tap", hold=1e12))
+    rc, text = sim(tmp_path, "ir_tap", net)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+    assert "ERROR" not in text, text
+    for c in ("tt", "ss"):
+        assert f"{c} ties merged: nodes besides the ports: w_floating_well#  FAIL" in text, text
+        assert f"{c} no VPWR-VGND path" in text and f"corner {c} FAIL" in text, text
 
 
 @pytest.mark.parametrize("cell", ["ir_tap", "ir_fill_1"])

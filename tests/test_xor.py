@@ -9,8 +9,6 @@ import pytest
 
 from cellgate_util import BUILD, gate, need, verdict_line
 
-CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
-TEMPLATES = ["t272", "t238"]
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
@@ -36,13 +34,6 @@ def fake_kit(tmp_path, cell, t="t272", change=None, shift=(0, 0)):
     out = tmp_path / "fake_kit.gds"
     ly.write(str(out), kdb.SaveLayoutOptions())
     return out
-
-
-@pytest.mark.parametrize("t", TEMPLATES)
-@pytest.mark.parametrize("cell", CELLS)
-def test_built_cell_passes(tmp_path, cell, t):
-    rc, text = xor(tmp_path, cell, need(BUILD / t / cell / (cell + ".gds")), need(KIT))
-    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
 
 
 @pytest.mark.parametrize("shift", [(0, 0), (460, 340)])

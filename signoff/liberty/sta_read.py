@@ -15,10 +15,11 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from tool import ToolError, run_tool  # noqa: E402
 TIMEOUT_S = 300  # crash guard only; a time-out fails
 
 
@@ -27,14 +28,11 @@ def read_one(path):
     path = pathlib.Path(path)
     if not path.is_file():
         return False, [f"{path}: missing"]
-    env = dict(os.environ, LIBERTY_FILE=str(path.resolve()))
     try:
-        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta_read.tcl")],
-                           capture_output=True, text=True, timeout=TIMEOUT_S, env=env)
-    except FileNotFoundError:
-        return False, ["sta (OpenSTA) not found"]
-    except subprocess.TimeoutExpired:
-        return False, [f"{path}: OpenSTA did not finish in {TIMEOUT_S} s"]
+        p = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta_read.tcl")],
+                     TIMEOUT_S, extra_env={"LIBERTY_FILE": str(path.resolve())})
+    except ToolError as e:
+        return False, [f"{path}: OpenSTA: {e}"]
     out = p.stdout + p.stderr
     msgs = []
     bad = [l for l in out.splitlines() if re.search(r"error|warning", l, re.I)]

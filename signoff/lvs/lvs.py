@@ -18,15 +18,14 @@ Usage: lvs.py --cell C --layout ext/C.spice --schematic C.cdl --report lvs.rpt [
 Exit status 0 only on PASS. The report ends with the line "VERDICT: PASS" or "VERDICT: FAIL".
 """
 import argparse
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from verdict import close_report  # noqa: E402
+from tool import ToolError, run_tool  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 SETUP = HERE / "setup.tcl"
@@ -131,15 +130,12 @@ def run_netgen(file1, top1, file2, top2, out, work, setup):
         "lvs \"$f1 %s\" \"$f2 %s\" {%s} {%s}\n" % (file1, file2, top1, top2, setup, out))
     if out.exists():
         out.unlink()
-    env = dict(os.environ)
-    env["IR_LVS_KEEP_TAPFILL"] = "1"  # the tap or fill cell is the cell under test here
     try:
-        p = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=work,
-                           capture_output=True, text=True, timeout=TIMEOUT, env=env)
-    except FileNotFoundError:
-        raise LvsError("netgen not found")
-    except subprocess.TimeoutExpired:
-        raise LvsError("netgen timed out")
+        # IR_LVS_KEEP_TAPFILL: the tap or fill cell is the cell under test here
+        p = run_tool(["netgen", "-batch", "source", str(script)], TIMEOUT, cwd=work,
+                     extra_env={"IR_LVS_KEEP_TAPFILL": "1"})
+    except ToolError as e:
+        raise LvsError(str(e))
     (work / (out.stem + ".stdout")).write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise LvsError("netgen exited %d" % p.returncode)

@@ -35,12 +35,12 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from verdict import close_report  # noqa: E402
+from tool import ToolError, run_tool  # noqa: E402
 
 # Library specification, §6 (model section, temperature, VDD) and §8 (gate corners tt, ss).
 CORNERS = {"tt": ("tt", 25.0, 1.80), "ss": ("ss", 100.0, 1.60), "ff": ("ff", -40.0, 1.95)}
@@ -174,13 +174,11 @@ def model_outputs(vfile, cell, ins, outs, seq, work):
 
 
 # ---------------------------------------------------------------- ngspice
-def _run(cmd, cwd, timeout):
+def _run(cmd, cwd, timeout, extra_env=None):
     try:
-        return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimError("%s not found" % cmd[0])
-    except subprocess.TimeoutExpired:
-        raise SimError("%s timed out" % cmd[0])
+        return run_tool(cmd, timeout, cwd=cwd, extra_env=extra_env)
+    except ToolError as e:
+        raise SimError(str(e))
 
 
 def model_lib():
@@ -197,15 +195,8 @@ def run_ngspice(deck_text, name, work):
     d.mkdir(parents=True, exist_ok=True)
     (d / ".spiceinit").write_text("set num_threads=1\n")  # one thread per run (house rule)
     (d / "deck.sp").write_text(deck_text)
-    env = dict(os.environ)
-    env["HOME"] = str(d)  # no user .spiceinit can add ng_nomodcheck or anything else
-    try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
-                           timeout=TIMEOUT, env=env)
-    except FileNotFoundError:
-        raise SimError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise SimError("ngspice timed out")
+    # HOME: no user .spiceinit can add ng_nomodcheck or anything else
+    p = _run(["ngspice", "-b", "deck.sp"], d, TIMEOUT, extra_env={"HOME": str(d)})
     out = p.stdout + p.stderr
     (d / "ngspice.out").write_text(out)
     return parse_ngspice(out, p.returncode)

@@ -4,8 +4,8 @@ Benches, measurement and Liberty writing are kept apart:
 
 | file | what it does |
 |---|---|
-| `spec.py` | the figures taken from the specification: corners (§6), slew axis, load axis rule, thresholds, max_transition (§7) |
-| `cells.py` | the cell-function table: kind, pins, Liberty function, arcs (related pin, output, side-input values); a new combinational cell is a new entry here |
+| `spec.py` | the figures taken from the specification: corners (§6, read from the one list `library.tcl`), slew axis, load axis rule, thresholds, max_transition (§7) |
+| `cells.py` | each listed cell as the characterizer sees it: kind and pins from its description, Liberty functions and arcs (related pin, output, side-input values) from `cells/<cell>/<cell>.arcs.tcl`; a new combinational cell adds its own `arcs.tcl` beside its other views, nothing here |
 | `bench/` | SPICE: the deck (`deck.sp`, `input.sp`, `load.sp`), the command blocks of one table point (`arc_point.cmd`) and one static state (`leak_state.cmd`), the session's `.spiceinit` |
 | `bench.py` | fills the templates and drives one `ngspice -p` session per cell and corner (models loaded once, every point sent to it) |
 | `logcheck.py` | reads every ngspice answer; a model parameter error, any error, failed measurement or unknown warning fails the run |
@@ -18,8 +18,8 @@ Benches, measurement and Liberty writing are kept apart:
 
 Stated choices (each also written in the library's header comment):
 - input slew is the 20–80 % time, so the source ramp (0–100 %) lasts slew / 0.6;
-- pin capacitance: charge delivered by the input source from the start of its ramp until the
-  output has settled, / VDD, at input slew 0.0531329 ns and output load 0.0005 pF;
+- pin capacitance: charge delivered by the input source over the input edge (its 0–100 % ramp),
+  / VDD, at input slew 0.0531329 ns and output load 0.0005 pF (Library specification, §7);
 - internal_power of an output edge: energy from VPWR over the edge window minus ½·C·VDD², in pJ;
 - leakage: VPWR current × VDD (VPB has its own source, so well currents are not counted), nW;
 - max_capacitance: bisection in log(C), 12 halvings after bracketing by doubling, at input slew
