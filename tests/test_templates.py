@@ -1,19 +1,37 @@
-"""Row templates against the Library specification, §4, read off the emitted cells' GDS:
-height, SITE, rails (met1, 0.48 um tall, centred on the edges for T272), nwell and implant
-edges of T272 equal to sky130_fd_sc_hd's, cell widths on the SITE grid, no hvt device."""
+"""Row templates against the Library specification, §4 and §2, and T272 against the kit, read off
+the emitted cells' GDS, apart from the template file: heights, T272's SITE and met1 rails as §4
+gives them, and T272's nwell, implant, NPC, HVTP, rail and areaid edges equal to those of the
+matching sky130_fd_sc_hd cell read from the kit at run time; no hvt device.
+
+Each cell against its own template file (every edge, the width in sites, the LEF header) is the
+template conformance gate's, tested in tests/test_conform.py."""
+import os
+import pathlib
 import re
+import sys
 
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, CELLS, TOP, run
+from conftest import BUILD, TOP, run
 
+sys.path.insert(0, str(TOP))
+import library  # noqa: E402
+
+CELLS = library.cells()
+TEMPLATES = library.templates()
 SPEC = {  # Library specification, §4
     "t272": dict(height=2.72, site=("unithd", 0.46), rail=0.48),
     "t238": dict(height=2.38, site=None, rail=None),
 }
-L = dict(met1=(68, 20), nwell=(64, 20), nsdm=(93, 44), psdm=(94, 20), hvtp=(78, 44),
-         bound=(235, 4), areaid_sc=(81, 4))
+L = dict(met1=(68, 20), li1=(67, 20), nwell=(64, 20), nsdm=(93, 44), psdm=(94, 20),
+         hvtp=(78, 44), npc=(95, 20), bound=(235, 4), areaid_sc=(81, 4))
+KIT_GDS = pathlib.Path(os.environ.get("PDK_ROOT", "")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+# The kit cell each kind of T272 cell abuts as its like: a logic cell, the tap tied to the
+# rails, the one-site filler.
+KIT_LIKE = {"logic": "sky130_fd_sc_hd__inv_1", "tap": "sky130_fd_sc_hd__tapvpwrvgnd_1",
+            "fill": "sky130_fd_sc_hd__fill_1"}
 
 
 def tcl_template(name):
@@ -27,16 +45,54 @@ def r3(t):
     return tuple(round(v, 3) for v in t)
 
 
-def layer_boxes(gds, cell, key):
+def read(gds, cell):
+    assert pathlib.Path(gds).is_file(), f"{gds} missing"
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.cell(cell)
+    assert c is not None, f"no cell {cell} in {gds}"
+    return ly, c
+
+
+def region(ly, c, key):
     li = ly.find_layer(*key)
-    if li is None:
-        return []
-    reg = db.Region(c.begin_shapes_rec(li)).merged()
-    return [(round(b.left * ly.dbu, 3), round(b.bottom * ly.dbu, 3), round(b.right * ly.dbu, 3), round(b.top * ly.dbu, 3))
-            for b in (p.bbox() for p in reg.each())]
+    return db.Region() if li is None else db.Region(c.begin_shapes_rec(li)).merged()
+
+
+def layer_boxes(gds, cell, key):
+    ly, c = read(gds, cell)
+    return [r3((b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
+            for b in (p.bbox() for p in region(ly, c, key).each())]
+
+
+def full_width_rows(reg, width):
+    """The y intervals (dbu) over which the region covers the whole width 0..width."""
+    ys = sorted({pt.y for p in reg.each() for pt in p.each_point_hull()})
+    rows = []
+    for y1, y2 in zip(ys, ys[1:]):
+        if (db.Region(db.Box(0, y1, width, y2)) - reg).is_empty():
+            if rows and rows[-1][1] == y1:
+                rows[-1] = (rows[-1][0], y2)
+            else:
+                rows.append((y1, y2))
+    return rows
+
+
+def outline(ly, c):
+    """The row geometry of a cell with x taken from its right edge where a shape reaches it:
+    {layer: [(left, bottom, right - W, top) um ...]} and the li1 full-width rows, W being the
+    width of its areaid.standardc."""
+    (sc,) = [p.bbox() for p in region(ly, c, L["areaid_sc"]).each()]
+    w = sc.right
+    out = {}
+    for name in ("areaid_sc", "nwell", "nsdm", "psdm", "hvtp", "npc", "met1"):
+        reg = region(ly, c, L[name])
+        if name == "met1":   # the rails: the met1 shapes across the whole width
+            reg = db.Region([p for p in reg.each() if p.bbox().left <= 0 and p.bbox().right >= w])
+        out[name] = sorted(r3((b.left * ly.dbu, b.bottom * ly.dbu, (b.right - w) * ly.dbu, b.top * ly.dbu))
+                           for b in (p.bbox() for p in reg.each()))
+    out["li1 rows"] = [r3((a * ly.dbu, b * ly.dbu)) for a, b in full_width_rows(region(ly, c, L["li1"]), w)]
+    return out
 
 
 def test_t238_height_is_seven_met1_pitches():
@@ -44,38 +100,47 @@ def test_t238_height_is_seven_met1_pitches():
     assert "height          2.38" in tcl_template("t238")
 
 
-@pytest.mark.parametrize("tmpl", ["t272", "t238"])
+@pytest.mark.parametrize("tmpl", TEMPLATES)
 @pytest.mark.parametrize("cell", CELLS)
-def test_emitted_cell_fits_its_template(tmpl, cell):
+def test_emitted_cell_has_the_specified_height(tmpl, cell):
+    """Library specification, §4: 2.72 um (T272), 2.38 um (T238); for T272 a width of whole
+    unithd sites (0.46 um) and met1 rails 0.48 um tall centred on the top and bottom edges."""
     gds = BUILD / tmpl / cell / f"{cell}.gds"
     assert gds.exists(), f"{gds} missing: run make library"
     h = SPEC[tmpl]["height"]
     (bx,) = layer_boxes(gds, cell, L["bound"])
     assert bx[1] == 0 and bx[3] == h and bx[0] == 0
     width = bx[2]
-    assert abs(width / 0.46 - round(width / 0.46)) < 1e-6, "width off the SITE grid"
-    rails = sorted(layer_boxes(gds, cell, L["met1"]), key=lambda b: b[1])
+    if SPEC[tmpl]["site"]:
+        site_w = SPEC[tmpl]["site"][1]
+        assert abs(width / site_w - round(width / site_w)) < 1e-6, "width off the SITE grid"
+        lef = (BUILD / tmpl / cell / f"{cell}.lef").read_text()
+        assert re.search(r"^\s*SITE %s ;$" % SPEC[tmpl]["site"][0], lef, re.M), lef
     if SPEC[tmpl]["rail"]:
+        rails = sorted(layer_boxes(gds, cell, L["met1"]), key=lambda b: b[1])
         rw = SPEC[tmpl]["rail"] / 2
         assert rails[0] == r3((0, -rw, width, rw)) and rails[-1] == r3((0, h - rw, width, h + rw))
-    # One full-width areaid.standardc, as the kit's cells.
-    assert layer_boxes(gds, cell, L["areaid_sc"]) == [(0, 0, width, h)]
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_t272_well_and_implant_edges_are_the_kits(cell):
-    """nwell 1.305..2.91 with 0.19 um overhang, NSDM up to 1.015, PSDM from 1.355 (sky130_fd_sc_hd)."""
-    gds = BUILD / "t272" / cell / f"{cell}.gds"
-    assert gds.exists()
-    (bx,) = layer_boxes(gds, cell, L["bound"])
-    w = bx[2]
-    assert layer_boxes(gds, cell, L["nwell"]) == [r3((-0.19, 1.305, w + 0.19, 2.91))]
-    if cell != "ir_tap":
-        assert layer_boxes(gds, cell, L["nsdm"]) == [(0, -0.19, w, 1.015)]
-        assert layer_boxes(gds, cell, L["psdm"]) == [(0, 1.355, w, 2.91)]
+def test_t272_row_geometry_is_the_kits(cell):
+    """T272 abuts sky130_fd_sc_hd (Library specification, §4): nwell (with its overhang), NSDM,
+    PSDM, NPC, the met1 rails, the li1 rails and areaid.standardc of each T272 cell equal those
+    of the kit cell of its kind, read from the kit's GDS; HVTP equal in tap and fill cells, and
+    none in logic cells, whose kit likes carry it for their hvt pfets (§2)."""
+    kind = library.kind(cell)
+    mine = outline(*read(BUILD / "t272" / cell / f"{cell}.gds", cell))
+    kit = outline(*read(KIT_GDS, KIT_LIKE[kind]))
+    for name in ("areaid_sc", "nwell", "nsdm", "psdm", "npc", "met1", "li1 rows"):
+        assert mine[name] == kit[name], (name, mine[name], KIT_LIKE[kind], kit[name])
+        assert mine[name] or name == "npc", (name, "nothing to compare")
+    if kind == "logic":
+        assert mine["hvtp"] == [] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
+    else:
+        assert mine["hvtp"] == kit["hvtp"] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
 
 
-@pytest.mark.parametrize("tmpl", ["t272", "t238"])
+@pytest.mark.parametrize("tmpl", TEMPLATES)
 @pytest.mark.parametrize("cell", CELLS)
 def test_no_hvt_or_lvt_device(tmpl, cell):
     """Library specification, §2: extraction shows no hvt or lvt device in any project cell."""
@@ -86,5 +151,5 @@ def test_no_hvt_or_lvt_device(tmpl, cell):
     assert not re.search(r"(hvt|lvt)", text)
     # HVTP is drawn only in tap and fill cells, where it makes no device hvt.
     gds = BUILD / tmpl / cell / f"{cell}.gds"
-    if cell == "ir_inv_1":
+    if library.kind(cell) == "logic":
         assert layer_boxes(gds, cell, L["hvtp"]) == []
