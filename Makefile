@@ -60,7 +60,7 @@ include $(TOP)/signoff/signoff.mk
 include $(TOP)/char/char.mk
 include $(TOP)/block/block.mk
 
-library: cells extract drc cellgates liberty-signoff block
+library: cells extract drc cellgates conform liberty-signoff block
 
 # Every verdict report the main job writes; each gate fragment adds its own to VERDICTS.
 # tests/test_verdicts.py reads each of them and holds this list equal to its own.
@@ -75,7 +75,7 @@ views: cells
 
 # The central cells' gates on their own (Library specification, §8, order in CI).
 central: $(foreach t,$(TEMPLATES),$(foreach c,$(CENTRAL),\
-           $(foreach g,lvs sim lef xor,$(BUILD)/$(t)/$(c)/$(g).ok) \
+           $(foreach g,lvs sim lef xor conform,$(BUILD)/$(t)/$(c)/$(g).ok) \
            $(BUILD)/$(t)/arrays/sandwich_$(c).magic_drc.ok $(BUILD)/$(t)/arrays/sandwich_$(c).klayout_drc.ok \
            $(foreach k,$(CORNERS),$(foreach g,$(LIB_CASE_GATES),$(BUILD)/$(t)/$(c)/liberty_$(g)_$(k).rpt.ok))))
 

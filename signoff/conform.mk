@@ -19,9 +19,11 @@ define conform_rules
 conform-$(1)-$(2): $(BUILD)/$(1)/$(2)/conform.ok
 
 $(BUILD)/$(1)/$(2)/conform.ok: $(BUILD)/$(1)/$(2)/$(2).gds $(BUILD)/$(1)/$(2)/$(2).lef $(TOP)/cells/$(2)/$(2).tcl $(CONFORM_SCRIPTS)
-	rm -f $$@
+	rm -f $$@ $$(@:.ok=.rpt)
 	$(PYTHON_EXE) $(TOP)/signoff/conform/conform.py --cell $(2) --template $(1) --gds $(BUILD)/$(1)/$(2)/$(2).gds --lef $(BUILD)/$(1)/$(2)/$(2).lef --report $(BUILD)/$(1)/$(2)/conform.rpt
 	touch $$@
 endef
 
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(eval $(call conform_rules,$(t),$(c)))))
+
+VERDICTS += $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/conform.rpt))

@@ -147,15 +147,6 @@ def test_built_cell_passes(tmp_path, cell, t):
     assert not failed(text)
 
 
-@pytest.mark.parametrize("t", TEMPLATES)
-@pytest.mark.parametrize("cell", CELLS)
-def test_main_job_verdict(cell, t):
-    """The verdict `make conform` (part of the main job) wrote for the cell."""
-    rpt = need(BUILD / t / cell / "conform.rpt")
-    assert verdict_line(rpt.read_text()) == "VERDICT: PASS", rpt.read_text()
-    assert (BUILD / t / cell / "conform.ok").is_file()
-
-
 def tcl_hvtp_names(t, cell):
     """Whether template t's hvtp_policy draws HVTP in cell, read here through tclsh on its own
     (the policy is {none} or {band Y1 Y2 cells {PATTERN ...}})."""

@@ -45,8 +45,8 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 
 | gate | cell, template | figure | why |
 |---|---|---|---|
-| KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss in tests/misses.txt |
-| the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss in tests/misses.txt |
+| KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
+| the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 
 ## Sign-off faults (§8)
 
