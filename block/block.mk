@@ -1,5 +1,7 @@
 # The routed block on T272 (Library specification, §8 row "routed block", §10,
 # §6). Included by the top Makefile, which sets TOP, BUILD, CELLS, PYTHON_EXE.
+# The corners are the `corner` lines of the one list, library.tcl
+# (corner NAME MODEL_SECTION TEMP VDD SUFFIX RC_RULES).
 #   make block   synthesis, place and route, merged GDS, Magic and KLayout DRC,
 #                LVS, OpenSTA at tt, ss, ff; reports build/block/*.rpt, each
 #                ending in a verdict line, and build/block/block.rpt over all.
@@ -8,10 +10,11 @@
 
 BLOCK_OUT     := $(BUILD)/block
 BLOCK_GATE    := $(PYTHON_EXE) $(TOP)/block/gate.py --build $(BUILD) --cells-src $(TOP)/cells
-BLOCK_CORNERS := $(shell awk '$$1 == "corner" {print $$2}' $(TOP)/block/corners.tcl)
-BLOCK_LIBS    := $(foreach s,$(shell awk '$$1 == "corner" {print $$3}' $(TOP)/block/corners.tcl),\
+BLOCK_LIST    := $(TOP)/library.tcl
+BLOCK_CORNERS := $(shell awk '$$1 == "corner" {print $$2}' $(BLOCK_LIST))
+BLOCK_LIBS    := $(foreach s,$(shell awk '$$1 == "corner" {print $$6}' $(BLOCK_LIST)),\
                    $(BUILD)/t272/char/irsc_t272__$(s).lib)
-BLOCK_TT_LIB  := $(BUILD)/t272/char/irsc_t272__$(shell awk '$$1 == "corner" && $$2 == "tt" {print $$3}' $(TOP)/block/corners.tcl).lib
+BLOCK_TT_LIB  := $(BUILD)/t272/char/irsc_t272__$(shell awk '$$1 == "corner" && $$2 == "tt" {print $$6}' $(BLOCK_LIST)).lib
 # The cells' GDS (their LEFs come from the same emission run) and schematics.
 BLOCK_VIEWS   := $(foreach c,$(CELLS),$(BUILD)/t272/$(c)/$(c).gds)
 BLOCK_CDL     := $(foreach c,$(CELLS),$(TOP)/cells/$(c)/$(c).cdl)
@@ -21,11 +24,11 @@ BLOCK_STEP     = $(BLOCK_GATE) $(1) || { touch -d @0 $@; exit 1; }
 block: $(BLOCK_OUT)/block.rpt
 
 $(BLOCK_OUT)/synth.rpt: $(TOP)/block/block_inv.v $(TOP)/block/synth.tcl $(TOP)/block/inv_map.v \
-                        $(TOP)/block/gate.py $(BLOCK_TT_LIB)
+                        $(TOP)/block/gate.py $(BLOCK_LIST) $(BLOCK_TT_LIB)
 	$(call BLOCK_STEP,synth)
 
 $(BLOCK_OUT)/pnr.rpt: $(BLOCK_OUT)/synth.rpt $(TOP)/block/pnr.tcl $(TOP)/block/block_config.tcl \
-                      $(TOP)/templates/templates.tcl \
+                      $(TOP)/templates/templates.tcl $(BLOCK_LIST) \
                       $(BLOCK_VIEWS) $(BLOCK_TT_LIB)
 	$(call BLOCK_STEP,pnr)
 
@@ -43,7 +46,7 @@ $(BLOCK_OUT)/lvs.rpt: $(BLOCK_OUT)/gds.rpt $(TOP)/block/extract.tcl $(TOP)/block
 	$(call BLOCK_STEP,lvs)
 
 $(BLOCK_OUT)/sta_%.rpt: $(BLOCK_OUT)/pnr.rpt $(TOP)/block/sta.tcl $(TOP)/block/rcx.tcl \
-                        $(TOP)/block/block.sdc $(TOP)/block/corners.tcl $(BLOCK_LIBS)
+                        $(TOP)/block/block.sdc $(TOP)/block/gate.py $(BLOCK_LIST) $(BLOCK_LIBS)
 	$(call BLOCK_STEP,sta $*)
 
 $(BLOCK_OUT)/block.rpt: $(foreach s,synth pnr gds drc_magic drc_klayout lvs,$(BLOCK_OUT)/$(s).rpt) \

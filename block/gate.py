@@ -10,39 +10,68 @@ Steps, in order (block.mk runs them):
   drc-magic       Magic DRC drc(full) on block.gds: 0 errors            (drc_magic.rpt)
   drc-klayout     the kit's sky130A_mr.drc, FEOL/BEOL/off-grid: 0 errors (drc_klayout.rpt)
   lvs             Magic extraction of block.gds vs the synthesised netlist (lvs.rpt)
-  sta CORNER      extract_parasitics with the corner's RC rules, then OpenSTA (sta_CORNER.rpt)
+  sta CORNER      extract_parasitics with the corner's RC rules, then OpenSTA, which writes
+                  back the constraints it holds, judged against §10 (sta_CORNER.rpt)
   summary         every report's verdict and the worst slacks over corners (block.rpt)
 
-Each step writes its report with a last line `verdict: PASS` or `verdict: FAIL
-(reasons)` and exits 1 on FAIL. A missing tool, input or output, a crash, a
-time-out or a line it cannot read is a FAIL. The gates' input files can be
+The cells and corners come from the one list (library.tcl, read by library.py); the tools run
+through signoff/tool.py's run_tool. Each step writes its report with a last line
+`verdict: PASS` or `verdict: FAIL (reasons)` and exits 1 on FAIL. A missing tool, input or
+output, a crash, a time-out or a line it cannot read is a FAIL. The gates' input files can be
 given explicitly (--gds, --def, ...) so that tests run them on damaged copies.
 """
 import argparse
+import contextlib
+import io
 import math
 import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
-import xml.etree.ElementTree as ET
 
 HERE = pathlib.Path(__file__).resolve().parent
 TOP = HERE.parent
+sys.path.insert(0, str(TOP))
+sys.path.insert(0, str(TOP / "signoff"))
+import library  # noqa: E402  the one list of cells and corners (library.tcl)
+import tool  # noqa: E402  signoff/tool.py: every tool runs through run_tool
+
 DESIGN = "block_inv"
 TEMPLATE = "t272"
-# Cells of the release placed in the block: the logic cell by synthesis, the
-# tap and filler by place and route (Library specification, §8: "using every
-# row cell").
-LOGIC_CELLS = ["ir_inv_1"]
-TAP_CELL = "ir_tap"
-FILL_CELL = "ir_fill_1"
-CELLS = LOGIC_CELLS + [TAP_CELL, FILL_CELL]
 TIMEOUT = 900  # a crash guard only; a time-out is a FAIL
 # OpenSTA writes an unconstrained slack as about 1e30.
 SLACK_UNCONSTRAINED = 1e6
+
+
+def block_cells(top=TOP):
+    """The cells of the release placed in the block, from the one list (library.tcl) and each
+    cell's kind: the logic cells by synthesis, the tap and the fillers by place and route
+    (Library specification, §8: "using every row cell")."""
+    try:
+        kinds = {c: library.kind(c, top) for c in library.cells(pathlib.Path(top) / "library.tcl")}
+    except (library.ListError, OSError) as e:
+        raise Fail(f"library.tcl: {e}")
+    taps = [c for c, k in kinds.items() if k == "tap"]
+    if len(taps) != 1:
+        raise Fail(f"library.tcl: the block needs one cell of kind tap, found {taps}")
+    fills = [c for c, k in kinds.items() if k == "fill"]
+    if not fills:
+        raise Fail("library.tcl: the block needs a cell of kind fill, found none")
+    logic = [c for c, k in kinds.items() if k == "logic"]
+    other = sorted(set(kinds) - set(logic) - set(taps) - set(fills))
+    if other:
+        raise Fail(f"cells of a kind the block does not place: {other}")
+    return logic, taps[0], fills
+
+
+def corners():
+    """library.tcl's corners: {name: {section, temp, vdd, suffix, rc}}."""
+    try:
+        return library.corners()
+    except (library.ListError, OSError) as e:
+        raise Fail(f"library.tcl: {e}")
 
 
 class Fail(Exception):
@@ -64,24 +93,27 @@ def need_file(path, what):
 
 
 def need_tool(name):
-    if shutil.which(name) is None:
-        raise Fail(f"tool {name} not found")
+    """The step's tools are looked up before it starts, so that a missing one fails at once,
+    named ("TOOL: not found on PATH")."""
+    try:
+        tool.which(name)
+    except tool.ToolError as e:
+        raise Fail(str(e))
 
 
 def run(cmd, log, cwd=None, extra_env=None):
-    e = dict(os.environ)
-    e.update(extra_env or {})
+    """Run a tool through signoff/tool.py's run_tool; a missing tool or one that gives no
+    answer within TIMEOUT (or IR_TOOL_LIMIT_S) fails the step, named."""
     try:
-        r = subprocess.run(cmd, cwd=cwd, env=e, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pathlib.Path(log).write_text(f"time-out after {TIMEOUT} s: {cmd}\n")
-        raise Fail(f"{cmd[0]} timed out after {TIMEOUT} s")
+        r = tool.run_tool(cmd, TIMEOUT, cwd=cwd, extra_env=extra_env)
+    except tool.ToolError as e:
+        pathlib.Path(log).write_text(f"$ {' '.join(map(str, cmd))}\n{e}\n")
+        raise Fail(str(e))
     pathlib.Path(log).write_text(f"$ {' '.join(map(str, cmd))}\n{r.stdout}\n--- stderr ---\n{r.stderr}")
     return r
 
 
 def magic_cmd(script):
-    need_tool("magic")
     rc = f"{env('PDK_ROOT')}/sky130A/libs.tech/magic/sky130A.magicrc"
     need_file(rc, "Magic rc file")
     return ["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)]
@@ -106,28 +138,24 @@ class Paths:
         return self.char / f"irsc_{TEMPLATE}__{suffix}.lib"
 
 
-def read_corners(path=HERE / "corners.tcl"):
-    """corner NAME SUFFIX RCRULES lines -> {name: (suffix, rules)}; any other
-    non-comment line is an error."""
-    corners = {}
-    for n, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        s = line.strip()
-        if not s or s.startswith("#"):
-            continue
-        m = re.fullmatch(r"corner\s+(\w+)\s+(\S+)\s+(\S+)", s)
-        if not m:
-            raise Fail(f"{path}:{n}: cannot parse {s!r}")
-        corners[m.group(1)] = (m.group(2), m.group(3))
-    if not corners:
-        raise Fail(f"{path}: no corner")
-    return corners
+# The corner whose Liberty synthesis and place and route read.
+SYNTH_CORNER = "tt"
+
+
+def corner_lib(p, corner, given=None):
+    """The corner's Liberty (or the one given) of the built library."""
+    cs = corners()
+    if corner not in cs:
+        raise Fail(f"corner {corner} not in library.tcl")
+    return need_file(given or p.lib(cs[corner]["suffix"]), f"Liberty at {corner}")
 
 
 # ---------------------------------------------------------------- steps
 
 def step_synth(p, a, rep):
     need_tool("yosys")
-    lib = need_file(a.lib or p.lib(read_corners()["tt"][0]), "Liberty at tt")
+    logic, _, _ = block_cells()
+    lib = corner_lib(p, SYNTH_CORNER, a.lib)
     src = need_file(a.verilog or HERE / f"{DESIGN}.v", "block Verilog")
     netlist = p.out / f"{DESIGN}.v"
     netlist.unlink(missing_ok=True)
@@ -150,7 +178,7 @@ def step_synth(p, a, rep):
     bad = sorted(set(cells) - set(libcells))
     if bad:
         raise Fail(f"cells not in the Liberty: {bad}")
-    missing = sorted(set(LOGIC_CELLS) - set(cells))
+    missing = sorted(set(logic) - set(cells))
     if missing:
         raise Fail(f"logic cells not used: {missing}")
 
@@ -171,11 +199,13 @@ def liberty_cells(path):
 
 def step_pnr(p, a, rep):
     need_tool("openroad")
+    logic, tap, fills = block_cells()
+    cells = logic + [tap] + fills
     flow = env("FLOW_HOME")
     tlef = need_file(f"{flow}/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef", "sky130hd tech LEF")
     tracks = need_file(f"{flow}/platforms/sky130hd/make_tracks.tcl", "sky130hd tracks")
-    lefs = [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in CELLS]
-    lib = need_file(p.lib(read_corners()["tt"][0]), "Liberty at tt")
+    lefs = [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in cells]
+    lib = corner_lib(p, SYNTH_CORNER)
     netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
     for f in ("block.def", "block.odb", "pnr_checks.rpt", "route_drc.rpt"):
         (p.out / f).unlink(missing_ok=True)
@@ -183,15 +213,19 @@ def step_pnr(p, a, rep):
             extra_env={"OMP_WAIT_POLICY": "passive", "TECH_LEF": str(tlef), "TRACKS": str(tracks),
                        "BLOCK_LEFS": " ".join(lefs), "BLOCK_LIB": str(lib),
                        "BLOCK_NETLIST": str(netlist), "BLOCK_TOP": DESIGN,
+                       "BLOCK_TAP": tap, "BLOCK_FILLS": " ".join(fills),
                        "BLOCK_OUT": str(p.out)})
     if r.returncode != 0:
         err = [l for l in (r.stdout + r.stderr).splitlines() if "ERROR" in l or "Error" in l]
         raise Fail(f"openroad exited {r.returncode}: {err[-3:]}")
-    judge_pnr(p.out / "pnr_checks.rpt", p.out / "route_drc.rpt", p.out / "block.def", rep)
+    judge_pnr(p.out / "pnr_checks.rpt", p.out / "route_drc.rpt", p.out / "block.def", rep, cells)
 
 
-def judge_pnr(checks, route_drc, def_file, rep):
+def judge_pnr(checks, route_drc, def_file, rep, cells=None):
     """Routing violations 0, no unrouted net, every cell of the release placed."""
+    if cells is None:
+        logic, tap, fills = block_cells()
+        cells = logic + [tap] + fills
     text = need_file(checks, "place-and-route checks").read_text()
     vals, insts, unrouted = {}, {}, []
     for line in text.splitlines():
@@ -217,10 +251,10 @@ def judge_pnr(checks, route_drc, def_file, rep):
         errs.append("no signal net")
     if route_drc.exists() and route_drc.read_text().strip():
         errs.append(f"detailed-route DRC report {route_drc.name} not empty")
-    for c in CELLS:
+    for c in cells:
         if insts.get(c, 0) == 0:
             errs.append(f"cell {c} not placed")
-    others = sorted(set(insts) - set(CELLS))
+    others = sorted(set(insts) - set(cells))
     if others:
         errs.append(f"cells not of the library: {others}")
     d = need_file(def_file, "DEF").read_text()
@@ -233,12 +267,14 @@ def judge_pnr(checks, route_drc, def_file, rep):
 def step_gds(p, a, rep):
     flow = env("FLOW_HOME")
     py = os.environ.get("PYTHON_EXE") or sys.executable
+    logic, tap, fills = block_cells()
+    cells = logic + [tap] + fills
     out = p.out / "block.gds"
     out.unlink(missing_ok=True)
     def_file = need_file(a.def_file or p.blk / "block.def", "DEF")
     lefs = [str(need_file(f"{flow}/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef", "tech LEF"))]
-    lefs += [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in CELLS]
-    gds = [str(need_file(p.cell(c, "gds"), f"GDS of {c}")) for c in CELLS]
+    lefs += [str(need_file(p.cell(c, "lef"), f"LEF of {c}")) for c in cells]
+    gds = [str(need_file(p.cell(c, "gds"), f"GDS of {c}")) for c in cells]
     lyt = need_file(f"{flow}/platforms/sky130hd/sky130hd.lyt", "sky130hd KLayout technology")
     r = run([py, str(HERE / "def2gds.py"), str(lyt), str(def_file), DESIGN, str(out),
              "--lef", *lefs, "--gds", *gds], p.out / "gds.log")
@@ -254,11 +290,25 @@ sys.path.insert(0, str(TOP / "signoff" / "drc"))
 import drcgate  # noqa: E402
 
 
+def run_drcgate(argv, tool_name):
+    """Run the library's DRC gate in this process; what it says on failure (it names the tool
+    it could not run) goes into this step's verdict. Any exception it raises is a FAIL."""
+    need_tool(tool_name)
+    err = io.StringIO()
+    try:
+        with contextlib.redirect_stderr(err):
+            rc = drcgate.main(argv)
+    except (Exception, SystemExit) as e:  # noqa: BLE001  a crash of the gate is a FAIL
+        raise Fail(f"drcgate {argv[0]}: {type(e).__name__}: {e}")
+    if rc not in (0, 1) or (rc == 1 and err.getvalue().strip()):
+        raise Fail(" ".join(err.getvalue().split())[-400:] or f"drcgate {argv[0]} returned {rc}")
+
+
 def step_drc_magic(p, a, rep):
     gds = need_file(a.gds or p.blk / "block.gds", "merged GDS")
     detail = p.out / "drc_magic.magic_drc.rpt"
     detail.unlink(missing_ok=True)
-    drcgate.main(["magic", str(gds), DESIGN, str(detail)])
+    run_drcgate(["magic", str(gds), DESIGN, str(detail)], "magic")
     judge_drc_magic(detail, rep)
 
 
@@ -287,7 +337,7 @@ KLAYOUT_SECTIONS = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
 def step_drc_klayout(p, a, rep):
     gds = need_file(a.gds or p.blk / "block.gds", "merged GDS").resolve()
     base = (p.out / "drc_klayout").resolve()
-    drcgate.main(["klayout", str(gds), DESIGN, str(base), "--threads", "1"])
+    run_drcgate(["klayout", str(gds), DESIGN, str(base), "--threads", "1"], "klayout")
     judge_drc_klayout(base.with_name("drc_klayout.klayout_drc.lyrdb"),
                       base.with_name("drc_klayout.klayout_drc.log"), rep)
 
@@ -325,11 +375,13 @@ LVS_FAIL_MARKS = ["Property errors", "property error", "do not match", "Mismatch
 
 
 def step_lvs(p, a, rep):
+    need_tool("magic")
     need_tool("netgen")
     py = os.environ.get("PYTHON_EXE") or sys.executable
+    logic, tap, fills = block_cells()
     gds = need_file(a.gds or p.blk / "block.gds", "merged GDS")
     netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
-    cdl = [str(need_file(p.cdl(c), f"CDL of {c}")) for c in CELLS]
+    cdl = [str(need_file(p.cdl(c), f"CDL of {c}")) for c in logic + [tap] + fills]
     sch = p.out / f"{DESIGN}.sch.spice"
     lay = p.out / f"{DESIGN}.ext.spice"
     for f in (sch, lay, p.out / "lvs.out", p.out / "lvs.json"):
@@ -394,15 +446,15 @@ def judge_lvs(out, js, rep):
 
 def step_sta(p, a, rep):
     need_tool("sta")
-    need_tool("openroad")
-    corners = read_corners()
-    if a.corner not in corners:
-        raise Fail(f"unknown corner {a.corner}")
-    suffix, rules = corners[a.corner]
+    cs = corners()
+    if a.corner not in cs:
+        raise Fail(f"corner {a.corner} not in library.tcl")
+    c = cs[a.corner]
     spef = p.out / f"block_{a.corner}.spef"
     if a.spef:
         spef = need_file(a.spef, "SPEF")
     else:
+        need_tool("openroad")
         spef.unlink(missing_ok=True)
         odb = need_file(p.blk / "block.odb", "routed block database")
         r = run(["openroad", "-no_init", "-exit", str(HERE / "rcx.tcl")], p.out / f"rcx_{a.corner}.log",
@@ -411,18 +463,24 @@ def step_sta(p, a, rep):
         if r.returncode != 0:
             raise Fail(f"extract_parasitics exited {r.returncode}")
         need_file(spef, "SPEF")
-    lib = need_file(a.lib or p.lib(suffix), f"Liberty {suffix}")
+    lib = need_file(a.lib or p.lib(c["suffix"]), f"Liberty {c['suffix']}")
     sdc = need_file(a.sdc or HERE / "block.sdc", "SDC")
     netlist = need_file(a.netlist or p.blk / f"{DESIGN}.v", "synthesised netlist")
     log = p.out / f"sta_{a.corner}.log"
+    written = p.out / f"sta_{a.corner}.sdc"
+    written.unlink(missing_ok=True)
     r = run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "sta.tcl")], log,
             extra_env={"BLOCK_NETLIST": str(netlist), "BLOCK_TOP": DESIGN, "BLOCK_LIB": str(lib),
-                       "BLOCK_SDC": str(sdc), "BLOCK_SPEF": str(spef), "BLOCK_CORNER": a.corner})
-    rep.append(f"corner {a.corner} liberty {lib.name} rc {rules}")
-    judge_sta(r.returncode, r.stdout + r.stderr, a.corner, rep)
+                       "BLOCK_SDC": str(sdc), "BLOCK_SPEF": str(spef), "BLOCK_CORNER": a.corner,
+                       "BLOCK_SDC_OUT": str(written)})
+    rep.append(f"corner {a.corner} liberty {lib.name} rc {c['rc']}")
+    judge_sta(r.returncode, r.stdout + r.stderr, a.corner, rep, written)
 
 
-def judge_sta(rc, text, corner, rep):
+def judge_sta(rc, text, corner, rep, written_sdc):
+    """OpenSTA's run at one corner: no warning or error, the corner's Liberty, complete
+    constraints (check_setup), §10's constraints as OpenSTA holds them (written_sdc, from
+    write_sdc), no black box, parasitics on every driver, slacks met and constrained."""
     errs = []
     if rc != 0:
         errs.append(f"sta exited {rc}")
@@ -434,6 +492,13 @@ def judge_sta(rc, text, corner, rep):
         errs.append("no check_setup section")
     elif m.group(1).strip():
         errs.append(f"check_setup: {m.group(1).strip().splitlines()[0]}")
+    errs += judge_liberty_read(text, corner, rep)
+    ports = re.findall(r"^port (\S+) (\S+)$", text, re.M)
+    w = pathlib.Path(written_sdc)
+    if not w.is_file() or w.stat().st_size == 0:
+        errs.append(f"sdc read: OpenSTA wrote back no constraints ({w.name})")
+    else:
+        errs += judge_sdc(w.read_text(), ports, rep)
     vals = dict(re.findall(r"^(instances|black_boxes|worst_setup_slack|worst_hold_slack|"
                            r"max_slew_violations|corner) (\S+)$", text, re.M))
     for k in ("instances", "black_boxes", "worst_setup_slack", "worst_hold_slack",
@@ -467,7 +532,262 @@ def judge_sta(rc, text, corner, rep):
     except ValueError as e:
         errs.append(f"cannot parse a value: {e}")
     if errs:
-        raise Fail("; ".join(errs[:8]))
+        rep += [f"error {e[:2000]}" for e in errs]
+        raise Fail("; ".join(e[:300] for e in errs[:8]))
+
+
+# The Liberty OpenSTA read: its name, and the operating conditions it analyses at, against the
+# corner's line of library.tcl (Library specification, §6); the SDC's figures are in its units.
+LIB_UNITS = {"time": "1ns", "capacitance": "1pF"}
+
+
+def judge_liberty_read(text, corner, rep):
+    errs = []
+    c = corners().get(corner)
+    if c is None:
+        return [f"corner {corner} not in library.tcl"]
+    m = re.findall(r"^liberty (\S+) (\S+) (\S+)$", text, re.M)
+    if len(m) != 1:
+        return [f"liberty: {len(m)} liberty lines, expected one"]
+    name, vdd, temp = m[0]
+    rep.append(f"liberty {name} vdd {vdd} temperature {temp}")
+    if name != f"irsc_{TEMPLATE}__{c['suffix']}":
+        errs.append(f"liberty: read {name}, corner {corner} is irsc_{TEMPLATE}__{c['suffix']}")
+    try:
+        for what, got, want in (("VDD", float(vdd), c["vdd"]), ("temperature", float(temp), c["temp"])):
+            # OpenSTA holds them as single-precision floats.
+            if not math.isclose(got, want, rel_tol=1e-6, abs_tol=1e-6):
+                errs.append(f"liberty: {what} {got:g}, corner {corner} says {want:g}")
+    except ValueError:
+        errs.append(f"liberty: cannot read {m[0]}")
+    u = re.search(r"^units_begin\n(.*?)^units_end$", text, re.S | re.M)
+    if not u:
+        return errs + ["liberty: no units section"]
+    units = dict(l.split() for l in u.group(1).splitlines() if len(l.split()) == 2)
+    for k, v in LIB_UNITS.items():
+        if units.get(k) != v:
+            errs.append(f"liberty: {k} unit {units.get(k)}, the SDC's figures are in {v}")
+    return errs
+
+
+# Library specification, §10: the block's timing constraints. The sta step has OpenSTA write
+# back the constraints it holds after reading the SDC (write_sdc: one line per port, in the
+# Liberty's units, ns and pF, checked above); judge_sdc judges those against these values, so
+# that a constraint OpenSTA did not take, or took otherwise than written, is judged as taken.
+SDC_CLOCK = "clk"               # §10: the clock
+SDC_CLOCK_VIRTUAL = True        # §10: a virtual clock, the block has no clock port
+SDC_PERIOD_NS = 10.0            # §10: its period
+SDC_INPUT_DELAY_NS = 2.0        # §10: against SDC_CLOCK, on every data input
+SDC_OUTPUT_DELAY_NS = 2.0       # §10: against SDC_CLOCK, on every data output
+SDC_UNCERTAINTY_NS = 0.10       # §10: clock uncertainty, of SDC_CLOCK
+SDC_DERATE_LATE = 1.05          # §10: derates
+SDC_DERATE_EARLY = 0.95
+SDC_MAX_TRANSITION_NS = 1.5     # §10: max transition, on the design
+SDC_LOAD_PF = 0.005             # §10: output load, on every data output
+SDC_DRIVING_CELL = "ir_inv_1"   # §10: driving cell, on every data input (from its output pin)
+# Digits write_sdc writes after the point: a figure equals §10's when it prints alike.
+SDC_DIGITS = 6
+# The items by the names the tests' table (tests/block_util.py) gives them; "all_inputs" and
+# "all_outputs" stand for every data input and every data output.
+SDC_SPEC = {
+    "clock": SDC_CLOCK, "clock_virtual": SDC_CLOCK_VIRTUAL, "period": SDC_PERIOD_NS,
+    "input_delay": SDC_INPUT_DELAY_NS, "input_delay_clock": SDC_CLOCK,
+    "input_delay_ports": "all_inputs",
+    "output_delay": SDC_OUTPUT_DELAY_NS, "output_delay_clock": SDC_CLOCK,
+    "output_delay_ports": "all_outputs",
+    "uncertainty": SDC_UNCERTAINTY_NS, "uncertainty_clock": SDC_CLOCK,
+    "derate_late": SDC_DERATE_LATE, "derate_early": SDC_DERATE_EARLY,
+    "max_transition": SDC_MAX_TRANSITION_NS,
+    "load": SDC_LOAD_PF, "load_ports": "all_outputs",
+    "driving_cell": SDC_DRIVING_CELL, "driving_ports": "all_inputs",
+}
+
+_NUM = r"(\S+)"
+_NAME = r"\{?([^\s{}\[\]]+)\}?"
+_PORTS = r"\[get_ports (\{[^{}]*\}|\S+)\]"
+SDC_LINES = {
+    "design": rf"current_design {_NAME}",
+    "clock": rf"create_clock -name {_NAME} -period {_NUM}(?: {_PORTS})?",
+    "uncertainty": rf"set_clock_uncertainty {_NUM} {_NAME}",
+    "delay": rf"set_(input|output)_delay {_NUM} -clock \[get_clocks {_NAME}\](?: -add_delay)? {_PORTS}",
+    "load": rf"set_load -pin_load {_NUM} {_PORTS}",
+    "driving": (rf"set_driving_cell -lib_cell {_NAME} -pin {_NAME} -input_transition_rise {_NUM} "
+                rf"-input_transition_fall {_NUM} {_PORTS}"),
+    "derate": rf"set_timing_derate -(early|late) {_NUM}",
+    "max_transition": rf"set_max_transition {_NUM} \[current_design\]",
+}
+
+
+def _port_list(obj):
+    return obj[1:-1].split() if obj.startswith("{") else [obj]
+
+
+def output_pins(cell, top=TOP):
+    """A cell's output pins, from its description's `pin NAME output ...` lines."""
+    return re.findall(r"^\s*pin\s+(\S+)\s+output\b", library.description(cell, top).read_text(), re.M)
+
+
+def judge_sdc(text, ports, rep):
+    """Errors ("sdc ITEM: ...") of the constraints OpenSTA wrote back (text) against §10,
+    given the design's ports [(name, direction)]. Every line must be read; a line of another
+    form is an error, never skipped."""
+    errs = []
+
+    def err(item, msg):
+        errs.append(f"sdc {item}: {msg}")
+
+    def fmt(v):
+        return f"{v:.{SDC_DIGITS}f}"
+
+    def same(tok, spec):
+        try:
+            return fmt(float(tok)) == fmt(spec)
+        except ValueError:
+            return False
+
+    ins = [n for n, d in ports if d == "input"]
+    outs = [n for n, d in ports if d == "output"]
+    odd = [f"{n} ({d})" for n, d in ports if d not in ("input", "output")]
+    if odd:
+        err("ports", f"ports neither input nor output: {odd}")
+    if not ins or not outs:
+        err("ports", f"the design's ports were not listed (inputs {ins}, outputs {outs})")
+    clocks, uncert, loads, drives, maxtr, designs = {}, {}, {}, {}, [], []
+    delays = {"input": {}, "output": {}}
+    derates = {"early": [], "late": []}
+    # write_sdc breaks a long command with a backslash at the line's end.
+    for line in re.sub(r"\\\n", " ", text).splitlines():
+        s = " ".join(line.split())
+        if not s or s.startswith("#"):
+            continue
+        for kind, rx in SDC_LINES.items():
+            m = re.fullmatch(rx, s)
+            if m:
+                break
+        else:
+            err("read", f"cannot read {s!r}")
+            continue
+        g = m.groups()
+        if kind == "design":
+            designs.append(g[0])
+        elif kind == "clock":
+            if g[0] in clocks:
+                err("clock", f"{g[0]} created twice")
+            clocks[g[0]] = (g[1], _port_list(g[2]) if g[2] else [])
+        elif kind == "uncertainty":
+            uncert.setdefault(g[1], []).append(g[0])
+        elif kind == "delay":
+            for pn in _port_list(g[3]):
+                delays[g[0]].setdefault(pn, []).append((g[1], g[2]))
+        elif kind == "load":
+            for pn in _port_list(g[1]):
+                loads.setdefault(pn, []).append(g[0])
+        elif kind == "driving":
+            for pn in _port_list(g[4]):
+                drives.setdefault(pn, []).append(g[:4])
+        elif kind == "derate":
+            derates[g[0]].append(g[1])
+        elif kind == "max_transition":
+            maxtr.append(g[0])
+
+    if designs != [DESIGN]:
+        err("read", f"constraints of designs {designs}, not of {DESIGN} alone")
+    # A port a clock is defined on is no data port (its driving cell is judged all the same).
+    clock_ports = {pn for _, cps in clocks.values() for pn in cps}
+    data_ins = [pn for pn in ins if pn not in clock_ports]
+
+    def by_value(item, entries, spec, ports_word):
+        """entries {port: [tok]}: one error per figure that differs from spec."""
+        bad = {}
+        for pn, toks in entries.items():
+            for tok in toks:
+                if not same(tok, spec):
+                    bad.setdefault(tok, []).append(pn)
+        for tok, pns in sorted(bad.items()):
+            err(item, f"got {tok}, §10: {fmt(spec)} on {ports_word} {' '.join(sorted(pns))}")
+
+    def cover(item, entries, want, what):
+        missing = [pn for pn in want if pn not in entries]
+        extra = sorted(set(entries) - set(want))
+        twice = sorted(pn for pn, v in entries.items() if len(v) > 1)
+        if missing:
+            err(item, f"none on {' '.join(missing)}, §10: on every {what}")
+        if extra:
+            err(item, f"on {' '.join(extra)}, not a {what}")
+        if twice:
+            err(item, f"given more than once on {' '.join(twice)}")
+
+    # Clock: clk alone, virtual, its period.
+    if sorted(clocks) != [SDC_CLOCK]:
+        err("clock", f"clocks {sorted(clocks)}, §10: {SDC_CLOCK} alone")
+    if SDC_CLOCK in clocks:
+        per, cports = clocks[SDC_CLOCK]
+        rep.append(f"sdc clock {SDC_CLOCK} period {per} ports {' '.join(cports) or '-'}")
+        if SDC_CLOCK_VIRTUAL and cports:
+            err("clock_virtual", f"{SDC_CLOCK} on ports {' '.join(cports)}, §10: virtual")
+        if not same(per, SDC_PERIOD_NS):
+            err("period", f"got {per}, §10: {fmt(SDC_PERIOD_NS)}")
+    # Uncertainty of clk.
+    rep.append("sdc uncertainty " + (" ".join(f"{c} {' '.join(v)}" for c, v in sorted(uncert.items())) or "-"))
+    others = sorted(set(uncert) - {SDC_CLOCK})
+    if others:
+        err("uncertainty_clock", f"uncertainty of {' '.join(others)}, §10: of {SDC_CLOCK}")
+    if SDC_CLOCK not in uncert:
+        if not others:
+            err("uncertainty", f"none on {SDC_CLOCK}, §10: {fmt(SDC_UNCERTAINTY_NS)}")
+    else:
+        if len(uncert[SDC_CLOCK]) > 1:
+            err("uncertainty", f"given {len(uncert[SDC_CLOCK])} times on {SDC_CLOCK}")
+        for tok in uncert[SDC_CLOCK]:
+            if not same(tok, SDC_UNCERTAINTY_NS):
+                err("uncertainty", f"got {tok}, §10: {fmt(SDC_UNCERTAINTY_NS)}")
+    # Input and output delays: against clk, on every data port of the direction.
+    for d, want, spec in (("input", data_ins, SDC_INPUT_DELAY_NS), ("output", outs, SDC_OUTPUT_DELAY_NS)):
+        item, got = f"{d}_delay", delays[d]
+        rep.append(f"sdc {item} " + " ".join(sorted({f"{t}@{c}" for v in got.values() for t, c in v}))
+                   + f" on {len(got)} ports")
+        cover(f"{item}_ports", {pn: [c for _, c in v] for pn, v in got.items()}, want, f"data {d}")
+        wrong = sorted({c for v in got.values() for _, c in v} - {SDC_CLOCK})
+        for c in wrong:
+            pns = sorted(pn for pn, v in got.items() if any(cc == c for _, cc in v))
+            err(f"{item}_clock", f"against {c} on {' '.join(pns)}, §10: against {SDC_CLOCK}")
+        by_value(item, {pn: [t for t, _ in v] for pn, v in got.items()}, spec, "ports")
+    # Output load on every data output.
+    rep.append("sdc load " + " ".join(sorted({t for v in loads.values() for t in v})) + f" on {len(loads)} ports")
+    cover("load_ports", loads, outs, "data output")
+    by_value("load", loads, SDC_LOAD_PF, "ports")
+    # Driving cell on every data input, from the cell's output pin.
+    rep.append("sdc driving_cell " + " ".join(sorted({f"{e[0]}/{e[1]}" for v in drives.values() for e in v}))
+               + f" on {len(drives)} ports")
+    cover("driving_ports", drives, ins, "input")
+    pins = output_pins(SDC_DRIVING_CELL)
+    if len(pins) != 1:
+        err("driving_cell", f"{SDC_DRIVING_CELL} has output pins {pins}, expected one")
+    for cell, pin, rise, fall in sorted({e for v in drives.values() for e in v}):
+        pns = " ".join(sorted(pn for pn, v in drives.items() if (cell, pin, rise, fall) in v))
+        if cell != SDC_DRIVING_CELL:
+            err("driving_cell", f"{cell} on {pns}, §10: {SDC_DRIVING_CELL}")
+        elif pin not in pins:
+            err("driving_cell", f"{cell} from pin {pin} on {pns}, §10: from its output {pins}")
+        if not (same(rise, 0.0) and same(fall, 0.0)):
+            # §10 gives no input transition for the driving cell: OpenSTA's default, 0.
+            err("driving_cell", f"input transition {rise}/{fall} on {pns}, §10 gives none")
+    # Derates, max transition.
+    for side, spec in (("late", SDC_DERATE_LATE), ("early", SDC_DERATE_EARLY)):
+        toks = derates[side]
+        rep.append(f"sdc derate_{side} {' '.join(toks) or '-'}")
+        if len(toks) != 1:
+            err(f"derate_{side}", f"given {len(toks)} times, §10: {fmt(spec)} once")
+        for tok in toks:
+            if not same(tok, spec):
+                err(f"derate_{side}", f"got {tok}, §10: {fmt(spec)}")
+    rep.append(f"sdc max_transition {' '.join(maxtr) or '-'}")
+    if len(maxtr) != 1:
+        err("max_transition", f"given {len(maxtr)} times on the design, §10: {fmt(SDC_MAX_TRANSITION_NS)} once")
+    for tok in maxtr:
+        if not same(tok, SDC_MAX_TRANSITION_NS):
+            err("max_transition", f"got {tok}, §10: {fmt(SDC_MAX_TRANSITION_NS)}")
+    return errs
 
 
 STEP_REPORTS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs"]
@@ -482,7 +802,7 @@ def worst(values):
 
 
 def step_summary(p, a, rep):
-    names = STEP_REPORTS + [f"sta_{c}" for c in read_corners()]
+    names = STEP_REPORTS + [f"sta_{c}" for c in corners()]
     errs, setup, hold = [], {}, {}
     for n in names:
         f = p.out / f"{n}.rpt"
@@ -552,6 +872,9 @@ def main(argv=None):
     except Fail as e:
         reason = " | ".join(l.strip() for l in str(e).splitlines() if l.strip())
         rep.append(f"verdict: FAIL ({reason})")
+        code = 1
+    except Exception as e:  # noqa: BLE001  a crash is a FAIL, and the report is written
+        rep.append(f"verdict: FAIL (crash: {type(e).__name__}: {' '.join(str(e).split())[:400]})")
         code = 1
     rpt.write_text("\n".join(rep) + "\n")
     print(f"{rpt}: {rep[-1]}")

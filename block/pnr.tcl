@@ -1,15 +1,20 @@
 # OpenROAD place and route of the routed block on T272 (Library specification,
 # §8 row "routed block", §4): floorplan on the kit's SITE unithd, the sky130hd
 # platform's tracks, ir_tap taps, a power grid, placement, global and detailed
-# route, ir_fill_1 fillers. The flow's repair and clock-tree steps are left out:
+# route, fillers (ir_fill_1). The flow's repair and clock-tree steps are left out:
 # the library has no buffers yet.
 # Environment: TECH_LEF, TRACKS (platform make_tracks.tcl), BLOCK_LEFS (cell
-# LEFs), BLOCK_LIB (Liberty at tt), BLOCK_NETLIST, BLOCK_TOP, BLOCK_OUT (folder
-# for block.odb, block.def, route_drc.rpt, pnr_checks.rpt).
-foreach v {TECH_LEF TRACKS BLOCK_LEFS BLOCK_LIB BLOCK_NETLIST BLOCK_TOP BLOCK_OUT} {
+# LEFs), BLOCK_LIB (Liberty at tt), BLOCK_NETLIST, BLOCK_TOP, BLOCK_TAP and
+# BLOCK_FILLS (the library's cells of kind tap and fill, library.tcl), BLOCK_OUT
+# (folder for block.odb, block.def, route_drc.rpt, pnr_checks.rpt).
+foreach v {TECH_LEF TRACKS BLOCK_LEFS BLOCK_LIB BLOCK_NETLIST BLOCK_TOP BLOCK_TAP BLOCK_FILLS BLOCK_OUT} {
     if {![info exists ::env($v)]} { error "pnr.tcl: $v not set" }
 }
 source [file join [file dirname [info script]] block_config.tcl]
+# The template's tap policy names its tap cell; it must be the library's.
+if {$::block::tap_cell ne $::env(BLOCK_TAP)} {
+    error "pnr.tcl: template tap cell $::block::tap_cell, the library's is $::env(BLOCK_TAP)"
+}
 set out $::env(BLOCK_OUT)
 
 read_lef $::env(TECH_LEF)
@@ -50,7 +55,7 @@ set_thread_count 1
 detailed_route -output_drc $out/route_drc.rpt -or_seed 1 -verbose 0
 set drvs [detailed_route_num_drvs]
 
-filler_placement ir_fill_1
+filler_placement $::env(BLOCK_FILLS)
 check_placement -verbose
 
 # Checks read by the gate: routing violations, and every signal net with two or

@@ -1,16 +1,19 @@
 # Parasitic extraction of the routed block at one corner with that corner's RC
-# rules (Library specification, §6, §10), OpenROAD's extract_parasitics.
-# Environment: BLOCK_ODB (routed block), BLOCK_CORNER (tt, ss or ff),
+# rules (Library specification, §6, §10), OpenROAD's extract_parasitics. The
+# corner's rules come from its line of the one list, library.tcl.
+# Environment: BLOCK_ODB (routed block), BLOCK_CORNER (a corner of library.tcl),
 # BLOCK_SPEF (output).
 foreach v {BLOCK_ODB BLOCK_CORNER BLOCK_SPEF PDK_ROOT} {
     if {![info exists ::env($v)]} { error "rcx.tcl: $v not set" }
 }
 set rules ""
-proc corner {name suffix rc} {
+proc cell {args} {}
+proc template {args} {}
+proc corner {name section temp vdd suffix rc} {
     if {$name eq $::env(BLOCK_CORNER)} { set ::rules $rc }
 }
-source [file join [file dirname [info script]] corners.tcl]
-if {$rules eq ""} { error "rcx.tcl: no corner $::env(BLOCK_CORNER) in corners.tcl" }
+source [file join [file dirname [info script]] .. library.tcl]
+if {$rules eq ""} { error "rcx.tcl: no corner $::env(BLOCK_CORNER) in library.tcl" }
 set rules_file $::env(PDK_ROOT)/sky130A/libs.tech/openlane/$rules
 if {![file readable $rules_file]} { error "rcx.tcl: no RC rules file $rules_file" }
 read_db $::env(BLOCK_ODB)

@@ -2,11 +2,15 @@
 
 The values of Library specification §10 (the block's constraints) and §6 (its
 corners and their RC rules) are written here as a table, apart from the
-block's SDC and corner file, and compared with what those files say.
+block's SDC, the one list (library.tcl) and the gate's constants, and compared
+with what those say.
 """
+import os
 import pathlib
 import re
 import shlex
+import shutil
+import signal
 import subprocess
 import sys
 
@@ -37,11 +41,15 @@ SPEC_SDC = {
     "driving_ports": "all_inputs",
 }
 
-# Library specification, §6: corner name -> (Liberty name suffix, RC rules of the block).
+# Library specification, §6: each corner's model section, temperature (°C), VDD (V), Liberty
+# name suffix and the block's RC rules, in the form library.py's corners() gives.
 SPEC_CORNERS = {
-    "tt": ("tt_025C_1v80", "rules.openrcx.sky130A.nom.calibre"),
-    "ss": ("ss_100C_1v60", "rules.openrcx.sky130A.max.calibre"),
-    "ff": ("ff_n40C_1v95", "rules.openrcx.sky130A.min.calibre"),
+    "tt": {"section": "tt", "temp": 25.0, "vdd": 1.80, "suffix": "tt_025C_1v80",
+           "rc": "rules.openrcx.sky130A.nom.calibre"},
+    "ss": {"section": "ss", "temp": 100.0, "vdd": 1.60, "suffix": "ss_100C_1v60",
+           "rc": "rules.openrcx.sky130A.max.calibre"},
+    "ff": {"section": "ff", "temp": -40.0, "vdd": 1.95, "suffix": "ff_n40C_1v95",
+           "rc": "rules.openrcx.sky130A.min.calibre"},
 }
 
 
@@ -125,22 +133,6 @@ def parse_sdc(text):
     return got
 
 
-def parse_corners(text):
-    """corners.tcl -> {name: (suffix, rules)}; a line it cannot read is a ParseError."""
-    out = {}
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.strip()
-        if not s or s.startswith("#"):
-            continue
-        m = re.fullmatch(r"corner\s+(\w+)\s+(\S+)\s+(\S+)", s)
-        if not m:
-            raise ParseError(f"line {n}: {s!r}")
-        if m.group(1) in out:
-            raise ParseError(f"corner {m.group(1)} twice")
-        out[m.group(1)] = (m.group(2), m.group(3))
-    return out
-
-
 def differences(got, spec):
     """Items where got differs from spec (missing or extra items count)."""
     return {k: (got.get(k), spec.get(k)) for k in set(got) | set(spec) if got.get(k) != spec.get(k)}
@@ -153,11 +145,30 @@ def apply_patch(patch, root):
     assert r.returncode == 0, f"patch {patch.name} did not apply: {r.stdout} {r.stderr}"
 
 
-def gate(*args, timeout=900):
-    """Run block/gate.py; return (exit code, report text or '')."""
-    r = subprocess.run([sys.executable, str(GATE), *map(str, args)], capture_output=True, text=True,
-                       timeout=timeout)
-    return r.returncode, r.stdout + r.stderr
+def gate(*args, timeout=900, env=None, gate_py=GATE):
+    """Run block/gate.py (or the copy gate_py); return (exit code, its output). Past `timeout`
+    the gate and every process it started are ended and the test fails."""
+    p = subprocess.Popen([sys.executable, str(gate_py), *map(str, args)], stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, text=True, env=env, start_new_session=True)
+    try:
+        out, err = p.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(p.pid, signal.SIGKILL)
+        p.communicate()
+        raise AssertionError(f"gate.py {' '.join(map(str, args))}: no answer within {timeout} s")
+    return p.returncode, out + err
+
+
+def tree_copy(dst):
+    """A copy of what block/gate.py runs from: block/, the one list (library.tcl, library.py),
+    the cells' descriptions and schematics, signoff/ (the tool runner, the DRC gate). A patch
+    is applied to the copy and the copy's gate.py run with --build on the built library."""
+    dst = pathlib.Path(dst)
+    for d in ("block", "signoff", "cells"):
+        shutil.copytree(TOP / d, dst / d, ignore=shutil.ignore_patterns("__pycache__"))
+    for f in ("library.tcl", "library.py"):
+        shutil.copy(TOP / f, dst / f)
+    return dst
 
 
 def verdict(rpt):

@@ -2,21 +2,30 @@
 
 The block is built by `make block` (build/block/); a missing build product
 fails these tests. Each gate is also run (block/gate.py, outputs in a tmp
-folder) on a removed, garbled or damaged copy of its input and must fail.
+folder) on a removed, garbled or damaged copy of its input and must fail, and
+with each of its tools missing from PATH or never answering.
 """
 import importlib.util
 import json
 import pathlib
+import re
 import shutil
+import sys
 
 import pytest
 
-from block_util import (BLOCK, CASES, SPEC_CORNERS, TOP, apply_patch, gate, verdict)
+from block_util import (BLOCK, CASES, SPEC_CORNERS, TOP, apply_patch, gate, tree_copy, verdict)
+from tool_util import LIMIT_S, hanging, names_tool, path_without
+
+sys.path.insert(0, str(TOP))
+import library  # noqa: E402
 
 BUILD = TOP / "build"
 OUT = BUILD / "block"
-CELLS = ["ir_inv_1", "ir_tap", "ir_fill_1"]
-STEPS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs", "sta_tt", "sta_ss", "sta_ff", "block"]
+CELLS = library.cells()
+CORNERS = list(library.corners())
+STEPS = (["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs"] + [f"sta_{c}" for c in CORNERS]
+         + ["block"])
 
 _spec = importlib.util.spec_from_file_location("block_gate", BLOCK / "gate.py")
 G = importlib.util.module_from_spec(_spec)
@@ -29,9 +38,9 @@ def need(path):
     return p
 
 
-def run_gate(tmp_path, step, *args):
+def run_gate(tmp_path, step, *args, **kw):
     out = tmp_path / "out"
-    rc, text = gate("--out", out, step, *args)
+    rc, text = gate("--out", out, step, *args, **kw)
     name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout"}.get(step, step)
     if step == "sta":
         name = f"sta_{args[0]}"
@@ -55,6 +64,13 @@ def test_block_report_passes(step):
     assert verdict(rpt) == "verdict: PASS", rpt.read_text()
 
 
+def test_block_cells_are_the_library_cells_by_kind():
+    logic, tap, fills = G.block_cells()
+    assert sorted(logic + [tap] + fills) == sorted(CELLS)
+    assert [library.kind(c) for c in [tap] + fills] == ["tap"] + ["fill"] * len(fills)
+    assert all(library.kind(c) == "logic" for c in logic)
+
+
 def test_block_uses_every_cell():
     text = need(OUT / "pnr.rpt").read_text()
     for c in CELLS:
@@ -65,10 +81,18 @@ def test_block_uses_every_cell():
 @pytest.mark.parametrize("corner", sorted(SPEC_CORNERS))
 def test_sta_ran_with_the_corner_rc_rules(corner):
     # Library specification, §6: each corner with its own Liberty and RC rules.
-    suffix, rules = SPEC_CORNERS[corner]
+    suffix, rules = SPEC_CORNERS[corner]["suffix"], SPEC_CORNERS[corner]["rc"]
     text = need(OUT / f"sta_{corner}.rpt").read_text()
     assert f"corner {corner} liberty irsc_t272__{suffix}.lib rc {rules}" in text
+    assert re.search(rf"^liberty irsc_t272__{suffix} vdd \S+ temperature \S+$", text, re.M), text
     assert f"rcx.tcl: {corner} with {rules}" in need(OUT / f"rcx_{corner}.log").read_text()
+
+
+def test_block_runs_every_corner_of_the_list():
+    assert sorted(CORNERS) == sorted(SPEC_CORNERS)
+    text = need(OUT / "block.rpt").read_text()
+    for c in CORNERS:
+        assert f"sta_{c}: PASS" in text, text
 
 
 # ------------------------------------------------ removed or garbled inputs
@@ -125,7 +149,7 @@ def test_sta_fails_on_missing_spef(tmp_path):
 
 
 def test_sta_fails_on_truncated_liberty(tmp_path):
-    lib = BUILD / "t272" / "char" / f"irsc_t272__{SPEC_CORNERS['tt'][0]}.lib"
+    lib = BUILD / "t272" / "char" / f"irsc_t272__{SPEC_CORNERS['tt']['suffix']}.lib"
     assert_fails(tmp_path, "sta", "tt", "--spef", need(OUT / "block_tt.spef"),
                  "--lib", _truncated(lib, tmp_path / "bad.lib"))
 
@@ -154,6 +178,38 @@ def test_sta_fails_on_a_black_box(tmp_path):
     net = _patched_netlist(tmp_path, "netlist_black_box.patch")
     v = assert_fails(tmp_path, "sta", "tt", "--netlist", net, "--spef", need(OUT / "block_tt.spef"))
     assert "ir_inv_9" in v
+
+
+def _sta_warnings(log):
+    return [l for l in need(log).read_text().splitlines() if re.match(r"\s*(Warning|Error)\b", l)]
+
+
+def test_sta_fails_on_a_black_box_opensta_links_silently(tmp_path):
+    # An empty module for a cell no Liberty holds: OpenSTA says nothing, the gate's own
+    # black-box listing (block/sta.tcl) must catch it and name it.
+    net = _patched_netlist(tmp_path, "netlist_black_box_silent.patch")
+    v = assert_fails(tmp_path, "sta", "tt", "--netlist", net, "--spef", need(OUT / "block_tt.spef"))
+    assert _sta_warnings(tmp_path / "out" / "sta_tt.log") == []
+    assert "black box u36 ir_bb_load" in v, v
+
+
+def test_silent_black_box_passes_without_the_black_box_listing(tmp_path):
+    # The dependence: on a copy of sta.tcl without the listing the same netlist passes, so
+    # nothing else in the step would catch that black box.
+    net = _patched_netlist(tmp_path, "netlist_black_box_silent.patch")
+    tree = tree_copy(tmp_path / "tree")
+    apply_patch(CASES / "sta_no_black_box_check.patch", tree)
+    rc, v, text = run_gate(tmp_path, "sta", "tt", "--build", BUILD, "--netlist", net,
+                           "--spef", need(OUT / "block_tt.spef"), gate_py=tree / "block" / "gate.py")
+    assert rc == 0 and v == "verdict: PASS", text
+
+
+def test_sta_passes_on_an_undamaged_copy_of_the_tree(tmp_path):
+    # The copied tree (tree_copy) runs the step as the product does.
+    tree = tree_copy(tmp_path / "tree")
+    rc, v, text = run_gate(tmp_path, "sta", "tt", "--build", BUILD, "--spef", need(OUT / "block_tt.spef"),
+                           gate_py=tree / "block" / "gate.py")
+    assert rc == 0 and v == "verdict: PASS", text
 
 
 def test_sta_fails_on_unconstrained_outputs(tmp_path):
@@ -244,7 +300,9 @@ def test_pnr_judge_fails_on_truncated_def(tmp_path):
         G.judge_pnr(f, drc, d, [])
 
 
-STA_OK = """instances 36
+PORTS = "".join(f"port a[{i}] input\n" for i in range(8)) + "".join(f"port y[{i}] output\n" for i in range(8))
+STA_OK = ("liberty irsc_t272__tt_025C_1v80 {vdd} {temp}\nunits_begin\n time 1ns\n capacitance 1pF\n"
+          " resistance 1kohm\nunits_end\n" + PORTS + """instances 36
 black_boxes 0
 check_setup_begin
 check_setup_end
@@ -254,12 +312,21 @@ worst_setup_slack {setup}
 worst_hold_slack {hold}
 max_slew_violations 0
 sta_done
-"""
+""")
+
+
+def sta_ok(setup="5.0", hold="3.0", vdd="1.7999999523162842", temp="25.0"):
+    return STA_OK.format(setup=setup, hold=hold, vdd=vdd, temp=temp)
+
+
+def written():
+    """The constraints OpenSTA wrote back in the built block's tt run."""
+    return need(OUT / "sta_tt.sdc")
 
 
 @pytest.mark.parametrize("setup,hold", [("0.0000", "3.0"), ("5.0", "0.0000")])
 def test_sta_judge_passes_slack_at_zero(setup, hold):
-    G.judge_sta(0, STA_OK.format(setup=setup, hold=hold), "tt", [])
+    G.judge_sta(0, sta_ok(setup, hold), "tt", [], written())
 
 
 @pytest.mark.parametrize("setup,hold", [("-0.0001", "3.0"), ("5.0", "-0.0001"),
@@ -267,7 +334,7 @@ def test_sta_judge_passes_slack_at_zero(setup, hold):
                                         ("5.0", "1000000043329398871556523614962693701632.0000")])
 def test_sta_judge_fails_negative_or_unconstrained_slack(setup, hold):
     with pytest.raises(G.Fail):
-        G.judge_sta(0, STA_OK.format(setup=setup, hold=hold), "tt", [])
+        G.judge_sta(0, sta_ok(setup, hold), "tt", [], written())
 
 
 @pytest.mark.parametrize("edit", [
@@ -280,16 +347,34 @@ def test_sta_judge_fails_negative_or_unconstrained_slack(setup, hold):
     lambda t: "Warning: irsc_t272__tt_025C_1v80.lib line 12, unknown attribute.\n" + t,
     lambda t: t.replace("corner tt", "corner ss"),
     lambda t: t.replace("worst_hold_slack 3.0\n", ""),
+    lambda t: t.replace("irsc_t272__tt_025C_1v80", "irsc_t272__ss_100C_1v60"),
+    lambda t: t.replace("liberty irsc", "liberty_x irsc"),
+    lambda t: t.replace(" time 1ns", " time 1ps"),
+    lambda t: t.replace(" capacitance 1pF", " capacitance 1fF"),
+    lambda t: t.replace("units_end\n", ""),
+    lambda t: t.replace(PORTS, ""),
+    lambda t: t.replace("port y[3] output\n", "port y[3] inout\n"),
 ], ids=["black-box", "unconstrained", "unfinished", "max-transition", "unannotated", "liberty-warning",
-        "wrong-corner", "no-hold"])
+        "wrong-corner", "no-hold", "other-liberty", "no-liberty-line", "time-unit", "cap-unit",
+        "no-units", "no-ports", "inout-port"])
 def test_sta_judge_fails(edit):
     with pytest.raises(G.Fail):
-        G.judge_sta(0, edit(STA_OK.format(setup="5.0", hold="3.0")), "tt", [])
+        G.judge_sta(0, edit(sta_ok()), "tt", [], written())
+
+
+# Just past the corner's VDD (1.80 V) and temperature (25 °C) on each side; OpenSTA holds them
+# as single-precision floats, which pass.
+@pytest.mark.parametrize("vdd,temp", [("1.80001", "25.0"), ("1.79999", "25.0"),
+                                      ("1.7999999523162842", "25.0001"),
+                                      ("1.7999999523162842", "24.9999")])
+def test_sta_judge_fails_operating_conditions_just_past_the_corner(vdd, temp):
+    with pytest.raises(G.Fail, match="liberty: "):
+        G.judge_sta(0, sta_ok(vdd=vdd, temp=temp), "tt", [], written())
 
 
 def test_sta_judge_fails_on_nonzero_exit():
     with pytest.raises(G.Fail):
-        G.judge_sta(1, STA_OK.format(setup="5.0", hold="3.0"), "tt", [])
+        G.judge_sta(1, sta_ok(), "tt", [], written())
 
 
 def test_worst_slack_is_the_least_in_either_order():
@@ -355,7 +440,7 @@ def test_lvs_judge_fails_on_property_errors(tmp_path):
 def test_summary_fails_on_one_failed_or_missing_report(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
-    names = G.STEP_REPORTS + [f"sta_{c}" for c in SPEC_CORNERS]
+    names = G.STEP_REPORTS + [f"sta_{c}" for c in CORNERS]
     for n in names:
         (out / f"{n}.rpt").write_text("x\nverdict: PASS\n")
     rc, _ = gate("--out", out, "summary")
@@ -379,5 +464,45 @@ def _spef_total_cap(path):
 def test_spef_follows_the_corner_rc_rules():
     # Library specification, §6: ss with the max rules, ff with the min rules,
     # so the block's wire capacitance orders ss > tt > ff.
-    c = {k: _spef_total_cap(OUT / f"block_{k}.spef") for k in SPEC_CORNERS}
+    c = {k: _spef_total_cap(OUT / f"block_{k}.spef") for k in CORNERS}
     assert c["ss"] > c["tt"] > c["ff"], c
+
+
+# ------------------------------------------------ the steps' tools (signoff/tool.py)
+
+def _spef_args():
+    return ("--spef", need(OUT / "block_tt.spef"))
+
+
+# Each step with a tool, the tool, the step's arguments. The sta step runs openroad (the
+# parasitic extraction) without --spef and OpenSTA with the built SPEF. The DRC steps run the
+# library's DRC gate (signoff/drc/drcgate.py), which runs magic and klayout.
+STEP_TOOLS = [
+    ("synth", "yosys", lambda: ()),
+    ("pnr", "openroad", lambda: ()),
+    ("sta", "openroad", lambda: ("tt",)),
+    ("sta", "sta", lambda: ("tt",) + _spef_args()),
+    ("lvs", "magic", lambda: ()),
+    ("lvs", "netgen", lambda: ()),
+    ("drc-magic", "magic", lambda: ()),
+    ("drc-klayout", "klayout", lambda: ()),
+]
+TOOL_IDS = [f"{s}-{t}" for s, t, _ in STEP_TOOLS]
+
+
+@pytest.mark.parametrize("step,tool,args", STEP_TOOLS, ids=TOOL_IDS)
+def test_step_fails_naming_a_missing_tool(tmp_path, step, tool, args):
+    env = path_without(tool, tmp_path)
+    rc, v, text = run_gate(tmp_path, step, *args(), env=env)
+    assert rc != 0 and v.startswith("verdict: FAIL"), text
+    assert names_tool(v, tool), v
+
+
+@pytest.mark.parametrize("step,tool,args", STEP_TOOLS, ids=TOOL_IDS)
+def test_step_fails_naming_a_hanging_tool(tmp_path, step, tool, args):
+    env = hanging(tool, tmp_path)
+    # The step's own limit (LIMIT_S through IR_TOOL_LIMIT_S) ends it; the other tools a step
+    # runs first (magic before netgen) take their usual time.
+    rc, v, text = run_gate(tmp_path, step, *args(), env=env, timeout=float(LIMIT_S) + 120)
+    assert rc != 0 and v.startswith("verdict: FAIL"), text
+    assert names_tool(v, tool), v

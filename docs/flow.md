@@ -9,7 +9,7 @@ One folder per concern; every build product goes under `build/` (ignored by git)
 | `retarget/` | the Magic Tcl retargeter: reads a description and a template name, calls the kit's device generator, places, folds and wires, writes `.mag`, `.gds`, `.lef` |
 | `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `liberty/`, and `extract.sh`); each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse |
 | `char/` | characterization: benches (`char/bench/`), measurement, Liberty writing, kept apart |
-| `block/` | the routed block: Verilog, SDC, corners, Yosys and OpenROAD scripts |
+| `block/` | the routed block: Verilog, SDC, Yosys, OpenROAD and OpenSTA scripts, its steps and gates (`gate.py`); its cells and corners are those of `library.tcl` |
 | `tests/` | pytest tests of every gate; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | the unmet list (Library specification, §12) |
 
