@@ -75,12 +75,12 @@ PLANTS += [
     ("sdc_extra_false_path.patch", "read", "extra", set()),
 ]
 # Plants OpenSTA itself refuses (an error while reading the SDC, so nothing is written back):
-# (patch, text the failure must show).
+# (patch, item it plants, text the failure must show).
 REFUSED = [
     # The library holds no other cell with an output to drive from; a cell it does not hold
     # is an OpenSTA error.
-    ("sdc_driving_cell_wrong.patch", "'ir_inv_2' not found"),
-    ("sdc_garbled.patch", "sta exited"),
+    ("sdc_driving_cell_wrong.patch", "driving_cell", "'ir_inv_2' not found"),
+    ("sdc_garbled.patch", "read", "Error 341: block.sdc line 14, incomplete command"),
 ]
 
 
@@ -108,16 +108,16 @@ def test_corners_match_spec():
 def test_every_sdc_item_has_its_plants_on_each_side():
     kinds = FIGURES + NAMES + PORT_SETS + FLAGS
     assert sorted(kinds) == sorted(SPEC_SDC), "a §10 item without a kind (and so without plants)"
-    planted = {(item, side) for _, item, side, _ in PLANTS} | {("driving_cell", "wrong")}
+    planted = {(item, side) for _, item, side, _ in PLANTS} | {(item, "wrong") for _, item, _ in REFUSED}
     for item in SPEC_SDC:
         for side, name in plants_of(item).items():
             assert (CASES / name).is_file(), f"{item}: no plant {name}"
             assert (item, side) in planted, f"{item}: plant {name} is not run"
-    for name in [p for p, *_ in PLANTS] + [p for p, _ in REFUSED]:
+    for name in [p for p, *_ in PLANTS] + [p for p, *_ in REFUSED]:
         assert (CASES / name).is_file(), name
         assert (CASES / name).read_text().startswith("DELIBERATE TEST BUG"), name
     # Every sdc_*.patch is run by a test.
-    run = {p for p, *_ in PLANTS} | {p for p, _ in REFUSED}
+    run = {p for p, *_ in PLANTS} | {p for p, *_ in REFUSED}
     assert {p.name for p in CASES.glob("sdc_*.patch")} == run
 
 
@@ -160,11 +160,11 @@ def test_planted_sdc_fails_through_opensta(tmp_path, patch, item, side, also):
             assert (got > spec) if side == "hi" else (got < spec), msg
 
 
-@pytest.mark.parametrize("patch,text", REFUSED, ids=[p[0][4:-6] for p in REFUSED])
-def test_sdc_opensta_refuses_fails(tmp_path, patch, text):
+@pytest.mark.parametrize("patch,item,text", REFUSED, ids=[p[0][4:-6] for p in REFUSED])
+def test_sdc_opensta_refuses_fails(tmp_path, patch, item, text):
     rc, report, out = _run_planted(tmp_path, patch)
     assert rc != 0 and report.strip().splitlines()[-1].startswith("verdict: FAIL"), report
-    assert text in report, report
+    assert "error sta exited 1" in report and text in report, report
     # Nothing written back: OpenSTA stopped at the SDC.
     assert "sdc read: OpenSTA wrote back no constraints" in report, report
 
