@@ -142,7 +142,10 @@ def _run_case(top, case):
                         "-p", "no:xdist", f"--junitxml={xml}",
                         f"tests/test_verdicts.py::test_verdict[{case}]"],
                        cwd=top, capture_output=True, text=True, timeout=300)
-    s = subprocess.run([sys.executable, str(top / "tests" / "summary.py"), str(xml)],
+    # The run holds this one case, so the listed misses of the whole suite are not among it.
+    no_misses = top / "build" / "no_misses.txt"
+    no_misses.write_text("# this run lists no miss\n")
+    s = subprocess.run([sys.executable, str(top / "tests" / "summary.py"), str(xml), str(no_misses)],
                        capture_output=True, text=True, timeout=60)
     return p.returncode, s.stdout.strip().splitlines()[-1], m.stdout + m.stderr + p.stdout
 
