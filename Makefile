@@ -59,7 +59,7 @@ views: cells
 CENTRAL := ir_inv_1
 central: $(foreach t,$(TEMPLATES),$(foreach c,$(CENTRAL),\
            $(foreach g,lvs sim lef xor,$(BUILD)/$(t)/$(c)/$(g).ok) \
-           $(BUILD)/$(t)/arrays/sandwich_$(c).magic_drc.ok $(BUILD)/$(t)/arrays/sandwich_$(c).klayout_drc.ok \
+           $(foreach g,$(DRC_GATES),$(BUILD)/$(t)/arrays/sandwich_$(c).$(g).ok) \
            $(foreach k,$(CORNERS),$(BUILD)/$(t)/$(c)/liberty_arc_$(k).rpt)))
 
 # The tests read what `make library` built and run every gate on damaged copies. The library

@@ -1,29 +1,45 @@
-# DRC gates (Library specification, §8, first two rows): Magic drc(full) and the kit's KLayout
-# deck sky130A_mr.drc (FEOL, BEOL, off-grid), each with limit 0, on
-#   build/<t>/arrays/sandwich_<cell>  each cell between two ir_tap cells,
-#   build/<t>/arrays/array            every cell beside every cell, both orientations, three rows
-#                                     (middle R0, mirrored rows above and below sharing VPWR/VGND),
-#   build/t272/arrays/array_kit       the T272 cells beside kit cells, both orders, all rows.
+# DRC gates (Library specification, §8, first three rows), each with limit 0:
+#   magic_drc    Magic drc(full)
+#   klayout_drc  the kit's KLayout deck sky130A_mr.drc (FEOL, BEOL, off-grid)
+#   lydrc        the kit's second KLayout deck sky130A.lydrc, its FEOL, BEOL and OFFGRID groups
+#                switched on at run time (signoff/drc/drcgate.py lydrc)
+# on the layouts (signoff/drc/arrays.tcl):
+#   build/<t>/arrays/sandwich_<cell>  each cell between two tap cells,
+#   build/<t>/arrays/array            every ordered pair of the template's cells side by side,
+#                                     each flipped and not, and for T272 every cell beside each
+#                                     kit cell on both sides; one sequence, three rows (middle N,
+#                                     flipped rows above and below sharing VPWR and VGND), cut
+#                                     into runs no wider than the template's tap distance.
 # Included from signoff/signoff.mk; uses BUILD, TOP, CELLS, TEMPLATES, KIT_HD, PYTHON_EXE.
-# A gate writes its report (.magic_drc.rpt, .klayout_drc.rpt + .lyrdb) pass or fail, and a
-# stamp (.ok) only on a pass, so a failed gate runs again on the next make.
+# A gate writes its report pass or fail, ending in its verdict line
+#   <layout>.magic_drc.rpt, <layout>.klayout_drc.rpt (+ .lyrdb), <layout>.lydrc.rpt (+ .lyrdb)
+# and a stamp <layout>.<gate>.ok only on a pass, so a failed gate runs again on the next make.
 #   make drc           every gate on every layout of every template
 #   make drc_arrays    the layouts only
 
 DRCGATE       := $(PYTHON_EXE) $(TOP)/signoff/drc/drcgate.py
-DRC_SCRIPTS   := $(TOP)/signoff/drc/drcgate.py $(TOP)/signoff/drc/arrays.tcl $(TOP)/signoff/drc/drc_magic.tcl
-DRC_TAP       := ir_tap
-# Kit cells of varied width placed beside the T272 cells, read from the kit at run time.
-DRC_KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1 \
-                 sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
+DRC_SCRIPTS   := $(TOP)/signoff/drc/drcgate.py $(TOP)/signoff/drc/arrays.tcl \
+                 $(TOP)/signoff/drc/drc_magic.tcl $(TOP)/signoff/tool.py
+DRC_GATES     := magic_drc klayout_drc lydrc
+# The tap cell: the one cell whose description says `-kind tap`.
+DRC_TAP       := $(strip $(foreach c,$(CELLS),$(if $(shell grep -E '^[[:space:]]*cell[[:space:]]+$(c)[[:space:]].*-kind[[:space:]]+tap' $(TOP)/cells/$(c)/$(c).tcl),$(c))))
+ifneq ($(words $(DRC_TAP)),1)
+$(error signoff/drc.mk: need exactly one cell of kind tap among CELLS, found '$(DRC_TAP)')
+endif
+# Templates whose cells abut the kit's hd cells, and the kit cells placed beside them (read from
+# the kit at run time, never copied).
+DRC_KIT_TEMPLATES := t272
+DRC_KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1 \
+                 sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_1 \
+                 sky130_fd_sc_hd__dlygate4sd3_1
 
 # Layout names per template.
-drc_layouts = $(foreach c,$(CELLS),sandwich_$(c)) array $(if $(filter t272,$(1)),array_kit)
+drc_layouts = $(foreach c,$(CELLS),sandwich_$(c)) array
 drc_celldirs = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c))
 drc_cellgds = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c)/$(c).gds)
 
 DRC_STAMPS := $(foreach t,$(TEMPLATES),$(foreach n,$(call drc_layouts,$(t)),\
-                $(BUILD)/$(t)/arrays/$(n).magic_drc.ok $(BUILD)/$(t)/arrays/$(n).klayout_drc.ok))
+                $(foreach g,$(DRC_GATES),$(BUILD)/$(t)/arrays/$(n).$(g).ok)))
 DRC_ARRAYS := $(foreach t,$(TEMPLATES),$(foreach n,$(call drc_layouts,$(t)),$(BUILD)/$(t)/arrays/$(n).gds))
 
 .PHONY: drc drc_arrays
@@ -36,11 +52,8 @@ $(foreach c,$(CELLS),
 $(BUILD)/$(1)/arrays/sandwich_$(c).gds: $(BUILD)/$(1)/$(c)/$(c).gds $(BUILD)/$(1)/$(DRC_TAP)/$(DRC_TAP).gds $(DRC_SCRIPTS)
 	$(DRCGATE) arrays sandwich sandwich_$(c) $(BUILD)/$(1)/arrays --cells $(BUILD)/$(1)/$(c) $(if $(filter $(DRC_TAP),$(c)),,$(BUILD)/$(1)/$(DRC_TAP)) --dut $(c) --tap $(DRC_TAP)
 )
-$(BUILD)/$(1)/arrays/array.gds: $(call drc_cellgds,$(1)) $(DRC_SCRIPTS)
-	$(DRCGATE) arrays array array $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1))
-
-$(BUILD)/$(1)/arrays/array_kit.gds: $(call drc_cellgds,$(1)) $(DRC_SCRIPTS)
-	$(DRCGATE) arrays kit array_kit $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1)) --tap $(DRC_TAP) --kitdir $(KIT_HD)/mag --kit $(DRC_KIT_CELLS)
+$(BUILD)/$(1)/arrays/array.gds: $(call drc_cellgds,$(1)) $(DRC_SCRIPTS) $(TOP)/templates/templates.tcl
+	$(DRCGATE) arrays array array $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1)) --tap $(DRC_TAP) --template $(1) $(if $(filter $(1),$(DRC_KIT_TEMPLATES)),--kitdir $(KIT_HD)/mag --kit $(DRC_KIT_CELLS))
 
 $(BUILD)/$(1)/arrays/%.magic_drc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
 	rm -f $$@
@@ -50,6 +63,11 @@ $(BUILD)/$(1)/arrays/%.magic_drc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
 $(BUILD)/$(1)/arrays/%.klayout_drc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
 	rm -f $$@
 	$(DRCGATE) klayout $(BUILD)/$(1)/arrays/$$*.gds $$* $(BUILD)/$(1)/arrays/$$*
+	touch $$@
+
+$(BUILD)/$(1)/arrays/%.lydrc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
+	rm -f $$@
+	$(DRCGATE) lydrc $(BUILD)/$(1)/arrays/$$*.gds $$* $(BUILD)/$(1)/arrays/$$*
 	touch $$@
 endef
 

@@ -10,16 +10,25 @@ GATE = TOP / "signoff" / "drc" / "drcgate.py"
 CASES = TOP / "tests" / "cases" / "drc"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", ""))
 DECK = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+LYDRC = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A.lydrc"
 KIT_MAG = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag"
 
 sys.path.insert(0, str(GATE.parent))
+sys.path.insert(0, str(TOP))
 import drcgate  # noqa: E402  (the gate's own parsers, tested directly on garbled reports)
+import library  # noqa: E402  (the one list of cells and templates)
 
-# Layer groups: GDS layer, the deck's spacing rule, Magic's rule tag in its "why" text.
+CELLS = library.cells()
+TEMPLATES = library.templates()
+TAP = [c for c in CELLS if library.kind(c) == "tap"]
+assert len(TAP) == 1, f"need one cell of kind tap, found {TAP}"
+TAP = TAP[0]
+
+# Layer groups: GDS layer, each KLayout deck's spacing rule, Magic's rule tag in its "why" text.
 GROUPS = {
-    "poly": {"gds": (66, 20), "klayout": "poly.2", "magic": "(poly.2)"},
-    "li1": {"gds": (67, 20), "klayout": "li.3", "magic": "(li.3)"},
-    "met1": {"gds": (68, 20), "klayout": "m1.2", "magic": "(met1.2)"},
+    "poly": {"gds": (66, 20), "klayout": "poly.2", "lydrc": "poly.2", "magic": "(poly.2)"},
+    "li1": {"gds": (67, 20), "klayout": "li.3", "lydrc": "li.3", "magic": "(li.3)"},
+    "met1": {"gds": (68, 20), "klayout": "m1.2", "lydrc": "m1.2", "magic": "(met1.2)"},
 }
 
 
@@ -31,10 +40,28 @@ def deck_spacing(rule):
     return float(m.group(1))
 
 
-def gate(*args, timeout=1800):
-    """Run drcgate.py; return CompletedProcess (never raises on exit code)."""
-    return subprocess.run([sys.executable, str(GATE), *map(str, args)], capture_output=True,
-                          text=True, timeout=timeout)
+def gate(*args, timeout=1800, env=None, script=GATE):
+    """Run drcgate.py (or a copy of it, `script`); return CompletedProcess (never raises on exit
+    code). `env`: the whole environment (tests/tool_util.py's PATH without a tool, or hanging)."""
+    return subprocess.run([sys.executable, str(script), *map(str, args)], capture_output=True,
+                          text=True, timeout=timeout, env=env)
+
+
+def run_deck(deck, gds, top, folder, env=None):
+    """One DRC gate (magic, klayout, lydrc) on a layout; reports under folder."""
+    folder = pathlib.Path(folder)
+    if deck == "magic":
+        return gate("magic", gds, top, folder / f"{top}.magic_drc.rpt", env=env)
+    return gate(deck, gds, top, folder / top, env=env)
+
+
+def report_paths(deck, folder, top):
+    """(report, lyrdb or None) a gate writes for top under folder."""
+    folder = pathlib.Path(folder)
+    if deck == "magic":
+        return folder / f"{top}.magic_drc.rpt", None
+    suffix = {"klayout": "klayout_drc", "lydrc": "lydrc"}[deck]
+    return folder / f"{top}.{suffix}.rpt", folder / f"{top}.{suffix}.lyrdb"
 
 
 def write_pairs_gds(path, gaps, top="drctop"):

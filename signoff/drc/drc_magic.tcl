@@ -5,8 +5,8 @@
 #   IR_DRC_REPORT  the report to write
 #   IR_DRC_PATHS   extra folders for Magic's cell search path (optional)
 # Errors are counted with `drc listall why` over the whole top cell: `drc count total` misses
-# errors that lie inside subcells. The report ends with the line `complete`; the wrapper
-# fails a report without it (Magic exits 0 after a script error).
+# errors that lie inside subcells. The report's last lines are `complete` and the verdict; the
+# wrapper fails a report without them (Magic exits 0 after a script error).
 
 proc md_fail {msg} {
     puts "IR_DRC_ERROR: $msg"
@@ -70,8 +70,8 @@ puts $fh "magic_drc style drc(full) top $top layout $layout"
 foreach l [lsort $lines] { puts $fh $l }
 puts $fh "total $total"
 puts $fh "limit 0"
-puts $fh "verdict [expr {$total == 0 ? "PASS" : "FAIL"}]"
 puts $fh "complete"
+puts $fh "verdict [expr {$total == 0 ? "PASS" : "FAIL"}]"
 close $fh
 puts "IR_DRC_COMPLETE $top $total"
 quit -noprompt

@@ -1,33 +1,53 @@
 #!/usr/bin/env python3
-"""The two DRC gates of the Library specification, §8 (first two rows), and the layouts they check.
+"""The three DRC gates of the Library specification, §8 (first three rows), and the layouts they check.
 
-  drcgate.py arrays   KIND NAME OUTDIR --cells DIR... [--dut CELL --tap CELL] [--kitdir DIR --kit CELL...]
+  drcgate.py arrays   sandwich NAME OUTDIR --cells DIR... --dut CELL --tap CELL
+  drcgate.py arrays   array NAME OUTDIR --cells DIR... --tap CELL --template T [--kitdir DIR --kit CELL...]
   drcgate.py magic    LAYOUT TOP REPORT [--path DIR...]
-  drcgate.py klayout  GDS TOP REPORT_BASE [--threads N]
+  drcgate.py klayout  GDS TOP REPORT_BASE [--threads N]      the kit's sky130A_mr.drc
+  drcgate.py lydrc    GDS TOP REPORT_BASE                    the kit's sky130A.lydrc
 
-Each subcommand runs its tool, then reads the tool's output itself: Magic exits 0 after a
-script error and KLayout exits 0 on violations, so the exit code of a tool decides nothing.
-Exit 0 only on a verdict of PASS read from a complete report; anything missing, garbled,
-timed out or unparsed is a failure (exit 1).
+Each subcommand runs its tool through signoff/tool.py's run_tool (a missing tool or one that
+does not answer within the limit fails, naming the tool), then reads the tool's output itself:
+Magic exits 0 after a script error and KLayout exits 0 on violations, so the exit code of a
+tool decides nothing. Exit 0 only on a verdict of PASS read from a complete report; anything
+missing, garbled, timed out or unparsed is a failure (exit 1). The KLayout gates write their
+report (REPORT_BASE.klayout_drc.rpt, REPORT_BASE.lydrc.rpt) pass or fail, ending in its verdict.
 """
 import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from tool import ToolError, run_tool  # noqa: E402  (signoff/tool.py)
+
+TEMPLATES_TCL = HERE.parent.parent / "templates" / "templates.tcl"
 TIMEOUT = 1800  # crash guard only; a time-out is a failure
 
-# Categories that show the deck ran its FEOL, BEOL and off-grid sections (the deck writes a
-# category for every rule it runs, with or without items). A report lacking any of them fails.
+# Categories that show sky130A_mr.drc ran its FEOL, BEOL and off-grid sections (the deck writes
+# a category for every rule it runs, with or without items). A report lacking any of them fails.
 REQUIRED_CATEGORIES = {
     "FEOL": ["nwell.1", "difftap.3", "poly.1a", "poly.2", "licon.2", "nsdm.1", "psdm.1"],
     "BEOL": ["li.1", "li.3", "ct.1", "m1.1", "m1.2", "via.2", "m2.2"],
     "OFFGRID": ["poly_OFFGRID", "li_OFFGRID", "m1_OFFGRID"],
 }
+
+
+# The same for the kit's second deck, sky130A.lydrc (Library specification, §8, third row): its
+# FEOL, BEOL and OFFGRID groups, each with rules the deck writes a category for when the group
+# runs; npc.4 (NPC spacing to a gate) is one of the FEOL rules the other two decks lack.
+LYDRC_CATEGORIES = {
+    "FEOL": ["nwell.1", "difftap.3", "poly.1a", "poly.2", "licon.2", "npc.4", "nsdm.1", "psdm.1"],
+    "BEOL": ["li.1", "li.3", "ct.1", "m1.1", "m1.2", "via.2", "m2.2"],
+    "OFFGRID": ["poly_OFFGRID", "npc_OFFGRID", "li_OFFGRID", "m1_OFFGRID"],
+}
+# The lydrc deck's rule-group switches, hard-coded near its top; the run-time copy differs from
+# the kit's deck in these lines only, each set to true.
+LYDRC_SWITCHES = ["FEOL", "BEOL", "OFFGRID"]
 
 
 class GateError(Exception):
@@ -45,16 +65,8 @@ def run_magic(script, env_extra, log):
     rc = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rc.is_file():
         raise GateError(f"Magic rc file missing: {rc}")
-    env = dict(os.environ)
-    env.update(env_extra)
-    try:
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                           stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=TIMEOUT, env=env)
-    except FileNotFoundError:
-        raise GateError("magic not found")
-    except subprocess.TimeoutExpired:
-        raise GateError(f"magic timed out after {TIMEOUT} s")
+    p = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], TIMEOUT,
+                 extra_env=env_extra)
     out = p.stdout + "\n--- stderr ---\n" + p.stderr
     if log:
         pathlib.Path(log).write_text(out)
@@ -74,8 +86,17 @@ def run_magic(script, env_extra, log):
 def cmd_arrays(a):
     outdir = pathlib.Path(a.outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
-    for f in (outdir / f"{a.name}.mag", outdir / f"{a.name}.gds"):
+    written = [outdir / f"{a.name}.{ext}" for ext in ("mag", "gds", "sequence")]
+    for f in written:
         f.unlink(missing_ok=True)
+    if a.kind == "sandwich" and not (a.dut and a.tap):
+        raise GateError("a sandwich needs --dut and --tap")
+    if a.kind == "array" and not (a.tap and a.template):
+        raise GateError("an array needs --tap and --template")
+    if bool(a.kitdir) != bool(a.kit) or (a.kit and a.kind != "array"):
+        raise GateError("kit cells need both --kitdir and --kit, and go into an array only")
+    if a.kind == "array" and not TEMPLATES_TCL.is_file():
+        raise GateError(f"missing template file {TEMPLATES_TCL}")
     env = {
         "IR_ARR_KIND": a.kind,
         "IR_ARR_NAME": a.name,
@@ -83,6 +104,8 @@ def cmd_arrays(a):
         "IR_ARR_CELLDIRS": " ".join(str(pathlib.Path(d).resolve()) for d in a.cells),
         "IR_ARR_DUT": a.dut or "",
         "IR_ARR_TAP": a.tap or "",
+        "IR_ARR_TEMPLATE": a.template or "",
+        "IR_ARR_TEMPLATE_FILE": str(TEMPLATES_TCL),
         "IR_ARR_KITDIR": str(pathlib.Path(a.kitdir).resolve()) if a.kitdir else "",
         "IR_ARR_KITCELLS": " ".join(a.kit or []),
     }
@@ -93,11 +116,49 @@ def cmd_arrays(a):
     out = run_magic(HERE / "arrays.tcl", env, outdir / f"{a.name}.arrays.log")
     if not re.search(rf"^IR_ARRAYS_COMPLETE {re.escape(a.name)}$", out, re.M):
         raise GateError("arrays.tcl did not complete")
-    for f in (outdir / f"{a.name}.mag", outdir / f"{a.name}.gds"):
+    for f in written[:2] + (written[2:] if a.kind == "array" else []):
         if not f.is_file() or f.stat().st_size == 0:
             raise GateError(f"not written: {f}")
     print(f"arrays: {a.name} written to {outdir}")
     return 0
+
+
+def read_sequence(path):
+    """Read an array's <name>.sequence (written by arrays.tcl): the one sequence of cell
+    variants, the indices where its row is split by a tap, and the row as placed.
+    Returns {"sequence": [(cell, variant)], "splits": [i], "row": [(cell, variant)],
+    "tap": cell, "distance_um": float}. Raises GateError on anything off."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GateError(f"no sequence file {path}")
+    out = {"sequence": [], "splits": None, "row": [], "tap": None, "distance_um": None}
+    part = None
+    want = {}
+    for ln in path.read_text().splitlines():
+        f = ln.split()
+        if not f:
+            raise GateError(f"{path}: empty line")
+        if f[0] == "tap" and len(f) == 4 and f[2] == "distance_um":
+            out["tap"], out["distance_um"] = f[1], float(f[3])
+        elif f[0] in ("sequence", "row") and len(f) == 2 and f[1].isdigit():
+            part = f[0]
+            want[part] = int(f[1])
+        elif f[0] == "splits":
+            out["splits"] = [int(x) for x in f[1:]]
+        elif f[0] == "cell" and len(f) == 3 and f[2] in ("N", "MY") and part:
+            out[part].append((f[1], f[2]))
+        elif f[0] == "end" and len(f) == 1:
+            break
+        else:
+            raise GateError(f"{path}: unparsed line {ln!r}")
+    else:
+        raise GateError(f"{path}: no end line")
+    for k in ("sequence", "row"):
+        if want.get(k) != len(out[k]):
+            raise GateError(f"{path}: {k} holds {len(out[k])} cells, its header says {want.get(k)}")
+    if out["tap"] is None or out["splits"] is None:
+        raise GateError(f"{path}: no tap or splits line")
+    return out
 
 
 # ---------------------------------------------------------------- Magic DRC
@@ -107,8 +168,9 @@ RPT_LINE = [
     ("rule", re.compile(r"^rule (\d+) (.+)$")),
     ("total", re.compile(r"^total (\d+)$")),
     ("limit", re.compile(r"^limit (\d+)$")),
-    ("verdict", re.compile(r"^verdict (PASS|FAIL)$")),
     ("complete", re.compile(r"^complete$")),
+    ("error", re.compile(r"^error (.*)$")),
+    ("verdict", re.compile(r"^verdict (PASS|FAIL)$")),
 ]
 
 
@@ -131,6 +193,8 @@ def read_magic_report(path, top):
         kinds.append(kind)
         if kind == "head" and m.group(1) != top:
             raise GateError(f"{path}: report is for top {m.group(1)}, not {top}")
+        if kind == "error":
+            raise GateError(f"{path}: the gate could not run: {m.group(1)}")
         if kind == "rule":
             rules[m.group(2)] = rules.get(m.group(2), 0) + int(m.group(1))
         elif kind == "total":
@@ -140,7 +204,7 @@ def read_magic_report(path, top):
         elif kind == "verdict":
             verdict = m.group(1)
     order = [k for k in kinds if k != "rule"]
-    if order != ["head", "total", "limit", "verdict", "complete"]:
+    if order != ["head", "total", "limit", "complete", "verdict"]:
         raise GateError(f"{path}: incomplete or out-of-order report ({order})")
     if sum(rules.values()) != total:
         raise GateError(f"{path}: rule counts add to {sum(rules.values())}, total says {total}")
@@ -157,24 +221,47 @@ def cmd_magic(a):
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     layout = pathlib.Path(a.layout).resolve()
-    if not layout.is_file():
-        raise GateError(f"missing layout {layout}")
-    env = {"IR_DRC_LAYOUT": str(layout), "IR_DRC_TOP": a.top, "IR_DRC_REPORT": str(report),
-           "IR_DRC_PATHS": " ".join(str(pathlib.Path(p).resolve()) for p in (a.path or []))}
-    out = run_magic(HERE / "drc_magic.tcl", env, report.with_suffix(".log"))
-    if not re.search(rf"^IR_DRC_COMPLETE {re.escape(a.top)} \d+$", out, re.M):
-        raise GateError("drc_magic.tcl did not complete")
-    total, rules = read_magic_report(report, a.top)
+    try:
+        if not layout.is_file():
+            raise GateError(f"missing layout {layout}")
+        env = {"IR_DRC_LAYOUT": str(layout), "IR_DRC_TOP": a.top, "IR_DRC_REPORT": str(report),
+               "IR_DRC_PATHS": " ".join(str(pathlib.Path(p).resolve()) for p in (a.path or []))}
+        out = run_magic(HERE / "drc_magic.tcl", env, report.with_suffix(".log"))
+        if not re.search(rf"^IR_DRC_COMPLETE {re.escape(a.top)} \d+$", out, re.M):
+            raise GateError("drc_magic.tcl did not complete")
+        total, rules = read_magic_report(report, a.top)
+    except (GateError, ToolError) as e:
+        # The report is written on a failure too: it names the failure and ends in its verdict.
+        report.write_text(f"magic_drc style drc(full) top {a.top} layout {layout}\n"
+                          f"error {one_line(e)}\nverdict FAIL\n")
+        raise GateError(str(e))
     for r, n in sorted(rules.items()):
         print(f"magic drc {a.top}: {n} x {r}")
     print(f"magic drc {a.top}: total {total}: {'PASS' if total == 0 else 'FAIL'}")
     return 0 if total == 0 else 1
 
 
-# ---------------------------------------------------------------- KLayout DRC
+def one_line(e):
+    return " ".join(str(e).split())
 
-def read_lyrdb(path, top):
-    """Parse the deck's lyrdb; return ({category: items}, set of categories). Raise on anything off."""
+
+# ---------------------------------------------------------------- KLayout DRC (both kit decks)
+
+DECK_MR = "sky130A_mr.drc"
+DECK_LYDRC = "sky130A.lydrc"
+DECK_CATEGORIES = {DECK_MR: REQUIRED_CATEGORIES, DECK_LYDRC: LYDRC_CATEGORIES}
+
+
+def kit_deck(name):
+    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / name
+    if not deck.is_file():
+        raise GateError(f"missing deck {deck}")
+    return deck
+
+
+def read_lyrdb(path, top, deck=DECK_MR):
+    """Parse a kit deck's lyrdb; return ({category: items}, set of categories). Raise on anything
+    off, and when a rule group of the deck (DECK_CATEGORIES) did not run."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise GateError(f"no report {path}")
@@ -185,8 +272,9 @@ def read_lyrdb(path, top):
     if root.tag != "report-database":
         raise GateError(f"{path}: root is {root.tag}, not report-database")
     gen = root.findtext("generator") or ""
-    if "sky130A_mr.drc" not in gen:
-        raise GateError(f"{path}: not written by sky130A_mr.drc ({gen!r})")
+    # sky130A_mr.drc names itself; a KLayout macro (.lydrc) is named by its script path.
+    if deck not in gen or any(d in gen for d in DECK_CATEGORIES if d != deck):
+        raise GateError(f"{path}: not written by {deck} ({gen!r})")
     if (root.findtext("top-cell") or "") != top:
         raise GateError(f"{path}: top cell {root.findtext('top-cell')!r}, not {top}")
     cats_el = root.find("categories")
@@ -206,7 +294,7 @@ def read_lyrdb(path, top):
             if sub is not None:
                 walk(sub, full + ".")
     walk(cats_el, "")
-    missing = {sec: [c for c in need if c not in cats] for sec, need in REQUIRED_CATEGORIES.items()}
+    missing = {sec: [c for c in need if c not in cats] for sec, need in DECK_CATEGORIES[deck].items()}
     missing = {k: v for k, v in missing.items() if v}
     if missing:
         raise GateError(f"{path}: rule categories not run: {missing}")
@@ -221,61 +309,199 @@ def read_lyrdb(path, top):
     return counts, cats
 
 
-def cmd_klayout(a):
+def write_klayout_report(rpt, head, counts=None, cats=None, error=None):
+    """The KLayout gates' report, pass or fail: the counts per rule, or the failure, then the
+    verdict as the last line."""
+    lines = [head]
+    if error is not None:
+        lines += [f"error {one_line(error)}", "verdict FAIL"]
+    else:
+        total = sum(counts.values())
+        lines.append(f"categories {len(cats)}")
+        lines += [f"rule {counts[c]} {c}" for c in sorted(counts)]
+        lines += [f"total {total}", "limit 0", "complete", f"verdict {'PASS' if total == 0 else 'FAIL'}"]
+    pathlib.Path(rpt).write_text("\n".join(lines) + "\n")
+
+
+KRPT_LINE = [
+    ("head", re.compile(r"^(klayout_drc|lydrc) deck (\S+) .* top (\S+) layout (.+)$")),
+    ("categories", re.compile(r"^categories (\d+)$")),
+    ("rule", re.compile(r"^rule (\d+) (\S+)$")),
+    ("total", re.compile(r"^total (\d+)$")),
+    ("limit", re.compile(r"^limit (\d+)$")),
+    ("complete", re.compile(r"^complete$")),
+    ("error", re.compile(r"^error (.*)$")),
+    ("verdict", re.compile(r"^verdict (PASS|FAIL)$")),
+]
+
+
+def read_klayout_report(path, top, deck=DECK_MR):
+    """Parse a KLayout gate's .rpt (write_klayout_report); return (total, {rule: count}).
+    Raise on anything off, and on a report of a gate that could not run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise GateError(f"no report {path}")
+    kinds, rules = [], {}
+    total = limit = verdict = None
+    for ln in path.read_text().splitlines():
+        for kind, rx in KRPT_LINE:
+            m = rx.match(ln)
+            if m:
+                break
+        else:
+            raise GateError(f"{path}: unparsed line: {ln!r}")
+        kinds.append(kind)
+        if kind == "head" and (m.group(2) != deck or m.group(3) != top):
+            raise GateError(f"{path}: report of deck {m.group(2)} top {m.group(3)}, not {deck} {top}")
+        if kind == "error":
+            raise GateError(f"{path}: the gate could not run: {m.group(1)}")
+        if kind == "rule":
+            rules[m.group(2)] = rules.get(m.group(2), 0) + int(m.group(1))
+        elif kind == "total":
+            total = int(m.group(1))
+        elif kind == "limit":
+            limit = int(m.group(1))
+        elif kind == "verdict":
+            verdict = m.group(1)
+    order = [k for k in kinds if k != "rule"]
+    if order != ["head", "categories", "total", "limit", "complete", "verdict"]:
+        raise GateError(f"{path}: incomplete or out-of-order report ({order})")
+    if sum(rules.values()) != total:
+        raise GateError(f"{path}: rule counts add to {sum(rules.values())}, total says {total}")
+    # Library specification, §8: the kit's KLayout decks, 0 errors.
+    if limit != 0:
+        raise GateError(f"{path}: limit {limit}, the specification's is 0")
+    if (verdict == "PASS") != (total == 0):
+        raise GateError(f"{path}: verdict {verdict} does not follow from total {total}")
+    return total, rules
+
+
+def run_klayout_deck(deck, cmd, gds, top, base, suffix, head):
+    """Run a kit deck (cmd: the klayout command line, whose report is <base>.<suffix>.lyrdb),
+    read its lyrdb, write <base>.<suffix>.rpt pass or fail; return the exit status."""
+    lyrdb = base.with_name(f"{base.name}.{suffix}.lyrdb")
+    rpt = base.with_name(f"{base.name}.{suffix}.rpt")
+    log = base.with_name(f"{base.name}.{suffix}.log")
+    try:
+        p = run_tool(cmd, TIMEOUT)
+        log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+        if p.returncode != 0:
+            raise GateError(f"klayout exited {p.returncode}: {p.stderr.strip()[-300:]}")
+        counts, cats = read_lyrdb(lyrdb, top, deck)
+    except (GateError, ToolError) as e:
+        write_klayout_report(rpt, head, error=e)
+        raise GateError(str(e))
+    write_klayout_report(rpt, head, counts, cats)
+    total = sum(counts.values())
+    tag = "klayout drc" if deck == DECK_MR else "lydrc"
+    for c in sorted(counts):
+        print(f"{tag} {top}: {counts[c]} x {c}")
+    print(f"{tag} {top}: {len(cats)} categories run, total {total}: {'PASS' if total == 0 else 'FAIL'}")
+    # Library specification, §8: the kit's KLayout decks, 0 errors.
+    return 0 if total == 0 else 1
+
+
+def klayout_paths(a, suffix):
     gds = pathlib.Path(a.gds).resolve()
     base = pathlib.Path(a.report_base).resolve()
+    base.parent.mkdir(parents=True, exist_ok=True)
+    for ext in ("lyrdb", "rpt"):
+        base.with_name(f"{base.name}.{suffix}.{ext}").unlink(missing_ok=True)
+    return gds, base
+
+
+def cmd_klayout(a):
+    gds, base = klayout_paths(a, "klayout_drc")
+    head = f"klayout_drc deck {DECK_MR} feol beol offgrid top {a.top} layout {gds}"
     lyrdb = base.with_name(base.name + ".klayout_drc.lyrdb")
-    rpt = base.with_name(base.name + ".klayout_drc.rpt")
-    log = base.with_name(base.name + ".klayout_drc.log")
-    for f in (lyrdb, rpt):
-        f.unlink(missing_ok=True)
-    lyrdb.parent.mkdir(parents=True, exist_ok=True)
-    if not gds.is_file():
-        raise GateError(f"missing GDS {gds}")
-    deck = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
-    if not deck.is_file():
-        raise GateError(f"missing deck {deck}")
+    try:
+        if not gds.is_file():
+            raise GateError(f"missing GDS {gds}")
+        deck = kit_deck(DECK_MR)
+    except GateError as e:
+        write_klayout_report(base.with_name(base.name + ".klayout_drc.rpt"), head, error=e)
+        raise
     # The deck checks nothing unless feol/beol are set; its top cell variable is top_cell; a
     # relative report path would resolve against the GDS folder, so it gets an absolute one.
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={a.top}",
            "-rd", f"report={lyrdb}", "-rd", "feol=true", "-rd", "beol=true",
            "-rd", "offgrid=true", "-rd", f"thr={a.threads}"]
+    return run_klayout_deck(DECK_MR, cmd, gds, a.top, base, "klayout_drc", head)
+
+
+def lydrc_switched_copy(kit, dest):
+    """Write dest, a run-time copy of the kit's sky130A.lydrc in which only the three rule-group
+    switch lines (FEOL, BEOL, OFFGRID) differ, each set to true; check that it differs from the
+    kit's deck in exactly those lines. The deck's rules are never changed."""
+    src = pathlib.Path(kit).read_text().splitlines(keepends=True)
+    new = list(src)
+    at = {}
+    for i, ln in enumerate(src):
+        m = re.match(r"^(\w+)\s*=\s*(true|false)\b", ln)
+        if m and m.group(1) in LYDRC_SWITCHES:
+            if m.group(1) in at:
+                raise GateError(f"{kit}: switch {m.group(1)} set twice (lines {at[m.group(1)] + 1}, {i + 1})")
+            at[m.group(1)] = i
+            new[i] = f"{m.group(1)} = true # switched on at run time (signoff/drc/drcgate.py)\n"
+    missing = [s for s in LYDRC_SWITCHES if s not in at]
+    if missing:
+        raise GateError(f"{kit}: no switch line for {missing}")
+    dest = pathlib.Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text("".join(new))
+    check_switched_copy(kit, dest)
+    return dest
+
+
+def check_switched_copy(kit, copy):
+    """The copy differs from the kit's deck in exactly its three switch lines, each now true."""
+    a = pathlib.Path(kit).read_text().splitlines()
+    b = pathlib.Path(copy).read_text().splitlines()
+    if len(a) != len(b):
+        raise GateError(f"{copy}: {len(b)} lines, the kit's deck has {len(a)}")
+    diff = [i for i, (x, y) in enumerate(zip(a, b)) if x != y]
+    names = []
+    for i in diff:
+        m = re.match(r"^(FEOL|BEOL|OFFGRID) = true\b", b[i])
+        if not m or not re.match(rf"^{m.group(1)}\s*=\s*(true|false)\b", a[i]):
+            names = None
+            break
+        names.append(m.group(1))
+    if names is None or sorted(names) != sorted(LYDRC_SWITCHES):
+        raise GateError(f"{copy}: differs from {kit} in lines {[i + 1 for i in diff]}, "
+                        f"not in exactly its switch lines {LYDRC_SWITCHES} set to true")
+
+
+def cmd_lydrc(a):
+    gds, base = klayout_paths(a, "lydrc")
+    head = f"lydrc deck {DECK_LYDRC} FEOL BEOL OFFGRID top {a.top} layout {gds}"
+    lyrdb = base.with_name(base.name + ".lydrc.lyrdb")
     try:
-        p = subprocess.run(cmd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise GateError("klayout not found")
-    except subprocess.TimeoutExpired:
-        raise GateError(f"klayout timed out after {TIMEOUT} s")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        raise GateError(f"klayout exited {p.returncode}: {p.stderr.strip()[-300:]}")
-    counts, cats = read_lyrdb(lyrdb, a.top)
-    total = sum(counts.values())
-    with open(rpt, "w") as fh:
-        fh.write(f"klayout_drc deck sky130A_mr.drc feol beol offgrid top {a.top} layout {gds}\n")
-        fh.write(f"categories {len(cats)}\n")
-        for c in sorted(counts):
-            fh.write(f"rule {counts[c]} {c}\n")
-        fh.write(f"total {total}\nlimit 0\nverdict {'PASS' if total == 0 else 'FAIL'}\ncomplete\n")
-    for c in sorted(counts):
-        print(f"klayout drc {a.top}: {counts[c]} x {c}")
-    print(f"klayout drc {a.top}: {len(cats)} categories run, total {total}: "
-          f"{'PASS' if total == 0 else 'FAIL'}")
-    # Library specification, §8: the kit's KLayout deck, 0 errors.
-    return 0 if total == 0 else 1
+        if not gds.is_file():
+            raise GateError(f"missing GDS {gds}")
+        # A scratch copy beside the report (under build/), named as the kit's deck.
+        deck = lydrc_switched_copy(kit_deck(DECK_LYDRC),
+                                   base.with_name(base.name + ".lydrc.deck") / DECK_LYDRC)
+    except GateError as e:
+        write_klayout_report(base.with_name(base.name + ".lydrc.rpt"), head, error=e)
+        raise
+    # The deck reads $input and $report, checks the layout's only top cell, and writes the
+    # report path it is given (an absolute one).
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={lyrdb}"]
+    return run_klayout_deck(DECK_LYDRC, cmd, gds, a.top, base, "lydrc", head)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("arrays")
-    s.add_argument("kind", choices=["sandwich", "array", "kit"])
+    s.add_argument("kind", choices=["sandwich", "array"])
     s.add_argument("name")
     s.add_argument("outdir")
     s.add_argument("--cells", nargs="+", required=True)
     s.add_argument("--dut")
     s.add_argument("--tap")
+    s.add_argument("--template")
     s.add_argument("--kitdir")
     s.add_argument("--kit", nargs="+")
     s = sub.add_parser("magic")
@@ -283,15 +509,18 @@ def main(argv=None):
     s.add_argument("top")
     s.add_argument("report")
     s.add_argument("--path", nargs="+")
-    s = sub.add_parser("klayout")
-    s.add_argument("gds")
-    s.add_argument("top")
-    s.add_argument("report_base")
-    s.add_argument("--threads", type=int, default=1)
+    for name in ("klayout", "lydrc"):
+        s = sub.add_parser(name)
+        s.add_argument("gds")
+        s.add_argument("top")
+        s.add_argument("report_base")
+        if name == "klayout":
+            s.add_argument("--threads", type=int, default=1)
     a = ap.parse_args(argv)
     try:
-        return {"arrays": cmd_arrays, "magic": cmd_magic, "klayout": cmd_klayout}[a.cmd](a)
-    except GateError as e:
+        return {"arrays": cmd_arrays, "magic": cmd_magic, "klayout": cmd_klayout,
+                "lydrc": cmd_lydrc}[a.cmd](a)
+    except (GateError, ToolError) as e:
         print(f"drcgate {a.cmd}: FAIL: {e}", file=sys.stderr)
         return 1
 
