@@ -90,3 +90,27 @@ def magic_report(path):
 def rule_counts(out):
     """Rule tags and counts printed by a gate run ('N x rule text' lines)."""
     return re.findall(r": (\d+) x (.+)$", out, re.M)
+
+
+def lydrc_value(rule):
+    """The value (um) of a rule of the kit's sky130A.lydrc, e.g. npc.4 -> 0.09."""
+    m = re.search(r"\(\w*,? ?([\d.]+), euclidian\)\.output\(\"" + re.escape(rule) + r"\"",
+                  LYDRC.read_text())
+    assert m, f"rule {rule} not found in {LYDRC}"
+    return float(m.group(1))
+
+
+def mk_list(name):
+    """A list variable of signoff/drc.mk (`NAME := a b \\ c`), as the make rules use it."""
+    text = (TOP / "signoff" / "drc.mk").read_text()
+    m = re.search(r"^" + re.escape(name) + r"\s*:=((?:.*\\\n)*.*)$", text, re.M)
+    assert m, f"{name} not in signoff/drc.mk"
+    return m.group(1).replace("\\\n", " ").split()
+
+
+def fixed_bbox(mag):
+    """A cell's abutment box (FIXED_BBOX, Magic units) from its .mag."""
+    m = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$",
+                  pathlib.Path(mag).read_text(), re.M)
+    assert m, f"no FIXED_BBOX in {mag}"
+    return tuple(int(v) for v in m.groups())

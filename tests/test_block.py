@@ -300,11 +300,11 @@ def test_worst_slack_is_the_least_in_either_order():
 def test_magic_judge(tmp_path):
     raw = tmp_path / "raw"
     head = "magic_drc style drc(full) top block_inv layout block.gds\n"
-    tail = "limit 0\nverdict PASS\ncomplete\n"
+    tail = "limit 0\ncomplete\nverdict PASS\n"
     raw.write_text(head + "total 0\n" + tail)
     G.judge_drc_magic(raw, [])
     for bad in [head + "total 0\nlimit 0\nverdict PASS\n",                       # unfinished
-                head + "rule 1 Metal1 spacing < 0.14um (met1.2)\ntotal 1\nlimit 0\nverdict FAIL\ncomplete\n",
+                head + "rule 1 Metal1 spacing < 0.14um (met1.2)\ntotal 1\nlimit 0\ncomplete\nverdict FAIL\n",
                 head + "rule 1 Metal1 spacing\ntotal 0\n" + tail,                # total disagrees
                 "magic_drc style drc(full) top other layout block.gds\ntotal 0\n" + tail,
                 head + "total 0\nsomething else\n" + tail]:

@@ -9,8 +9,8 @@ tree, never to a source.
 Reads the cell's NPC band from its .mag (the mask hint MASKHINTS_NPC, from which Magic writes
 the GDS's NPC layer) and its nfet gates (poly over diffusion outside nwell) from its GDS, and
 moves the one band edge that faces the nearest nfet gate toward that gate, so that the band
-ends SPACING_UM from it. The band's other edges stay where they are. Prints the old and the
-new spacing.
+ends SPACING_UM from it (a band already SPACING_UM away stays). The band's other edges stay
+where they are. Prints the old and the new spacing.
 """
 import re
 import sys
@@ -70,8 +70,8 @@ def main(mag, gds, cell, spacing_um):
         sys.exit(f"npc_shift: no NPC band edge of {cell} faces an nfet gate")
     gap, ri, k = best
     gap_um = gap * ly.dbu
-    if spacing_um >= gap_um:
-        sys.exit(f"npc_shift: the band is {gap_um:.3f} um from the gate; {spacing_um} um is not closer")
+    if spacing_um > gap_um + 1e-9:
+        sys.exit(f"npc_shift: the band is {gap_um:.3f} um from the gate; {spacing_um} um is farther")
     move = (gap_um - spacing_um) / MAG_UNIT_UM
     if abs(move - round(move)) > 1e-6:
         sys.exit(f"npc_shift: a move of {gap_um - spacing_um:.4f} um is off the {MAG_UNIT_UM} um grid")

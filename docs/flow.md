@@ -24,7 +24,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/ext/<cell>.spice` | Magic extraction for LVS (no parasitics) |
 | `build/<t>/<cell>/pex/<cell>.spice` | Magic extraction with parasitic capacitance, for simulation and characterization |
 | `build/<t>/<cell>/*.rpt`, `build/liberty/*.rpt` | gate reports, one per gate, each ending in its verdict |
-| `build/<t>/arrays/` | the tap sandwiches and abutment arrays checked by both DRC decks |
+| `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
 | `build/block/` | the routed block and its gates |
 
