@@ -4,7 +4,6 @@ kit's deck."""
 import pathlib
 import shutil
 import subprocess
-import sys
 
 import pytest
 
