@@ -76,7 +76,7 @@ views: cells
 # The central cells' gates on their own (Library specification, §8, order in CI).
 central: $(foreach t,$(TEMPLATES),$(foreach c,$(CENTRAL),\
            $(foreach g,lvs sim lef xor conform,$(BUILD)/$(t)/$(c)/$(g).ok) \
-           $(BUILD)/$(t)/arrays/sandwich_$(c).magic_drc.ok $(BUILD)/$(t)/arrays/sandwich_$(c).klayout_drc.ok \
+           $(foreach g,$(DRC_GATES),$(BUILD)/$(t)/arrays/sandwich_$(c).$(g).ok) \
            $(foreach k,$(CORNERS),$(foreach g,$(LIB_CASE_GATES),$(BUILD)/$(t)/$(c)/liberty_$(g)_$(k).rpt.ok))))
 
 # The tests read what `make library` built and run every gate on damaged copies. The library
