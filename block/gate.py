@@ -9,6 +9,7 @@ Steps, in order (block.mk runs them):
   gds             KLayout: DEF + cells' GDS -> block.gds                (gds.rpt)
   drc-magic       Magic DRC drc(full) on block.gds: 0 errors            (drc_magic.rpt)
   drc-klayout     the kit's sky130A_mr.drc, FEOL/BEOL/off-grid: 0 errors (drc_klayout.rpt)
+  drc-lydrc       the kit's sky130A.lydrc, FEOL/BEOL/OFFGRID on: 0 errors (drc_lydrc.rpt)
   lvs             Magic extraction of block.gds vs the synthesised netlist (lvs.rpt)
   sta CORNER      extract_parasitics with the corner's RC rules, then OpenSTA, which writes
                   back the constraints it holds, judged against §10 (sta_CORNER.rpt)
@@ -325,11 +326,17 @@ def judge_drc_magic(detail, rep):
 
 
 # Categories that show each rule group ran (Library specification, §8: "the
-# report shows the rule categories were run"), up to the block's met4 power grid.
+# report shows the rule categories were run"), up to the block's met4 power grid,
+# for each of the kit's two KLayout decks (their rule names differ).
 KLAYOUT_GROUPS = {
     "FEOL": ["nwell.1", "difftap.1", "poly.1a", "licon.1", "nsdm.1", "psdm.1"],
     "BEOL": ["li.1", "ct.1", "m1.1", "via.1a", "m2.1", "via2.1a", "m3.1", "via3.1", "m4.1"],
     "OFFGRID": ["poly_OFFGRID", "m1_OFFGRID", "m2_OFFGRID", "m4_OFFGRID"],
+}
+LYDRC_GROUPS = {
+    "FEOL": ["nwell.1", "poly.1a", "licon.1", "npc.4"],
+    "BEOL": ["li.1", "m1.1", "via.1a", "m2.1", "via2.1a", "m3.1", "via3.1a", "m4.1"],
+    "OFFGRID": ["poly_OFFGRID", "m1_OFFGRID", "m2_OFFGRID", "m3_OFFGRID", "m4_OFFGRID"],
 }
 KLAYOUT_SECTIONS = ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
 
@@ -342,23 +349,34 @@ def step_drc_klayout(p, a, rep):
                       base.with_name("drc_klayout.klayout_drc.log"), rep)
 
 
-def judge_drc_klayout(db, log, rep):
-    """Read the kit deck's report with the library gate's reader, then the block's own groups."""
+def step_drc_lydrc(p, a, rep):
+    """The kit's second deck, sky130A.lydrc, with FEOL, BEOL and OFFGRID on (the library's
+    gate switches them on in a run-time copy)."""
+    gds = need_file(a.gds or p.blk / "block.gds", "merged GDS").resolve()
+    base = (p.out / "drc_lydrc").resolve()
+    run_drcgate(["lydrc", str(gds), DESIGN, str(base)], "klayout")
+    judge_drc_klayout(base.with_name("drc_lydrc.lydrc.lyrdb"), base.with_name("drc_lydrc.lydrc.log"),
+                      rep, deck=drcgate.DECK_LYDRC, groups=LYDRC_GROUPS)
+
+
+def judge_drc_klayout(db, log, rep, deck=drcgate.DECK_MR, groups=KLAYOUT_GROUPS):
+    """Read a kit deck's report with the library gate's reader, then the block's own groups."""
     try:
-        items, cats = drcgate.read_lyrdb(db, DESIGN)
+        items, cats = drcgate.read_lyrdb(db, DESIGN, deck=deck)
     except drcgate.GateError as e:
-        raise Fail(f"KLayout DRC: {e}")
+        raise Fail(f"KLayout DRC ({deck}): {e}")
     if not pathlib.Path(log).exists():
         raise Fail(f"no KLayout log {log}")
     logtext = pathlib.Path(log).read_text()
     errs = []
-    for g, names in KLAYOUT_GROUPS.items():
+    for g, names in groups.items():
         miss = [n for n in names if n not in cats]
         if miss:
             errs.append(f"{g} categories not run: {miss}")
     for sec in KLAYOUT_SECTIONS:
         if sec not in logtext:
             errs.append(f"log has no {sec!r}")
+    rep.append(f"deck {deck}")
     rep.append(f"categories {len(cats)}")
     rep += [f"rule {n} {c}" for c, n in sorted(items.items())]
     total = sum(items.values())
@@ -790,7 +808,7 @@ def judge_sdc(text, ports, rep):
     return errs
 
 
-STEP_REPORTS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs"]
+STEP_REPORTS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "drc_lydrc", "lvs"]
 
 
 def worst(values):
@@ -837,7 +855,7 @@ def verdict_of(path):
 
 
 STEPS = {"synth": step_synth, "pnr": step_pnr, "gds": step_gds, "drc-magic": step_drc_magic,
-         "drc-klayout": step_drc_klayout, "lvs": step_lvs, "sta": step_sta, "summary": step_summary}
+         "drc-klayout": step_drc_klayout, "drc-lydrc": step_drc_lydrc, "lvs": step_lvs, "sta": step_sta, "summary": step_summary}
 
 
 def main(argv=None):
@@ -855,7 +873,8 @@ def main(argv=None):
     if a.out:
         p.out = pathlib.Path(a.out).resolve()
     p.out.mkdir(parents=True, exist_ok=True)
-    name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout"}.get(a.step, a.step)
+    name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout",
+            "drc-lydrc": "drc_lydrc"}.get(a.step, a.step)
     if a.step == "sta":
         name = f"sta_{a.corner}"
     if a.step == "summary":

@@ -24,8 +24,8 @@ BUILD = TOP / "build"
 OUT = BUILD / "block"
 CELLS = library.cells()
 CORNERS = list(library.corners())
-STEPS = (["synth", "pnr", "gds", "drc_magic", "drc_klayout", "lvs"] + [f"sta_{c}" for c in CORNERS]
-         + ["block"])
+STEPS = (["synth", "pnr", "gds", "drc_magic", "drc_klayout", "drc_lydrc", "lvs"]
+         + [f"sta_{c}" for c in CORNERS] + ["block"])
 
 _spec = importlib.util.spec_from_file_location("block_gate", BLOCK / "gate.py")
 G = importlib.util.module_from_spec(_spec)
@@ -41,7 +41,8 @@ def need(path):
 def run_gate(tmp_path, step, *args, **kw):
     out = tmp_path / "out"
     rc, text = gate("--out", out, step, *args, **kw)
-    name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout"}.get(step, step)
+    name = {"drc-magic": "drc_magic", "drc-klayout": "drc_klayout",
+            "drc-lydrc": "drc_lydrc"}.get(step, step)
     if step == "sta":
         name = f"sta_{args[0]}"
     rpt = out / f"{name}.rpt"
@@ -129,12 +130,12 @@ def test_gds_fails_on_garbled_def(tmp_path):
     assert_fails(tmp_path, "gds", "--def-file", _truncated(OUT / "block.def", tmp_path / "bad.def"))
 
 
-@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "lvs"])
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "drc-lydrc", "lvs"])
 def test_gds_gates_fail_on_missing_gds(tmp_path, step):
     assert_fails(tmp_path, step, "--gds", tmp_path / "none.gds")
 
 
-@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "lvs"])
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "drc-lydrc", "lvs"])
 def test_gds_gates_fail_on_garbled_gds(tmp_path, step):
     assert_fails(tmp_path, step, "--gds", _truncated(OUT / "block.gds", tmp_path / "bad.gds", 0.3))
 
@@ -237,14 +238,15 @@ def _gds_with_met1_pair(tmp_path, gap_um):
     return out
 
 
-@pytest.mark.parametrize("step,rule", [("drc-magic", "(met1.2)"), ("drc-klayout", "m1.2")])
+@pytest.mark.parametrize("step,rule", [("drc-magic", "(met1.2)"), ("drc-klayout", "m1.2"),
+                                       ("drc-lydrc", "m1.2")])
 def test_drc_fails_on_spacing_just_below_the_rule(tmp_path, step, rule):
     assert_fails(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.135))
     rpt = (tmp_path / "out" / f"{step.replace('-', '_')}.rpt").read_text()
     assert any(l.startswith("rule ") and l.endswith(rule) for l in rpt.splitlines()), rpt
 
 
-@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout"])
+@pytest.mark.parametrize("step", ["drc-magic", "drc-klayout", "drc-lydrc"])
 def test_drc_passes_with_spacing_at_the_rule(tmp_path, step):
     rc, v, text = run_gate(tmp_path, step, "--gds", _gds_with_met1_pair(tmp_path, 0.14))
     assert rc == 0 and v == "verdict: PASS", text
@@ -416,6 +418,23 @@ def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path):
             G.judge_drc_klayout(bad, log, [])
 
 
+def test_lydrc_judge_fails_when_a_rule_group_is_off(tmp_path):
+    # The second deck as the kit ships it runs no FEOL rule; a report without a group's
+    # categories (here renamed away) checked nothing of that group.
+    db = need(OUT / "drc_lydrc.lydrc.lyrdb")
+    log = need(OUT / "drc_lydrc.lydrc.log")
+    kw = dict(deck=G.drcgate.DECK_LYDRC, groups=G.LYDRC_GROUPS)
+    G.judge_drc_klayout(db, log, [], **kw)
+    for group, names in G.LYDRC_GROUPS.items():
+        text = db.read_text()
+        for n in names:
+            text = text.replace(f"<name>{n}</name>", f"<name>{n}_off</name>")
+        bad = tmp_path / f"{group}.lyrdb"
+        bad.write_text(text)
+        with pytest.raises(G.Fail):
+            G.judge_drc_klayout(bad, log, [], **kw)
+
+
 def test_klayout_judge_fails_on_garbled_report(tmp_path):
     bad = _truncated(OUT / "drc_klayout.klayout_drc.lyrdb", tmp_path / "bad.lyrdb")
     with pytest.raises(G.Fail):
@@ -486,6 +505,7 @@ STEP_TOOLS = [
     ("lvs", "netgen", lambda: ()),
     ("drc-magic", "magic", lambda: ()),
     ("drc-klayout", "klayout", lambda: ()),
+    ("drc-lydrc", "klayout", lambda: ()),
 ]
 TOOL_IDS = [f"{s}-{t}" for s, t, _ in STEP_TOOLS]
 

@@ -34,7 +34,7 @@ BLOCK_STEPS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "drc_lydrc", "
 def drc_layouts(t):
     """The layouts every DRC deck checks in template t: each cell between two taps, and the
     all-pairs abutment array (signoff/drc.mk)."""
-    return [f"sandwich_{c}" for c in CELLS] + ["abut"]
+    return [f"sandwich_{c}" for c in CELLS] + ["array"]
 
 
 def cases():
@@ -88,7 +88,8 @@ def read_verdict(path, kind):
         if kind == "magic_drc":
             total, _ = drcgate.read_magic_report(path, top)
         else:
-            total = drcgate.read_report(path, top)
+            deck = drcgate.DECK_MR if kind == "klayout_drc" else drcgate.DECK_LYDRC
+            total, _ = drcgate.read_klayout_report(path, top, deck=deck)
     except drcgate.GateError as e:
         raise AssertionError(f"{path}: unreadable: {e}")
     return total == 0, text
