@@ -28,7 +28,9 @@ CI (`.ci/run`) runs `setup.sh`, then `make test`, then prints `UNMET.md` and the
 
 ## Where things are
 
-`docs/flow.md` lists the folders (descriptions and views per cell in `cells/`, the template
+`library.tcl` is the one list of cells, templates and corners that the build, the
+characterizer, the gates and the tests read. `docs/flow.md` lists the folders (descriptions
+and views per cell in `cells/`, the template
 file `templates/templates.tcl`, the retargeter `retarget/`, sign-off `signoff/`,
 characterization `char/`, the routed block `block/`, tests `tests/`) and every build product
 under `build/`, which is never committed.
@@ -47,3 +49,9 @@ A description (`cells/<cell>/<cell>.tcl`) names the cell, its pins in port order
 
 `retarget/emit.sh DESCRIPTION TEMPLATE OUTDIR` emits it; bad input stops with
 `irowretarget: FILE: ITEM: RULE` and leaves nothing behind.
+
+Beside the description go the schematic netlist (`<cell>.cdl`, written as its own source),
+the Verilog model (`<cell>.v`) and, for a logic cell, `<cell>.arcs.tcl` (each output's Liberty
+function and the arcs to time). A `cell NAME` line in `library.tcl` then puts the cell through
+every gate, the characterizer and the tests; `make views char-commit verilog-delays` writes its
+committed LEF, Liberty and model delays.

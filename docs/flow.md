@@ -4,13 +4,14 @@ One folder per concern; every build product goes under `build/` (ignored by git)
 
 | folder | what it holds |
 |---|---|
-| `cells/<cell>/` | the cell's views side by side: `<cell>.tcl` (description, the retargeter's input), `<cell>.cdl` (schematic netlist, written as its own source, never derived from the layout), `<cell>.v` (Verilog model; its `specify` delays are written from the Liberty by `char/verilog_delays.py`), and per template `t272/<cell>.lef`, `t238/<cell>.lef`, and per template and corner `t272/<cell>__<suffix>.lib`, `t238/<cell>__<suffix>.lib` (copied from the build by `make views` and `make char-commit`) |
+| `library.tcl`, `library.py` | the one list of the library's cells, templates and corners (Library specification, §5, §4, §6), read by the Makefile, the characterizer, the gates, the routed block and the tests (`library.py` is its Python reader); adding a cell is a line here and a folder in `cells/` |
+| `cells/<cell>/` | the cell's views side by side: `<cell>.tcl` (description, the retargeter's input), `<cell>.cdl` (schematic netlist, written as its own source, never derived from the layout), `<cell>.v` (Verilog model; its `specify` delays are written from the Liberty by `char/verilog_delays.py`), for a logic cell `<cell>.arcs.tcl` (its outputs' Liberty functions and the arcs the characterizer times), and per template `t272/<cell>.lef`, `t238/<cell>.lef`, and per template and corner `t272/<cell>__<suffix>.lib`, `t238/<cell>__<suffix>.lib` (copied from the build by `make views` and `make char-commit`) |
 | `templates/templates.tcl` | every number of every row template (Library specification, §4), and only there |
 | `retarget/` | the Magic Tcl retargeter: reads a description and a template name, calls the kit's device generator, places, folds and wires, writes `.mag`, `.gds`, `.lef` |
-| `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `liberty/`, and `extract.sh`); each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse |
+| `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `conform/`, `liberty/`, and `extract.sh`); each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse. Every tool runs through `tool.py`, which fails the gate naming the tool when it is missing from `PATH` or gives no answer within the gate's limit (`IR_TOOL_LIMIT_S` replaces every gate's limit) |
 | `char/` | characterization: benches (`char/bench/`), measurement, Liberty writing, kept apart |
 | `block/` | the routed block: Verilog, SDC, Yosys, OpenROAD and OpenSTA scripts, its steps and gates (`gate.py`); its cells and corners are those of `library.tcl` |
-| `tests/` | pytest tests of every gate; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
+| `tests/` | pytest tests of every gate; `tests/test_verdicts.py` reads every verdict the main job writes (the list `make list-verdicts` prints); `tests/misses.txt` the listed misses, each an exact node id with the failure it is listed for; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | the unmet list (Library specification, §12) |
 
 ## Build products (under `build/`, never committed)
@@ -23,13 +24,16 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/<cell>.lef` | the same run (`lef write`) |
 | `build/<t>/<cell>/ext/<cell>.spice` | Magic extraction for LVS (no parasitics) |
 | `build/<t>/<cell>/pex/<cell>.spice` | Magic extraction with parasitic capacitance, for simulation and characterization |
-| `build/<t>/<cell>/*.rpt`, `build/liberty/*.rpt` | gate reports, one per gate, each ending in its verdict |
+| `build/<t>/<cell>/{lvs,sim,lef,xor,conform}.rpt` | the cell gates' reports, each ending in `VERDICT: PASS` or `VERDICT: FAIL` |
+| `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
 | `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
 | `build/block/` | the routed block and its gates |
 
-Corners (Library specification, §6): `tt` = `tt_025C_1v80`, `ss` = `ss_100C_1v60`, `ff` = `ff_n40C_1v95`; `<suffix>` is the long name.
+Corners (Library specification, §6, as `library.tcl` lists them): `tt` = `tt_025C_1v80`, `ss` = `ss_100C_1v60`, `ff` = `ff_n40C_1v95`; `<suffix>` is the long name.
+
+Every gate writes its report whether it passes or fails, and a stamp (`.ok`) only on a pass, so a failed gate runs again on the next make; the rule removes the old report first.
 
 ## Make targets
 
-`make library` (the main job) = `cells extract drc cellgates char liberty-signoff block`; `make central` runs the central cell's gates alone; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
+`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block`; `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
