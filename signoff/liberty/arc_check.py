@@ -1,44 +1,60 @@
 #!/usr/bin/env python3
 """Gate: Liberty figures against an independent re-simulation (Library specification, §8).
 
-    arc_check.py --lib LIB --netlist PEX --corner tt|ss|ff [--report R]
-                 [--save-measured J | --measured J]
+    arc_check.py --lib LIB --netlist PEX --corner CORNER [--report R]
+                 [--save-measured J | --measured J] [--workdir W]
 
 The bench (bench/arc_bench.py, written apart from the characterizer) simulates the extracted
-netlist with parasitics at the corner's models, temperature and VDD (§6), exactly at the
-Liberty's own table points, so no interpolation is needed. Checked, with their limits:
+netlist with parasitics at the corner's models, temperature and VDD (§6; the corners are
+library.tcl's), exactly at the Liberty's own table points, so no interpolation is needed.
+Checked, with their limits:
 
   entry                                points                    limit
-  cell_rise, cell_fall,                [0][0], [3][3], [6][6]    5 % or 2 ps, whichever is
-  rise_transition, fall_transition                               larger (§8)
-  rise_capacitance, fall_capacitance   slew [2], load [0]        CAP_TOL (1.5 %)
-  capacitance                          mean of rise and fall     CAP_TOL
-  internal_power rise_power/fall_power [0][0], [3][3], [6][6]    POWER_TOL (10 %) or
+  cell_rise, cell_fall,                [0][0], [0][6], [6][0],   5 % or 2 ps, whichever is
+  rise_transition, fall_transition     [6][6] (the table's four  larger (§8)
+                                       corners) and [3][3]
+  internal_power rise_power/fall_power the same points           POWER_TOL (10 %) or
                                                                  POWER_FLOOR_PJ
+  rise_capacitance, fall_capacitance   slew [2], load [0]        CAP_TOL (0.5 %)
+  capacitance                          mean of rise and fall     CAP_TOL
   leakage_power per `when` state       DC operating point        LEAK_TOL (10 %) or
                                                                  LEAK_FLOOR_NW (1 fW)
-  cell_leakage_power                   mean of the states        the same
+  cell_leakage_power                   mean of every state       the same
   max_capacitance                      slew [6], loads 0.9/1.0/  MAXCAP_TOL (5 %)
                                        1.1 x the Liberty value
-  max_transition (output)              -                         1.5 ns (§7), within 1 %
+  max_transition (every pin)           -                         1.5 ns (§7), within 1 %
+  function of each output              every input state, DC     truth tables equal; the
+                                       operating point           bench's level within
+                                                                 LEVEL_FRAC (10 %) of VDD of
+                                                                 a rail, else undecided (fail)
+  timing_sense of the arc              every point, which output the same sense at every
+                                       edge follows which input  point, equal to the Liberty's
+                                       edge
+  input slew applied at the pin        every point, both edges   APPLIED_TOL (1 %) of the
+  (20-80 %) and load applied (charge                             table's index value
+  into it / output swing)
 
 Each non-§8 limit is chosen to catch a factor of 2, a rise/fall swap and a min taken for a
 max (tests/test_liberty_arc.py plants each of them); where the rise and fall values of an
 entry lie closer together than twice its limit a swap cannot be told apart, and the test
-for that swap fails rather than pass unseen.
+for that swap fails rather than pass unseen. The applied slew and load show a scaling error
+of the ramp or the load that the bench and the characterizer might share: both would then
+agree on the figures while neither applied the table's point.
 
 Also checked: the table axes are §7's (seven input slews; seven loads geometric from
-0.0005 pF to max_capacitance), the units are the kit's, and the library's voltage and
-temperature are the corner's. An entry type the bench does not check fails the gate.
-Exit 0 only when every item passes.
+0.0005 pF to max_capacitance), the units are the kit's, the library's voltage and temperature
+are the corner's, and the Liberty's input and output pins are the netlist's signal ports. An
+entry type the bench does not check fails the gate, and so does a crash of the gate itself.
+The report is written whether the gate passes or fails; its last line is
+`RESULT PASS|FAIL <lib> at <corner>`. Exit 0 only when every item passes.
 """
 import argparse
 import json
-import math
 import os
 import pathlib
-import re
 import sys
+import time
+import traceback
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -48,19 +64,28 @@ import arc_bench as bench  # noqa: E402  (not "bench": char/bench.py is another 
 
 # Library specification, §8: the re-simulated arc.
 ARC_REL, ARC_ABS_NS = 0.05, 0.002
-# Bench limits for the other entry types (see the docstring).
-CAP_TOL = 0.015
+# Bench limits for the other entry types (see the docstring). CAP_TOL: at ff the inverter's
+# rise and fall pin capacitances lie 1.3 % apart, so 1.5 % could not tell them swapped; the
+# bench meets the characterizer within 0.1 % at every template and corner.
+CAP_TOL = 0.005
 POWER_TOL, POWER_FLOOR_PJ = 0.10, 0.0002
 LEAK_TOL = 0.10
 # a cell with no VPWR-VGND path (tap, fill) leaks zero: 1 fW, 1 % of the smallest state
 # leakage of an extracted inverter at tt, keeps numerical noise of a zero from failing
 LEAK_FLOOR_NW = 1e-6
 MAXCAP_TOL = 0.05
+# The applied input slew and load against the table's index: a ramp written as slew/0.8
+# instead of slew/0.6 is 25 % off, a load in the wrong unit far more.
+APPLIED_TOL = 0.01
+# A static output level counts as 0 or 1 within 10 % of VDD of a rail (the §8 simulation
+# gate's level); between them it is undecided, and fails.
+LEVEL_FRAC = 0.10
 # Library specification, §7.
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOAD_MIN_PF = 0.0005
 MAX_TRANSITION_NS = 1.5
-CHECK_POINTS = [(0, 0), (3, 3), (6, 6)]
+# The table's four corners and one inside point.
+CHECK_POINTS = [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
 MID = (3, 3)
 # Input pin capacitance is defined at one table point (Library specification, §7, and the
 # characterizer's Liberty header): input slew index 2 (0.0531329 ns), load index 0 (0.0005 pF).
@@ -68,13 +93,18 @@ PINCAP_POINT = (2, 0)
 MAXCAP_FACTORS = (0.9, 1.0, 1.1)
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
          "leakage_power_unit": "1nW"}
+SENSES = {("fall", "rise"): "negative_unate", ("rise", "fall"): "positive_unate"}
 
-# Attributes that carry no figure the bench could check (names, directions, functions).
-PLAIN_PIN_ATTRS = {"direction", "function", "related_power_pin", "related_ground_pin",
-                   "clock", "power_down_function"}
+# Attributes that carry no figure the bench could check (names of pins and supplies).
+PLAIN_PIN_ATTRS = {"direction", "related_power_pin", "related_ground_pin", "clock",
+                   "power_down_function"}
+# Pin attributes the bench checks (the input ones on the arc's input pin).
+CHECKED_INPUT_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition"}
+CHECKED_OUTPUT_ATTRS = {"function", "max_capacitance", "max_transition"}
 PLAIN_CELL_ATTRS = {"area", "cell_footprint", "driver_waveform_rise", "driver_waveform_fall",
                     "dont_touch", "dont_use", "is_filler_cell", "is_tap_cell",
                     "is_decap_cell", "cell_description"}
+TIMING_ATTRS = {"related_pin", "timing_type", "timing_sense"}
 
 
 class Report:
@@ -89,6 +119,9 @@ class Report:
 
     def fail(self, what, detail):
         self.item(False, what, detail)
+
+    def info(self, what, detail):
+        self.lines.append(f"INFO {what}: {detail}")
 
 
 def within(lib_v, sim_v, rel, floor=0.0):
@@ -110,8 +143,12 @@ def parse_when(expr, inputs):
     return st
 
 
+def state_key(st):
+    return tuple(sorted(st.items()))
+
+
 def check_corner(lib, corner, rep):
-    _, temp, vdd = bench.CORNERS[corner]
+    _, temp, vdd = bench.corner(corner)
     for k, want in UNITS.items():
         if lib.get(k) != want:
             rep.fail(k, f"{lib.get(k)!r}, the project writes {want!r} (§7)")
@@ -137,7 +174,7 @@ def load_axis_ok(idx2, maxcap):
     return all(abs(a - b) <= 1e-3 * b for a, b in zip(idx2, want))
 
 
-def gather(cell, rep):
+def gather(name, cell, rep):
     """What the bench must simulate for this cell, and the Liberty figures to compare."""
     pins = {p.args[0]: p for p in cell.sub("pin")}
     for g in cell.groups:
@@ -148,7 +185,28 @@ def gather(cell, rep):
             rep.fail(f"cell attribute {a.name}", "not checked by the bench")
     inputs = [n for n, p in pins.items() if p.get("direction") == "input"]
     outputs = [n for n, p in pins.items() if p.get("direction") == "output"]
-    job = {"inputs": inputs, "outputs": outputs, "arc": None}
+    for n, p in pins.items():
+        d = p.get("direction")
+        if d not in ("input", "output"):
+            rep.fail(f"{name}/{n} direction", f"{d!r} not checked by the bench")
+    # each output's function, read now (checked against the bench's truth table later)
+    functions = {}
+    for o in outputs:
+        f = pins[o].get("function")
+        if f is None:
+            rep.fail(f"{name}/{o} function", "missing")
+            continue
+        try:
+            tree = libparse.parse_function(f)
+        except libparse.LibertyError as e:
+            rep.fail(f"{name}/{o} function", str(e))
+            continue
+        extra = libparse.function_pins(tree) - set(inputs)
+        if extra:
+            rep.fail(f"{name}/{o} function", f"{f!r} names {sorted(extra)}, not input pins")
+            continue
+        functions[o] = (f, tree)
+    job = {"inputs": inputs, "outputs": outputs, "arc": None, "functions": functions}
     arcs = []
     for o in outputs:
         for t in pins[o].sub("timing"):
@@ -160,46 +218,129 @@ def gather(cell, rep):
         if tt != "combinational" or rp not in inputs:
             rep.fail(f"arc {rp}->{o}", f"timing_type {tt} not checked by the bench")
             return None
+        for a in t.attrs:
+            if a.name not in TIMING_ATTRS:
+                rep.fail(f"{name} {rp}->{o} {a.name}", "not checked by the bench")
         job["arc"] = (rp, o, t)
     if outputs and not arcs:
         rep.fail("outputs", f"output pins {outputs} without a timing arc")
+    for n, p in pins.items():
+        checked = CHECKED_OUTPUT_ATTRS if n in outputs else (
+            CHECKED_INPUT_ATTRS if job["arc"] and n == job["arc"][0] else set())
+        for a in p.attrs:
+            if a.name not in PLAIN_PIN_ATTRS | checked:
+                rep.fail(f"{name}/{n} {a.name}", "not checked by the bench")
     return job, pins
 
 
+def level(v, vdd):
+    if v <= LEVEL_FRAC * vdd:
+        return 0
+    if v >= (1 - LEVEL_FRAC) * vdd:
+        return 1
+    return None
+
+
+def check_function(name, job, res, rep):
+    """Each output's Liberty function against the bench's levels in every input state."""
+    vdd = res["vdd"]
+    for o in job["outputs"]:
+        if o not in job["functions"]:
+            continue  # already failed in gather
+        f, tree = job["functions"][o]
+        wrong, undecided = [], []
+        for s in res["states"]:
+            st, v = s["state"], s["outputs_v"].get(o)
+            got = None if v is None else level(v, vdd)
+            if got is None:
+                undecided.append(f"{st}: {v if v is None else round(v, 4)} V")
+                continue
+            want = libparse.evaluate_function(tree, st)
+            if want != got:
+                wrong.append(f"{st}: Liberty {want}, bench {got} ({v:.4g} V)")
+        n = len(res["states"])
+        if undecided:
+            rep.fail(f"{name}/{o} function {f!r}",
+                     f"bench level undecided (not within {LEVEL_FRAC:.0%} of VDD of a rail) in "
+                     + "; ".join(undecided))
+        if wrong:
+            rep.fail(f"{name}/{o} function {f!r}",
+                     f"truth table differs from the bench's in {len(wrong)} of {n} input "
+                     f"states: " + "; ".join(wrong))
+        if not wrong and not undecided:
+            rep.item(True, f"{name}/{o} function {f!r}",
+                     f"equals the bench's truth table in all {n} input states")
+
+
+def check_sense(name, rp, o, t, pts, rep):
+    """The arc's timing_sense: which output edge follows each input edge, at every point."""
+    seen = [(p.get("input_rise_output"), p.get("input_fall_output")) for p in pts]
+    senses = {SENSES.get(e) for e in seen}
+    lib_sense = t.get("timing_sense")
+    if len(senses) != 1 or None in senses:
+        rep.fail(f"{name} {rp}->{o} timing_sense",
+                 f"bench undecided: (output edge after input rise, after input fall) at the "
+                 f"points is {seen}")
+        return
+    sim = senses.pop()
+    if lib_sense is None:
+        rep.fail(f"{name} {rp}->{o} timing_sense", f"missing, bench {sim}")
+        return
+    rep.item(lib_sense == sim, f"{name} {rp}->{o} timing_sense",
+             f"Liberty {lib_sense}, bench {sim} (input rise -> output {seen[0][0]}, input fall "
+             f"-> output {seen[0][1]} at all {len(pts)} points)")
+
+
+def check_applied(name, points, where, pts, rep):
+    """The slew and load the bench applied, measured in its simulation, against the points
+    asked (the table's index values)."""
+    for (slew, load), w, p in zip(points, where, pts):
+        for what, want, unit, keys in (
+                ("input slew applied (20-80 % at the pin)", slew, "ns",
+                 ("applied_slew_rise", "applied_slew_fall")),
+                ("load applied (charge / output swing)", load, "pF",
+                 ("applied_load_rise", "applied_load_fall"))):
+            got = [p.get(k) for k in keys]
+            if None in got:
+                rep.fail(f"{name} {what} {w}", "not measured by the bench")
+                continue
+            off = [abs(g - want) / want for g in got]
+            ok = all(x <= APPLIED_TOL * (1 + 1e-9) for x in off)
+            rep.item(ok, f"{name} {what} {w}",
+                     f"table {want:.6g} {unit}, bench {got[0]:.6g} at the input rise, "
+                     f"{got[1]:.6g} at the input fall (off {max(off):.3%}), limit "
+                     f"{APPLIED_TOL:.0%}")
+
+
 def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
-    got = gather(cell, rep)
+    got = gather(name, cell, rep)
     if got is None:
         return None
     job, pins = got
     inputs = job["inputs"]
-    # leakage states
-    states, leak_lib = [], []
+    # leakage states given in the Liberty
+    leak_lib = []
     for lp in cell.sub("leakage_power"):
         w = lp.get("when")
         try:
-            st = parse_when(w, inputs) if inputs else ({} if w is None else None)
-            if st is None:
+            if not inputs:
                 raise ValueError(f"when {w!r} on a cell without inputs")
+            st = parse_when(w, inputs)
         except (ValueError, AttributeError) as e:
             rep.fail(f"{name} leakage_power", str(e))
             continue
-        if st in states:
+        if st in [s for s, _ in leak_lib]:
             rep.fail(f"{name} leakage_power", f"state {st} given twice")
             continue
         for a in lp.attrs:
             if a.name not in ("when", "value", "related_pg_pin"):
                 rep.fail(f"{name} leakage_power/{a.name}", "not checked by the bench")
-        states.append(st)
-        leak_lib.append(float(lp.get("value")))
-    if not inputs and not states and cell.get("cell_leakage_power") is not None:
-        # A cell without inputs (tap, filler) has one static state; its cell_leakage_power is
-        # that state's leakage.
-        states.append({})
-        leak_lib.append(float(cell.get("cell_leakage_power")))
-    if inputs and cell.sub("leakage_power") and len(states) != 2 ** len(inputs):
-        rep.fail(f"{name} leakage_power", f"{len(states)} states given, {2 ** len(inputs)} exist")
+        leak_lib.append((st, float(lp.get("value"))))
+    if inputs and len(leak_lib) != 2 ** len(inputs):
+        rep.fail(f"{name} leakage_power", f"{len(leak_lib)} states given, {2 ** len(inputs)} "
+                                          f"exist (§7: one per input state)")
 
-    points, axes = [], None
+    points, where, axes = [], [], None
     if job["arc"]:
         rp, o, t = job["arc"]
         opin = pins[o]
@@ -223,6 +364,9 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
             if ip.get("related_pin") != rp:
                 rep.fail(f"{name}/{o} internal_power", f"related_pin {ip.get('related_pin')}")
                 continue
+            for a in ip.attrs:
+                if a.name != "related_pin":
+                    rep.fail(f"{name}/{o} internal_power {a.name}", "not checked by the bench")
             for kind in ("rise_power", "fall_power"):
                 g = ip.sub(kind)
                 if len(g) != 1:
@@ -258,13 +402,16 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
             return None
         axes = (idx1, idx2, tabs)
         points = [(idx1[i], idx2[j]) for i, j in CHECK_POINTS]
+        where = [f"[{i}][{j}] slew {idx1[i]} ns load {idx2[j]} pF" for i, j in CHECK_POINTS]
         points += [(idx1[-1], maxcap * f) for f in MAXCAP_FACTORS]
+        where += [f"slew {idx1[-1]} ns load {f} x max_capacitance" for f in MAXCAP_FACTORS]
         points += [(idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]])]
+        where += ["[%d][%d] slew %s ns load %s pF (pin capacitance)"
+                  % (PINCAP_POINT + (idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]]))]
 
-    # the bench runs the states in one fixed order, whatever the Liberty's order
-    sim_states = sorted(states, key=lambda d: sorted(d.items()))
-    req = {"cell": name, "corner": corner, "arc": list(job["arc"][:2]) if job["arc"] else None,
-           "points": [list(p) for p in points], "states": sim_states}
+    arc = list(job["arc"][:2]) if job["arc"] else None
+    req = {"cell": name, "corner": corner, "arc": arc, "outputs": job["outputs"],
+           "points": [list(p) for p in points]}
     if measured is not None:
         m = measured.get(name)
         if m is None or m["request"] != json.loads(json.dumps(req)):
@@ -272,20 +419,31 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
             return None
         res = m["result"]
     else:
+        t_start = time.monotonic()
         try:
-            res = bench.simulate(netlist, name, corner,
-                                 job["arc"][0] if job["arc"] else None,
-                                 job["arc"][1] if job["arc"] else (job["outputs"] or [None])[0],
-                                 points, sim_states, workdir=workdir)
+            res = bench.simulate(netlist, name, corner, job["outputs"], arc, points,
+                                 workdir=workdir)
         except bench.BenchError as e:
             rep.fail(f"{name} bench", str(e))
             return None
+        rep.info(f"{name} bench run time", f"{time.monotonic() - t_start:.1f} s "
+                                           f"({len(points)} points, {len(res['states'])} states)")
     ran = {"request": json.loads(json.dumps(req)), "result": res}
 
+    # pins: the Liberty's signal pins are the netlist's signal ports
+    ok = sorted(res["inputs"]) == sorted(inputs) and sorted(res["outputs"]) == sorted(job["outputs"])
+    rep.item(ok, f"{name} pins", f"Liberty inputs {inputs} outputs {job['outputs']}; netlist "
+                                 f"ports {res['ports']} give inputs {res['inputs']}")
+    if not ok:
+        return ran
+
+    # function: a truth table over every input state
+    check_function(name, job, res, rep)
+
     # leakage
-    by_state = {tuple(sorted(r["state"].items())): r["power_nw"] for r in res["leakage"]}
-    for st, v_lib in zip(states, leak_lib):
-        sim = by_state.get(tuple(sorted(st.items())))
+    by_state = {state_key(r["state"]): r["power_nw"] for r in res["states"]}
+    for st, v_lib in leak_lib:
+        sim = by_state.get(state_key(st))
         if sim is None:
             rep.fail(f"{name} leakage_power when {st}", "no bench result for this state")
             continue
@@ -293,51 +451,65 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
         rep.item(ok, f"{name} leakage_power when {st}",
                  f"Liberty {v_lib:.6g} nW, bench {sim:.6g} nW, limit {lim:.3g}")
     clp = cell.get("cell_leakage_power")
-    if states:
-        mean = sum(r["power_nw"] for r in res["leakage"]) / len(states)
-        if clp is None:
-            rep.fail(f"{name} cell_leakage_power", "missing")
-        else:
-            ok, lim = within(float(clp), mean, LEAK_TOL, LEAK_FLOOR_NW)
-            rep.item(ok, f"{name} cell_leakage_power",
-                     f"Liberty {float(clp):.6g} nW, bench mean of states {mean:.6g} nW, limit {lim:.3g}")
-    elif clp is not None:
-        rep.fail(f"{name} cell_leakage_power", "given without leakage_power states")
+    if not res["states"]:
+        rep.fail(f"{name} cell_leakage_power", "the bench gave no state")
+    elif clp is None:
+        rep.fail(f"{name} cell_leakage_power", "missing")
+    else:
+        mean = sum(r["power_nw"] for r in res["states"]) / len(res["states"])
+        ok, lim = within(float(clp), mean, LEAK_TOL, LEAK_FLOOR_NW)
+        rep.item(ok, f"{name} cell_leakage_power",
+                 f"Liberty {float(clp):.6g} nW, bench mean of {len(res['states'])} states "
+                 f"{mean:.6g} nW, limit {lim:.3g}")
+
+    for p, pg in pins.items():
+        mt = pg.get("max_transition")
+        if mt is not None:
+            ok = abs(float(mt) - MAX_TRANSITION_NS) <= 0.01 * MAX_TRANSITION_NS
+            rep.item(ok, f"{name}/{p} max_transition", f"{mt} ns, §7: {MAX_TRANSITION_NS} ns")
 
     if not job["arc"]:
         return ran
-    rp, o, _ = job["arc"]
+    rp, o, t = job["arc"]
     idx1, idx2, tabs = axes
     pts = res["points"]
+    if len(pts) != len(points):
+        rep.fail(f"{name} bench", f"{len(pts)} points measured, {len(points)} asked")
+        return ran
+    check_sense(name, rp, o, t, pts, rep)
+    check_applied(name, points, where, pts, rep)
     for n, (i, j) in enumerate(CHECK_POINTS):
         p = pts[n]
-        where = f"[{i}][{j}] slew {idx1[i]} ns load {idx2[j]} pF"
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            v = tabs[kind][1][i][j]
-            ok, lim = within(v, p[kind], ARC_REL, ARC_ABS_NS)
-            rep.item(ok, f"{name} {rp}->{o} {kind} {where}",
-                     f"Liberty {v:.6g} ns, bench {p[kind]:.6g} ns, limit {lim:.3g}")
-        for kind in ("rise_power", "fall_power"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                     "rise_power", "fall_power"):
             if kind not in tabs:
                 rep.fail(f"{name} {rp}->{o} {kind}", "missing")
                 continue
+            if kind not in p:
+                rep.fail(f"{name} {rp}->{o} {kind} {where[n]}", "no such output edge in the bench")
+                continue
             v = tabs[kind][1][i][j]
-            ok, lim = within(v, p[kind], POWER_TOL, POWER_FLOOR_PJ)
-            rep.item(ok, f"{name} {rp}->{o} internal_power {kind} {where}",
-                     f"Liberty {v:.6g} pJ, bench {p[kind]:.6g} pJ, limit {lim:.3g}")
+            if kind.endswith("_power"):
+                ok, lim = within(v, p[kind], POWER_TOL, POWER_FLOOR_PJ)
+                rep.item(ok, f"{name} {rp}->{o} internal_power {kind} {where[n]}",
+                         f"Liberty {v:.6g} pJ, bench {p[kind]:.6g} pJ, limit {lim:.3g}")
+            else:
+                ok, lim = within(v, p[kind], ARC_REL, ARC_ABS_NS)
+                rep.item(ok, f"{name} {rp}->{o} {kind} {where[n]}",
+                         f"Liberty {v:.6g} ns, bench {p[kind]:.6g} ns, limit {lim:.3g}")
     # pin capacitance at its defined point (the last point asked)
-    mid = pts[-1]
-    ipin = [pg for p, pg in pin_groups(cell) if p == rp][0]
+    pc = pts[-1]
+    ipin = pins[rp]
     caps = {}
     for kind in ("rise_capacitance", "fall_capacitance"):
         v = ipin.get(kind)
         if v is None:
             rep.fail(f"{name}/{rp} {kind}", "missing")
             continue
-        caps[kind] = mid[kind]
-        ok, lim = within(float(v), mid[kind], CAP_TOL)
+        caps[kind] = pc[kind]
+        ok, lim = within(float(v), pc[kind], CAP_TOL)
         rep.item(ok, f"{name}/{rp} {kind}",
-                 f"Liberty {float(v):.6g} pF, bench {mid[kind]:.6g} pF, limit {lim:.3g}")
+                 f"Liberty {float(v):.6g} pF, bench {pc[kind]:.6g} pF, limit {lim:.3g}")
     v = ipin.get("capacitance")
     if v is None:
         rep.fail(f"{name}/{rp} capacitance", "missing")
@@ -349,7 +521,7 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
     # max_capacitance: load where the slower output transition at the largest slew is 1.5 ns
     mc = pts[len(CHECK_POINTS):len(CHECK_POINTS) + len(MAXCAP_FACTORS)]
     loads = [p["load"] for p in mc]
-    slow = [max(p["rise_transition"], p["fall_transition"]) for p in mc]
+    slow = [max(p.get("rise_transition", 0.0), p.get("fall_transition", 0.0)) for p in mc]
     c_cross = crossing(loads, slow, MAX_TRANSITION_NS)
     maxcap = float(pins[o].get("max_capacitance"))
     ok = c_cross is not None and abs(maxcap - c_cross) <= MAXCAP_TOL * c_cross * (1 + 1e-9)
@@ -357,20 +529,12 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
              f"Liberty {maxcap:.6g} pF, bench {c_cross if c_cross is None else round(c_cross, 6)} pF "
              f"(slower transition {['%.4g' % s for s in slow]} ns at {['%.4g' % c for c in loads]} pF), "
              f"limit {MAXCAP_TOL * 100:.0f} %")
-    mt = pins[o].get("max_transition")
-    if mt is not None:
-        ok = abs(float(mt) - MAX_TRANSITION_NS) <= 0.01 * MAX_TRANSITION_NS
-        rep.item(ok, f"{name}/{o} max_transition", f"{mt} ns, §7: {MAX_TRANSITION_NS} ns")
     return ran
 
 
 def close_list(a, b, rel=1e-4):
     return a is not None and b is not None and len(a) == len(b) and all(
         abs(x - y) <= rel * abs(y) for x, y in zip(a, b))
-
-
-def pin_groups(cell):
-    return [(p.args[0], p) for p in cell.sub("pin")]
 
 
 def crossing(xs, ys, target):
@@ -393,22 +557,23 @@ def run(lib_path, netlist, corner, measured=None, workdir=None):
     except libparse.LibertyError as e:
         rep.fail("Liberty", str(e))
         return rep, {}
-    if corner not in bench.CORNERS:
-        rep.fail("corner", f"unknown corner {corner!r}")
+    try:
+        check_corner(lib, corner, rep)
+    except bench.BenchError as e:
+        rep.fail("corner", str(e))
         return rep, {}
-    check_corner(lib, corner, rep)
     cs = libparse.cells(lib)
     if not cs:
         rep.fail("Liberty", "no cell")
     saved = {}
     for name, cell in cs.items():
-        before = len(rep.lines)
+        before = len([l for l in rep.lines if not l.startswith("INFO")])
         try:
             res = check_cell(name, cell, lib, corner, netlist, rep, measured, workdir)
-        except libparse.LibertyError as e:
-            rep.fail(name, str(e))
+        except (libparse.LibertyError, ValueError, KeyError, TypeError) as e:
+            rep.fail(name, f"{type(e).__name__}: {e}")
             res = None
-        if len(rep.lines) == before:
+        if len([l for l in rep.lines if not l.startswith("INFO")]) == before:
             # no figure the bench could compare: undecided is not a pass
             rep.fail(name, "nothing in this cell was checked against the bench")
         if res is not None and measured is None:
@@ -426,17 +591,22 @@ def main(argv=None):
     ap.add_argument("--measured", help="reuse a bench run saved by --save-measured (tests)")
     ap.add_argument("--workdir")
     a = ap.parse_args(argv)
-    measured = None
-    if a.measured:
-        with open(a.measured) as f:
-            measured = json.load(f)
-    # The request each cell made is stored beside its result so a reuse can be verified.
-    rep, saved = run(a.lib, a.netlist, a.corner, measured, a.workdir)
-    if a.save_measured:
-        if not saved:
-            rep.fail("bench", "nothing measured to save")
-        else:
-            pathlib.Path(a.save_measured).write_text(json.dumps(saved, indent=1))
+    rep = Report()
+    try:
+        measured = None
+        if a.measured:
+            with open(a.measured) as f:
+                measured = json.load(f)
+        # The request each cell made is stored beside its result so a reuse can be verified.
+        rep, saved = run(a.lib, a.netlist, a.corner, measured, a.workdir)
+        if a.save_measured:
+            if not saved:
+                rep.fail("bench", "nothing measured to save")
+            else:
+                pathlib.Path(a.save_measured).write_text(json.dumps(saved, indent=1))
+    except Exception as e:  # a crash of the gate is a failure, and its report is still written
+        rep.fail("gate", f"crashed: {type(e).__name__}: {e}\n"
+                         + "".join(traceback.format_exc(limit=5)))
     text = "\n".join(rep.lines + [f"RESULT {'FAIL' if rep.failed else 'PASS'} {a.lib} at {a.corner}"]) + "\n"
     sys.stdout.write(text)
     if a.report:

@@ -267,3 +267,122 @@ def cap_unit_pf(lib):
 
 def cells(lib):
     return {c.args[0]: c for c in lib.sub("cell")}
+
+
+# ---- Liberty boolean functions (`function`, `when`) -------------------------------------
+# Written for the gates, apart from the characterizer's evaluator (char/cells.py), so that a
+# fault in one is not copied into the other. Operators as the Liberty reference gives them:
+# `!` before and `'` after an operand invert it; `^` is XOR; `&`, `*` and a space are AND;
+# `|` and `+` are OR; 0 and 1 are constants. Precedence: inversion first, then XOR, then AND,
+# then OR, each left to right.
+
+_FTOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])(?![0-9A-Za-z_])"
+                     r"|(?P<op>[!'^&*|+()]))")
+
+
+def _ftokens(expr):
+    toks, pos = [], 0
+    expr = expr.rstrip()
+    while pos < len(expr):
+        m = _FTOKEN.match(expr, pos)
+        if not m or m.end() == pos:
+            raise LibertyError(f"function {expr!r}: cannot read text at {expr[pos:pos + 10]!r}")
+        kind = m.lastgroup
+        toks.append((kind, m.group(kind)))
+        pos = m.end()
+    return toks
+
+
+def parse_function(expr):
+    """The expression tree of a Liberty boolean function: ('pin', name), ('const', 0/1),
+    ('not', t), ('xor'|'and'|'or', t1, t2). Anything unreadable raises LibertyError."""
+    toks = _ftokens(expr)
+    if not toks:
+        raise LibertyError(f"function {expr!r}: empty")
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else (None, None)
+
+    def take():
+        t = peek()
+        if t[0] is None:
+            raise LibertyError(f"function {expr!r}: ends too early")
+        pos[0] += 1
+        return t
+
+    def starts_operand(t):
+        return t[0] in ("name", "const") or t[1] in ("!", "(")
+
+    def operand():
+        kind, s = take()
+        if s == "!":
+            return ("not", operand())
+        if s == "(":
+            t = p_or()
+            if take()[1] != ")":
+                raise LibertyError(f"function {expr!r}: ')' expected")
+            node = t
+        elif kind == "name":
+            node = ("pin", s)
+        elif kind == "const":
+            node = ("const", int(s))
+        else:
+            raise LibertyError(f"function {expr!r}: operand expected, found {s!r}")
+        while peek()[1] == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def p_xor():
+        node = operand()
+        while peek()[1] == "^":
+            take()
+            node = ("xor", node, operand())
+        return node
+
+    def p_and():
+        node = p_xor()
+        while True:
+            t = peek()
+            if t[1] in ("&", "*"):
+                take()
+            elif not starts_operand(t):   # juxtaposition is AND too
+                return node
+            node = ("and", node, p_xor())
+
+    def p_or():
+        node = p_and()
+        while peek()[1] in ("|", "+"):
+            take()
+            node = ("or", node, p_and())
+        return node
+
+    tree = p_or()
+    if pos[0] != len(toks):
+        raise LibertyError(f"function {expr!r}: text left after the expression: {toks[pos[0]][1]!r}")
+    return tree
+
+
+def function_pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(function_pins(t) for t in tree[1:]))
+
+
+def evaluate_function(tree, state):
+    """0 or 1: the tree (from parse_function) at state {pin: 0/1}; a pin without a value is an
+    error."""
+    op = tree[0]
+    if op == "pin":
+        if tree[1] not in state:
+            raise LibertyError(f"function names pin {tree[1]!r}, which has no value")
+        return 1 if state[tree[1]] else 0
+    if op == "const":
+        return tree[1]
+    if op == "not":
+        return 1 - evaluate_function(tree[1], state)
+    a, b = evaluate_function(tree[1], state), evaluate_function(tree[2], state)
+    return {"xor": a ^ b, "and": a & b, "or": a | b}[op]

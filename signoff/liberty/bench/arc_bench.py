@@ -3,7 +3,8 @@
 Written apart from the characterizer (char/): it shares only the definitions of the
 Library specification, §7, and implements them on its own:
   - delays at 50 % of VDD, transitions between 20 % and 80 % of VDD; the input is a ramp
-    whose 20-80 % time is the table's input slew (so the full ramp lasts slew / 0.6);
+    whose 20-80 % time is the table's input slew (so the full ramp lasts slew / 0.6, see
+    ramp_s);
   - input pin capacitance (rise, fall): charge delivered by the driving source over the input
     edge (the ramp, from its start to its end), divided by VDD. Integrated until the cell has
     settled instead, rise and fall would be equal (the gate charges are conservative), so the
@@ -15,19 +16,36 @@ Library specification, §7, and implements them on its own:
   - transitions at the largest input slew around the Liberty's max_capacitance, from which
     arc_check.py finds the load where the slower output transition reaches 1.5 ns.
 
+Besides the figures, the bench measures what it applied and what the cell did, so that
+arc_check.py can compare them with the Liberty:
+  - the input slew seen at the pin (its 20-80 % time, each edge) and the load (the charge
+    that flowed into the load capacitor over the output edge, through a 0 V source in series,
+    divided by the output swing), so that a scaling error of the ramp or the load common to
+    the bench and the characterizer shows;
+  - which output edge follows each input edge at every point (the arc's timing_sense);
+  - every output's voltage in every state of the cell's inputs (DC operating point: its
+    function as a truth table). The inputs are the netlist's ports other than the supplies
+    and the outputs named by the caller.
+
 One ngspice session per netlist and corner: the discrete models are loaded once, and every
-point is a separate copy of the cell with its own input source, load and VPWR source, all in
-one transient run (so one load of the models serves every point). One thread
-(`set num_threads=1`). Any error or model-parameter report in ngspice's output fails.
+point and state is a separate copy of the cell with its own sources and load, in one run (so
+one load of the models serves all of them). One thread (`set num_threads=1`). ngspice runs
+through signoff/tool.py (missing or not answering: the bench fails naming ngspice). Any error
+or model-parameter report in ngspice's output fails.
 """
+import itertools
 import os
 import pathlib
 import re
-import subprocess
+import sys
 import tempfile
 
-# Library specification, §6: model section, temperature (C), VDD (V).
-CORNERS = {"tt": ("tt", 25.0, 1.80), "ss": ("ss", 100.0, 1.60), "ff": ("ff", -40.0, 1.95)}
+TOP = pathlib.Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(TOP))
+sys.path.insert(0, str(TOP / "signoff"))
+import library  # noqa: E402
+from tool import ToolError, run_tool  # noqa: E402
+
 SUPPLY_HIGH = ("VPWR", "VPB")
 SUPPLY_LOW = ("VGND", "VNB")
 
@@ -41,10 +59,25 @@ T0 = 0.2e-9          # start of the first input edge (s)
 SETTLE = 14e-9       # time left after the slowest ramp for the cell to settle (s)
 GMIN = 1e-18         # far below the leakage currents measured (the default 1e-12 S adds pA)
 TIMEOUT_S = 900      # a crash guard only; a time-out is a failure
+MAX_INPUTS = 10      # every input state is a copy of the cell: 2^10 copies at most
 
 
 class BenchError(Exception):
     pass
+
+
+def corner(name):
+    """(model section, temperature C, VDD V) of a corner of the library's list (§6)."""
+    cs = library.corners()
+    if name not in cs:
+        raise BenchError(f"unknown corner {name!r} (library.tcl lists {list(cs)})")
+    c = cs[name]
+    return c["section"], c["temp"], c["vdd"]
+
+
+def ramp_s(slew_ns):
+    """Full 0-100 % length (s) of the linear input ramp whose 20-80 % time is slew_ns."""
+    return slew_ns / 0.6 * 1e-9
 
 
 def read_subckt(netlist, cell):
@@ -82,12 +115,9 @@ def run_ngspice(deck, workdir):
     env["HOME"] = str(wd)      # no other .spiceinit is read
     env["OMP_NUM_THREADS"] = "1"
     try:
-        p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=wd, capture_output=True,
-                           text=True, timeout=TIMEOUT_S, env=env)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish within {TIMEOUT_S} s")
+        p = run_tool(["ngspice", "-b", "bench.sp"], TIMEOUT_S, cwd=wd, env=env)
+    except ToolError as e:
+        raise BenchError(str(e))
     out = p.stdout + "\n" + p.stderr
     (wd / "bench.out").write_text(out)
     if p.returncode != 0:
@@ -96,16 +126,21 @@ def run_ngspice(deck, workdir):
     return out
 
 
-def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, workdir=None):
+def input_states(inputs):
+    """Every state of the inputs, in one fixed order (the first input slowest)."""
+    return [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def simulate(netlist, cell, corner_name, outputs, arc, points, workdir=None):
     """Run the bench.
 
-    points: list of (slew_ns, load_pf) for the arc in_pin -> out_pin.
-    static_states: list of dicts {input pin: 0/1} for leakage.
-    Returns {"vdd", "points": [...], "leakage": [...]} in ns, pF, pJ, nW.
+    outputs: the cell's output pins (the other non-supply ports are its inputs).
+    arc: (input pin, output pin) of the timed arc, or None.
+    points: list of (slew_ns, load_pf) for the arc.
+    Returns {"vdd", "ports", "inputs", "outputs", "states": [...], "points": [...]} in ns, pF,
+    pJ, nW, V; "states" holds every input state with its leakage and output voltages.
     """
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    section, temp, vdd = CORNERS[corner]
+    section, temp, vdd = corner(corner_name)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
@@ -116,19 +151,33 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise BenchError(f"{netlist}: missing or empty")
     ports = read_subckt(netlist, cell)
-    inputs = [p for p in ports if p not in SUPPLY_HIGH + SUPPLY_LOW and p != out_pin]
+    if len(set(ports)) != len(ports):
+        raise BenchError(f"{cell}: a port is named twice in {ports}")
+    outputs = list(outputs)
+    for o in outputs:
+        if o not in ports or o in SUPPLY_HIGH + SUPPLY_LOW:
+            raise BenchError(f"{cell}: output {o} is not a signal port of the netlist {ports}")
+    inputs = [p for p in ports if p not in SUPPLY_HIGH + SUPPLY_LOW and p not in outputs]
+    if len(inputs) > MAX_INPUTS:
+        raise BenchError(f"{cell}: {len(inputs)} inputs, the bench takes {MAX_INPUTS} at most")
     # VPWR and VGND are every cell's; VPB and VNB are absent where the cell ties its wells
     # to the rails inside (ir_tap).
     for s in ("VPWR", "VGND"):
         if s not in ports:
             raise BenchError(f"{cell}: port {s} missing from the netlist")
-    if points and (in_pin not in ports or out_pin not in ports):
-        raise BenchError(f"{cell}: arc {in_pin}->{out_pin} not in ports {ports}")
-    if points and inputs != [in_pin]:
-        # side inputs need a sensitizing state; only single-input cells are handled yet
-        raise BenchError(f"{cell}: bench handles single-input arcs only (inputs {inputs})")
+    if points:
+        if arc is None:
+            raise BenchError(f"{cell}: table points without an arc")
+        in_pin, out_pin = arc
+        if in_pin not in inputs or out_pin not in outputs:
+            raise BenchError(f"{cell}: arc {in_pin}->{out_pin} not from an input to an output "
+                             f"(inputs {inputs}, outputs {outputs})")
+        if inputs != [in_pin]:
+            # side inputs need a sensitizing state; only single-input cells are handled yet
+            raise BenchError(f"{cell}: bench handles single-input arcs only (inputs {inputs})")
+    states = input_states(inputs)
 
-    lines = [f"* Liberty arc bench: {cell} at {corner}",
+    lines = [f"* Liberty arc bench: {cell} at {corner_name}",
              f'.lib "{models}" {section}',
              f'.include "{netlist}"',
              f".temp {temp}",
@@ -142,43 +191,51 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
                 nodes.append("0")
             elif p == "VPB":
                 nodes.append("vpb")
-            else:
+            elif p in conn:
                 nodes.append(conn[p])
+            elif p in outputs:
+                nodes.append(f"{name}_open{outputs.index(p)}")   # an output nothing reads
+            else:
+                raise BenchError(f"{cell}: copy {name} leaves input {p} unconnected")
         return f"X{name} " + " ".join(nodes) + f" {cell}"
 
-    # dynamic copies: input rises at T0, falls at T1
-    ramp_max = max([s / 0.6 for s, _ in points], default=0) * 1e-9
+    # dynamic copies: input rises at T0, falls at T1; the load is fed through a 0 V source
+    # so that the charge into it can be measured
+    ramp_max = max([ramp_s(s) for s, _ in points], default=0)
     t1 = T0 + ramp_max + SETTLE
     tend = t1 + ramp_max + SETTLE
     for k, (slew, load) in enumerate(points):
-        ramp = slew / 0.6 * 1e-9
+        ramp = ramp_s(slew)
         a, y, vp = f"a{k}", f"y{k}", f"vp{k}"
         lines.append(f"Vin{k} {a} 0 PWL(0 0 {T0:.6e} 0 {T0 + ramp:.6e} {vdd} "
                      f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)")
         lines.append(f"Vpwr{k} {vp} 0 {vdd}")
-        lines.append(f"Cl{k} {y} 0 {load * 1e-12:.6e}")
-        conn = {in_pin: a, out_pin: y, "VPWR": vp}
-        lines.append(inst(f"d{k}", conn))
-    # static copies for leakage
-    for k, st in enumerate(static_states):
-        conn = {"VPWR": f"sp{k}", out_pin: f"so{k}"}
+        lines.append(f"Vml{k} {y} yl{k} 0")
+        lines.append(f"Cl{k} yl{k} 0 {load * 1e-12:.6e}")
+        lines.append(inst(f"d{k}", {in_pin: a, out_pin: y, "VPWR": vp}))
+    # static copies, one per input state: leakage and the output levels
+    for k, st in enumerate(states):
+        conn = {"VPWR": f"sp{k}"}
         lines.append(f"Vspwr{k} sp{k} 0 {vdd}")
         for pin in inputs:
-            if pin not in st:
-                raise BenchError(f"static state {st} does not set {pin}")
             lines.append(f"Vs{k}_{pin} s{k}_{pin} 0 {vdd if st[pin] else 0}")
             conn[pin] = f"s{k}_{pin}"
+        for j, o in enumerate(outputs):
+            conn[o] = f"so{k}_{j}"
         lines.append(inst(f"s{k}", conn))
 
     ctl = [".control", "op"]
-    for k in range(len(static_states)):
+    for k in range(len(states)):
         ctl.append(f"let lk{k} = -i(Vspwr{k})")
         ctl.append(f'echo "LEAK {k}" $&lk{k}')
+        for j in range(len(outputs)):
+            ctl.append(f"let ov{k}x{j} = v(so{k}_{j})")
+            ctl.append(f'echo "OUT {k} {j}" $&ov{k}x{j}')
     if points:
         ctl.append(f"tran 1p {tend:.6e}")
         h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
         for k, (slew, load) in enumerate(points):
-            ramp = slew / 0.6 * 1e-9
+            ramp = ramp_s(slew)
             for e, td, te in (("r", T0, t1), ("f", t1, tend)):
                 m = f"k{k}{e}"
                 ctl += [
@@ -188,6 +245,11 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
                     f"targ v(y{k}) val={h} td={td:.6e} cross=1",
                     f"meas tran {m}t20 when v(y{k})={lo} td={td:.6e} cross=1",
                     f"meas tran {m}t80 when v(y{k})={hi} td={td:.6e} cross=1",
+                    # the slew applied: the input pin's own 20-80 % time
+                    f"meas tran {m}a20 when v(a{k})={lo} td={td:.6e} cross=1",
+                    f"meas tran {m}a80 when v(a{k})={hi} td={td:.6e} cross=1",
+                    # the load applied: charge into it over the whole edge window
+                    f"meas tran {m}ql integ i(Vml{k}) from={td:.6e} to={te:.6e}",
                     f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={td + ramp:.6e}",
                     f"meas tran {m}qvp integ i(Vpwr{k}) from={td:.6e} to={te:.6e}",
                     # just before the next edge starts (at te the next ramp begins)
@@ -206,21 +268,28 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
     vals = {}
     for m in re.finditer(r"^(k\d+[rf]\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
-    leak = {}
+    leak, levels = {}, {}
     for m in re.finditer(r"^LEAK (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
         leak[int(m.group(1))] = float(m.group(2))
+    for m in re.finditer(r"^OUT (\d+) (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
+        levels[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
 
-    res = {"cell": cell, "corner": corner, "vdd": vdd, "netlist": str(netlist),
-           "arc": [in_pin, out_pin], "points": [], "leakage": []}
-    for k, st in enumerate(static_states):
+    res = {"cell": cell, "corner": corner_name, "vdd": vdd, "netlist": str(netlist),
+           "ports": ports, "inputs": inputs, "outputs": outputs,
+           "arc": list(arc) if arc else None, "points": [], "states": []}
+    for k, st in enumerate(states):
         if k not in leak:
             raise BenchError(f"no leakage result for state {st}")
-        res["leakage"].append({"state": st, "power_nw": leak[k] * vdd * 1e9})
+        miss = [o for j, o in enumerate(outputs) if (k, j) not in levels]
+        if miss:
+            raise BenchError(f"no output level of {miss} in state {st}")
+        res["states"].append({"state": st, "power_nw": leak[k] * vdd * 1e9,
+                              "outputs_v": {o: levels[(k, j)] for j, o in enumerate(outputs)}})
     for k, (slew, load) in enumerate(points):
         p = {"slew": slew, "load": load}
         for e in "rf":
             m = f"k{k}{e}"
-            need = ("y0", "yend", "d", "t20", "t80", "qin", "qvp", "iin")
+            need = ("y0", "yend", "d", "t20", "t80", "a20", "a80", "ql", "qin", "qvp", "iin")
             miss = [n for n in need if m + n not in vals]
             if miss:
                 raise BenchError(f"point {k} ({slew} ns, {load} pF) edge {e}: no result for {miss}")
@@ -246,5 +315,8 @@ def simulate(netlist, cell, corner, in_pin, out_pin, points, static_states, work
             p[f"{oe}_transition"] = trans
             p[f"{oe}_power"] = (e_vpwr - 0.5 * load * 1e-12 * vdd ** 2) * 1e12
             p[f"input_{ie}_output"] = oe
+            p[f"applied_slew_{ie}"] = abs(vals[m + "a80"] - vals[m + "a20"]) * 1e9
+            # i(Vml) runs from the output node into the load: positive while charging it
+            p[f"applied_load_{ie}"] = vals[m + "ql"] / (yend - y0) * 1e12
         res["points"].append(p)
     return res
