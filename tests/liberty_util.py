@@ -24,6 +24,15 @@ def gate(script, *args, timeout=1800):
     return p.returncode, p.stdout + p.stderr
 
 
+def gate_env(script, *args, env, timeout=1800, top=None):
+    """gate() under another environment (a PATH without a tool, a hanging stand-in), or of a
+    copy of the gates under top/signoff/liberty."""
+    where = (pathlib.Path(top) / "signoff" / "liberty") if top else LIBGATE
+    p = subprocess.run([sys.executable, str(where / script), *map(str, args)],
+                       capture_output=True, text=True, timeout=timeout, env=env)
+    return p.returncode, p.stdout + p.stderr
+
+
 def apply_patch(src, patch, dst):
     """Copy src to dst and apply a unified diff to the copy; the patch must apply cleanly."""
     dst = pathlib.Path(dst)
@@ -117,6 +126,14 @@ def swap_when(text, w1, w2):
     return t2.replace("when : \"@@W1@@\";", f'when : "{w2}";')
 
 
+def set_string_attr(text, name, value, pin=None):
+    """Set a quoted attribute (function, timing_sense, ...) inside the pin's span."""
+    a, b = _pin_span(text, pin)
+    m = re.compile(r'\b%s\s*:\s*"([^"]*)"\s*;' % re.escape(name)).search(text, a, b)
+    assert m, f"no attribute {name}"
+    return text[:m.start(1)] + value + text[m.end(1):]
+
+
 def leakage_values(text):
     return {m.group(2): float(m.group(1)) for m in re.finditer(
         r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE]+)\s*;\s*when\s*:\s*"([^"]*)"\s*;', text)}
@@ -138,7 +155,8 @@ def apply_libedit(src, editfile, dst, **subst):
 
     scale-table GROUP FACTOR [PIN] | swap-tables G1 G2 [PIN] | scale-attr NAME FACTOR [PIN]
     | swap-attrs N1 N2 [PIN] | set-attr NAME VALUE [PIN] | swap-when W1 W2
-    | scale-leakage WHEN FACTOR
+    | scale-leakage WHEN FACTOR | set-string NAME TEXT [PIN] (a quoted attribute; TEXT has
+    no spaces)
     VALUE may be {KEY}, filled from subst (a figure the test measured).
     """
     text = pathlib.Path(src).read_text()
@@ -164,6 +182,8 @@ def apply_libedit(src, editfile, dst, **subst):
             text = set_attr(text, args[0], float(v), args[2] if len(args) > 2 else None)
         elif op == "scale-leakage":
             text = scale_leakage(text, args[0], float(args[1]))
+        elif op == "set-string":
+            text = set_string_attr(text, args[0], args[1], args[2] if len(args) > 2 else None)
         elif op == "swap-when":
             text = swap_when(text, args[0], args[1])
         else:

@@ -1,34 +1,49 @@
 """Tests of signoff/liberty/arc_check.py and its bench (Library specification, §8: one arc per
 cell re-simulated by a bench written apart from the characterizer, within 5 % or 2 ps; every
 other entry type compared tightly enough to catch a factor of 2, a rise/fall swap and a min
-taken for a max).
+taken for a max; each output's function and the arc's timing_sense found by the bench's own
+simulation; the input slew and load the bench applied measured against the table's index).
 
 The first part feeds the gate a saved bench result made up from the synthetic Liberty (no
 simulation): it tests the limits on each side. The second part runs the real bench on the
-built ir_inv_1 (T272, tt) and plants each damage of tests/cases/liberty/bench/ in a copy of
-the committed Liberty; it fails when the library is not built.
+built library: ir_inv_1 (the cell with an arc) at every template and corner of library.tcl,
+the other cells at every template at the first corner (the make rules run them at every
+corner); it plants each damage of tests/cases/liberty/bench/ in a copy of a committed
+Liberty, and each planted bench bug (tests/cases/liberty/bench/*.patch) in a copy of the
+bench. It fails when the library is not built. The real bench runs once per test session
+for each cell, template and corner, whichever pytest worker asks first (a lock in the
+session's shared temporary folder).
 """
+import fcntl
 import json
+import os
 import pathlib
+import re
 import shutil
 import sys
 
 import pytest
 
-from liberty_util import CASES, TOP, LIBGATE, apply_libedit, gate, _rows, _values_span, \
-    get_attr, set_attr, leakage_values
+from liberty_util import CASES, TOP, LIBGATE, apply_libedit, apply_patch, gate, gate_env, \
+    _rows, _values_span, get_attr, set_attr, leakage_values
+from tool_util import hanging, names_tool, path_without
 
+sys.path.insert(0, str(TOP))
 sys.path.insert(0, str(LIBGATE))
+import library  # noqa: E402
 import arc_check  # noqa: E402
 import libparse  # noqa: E402
 
 SYN = CASES / "syn_inv__tt_025C_1v80.lib"
+VDD_TT = library.corners()["tt"]["vdd"]
 
 
 # ---- part 1: the gate's limits, on a made-up bench result ------------------------------
 
-def fake_measured(lib_path, path, scale=None):
-    """A bench result equal to the Liberty's own figures at the points the gate asks for."""
+def fake_measured(lib_path, path):
+    """A bench result equal to the Liberty's own figures at the points the gate asks for: the
+    inverter's levels in both input states, each output edge opposite to its input edge, and
+    the applied slew and load equal to the points asked."""
     lib = libparse.parse_file(lib_path)
     cell = libparse.cells(lib)["syn_inv"]
     pins = {p.args[0]: p for p in cell.sub("pin")}
@@ -42,7 +57,6 @@ def fake_measured(lib_path, path, scale=None):
     points = [(idx1[i], idx2[j]) for i, j in arc_check.CHECK_POINTS]
     points += [(idx1[-1], maxcap * f) for f in arc_check.MAXCAP_FACTORS]
     points += [(idx1[arc_check.PINCAP_POINT[0]], idx2[arc_check.PINCAP_POINT[1]])]
-    states = [{"A": 0}, {"A": 1}]  # the gate asks in sorted order
     res_points = []
     for n, (s, c) in enumerate(points):
         if n < len(arc_check.CHECK_POINTS) or n == len(points) - 1:
@@ -55,14 +69,18 @@ def fake_measured(lib_path, path, scale=None):
             p["fall_transition"] = 0.75 * c / maxcap
         p.update({"slew": s, "load": c,
                   "rise_capacitance": float(pins["A"].get("rise_capacitance")),
-                  "fall_capacitance": float(pins["A"].get("fall_capacitance"))})
+                  "fall_capacitance": float(pins["A"].get("fall_capacitance")),
+                  "input_rise_output": "fall", "input_fall_output": "rise",
+                  "applied_slew_rise": s, "applied_slew_fall": s,
+                  "applied_load_rise": c, "applied_load_fall": c})
         res_points.append(p)
     leak = {lp.get("when"): float(lp.get("value")) for lp in cell.sub("leakage_power")}
-    res = {"points": res_points,
-           "leakage": [{"state": {"A": 0}, "power_nw": leak["!A"]},
-                       {"state": {"A": 1}, "power_nw": leak["A"]}]}
-    req = {"cell": "syn_inv", "corner": "tt", "arc": ["A", "Y"],
-           "points": [list(p) for p in points], "states": states}
+    res = {"vdd": VDD_TT, "ports": ["A", "VGND", "VPWR", "Y"], "inputs": ["A"], "outputs": ["Y"],
+           "points": res_points,
+           "states": [{"state": {"A": 0}, "power_nw": leak["!A"], "outputs_v": {"Y": VDD_TT}},
+                      {"state": {"A": 1}, "power_nw": leak["A"], "outputs_v": {"Y": 0.0}}]}
+    req = {"cell": "syn_inv", "corner": "tt", "arc": ["A", "Y"], "outputs": ["Y"],
+           "points": [list(p) for p in points]}
     pathlib.Path(path).write_text(json.dumps({"syn_inv": {"request": req, "result": res}}))
     return path
 
@@ -80,6 +98,16 @@ def arc(lib, meas, corner="tt", netlist="unused.spice"):
                 "--measured", meas)
 
 
+def fails_of(out):
+    return [l for l in out.splitlines() if l.startswith("FAIL")]
+
+
+def edit_measured(meas, edit):
+    data = json.loads(pathlib.Path(meas).read_text())
+    edit(data["syn_inv"]["result"])
+    pathlib.Path(meas).write_text(json.dumps(data))
+
+
 def set_table(lib, group, i, j, value):
     t = lib.read_text()
     a, b = _values_span(t, group, "Y")
@@ -90,24 +118,40 @@ def set_table(lib, group, i, j, value):
     return rows
 
 
+def test_point_set_holds_the_table_corners_and_an_inside_point():
+    pts = set(arc_check.CHECK_POINTS)
+    assert {(0, 0), (0, 6), (6, 0), (6, 6)} <= pts
+    assert any(0 < i < 6 and 0 < j < 6 for i, j in pts)
+    assert arc_check.MID in pts
+
+
 def test_synthetic_equal_passes(syn):
     rc, out = arc(*syn)
     assert rc == 0, out
+    assert "PASS syn_inv/Y function '(!A)'" in out and "PASS syn_inv A->Y timing_sense" in out
 
 
+@pytest.mark.parametrize("point", arc_check.CHECK_POINTS)
 @pytest.mark.parametrize("group", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
-@pytest.mark.parametrize("pct,passes", [(5.1, False), (-5.1, False), (4.9, True), (-4.9, True)])
-def test_arc_five_percent(syn, group, pct, passes):
+def test_arc_five_percent(syn, group, point):
+    """At each point the gate checks, 5.1 % off on either side fails and 4.9 % passes; where 5 %
+    is below 2 ps (the fast corner of the table) the 2 ps floor decides instead."""
     lib, meas = syn
-    t = lib.read_text()
-    a, b = _values_span(t, group, "Y")
-    v = _rows(t[a:b])[6][6]  # about 1 ns: 5 % is above the 2 ps floor
-    assert v * 0.05 > 0.002
-    set_table(lib, group, 6, 6, v * (1 + pct / 100))
-    rc, out = arc(lib, meas)
-    assert (rc == 0) == passes, out
-    if not passes:
-        assert f"FAIL syn_inv A->Y {group} [6][6]" in out
+    base = lib.read_text()
+    i, j = point
+    a, b = _values_span(base, group, "Y")
+    v = _rows(base[a:b])[i][j]
+    for pct, passes in ((5.1, False), (-5.1, False), (4.9, True), (-4.9, True)):
+        lib.write_text(base)
+        if v * 0.05 > 0.002:
+            set_table(lib, group, i, j, v * (1 + pct / 100))
+        else:  # the 2 ps floor
+            set_table(lib, group, i, j, v + (2.1 if not passes else 1.9) * 1e-3 * (1 if pct > 0 else -1))
+        rc, out = arc(lib, meas)
+        assert (rc == 0) == passes, (pct, out)
+        if not passes:
+            fails = fails_of(out)
+            assert len(fails) == 1 and f"FAIL syn_inv A->Y {group} [{i}][{j}]" in fails[0], out
 
 
 @pytest.mark.parametrize("dps,passes", [(2.1, False), (-2.1, False), (1.9, True), (-1.9, True)])
@@ -138,7 +182,7 @@ def test_other_entry_limits(syn, what, pin, tol, side):
         rc, out = arc(lib, meas)
         assert (rc == 0) == passes, (k, out)
         if not passes:
-            fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+            fails = fails_of(out)
             assert len(fails) == 1 and f" {what}:" in fails[0], out
 
 
@@ -161,36 +205,43 @@ def test_max_capacitance_limit(syn, side):
             assert "FAIL syn_inv/Y max_capacitance" in out
 
 
+@pytest.mark.parametrize("point", arc_check.CHECK_POINTS)
 @pytest.mark.parametrize("group", ["rise_power", "fall_power"])
 @pytest.mark.parametrize("pct,passes", [(10.2, False), (-10.2, False), (9.8, True), (-9.8, True)])
-def test_power_limit(syn, group, pct, passes):
+def test_power_limit(syn, group, point, pct, passes):
+    """At each point the gate checks, the Liberty 10.2 % off the bench on either side fails and
+    9.8 % passes; where 10 % is below POWER_FLOOR_PJ (a figure near zero) the floor decides,
+    1.02 x past it failing and 0.98 x passing."""
     lib, meas = syn
     t = lib.read_text()
     a, b = _values_span(t, group, "Y")
-    v = _rows(t[a:b])[6][6]  # large: 10 % is above the floor
-    assert abs(v) * 0.1 > arc_check.POWER_FLOOR_PJ
-    # Liberty v against bench v: move the bench so the Liberty is pct off it
-    data = json.loads(pathlib.Path(meas).read_text())
-    data["syn_inv"]["result"]["points"][2][group] = v / (1 + pct / 100)
-    pathlib.Path(meas).write_text(json.dumps(data))
+    i, j = point
+    v = _rows(t[a:b])[i][j]
+    if abs(v) * 0.1 > arc_check.POWER_FLOOR_PJ:
+        sim = v / (1 + pct / 100)   # Liberty v is pct off the bench
+    else:
+        sim = v - (1 if pct > 0 else -1) * arc_check.POWER_FLOOR_PJ * abs(pct) / 10
+    n = arc_check.CHECK_POINTS.index(point)
+    edit_measured(meas, lambda r: r["points"][n].__setitem__(group, sim))
     rc, out = arc(lib, meas)
     assert (rc == 0) == passes, out
+    if not passes:
+        fails = fails_of(out)
+        assert len(fails) == 1 and f"{group} [{i}][{j}]" in fails[0], out
 
 
 @pytest.mark.parametrize("state", [0, 1])
 def test_leakage_state_limit(syn, state):
     lib, meas = syn
-    data = json.loads(pathlib.Path(meas).read_text())
-    keep = json.dumps(data)
-    v = data["syn_inv"]["result"]["leakage"][state]["power_nw"]
+    keep = pathlib.Path(meas).read_text()
+    v = json.loads(keep)["syn_inv"]["result"]["states"][state]["power_nw"]
     for k, passes in ((1.102, False), (0.898, False), (1.098, True), (0.902, True)):
-        d = json.loads(keep)
-        d["syn_inv"]["result"]["leakage"][state]["power_nw"] = v / k
-        pathlib.Path(meas).write_text(json.dumps(d))
+        pathlib.Path(meas).write_text(keep)
+        edit_measured(meas, lambda r: r["states"][state].__setitem__("power_nw", v / k))
         rc, out = arc(lib, meas)
         assert (rc == 0) == passes, (k, out)
         if not passes:
-            fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+            fails = fails_of(out)
             assert len(fails) == 1 and "leakage_power when" in fails[0], out
 
 
@@ -211,9 +262,192 @@ def test_max_capacitance_takes_the_slower_transition(syn, tmp_path):
     assert rc != 0 and "max_capacitance" in out
 
 
+# -- timing_sense: from which output edge follows which input edge ------------------------
+
+@pytest.mark.parametrize("sense", ["positive_unate", "non_unate"])
+def test_timing_sense_other_than_the_bench_fails(syn, sense):
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('timing_sense : "negative_unate";',
+                                           f'timing_sense : "{sense}";'))
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and len(fails) == 1 and "A->Y timing_sense" in fails[0], out
+    assert f"Liberty {sense}, bench negative_unate" in fails[0]
+
+
+def test_timing_sense_missing_fails(syn):
+    lib, meas = syn
+    t = lib.read_text()
+    lib.write_text(t.replace('                timing_sense : "negative_unate";\n', ""))
+    assert lib.read_text() != t
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and len(fails) == 1 and "timing_sense: missing" in fails[0], out
+
+
+@pytest.mark.parametrize("liberty", ["negative_unate", "positive_unate"])
+def test_timing_sense_both_ways(syn, liberty):
+    """A bench that sees a positive-unate arc: the Liberty's positive_unate passes and its
+    negative_unate fails (the sense is told from the simulation, both ways)."""
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('timing_sense : "negative_unate";',
+                                           f'timing_sense : "{liberty}";'))
+
+    def positive(r):
+        for p in r["points"]:
+            p["input_rise_output"], p["input_fall_output"] = "rise", "fall"
+    edit_measured(meas, positive)
+    rc, out = arc(lib, meas)
+    assert (rc == 0) == (liberty == "positive_unate"), out
+    if rc:
+        fails = fails_of(out)
+        assert len(fails) == 1 and "Liberty negative_unate, bench positive_unate" in fails[0], out
+
+
+@pytest.mark.parametrize("n", [0, len(arc_check.CHECK_POINTS) - 1, len(arc_check.CHECK_POINTS) + 3])
+@pytest.mark.parametrize("edge,to", [("input_rise_output", "rise"), ("input_fall_output", "fall")])
+def test_timing_sense_one_point_disagreeing_fails(syn, n, edge, to):
+    """One point (of every kind: a table corner, the inside point, the pin-capacitance point)
+    where one output edge disagrees with the rest: the sense is undecided, and fails."""
+    lib, meas = syn
+    edit_measured(meas, lambda r: r["points"][n].__setitem__(edge, to))
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and len(fails) == 1 and "timing_sense" in fails[0] and "undecided" in fails[0], out
+
+
+# -- function: a truth table over every input state ---------------------------------------
+
+@pytest.mark.parametrize("func,wrong", [
+    ("(A)", 2), ("(!A&A)", 1), ("(!A|A)", 1), ("A", 2), ("1", 1), ("0", 1),
+    ("!A", 0), ("A'", 0), ("(A^1)", 0), ("(A*0+!A)", 0), ("!(A)", 0), ("(!A) | (A & 0)", 0)])
+def test_function_truth_table(syn, func, wrong):
+    """Each function is evaluated in every input state and compared with the bench's levels;
+    a single wrong state (either one) fails, and equal functions written otherwise pass."""
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('function : "(!A)";', f'function : "{func}";'))
+    rc, out = arc(lib, meas)
+    assert (rc == 0) == (wrong == 0), out
+    if wrong:
+        fails = fails_of(out)
+        assert len(fails) == 1 and "syn_inv/Y function" in fails[0], out
+        assert f"in {wrong} of 2 input states" in fails[0], out
+
+
+@pytest.mark.parametrize("expr,table", [
+    # Liberty precedence: inversion, then XOR, then AND, then OR, each left to right
+    ("A ^ B & C", lambda a, b, c: (a ^ b) & c),
+    ("A & B ^ C", lambda a, b, c: a & (b ^ c)),
+    ("A | B & C", lambda a, b, c: a | (b & c)),
+    ("A + B * C", lambda a, b, c: a | (b & c)),
+    ("A B + C", lambda a, b, c: (a & b) | c),         # a space is AND
+    ("A (B + C)", lambda a, b, c: a & (b | c)),
+    ("!A B", lambda a, b, c: (1 - a) & b),
+    ("(A B)' C", lambda a, b, c: (1 - (a & b)) & c),
+    ("!(A ^ B) | 0", lambda a, b, c: 1 - (a ^ b)),
+    ("A ^ B ^ C", lambda a, b, c: a ^ b ^ c),
+    ("1 & !C", lambda a, b, c: 1 - c),
+])
+def test_function_evaluator(expr, table):
+    """The gate's own evaluator of Liberty functions (libparse.py), over every state."""
+    tree = libparse.parse_function(expr)
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                st = {"A": a, "B": b, "C": c}
+                assert libparse.evaluate_function(tree, st) == table(a, b, c), (expr, st)
+
+
+@pytest.mark.parametrize("func,word", [("(!A", "ends too early"), ("(!B)", "not input pins"),
+                                       ("(!A $ A)", "cannot read"), ("", "empty")])
+def test_function_unreadable_fails(syn, func, word):
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('function : "(!A)";', f'function : "{func}";'))
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and any("function" in l and word in l for l in fails), out
+
+
+def test_function_missing_fails(syn):
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('            function : "(!A)";\n', ""))
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and len(fails) == 1 and "function: missing" in fails[0], out
+
+
+@pytest.mark.parametrize("state,edge", [(0, "high"), (1, "low")])
+def test_function_level_limit(syn, state, edge):
+    """The bench's level counts as 1 (0) within 10 % of VDD of the rail: just past it the
+    state is undecided and fails; just inside it passes."""
+    lib, meas = syn
+    keep = pathlib.Path(meas).read_text()
+    frac = arc_check.LEVEL_FRAC
+    for k, passes in ((1.002, False), (0.998, True)):
+        v = (1 - frac * k) * VDD_TT if edge == "high" else frac * k * VDD_TT
+        pathlib.Path(meas).write_text(keep)
+        edit_measured(meas, lambda r: r["states"][state]["outputs_v"].__setitem__("Y", v))
+        rc, out = arc(lib, meas)
+        assert (rc == 0) == passes, (k, out)
+        if not passes:
+            fails = fails_of(out)
+            assert len(fails) == 1 and "function" in fails[0] and "undecided" in fails[0], out
+
+
+def test_function_level_missing_fails(syn):
+    lib, meas = syn
+    edit_measured(meas, lambda r: r["states"][1]["outputs_v"].pop("Y"))
+    rc, out = arc(lib, meas)
+    assert rc != 0 and "undecided" in out, out
+
+
+def test_pins_other_than_the_netlist_fail(syn):
+    lib, meas = syn
+    edit_measured(meas, lambda r: r.update(inputs=["A", "B"], ports=["A", "B", "VGND", "VPWR", "Y"]))
+    rc, out = arc(lib, meas)
+    assert rc != 0 and "FAIL syn_inv pins" in out, out
+
+
+# -- the slew and load the bench applied ---------------------------------------------------
+
+@pytest.mark.parametrize("n", [0, len(arc_check.CHECK_POINTS) - 1, len(arc_check.CHECK_POINTS) + 1])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("quantity", ["slew", "load"])
+def test_applied_slew_and_load_limit(syn, quantity, edge, n):
+    """One point and one edge of the bench's applied slew (load) off the table's index just past
+    1 %, on either side, fails alone; just inside passes. Points: a table corner, the inside
+    point and a max_capacitance point."""
+    lib, meas = syn
+    keep = pathlib.Path(meas).read_text()
+    key = f"applied_{quantity}_{edge}"
+    for k, passes in ((1.0102, False), (0.9898, False), (1.0098, True), (0.9902, True)):
+        pathlib.Path(meas).write_text(keep)
+        edit_measured(meas, lambda r: r["points"][n].__setitem__(key, r["points"][n][key] * k))
+        rc, out = arc(lib, meas)
+        assert (rc == 0) == passes, (k, out)
+        if not passes:
+            fails = fails_of(out)
+            word = "input slew applied" if quantity == "slew" else "load applied"
+            assert len(fails) == 1 and word in fails[0], out
+
+
+def test_applied_not_measured_fails(syn):
+    lib, meas = syn
+    edit_measured(meas, lambda r: r["points"][2].pop("applied_load_fall"))
+    rc, out = arc(lib, meas)
+    assert rc != 0 and "not measured by the bench" in out, out
+
+
+# -- inputs the gate cannot use ----------------------------------------------------------
+
 def test_wrong_corner_fails(syn):
     rc, out = arc(*syn, corner="ss")
     assert rc != 0 and "FAIL corner" in out
+
+
+def test_unknown_corner_fails(syn):
+    rc, out = arc(*syn, corner="xx")
+    assert rc != 0 and "FAIL corner" in out and "unknown corner" in out, out
 
 
 def test_saved_result_for_other_points_fails(syn):
@@ -231,6 +465,9 @@ def test_saved_result_for_other_points_fails(syn):
     (lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit"),
     (lambda t: t.replace("            timing () {", "            min_pulse_width () { constraint_high : 1.0; }\n            timing () {", 1), "not checked"),
     (lambda t: t.replace('when : "!A";', 'when : "!A&B";'), "when"),
+    (lambda t: t.replace('timing_type : "combinational";', 'timing_type : "combinational";\n                sdf_cond : "A";'), "sdf_cond"),
+    (lambda t: t.replace('max_capacitance : 0.1600000;', 'max_capacitance : 0.1600000;\n            fanout_load : 1.0;'), "fanout_load"),
+    (lambda t: t.replace('direction : "output";', 'direction : "inout";'), "direction"),
 ])
 def test_garbled_or_unchecked_fails(syn, garble, word):
     lib, meas = syn
@@ -245,41 +482,124 @@ def test_missing_netlist_fails(tmp_path):
     assert rc != 0 and "missing" in out, out
 
 
-# ---- part 2: the real bench on the built ir_inv_1 -----------------------------------------
+@pytest.mark.parametrize("measured,word", [("{not json", "crashed"), ('{"syn_inv": 1}', "TypeError")])
+def test_report_written_when_the_gate_fails_or_crashes(syn, tmp_path, measured, word):
+    """A crash of the gate (here on an unreadable saved bench run) fails, and the report is
+    written all the same, its last line the verdict."""
+    lib, meas = syn
+    pathlib.Path(meas).write_text(measured)
+    rpt = tmp_path / "r" / "arc.rpt"
+    rc, out = gate("arc_check.py", "--lib", lib, "--netlist", "unused.spice", "--corner", "tt",
+                   "--measured", meas, "--report", rpt)
+    assert rc != 0 and word in out, out
+    lines = rpt.read_text().splitlines()
+    assert lines[-1].startswith("RESULT FAIL "), lines[-1]
 
-CELL, T, CORNER, SUFFIX = "ir_inv_1", "t272", "tt", "tt_025C_1v80"
-COMMITTED = TOP / "cells" / CELL / T / f"{CELL}__{SUFFIX}.lib"
-REGENERATED = TOP / "build" / T / "char" / f"{CELL}__{SUFFIX}.lib"
-PEX = TOP / "build" / T / CELL / "pex" / f"{CELL}.spice"
+
+def test_report_written_on_a_failing_item(syn, tmp_path):
+    lib, meas = syn
+    lib.write_text(lib.read_text().replace('function : "(!A)";', 'function : "(A)";'))
+    rpt = tmp_path / "arc.rpt"
+    rc, out = gate("arc_check.py", "--lib", lib, "--netlist", "unused.spice", "--corner", "tt",
+                   "--measured", meas, "--report", rpt)
+    assert rc != 0
+    lines = rpt.read_text().splitlines()
+    assert lines[-1].startswith("RESULT FAIL ") and any(l.startswith("FAIL syn_inv/Y function")
+                                                         for l in lines), lines
+
+
+# ---- part 2: the real bench on the built library ------------------------------------------
+
+CELL = "ir_inv_1"   # the library's cell with an arc; the planted faults below are written for it
+TEMPLATES = library.templates()
+CORNERS = list(library.corners())
+FIRST_T, FIRST_K = TEMPLATES[0], CORNERS[0]
+REAL = [(t, k) for t in TEMPLATES for k in CORNERS]
+OTHER = [(c, t) for c in library.cells() if c != CELL for t in TEMPLATES]
 BENCH_CASES = CASES / "bench"
 
 
-@pytest.fixture(scope="module")
-def real(tmp_path_factory):
-    for f in (COMMITTED, REGENERATED, PEX):
-        assert f.is_file(), f"{f} missing: build the library first (make library)"
-    d = tmp_path_factory.mktemp("arc")
-    meas = d / "measured.json"
-    rc, out = gate("arc_check.py", "--lib", COMMITTED, "--netlist", PEX, "--corner", CORNER,
-                   "--save-measured", meas)
-    return {"rc": rc, "out": out, "meas": meas, "dir": d}
+def paths(cell, t, k):
+    s = library.suffix(k)
+    return {"committed": TOP / "cells" / cell / t / f"{cell}__{s}.lib",
+            "regenerated": TOP / "build" / t / "char" / f"{cell}__{s}.lib",
+            "pex": TOP / "build" / t / cell / "pex" / f"{cell}.spice"}
 
 
-def damaged(real, case, **subst):
-    out = real["dir"] / (pathlib.Path(case).stem + ".lib")
-    return apply_libedit(COMMITTED, case, out, **subst)
+def shared_dir(tmp_path_factory):
+    """A folder every pytest worker of this session sees (the parent of the workers' own)."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+def bench_once(tmp_path_factory, cell, t, k):
+    """The real bench on a committed Liberty, run once per session whichever worker asks first;
+    its output and its saved measurements."""
+    root = shared_dir(tmp_path_factory) / "arc_bench_runs"
+    root.mkdir(exist_ok=True)
+    key = f"{cell}-{t}-{k}"
+    d = root / key
+    with open(root / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = root / f"{key}.json"
+        if not done.exists():
+            d.mkdir(exist_ok=True)
+            f = paths(cell, t, k)
+            for p in (f["committed"], f["pex"]):
+                assert p.is_file(), f"{p} missing: build the library first (make library)"
+            meas = d / "measured.json"
+            rc, out = gate("arc_check.py", "--lib", f["committed"], "--netlist", f["pex"],
+                           "--corner", k, "--save-measured", meas, "--workdir", d / "work")
+            done.write_text(json.dumps({"rc": rc, "out": out, "meas": str(meas)}))
+        r = json.loads(done.read_text())
+    r.update(paths(cell, t, k), t=t, k=k, meas=pathlib.Path(r["meas"]))
+    return r
+
+
+@pytest.fixture(scope="module", params=REAL, ids=[f"{t}-{k}" for t, k in REAL])
+def real(request, tmp_path_factory):
+    t, k = request.param
+    return bench_once(tmp_path_factory, CELL, t, k)
+
+
+def damaged(real, case, folder, **subst):
+    out = folder / (pathlib.Path(case).stem + ".lib")
+    return apply_libedit(real["committed"], case, out, **subst)
+
+
+def reuse(real, lib):
+    return gate("arc_check.py", "--lib", lib, "--netlist", real["pex"], "--corner", real["k"],
+                "--measured", real["meas"])
 
 
 def test_real_arc_passes(real):
     assert real["rc"] == 0, real["out"]
+    out = real["out"]
+    assert f"PASS {CELL}/Y function '(!A)'" in out, out
+    assert f"PASS {CELL} A->Y timing_sense: Liberty negative_unate, bench negative_unate" in out, out
+    for i, j in arc_check.CHECK_POINTS:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert f"PASS {CELL} A->Y {kind} [{i}][{j}]" in out, (kind, i, j)
+        assert f"PASS {CELL} input slew applied (20-80 % at the pin) [{i}][{j}]" in out
+        assert f"PASS {CELL} load applied (charge / output swing) [{i}][{j}]" in out
+    assert out.splitlines()[-1].startswith("RESULT PASS")
 
 
-def test_real_delay_halved_caught_by_both(real):
-    lib = damaged(real, CASES / "delay_halved.libedit")
-    rc, out = gate("arc_check.py", "--lib", lib, "--netlist", PEX, "--corner", CORNER,
-                   "--measured", real["meas"])
-    assert rc != 0 and "FAIL ir_inv_1 A->Y cell_fall" in out, out
-    rc, out = gate("compare.py", lib, REGENERATED)
+@pytest.mark.parametrize("cell,t", OTHER, ids=[f"{c}-{t}" for c, t in OTHER])
+def test_real_other_cells_pass(tmp_path_factory, cell, t):
+    """The cells without an arc (leakage, pins, functions if any) at every template, first
+    corner; the make rules run them at every corner."""
+    r = bench_once(tmp_path_factory, cell, t, FIRST_K)
+    assert r["rc"] == 0, r["out"]
+    assert f"PASS {cell} pins" in r["out"] and f"PASS {cell} cell_leakage_power" in r["out"]
+
+
+def test_real_delay_halved_caught_by_both(real, tmp_path):
+    assert real["regenerated"].is_file(), f"{real['regenerated']} missing: build the library first"
+    lib = damaged(real, CASES / "delay_halved.libedit", tmp_path)
+    rc, out = reuse(real, lib)
+    assert rc != 0 and f"FAIL {CELL} A->Y cell_fall" in out, out
+    rc, out = gate("compare.py", lib, real["regenerated"])
     assert rc != 0 and "cell_fall" in out, out
 
 
@@ -298,83 +618,165 @@ REUSE_CASES = [
 
 
 @pytest.mark.parametrize("case,word", REUSE_CASES)
-def test_real_entry_damage_caught(real, case, word):
+def test_real_entry_damage_caught(real, tmp_path, case, word):
     assert real["rc"] == 0, real["out"]
-    lib = damaged(real, BENCH_CASES / f"{case}.libedit")
-    rc, out = gate("arc_check.py", "--lib", lib, "--netlist", PEX, "--corner", CORNER,
-                   "--measured", real["meas"])
-    fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+    lib = damaged(real, BENCH_CASES / f"{case}.libedit", tmp_path)
+    rc, out = reuse(real, lib)
+    fails = fails_of(out)
     assert rc != 0 and any(word in l for l in fails), out
 
 
-def test_real_max_for_mean_leakage_caught(real):
+# (case, words of the one FAIL line): each planted on a copy of the committed Liberty
+SENSE_FUNCTION_CASES = [
+    ("positive_unate", ["A->Y timing_sense", "Liberty positive_unate, bench negative_unate"]),
+    ("function_A", ["/Y function '(A)'", "in 2 of 2 input states"]),
+    ("function_const0", ["/Y function '(!A&A)'", "in 1 of 2 input states", "{'A': 0}"]),
+    ("function_const1", ["/Y function '(!A|A)'", "in 1 of 2 input states", "{'A': 1}"]),
+]
+
+
+@pytest.mark.parametrize("case,words", SENSE_FUNCTION_CASES)
+def test_real_sense_and_function_damage_caught(real, tmp_path, case, words):
+    """The bench's own simulation tells the inverter's sense and function: a Liberty with
+    positive_unate, or a function wrong in one or both states, fails on that item alone."""
     assert real["rc"] == 0, real["out"]
-    leak = leakage_values(COMMITTED.read_text())
-    lib = damaged(real, BENCH_CASES / "max_for_mean_leakage.libedit", maxstate=max(leak.values()))
-    rc, out = gate("arc_check.py", "--lib", lib, "--netlist", PEX, "--corner", CORNER,
-                   "--measured", real["meas"])
-    assert rc != 0 and "FAIL ir_inv_1 cell_leakage_power" in out, out
+    lib = damaged(real, BENCH_CASES / f"{case}.libedit", tmp_path)
+    rc, out = reuse(real, lib)
+    fails = fails_of(out)
+    assert rc != 0 and len(fails) == 1 and all(w in fails[0] for w in words), out
 
 
-def _transitions_at_maxcap(real):
-    data = json.loads(real["meas"].read_text())[CELL]["result"]["points"]
+def test_real_max_for_mean_leakage_caught(real, tmp_path):
+    assert real["rc"] == 0, real["out"]
+    leak = leakage_values(real["committed"].read_text())
+    lib = damaged(real, BENCH_CASES / "max_for_mean_leakage.libedit", tmp_path,
+                  maxstate=max(leak.values()))
+    rc, out = reuse(real, lib)
+    assert rc != 0 and f"FAIL {CELL} cell_leakage_power" in out, out
+
+
+def _transitions_at_maxcap(meas):
+    data = json.loads(meas.read_text())[CELL]["result"]["points"]
     return data[len(arc_check.CHECK_POINTS):-1]
 
 
 def test_real_rise_fall_differ_enough(real):
-    """A swap is caught only where rise and fall differ by more than twice the limit."""
+    """A swap is caught only where rise and fall differ by more than twice the limit: at one
+    of the points checked at least (the tables), at the pin-capacitance point, between the
+    two leakage states and at the max_capacitance points."""
     assert real["rc"] == 0, real["out"]
     data = json.loads(real["meas"].read_text())[CELL]["result"]
-    mid = data["points"][arc_check.CHECK_POINTS.index(arc_check.MID)]
+    table_pts = data["points"][:len(arc_check.CHECK_POINTS)]
     pincap = data["points"][-1]
-    pairs = [("cell_rise", "cell_fall", arc_check.ARC_REL, mid),
-             ("rise_transition", "fall_transition", arc_check.ARC_REL, mid),
-             ("rise_capacitance", "fall_capacitance", arc_check.CAP_TOL, pincap),
-             ("rise_power", "fall_power", arc_check.POWER_TOL, mid)]
-    for a, b, tol, pt in pairs:
-        ra, rb = pt[a], pt[b]
-        assert abs(ra - rb) > 2.2 * tol * max(abs(ra), abs(rb)), (a, ra, b, rb)
-    l0, l1 = (x["power_nw"] for x in data["leakage"])
+    pairs = [("cell_rise", "cell_fall", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
+             ("rise_transition", "fall_transition", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
+             ("rise_power", "fall_power", arc_check.POWER_TOL, arc_check.POWER_FLOOR_PJ, table_pts),
+             ("rise_capacitance", "fall_capacitance", arc_check.CAP_TOL, 0.0, [pincap])]
+    for a, b, tol, floor, pts in pairs:
+        apart = [abs(p[a] - p[b]) > 2.2 * max(tol * max(abs(p[a]), abs(p[b])), floor) for p in pts]
+        assert any(apart), (a, b, [(p[a], p[b]) for p in pts])
+    l0, l1 = (x["power_nw"] for x in data["states"])
     assert abs(l0 - l1) > 2.2 * arc_check.LEAK_TOL * max(l0, l1), (l0, l1)
-    pts = _transitions_at_maxcap(real)
-    for p in pts:
+    for p in _transitions_at_maxcap(real["meas"]):
         hi, lo = max(p["rise_transition"], p["fall_transition"]), min(p["rise_transition"], p["fall_transition"])
         assert hi > lo * (1 + 2.2 * arc_check.MAXCAP_TOL)
 
 
-def test_real_max_capacitance_damage_caught(real):
+# -- bench reruns at the first template and corner only ------------------------------------
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    return bench_once(tmp_path_factory, CELL, FIRST_T, FIRST_K)
+
+
+def test_real_max_capacitance_damage_caught(first, tmp_path):
     """Factor 2 and min-for-max on max_capacitance: these move the bench's load points, so
     the bench runs again on the damaged copy."""
-    assert real["rc"] == 0, real["out"]
-    pts = _transitions_at_maxcap(real)
+    assert first["rc"] == 0, first["out"]
+    pts = _transitions_at_maxcap(first["meas"])
     loads = [p["load"] for p in pts]
     fast = [min(p["rise_transition"], p["fall_transition"]) for p in pts]
     faster = arc_check.crossing(loads, fast, arc_check.MAX_TRANSITION_NS)
     assert faster is not None
     for case, subst in (("x2_max_capacitance", {}), ("min_for_max_capacitance", {"faster": faster})):
-        lib = damaged(real, BENCH_CASES / f"{case}.libedit", **subst)
-        rc, out = gate("arc_check.py", "--lib", lib, "--netlist", PEX, "--corner", CORNER,
-                       "--workdir", real["dir"] / case)
-        fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+        lib = damaged(first, BENCH_CASES / f"{case}.libedit", tmp_path, **subst)
+        rc, out = gate("arc_check.py", "--lib", lib, "--netlist", first["pex"], "--corner",
+                       first["k"], "--workdir", tmp_path / case)
+        fails = fails_of(out)
         assert rc != 0 and any("max_capacitance" in l for l in fails), out
 
 
-def test_real_bench_fails_on_model_error(real, tmp_path):
+def gate_copy(folder):
+    """A copy of the gate and what it reads from the project (the library's list, the tool
+    runner), for a planted bench bug: folder/signoff/liberty/arc_check.py."""
+    top = pathlib.Path(folder) / "top"
+    (top / "signoff").mkdir(parents=True)
+    for f in ("library.py", "library.tcl"):
+        shutil.copy(TOP / f, top / f)
+    shutil.copy(TOP / "signoff" / "tool.py", top / "signoff" / "tool.py")
+    shutil.copytree(LIBGATE, top / "signoff" / "liberty",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    return top
+
+
+# (patch, words of the FAIL lines it must give, check that must still pass everywhere)
+BENCH_BUGS = [("ramp_over_0p8", "input slew applied", "load applied"),
+              ("load_over_0p8", "load applied", "input slew applied")]
+
+
+@pytest.mark.parametrize("patch,caught,unmoved", BENCH_BUGS)
+def test_real_bench_scaling_bug_caught(first, tmp_path, patch, caught, unmoved):
+    """A scaling error of the bench's ramp (load), planted in a copy of the bench, is caught by
+    the slew (load) the bench measures it applied, at every point; the other stays right."""
+    assert first["rc"] == 0, first["out"]
+    top = gate_copy(tmp_path)
+    bench_py = top / "signoff" / "liberty" / "bench" / "arc_bench.py"
+    apply_patch(LIBGATE / "bench" / "arc_bench.py", BENCH_CASES / f"{patch}.patch", bench_py)
+    assert bench_py.read_text() != (LIBGATE / "bench" / "arc_bench.py").read_text()
+    rc, out = gate_env("arc_check.py", "--lib", first["committed"], "--netlist", first["pex"],
+                       "--corner", first["k"], "--workdir", tmp_path / "wk",
+                       env=dict(os.environ), top=top)
+    assert rc != 0, out
+    fails = fails_of(out)
+    n_points = len(arc_check.CHECK_POINTS) + len(arc_check.MAXCAP_FACTORS) + 1
+    assert len([l for l in fails if caught in l]) == n_points, out
+    assert not [l for l in fails if unmoved in l or " bench:" in l], out
+
+
+def test_real_bench_fails_on_model_error(first, tmp_path):
     """A device outside the models' bins (W 0.05 um) makes ngspice report a model error."""
-    text = PEX.read_text()
+    text = first["pex"].read_text()
     bad = tmp_path / f"{CELL}.spice"
-    import re
     new, n = re.subn(r"\bw=[0-9.]+", "w=0.05", text, count=1)
     assert n == 1
     bad.write_text(new)
-    rc, out = gate("arc_check.py", "--lib", COMMITTED, "--netlist", bad, "--corner", CORNER,
-                   "--workdir", tmp_path / "wk")
-    assert rc != 0 and "FAIL ir_inv_1 bench" in out, out
+    rc, out = gate("arc_check.py", "--lib", first["committed"], "--netlist", bad, "--corner",
+                   first["k"], "--workdir", tmp_path / "wk")
+    assert rc != 0 and f"FAIL {CELL} bench" in out, out
 
 
 def test_real_empty_netlist_fails(tmp_path):
     e = tmp_path / f"{CELL}.spice"
     e.write_text("")
-    rc, out = gate("arc_check.py", "--lib", COMMITTED if COMMITTED.is_file() else SYN,
-                   "--netlist", e, "--corner", CORNER)
+    lib = paths(CELL, FIRST_T, FIRST_K)["committed"]
+    rc, out = gate("arc_check.py", "--lib", lib if lib.is_file() else SYN,
+                   "--netlist", e, "--corner", FIRST_K)
     assert rc != 0
+
+
+# -- ngspice missing or hanging: the gate fails naming it ----------------------------------
+
+@pytest.mark.parametrize("cell", library.cells())
+@pytest.mark.parametrize("how", ["missing", "hanging"])
+def test_ngspice_missing_or_hanging_fails(tmp_path, cell, how):
+    f = paths(cell, FIRST_T, FIRST_K)
+    for p in (f["committed"], f["pex"]):
+        assert p.is_file(), f"{p} missing: build the library first (make library)"
+    env = path_without("ngspice", tmp_path) if how == "missing" else hanging("ngspice", tmp_path)
+    rpt = tmp_path / "arc.rpt"
+    rc, out = gate_env("arc_check.py", "--lib", f["committed"], "--netlist", f["pex"],
+                       "--corner", FIRST_K, "--workdir", tmp_path / "wk", "--report", rpt,
+                       env=env, timeout=600)
+    assert rc != 0 and names_tool(out, "ngspice"), out
+    assert f"FAIL {cell} bench: ngspice:" in out, out
+    assert rpt.read_text().splitlines()[-1].startswith("RESULT FAIL")
