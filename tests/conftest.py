@@ -48,6 +48,9 @@ def copy_tree(src, dst):
     return pathlib.Path(dst)
 
 
+# Inputs under tests/cases/ are never collected as tests of their own.
+collect_ignore_glob = ["cases/*"]
+
 # Order of the run (Library specification, §8, order in CI): the central cells first, then the
 # routed block, then the rest. With pytest-xdist the order is the order tests are handed out.
 CENTRAL = library.central_cells()

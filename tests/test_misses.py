@@ -23,7 +23,7 @@ def planted(tmp_path_factory):
     (d / "tests").mkdir()
     for f in ("conftest.py", "misses.py", "summary.py"):
         shutil.copy(TOP / "tests" / f, d / "tests" / f)
-    shutil.copy(CASES / "test_planted.py", d / "tests" / "test_planted.py")
+    shutil.copy(CASES / "planted.py", d / "tests" / "test_planted.py")
     shutil.copy(CASES / "misses.txt", d / "tests" / "misses.txt")
     for f in ("library.tcl", "library.py"):
         shutil.copy(TOP / f, d / f)

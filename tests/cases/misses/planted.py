@@ -1,7 +1,7 @@
-"""Planted cases for tests/test_misses.py, run in a scratch copy of the test machinery with
-tests/cases/misses/misses.txt as its list: each is listed or not, and fails or passes, in one of
-the ways the listed-miss rules must tell apart. Not collected by the project's own run (the
-file lies under tests/cases/, which pytest is not pointed at)."""
+"""Planted cases for tests/test_misses.py, copied as tests/test_planted.py into a scratch copy of
+the test machinery with tests/cases/misses/misses.txt as its list: each is listed or not, and
+fails or passes, in one of the ways the listed-miss rules must tell apart. The project's own run
+does not collect it (tests/conftest.py ignores tests/cases/)."""
 import pytest
 
 
