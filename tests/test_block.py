@@ -403,36 +403,30 @@ def test_magic_judge(tmp_path):
         G.judge_drc_magic(raw, [])
 
 
-def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path):
-    # The deck run with FEOL off reports no FEOL category: that run checked nothing of it.
-    db = need(OUT / "drc_klayout.klayout_drc.lyrdb")
-    log = need(OUT / "drc_klayout.klayout_drc.log")
-    G.judge_drc_klayout(db, log, [])
-    for group, names in G.KLAYOUT_GROUPS.items():
+# Each KLayout deck's report, the block's rule groups for it, and how the judge is told the deck.
+KLAYOUT_STEPS = {
+    "drc_klayout": ("klayout_drc", lambda: G.KLAYOUT_GROUPS, lambda: {}),
+    "drc_lydrc": ("lydrc", lambda: G.LYDRC_GROUPS,
+                  lambda: dict(deck=G.drcgate.DECK_LYDRC, groups=G.LYDRC_GROUPS)),
+}
+
+
+@pytest.mark.parametrize("step", sorted(KLAYOUT_STEPS))
+def test_klayout_judge_fails_when_a_rule_group_is_off(tmp_path, step):
+    # A deck run with a group off reports none of its categories (sky130A.lydrc as the kit
+    # ships it runs no FEOL rule): that run checked nothing of it.
+    suffix, groups, kw = KLAYOUT_STEPS[step]
+    db = need(OUT / f"{step}.{suffix}.lyrdb")
+    log = need(OUT / f"{step}.{suffix}.log")
+    G.judge_drc_klayout(db, log, [], **kw())
+    for group, names in groups().items():
         text = db.read_text()
         for n in names:
             text = text.replace(f"<name>{n}</name>", f"<name>{n}_off</name>")
         bad = tmp_path / f"{group}.lyrdb"
         bad.write_text(text)
         with pytest.raises(G.Fail):
-            G.judge_drc_klayout(bad, log, [])
-
-
-def test_lydrc_judge_fails_when_a_rule_group_is_off(tmp_path):
-    # The second deck as the kit ships it runs no FEOL rule; a report without a group's
-    # categories (here renamed away) checked nothing of that group.
-    db = need(OUT / "drc_lydrc.lydrc.lyrdb")
-    log = need(OUT / "drc_lydrc.lydrc.log")
-    kw = dict(deck=G.drcgate.DECK_LYDRC, groups=G.LYDRC_GROUPS)
-    G.judge_drc_klayout(db, log, [], **kw)
-    for group, names in G.LYDRC_GROUPS.items():
-        text = db.read_text()
-        for n in names:
-            text = text.replace(f"<name>{n}</name>", f"<name>{n}_off</name>")
-        bad = tmp_path / f"{group}.lyrdb"
-        bad.write_text(text)
-        with pytest.raises(G.Fail):
-            G.judge_drc_klayout(bad, log, [], **kw)
+            G.judge_drc_klayout(bad, log, [], **kw())
 
 
 def test_klayout_judge_fails_on_garbled_report(tmp_path):

@@ -174,25 +174,26 @@ RPT_LINE = [
 ]
 
 
-def read_magic_report(path, top):
-    """Parse a Magic DRC report; return (total, {rule: count}). Raise on anything off."""
+def read_report(path, line_kinds, order, head_ok):
+    """Parse a DRC gate's report (Magic's or a KLayout deck's): every line one of line_kinds,
+    the non-rule lines in `order`, rule counts adding to the total, the specification's limit
+    0 (§8), the verdict following from the total. head_ok(match) names what is wrong with the
+    head line, or None. Return (total, {rule: count}); raise GateError on anything off."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise GateError(f"no report {path}")
-    lines = path.read_text().splitlines()
-    kinds = []
-    rules = {}
+    kinds, rules = [], {}
     total = verdict = limit = None
-    for ln in lines:
-        for kind, rx in RPT_LINE:
+    for ln in path.read_text().splitlines():
+        for kind, rx in line_kinds:
             m = rx.match(ln)
             if m:
                 break
         else:
             raise GateError(f"{path}: unparsed line: {ln!r}")
         kinds.append(kind)
-        if kind == "head" and m.group(1) != top:
-            raise GateError(f"{path}: report is for top {m.group(1)}, not {top}")
+        if kind == "head" and head_ok(m):
+            raise GateError(f"{path}: {head_ok(m)}")
         if kind == "error":
             raise GateError(f"{path}: the gate could not run: {m.group(1)}")
         if kind == "rule":
@@ -203,17 +204,24 @@ def read_magic_report(path, top):
             limit = int(m.group(1))
         elif kind == "verdict":
             verdict = m.group(1)
-    order = [k for k in kinds if k != "rule"]
-    if order != ["head", "total", "limit", "complete", "verdict"]:
-        raise GateError(f"{path}: incomplete or out-of-order report ({order})")
+    got = [k for k in kinds if k != "rule"]
+    if got != order:
+        raise GateError(f"{path}: incomplete or out-of-order report ({got})")
     if sum(rules.values()) != total:
         raise GateError(f"{path}: rule counts add to {sum(rules.values())}, total says {total}")
-    # Library specification, §8: Magic DRC, drc(full): 0 errors.
+    # Library specification, §8: every DRC deck, 0 errors.
     if limit != 0:
         raise GateError(f"{path}: limit {limit}, the specification's is 0")
     if (verdict == "PASS") != (total == 0):
         raise GateError(f"{path}: verdict {verdict} does not follow from total {total}")
     return total, rules
+
+
+def read_magic_report(path, top):
+    """Parse a Magic DRC report; return (total, {rule: count}). Raise on anything off."""
+    return read_report(path, RPT_LINE, ["head", "total", "limit", "complete", "verdict"],
+                       lambda m: None if m.group(1) == top else
+                       f"report is for top {m.group(1)}, not {top}")
 
 
 def cmd_magic(a):
@@ -338,42 +346,9 @@ KRPT_LINE = [
 def read_klayout_report(path, top, deck=DECK_MR):
     """Parse a KLayout gate's .rpt (write_klayout_report); return (total, {rule: count}).
     Raise on anything off, and on a report of a gate that could not run."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise GateError(f"no report {path}")
-    kinds, rules = [], {}
-    total = limit = verdict = None
-    for ln in path.read_text().splitlines():
-        for kind, rx in KRPT_LINE:
-            m = rx.match(ln)
-            if m:
-                break
-        else:
-            raise GateError(f"{path}: unparsed line: {ln!r}")
-        kinds.append(kind)
-        if kind == "head" and (m.group(2) != deck or m.group(3) != top):
-            raise GateError(f"{path}: report of deck {m.group(2)} top {m.group(3)}, not {deck} {top}")
-        if kind == "error":
-            raise GateError(f"{path}: the gate could not run: {m.group(1)}")
-        if kind == "rule":
-            rules[m.group(2)] = rules.get(m.group(2), 0) + int(m.group(1))
-        elif kind == "total":
-            total = int(m.group(1))
-        elif kind == "limit":
-            limit = int(m.group(1))
-        elif kind == "verdict":
-            verdict = m.group(1)
-    order = [k for k in kinds if k != "rule"]
-    if order != ["head", "categories", "total", "limit", "complete", "verdict"]:
-        raise GateError(f"{path}: incomplete or out-of-order report ({order})")
-    if sum(rules.values()) != total:
-        raise GateError(f"{path}: rule counts add to {sum(rules.values())}, total says {total}")
-    # Library specification, §8: the kit's KLayout decks, 0 errors.
-    if limit != 0:
-        raise GateError(f"{path}: limit {limit}, the specification's is 0")
-    if (verdict == "PASS") != (total == 0):
-        raise GateError(f"{path}: verdict {verdict} does not follow from total {total}")
-    return total, rules
+    return read_report(path, KRPT_LINE, ["head", "categories", "total", "limit", "complete", "verdict"],
+                       lambda m: None if (m.group(2), m.group(3)) == (deck, top) else
+                       f"report of deck {m.group(2)} top {m.group(3)}, not {deck} {top}")
 
 
 def run_klayout_deck(deck, cmd, gds, top, base, suffix, head):
