@@ -43,14 +43,15 @@ all: library
 cells: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/$(c).gds))
 extract: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/pex/$(c).spice))
 
-RETARGETER := $(wildcard $(TOP)/retarget/*.tcl $(TOP)/retarget/*.sh) $(TOP)/templates/templates.tcl
+RETARGETER := $(wildcard $(TOP)/retarget/*.tcl $(TOP)/retarget/*.sh) $(TOP)/templates/templates.tcl \
+              $(TOP)/signoff/tool.sh
 
 # Emission: one Magic run per cell and template (writes .mag, .gds, .lef).
 define cell_rules
 $(BUILD)/$(1)/$(2)/$(2).gds: $(TOP)/cells/$(2)/$(2).tcl $(RETARGETER)
 	$(TOP)/retarget/emit.sh $(TOP)/cells/$(2)/$(2).tcl $(1) $(BUILD)/$(1)/$(2)
 $(BUILD)/$(1)/$(2)/$(2).lef $(BUILD)/$(1)/$(2)/$(2).mag: $(BUILD)/$(1)/$(2)/$(2).gds
-$(BUILD)/$(1)/$(2)/pex/$(2).spice: $(BUILD)/$(1)/$(2)/$(2).gds $(TOP)/signoff/extract.tcl $(TOP)/signoff/extract.sh
+$(BUILD)/$(1)/$(2)/pex/$(2).spice: $(BUILD)/$(1)/$(2)/$(2).gds $(TOP)/signoff/extract.tcl $(TOP)/signoff/extract.sh $(TOP)/signoff/tool.sh
 	$(TOP)/signoff/extract.sh $(BUILD)/$(1)/$(2) $(2) $(BUILD)/$(1)/$(2)
 $(BUILD)/$(1)/$(2)/ext/$(2).spice: $(BUILD)/$(1)/$(2)/pex/$(2).spice
 endef

@@ -5,6 +5,7 @@
 set -u
 desc=$(realpath -m "$1"); tmpl=$2; out=$(realpath -m "$3")
 here=$(cd "$(dirname "$0")" && pwd)
+source "$here/../signoff/tool.sh"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 rm -rf "$out"
@@ -20,7 +21,7 @@ if {[catch {ir::emit {$desc} {$tmpl} {$out}} msg]} {
 puts "irowretarget: emitted [file tail {$desc}] into $tmpl"
 quit -noprompt
 TCL
-log=$(magic -dnull -noconsole -rcfile "$rc" "$script" </dev/null 2>&1)
+log=$(run_tool 600 magic -dnull -noconsole -rcfile "$rc" "$script" </dev/null 2>&1)
 if ! grep -q "^irowretarget: emitted " <<<"$log"; then
     msg=$(grep -m1 "^irowretarget: " <<<"$log" || true)
     [ -n "$msg" ] || msg="irowretarget: $desc: emission into $tmpl did not complete: $(tail -n 5 <<<"$log" | tr '\n' ' ')"

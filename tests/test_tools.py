@@ -1,6 +1,7 @@
 """A gate whose tool is missing from PATH, or never answers, fails and names the tool (the cell
-gates LVS and simulation, OpenSTA's Liberty read, and the characterizer; the DRC gates, the
-arc bench and the routed block's steps have the same tests beside their other tests).
+gates LVS and simulation, OpenSTA's Liberty read, the characterizer, and the emission and
+extraction that feed every gate; the DRC gates, the template conformance gate, the arc bench
+and the routed block's steps have the same tests beside their other tests).
 
 The hanging stand-in is ended by the gate's own limit, set short through IR_TOOL_LIMIT_S
 (tests/tool_util.py)."""
@@ -40,6 +41,15 @@ def char_cmd(tmp):
     return [PY, TOP / "char/characterize.py", CELL, T, "tt", "--out-dir", tmp / "out"]
 
 
+def emit_cmd(tmp):
+    return [TOP / "retarget/emit.sh", need(TOP / "cells" / CELL / f"{CELL}.tcl"), T, tmp / "emit"]
+
+
+def extract_cmd(tmp):
+    need(BUILD / T / CELL / f"{CELL}.mag")
+    return [TOP / "signoff/extract.sh", BUILD / T / CELL, CELL, tmp / "extract"]
+
+
 # (gate, tool, command maker): every tool each of these gates runs.
 GATES = [
     ("lvs", "netgen", lvs_cmd),
@@ -48,6 +58,8 @@ GATES = [
     ("sim", "vvp", sim_cmd),
     ("liberty_sta_read", "sta", sta_read_cmd),
     ("characterize", "ngspice", char_cmd),
+    ("emission", "magic", emit_cmd),
+    ("extraction", "magic", extract_cmd),
 ]
 
 
