@@ -48,6 +48,17 @@ def copy_tree(src, dst):
     return pathlib.Path(dst)
 
 
+def copy_retargeter(dst):
+    """A copy of what retarget/emit.sh runs (the retargeter, the template file and the shell
+    tool runner it sources), for a test that patches the copy; returns the copy's folder."""
+    dst = pathlib.Path(dst)
+    shutil.copytree(TOP / "retarget", dst / "retarget")
+    shutil.copytree(TOP / "templates", dst / "templates")
+    (dst / "signoff").mkdir(parents=True, exist_ok=True)
+    shutil.copy(TOP / "signoff" / "tool.sh", dst / "signoff" / "tool.sh")
+    return dst
+
+
 # Inputs under tests/cases/ are never collected as tests of their own.
 collect_ignore_glob = ["cases/*"]
 

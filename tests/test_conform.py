@@ -12,7 +12,6 @@ import contextlib
 import importlib.util
 import io
 import re
-import shutil
 import subprocess
 import sys
 from decimal import ROUND_FLOOR, Decimal
@@ -20,6 +19,7 @@ from decimal import ROUND_FLOOR, Decimal
 import pytest
 
 from cellgate_util import BUILD, CASES, PY, TOP, apply_patch, copy, need, verdict_line
+from conftest import copy_retargeter
 from tool_util import hanging, names_tool, path_without
 
 sys.path.insert(0, str(TOP))
@@ -282,8 +282,7 @@ def test_emitted_with_nwell_moved_0_045_um_fails(tmp_path, t):
     0.045 um above the template's (tests/cases/conform/emit_nwell_045.patch) emits ir_inv_1;
     the gate fails on that edge alone."""
     work = tmp_path / "src"
-    shutil.copytree(TOP / "retarget", work / "retarget")
-    shutil.copytree(TOP / "templates", work / "templates")
+    copy_retargeter(work)
     apply_patch(CONFORM_CASES / "emit_nwell_045.patch", work / "retarget" / "emit.tcl")
     desc = TOP / "cells" / "ir_inv_1" / "ir_inv_1.tcl"
     out = tmp_path / "out"

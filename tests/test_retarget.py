@@ -2,12 +2,11 @@
 message naming the file, the item and the rule and leaves no output; folding keeps total W;
 matched groups keep one finger count; a 0.36 um nfet is drawn as the kit's standard-cell nfet."""
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import TOP, run
+from conftest import TOP, copy_retargeter, run
 
 CASES = TOP / "tests" / "cases" / "retarget"
 EMIT = TOP / "retarget" / "emit.sh"
@@ -119,8 +118,7 @@ def test_matched_groups_keep_one_finger_count(tmpl, tmp_path):
 def test_planted_matched_fold_split_is_caught(tmp_path):
     """Deliberate test bug applied to a copy: one device of a matched pair folded differently."""
     work = tmp_path / "copy"
-    shutil.copytree(TOP / "retarget", work / "retarget")
-    shutil.copytree(TOP / "templates", work / "templates")
+    copy_retargeter(work)
     p = subprocess.run(["patch", "-p1", "-i", str(CASES / "fold_matched_split.patch")], cwd=work,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
