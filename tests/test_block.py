@@ -24,8 +24,6 @@ BUILD = TOP / "build"
 OUT = BUILD / "block"
 CELLS = library.cells()
 CORNERS = list(library.corners())
-STEPS = (["synth", "pnr", "gds", "drc_magic", "drc_klayout", "drc_lydrc", "lvs"]
-         + [f"sta_{c}" for c in CORNERS] + ["block"])
 
 _spec = importlib.util.spec_from_file_location("block_gate", BLOCK / "gate.py")
 G = importlib.util.module_from_spec(_spec)
@@ -58,12 +56,7 @@ def assert_fails(tmp_path, step, *args):
 
 
 # ------------------------------------------------ the block as built
-
-@pytest.mark.parametrize("step", STEPS)
-def test_block_report_passes(step):
-    rpt = need(OUT / f"{step}.rpt")
-    assert verdict(rpt) == "verdict: PASS", rpt.read_text()
-
+# (each step's verdict is read by tests/test_verdicts.py with every other verdict of the main job)
 
 def test_block_cells_are_the_library_cells_by_kind():
     logic, tap, fills = G.block_cells()
