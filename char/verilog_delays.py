@@ -23,6 +23,8 @@ sys.path.insert(0, str(HERE))
 import libread  # noqa: E402
 
 TOP = HERE.parent
+sys.path.insert(0, str(TOP))
+import library  # noqa: E402  (the one list: the tt corner's Liberty suffix)
 SLEW_INDEX = 0   # input slew 0.01 ns
 LOAD_INDEX = 0   # load 0.0005 pF
 NOTE = "// delays: cell_rise, cell_fall at input slew index 0 (0.01 ns), load index 0 (0.0005 pF) of "
@@ -115,7 +117,7 @@ def main(argv=None):
     ap.add_argument("--verilog")
     ap.add_argument("--check", action="store_true")
     a = ap.parse_args(argv)
-    lib = pathlib.Path(a.lib) if a.lib else TOP / "cells" / a.cell / "t272" / f"{a.cell}__tt_025C_1v80.lib"
+    lib = pathlib.Path(a.lib) if a.lib else TOP / "cells" / a.cell / "t272" / f"{a.cell}__{library.suffix('tt')}.lib"
     vfile = pathlib.Path(a.verilog) if a.verilog else TOP / "cells" / a.cell / f"{a.cell}.v"
     try:
         libname, arcs = liberty_delays(lib, a.cell)

@@ -14,7 +14,9 @@ import sys
 TOP = pathlib.Path(__file__).resolve().parent.parent
 LIBGATE = TOP / "signoff" / "liberty"
 CASES = TOP / "tests" / "cases" / "liberty"
-CORNER_SUFFIX = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}
+sys.path.insert(0, str(TOP))
+import library  # noqa: E402  (the one list)
+CORNER_SUFFIX = {k: c["suffix"] for k, c in library.corners().items()}
 
 
 def gate(script, *args, timeout=1800):

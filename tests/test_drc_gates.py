@@ -340,7 +340,8 @@ def test_lydrc_deck_without_a_switch_line_fails(tmp_path, switch):
         drcgate.lydrc_switched_copy(kit, tmp_path / "run" / "sky130A.lydrc")
 
 
-@pytest.mark.parametrize("edit", [
+# Garblings every DRC report must refuse (drcgate.read_report), and one of each report's own.
+REPORT_EDITS = [
     ("complete\n", ""),                           # truncated: no completion line
     ("verdict PASS\n", ""),                       # truncated: no verdict
     ("total 0\n", "total 1\n"),                   # total disagrees with the rule lines
@@ -349,32 +350,27 @@ def test_lydrc_deck_without_a_switch_line_fails(tmp_path, switch):
     ("total 0\n", "total 0\nsomething else\n"),   # an unparsed line
     ("top drctop ", "top other "),                # a report of another cell
     ("total 0\n", "error the tool did not run\ntotal 0\n"),  # a failure line
-])
-def test_garbled_magic_report_fails(clean_reports, tmp_path, edit):
-    text = clean_reports["magic"].read_text()
+]
+
+
+def _garbled(text, edit, tmp_path):
     assert edit[0] in text
-    bad = tmp_path / "drctop.magic_drc.rpt"
+    bad = tmp_path / "bad.rpt"
     bad.write_text(text.replace(edit[0], edit[1], 1))
+    return bad
+
+
+@pytest.mark.parametrize("edit", REPORT_EDITS)
+def test_garbled_magic_report_fails(clean_reports, tmp_path, edit):
+    bad = _garbled(clean_reports["magic"].read_text(), edit, tmp_path)
     with pytest.raises(drcgate.GateError):
         drcgate.read_magic_report(bad, "drctop")
 
 
 @pytest.mark.parametrize("deck", sorted(KLAYOUT_DECKS))
-@pytest.mark.parametrize("edit", [
-    ("complete\n", ""),                           # truncated: no completion line
-    ("verdict PASS\n", ""),                       # truncated: no verdict
-    ("total 0\n", "total 1\n"),                   # total disagrees with the rule lines
-    ("verdict PASS\n", "verdict FAIL\n"),         # verdict does not follow from the total
-    ("limit 0\n", "limit 5\n"),                   # a loosened limit
-    ("total 0\n", "total 0\nsomething else\n"),   # an unparsed line
-    ("top drctop ", "top other "),                # a report of another cell
-    ("categories ", "categorie "),                # no categories line
-])
+@pytest.mark.parametrize("edit", REPORT_EDITS + [("categories ", "categorie ")])  # no categories line
 def test_garbled_klayout_report_fails(clean_reports, tmp_path, edit, deck):
-    text = clean_reports[deck + "_rpt"].read_text()
-    assert edit[0] in text
-    bad = tmp_path / "bad.rpt"
-    bad.write_text(text.replace(edit[0], edit[1], 1))
+    bad = _garbled(clean_reports[deck + "_rpt"].read_text(), edit, tmp_path)
     with pytest.raises(drcgate.GateError):
         drcgate.read_klayout_report(bad, "drctop", KLAYOUT_DECKS[deck])
 

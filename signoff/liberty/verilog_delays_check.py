@@ -23,8 +23,10 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import libparse  # noqa: E402
+sys.path.insert(0, str(HERE.parents[1]))
+import library  # noqa: E402  (the one list: the tt corner's Liberty suffix)
 
-TEMPLATE, SUFFIX = "t272", "tt_025C_1v80"
+TEMPLATE, SUFFIX = "t272", library.suffix("tt")
 UNIT_NS = {"1ns": 1.0, "1ps": 1e-3, "10ps": 1e-2, "100ps": 1e-1, "10ns": 10.0, "100ns": 100.0}
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -42,8 +42,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from verdict import close_report  # noqa: E402
 from tool import ToolError, run_tool  # noqa: E402
 
-# Library specification, §6 (model section, temperature, VDD) and §8 (gate corners tt, ss).
-CORNERS = {"tt": ("tt", 25.0, 1.80), "ss": ("ss", 100.0, 1.60), "ff": ("ff", -40.0, 1.95)}
+# Library specification, §6 (model section, temperature, VDD; from the one list, library.tcl)
+# and §8 (gate corners tt, ss).
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+import library  # noqa: E402
+CORNERS = {k: (c["section"], c["temp"], c["vdd"]) for k, c in library.corners().items()}
 GATE_CORNERS = ("tt", "ss")
 LEVEL_FRAC = 0.10          # §8: outputs within 10 % of VDD of the rail
 STEP = 5e-9                # each input state held 5 ns
