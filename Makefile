@@ -60,8 +60,9 @@ $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(eval $(call cell_rules,$(t),$(c)
 include $(TOP)/signoff/signoff.mk
 include $(TOP)/char/char.mk
 include $(TOP)/block/block.mk
+include $(TOP)/block/tracks.mk
 
-library: cells extract drc cellgates conform liberty-signoff block
+library: cells extract drc cellgates conform liberty-signoff block tracks
 
 # Every verdict report the main job writes; each gate fragment adds its own to VERDICTS.
 # tests/test_verdicts.py reads each of them and holds this list equal to its own.

@@ -22,14 +22,13 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | 2 | ir_razorff_1 | not drawn yet |
 | 3 | ir_gfcmux2_1 | not drawn yet |
 | 3 | ir_clkdiv2_1 | not drawn yet |
-| 3 | block `reg8_ft` (T238, BISER and Razor bits, delayed-clock chain) | not built: needs the flops, delay and buffer cells, and a T238 SITE/tracks set-up for OpenROAD |
+| 3 | block `reg8_ft` (T238, BISER and Razor bits, delayed-clock chain) | not built: needs the flops, delay and buffer cells (its OpenROAD set-up, build/t238/site.lef and make_tracks.tcl, is written and read by OpenROAD in tests/test_tracks.py) |
 | later | more drives; the 3.33 um template (abutting sky130_fd_sc_hs) | not built |
 
 ## Rows and templates (§4)
 
 | item | why not yet |
 |---|---|
-| T238 tracks file and SITE definition for OpenROAD | the template file holds T238's SITE and tracks; no OpenROAD tracks/SITE LEF is written from it yet (no T238 block yet) |
 | T333 (3.33 um, abutting sky130_fd_sc_hs) | later template, not built |
 
 ## Characterization and Liberty (§6, §7)

@@ -28,6 +28,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
 | `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
+| `build/<t>/tracks.info`, `make_tracks.tcl`, `site.lef` | `block/tracks.py` (`make tracks`): the template's OpenROAD set-up, li1 and met1 tracks from the template file, met2 .. met5 from the sky130hd platform's `make_tracks.tcl` read at run time, and the template's SITE where the platform's tech LEF lacks it (T238's `ir_t238`; T272's `unithd` is the tech LEF's) |
 | `build/block/` | the routed block and its gates |
 
 Corners (Library specification, §6, as `library.tcl` lists them): `tt` = `tt_025C_1v80`, `ss` = `ss_100C_1v60`, `ff` = `ff_n40C_1v95`; `<suffix>` is the long name.
@@ -36,4 +37,4 @@ Every gate writes its report whether it passes or fails, and a stamp (`.ok`) onl
 
 ## Make targets
 
-`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block`; `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
+`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks`; `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
