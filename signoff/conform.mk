@@ -4,6 +4,8 @@
 # Included from signoff/signoff.mk; uses BUILD, TOP, CELLS, TEMPLATES, PYTHON_EXE. Per template
 # <t> and cell <c> the gate writes build/<t>/<c>/conform.rpt (ending in "VERDICT: PASS" or
 # "VERDICT: FAIL") pass or fail, and the stamp build/<t>/<c>/conform.ok only on a pass.
+# A logic cell's NPC is judged against the template's band united with the NPC Magic draws for
+# the cell's own poly contacts (the gate runs Magic on them alone, with the kit's tech).
 #   make conform            every cell of every template
 #   make conform-<t>-<c>    one cell of one template
 

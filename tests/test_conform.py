@@ -2,6 +2,13 @@
 "template conformance", §4): each emitted cell's nwell, NSDM, PSDM, HVTP and NPC edges, rails,
 width and LEF SIZE, SITE, ORIGIN and CLASS against the template file.
 
+NPC of a logic cell (the band united with the NPC its poly contacts imply, bridges and all):
+tests/cases/conform/npc_cases.py redraws a built logic cell's contacts and NPC (contacts in the
+band, above it, touching it, side by side, catecorner, three apart; the NPC worked out from the
+kit's rules), and the same layouts with the NPC one grid step beyond or short, a bridge or the
+band left out, which must fail and name the item; tests/cases/conform/npc_magic.tcl has Magic
+itself redraw a cell with two rows of gate contacts and write its NPC, which must pass.
+
 Damaged copies are made by tests/cases/conform/plant.py (GDS edges moved, rectangles added or
 removed, LEF header statements rewritten) on copies of the built GDS and LEF in tmp folders,
 and by the patches in tests/cases/conform/ on copies of the template file, the retargeter and
@@ -11,6 +18,8 @@ one out, each on its own, and the report must name exactly that edge.
 import contextlib
 import importlib.util
 import io
+import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -47,6 +56,7 @@ def _load(name, path):
 
 GATE_MOD = _load("conform_gate", GATE)
 PLANT = _load("conform_plant", CONFORM_CASES / "plant.py")
+NPC_CASES = _load("conform_npc_cases", CONFORM_CASES / "npc_cases.py")
 
 
 # ---- running the gate ------------------------------------------------------------------------
@@ -579,3 +589,218 @@ def test_hvtp_policy_naming_a_logic_cell_fails(tmp_path):
     rc, text = conform(tmp_path, "ir_inv_1", "t272", templates=tf)[:2]
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
     assert {"hvtp policy", "hvtp shape"} <= failed(text), text
+
+
+# ---- NPC: the band and the poly contacts' NPC ------------------------------------------------
+
+LOGIC = [c for c in CELLS if library.kind(c) == "logic"]
+BEYOND = "npc beyond the band and the contacts' NPC"
+BRIDGING = "npc bridging between poly contacts"
+BAND = {"npc shape", "npc left", "npc bottom", "npc right", "npc top"}
+
+
+def enclosure_item(x, y):
+    return "npc enclosure of poly contact at (%.3f, %.3f)" % (x, y)
+
+
+def npc_case(tmp_path, t, case, cell=None):
+    """The case drawn on a copy of the built logic cell and judged in this process:
+    (exit code, report, the case's poly contacts)."""
+    cell = cell or LOGIC[0]
+    gds, lef = built(cell, t)
+    out = tmp_path / f"{case}.gds"
+    with contextlib.redirect_stdout(io.StringIO()):
+        contacts = NPC_CASES.write(str(gds), str(out), cell, case)
+    rc, text = conform_in(tmp_path, cell, t, out, lef)
+    return rc, text, contacts
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("case", ["in_band", "above", "touching", "pair", "catecorner", "three"])
+def test_npc_of_the_contacts_passes(tmp_path, t, case):
+    """The band united with each contact grown 0.1 um, side-by-side contacts joined, catecorner
+    ones bridged: every NPC item passes, one enclosure item per contact."""
+    rc, text, contacts = npc_case(tmp_path, t, case)
+    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
+    names = {r[1] for r in rows(text)}
+    assert {enclosure_item(x, y) for x, y in contacts} | BAND | {BEYOND, BRIDGING} <= names, text
+    assert len([n for n in names if n.startswith("npc enclosure")]) == len(contacts), text
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("case", ["bad_beyond_left", "bad_beyond_bottom", "bad_beyond_right",
+                                  "bad_beyond_top", "bad_pair_beyond_top",
+                                  "bad_catecorner_bridge_beyond_right"])
+def test_npc_one_grid_step_beyond_the_contacts_fails(tmp_path, t, case):
+    """NPC 0.005 um beyond what the contacts imply (one side of a contact's square, the joined
+    pair, the catecorner bridge): that item alone fails."""
+    rc, text, _ = npc_case(tmp_path, t, case)
+    assert_fails_with(rc, text, {BEYOND})
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("side", SIDES)
+def test_npc_poly_contact_enclosed_by_0_095_fails(tmp_path, t, side):
+    """A poly contact's NPC 0.005 um short on one side (enclosure 0.095 um): its enclosure item
+    alone fails, and says 0.095."""
+    rc, text, contacts = npc_case(tmp_path, t, f"bad_short_{side}")
+    (item,) = [enclosure_item(*contacts[0])]
+    assert_fails_with(rc, text, {item})
+    assert [r[2:] for r in rows(text) if r[1] == item] == [("0.100", "0.095")], text
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("case", ["bad_short_left_0.005_right_0.010",
+                                  "bad_short_left_0.010_right_0.005"])
+def test_npc_enclosure_is_the_least_side_in_either_order(tmp_path, t, case):
+    """Two sides short by 0.005 and 0.010 um, in both orders: the enclosure judged is the least,
+    0.090 um."""
+    rc, text, contacts = npc_case(tmp_path, t, case)
+    item = enclosure_item(*contacts[0])
+    assert_fails_with(rc, text, {item})
+    assert [r[2:] for r in rows(text) if r[1] == item] == [("0.100", "0.090")], text
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+def test_npc_one_contact_of_three_short_fails_alone(tmp_path, t):
+    """Three poly contacts, the second's NPC 0.005 um short: its item alone fails, the other
+    two contacts' items pass."""
+    rc, text, contacts = npc_case(tmp_path, t, "bad_three_second_short_right")
+    items = [enclosure_item(x, y) for x, y in contacts]
+    assert_fails_with(rc, text, {items[1]})
+    verdicts = {r[1]: r[0] for r in rows(text)}
+    assert [verdicts.get(i) for i in items] == ["PASS", "FAIL", "PASS"], text
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("case", ["bad_pair_not_joined", "bad_catecorner_no_bridge"])
+def test_npc_bridge_left_out_fails(tmp_path, t, case):
+    """Each contact enclosed, but the NPC Magic joins them with left out: the bridging item
+    alone fails."""
+    rc, text, _ = npc_case(tmp_path, t, case)
+    assert_fails_with(rc, text, {BRIDGING})
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+def test_npc_band_missing_fails(tmp_path, t):
+    """The contacts' NPC drawn, the band left out: the band's items fail."""
+    rc, text, _ = npc_case(tmp_path, t, "bad_no_band")
+    assert_fails_with(rc, text, BAND)
+
+
+def magic_redrawn(tmp_path, t, cell, hint=None):
+    """A copy of the built cell redrawn by Magic (tests/cases/conform/npc_magic.tcl) with two
+    rows of gate contacts, the band's row and one above it (0.1 um apart once grown, so Magic
+    joins and bridges them), and a contact beside a diffusion contact below the band; returns
+    the GDS Magic wrote."""
+    work = tmp_path / "mag"
+    work.mkdir()
+    copy(BUILD / t / cell / f"{cell}.mag", work / f"{cell}.mag")
+    good = built_report(tmp_path, cell, t)
+    band = edges(good)["npc"]
+    y1, y2 = band["bottom"], band["top"]
+    contacts = [(Decimal("0.185"), y1 + Decimal("0.1")), (Decimal("0.605"), y1 + Decimal("0.1")),
+                (Decimal("0.395"), y2 + Decimal("0.2")), (Decimal("0.815"), y2 + Decimal("0.2")),
+                (Decimal("0.6"), Decimal("0.4"))]
+    out = tmp_path / "redrawn.gds"
+    env = {"IR_NPC_DIR": str(work), "IR_NPC_CELL": cell, "IR_NPC_OUT": str(out),
+           "IR_NPC_CONTACTS": " ".join(f"{x} {y}" for x, y in contacts),
+           "IR_NPC_DIFF": "1.0 0.4"}
+    if hint:
+        env["IR_NPC_HINT"] = " ".join(str(v) for v in hint(y2))
+    rc_file = need(pathlib.Path(os.environ.get("PDK_ROOT", "")) /
+                   "sky130A/libs.tech/magic/sky130A.magicrc")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file),
+                        str(CONFORM_CASES / "npc_magic.tcl")], capture_output=True, text=True,
+                       timeout=300, env=dict(os.environ, **env), cwd=tmp_path)
+    assert "IR_NPC_MAGIC_WRITTEN" in r.stdout and "IR_NPC_MAGIC_ERROR" not in r.stdout, \
+        r.stdout + r.stderr
+    return out, contacts
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_npc_magic_redrawn_two_contact_rows_passes(tmp_path, t, cell):
+    """What Magic writes for two rows of gate contacts (the band's and one above it) and a
+    contact beside a diffusion contact, with the band as its mask hint: passes, every contact
+    judged; its NPC reaches beyond the band."""
+    gds, contacts = magic_redrawn(tmp_path, t, cell)
+    rc, text = conform(tmp_path, cell, t, gds=gds, lef=built(cell, t)[1])[:2]
+    assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text
+    assert {enclosure_item(x, y) for x, y in contacts} <= {r[1] for r in rows(text)}, text
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    npc = db.Region(ly.cell(cell).begin_shapes_rec(ly.find_layer(95, 20))).merged()
+    band = edges(text)["npc"]
+    b = db.Box(*(int(band[s] / Decimal(str(ly.dbu))) for s in SIDES))
+    assert not (npc - db.Region(b)).is_empty(), "the redrawn NPC is only the band"
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+def test_npc_magic_redrawn_with_a_hint_beyond_fails(tmp_path, t):
+    """The same, with one more NPC mask-hint rectangle 0.005 um tall on top of the upper row's
+    NPC (a deliberate fault): the beyond item alone fails."""
+    cell = LOGIC[0]
+    gds, _ = magic_redrawn(tmp_path, t, cell,
+                           hint=lambda y2: (Decimal("0.715"), y2 + Decimal("0.47"),
+                                            Decimal("1.085"), y2 + Decimal("0.475")))
+    rc, text = conform(tmp_path, cell, t, gds=gds, lef=built(cell, t)[1])[:2]
+    assert_fails_with(rc, text, {BEYOND})
+
+
+@pytest.mark.parametrize("how", ["missing", "hanging"])
+def test_magic_missing_or_hanging_fails(tmp_path, how):
+    """Magic writes the contacts' NPC of a logic cell: missing or hanging, the gate fails and
+    names it."""
+    cell = LOGIC[0]
+    built(cell, "t272")
+    env = path_without("magic", tmp_path) if how == "missing" else hanging("magic", tmp_path)
+    rc, text, out = conform(tmp_path, cell, "t272", env=env)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text + out
+    assert names_tool(text, "magic"), text
+
+
+@pytest.mark.parametrize("stand_in,why", [
+    ("exit 0\n", "no end mark"),
+    ("echo IR_CONFORM_NPC_WRITTEN\nexit 0\n", "no GDS written"),
+    ("echo IR_CONFORM_NPC_WRITTEN\nexit 3\n", "exit 3"),
+])
+def test_magic_writing_nothing_fails(tmp_path, stand_in, why):
+    """A Magic that answers but writes no NPC (quiet, claiming to be done, or exiting non-zero):
+    the gate fails, naming Magic and what it missed."""
+    cell = LOGIC[0]
+    built(cell, "t272")
+    env = path_without("magic", tmp_path)
+    fake = tmp_path / "bin_without" / "magic"
+    fake.write_text("#!/bin/sh\n# A stand-in Magic that writes nothing (tests/test_conform.py).\n"
+                    + stand_in)
+    fake.chmod(0o755)
+    rc, text, out = conform(tmp_path, cell, "t272", env=env)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text + out
+    fails = [l for l in text.splitlines() if l.startswith("FAIL")]
+    assert len(fails) == 1 and "magic writing the contacts' NPC" in fails[0] and why in fails[0], text
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("damage,why", [
+    ("long", "not the cell's contacts"),        # a 0.17 x 0.34 um licon on poly
+    ("off_grid", "off Magic's 0.005 um grid"),  # a contact 0.001 um wider
+])
+def test_npc_poly_contact_magic_cannot_draw_fails(tmp_path, t, damage, why):
+    """A poly contact that is not one licon square on Magic's grid: the contacts' NPC cannot be
+    had from Magic as the cell holds them, and the gate fails saying so."""
+    cell = LOGIC[0]
+    rc, text, contacts = npc_case(tmp_path, t, "above")
+    assert rc == 0, text
+    (x, y), = contacts
+    src = tmp_path / "above.gds"
+    out = tmp_path / "damaged.gds"
+    box = (x, y, x + Decimal("0.17"), y + Decimal("0.34")) if damage == "long" else \
+        (x, y, x + Decimal("0.171"), y + Decimal("0.17"))
+    with contextlib.redirect_stdout(io.StringIO()):
+        PLANT.add(str(src), str(out), cell, "66/44", *(str(v) for v in box))
+    rc, text = conform_in(tmp_path, cell, t, out, built(cell, t)[1])
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+    fails = [l for l in text.splitlines() if l.startswith("FAIL")]
+    assert len(fails) == 1 and why in fails[0], text

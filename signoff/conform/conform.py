@@ -22,26 +22,48 @@ and W the width of the cell's boundary:
     (0, y1, W, y2); elsewhere none (§2: HVTP only where it makes no device hvt, so a policy
     that names a logic cell fails).
 What each kind carries besides:
-  - logic: NSDM and PSDM, one rectangle each, (0, y1, W, y2) from `nsdm` and `psdm`; NPC one
-    rectangle from `npc_band`; LEF CLASS CORE;
+  - logic: NSDM and PSDM, one rectangle each, (0, y1, W, y2) from `nsdm` and `psdm`; NPC as
+    below; LEF CLASS CORE;
   - tap: NSDM and PSDM as the template's tap_implants bands (each (0, y1, W, y2)) instead of
     the nsdm and psdm bands; no NPC; LEF CLASS CORE WELLTAP;
   - fill: the nsdm and psdm bands; no NPC; LEF CLASS CORE SPACER.
 LEF (MACRO of the cell; its header statements, each once): SIZE W BY H, SITE the template's
 SITE name, ORIGIN 0 0 (the boundary's corner is the origin), CLASS as above.
 
+NPC of a logic cell: the band B = (0, y1, W, y2) from `npc_band`, united with the NPC that the
+cell's own poly contacts imply. Magic draws NPC around every poly contact (the kit's
+sky130A.tech, cifoutput `layer NPC pc`: each contact square grown 0.1 um, bridged, less the
+diffusion contacts grown 0.09 um, bridged, closed by 0.13 um) and unites it with the band it is
+given as a mask hint. The gate takes the poly contacts from the cell's GDS (licon 66/44 over
+poly 66/20, not over diff 65/20 or tap 65/44) and the diffusion contacts (licon over diff or
+tap), paints them alone into a scratch Magic cell and has Magic write its NPC: that is G, the
+contacts' NPC, bridges and all (Magic's licon output must be the cell's contacts again). With
+A the cell's NPC and E = G - B, the items are:
+  - the band: the pieces of A - E touching B must be one rectangle, B (each edge an item);
+  - `npc beyond the band and the contacts' NPC`: no other piece of A - E;
+  - `npc enclosure of poly contact at (x, y)`, one per poly contact: the contact grown by
+    0.1 um lies inside A and B together (its part inside the band is the band's items');
+  - `npc bridging between poly contacts`: no part of G - B outside every contact's 0.1 um
+    enclosure is missing from A.
+So the cell passes exactly when A = B + G (and every poly contact has its 0.1 um).
+
 Every edge is an item of its own, compared exactly in database units; a layer that is not the
 rectangles expected leaves its edges undecided, which fails. A missing or unreadable GDS, LEF,
 template file, template or description, a LEF header line not understood, or a crash fails.
+
+Tools: tclsh (the template file) and, for a logic cell with poly contacts, Magic; each
+missing or not answering fails the gate, named.
 
 Usage: conform.py --cell C --template T --gds build/T/C/C.gds --lef build/T/C/C.lef
                   --report build/T/C/conform.rpt [--templates FILE] [--top DIR]
 Exit status 0 only on PASS; the report ends with "VERDICT: PASS" or "VERDICT: FAIL".
 """
 import argparse
+import os
 import pathlib
 import re
 import sys
+import tempfile
 from decimal import Decimal, InvalidOperation
 from fractions import Fraction
 
@@ -56,11 +78,17 @@ import library  # noqa: E402
 # GDS (layer, datatype) of the drawn layers judged (sky130A).
 GDS = {"prBoundary": (235, 4), "areaid.standardc": (81, 4), "nwell": (64, 20),
        "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "npc": (95, 20),
-       "li1": (67, 20), "met1": (68, 20)}
+       "li1": (67, 20), "met1": (68, 20),
+       "licon": (66, 44), "poly": (66, 20), "diff": (65, 20), "tap": (65, 44)}
 # The template file's names of the tap implant layers.
 TAP_LAYERS = {"NSDM": "nsdm", "PSDM": "psdm"}
 CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 TCL_LIMIT_S = 60     # crash guard for tclsh reading the template file
+MAGIC_LIMIT_S = 300  # crash guard for Magic writing the contacts' NPC
+# Poly contact enclosure by NPC that Magic draws (sky130A.tech cifoutput `layer NPC pc`:
+# `grow 100` in nm) and that the kit's rule asks (licon.15).
+NPC_ENCLOSURE_UM = Decimal("0.1")
+MAGIC_GRID_UM = Decimal("0.005")   # Magic's internal unit in the kit's tech
 SIDES = ("left", "bottom", "right", "top")
 
 
@@ -160,6 +188,7 @@ class Items:
 
     def __init__(self, dbu):
         self.rows = []
+        self.note = None
         self.dbu = Fraction(dbu)
         self.digits = max(3, -Decimal(str(dbu)).normalize().as_tuple().exponent)
 
@@ -294,6 +323,150 @@ def judge_rail(items, label, region, y, half, width, span, lone):
                   % (len(holder), "; ".join(str(h) for h in holder)[:200]))
     for side, e, f in zip(SIDES, exp, box):
         items.coord(f"{label} {side}", e, f)
+
+
+# ---- NPC of a logic cell: the band and the poly contacts' NPC --------------------------------
+
+def contacts(ly, c):
+    """(poly contacts, diffusion contacts) of the cell, flattened: licon over poly and not over
+    diff or tap; licon over diff or tap."""
+    licon = layer_region(ly, c, "licon")
+    dt = layer_region(ly, c, "diff") + layer_region(ly, c, "tap")
+    poly_c = ((licon & layer_region(ly, c, "poly")) - dt).merged()
+    return poly_c, (licon & dt).merged()
+
+
+def boxes_of(region, what):
+    out = []
+    for p in region.each():
+        if not p.is_box():
+            raise ConformError(f"{what} {p} is not a rectangle")
+        out.append(p.bbox())
+    return sorted(out, key=lambda b: (b.bottom, b.left))
+
+
+_MAGIC_NPC = {}   # the contacts' NPC by (dbu, poly contact boxes, diffusion contact boxes)
+
+
+def magic_npc(ly, poly_c, diff_c):
+    """G: the NPC Magic writes for these contacts alone (a Region in the cell's database units).
+    Magic paints each poly contact as `pc` and each diffusion contact as `ndc` (every diffusion
+    and tap contact type is in the kit's diffcutarea) in a scratch cell and writes GDS with the
+    kit's cifoutput style; its licon output must be the contacts again."""
+    import klayout.db as db
+    step = to_dbu(MAGIC_GRID_UM, ly.dbu)
+    pcs, dcs = boxes_of(poly_c, "poly contact"), boxes_of(diff_c, "diffusion contact")
+    key = (ly.dbu, tuple(map(str, pcs)), tuple(map(str, dcs)))
+    if key in _MAGIC_NPC:
+        return _MAGIC_NPC[key]
+    root = os.environ.get("PDK_ROOT", "")
+    rc = pathlib.Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not root or not rc.is_file():
+        raise ConformError(f"Magic rc file of the kit missing: {rc} (PDK_ROOT {root!r})")
+    lines = ["drc off", "snap internal", "load ir_conform_npc -silent"]
+    for layer, bs in (("pc", pcs), ("ndc", dcs)):
+        for b in bs:
+            coords = [Fraction(v) / step for v in (b.left, b.bottom, b.right, b.top)]
+            if any(v.denominator != 1 for v in coords):
+                raise ConformError(f"contact {b} is off Magic's {MAGIC_GRID_UM} um grid")
+            lines.append("box %d %d %d %d; paint %s" % (*(int(v) for v in coords), layer))
+    with tempfile.TemporaryDirectory(prefix="conform_npc_") as tmp:
+        out = pathlib.Path(tmp) / "ir_conform_npc.gds"
+        lines += [f"gds write {{{out}}}", "puts IR_CONFORM_NPC_WRITTEN", "quit -noprompt"]
+        script = pathlib.Path(tmp) / "npc.tcl"
+        script.write_text("\n".join(lines) + "\n")
+        r = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", rc, script], MAGIC_LIMIT_S,
+                     cwd=tmp)
+        text = r.stdout + r.stderr
+        bad = re.search(r"^(Error|.*couldn't be read).*$", text, re.M)
+        if r.returncode != 0 or bad or "IR_CONFORM_NPC_WRITTEN" not in r.stdout:
+            raise ConformError("magic writing the contacts' NPC: " +
+                               (bad.group(0) if bad else f"exit {r.returncode}, no end mark"))
+        if not out.is_file() or out.stat().st_size == 0:
+            raise ConformError("magic writing the contacts' NPC: no GDS written")
+        lm = db.Layout()
+        try:
+            lm.read(str(out))
+        except Exception as err:  # klayout raises RuntimeError on an unreadable stream
+            raise ConformError(f"magic writing the contacts' NPC: GDS unreadable: {err}")
+    top = [t for t in lm.top_cells() if t.name == "ir_conform_npc"]
+    if len(top) != 1:
+        raise ConformError("magic writing the contacts' NPC: no cell ir_conform_npc in its GDS")
+    scale = Fraction(Decimal(str(lm.dbu))) / Fraction(Decimal(str(ly.dbu)))
+    if scale.denominator != 1:
+        raise ConformError(f"magic's GDS unit {lm.dbu} um is not a whole number of {ly.dbu} um")
+    tr = db.ICplxTrans(int(scale))
+    g = layer_region(lm, top[0], "npc").transformed(tr).merged()
+    again = layer_region(lm, top[0], "licon").transformed(tr).merged()
+    if not (again ^ (poly_c + diff_c)).is_empty():
+        raise ConformError("magic writing the contacts' NPC: its licon is not the cell's "
+                           "contacts (a contact that is not one licon square?)")
+    _MAGIC_NPC[key] = g
+    return g
+
+
+def um_point(items, b):
+    return "(%s, %s)" % (items.um(b.left), items.um(b.bottom))
+
+
+def um_extent(items, poly):
+    b = poly.bbox()
+    return "%s to %s%s" % (um_point(items, b), "(%s, %s)" % (items.um(b.right), items.um(b.top)),
+                           "" if poly.is_box() else " (its extent)")
+
+
+def enclosure(box, covered, limit):
+    """The largest e <= limit (database units) with box grown by e inside `covered`."""
+    import klayout.db as db
+    lo, hi = -1, limit
+    while lo < hi:   # covered(e) holds for every e below the answer: bisect on it
+        mid = (lo + hi + 1) // 2
+        if (db.Region(box.enlarged(mid, mid)) - covered).is_empty():
+            lo = mid
+        else:
+            hi = mid - 1
+    return lo
+
+
+def judge_npc(items, ly, c, band):
+    """The NPC of a logic cell against the band B (l, b, r, t; None where unknown) united
+    with its poly contacts' NPC (see the module's description)."""
+    import klayout.db as db
+    a = layer_region(ly, c, "npc")
+    poly_c, diff_c = contacts(ly, c)
+    g = magic_npc(ly, poly_c, diff_c) if not poly_c.is_empty() else db.Region()
+    items.note = ("npc: expected the band and the NPC Magic draws for %d poly contact(s) "
+                  "(with %d diffusion contact(s))" % (poly_c.count(), diff_c.count()))
+    if any(v is None for v in band):
+        judge_rectangles(items, "npc", a, [("npc", band)])
+        items.add(False, "npc around the poly contacts", "judged against the band",
+                  "cannot be judged: the band is unknown (the cell width is unknown)")
+        return
+    if any(Fraction(v).denominator != 1 for v in band):
+        raise ConformError(f"npc_band {band} is off the database grid")
+    b = db.Region(db.Box(*(int(v) for v in band)))
+    e = (g - b).merged()
+    rest = (a - e).merged()
+    judge_rectangles(items, "npc", rest.interacting(b), [("npc", band)])
+    beyond = list(rest.not_interacting(b).each())
+    items.add(not beyond, "npc beyond the band and the contacts' NPC", "none",
+              "none" if not beyond else "%d piece(s), the first %s"
+              % (len(beyond), um_extent(items, beyond[0])))
+    limit = to_dbu(NPC_ENCLOSURE_UM, ly.dbu)
+    if limit.denominator != 1:
+        raise ConformError(f"{NPC_ENCLOSURE_UM} um is off the database grid")
+    limit = int(limit)
+    covered = (a + b).merged()
+    grown = db.Region()
+    for pc in boxes_of(poly_c, "poly contact"):
+        got = enclosure(pc, covered, limit)
+        items.add(got >= limit, "npc enclosure of poly contact at " + um_point(items, pc),
+                  items.um(limit), items.um(got) if got >= 0 else "the contact not covered")
+        grown.insert(pc.enlarged(limit, limit))
+    missing = list((e - grown - a).merged().each())
+    items.add(not missing, "npc bridging between poly contacts", "all drawn",
+              "all drawn" if not missing else "%d piece(s) missing, the first %s"
+              % (len(missing), um_extent(items, missing[0])))
 
 
 # ---- LEF -------------------------------------------------------------------------------------
@@ -457,8 +630,10 @@ def judge(cell, template, gds, lef, templates_file, top):
                   "names it" if t["hvtp"] else "does not name it")
     judge_rectangles(items, "hvtp", layer_region(ly, c, "hvtp"),
                      [("hvtp", R(*t["hvtp"]))] if t["hvtp"] else [])
-    judge_rectangles(items, "npc", layer_region(ly, c, "npc"),
-                     [("npc", R(*t["npc_band"]))] if kind == "logic" else [])
+    if kind == "logic":
+        judge_npc(items, ly, c, R(*t["npc_band"]))
+    else:
+        judge_rectangles(items, "npc", layer_region(ly, c, "npc"), [])
 
     # Rails, on the bottom (VGND) and top (VPWR) edges.
     # The line through a rail reaches past everything in the cell on both sides.
@@ -502,6 +677,8 @@ def main(argv=None):
     except Exception as err:  # a crash is a failure, never a pass
         return close_report(a.report, head + [f"FAIL  gate error: {type(err).__name__}: {err}"], False)
     head.append(f"kind: {kind}; template {t['name']}")
+    if items.note:
+        head.append(items.note)
     bad = sum(1 for r in items.rows if not r[0])
     lines = head + items.lines() + [f"{len(items.rows)} items, {bad} failed"]
     return close_report(a.report, lines, items.ok())
