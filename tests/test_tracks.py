@@ -33,6 +33,7 @@ CELLS = library.cells()
 TEMPLATES = library.templates()
 WRITER = TOP / "block" / "tracks.py"
 TRACK_CASES = CASES / "tracks"
+CASES_FILE = TRACK_CASES / "templates_cases.tcl"   # `tx`: a whole template of its own numbers
 FLOW = pathlib.Path(os.environ.get("FLOW_HOME", ""))
 PLATFORM_TRACKS = FLOW / "platforms/sky130hd/make_tracks.tcl"
 TECH_LEF = FLOW / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
@@ -75,7 +76,8 @@ def tcl_tracks(t, templates=TOP / "templates/templates.tcl"):
               "dict for {l v} [dict get $t tracks] { puts \"$l [dict get $v xoffset] "
               "[dict get $v xpitch] [dict get $v yoffset] [dict get $v ypitch]\" }")
     r = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
-    assert r.returncode == 0, r.stdout + r.stderr
+    # tclsh reading a script from its input reports an error on stderr and still exits 0
+    assert r.returncode == 0 and not r.stderr.strip(), r.stdout + r.stderr
     lines = [l.split() for l in r.stdout.splitlines()]
     site = next(l for l in lines if l[0] == "site")
     tracks = {l[0]: tuple(Decimal(v) for v in l[1:]) for l in lines if l[0] != "site"}
@@ -207,10 +209,9 @@ def test_template_numbers_of_its_own_are_written(tmp_path):
     """A template whose li1 and met1 numbers differ from the platform's (tx in
     tests/cases/tracks/templates_cases.tcl): the file holds the template's, not the platform's,
     and its SITE ir_tx."""
-    cases = TRACK_CASES / "templates_cases.tcl"
-    rc, out, folder = write(tmp_path, "tx", templates=cases)
+    rc, out, folder = write(tmp_path, "tx", templates=CASES_FILE)
     assert rc == 0, out
-    tracks, (site, w, h) = tcl_tracks("tx", cases)
+    tracks, (site, w, h) = tcl_tracks("tx", CASES_FILE)
     info = dict(read_info(folder / "tracks.info"))
     platform = dict(read_make_tracks(PLATFORM_TRACKS))
     for layer in TEMPLATE_LAYERS:
@@ -232,7 +233,7 @@ def test_template_fault_fails_and_leaves_nothing(tmp_path, case, why):
     them): the writer fails, says why, and leaves none of its files (a stale one removed)."""
     (tmp_path / "out").mkdir()
     (tmp_path / "out" / "tracks.info").write_text("stale\n")
-    rc, out, folder = write(tmp_path, case, templates=TRACK_CASES / "templates_cases.tcl")
+    rc, out, folder = write(tmp_path, case, templates=CASES_FILE)
     assert rc != 0 and why in out and case in out, out
     assert not any((folder / f).exists() for f in OUTPUTS), list(folder.iterdir())
 
@@ -249,7 +250,7 @@ def test_bad_platform_tracks_fails(tmp_path, damage):
         bad.write_text(src + src.splitlines()[-1] + "\n")
     elif damage == "word":
         bad.write_text(src.replace("-y_pitch 3.40", "-y_pitch wide"))
-    rc, out, folder = write(tmp_path, "t238", platform=bad)
+    rc, out, folder = write(tmp_path, "tx", templates=CASES_FILE, platform=bad)
     assert rc != 0 and "platform tracks file" in out, out
     assert not any((folder / f).exists() for f in OUTPUTS)
 
@@ -262,7 +263,7 @@ def test_bad_tech_lef_fails(tmp_path, damage):
     elif damage == "site_without_size":
         bad.write_text(re.sub(r"(SITE unithd\n(?:.*\n)*?)\s*SIZE [^\n]*\n", r"\1",
                               TECH_LEF.read_text(), count=1))
-    rc, out, folder = write(tmp_path, "t238", tech=bad)
+    rc, out, folder = write(tmp_path, "tx", templates=CASES_FILE, tech=bad)
     assert rc != 0 and "tech LEF" in out, out
     assert not any((folder / f).exists() for f in OUTPUTS)
 
@@ -275,6 +276,6 @@ def test_missing_template_file_fails(tmp_path):
 @pytest.mark.parametrize("how", ["missing", "hanging"])
 def test_tclsh_missing_or_hanging_fails(tmp_path, how):
     env = path_without("tclsh", tmp_path) if how == "missing" else hanging("tclsh", tmp_path)
-    rc, out, folder = write(tmp_path, "t238", env=env)
+    rc, out, folder = write(tmp_path, "tx", templates=CASES_FILE, env=env)
     assert rc != 0 and names_tool(out, "tclsh"), out
     assert not any((folder / f).exists() for f in OUTPUTS)
