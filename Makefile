@@ -60,6 +60,7 @@ $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(eval $(call cell_rules,$(t),$(c)
 include $(TOP)/signoff/signoff.mk
 include $(TOP)/char/char.mk
 include $(TOP)/block/block.mk
+include $(TOP)/bench/compare.mk
 
 library: cells extract drc cellgates conform liberty-signoff block
 

@@ -39,7 +39,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | mismatch runs (tt_mm, ss_mm, ff_mm; 50 samples, seed 1; zero spread without mismatch) | not built: no cell of this release needs a sigma yet (ir_dly4_1 does) |
 | setup, hold, min_pulse_width and clock arcs | not built: no latch or flop yet |
 | ir_razorff_1 shadow hold arc (D against CLKD) | not built |
-| comparison benches on kit cells' own layouts extracted by Magic | not built |
 
 ## Sign-off figures not met (§8)
 
@@ -73,4 +72,4 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | ir_dly4_1 delay at tt, ss, ff and mismatch sigma beside sky130_fd_sc_hd__dlygate4sd3_1 | ir_dly4_1 not built |
 | ir_dlat_1 beside sky130_fd_sc_hd__dlxtp_1 | ir_dlat_1 not built |
 | C-element hold waveform picture | ir_c2_1 not built |
-| every cell's area, delay and energy beside the nearest kit cell; T238 area ratio to T272 | not built as a report step yet |
+| every cell's area, delay and energy beside the nearest kit cell; T238 area ratio to T272 | not built as a report step yet: the bench (`make compare`, bench/compare.py) measures one cell at a time; `make report` (issue 7) is to run it on every cell and its kit neighbour |

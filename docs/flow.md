@@ -10,6 +10,7 @@ One folder per concern; every build product goes under `build/` (ignored by git)
 | `retarget/` | the Magic Tcl retargeter: reads a description and a template name, calls the kit's device generator, places, folds and wires, writes `.mag`, `.gds`, `.lef` |
 | `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `conform/`, `liberty/`, and `extract.sh`); each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse. Every tool runs through `tool.py`, which fails the gate naming the tool when it is missing from `PATH` or gives no answer within the gate's limit (`IR_TOOL_LIMIT_S` replaces every gate's limit) |
 | `char/` | characterization: benches (`char/bench/`), measurement, Liberty writing, kept apart |
+| `bench/` | the comparison bench (Library specification, §6 and §11): `compare.py` measures any cell, project or kit, at input slew 50 ps and load 5 fF: area from its LEF, the delays of a named arc, energy per full input cycle, leakage per input state; a kit cell is read from the kit's GDS (`kit_gds.tcl`) into `build/kit/<cell>/` and extracted there by `signoff/extract.sh`; its SPICE deck is `compare.sp`, its make rules `compare.mk` |
 | `block/` | the routed block: Verilog, SDC, Yosys, OpenROAD and OpenSTA scripts, its steps and gates (`gate.py`); its cells and corners are those of `library.tcl` |
 | `tests/` | pytest tests of every gate; `tests/test_verdicts.py` reads every verdict the main job writes (the list `make list-verdicts` prints); `tests/misses.txt` the listed misses, each an exact node id with the failure it is listed for; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | the unmet list (Library specification, §12) |
@@ -29,6 +30,8 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
 | `build/block/` | the routed block and its gates |
+| `build/kit/<cell>/` | a kit cell's scratch layout (`.mag`, from the kit's GDS) and its extraction, for the comparison bench |
+| `build/compare/<kit or template>/<cell>/<IN>-<OUT>/compare.{rpt,json}` | the comparison bench's figures (report ending in `VERDICT: PASS` or `VERDICT: FAIL`) and its per-corner ngspice runs |
 
 Corners (Library specification, §6, as `library.tcl` lists them): `tt` = `tt_025C_1v80`, `ss` = `ss_100C_1v60`, `ff` = `ff_n40C_1v95`; `<suffix>` is the long name.
 
@@ -37,3 +40,4 @@ Every gate writes its report whether it passes or fails, and a stamp (`.ok`) onl
 ## Make targets
 
 `make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block`; `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
+`make compare KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...] [LIMIT=F]` or `make compare CELL=<cell> ARC=IN:OUT [TEMPLATE=t]` runs the comparison bench (not part of `make library`; `COMPARE_CORNERS="tt ss ff"` for more corners), `make compare-table` prints one table of every result.
