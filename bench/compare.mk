@@ -7,7 +7,7 @@
 #   make compare CELL=ir_inv_1 ARC=A:Y [TEMPLATE=t272]
 #       a cell of library.tcl, from its build (every template unless TEMPLATE is given)
 #   COMPARE_CORNERS="tt ss ff"   corners of library.tcl (tt when not given)
-#   make compare-table           one table of every result under build/compare at tt
+#   make compare-table           one table of every result under build/compare per corner
 # Results: build/compare/{kit,<template>}/<cell>/<IN>-<OUT>/compare.{rpt,json}; each report
 # ends in `VERDICT: PASS` or `VERDICT: FAIL`.
 
@@ -31,4 +31,5 @@ compare:
 endif
 
 compare-table:
-	$(COMPARE) --table $(or $(wildcard $(BUILD)/compare/*/*/*/compare.json),$(error no result under $(BUILD)/compare: run make compare first))
+	rc=0; for k in $(or $(COMPARE_CORNERS),tt); do echo "corner $$k:"; \
+	  $(COMPARE) --table $(or $(wildcard $(BUILD)/compare/*/*/*/compare.json),$(error no result under $(BUILD)/compare: run make compare first)) --corner $$k || rc=1; done; exit $$rc
