@@ -119,6 +119,18 @@ def pdk_root():
     return pathlib.Path(root)
 
 
+def shown(path):
+    """A path as reports write it: repo-relative, or under $PDK_ROOT, else as given."""
+    p = pathlib.Path(path).resolve()
+    for base, name in ((TOP, ""), (os.environ.get("PDK_ROOT"), "$PDK_ROOT/")):
+        if base:
+            try:
+                return name + str(p.relative_to(pathlib.Path(base).resolve()))
+            except ValueError:
+                pass
+    return str(path)
+
+
 def si(x):
     return f"{x:.9e}"
 
@@ -609,7 +621,7 @@ def _liberty_figures(lib, lib_path, cell, arc, side):
                          f"fit side inputs {state_name(side)}, one expected")
     t = timings[0]
     templates = {g.args[0]: g for g in lib.sub("lu_table_template")}
-    out = {"lib": str(lib_path), "timing_sense": t.get("timing_sense")}
+    out = {"lib": shown(lib_path), "timing_sense": t.get("timing_sense")}
     for kind in ("cell_rise", "cell_fall"):
         g = t.sub(kind)
         if len(g) != 1:
@@ -695,7 +707,7 @@ def measure(a, rep):
     rep.update({"cell": cell, "kind": "kit" if a.kit else ("given" if a.netlist else "project"),
                 "template": a.template, "arc": list(arc), "side": side,
                 "input_slew_ps": INPUT_SLEW_NS * 1e3, "load_ff": LOAD_PF * 1e3,
-                "lef": str(lef), "corners": {}})
+                "lef": shown(lef), "corners": {}})
     area, pins = read_lef(lef, cell)
     rep["area_um2"] = area
     inputs, outputs = signal_pins(pins, f"{lef}: {cell}")
@@ -716,7 +728,7 @@ def measure(a, rep):
         netlist = pathlib.Path(a.netlist).resolve()
     else:
         netlist = build / a.template / cell / "pex" / f"{cell}.spice"
-    rep["netlist"] = str(netlist)
+    rep["netlist"] = shown(netlist)
     ports = read_ports(netlist, cell)
     signals = sorted(p for p in ports if p not in SUPPLIES)
     if signals != sorted(inputs + outputs):
@@ -752,7 +764,8 @@ def report_text(rep):
         lines.append(f"cell: {rep['cell']} ({where})")
         lines.append(f"arc: {rep['arc'][0]}->{rep['arc'][1]}, side inputs: "
                      f"{state_name(rep['side']) if rep['side'] else 'none'}; input slew "
-                     f"{rep['input_slew_ps']:g} ps (20-80 %), load {rep['load_ff']:g} fF on every output")
+                     f"{rep['input_slew_ps']:g} ps (20-80 %), load {rep['load_ff']:g} fF on "
+                     f"every output")
     if "area_um2" in rep:
         lines.append(f"area: {rep['area_um2']:.4f} um^2 (LEF {rep['lef']})")
     if "netlist" in rep:
@@ -817,7 +830,8 @@ def table(paths, corner):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     who = ap.add_mutually_exclusive_group(required=True)
     who.add_argument("--kit", metavar="CELL", help="a sky130_fd_sc_hd cell, read from the kit's GDS")
     who.add_argument("--cell", help="a cell of library.tcl, read from its build (with --template), "

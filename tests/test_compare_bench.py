@@ -9,9 +9,10 @@
   stand-in for its layout: both edges, and the leakage of each held value.
 - Garbled inputs fail, never give a figure: a missing cell (not in the LEF; in the LEF but not
   in the GDS; a project cell not in library.tcl; a project cell not built), an unknown arc,
-  side inputs missing, unknown or not sensitizing the arc, an unknown corner, a LEF without SIZE or DIRECTION, a netlist whose ports are
-  not the LEF's pins, a Liberty the bench cannot use, a window too short for the cell to
-  settle, and a planted bench bug (a ramp whose 20-80 % time is not the slew asked).
+  side inputs missing, unknown or not sensitizing the arc, an unknown corner, a LEF without
+  SIZE or DIRECTION, a netlist whose ports are not the LEF's pins, a Liberty the bench cannot
+  use, a window too short for the cell to settle, and a planted bench bug (a ramp whose
+  20-80 % time is not the slew asked).
 - The bench's own limits on made-up results, just past and just inside each, on each side:
   the output settled at a rail, the slew seen at the pin, a static output at a rail; an
   output that does not switch or that a leading side input moves; a missing answer.
@@ -383,7 +384,8 @@ def test_planted_ramp_too_short(tmp_path):
     the pin is then 37.5 ps, and the run fails instead of timing the wrong slew."""
     top = copy_bench(tmp_path / "top")
     p = subprocess.run(["patch", "--batch", "--no-backup-if-mismatch", "-F", "0", "-p1", "-d",
-                        str(top), "-i", str(CASES / "ramp_slew_0v8.patch")], capture_output=True, text=True)
+                        str(top), "-i", str(CASES / "ramp_slew_0v8.patch")],
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     assert_fails(*bench(tmp_path, "--kit", INV, "--arc", "A:Y", script=top / "bench" / "compare.py"),
                  "the input slew seen at the pin is 37.5 ps")
