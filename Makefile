@@ -61,6 +61,7 @@ include $(TOP)/signoff/signoff.mk
 include $(TOP)/char/char.mk
 include $(TOP)/block/block.mk
 include $(TOP)/block/tracks.mk
+include $(TOP)/bench/compare.mk
 
 library: cells extract drc cellgates conform liberty-signoff block tracks
 
