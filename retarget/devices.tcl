@@ -1,18 +1,38 @@
 # Devices: each folded device is drawn by the kit's device generator (gencell) as a subcell,
 # with the standard-cell gate types (scnfet / scpfet) so that the kit writes areaid.standardc and
 # a 0.36 um nfet is legal (Library specification, §2). The generator's own poly contacts are
-# left out (topc 0, botc 0): gates are joined by the retargeter's poly bar in the channel.
+# left out (topc 0, botc 0): gates are contacted by the retargeter in the channel.
 # The subcell is saved and its geometry read back, so placement uses what the generator drew.
-
+#
+# The generator's defaults are its general rules (licon 0.055 um from the gate, fingers
+# stretched as for a 0.185 um gate, diffusion 0.06 um beyond the end contacts), which put a
+# two-finger device at 0.475 um pitch. Inside areaid.standardc the kit allows licon 0.05 um from
+# the gate and 0.04 um of diffusion beyond a contact on the sides where the other pair of sides
+# keeps 0.06 um, as its own hd cells are drawn; these are passed as the generator's
+# parameters, so that fingers sit on the template's gate pitch:
+#   gate_to_diffcont  = (span * gate_pitch - L) / 2   (licon_gate_space + licon/2 for one pitch)
+#   diff_surround     = licon_diff_encl       (x, at the end contacts)
+#   diff_overlap_cont = licon_diff_encl_dir - licon_diff_encl   (so y keeps licon.5c)
+#   diff_extension    = gate_to_diffcont + licon/2 + licon_diff_encl   (>= poly.7)
+#   min_effl          = L   (no stretch)
 # diffcov is the generator's contact coverage of the diffusion; the retargeter lowers it where
 # a full-height contact column would come closer than the li1 spacing to a rail.
 # sub_surround 0: the generator's nwell covers just the device; the template's nwell band
 # holds the enclosure rules.
-proc ir::gencell_params {dev f diffcov} {
+proc ir::gencell_params {dev f diffcov g2d} {
     set t [devtype [dict get $dev type]]
-    set p [list w [dict get $f wf] l [dict get $dev L] nf [dict get $f nf] m 1 \
+    set L [dict get $dev L]
+    set dext [expr {$g2d + [rule_um licon_size] / 2.0 + [rule_um licon_diff_encl]}]
+    if {$dext < [rule_um diff_gate_ext] - 1e-9} {
+        fail "device" "diffusion beyond the gate [format %.3f $dext] um is below poly.7"
+    }
+    set p [list w [dict get $f wf] l $L nf [dict get $f nf] m 1 \
                guard 0 topc 0 botc 0 min_allc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0 \
-               diffcov $diffcov sub_surround 0]
+               diffcov $diffcov sub_surround 0 min_effl $L \
+               gate_to_diffcont [format %.3f $g2d] \
+               diff_surround [rule_um licon_diff_encl] \
+               diff_overlap_cont [format %.3f [expr {[rule_um licon_diff_encl_dir] - [rule_um licon_diff_encl]}]] \
+               diff_extension [format %.3f $dext]]
     if {[dict get $t pol] eq "n"} {
         lappend p gate_type scnfet wmin [dict get $t wmin]
     } else {
@@ -41,9 +61,9 @@ proc ir::read_mag_rects {file} {
 # Make (or reuse) the generator cell of one device and return its geometry, in the subcell's
 # coordinates: diff bbox, gate rects, poly rects, and contact columns (li1 rect each), left to right.
 namespace eval ir { variable devcache [dict create] }
-proc ir::make_device {dn dev f outdir diffcov} {
+proc ir::make_device {dn dev f outdir diffcov g2d} {
     variable devcache
-    lassign [gencell_params $dev $f $diffcov] gen params
+    lassign [gencell_params $dev $f $diffcov $g2d] gen params
     set key [list $gen $params]
     if {[dict exists $devcache $key]} { return [dict get $devcache $key] }
     set g [magic::gencell_makecell $gen {*}$params]

@@ -5,10 +5,14 @@
 set ir_dir [file dirname [file normalize [info script]]]
 source $ir_dir/describe.tcl
 source $ir_dir/check.tcl
+source $ir_dir/rules.tcl
 source $ir_dir/fold.tcl
 source $ir_dir/geometry.tcl
 source $ir_dir/devices.tcl
+source $ir_dir/place.tcl
+source $ir_dir/route.tcl
 source $ir_dir/layout.tcl
+source $ir_dir/readback.tcl
 source $ir_dir/../templates/templates.tcl
 
 proc ir::paint_rect {layer r} {
@@ -24,14 +28,15 @@ proc ir::draw_row {tpl width cellname kind} {
     foreach y [list 0 $H] {
         paint_rect metal1 [list 0 [expr {$y - $rw}] $width [expr {$y + $rw}]]
         paint_rect locali [list 0 [expr {$y - $lw}] $width [expr {$y + $lw}]]
-        for {set x [tv $tpl rail_via_offset]} {$x + 17 <= $width} {incr x [tv $tpl rail_via_pitch]} {
-            paint_rect mcon [list [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]]
+        set hm [expr {[rule mcon_size] / 2}]
+        for {set x [tv $tpl rail_via_offset]} {$x + $hm <= $width} {incr x [tv $tpl rail_via_pitch]} {
+            paint_rect mcon [r_around $x $y $hm $hm]
         }
     }
     lassign [dict get $tpl nwell] ny1 ny2 nov
     paint_rect nwell [list [expr {-[u $nov]}] [u $ny1] [expr {$width + [u $nov]}] [u $ny2]]
     # pwell carries the VNB label; it covers the nfet half of the cell (as drawn in Magic only).
-    paint_rect pwell [list 0 [expr {-$lw}] $width [expr {[u $ny1] - 68}]]
+    paint_rect pwell [list 0 [expr {-$lw}] $width [expr {[u $ny1] - [rule pwell_gap]}]]
     # Full-width implant bands (mask hints), so that abutting cells leave no implant notch.
     set hints [dict create]
     if {$kind eq "tap"} {
@@ -78,6 +83,9 @@ proc ir::draw_power_pins {d tpl width} {
     set H [tv $tpl height]
     set rw [expr {[tv $tpl rail_width] / 2}]
     set order [dict get $d pinorder]
+    # The well labels sit on the first point of the pin grid, on the rail lines.
+    set lx [u [lindex [dict get $tpl pin_grid] 0]]
+    set hl [expr {[rule label_size] / 2}]
     foreach p [lsort -command {apply {{a b} {expr {[lsearch {VPWR VGND VPB VNB} $a] - [lsearch {VPWR VGND VPB VNB} $b]}}}} [lsearch -all -inline -regexp $order {^(VPWR|VGND|VPB|VNB)$}]] {
         set idx [expr {[lsearch $order $p] + 1}]
         set use [dict get $d pins $p use]
@@ -85,8 +93,8 @@ proc ir::draw_power_pins {d tpl width} {
         switch -- $p {
             VPWR { make_port VPWR metal1 [list 0 [expr {$H - $rw}] $width [expr {$H + $rw}]] $idx power $dir }
             VGND { make_port VGND metal1 [list 0 [expr {-$rw}] $width $rw] $idx ground $dir }
-            VPB  { make_port VPB nwell [list 29 [expr {$H - 17}] 63 [expr {$H + 17}]] $idx power $dir }
-            VNB  { make_port VNB pwell [list 29 -17 63 17] $idx ground $dir }
+            VPB  { make_port VPB nwell [r_around $lx $H $hl $hl] $idx power $dir }
+            VNB  { make_port VNB pwell [r_around $lx 0 $hl $hl] $idx ground $dir }
         }
     }
 }
@@ -103,11 +111,13 @@ proc ir::draw_tap {tpl width} {
         set hw [expr {[tv $tpl tap_tie_w] / 2}]
         paint_rect $diff [list [expr {$cx - $hw}] $y1 [expr {$cx + $hw}] $y2]
         set cy [expr {($y1 + $y2) / 2}]
-        paint_rect $cont [list [expr {$cx - 17}] [expr {$cy - 17}] [expr {$cx + 17}] [expr {$cy + 17}]]
+        set hc [expr {[rule licon_size] / 2}]
+        set le [expr {$hc + [rule li_licon_encl_dir]}]
+        paint_rect $cont [r_around $cx $cy $hc $hc]
         if {$rail eq "VGND"} {
-            paint_rect locali [list [expr {$cx - 17}] 0 [expr {$cx + 17}] [expr {$cy + 33}]]
+            paint_rect locali [list [expr {$cx - $hc}] 0 [expr {$cx + $hc}] [expr {$cy + $le}]]
         } else {
-            paint_rect locali [list [expr {$cx - 17}] [expr {$cy - 33}] [expr {$cx + 17}] $H]
+            paint_rect locali [list [expr {$cx - $hc}] [expr {$cy - $le}] [expr {$cx + $hc}] $H]
         }
     }
 }
@@ -134,9 +144,11 @@ proc ir::emit {descfile tname outdir} {
             getcell $cell child 0 0
             identify $dn
         }
+        # Matched groups are judged on the placed instances before anything else is drawn.
+        check_matched_layout $d $name $tname
         foreach s [dict get $b shapes] {
             lassign $s layer net r
-            if {$layer in {locali poly pc}} { paint_rect $layer $r }
+            if {$layer in {locali poly pc metal1 mcon ndiff pdiff}} { paint_rect $layer $r }
         }
         draw_row $tpl $width $name $kind
         set order [dict get $d pinorder]

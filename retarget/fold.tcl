@@ -1,64 +1,88 @@
 # Folding (Library specification, §3): a device wider than the template allows is split into
-# fingers of equal width on the kit's grid; total W is kept exactly. Devices of a matched group
-# are folded together so that they keep the same finger count; if no common count exists the
-# description cannot be kept in the template and emission stops.
+# fingers of equal width on the kit's grid; total W is kept exactly.
+# The fold is decided per column, as OpenRAM's pgates fold a gate: the pfet and the nfet of a
+# column get one finger count, so that their poly lines up finger by finger across the channel.
+# The count is the smallest that brings every device of the column under the template's widest
+# finger; a device that cannot be split into that many fingers (off the grid, or below the
+# kit's minimum width) stops emission with a message naming the column, the device and the
+# template. Columns holding devices of one matched group take one count too.
 
-# Finger counts n >= nmin for which W splits into equal fingers on the grid, not below wmin.
-proc ir::finger_counts {W nmin wmin wmax} {
+# True when W splits into n equal fingers on the kit's grid within [wmin, wmax].
+proc ir::splits {W n wmin wmax} {
     set wu [u $W]
-    set out {}
-    for {set n $nmin} {$n <= $nmin + 8} {incr n} {
-        if {$wu % $n != 0} continue
-        set wf [expr {$wu / $n * 0.005}]
-        if {$wf > $wmax + 1e-9} continue
-        if {$wf < $wmin - 1e-9} break
-        lappend out $n
-    }
-    return $out
+    if {$wu % $n != 0} { return 0 }
+    set wf [expr {$wu / $n * 0.005}]
+    return [expr {$wf >= $wmin - 1e-9 && $wf <= $wmax + 1e-9}]
+}
+
+proc ir::device_limits {tpl dev} {
+    set t [devtype [dict get $dev type]]
+    set wmax [dict get [dict get $tpl [expr {[dict get $t pol] eq "n" ? "nfet" : "pfet"}]] wmax]
+    return [list [dict get $t wmin] $wmax]
+}
+
+# The finger count each device needs on its own: its described fingers, or more where a finger
+# would be wider than the template allows.
+proc ir::needed_fingers {tpl dev} {
+    lassign [device_limits $tpl $dev] wmin wmax
+    return [expr {max([dict get $dev fingers], int(ceil([dict get $dev W] / $wmax - 1e-9)))}]
 }
 
 proc ir::fold {d tpl tname} {
+    set devices [dict get $d devices]
+    set colof [dict create]
+    set ncol [llength [dict get $d columns]]
+    set need [dict create]
+    for {set c 0} {$c < $ncol} {incr c} {
+        set n 1
+        foreach dn [lindex [dict get $d columns] $c] {
+            dict set colof $dn $c
+            set n [expr {max($n, [needed_fingers $tpl [dict get $devices $dn]])}]
+        }
+        dict set need $c $n
+    }
+    # Columns sharing a matched group share the largest count among them.
+    set changed 1
+    while {$changed} {
+        set changed 0
+        dict for {g members} [dict get $d matched] {
+            set n 1
+            foreach dn $members { set n [expr {max($n, [dict get $need [dict get $colof $dn]])}] }
+            foreach dn $members {
+                set c [dict get $colof $dn]
+                if {[dict get $need $c] != $n} { dict set need $c $n; set changed 1 }
+            }
+        }
+    }
     set folded [dict create]
-    set grouped [dict create]
-    dict for {g members} [dict get $d matched] {
-        foreach dn $members { dict set grouped $dn $g }
-    }
-    # Candidate finger counts per device.
-    set cand [dict create]
-    dict for {dn dev} [dict get $d devices] {
-        set t [devtype [dict get $dev type]]
-        set wmax [dict get [dict get $tpl [expr {[dict get $t pol] eq "n" ? "nfet" : "pfet"}]] wmax]
-        set W [dict get $dev W]
-        set nmin [expr {max([dict get $dev fingers], int(ceil($W / $wmax - 1e-9)))}]
-        set c [finger_counts $W $nmin [dict get $t wmin] $wmax]
-        if {$c eq "" && ![dict exists $grouped $dn]} {
-            fail "device $dn" "W $W cannot be folded into equal fingers on the grid between [dict get $t wmin] and $wmax um in template $tname"
+    for {set c 0} {$c < $ncol} {incr c} {
+        set col [lindex [dict get $d columns] $c]
+        set n [dict get $need $c]
+        foreach dn $col {
+            set dev [dict get $devices $dn]
+            lassign [device_limits $tpl $dev] wmin wmax
+            if {![splits [dict get $dev W] $n $wmin $wmax]} {
+                set why "W [dict get $dev W] cannot be split into $n equal fingers on the kit's grid between $wmin and $wmax um"
+                set others [lsearch -all -inline -not -exact $col $dn]
+                if {$others ne "" && $n > [needed_fingers $tpl $dev]} {
+                    append why " (the column's count, set by [join $others {, }])"
+                }
+                dict for {g members} [dict get $d matched] {
+                    if {$dn in $members && $n > [needed_fingers $tpl $dev]} {
+                        fail "matched group $g" "cannot be kept in template $tname: $dn $why"
+                    }
+                }
+                fail "column {$col}" "device $dn: $why in template $tname"
+            }
+            set wf [expr {[u [dict get $dev W]] / $n * 0.005}]
+            dict set folded $dn [dict create nf $n wf [format %.3f $wf]]
         }
-        dict set cand $dn $c
-    }
-    # Matched groups take the smallest finger count every member allows.
-    dict for {g members} [dict get $d matched] {
-        set common [dict get $cand [lindex $members 0]]
-        foreach dn [lrange $members 1 end] {
-            set keep {}
-            foreach n $common { if {$n in [dict get $cand $dn]} { lappend keep $n } }
-            set common $keep
-        }
-        if {$common eq ""} {
-            fail "matched group $g" "cannot be kept in template $tname: no common finger count for [join $members {, }]"
-        }
-        foreach dn $members { dict set cand $dn [list [lindex $common 0]] }
-    }
-    dict for {dn dev} [dict get $d devices] {
-        set nf [lindex [dict get $cand $dn] 0]
-        set wf [expr {[u [dict get $dev W]] / $nf * 0.005}]
-        dict set folded $dn [dict create nf $nf wf [format %.3f $wf] orient N]
     }
     return $folded
 }
 
-# Checked after folding, apart from the folding itself: every device of a matched group has the
-# same orientation and finger count, and every device keeps its total W.
+# Checked after folding, apart from the folding itself: every device keeps its total W, and
+# the devices of a column share one finger count.
 proc ir::check_folded {d folded tname} {
     dict for {dn dev} [dict get $d devices] {
         set f [dict get $folded $dn]
@@ -66,13 +90,10 @@ proc ir::check_folded {d folded tname} {
             fail "device $dn" "folding changed total W in template $tname"
         }
     }
-    dict for {g members} [dict get $d matched] {
-        set ref [dict get $folded [lindex $members 0]]
-        foreach dn [lrange $members 1 end] {
-            set f [dict get $folded $dn]
-            if {[dict get $f nf] != [dict get $ref nf] || [dict get $f orient] ne [dict get $ref orient]} {
-                fail "matched group $g" "cannot be kept in template $tname: $dn folds to [dict get $f nf] fingers ([dict get $f orient]), [lindex $members 0] to [dict get $ref nf] ([dict get $ref orient])"
-            }
+    foreach col [dict get $d columns] {
+        set counts [lsort -unique [lmap dn $col {dict get $folded $dn nf}]]
+        if {[llength $counts] != 1} {
+            fail "column {$col}" "its devices fold to different finger counts ([join $counts {, }]) in template $tname"
         }
     }
 }

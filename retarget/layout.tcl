@@ -1,10 +1,16 @@
-# Placement and wiring of a logic cell in a template. Everything is first built as a list of
-# shapes {layer net rect} in internal units and checked for spacing; only a clean list is painted.
-#
-# Row structure (numbers from the template): VGND rail at y = 0, nfets with their diffusion
-# bottom on the template's nfet line, a channel holding the gate poly bars and their contacts
-# at the template's gate line, pfets with their diffusion top on the pfet line, VPWR rail at
-# the top. Columns run left to right in the description's column order.
+# Placement and wiring of a logic cell in a template (Library specification, §3, §4).
+# Everything is first built as a list of shapes {layer net rect} in internal units and checked
+# for spacing; only a clean list is painted. place.tcl holds the grid, the column order and the
+# source/drain choice; route.tcl the wiring; this file draws the devices, the gate contacts and
+# puts the pieces together, trying placements in a fixed order until one routes.
+
+namespace eval ir {
+    # Counts that bound the search (never time): placements by skips, gate-contact plans per
+    # placement.
+    variable max_skip_plans 40
+    variable max_pad_plans 12
+    variable max_pad_enum 400
+}
 
 proc ir::tv {tpl key {sub ""}} {
     set v [dict get $tpl $key]
@@ -12,236 +18,394 @@ proc ir::tv {tpl key {sub ""}} {
     return [u $v]
 }
 
-# Geometry of one column with its centre at x = 0. Returns dict with shapes, terminals, instances.
-proc ir::column_shapes {d tpl folded col outdir padoff} {
+# The li1 of the rails, as obstacles (drawn by the row).
+proc ir::rail_shapes {tpl width} {
     set H [tv $tpl height]
-    set gy [tv $tpl gate_y]
-    set shapes {}
-    set terms {}
-    set insts {}
-    set gates_all {}
-    set gnets {}
-    set rails [list [list railli VGND {-1000000 -17 1000000 17}] [list railli VPWR [list -1000000 [expr {$H - 17}] 1000000 [expr {$H + 17}]]]]
-    foreach dn $col {
-        set dev [dict get $d devices $dn]
-        # Signal contact columns must keep li1 spacing to the rails: move a device that is
-        # narrower than the template allows away from its rail, then lower the contact coverage.
-        set placed 0
-        foreach diffcov {100 90 80 70 60 50} {
-            set g [make_device $dn $dev [dict get $folded $dn] $outdir $diffcov]
-            lassign [dict get $g diff] dx1 dy1 dx2 dy2
-            set ox [expr {-(($dx1 + $dx2) / 2)}]
-            set pol [dict get $g pol]
-            set slack [expr {[tv $tpl [expr {$pol eq "n" ? "nfet" : "pfet"}] wmax] - ($dy2 - $dy1)}]
-            for {set sh 0} {$sh <= $slack} {incr sh 2} {
-                if {$pol eq "n"} {
-                    set oy [expr {[tv $tpl nfet ybot] - $dy1 + $sh}]
-                    set rail VGND
-                } else {
-                    set oy [expr {[tv $tpl pfet ytop] - $dy2 - $sh}]
-                    set rail VPWR
-                }
-                set k 0
-                set trial {}
-                foreach li [dict get $g columns] {
-                    set net [dict get $dev [expr {$k % 2 == 0 ? "S" : "D"}]]
-                    if {$net ne $rail} { lappend trial [list locali $net [r_shift $li $ox $oy]] }
-                    incr k
-                }
-                if {[spacing_conflict $rails $trial] eq ""} { set placed 1; break }
-            }
-            if {$placed} break
-        }
-        if {!$placed} { fail "device $dn" "its contacts cannot keep the li1 spacing to the rails in this template" }
-        lappend insts [list $dn [dict get $g cell] $ox $oy]
-        lappend shapes [list diff $dn [r_shift [dict get $g diff] $ox $oy]]
-        # Source and drain columns alternate S, D, S, ... from the left.
-        set k 0
-        foreach li [dict get $g columns] {
-            set li [r_shift $li $ox $oy]
-            set net [dict get $dev [expr {$k % 2 == 0 ? "S" : "D"}]]
-            lappend shapes [list locali $net $li]
-            lassign $li x1 y1 x2 y2
-            if {$net eq $rail} {
-                if {$rail eq "VGND"} {
-                    lappend shapes [list locali $net [list $x1 -17 $x2 $y2]]
-                } else {
-                    lappend shapes [list locali $net [list $x1 $y1 $x2 [expr {$H + 17}]]]
-                }
-            } elseif {$net in {VGND VPWR}} {
-                fail "device $dn" "an [dict get $g pol]fet terminal on $net is not drawn by this retargeter yet"
-            } else {
-                lappend terms [list $net [dict get $g pol] $li]
-            }
-            incr k
-        }
-        # Gate poly from each finger to the channel bar.
-        foreach gr [dict get $g gates] {
-            lassign [r_shift $gr $ox $oy] gx1 gy1 gx2 gy2
-            lappend gates_all [list $gx1 $gx2]
-            if {[dict get $g pol] eq "n"} {
-                lappend shapes [list poly [dict get $dev G] [list $gx1 $gy2 $gx2 [expr {$gy - 27}]]]
-            } else {
-                lappend shapes [list poly [dict get $dev G] [list $gx1 [expr {$gy + 27}] $gx2 $gy1]]
-            }
-        }
-        lappend gnets [dict get $dev G]
-    }
-    if {[llength [lsort -unique $gnets]] != 1} {
-        fail "column {$col}" "a column whose two devices have different gate nets is not drawn by this retargeter yet"
-    }
-    set gnet [lindex $gnets 0]
-    # Poly bar and gate contact (licon 0.17; poly encloses it by 0.08 and 0.05, li1 by 0.08 and 0).
-    set gl [lindex [lsort -integer -index 0 $gates_all] 0 0]
-    set gr [lindex [lsort -integer -index 1 $gates_all] end 1]
-    set px [expr {$gl - $padoff}]
-    lappend shapes [list poly $gnet [list [expr {$px - 33}] [expr {$gy - 27}] $gr [expr {$gy + 27}]]]
-    lappend shapes [list pc $gnet [list [expr {$px - 17}] [expr {$gy - 17}] [expr {$px + 17}] [expr {$gy + 17}]]]
-    set pad [list [expr {$px - 33}] [expr {$gy - 17}] [expr {$px + 33}] [expr {$gy + 17}]]
-    lappend shapes [list locali $gnet $pad]
-    lappend terms [list $gnet g $pad]
-    return [dict create shapes $shapes terms $terms insts $insts]
+    set lw [expr {[tv $tpl li_rail_width] / 2}]
+    set rw [expr {[tv $tpl rail_width] / 2}]
+    return [list \
+        [list railli VGND [list 0 [expr {-$lw}] $width $lw]] \
+        [list railli VPWR [list 0 [expr {$H - $lw}] $width [expr {$H + $lw}]]] \
+        [list metal1 VGND [list 0 [expr {-$rw}] $width $rw]] \
+        [list metal1 VPWR [list 0 [expr {$H - $rw}] $width [expr {$H + $rw}]]]]
 }
 
-# Left extent of a shape list relative to its own x = 0, with each layer's half spacing
-# (diff 0.27, poly 0.21, li1 0.17) so that abutting columns and cells keep the rules.
-proc ir::left_need {shapes} {
-    set m 1000000
-    foreach s $shapes {
-        lassign $s l n r
-        if {$l eq "railli"} continue
-        set h [dict get {diff 27 poly 21 pc 21 locali 17} $l]
-        set m [expr {min($m, [lindex $r 0] - $h)}]
+# Draw the devices of every column at their grid positions. Returns dict:
+#   insts   {dn cell ox oy}
+#   shapes  diff, junction li1 and rail straps
+#   terms   {net row k rect}   junction li1 of signal nets
+#   gates   per column: {p {finger rects} n {finger rects}}
+#   difftop per column: top of its nfet diffusion, diffbot: bottom of its pfet diffusion
+proc ir::draw_devices {d tpl folded g cols flips pos outdir} {
+    set H [dict get $g H]
+    set lw [expr {[tv $tpl li_rail_width] / 2}]
+    set insts {}; set shapes {}; set terms {}; set gates {}; set tops {}; set bots {}
+    set seen [dict create]
+    for {set i 0} {$i < [llength $cols]} {incr i} {
+        set c [lindex $cols $i]
+        set k0 [lindex $pos $i]
+        set s [dict get $c span]
+        set cg [dict create p {} n {}]
+        dict set tops $i ""; dict set bots $i ""
+        foreach r {p n} {
+            set dn [dict get $c $r]
+            if {$dn eq ""} continue
+            set dev [dict get $d devices $dn]
+            set f [dict get $folded $dn]
+            set nf [dict get $f nf]
+            set nets [junction_nets $dev $nf [dict get [lindex $flips $i] $r]]
+            set rail [expr {$r eq "n" ? "VGND" : "VPWR"}]
+            set g2d [expr {($s * [dict get $g P] - [u [dict get $dev L]]) / 2 * 0.005}]
+            # The contact columns of signal junctions keep the li1 spacing to the rail's li1:
+            # lower the contact coverage, then move the device off its rail, as far as the
+            # template's widest device allows.
+            set placed 0
+            set slack [expr {[tv $tpl [expr {$r eq "n" ? "nfet" : "pfet"}] wmax] - [u [dict get $f wf]]}]
+            for {set sh 0} {$sh <= $slack && !$placed} {incr sh 2} {
+                foreach diffcov {100 95 90 85 80 75 70 65 60 55 50} {
+                    set geo [make_device $dn $dev $f $outdir $diffcov $g2d]
+                    lassign [dict get $geo diff] dx1 dy1 dx2 dy2
+                    set cx0 [expr {([lindex [dict get $geo columns] 0 0] + [lindex [dict get $geo columns] 0 2]) / 2}]
+                    set ox [expr {[gx $g $k0] - $cx0}]
+                    set oy [expr {$r eq "n" ? [tv $tpl nfet ybot] - $dy1 + $sh : [tv $tpl pfet ytop] - $dy2 - $sh}]
+                    set ok 1
+                    set railr [expr {$r eq "n" ? [list 0 -$lw 1 $lw] : [list 0 [expr {$H - $lw}] 1 [expr {$H + $lw}]]}]
+                    foreach li [dict get $geo columns] net $nets {
+                        if {$net eq $rail} continue
+                        lassign [r_shift $li $ox $oy] x1 y1 x2 y2
+                        if {($r eq "n" && $y1 - [lindex $railr 3] < [rule li_space]) ||
+                            ($r eq "p" && [lindex $railr 1] - $y2 < [rule li_space])} { set ok 0 }
+                    }
+                    if {$ok} { set placed 1; break }
+                }
+            }
+            if {!$placed} { fail "device $dn" "its contacts cannot keep the li1 spacing to the rails in this template" }
+            # Every contact column must land on the grid.
+            set j 0
+            foreach li [dict get $geo columns] {
+                set xc [expr {([lindex $li 0] + [lindex $li 2]) / 2 + $ox}]
+                if {$xc != [gx $g [expr {$k0 + 2 * $s * $j}]]} {
+                    fail "device $dn" "the generator's contact column $j is off the grid"
+                }
+                incr j
+            }
+            lappend insts [list $dn [dict get $geo cell] $ox $oy]
+            set dr [r_shift [dict get $geo diff] $ox $oy]
+            lappend shapes [list diff "$r:$i" $dr]
+            if {$r eq "n"} { dict set tops $i [lindex $dr 3] } else { dict set bots $i [lindex $dr 1] }
+            set j 0
+            foreach li [dict get $geo columns] net $nets {
+                set li [r_shift $li $ox $oy]
+                lassign $li x1 y1 x2 y2
+                lappend shapes [list locali $net $li]
+                if {$net eq $rail} {
+                    if {$r eq "n"} {
+                        lappend shapes [list locali $net [list $x1 0 $x2 $y2]]
+                    } else {
+                        lappend shapes [list locali $net [list $x1 $y1 $x2 $H]]
+                    }
+                } elseif {$net in {VGND VPWR}} {
+                    fail "device $dn" "an [dict get $geo pol]fet terminal on $net is not drawn by this retargeter"
+                } else {
+                    set key "$r:[expr {$k0 + 2 * $s * $j}]"
+                    if {![dict exists $seen $key]} {
+                        dict set seen $key 1
+                        lappend terms [list $net $r $li]
+                    }
+                }
+                incr j
+            }
+            dict set cg $r [lmap gr [dict get $geo gates] { r_shift $gr $ox $oy }]
+        }
+        lappend gates $cg
     }
-    return $m
+    return [dict create insts $insts shapes $shapes terms $terms gates $gates tops $tops bots $bots]
 }
-proc ir::right_need {shapes} {
-    set m -1000000
-    foreach s $shapes {
-        lassign $s l n r
-        if {$l eq "railli"} continue
-        set h [dict get {diff 27 poly 21 pc 21 locali 17} $l]
-        set m [expr {max($m, [lindex $r 2] + $h)}]
-    }
-    return $m
-}
-proc ir::shift_shapes {shapes dx} {
+
+# Diffusion islands: merge the diff shapes of one row that share a junction, bridging the gap a
+# skip leaves, and name each island so that the spacing check treats two islands as two nets.
+proc ir::diff_islands {d folded cols flips pos dv} {
     set out {}
-    foreach s $shapes { lassign $s l n r; lappend out [list $l $n [expr {$l eq "railli" ? $r : [r_shift $r $dx 0]}]] }
+    foreach r {p n} {
+        set island -1
+        set prev ""
+        for {set i 0} {$i < [llength $cols]} {incr i} {
+            set c [lindex $cols $i]
+            if {[dict get $c $r] eq ""} { set prev ""; continue }
+            set rect ""
+            foreach s [dict get $dv shapes] {
+                if {[lindex $s 0] eq "diff" && [lindex $s 1] eq "$r:$i"} { set rect [lindex $s 2] }
+            }
+            if {$prev ne "" && [row_shares $d $folded [lindex $cols [expr {$i-1}]] [dict get [lindex $flips [expr {$i-1}]] $r] $c [dict get [lindex $flips $i] $r] $r]} {
+                # Same island: bridge from the previous diffusion's right edge.
+                lassign $prev px1 py1 px2 py2
+                lassign $rect x1 y1 x2 y2
+                if {$x1 > $px2} { lappend out [list diff "$r$island" [list $px2 $y1 $x1 $y2] bridge$r] }
+            } else {
+                incr island
+            }
+            lappend out [list diff "$r$island" $rect device]
+            set prev $rect
+        }
+    }
     return $out
 }
 
-# Route one signal net on li1: a straight strip where all terminals share an x span, else
-# branches to a horizontal trunk at the first channel height that keeps every spacing rule.
-proc ir::route_net {net terms shapes tpl} {
-    set rects {}
-    foreach t $terms { lappend rects [lindex $t 2] }
-    if {[llength $rects] == 1} { return {} }
-    # Common x span of all terminals.
-    set cx1 -1000000; set cx2 1000000; set ylo 1000000; set yhi -1000000
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        set cx1 [expr {max($cx1, $x1)}]; set cx2 [expr {min($cx2, $x2)}]
-        set ylo [expr {min($ylo, $y1)}]; set yhi [expr {max($yhi, $y2)}]
-    }
-    if {$cx2 - $cx1 >= 34} {
-        set try [list [list locali $net [list $cx1 $ylo $cx2 $yhi]]]
-        if {[spacing_conflict $shapes $try] eq ""} { return $try }
-    }
-    set lo [tv $tpl nfet ybot]; set hi [tv $tpl pfet ytop]
-    set gy [tv $tpl gate_y]
-    # Try heights nearest the gate line first.
-    set ys {}
-    for {set y $lo} {$y <= $hi} {incr y 2} { lappend ys [list [expr {abs($y - $gy)}] $y] }
-    foreach yy [lsort -integer -index 0 $ys] {
-        set y [lindex $yy 1]
-        set try {}
-        set tx1 1000000; set tx2 -1000000
-        foreach r $rects {
-            lassign $r x1 y1 x2 y2
-            set tx1 [expr {min($tx1, $x1)}]; set tx2 [expr {max($tx2, $x2)}]
-            lappend try [list locali $net [list $x1 [expr {min($y1, $y - 17)}] $x2 [expr {max($y2, $y + 17)}]]]
+# The gate-contact pieces of one poly group at pad position x, row y: the pad (poly, licon,
+# li1), the bar joining the group's fingers and the poly from each finger to the pad.
+# side: both (the column's one gate net), p or n (a split column's half).
+proc ir::pad_shapes {net fingers side x y ntop pbot} {
+    set hc [expr {[rule licon_size] / 2}]
+    set px [expr {$hc + [rule licon_poly_encl]}]
+    set py [expr {$hc + [rule licon_poly_encl_dir]}]
+    set lx [expr {$hc + [rule li_licon_encl_dir]}]
+    set out [list \
+        [list poly $net [r_around $x $y $px $py] pad] \
+        [list pc $net [r_around $x $y $hc $hc] pad] \
+        [list locali $net [r_around $x $y $lx $hc] pad]]
+    set fx1 [lindex $fingers 0 0]; set fx2 [lindex $fingers end 2]
+    set bx1 [expr {min($fx1, $x - $px)}]; set bx2 [expr {max($fx2, $x + $px)}]
+    lappend out [list poly $net [list $bx1 [expr {$y - $py}] $bx2 [expr {$y + $py}]] bar]
+    foreach fr $fingers {
+        lassign $fr gx1 gy1 gx2 gy2
+        switch -- $side {
+            both { lappend out [list poly $net [list $gx1 $ntop $gx2 $pbot] finger] }
+            n    { lappend out [list poly $net [list $gx1 $ntop $gx2 [expr {$y + $py}]] finger] }
+            p    { lappend out [list poly $net [list $gx1 [expr {$y - $py}] $gx2 $pbot] finger] }
         }
-        lappend try [list locali $net [list $tx1 [expr {$y - 17}] $tx2 [expr {$y + 17}]]]
-        if {[spacing_conflict $shapes $try] eq ""} { return $try }
     }
-    fail "net $net" "cannot be routed on li1 in this template"
+    return $out
 }
 
-# A pin label: a 0.17 um square of li1 centred on the template's pin grid, on the pin's net,
-# joined to it by a stub where the net's li1 does not already cover the grid point.
-proc ir::place_pin {net shapes tpl width} {
-    lassign [dict get $tpl pin_grid] gx0 gdx gy0 gdy
-    set gx0 [u $gx0]; set gdx [u $gdx]; set gy0 [u $gy0]; set gdy [u $gdy]
-    set H [tv $tpl height]
-    set mine {}
-    foreach s $shapes { if {[lindex $s 0] eq "locali" && [lindex $s 1] eq $net} { lappend mine [lindex $s 2] } }
-    set cands {}
-    for {set x $gx0} {$x + 17 <= $width - 17} {incr x $gdx} {
-        for {set y [expr {$gy0 + $gdy}]} {$y + 17 <= $H - 17 - 34} {incr y $gdy} {
-            set lab [list [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]]
-            foreach r $mine {
-                lassign $r x1 y1 x2 y2
-                if {[r_contains $r $lab]} {
-                    lappend cands [list 0 $lab {}]
-                } elseif {$y1 <= $y - 17 && $y2 >= $y + 17} {
-                    set st [list [expr {min($x1, $x - 17)}] [expr {$y - 17}] [expr {max($x2, $x + 17)}] [expr {$y + 17}]]
-                    lappend cands [list [expr {abs($x - ($x1 + $x2) / 2)}] $lab $st]
-                } elseif {$x1 <= $x - 17 && $x2 >= $x + 17} {
-                    set st [list [expr {$x - 17}] [expr {min($y1, $y - 17)}] [expr {$x + 17}] [expr {max($y2, $y + 17)}]]
-                    lappend cands [list [expr {abs($y - ($y1 + $y2) / 2)}] $lab $st]
+# The poly groups of every column, each with its pad options in order of preference:
+# {net side fingers options} with each option {x y}.
+proc ir::pad_groups {d tpl g cols pos dv} {
+    set hc [expr {[rule licon_size] / 2}]
+    set py [expr {$hc + [rule licon_poly_encl_dir]}]
+    set band [tv $tpl gate_y]
+    set groups {}
+    for {set i 0} {$i < [llength $cols]} {incr i} {
+        set c [lindex $cols $i]
+        set cg [lindex [dict get $dv gates] $i]
+        set k0 [lindex $pos $i]
+        set kend [expr {$k0 + 2 * [dict get $c nf] * [dict get $c span]}]
+        set ntop [dict get $dv tops $i]
+        set pbot [dict get $dv bots $i]
+        # Rows clear of the column's own diffusion (licon.14), nearest the middle first.
+        set lo [expr {$ntop eq "" ? "" : $ntop + [rule polycont_diff_space] + $hc}]
+        set hi [expr {$pbot eq "" ? "" : $pbot - [rule polycont_pdiff_space] - $hc}]
+        set rows {}
+        foreach y [list $band $lo $hi] {
+            if {$y eq ""} continue
+            if {$lo ne "" && $y < $lo} continue
+            if {$hi ne "" && $y > $hi} continue
+            if {$y ni $rows} { lappend rows $y }
+        }
+        set sides [expr {[dict get $c split] ? {p n} : {both}}]
+        foreach side $sides {
+            if {$side eq "both"} {
+                set fingers [concat [dict get $cg n] [dict get $cg p]]
+                set fingers [lsort -integer -index 0 -unique $fingers]
+                set net [dict get $d devices [lindex [dict get $c devs] 0] G]
+                set srows $rows
+            } else {
+                set fingers [dict get $cg $side]
+                set net [dict get $d devices [dict get $c $side] G]
+                if {$lo eq "" || $hi eq "" || $hi - $lo < 2 * $py + [rule poly_space]} {
+                    fail "column {[dict get $c devs]}" "its gate is split (two gate nets), and its devices leave no room for two gate contacts in the channel: the nfet's diffusion ends at [expr {$ntop*0.005}] um and the pfet's begins at [expr {$pbot*0.005}] um"
                 }
+                set srows [expr {$side eq "p" ? $hi : $lo}]
+            }
+            # Merge fingers of p and n at one x into one (x1, x2) for the pad positions.
+            set xs {}
+            for {set f 0} {$f < [dict get $c nf]} {incr f} {
+                lappend xs [gx $g [expr {$k0 + (2 * $f + 1) * [dict get $c span]}]]
+            }
+            set opts {}
+            foreach y $srows { foreach x $xs { lappend opts [list $x $y] } }
+            foreach y $srows { lappend opts [list [gx $g $k0] $y] [list [gx $g $kend] $y] }
+            set ntop_s [expr {$ntop eq "" ? 0 : $ntop}]
+            set pbot_s [expr {$pbot eq "" ? [dict get $g H] : $pbot}]
+            # Gate ends: the poly of a finger runs from its nfet gate's top to its pfet gate's bottom.
+            set nt [expr {[llength [dict get $cg n]] ? [lindex [dict get $cg n] 0 3] : ""}]
+            set pb [expr {[llength [dict get $cg p]] ? [lindex [dict get $cg p] 0 1] : ""}]
+            lappend groups [dict create net $net side $side fingers $fingers opts $opts col $i nt $nt pb $pb]
+        }
+    }
+    return $groups
+}
+
+# The pieces of one group for one option.
+proc ir::group_shapes {grp opt} {
+    lassign $opt x y
+    set hc [expr {[rule licon_size] / 2}]
+    set py [expr {$hc + [rule licon_poly_encl_dir]}]
+    set nt [dict get $grp nt]; set pb [dict get $grp pb]
+    # A column with one device: its poly stops at the pad.
+    if {$nt eq ""} { set nt [expr {$y - $py}] }
+    if {$pb eq ""} { set pb [expr {$y + $py}] }
+    return [pad_shapes [dict get $grp net] [dict get $grp fingers] [dict get $grp side] $x $y $nt $pb]
+}
+
+# Whether a group's pieces clash with what is already placed: poly to poly of another net,
+# li1 to li1 of another net, licon of a gate contact to diffusion (licon.14), and the pad and
+# bar poly to diffusion (poly.4).
+proc ir::pad_clash {mine placed diffs} {
+    foreach s $mine {
+        lassign $s l n r
+        foreach o $placed {
+            lassign $o ol on or
+            if {$on eq $n} continue
+            if {$l eq "poly" && $ol eq "poly" && [r_gap $r $or] < [rule poly_space]} { return 1 }
+            if {$l eq "locali" && $ol in {locali railli} && [r_gap $r $or] < [rule li_space]} { return 1 }
+        }
+        if {$l eq "pc"} {
+            foreach dd $diffs {
+                set sp [rule [expr {[string match p* [lindex $dd 1]] ? "polycont_pdiff_space" : "polycont_diff_space"}]]
+                if {[r_gap $r [lindex $dd 2]] < $sp} { return 1 }
+            }
+            # licon.2 holds between any two contacts, of one net or not.
+            foreach o $placed {
+                if {[lindex $o 0] eq "pc" && [lindex $o 2] ne $r && [r_gap $r [lindex $o 2]] < [rule licon_space]} { return 1 }
+            }
+        }
+        if {$l eq "poly" && [lindex $s 3] in {pad bar}} {
+            foreach dd $diffs {
+                if {[r_overlap $r [lindex $dd 2]] || [r_gap $r [lindex $dd 2]] < [rule poly_diff_space]} { return 1 }
             }
         }
     }
-    foreach c [lsort -integer -index 0 $cands] {
-        lassign $c cost lab st
-        if {$st eq ""} { return [list $lab {}] }
-        set try [list [list locali $net $st]]
-        if {[spacing_conflict $shapes $try] eq ""} { return [list $lab $try] }
+    return 0
+}
+
+# Gate-contact plans: one option per group, left to right, each clear of the others, of the
+# junction li1 and of the diffusion. Up to max_pad_enum plans are found (depth first, preferred
+# options first) and the max_pad_plans best are kept, best first: a plan loses for each gate
+# contact whose li1 stands in the way of a straight li1 strap across the channel between the
+# pfet and nfet contact columns of one net, and a little for each contact off the template's
+# gate-contact row.
+proc ir::pad_plans {groups static diffs straps band} {
+    variable max_pad_plans
+    variable max_pad_enum
+    set plans {}
+    set stack [list [list 0 {} $static]]
+    while {[llength $stack] && [llength $plans] < $max_pad_enum} {
+        lassign [lindex $stack end] gi chosen placed
+        set stack [lrange $stack 0 end-1]
+        if {$gi == [llength $groups]} { lappend plans $chosen; continue }
+        set grp [lindex $groups $gi]
+        set next {}
+        foreach opt [dict get $grp opts] {
+            set mine [group_shapes $grp $opt]
+            if {[pad_clash $mine $placed $diffs]} continue
+            lappend next [list [expr {$gi + 1}] [concat $chosen [list $mine]] [concat $placed $mine]]
+        }
+        foreach n [lreverse $next] { lappend stack $n }
     }
-    fail "pin $net" "no point of the template's pin grid can be reached on li1"
+    set scored {}
+    set i 0
+    foreach plan $plans {
+        set score 0
+        foreach gs $plan {
+            foreach sh $gs {
+                lassign $sh l n r
+                if {$l ne "locali"} continue
+                foreach st $straps {
+                    lassign $st sn sr
+                    if {$sn ne $n && [r_gap $r $sr] < [rule li_space]} { incr score 10 }
+                }
+                lassign $r x1 y1 x2 y2
+                if {($y1 + $y2) / 2 != $band} { incr score 1 }
+            }
+        }
+        lappend scored [list $score $i $plan]
+        incr i
+    }
+    return [lmap sp [lrange [lsort -integer -index 0 [lsort -integer -index 1 $scored]] 0 [expr {$max_pad_plans - 1}]] { lindex $sp 2 }]
+}
+
+# Skip plans: no skip, then one skip at each column boundary, then two, up to max_skip_plans.
+proc ir::skip_plans {ncol} {
+    variable max_skip_plans
+    set nb [expr {max($ncol - 1, 0)}]
+    set zero [lrepeat $nb 0]
+    set plans [list $zero]
+    for {set a 0} {$a < $nb} {incr a} { lappend plans [lreplace $zero $a $a 1] }
+    for {set a 0} {$a < $nb} {incr a} {
+        for {set b $a} {$b < $nb} {incr b} {
+            set p $zero
+            lset p $a [expr {[lindex $p $a] + 1}]
+            lset p $b [expr {[lindex $p $b] + 1}]
+            lappend plans $p
+        }
+    }
+    return [lrange $plans 0 [expr {$max_skip_plans - 1}]]
 }
 
 # Build the whole logic cell as shapes. Returns dict width shapes insts pins.
 proc ir::build_logic {d tpl tname folded outdir} {
-    set site [u [lindex [dict get $tpl site] 1]]
-    set H [tv $tpl height]
-    set shapes [list [list railli VGND {-1000000 -17 1000000 17}] [list railli VPWR [list -1000000 [expr {$H - 17}] 1000000 [expr {$H + 17}]]]]
-    set insts {}
-    set terms {}
-    set right 0
-    foreach col [dict get $d columns] {
-        set done 0
-        foreach padoff {40 50 60 70 80 92} {
-            set c [column_shapes $d $tpl $folded $col $outdir $padoff]
-            set cs [dict get $c shapes]
-            set dx [expr {$right - [left_need $cs]}]
-            set cs [shift_shapes $cs $dx]
-            if {[spacing_conflict $shapes $cs] eq ""} { set done 1; break }
+    set g [grid $tpl]
+    set cols [column_table $d $folded $g]
+    set flips [choose_flips $d $folded $cols]
+    set H [dict get $g H]
+    set site [dict get $g site]
+    set lastfail ""
+    set tried 0
+    foreach skips [skip_plans [llength $cols]] {
+        set pos [column_positions $d $folded $cols $flips $skips]
+        set c [lindex $cols end]
+        set kend [expr {[lindex $pos end] + 2 * [dict get $c nf] * [dict get $c span]}]
+        # Width: the last junction's diffusion and half the diffusion spacing, in whole sites.
+        set right [expr {[gx $g $kend] + [rule licon_size] / 2 + [rule licon_diff_encl] + [rule diff_space] / 2}]
+        set width [expr {int(ceil(double($right) / $site)) * $site}]
+        set dv [draw_devices $d $tpl $folded $g $cols $flips $pos $outdir]
+        check_matched_drawn $d [dict get $dv insts] $tname
+        set diffs [diff_islands $d $folded $cols $flips $pos $dv]
+        set static [concat [rail_shapes $tpl $width] [lsearch -all -inline -index 0 [dict get $dv shapes] locali]]
+        set groups [pad_groups $d $tpl $g $cols $pos $dv]
+        # Straight li1 straps a net would like across the channel: its pfet and nfet contact
+        # columns at one x.
+        set straps {}
+        foreach a [dict get $dv terms] {
+            foreach b [dict get $dv terms] {
+                if {[lindex $a 1] eq "p" && [lindex $b 1] eq "n" && [lindex $a 0] eq [lindex $b 0] &&
+                    [lindex $a 2 0] == [lindex $b 2 0]} {
+                    lappend straps [list [lindex $a 0] [list [lindex $a 2 0] [lindex $b 2 3] [lindex $a 2 2] [lindex $a 2 1]]]
+                }
+            }
         }
-        if {!$done} { fail "column {$col}" "cannot be placed in template $tname without a spacing conflict: [spacing_conflict $shapes $cs]" }
-        lappend shapes {*}$cs
-        foreach t [dict get $c terms] { lassign $t n s r; lappend terms [list $n $s [r_shift $r $dx 0]] }
-        foreach i [dict get $c insts] { lassign $i dn cell ox oy; lappend insts [list $dn $cell [expr {$ox + $dx}] $oy] }
-        set right [right_need $shapes]
+        foreach plan [pad_plans $groups $static $diffs $straps [tv $tpl gate_y]] {
+            incr tried
+            set padshapes [concat {*}$plan]
+            set terms {}
+            foreach t [dict get $dv terms] { lappend terms [list [lindex $t 0] [lindex $t 2]] }
+            foreach s $padshapes {
+                if {[lindex $s 0] eq "locali"} { lappend terms [list [lindex $s 1] [lindex $s 2]] }
+            }
+            set obst [concat $static [lsearch -all -inline -index 0 $padshapes locali]]
+            set pins {}
+            foreach p [dict get $d pinorder] {
+                if {[dict get $d pins $p use] ni {power ground}} { lappend pins $p }
+            }
+            set rt [route_cell $tpl $g $width $terms $obst $pins [lmap t $terms {lindex $t 0}]]
+            if {[dict get $rt failed] ne ""} { set lastfail [dict get $rt failed]; continue }
+            set shapes [concat [lsearch -all -inline -index 0 [rail_shapes $tpl $width] railli] \
+                            [dict get $dv shapes] \
+                            [lmap s $diffs { lrange $s 0 2 }] \
+                            [lmap s $padshapes { lrange $s 0 2 }] \
+                            [dict get $rt shapes]]
+            set shapes [lsearch -all -inline -not -index 0 $shapes diff]
+            set all [concat $shapes [lmap s $diffs { lrange $s 0 2 }] [lsearch -all -inline -index 0 [rail_shapes $tpl $width] metal1]]
+            set conflict [spacing_conflict $all]
+            if {$conflict ne ""} { fail "cell [dict get $d name]" "spacing conflict after wiring in template $tname: $conflict" }
+            set bridges [lmap s [lsearch -all -inline -index 3 $diffs bridge*] {
+                list [expr {[lindex $s 3] eq "bridgen" ? "ndiff" : "pdiff"}] [lindex $s 1] [lindex $s 2]
+            }]
+            return [dict create width $width shapes [concat $shapes $bridges] insts [dict get $dv insts] pins [dict get $rt pins]]
+        }
     }
-    # Signal nets.
-    set bynet [dict create]
-    foreach t $terms { dict lappend bynet [lindex $t 0] $t }
-    dict for {net tl} $bynet {
-        lappend shapes {*}[route_net $net $tl $shapes $tpl]
+    if {$lastfail eq ""} {
+        fail "cell [dict get $d name]" "no placement of its gate contacts is clear of the rules in template $tname"
     }
-    set width [expr {int(ceil(double(max($right, $site)) / $site)) * $site}]
-    # Signal pins.
-    set pins {}
-    foreach p [dict get $d pinorder] {
-        if {[dict get $d pins $p use] in {power ground}} continue
-        lassign [place_pin $p $shapes $tpl $width] lab stub
-        lappend shapes {*}$stub
-        lappend pins [list $p locali $lab]
-    }
-    set c [spacing_conflict $shapes]
-    if {$c ne ""} { fail "cell [dict get $d name]" "spacing conflict after wiring in template $tname: $c" }
-    return [dict create width $width shapes $shapes insts $insts pins $pins]
+    fail "net $lastfail" "cannot be routed on li1 and met1 in template $tname (tried $tried placements)"
 }

@@ -4,6 +4,12 @@
 # T272 abuts sky130_fd_sc_hd: its height, SITE, rail, well and implant edges are the kit's
 # (read off the kit's hd cells' GDS: nwell 1.305..2.91 with 0.19 overhang, NSDM -0.19..1.015,
 # PSDM 1.355..2.91, HVTP 1.25..2.72, met1 rails 0.48 tall centred on the edges).
+# The grid (§3, §4): gates sit on gate_pitch, the kit's contacted poly pitch in its hd cells
+# (0.15 um gate, 0.05 um licon-to-gate inside areaid.standardc, 0.17 um licon); grid_x0 is the
+# x of the first diffusion-contact column, so that the diffusion starts 0.145 um from the
+# cell's edge (half the diffusion spacing and a little more, as the kit's hd cells). Wires
+# run on the tracks: T272 takes the sky130hd platform's li1 and met1 tracks; T238 has its own
+# (here the same pitches: its height is 7 met1 pitches).
 # T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE. Its tap bands keep 0.38 um
 # (nsdm.1/psdm.1) corner to corner from the neighbours' NSDM top (0.92) and PSDM bottom (1.23).
 
@@ -33,7 +39,9 @@ namespace eval ir::templates {
         tap_ptie        {0.33 0.75}
         tap_tie_w       0.17
         tap_ntie        {1.96 2.38}
-        tracks          platform
+        gate_pitch      0.42
+        grid_x0         0.27
+        tracks          {li1 {xoffset 0.23 xpitch 0.46 yoffset 0.17 ypitch 0.34} met1 {xoffset 0.17 xpitch 0.34 yoffset 0.17 ypitch 0.34}}
     }
 
     dict set T t238 {
@@ -59,7 +67,9 @@ namespace eval ir::templates {
         tap_ptie        {0.315 0.725}
         tap_tie_w       0.19
         tap_ntie        {1.56 1.98}
-        tracks          {li1 {0.23 0.46 0.17 0.34} met1 {0.17 0.34 0.17 0.34}}
+        gate_pitch      0.42
+        grid_x0         0.27
+        tracks          {li1 {xoffset 0.23 xpitch 0.46 yoffset 0.17 ypitch 0.34} met1 {xoffset 0.17 xpitch 0.34 yoffset 0.17 ypitch 0.34}}
     }
 
     proc names {} { variable T; return [dict keys $T] }

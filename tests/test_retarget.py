@@ -26,6 +26,7 @@ BAD = {
     "pin_no_net": ("pin Z", "pin with no net"),
     "duplicate": ("device MN", "duplicate name"),
     "matched_split": ("matched group pair", "cannot be kept in template t238"),
+    "column_fold": ("column {MP MN}", "device MN: W 0.36 cannot be split into 2 equal fingers"),
 }
 
 
@@ -89,13 +90,14 @@ def emit_and_extract(desc, cell, tmpl, tmp_path):
 
 @pytest.mark.parametrize("tmpl", ["t272", "t238"])
 def test_folding_keeps_total_width(tmpl, tmp_path):
-    """ir_inv_1's 1.00 um pfet fits T272 whole and folds into two 0.50 um fingers in T238."""
+    """ir_inv_1's column folds as one: its 0.84 um nfet needs two fingers in both templates
+    (T272 allows 0.65 um, T238 0.52 um), so its 1.00 um pfet takes two 0.50 um fingers too."""
     devs = emit_and_extract(TOP / "cells" / "ir_inv_1" / "ir_inv_1.tcl", "ir_inv_1", tmpl, tmp_path)
     p = [x for x in devs if x["model"] == "sky130_fd_pr__pfet_01v8"]
     n = [x for x in devs if x["model"] == "sky130_fd_pr__nfet_01v8"]
     assert round(sum(x["w"] for x in p), 3) == 1.00
-    assert round(sum(x["w"] for x in n), 3) == 0.52
-    assert len(p) == {"t272": 1, "t238": 2}[tmpl]
+    assert round(sum(x["w"] for x in n), 3) == 0.84
+    assert len(p) == len(n) == 2
     assert all(x["l"] == 0.15 for x in devs)
 
 
@@ -113,6 +115,9 @@ def test_matched_groups_keep_one_finger_count(tmpl, tmp_path):
     # Both pfets of the matched group fold alike: equal finger widths, W kept.
     assert len({x["w"] for x in p}) == 1
     assert round(sum(x["w"] for x in p), 3) == 2.00
+    n = [x for x in devs if "nfet" in x["model"]]
+    assert len({x["w"] for x in n}) == 1
+    assert round(sum(x["w"] for x in n), 3) == 1.68
 
 
 def test_planted_matched_fold_split_is_caught(tmp_path):
@@ -123,7 +128,7 @@ def test_planted_matched_fold_split_is_caught(tmp_path):
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     out = tmp_path / "out"
-    r = emit(CASES / "good_buf.tcl", "t272", out, emit_sh=work / "retarget" / "emit.sh")
+    r = emit(CASES / "good_pmatch.tcl", "t272", out, emit_sh=work / "retarget" / "emit.sh")
     assert r.returncode != 0
-    assert "matched group pgroup: cannot be kept in template t272" in r.stderr
+    assert "matched group pgroup: cannot be kept in template t272: on the placed instances MP2 has wf 0.420, MP1 has wf 0.840" in r.stderr
     assert not out.exists()

@@ -8,5 +8,5 @@ pin VPB  inout  power
 pin VPWR inout  power
 pin Y    output signal
 device MN nfet_01v8 W 0.36 L 0.15 D Y G A S VGND B VNB
-device MP pfet_01v8 W 0.84 L 0.15 D Y G A S VPWR B VPB
+device MP pfet_01v8 W 0.78 L 0.15 D Y G A S VPWR B VPB
 column MP MN
