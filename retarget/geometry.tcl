@@ -1,7 +1,7 @@
 # Rectangle arithmetic in Magic internal units (0.005 um) and the spacing check that every
-# drawn shape list passes before anything is painted. Spacing is measured as the larger of the
-# x and y gaps (corners included), which is never more than the Euclidean distance, so a
-# clean list is clean under either measure.
+# drawn shape list passes before anything is painted. Spacing is measured edge to edge, and
+# corner to corner as the Euclidean distance, as the kit's three decks measure it (Magic's
+# corner checks and the KLayout decks' `euclidian` metric).
 
 # Same-layer spacing rules checked between shapes of different nets (rules.tcl names).
 proc ir::layer_space {} {
@@ -13,10 +13,14 @@ proc ir::r_overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
-# Gap between two rectangles: the larger of the x and y gaps (0 when they touch or overlap).
+# Gap between two rectangles (0 when they touch or overlap; Euclidean across a corner).
 proc ir::r_gap {a b} {
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
-    return [expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2, 0)}]
+    return [gap_of [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}] [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]]
+}
+proc ir::gap_of {dx dy} {
+    if {$dx > 0 && $dy > 0} { return [expr {sqrt($dx * $dx + $dy * $dy)}] }
+    return [expr {max($dx, $dy)}]
 }
 proc ir::r_union {a b} {
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
@@ -36,7 +40,9 @@ proc ir::r_around {x y hx hy} {
 }
 
 # shapes: list of {layer net rect}. Returns "" when clean, else a description of the first
-# conflict. railli is the li1 of a supply rail: checked as li1, painted with the row.
+# conflict: two nets closer than the layer's spacing, or two pieces of one net closer than it
+# with nothing of that net between them (a notch). railli is the li1 of a supply rail: checked
+# as li1, painted with the row.
 proc ir::spacing_conflict {shapes {extra {}}} {
     set space [layer_space]
     set all [lmap s [concat $shapes $extra] {
@@ -49,11 +55,36 @@ proc ir::spacing_conflict {shapes {extra {}}} {
         set s [dict get $space $li]
         for {set j [expr {$i+1}]} {$j < $n} {incr j} {
             lassign [lindex $all $j] lj nj rj
-            if {$lj ne $li || $nj eq $ni} continue
-            if {[r_gap $ri $rj] < $s} {
+            if {$lj ne $li} continue
+            set gap [r_gap $ri $rj]
+            if {$gap >= $s} continue
+            if {$nj ne $ni} {
                 return "$li of net $ni $ri is closer than [expr {$s*0.005}] um to net $nj $rj"
+            }
+            if {$gap > 0 && ![notch_filled $all $li $ni $ri $rj]} {
+                return "$li of net $ni: $ri and $rj leave a notch narrower than [expr {$s*0.005}] um"
             }
         }
     }
     return ""
+}
+
+# Whether the gap between two shapes of one net is bridged by a third shape of that net that
+# touches both across the whole of their facing extent.
+proc ir::notch_filled {all layer net a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set ox1 [expr {max($ax1, $bx1)}]; set ox2 [expr {min($ax2, $bx2)}]
+    set oy1 [expr {max($ay1, $by1)}]; set oy2 [expr {min($ay2, $by2)}]
+    if {$ox1 < $ox2} {
+        set bridge [list $ox1 [expr {min($ay2, $by2)}] $ox2 [expr {max($ay1, $by1)}]]
+    } elseif {$oy1 < $oy2} {
+        set bridge [list [expr {min($ax2, $bx2)}] $oy1 [expr {max($ax1, $bx1)}] $oy2]
+    } else {
+        return 0
+    }
+    foreach s $all {
+        lassign $s l n r
+        if {$l eq $layer && $n eq $net && [r_contains $r $bridge]} { return 1 }
+    }
+    return 0
 }

@@ -8,7 +8,7 @@ namespace eval ir {
     # Counts that bound the search (never time): placements by skips, gate-contact plans per
     # placement.
     variable max_skip_plans 40
-    variable max_pad_plans 12
+    variable max_pad_plans 4
     variable max_pad_enum 400
 }
 
@@ -363,6 +363,7 @@ proc ir::build_logic {d tpl tname folded outdir} {
         set diffs [diff_islands $d $folded $cols $flips $pos $dv]
         set static [concat [rail_shapes $tpl $width] [lsearch -all -inline -index 0 [dict get $dv shapes] locali]]
         set groups [pad_groups $d $tpl $g $cols $pos $dv]
+        set rows [lsort -integer -unique [concat {*}[lmap grp $groups { lmap o [dict get $grp opts] { lindex $o 1 } }]]]
         # Straight li1 straps a net would like across the channel: its pfet and nfet contact
         # columns at one x.
         set straps {}
@@ -387,7 +388,7 @@ proc ir::build_logic {d tpl tname folded outdir} {
             foreach p [dict get $d pinorder] {
                 if {[dict get $d pins $p use] ni {power ground}} { lappend pins $p }
             }
-            set rt [route_cell $tpl $g $width $terms $obst $pins [lmap t $terms {lindex $t 0}]]
+            set rt [route_cell $tpl $g $width $terms $obst $pins $rows]
             if {[dict get $rt failed] ne ""} { set lastfail [dict get $rt failed]; continue }
             set shapes [concat [lsearch -all -inline -index 0 [rail_shapes $tpl $width] railli] \
                             [dict get $dv shapes] \
@@ -396,8 +397,10 @@ proc ir::build_logic {d tpl tname folded outdir} {
                             [dict get $rt shapes]]
             set shapes [lsearch -all -inline -not -index 0 $shapes diff]
             set all [concat $shapes [lmap s $diffs { lrange $s 0 2 }] [lsearch -all -inline -index 0 [rail_shapes $tpl $width] metal1]]
+            # The full spacing check: a plan whose wiring breaks a rule is dropped like one that
+            # does not route.
             set conflict [spacing_conflict $all]
-            if {$conflict ne ""} { fail "cell [dict get $d name]" "spacing conflict after wiring in template $tname: $conflict" }
+            if {$conflict ne ""} { set lastfail [list spacing $conflict]; continue }
             set bridges [lmap s [lsearch -all -inline -index 3 $diffs bridge*] {
                 list [expr {[lindex $s 3] eq "bridgen" ? "ndiff" : "pdiff"}] [lindex $s 1] [lindex $s 2]
             }]
@@ -406,6 +409,9 @@ proc ir::build_logic {d tpl tname folded outdir} {
     }
     if {$lastfail eq ""} {
         fail "cell [dict get $d name]" "no placement of its gate contacts is clear of the rules in template $tname"
+    }
+    if {[lindex $lastfail 0] eq "spacing"} {
+        fail "cell [dict get $d name]" "no wiring clear of the spacing rules in template $tname (tried $tried placements; last: [lindex $lastfail 1])"
     }
     fail "net $lastfail" "cannot be routed on li1 and met1 in template $tname (tried $tried placements)"
 }

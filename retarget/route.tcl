@@ -1,20 +1,25 @@
 # Wiring of a logic cell (Library specification, §3): li1 and met1, mcon between them.
 #
-# A maze router on the cell's grid. li1 runs on the template's li1 tracks and on the gate grid's
-# lines (the contact columns and the gates); met1 runs across on the template's met1 y-tracks and
-# up and down on its met1 x-tracks only; an mcon joins them wherever a met1 y-track meets li1,
-# so that a contact column reaches met1 in place. Every step of a wire is checked against the
-# shapes of every other net before it is taken (li.3, m1.2 and the cell's edge, half a spacing
-# in, so that abutting cells keep the rules), so a route is clean by construction; the full
-# spacing check before painting stays. A net is grown terminal by terminal from its first,
-# each time by the cheapest path to the nearest unconnected terminal (li1 steps by length, met1
-# a little dearer, an mcon dearer still). A signal pin ends on a point of the template's pin
-# grid with a 0.17 um square of the net's li1 around it. Nets are routed in order of terminal
-# count; when one fails, the run starts again with that net first, a fixed number of times, and
-# the net that could not be routed is named.
+# A negotiated-congestion router (PathFinder) on the cell's grid. li1 runs on the template's
+# li1 tracks and on the gate grid's lines (the contact columns and the gates); met1 runs across
+# on the template's met1 y-tracks and up and down on its met1 x-tracks and on the gate grid's
+# lines; an mcon joins them wherever a met1 y-track meets li1, so that a contact column reaches
+# met1 in place.
+#
+# The pieces a route can take (a li1 or met1 step between two neighbouring grid points, an mcon
+# with its landings, the 0.17 um li1 square of a pin) are listed once per cell, with the pairs of
+# pieces that would break a spacing rule (li.3, m1.2, ct.2) if two nets took them. A piece that
+# breaks a rule against a shape already drawn (another net's contact column or gate contact,
+# a rail, the cell's edge half a spacing in) is closed to that net; near its own net's shapes
+# it stays open, and the whole route's notches are judged before painting. Every net is routed by the cheapest path, terminal
+# by terminal, then again in rounds: a piece in conflict with another net's costs more each
+# round (present congestion) and keeps a growing history cost, until no two nets conflict, for a
+# fixed number of rounds. A signal pin ends on a point of the template's pin grid. The net still
+# in conflict, or with no path at all, is named.
 
 namespace eval ir {
-    variable max_route_attempts 3
+    variable route_rounds 12
+    variable notch_cost 300
     variable via_cost 150
     variable m1_cost_num 6
     variable m1_cost_den 5
@@ -27,7 +32,7 @@ proc ir::track_lines {off pitch lo hi} {
 }
 
 # The router's grid for one cell.
-proc ir::route_grid {tpl g width terms} {
+proc ir::route_grid {tpl g width terms rows} {
     set H [dict get $g H]
     set m [expr {[rule li_width] / 2 + [rule li_space] / 2}]
     set xs {}
@@ -38,10 +43,12 @@ proc ir::route_grid {tpl g width terms} {
     set my [track_lines [dict get $m1 yoffset] [dict get $m1 ypitch] 0 $H]
     lappend xs {*}[track_lines [dict get $l1 xoffset] [dict get $l1 xpitch] 0 $width] {*}$mx
     set ys [concat [track_lines [dict get $l1 yoffset] [dict get $l1 ypitch] 0 $H] $my]
-    # The centre lines of the terminals: the gate contacts' rows and the contact columns' middles.
+    # The centre lines of the terminals: every row a gate contact may take, and the contact
+    # columns' middles.
+    lappend ys {*}$rows
     foreach t $terms {
         lassign [lindex $t 1] x1 y1 x2 y2
-        lappend ys [expr {($y1 + $y2) / 2}]
+        if {$y2 - $y1 > [rule li_width]} { lappend ys [expr {($y1 + $y2) / 2}] }
     }
     set xs [lsort -integer -unique [lmap x $xs { expr {$x >= $m && $x <= $width - $m ? $x : [continue]} }]]
     set ys [lsort -integer -unique $ys]
@@ -60,18 +67,6 @@ proc ir::via_rects {x y {horiz 1}} {
     set m [expr {$horiz ? [r_around $x $y $a $b] : [r_around $x $y $b $a]}]
     return [list [list mcon [r_around $x $y $hc $hc]] [list metal1 $m] [list locali [r_around $x $y $hc $hc]]]
 }
-# The via at (x, y) for a net, with the first landing that is clear; "" when neither is.
-proc ir::clear_via {x y net obst width} {
-    foreach horiz {1 0} {
-        set v [via_rects $x $y $horiz]
-        if {[rect_clear metal1 $net [lindex $v 1 1] $obst $width] && [rect_clear locali $net [lindex $v 2 1] $obst $width] &&
-            [rect_clear mcon $net [lindex $v 0 1] $obst $width]} {
-            return $v
-        }
-    }
-    return ""
-}
-
 # Obstacles are kept by layer in x bins of one gate pitch, each shape in every bin its reach
 # (its extent and one spacing) touches, so a check looks at the few shapes near it.
 namespace eval ir { variable bin 84 }
@@ -104,7 +99,7 @@ proc ir::rect_clear {layer net r obst width} {
         if {![dict exists $obst "$layer $b"]} continue
         foreach o [dict get $obst "$layer $b"] {
             lassign $o on ox1 oy1 ox2 oy2
-            set gap [expr {max($ox1 - $x2, $x1 - $ox2, $oy1 - $y2, $y1 - $oy2)}]
+            set gap [gap_of [expr {max($ox1 - $x2, $x1 - $ox2, 0)}] [expr {max($oy1 - $y2, $y1 - $oy2, 0)}]]
             if {$gap >= $s} continue
             if {$on eq $net && $gap <= 0} continue
             return 0
@@ -113,202 +108,337 @@ proc ir::rect_clear {layer net r obst width} {
     return 1
 }
 
-# Cheapest path from any node of `from` to any node of `targets` (dicts node -> 1) for one net.
-# Nodes are {layer i j}. Returns the node list, or "" when none.
-proc ir::maze {rg net from targets obst} {
+
+# The pieces of the grid. Fills the array P (by piece id: layer list of rects, base cost, nodes
+# a b), the array ADJ (by node: list of {piece other-node}), and the list of pin pieces.
+proc ir::pieces {rg} {
     variable via_cost; variable m1_cost_num; variable m1_cost_den
-    set xs [dict get $rg xs]; set ys [dict get $rg ys]; set width [dict get $rg width]
+    upvar P P ADJ ADJ
+    set xs [dict get $rg xs]; set ys [dict get $rg ys]
     set mx [dict get $rg mx]; set my [dict get $rg my]; set gl [dict get $rg gl]
-    set dist [dict create]; set prev [dict create]; set open [dict create]
-    dict for {n -} $from { dict set dist $n 0; dict set open $n 0 }
+    set width [dict get $rg width]
     set nx [llength $xs]; set ny [llength $ys]
-    while {[dict size $open]} {
-        set best ""; set bc 0
-        dict for {n c} $open { if {$best eq "" || $c < $bc} { set best $n; set bc $c } }
-        dict unset open $best
-        if {[dict exists $targets $best]} {
-            set path [list $best]
-            while {[dict exists $prev [lindex $path 0]]} { set path [linsert $path 0 [dict get $prev [lindex $path 0]]] }
-            return $path
-        }
-        lassign $best l i j
-        set x [lindex $xs $i]; set y [lindex $ys $j]
-        set moves {}
-        if {$l eq "locali"} {
-            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-                set ii [expr {$i + $di}]; set jj [expr {$j + $dj}]
-                if {$ii < 0 || $jj < 0 || $ii >= $nx || $jj >= $ny} continue
-                set xx [lindex $xs $ii]; set yy [lindex $ys $jj]
-                set len [expr {abs($xx - $x) + abs($yy - $y)}]
-                lappend moves [list locali $ii $jj] $len [list [list locali [wire_rect locali $x $y $xx $yy]]]
+    set id 0
+    array unset P; array unset ADJ
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [lindex $xs $i]
+        for {set j 0} {$j < $ny} {incr j} {
+            set y [lindex $ys $j]
+            # li1 steps right and up.
+            if {$i + 1 < $nx} {
+                set xx [lindex $xs [expr {$i+1}]]
+                set P($id) [list [list [list locali [wire_rect locali $x $y $xx $y]]] [expr {$xx - $x}] "l $i $j" "l [expr {$i+1}] $j"]
+                incr id
+            }
+            if {$j + 1 < $ny} {
+                set yy [lindex $ys [expr {$j+1}]]
+                set P($id) [list [list [list locali [wire_rect locali $x $y $x $yy]]] [expr {$yy - $y}] "l $i $j" "l $i [expr {$j+1}]"]
+                incr id
             }
             if {$y in $my} {
-                set v [clear_via $x $y $net $obst $width]
-                if {$v ne ""} { lappend moves [list metal1 $i $j] $via_cost {} }
-            }
-        } else {
-            # met1 runs along the met1 tracks: across on a y-track from any grid line to the
-            # next, up and down on an x-track from one y-track to the next.
-            set mj [lsearch -exact -integer $my $y]
-            foreach di {1 -1} {
-                set ii [expr {$i + $di}]
-                if {$ii < 0 || $ii >= $nx} continue
-                set xx [lindex $xs $ii]
-                set len [expr {abs($xx - $x) * $m1_cost_num / $m1_cost_den}]
-                lappend moves [list metal1 $ii $j] $len [list [list metal1 [wire_rect metal1 $x $y $xx $y]]]
-            }
-            if {$x in $mx || $x in $gl} {
-                foreach dj {1 -1} {
-                    set b [expr {$mj + $dj}]
-                    if {$b < 0 || $b >= [llength $my]} continue
-                    set yy [lindex $my $b]
-                    set len [expr {abs($yy - $y) * $m1_cost_num / $m1_cost_den}]
-                    lappend moves [list metal1 $i [lsearch -exact -integer $ys $yy]] $len [list [list metal1 [wire_rect metal1 $x $y $x $yy]]]
+                set mj [lsearch -exact -integer $my $y]
+                # met1 across to the next grid line.
+                if {$i + 1 < $nx} {
+                    set xx [lindex $xs [expr {$i+1}]]
+                    set P($id) [list [list [list metal1 [wire_rect metal1 $x $y $xx $y]]] [expr {($xx - $x) * $m1_cost_num / $m1_cost_den}] "m $i $j" "m [expr {$i+1}] $j"]
+                    incr id
+                }
+                # met1 up to the next met1 y-track, on a met1 x-track or a gate-grid line.
+                if {($x in $mx || $x in $gl) && $mj + 1 < [llength $my]} {
+                    set yy [lindex $my [expr {$mj+1}]]
+                    set jj [lsearch -exact -integer $ys $yy]
+                    set P($id) [list [list [list metal1 [wire_rect metal1 $x $y $x $yy]]] [expr {($yy - $y) * $m1_cost_num / $m1_cost_den}] "m $i $j" "m $i $jj"]
+                    incr id
+                }
+                # mcon, with its met1 landing long in x or in y.
+                foreach horiz {1 0} {
+                    set v [via_rects $x $y $horiz]
+                    set P($id) [list [list [lindex $v 0] [lindex $v 1] [lindex $v 2]] $via_cost "l $i $j" "m $i $j"]
+                    incr id
                 }
             }
-            if {[clear_via $x $y $net $obst $width] ne ""} { lappend moves [list locali $i $j] $via_cost {} }
         }
-        foreach {to cost rects} $moves {
-            if {[lindex $to 1] < 0 || [lindex $to 2] < 0} continue
-            set nc [expr {$bc + $cost}]
-            if {[dict exists $dist $to] && [dict get $dist $to] <= $nc} continue
-            set ok 1
-            foreach lr $rects {
-                lassign $lr layer r
-                if {$layer eq "mcon"} continue
-                if {![rect_clear $layer $net $r $obst $width]} { set ok 0; break }
+    }
+    foreach e [array names P] {
+        lassign $P($e) rects cost a b
+        lappend ADJ($a) [list $e $b]
+        lappend ADJ($b) [list $e $a]
+    }
+    return $id
+}
+
+proc ir::space_of {layer} {
+    return [expr {$layer eq "locali" ? [rule li_space] : ($layer eq "metal1" ? [rule m1_space] : [rule mcon_space])}]
+}
+
+# Piece-to-piece conflicts (array CF: piece -> list of pieces), through x bins.
+proc ir::piece_conflicts {} {
+    variable bin
+    upvar P P CF CF
+    array unset CF
+    set bins [dict create]
+    foreach e [array names P] {
+        foreach lr [lindex $P($e) 0] {
+            lassign $lr l r
+            lassign $r x1 y1 x2 y2
+            for {set b [expr {$x1 / $bin}]} {$b <= $x2 / $bin} {incr b} { dict lappend bins "$l $b" [list $e $x1 $y1 $x2 $y2] }
+        }
+    }
+    foreach e [array names P] {
+        set seen [dict create]
+        foreach lr [lindex $P($e) 0] {
+            lassign $lr l r
+            lassign $r x1 y1 x2 y2
+            set s [space_of $l]
+            for {set b [expr {($x1 - $s) / $bin - 1}]} {$b <= ($x2 + $s) / $bin + 1} {incr b} {
+                if {![dict exists $bins "$l $b"]} continue
+                foreach o [dict get $bins "$l $b"] {
+                    lassign $o f ox1 oy1 ox2 oy2
+                    if {$f == $e || [dict exists $seen $f]} continue
+                    if {[gap_of [expr {max($ox1 - $x2, $x1 - $ox2, 0)}] [expr {max($oy1 - $y2, $y1 - $oy2, 0)}]] < $s} { dict set seen $f 1 }
+                }
             }
-            if {!$ok} continue
-            dict set dist $to $nc
-            dict set prev $to $best
-            dict set open $to $nc
         }
+        set CF($e) [dict keys $seen]
     }
-    return ""
 }
 
-# The shapes of a path: li1 and met1 pieces between consecutive nodes, an mcon (with its met1
-# landing) at each change of layer.
-proc ir::path_shapes {rg net path obst} {
-    set xs [dict get $rg xs]; set ys [dict get $rg ys]
-    set out {}
-    for {set a 0} {$a < [llength $path] - 1} {incr a} {
-        lassign [lindex $path $a] la ia ja
-        lassign [lindex $path [expr {$a + 1}]] lb ib jb
-        set xa [lindex $xs $ia]; set ya [lindex $ys $ja]; set xb [lindex $xs $ib]; set yb [lindex $ys $jb]
-        if {$la ne $lb} {
-            foreach vr [clear_via $xa $ya $net $obst [dict get $rg width]] { lappend out [list [lindex $vr 0] $net [lindex $vr 1]] }
-        } else {
-            lappend out [list $la $net [wire_rect $la $xa $ya $xb $yb]]
+# Which nets may take each piece, given the shapes already drawn: array OPEN, piece -> "" (any
+# net), a net name (only that net), or "-" (none).
+proc ir::piece_open {static width} {
+    upvar P P OPEN OPEN NEAR NEAR
+    array unset NEAR
+    set obst [obst_new]
+    obst_add obst $static
+    array unset OPEN
+    foreach e [array names P] {
+        set only ""
+        foreach lr [lindex $P($e) 0] {
+            lassign $lr l r
+            lassign $r x1 y1 x2 y2
+            set s [space_of $l]
+            if {$l ne "mcon" && ($x1 < $s / 2 || $x2 > $width - $s / 2)} { set only "-"; break }
+            for {set b [expr {$x1 / $::ir::bin - 1}]} {$b <= $x2 / $::ir::bin + 1 && $only ne "-"} {incr b} {
+                if {![dict exists $obst "$l $b"]} continue
+                foreach o [dict get $obst "$l $b"] {
+                    lassign $o on ox1 oy1 ox2 oy2
+                    set gap [gap_of [expr {max($ox1 - $x2, $x1 - $ox2, 0)}] [expr {max($oy1 - $y2, $y1 - $oy2, 0)}]]
+                    if {$gap >= $s} continue
+                    # Touching or near a shape of one net: only that net. A near miss of its own
+                    # net's shape may be a notch: it costs more, and the whole route's notches
+                    # are judged before painting.
+                    if {$only eq "" || $only eq $on} { set only $on } else { set only "-"; break }
+                    # (A piece in line with the shape, within its width, closes the gap itself.)
+                    if {$gap > 0 && !(($x1 >= $ox1 && $x2 <= $ox2) || ($y1 >= $oy1 && $y2 <= $oy2))} { set NEAR($e) 1 }
+                }
+            }
+            if {$only eq "-"} break
         }
+        set OPEN($e) $only
     }
-    if {[llength $path] == 1} {
-        lassign [lindex $path 0] la ia ja
-        lappend out [list locali $net [wire_rect locali [lindex $xs $ia] [lindex $ys $ja] [lindex $xs $ia] [lindex $ys $ja]]]
-    }
-    return $out
 }
 
-# li1 nodes inside a rect whose own square is clear of other nets.
-proc ir::access_nodes {rg net rect obst} {
+# Grid nodes of a terminal rect (li1 nodes inside it).
+proc ir::term_nodes {rg rect} {
     lassign $rect x1 y1 x2 y2
-    set out [dict create]
+    set out {}
     set i 0
     foreach x [dict get $rg xs] {
-        set j 0
-        foreach y [dict get $rg ys] {
-            if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
-                if {[rect_clear locali $net [wire_rect locali $x $y $x $y] $obst [dict get $rg width]]} {
-                    dict set out [list locali $i $j] 1
-                }
+        if {$x >= $x1 && $x <= $x2} {
+            set j 0
+            foreach y [dict get $rg ys] {
+                if {$y >= $y1 && $y <= $y2} { lappend out "l $i $j" }
+                incr j
             }
-            incr j
         }
         incr i
     }
     return $out
 }
 
+# Cheapest path for one net from the nodes of `tree` to any node of `targets`, pieces costed
+# by congestion. Returns {nodes pieces} or "".
+proc ir::pf_path {net tree targets pf} {
+    upvar P P ADJ ADJ OPEN OPEN CF CF OCC OCC HIST HIST NEAR NEAR
+    variable notch_cost
+    set dist [dict create]; set prev [dict create]; set open [dict create]
+    foreach n $tree { dict set dist $n 0; dict set open $n 0 }
+    while {[dict size $open]} {
+        set best ""; set bc 0
+        dict for {n c} $open { if {$best eq "" || $c < $bc} { set best $n; set bc $c } }
+        dict unset open $best
+        if {[dict exists $targets $best]} {
+            set nodes [list $best]; set ps {}
+            while {[dict exists $prev [lindex $nodes 0]]} {
+                lassign [dict get $prev [lindex $nodes 0]] pn pe
+                set nodes [linsert $nodes 0 $pn]; set ps [linsert $ps 0 $pe]
+            }
+            return [list $nodes $ps]
+        }
+        if {![info exists ADJ($best)]} continue
+        foreach ae $ADJ($best) {
+            lassign $ae e to
+            set o $OPEN($e)
+            if {$o ne "" && $o ne $net} continue
+            # Congestion: other nets' pieces in conflict with this one.
+            set occ 0
+            if {[info exists OCC($e)]} {
+                dict for {on c} $OCC($e) { if {$on ne $net} { incr occ $c } }
+            }
+            set h [expr {[info exists HIST($e)] ? $HIST($e) : 0}]
+            if {[info exists NEAR($e)]} { set h [expr {$h + $notch_cost}] }
+            set nc [expr {$bc + ([lindex $P($e) 1] + $h) * (1.0 + $pf * $occ)}]
+            if {[dict exists $dist $to] && [dict get $dist $to] <= $nc} continue
+            dict set dist $to $nc
+            dict set prev $to [list $best $e]
+            dict set open $to $nc
+        }
+    }
+    return ""
+}
+
+# Add (sign 1) or remove (-1) a net's pieces from the congestion counts.
+proc ir::pf_mark {net pieces sign} {
+    upvar CF CF OCC OCC
+    foreach e $pieces {
+        foreach f [concat [list $e] $CF($e)] {
+            if {![info exists OCC($f)]} { set OCC($f) [dict create] }
+            dict incr OCC($f) $net $sign
+            if {[dict get $OCC($f) $net] == 0} { dict unset OCC($f) $net }
+        }
+    }
+}
+
+# Route one net: its terminals joined terminal by terminal, then its pin. Returns the pieces
+# and the pin's label node, or "" when some terminal cannot be reached.
+proc ir::pf_net {rg net tl pin pinnodes pf} {
+    upvar P P ADJ ADJ OPEN OPEN CF CF OCC OCC HIST HIST NEAR NEAR
+    set sets [lmap r $tl { term_nodes $rg $r }]
+    foreach s $sets { if {$s eq ""} { return "" } }
+    set tree [lindex $sets 0]
+    set rest [lrange $sets 1 end]
+    set pieces {}
+    while {[llength $rest]} {
+        set targets [dict create]
+        foreach s $rest { foreach n $s { dict set targets $n 1 } }
+        set r [pf_path $net $tree $targets $pf]
+        if {$r eq ""} { return "" }
+        lassign $r nodes ps
+        lappend tree {*}$nodes
+        lappend pieces {*}$ps
+        set keep {}
+        foreach s $rest {
+            set hit 0
+            foreach n $s { if {$n in $tree} { set hit 1; break } }
+            if {!$hit} { lappend keep $s }
+        }
+        set rest $keep
+    }
+    set label ""
+    if {$pin} {
+        set targets [dict create]
+        foreach n $pinnodes { dict set targets $n 1 }
+        set ltree [lsearch -all -inline -glob $tree "l *"]
+        set r [pf_path $net $ltree $targets $pf]
+        if {$r eq ""} { return "" }
+        lassign $r nodes ps
+        lappend pieces {*}$ps
+        set label [lindex $nodes end]
+    }
+    return [list $pieces $label]
+}
 
 # Route one cell. terms: {net rect} (li1 of junctions and gate contacts); static: shapes of
 # every net already drawn; pins: signal pin nets. Returns dict failed (a net name, or ""),
 # shapes (the wires) and pins ({net locali rect}).
-proc ir::route_cell {tpl g width terms static pins order} {
-    variable max_route_attempts
-    set rg [route_grid $tpl $g $width $terms]
+namespace eval ir { variable piece_cache [dict create] }
+proc ir::route_cell {tpl g width terms static pins rows} {
+    variable route_rounds
+    variable piece_cache
+    set rg [route_grid $tpl $g $width $terms $rows]
+    # The pieces and their conflicts depend on the grid alone: made once per grid.
+    set key [list $width [dict get $rg xs] [dict get $rg ys]]
+    if {[dict exists $piece_cache $key]} {
+        lassign [dict get $piece_cache $key] p a c
+        array set P $p; array set ADJ $a; array set CF $c
+    } else {
+        pieces $rg
+        piece_conflicts
+        dict set piece_cache $key [list [array get P] [array get ADJ] [array get CF]]
+    }
+    piece_open $static $width
+    set xs [dict get $rg xs]; set ys [dict get $rg ys]
     set bynet [dict create]
     foreach t $terms { dict lappend bynet [lindex $t 0] [lindex $t 1] }
     foreach p $pins { if {![dict exists $bynet $p]} { return [dict create failed $p shapes {} pins {}] } }
-    set nets [lsort -unique [dict keys $bynet]]
-    set nets [lsort -command [list apply {{bn a b} {
-        expr {[llength [dict get $bn $b]] - [llength [dict get $bn $a]]}
-    }} $bynet] $nets]
+    # Pin points: li1 nodes on the template's pin grid whose label square is open.
     lassign [dict get $tpl pin_grid] px0 pdx py0 pdy
-    set pinx [track_lines [u $px0] [u $pdx] 0 $width]
-    set piny [track_lines [u $py0] [u $pdy] 0 [dict get $g H]]
-    set failed ""
-    for {set attempt 0} {$attempt < $max_route_attempts} {incr attempt} {
-        if {$failed ne ""} { set nets [concat [list $failed] [lsearch -all -inline -not -exact $nets $failed]] }
-        set failed ""
-        set obst [obst_new]
-        obst_add obst $static
-        set wires {}; set labels {}
+    set pinnodes [dict create]
+    foreach x [track_lines [u $px0] [u $pdx] 0 $width] {
+        set i [lsearch -exact -integer $xs $x]
+        if {$i < 0} continue
+        foreach y [track_lines [u $py0] [u $pdy] 0 [dict get $g H]] {
+            set j [lsearch -exact -integer $ys $y]
+            if {$j >= 0} { dict lappend pinnodes "l $i $j" 1 }
+        }
+    }
+    set nets [lsort -unique [dict keys $bynet]]
+    array set OCC {}; array set HIST {}
+    set routes [dict create]
+    set pf 0.5
+    for {set round 0} {$round < $route_rounds} {incr round} {
         foreach net $nets {
             set tl [dict get $bynet $net]
-            set tree [dict create]
-            set rest {}
-            foreach r $tl {
-                set a [access_nodes $rg $net $r $obst]
-                if {[dict size $a] == 0} { set failed $net; break }
-                if {[dict size $tree] == 0} { set tree $a } else { lappend rest $a }
-            }
-            if {$failed ne ""} break
-            set mine {}
-            while {[llength $rest]} {
-                set targets [dict create]
-                foreach a $rest { set targets [dict merge $targets $a] }
-                set path [maze $rg $net $tree $targets $obst]
-                if {$path eq ""} { set failed $net; break }
-                foreach n $path { dict set tree $n 1 }
-                set ps [path_shapes $rg $net $path $obst]
-                obst_add obst $ps
-                lappend mine {*}$ps
-                set keep {}
-                foreach a $rest {
-                    set hit 0
-                    dict for {n -} $a { if {[dict exists $tree $n]} { set hit 1; break } }
-                    if {!$hit} { lappend keep $a }
+            if {[llength $tl] < 2 && $net ni $pins} { dict set routes $net {{} {}}; continue }
+            if {[dict exists $routes $net]} { pf_mark $net [lindex [dict get $routes $net] 0] -1 }
+            # A pin's label square must be open to the net.
+            set pn {}
+            dict for {n -} $pinnodes {
+                lassign $n - i j
+                set ok 1
+                set lab [wire_rect locali [lindex $xs $i] [lindex $ys $j] [lindex $xs $i] [lindex $ys $j]]
+                foreach st $static {
+                    lassign $st l sn r
+                    if {$l ni {locali railli}} continue
+                    set gap [r_gap $lab $r]
+                    if {($sn ne $net && $gap < [rule li_space]) || ($sn eq $net && $gap > 0 && $gap < [rule li_space])} { set ok 0; break }
                 }
-                set rest $keep
+                if {$ok} { lappend pn $n }
             }
-            if {$failed ne ""} break
-            if {$net in $pins} {
-                set targets [dict create]
-                set xs [dict get $rg xs]; set ys [dict get $rg ys]
-                foreach x $pinx {
-                    set i [lsearch -exact -integer $xs $x]
-                    if {$i < 0} continue
-                    foreach y $piny {
-                        set j [lsearch -exact -integer $ys $y]
-                        if {$j < 0} continue
-                        dict set targets [list locali $i $j] 1
-                    }
-                }
-                set ltree [dict filter $tree script {n -} { expr {[lindex $n 0] eq "locali"} }]
-                set path [maze $rg $net $ltree $targets $obst]
-                if {$path eq ""} { set failed $net; break }
-                lassign [lindex $path end] - i j
-                set x [lindex $xs $i]; set y [lindex $ys $j]
-                set lab [wire_rect locali $x $y $x $y]
-                if {![rect_clear locali $net $lab $obst $width]} { set failed $net; break }
-                set ps [concat [path_shapes $rg $net $path $obst] [list [list locali $net $lab]]]
-                obst_add obst $ps
-                lappend mine {*}$ps
-                lappend labels [list $net locali $lab]
-            }
-            lappend wires {*}$mine
+            set r [pf_net $rg $net $tl [expr {$net in $pins}] $pn $pf]
+            if {$r eq ""} { return [dict create failed $net shapes {} pins {}] }
+            dict set routes $net $r
+            pf_mark $net [lindex $r 0] 1
         }
-        if {$failed eq ""} { return [dict create failed "" shapes $wires pins $labels] }
+        # Conflicts left: a piece of one net that is, or breaks a rule against, another net's.
+        set conflict ""
+        dict for {net r} $routes {
+            foreach e [lindex $r 0] {
+                set hit 0
+                foreach on [dict keys $OCC($e)] { if {$on ne $net} { set hit 1 } }
+                if {$hit} {
+                    set conflict $net
+                    set HIST($e) [expr {([info exists HIST($e)] ? $HIST($e) : 0) + 40}]
+                }
+            }
+        }
+        if {$conflict eq ""} break
+        set pf [expr {$pf * 1.6}]
     }
-    return [dict create failed $failed shapes {} pins {}]
+    if {$conflict ne ""} { return [dict create failed $conflict shapes {} pins {}] }
+    # The shapes of the routes, and the pins' labels.
+    set shapes {}; set labels {}
+    dict for {net r} $routes {
+        lassign $r ps label
+        foreach e [lsort -unique $ps] {
+            foreach lr [lindex $P($e) 0] { lappend shapes [list [lindex $lr 0] $net [lindex $lr 1]] }
+        }
+        if {$label ne ""} {
+            lassign $label - i j
+            set lab [wire_rect locali [lindex $xs $i] [lindex $ys $j] [lindex $xs $i] [lindex $ys $j]]
+            lappend shapes [list locali $net $lab]
+            lappend labels [list $net locali $lab]
+        }
+    }
+    return [dict create failed "" shapes $shapes pins $labels]
 }

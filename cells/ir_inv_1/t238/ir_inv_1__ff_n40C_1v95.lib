@@ -58,15 +58,15 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 5.063409e-05;
+            value : 1.467061e-05;
             when : "!A";
         }
         leakage_power () {
             value : 0.2205840000;
             when : "A";
         }
-        area : 4.3792000000;
-        cell_leakage_power : 0.1103173170;
+        area : 3.2844000000;
+        cell_leakage_power : 0.1102993353;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0025054795;
+            capacitance : 0.0029989000;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0024873026;
+            fall_capacitance : 0.0029750564;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0025236564;
+            rise_capacitance : 0.0030227436;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("-0.0031989555, -0.0047924056, -0.0095644016, -0.0236504559, -0.0641881939, -0.1798714136, -0.5094917625", \
-                        "-0.0034141965, -0.0050314171, -0.0097829634, -0.0237921234, -0.0642406899, -0.1798915551, -0.5094990145", \
-                        "-0.0033087990, -0.0050468611, -0.0099268149, -0.0239323947, -0.0643276989, -0.1799260292, -0.5095117266", \
-                        "-0.0023303378, -0.0043047983, -0.0095401163, -0.0238513722, -0.0643473627, -0.1799385345, -0.5095171086", \
-                        "0.0008411657, -0.0014688061, -0.0074243916, -0.0226472121, -0.0638021056, -0.1797138399, -0.5094188871", \
-                        "0.0090923430, 0.0064145564, -0.0004900239, -0.0176492607, -0.0609088906, -0.1782374355, -0.5087363637", \
-                        "0.0289495050, 0.0259367474, 0.0180228861, -0.0017474982, -0.0499318902, -0.1718671569, -0.5054068069");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("-0.0031672485, -0.0047363314, -0.0095056791, -0.0235756863, -0.0641006152, -0.1797561140, -0.5092887946", \
+                        "-0.0033812220, -0.0049893829, -0.0097327527, -0.0237108096, -0.0641587252, -0.1797778448, -0.5092965946", \
+                        "-0.0033051330, -0.0050351494, -0.0098955387, -0.0238769964, -0.0642511825, -0.1798137580, -0.5093096303", \
+                        "-0.0023319601, -0.0042876676, -0.0095197523, -0.0238086626, -0.0642751948, -0.1798241632, -0.5093134114", \
+                        "0.0008056854, -0.0014477012, -0.0073429673, -0.0225850668, -0.0637255619, -0.1795879285, -0.5092019864", \
+                        "0.0089738610, 0.0063818276, -0.0003679167, -0.0174010386, -0.0607626734, -0.1780744808, -0.5084746637", \
+                        "0.0286768950, 0.0257635016, 0.0180722583, -0.0013230546, -0.0493146602, -0.1715446504, -0.5050252385");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("0.0086666385, 0.0105723074, 0.0158478561, 0.0304091718, 0.0712198158, 0.1870208856, 0.5166832166", \
-                        "0.0086482890, 0.0104597924, 0.0156210711, 0.0301751718, 0.0710803908, 0.1869584856, 0.5166598166", \
-                        "0.0089806080, 0.0106979459, 0.0156782061, 0.0300318468, 0.0709006008, 0.1868492856, 0.5166091166", \
-                        "0.0100988940, 0.0116870834, 0.0164320761, 0.0304132668, 0.0709318008, 0.1867498356, 0.5165330666", \
-                        "0.0132339675, 0.0145623194, 0.0188884911, 0.0322692768, 0.0719848008, 0.1871359356, 0.5165642666", \
-                        "0.0213725850, 0.0222721124, 0.0257382561, 0.0379531368, 0.0761934858, 0.1895675856, 0.5176309166", \
-                        "0.0411483150, 0.0416126024, 0.0438233361, 0.0536258718, 0.0889381008, 0.1987579356, 0.5228608166");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("0.0093242565, 0.0112478966, 0.0165855783, 0.0312706104, 0.0721846333, 0.1880181896, 0.5176212175", \
+                        "0.0092855880, 0.0111082961, 0.0162952233, 0.0309242904, 0.0719586283, 0.1879089896, 0.5175783175", \
+                        "0.0095925960, 0.0113268716, 0.0163303233, 0.0307142754, 0.0716684683, 0.1877295896, 0.5174905675", \
+                        "0.0106595775, 0.0122804801, 0.0170674233, 0.0310851654, 0.0716325883, 0.1875326396, 0.5173521175", \
+                        "0.0136848465, 0.0150733871, 0.0194850333, 0.0329480004, 0.0727054783, 0.1878602396, 0.5172994675", \
+                        "0.0216393450, 0.0225974816, 0.0261984933, 0.0385977354, 0.0769863133, 0.1903854896, 0.5183544175", \
+                        "0.0411849750, 0.0416599016, 0.0439520733, 0.0540364704, 0.0897373633, 0.1998176396, 0.5238495175");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2671653825;
+            max_capacitance : 0.2671007403;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("0.0093657200, 0.0118978000, 0.0188265000, 0.0379595000, 0.0919164000, 0.2453310000, 0.6822330000", \
-                        "0.0111976000, 0.0147394000, 0.0222457000, 0.0414086000, 0.0954204000, 0.2488670000, 0.6857830000", \
-                        "0.0118229000, 0.0169765000, 0.0281367000, 0.0497107000, 0.1036270000, 0.2570600000, 0.6939780000", \
-                        "0.0093403300, 0.0165423000, 0.0324053000, 0.0640434000, 0.1230990000, 0.2761560000, 0.7129440000", \
-                        "-0.0018014500, 0.0083274300, 0.0305719000, 0.0754092000, 0.1604360000, 0.3211850000, 0.7570340000", \
-                        "-0.0348707000, -0.0208499000, 0.0103622000, 0.0733485000, 0.1942760000, 0.4176060000, 0.8605930000", \
-                        "-0.1200050000, -0.1015300000, -0.0586864000, 0.0297078000, 0.1996830000, 0.5192510000, 1.1000800000");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("0.0078566300, 0.0095819300, 0.0141457000, 0.0267733000, 0.0623813000, 0.1636120000, 0.4518890000", \
+                        "0.0092874600, 0.0120423000, 0.0178928000, 0.0305970000, 0.0662183000, 0.1674640000, 0.4557460000", \
+                        "0.0096326900, 0.0137010000, 0.0225204000, 0.0394364000, 0.0752056000, 0.1763890000, 0.4646540000", \
+                        "0.0067037900, 0.0125768000, 0.0253992000, 0.0506245000, 0.0963332000, 0.1972010000, 0.4852690000", \
+                        "-0.0054563200, 0.0030498000, 0.0216320000, 0.0582998000, 0.1262600000, 0.2463200000, 0.5332230000", \
+                        "-0.0409200000, -0.0288513000, -0.0020776300, 0.0511174000, 0.1500930000, 0.3284080000, 0.6459950000", \
+                        "-0.1317900000, -0.1155280000, -0.0779853000, -0.0014270000, 0.1422680000, 0.4026820000, 0.8655370000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("0.0121185000, 0.0157641000, 0.0259312000, 0.0540922000, 0.1331600000, 0.3575850000, 0.9965150000", \
-                        "0.0168507000, 0.0207060000, 0.0305931000, 0.0586940000, 0.1379010000, 0.3624500000, 1.0014400000", \
-                        "0.0239785000, 0.0298074000, 0.0422137000, 0.0700043000, 0.1490870000, 0.3737280000, 1.0128100000", \
-                        "0.0357788000, 0.0439596000, 0.0620453000, 0.0971707000, 0.1756880000, 0.4000280000, 1.0391000000", \
-                        "0.0579130000, 0.0688457000, 0.0936433000, 0.1447040000, 0.2389200000, 0.4617810000, 1.1001100000", \
-                        "0.1018200000, 0.1165600000, 0.1499550000, 0.2199950000, 0.3573880000, 0.6072890000, 1.2426700000", \
-                        "0.1943830000, 0.2132930000, 0.2581350000, 0.3527590000, 0.5428280000, 0.9042970000, 1.5770000000");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("0.0130063000, 0.0166875000, 0.0269638000, 0.0553406000, 0.1345930000, 0.3590730000, 0.9978770000", \
+                        "0.0179257000, 0.0215853000, 0.0315220000, 0.0597558000, 0.1391840000, 0.3638660000, 1.0027700000", \
+                        "0.0254167000, 0.0310424000, 0.0431950000, 0.0709560000, 0.1501830000, 0.3750130000, 1.0140800000", \
+                        "0.0375116000, 0.0455376000, 0.0633601000, 0.0981646000, 0.1766710000, 0.4011360000, 1.0402600000", \
+                        "0.0602007000, 0.0707255000, 0.0952429000, 0.1460840000, 0.2399400000, 0.4628030000, 1.1011400000", \
+                        "0.1062320000, 0.1199580000, 0.1520490000, 0.2216200000, 0.3589350000, 0.6084650000, 1.2436700000", \
+                        "0.2046270000, 0.2218490000, 0.2636470000, 0.3550380000, 0.5446670000, 0.9062800000, 1.5784400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("0.0055020900, 0.0082098400, 0.0167799000, 0.0413161000, 0.1112100000, 0.3103120000, 0.8774810000", \
-                        "0.0086097700, 0.0110309000, 0.0178019000, 0.0413162000, 0.1112120000, 0.3103120000, 0.8774810000", \
-                        "0.0137547000, 0.0174450000, 0.0252474000, 0.0442209000, 0.1112170000, 0.3103170000, 0.8774830000", \
-                        "0.0227758000, 0.0279042000, 0.0392925000, 0.0616105000, 0.1167230000, 0.3103330000, 0.8774910000", \
-                        "0.0404031000, 0.0473918000, 0.0629138000, 0.0949913000, 0.1550110000, 0.3182950000, 0.8775410000", \
-                        "0.0766563000, 0.0859151000, 0.1072080000, 0.1509530000, 0.2375760000, 0.3962180000, 0.8854610000", \
-                        "0.1568760000, 0.1672210000, 0.1948240000, 0.2550720000, 0.3734410000, 0.6026790000, 1.0354100000");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("0.0044844800, 0.0061046100, 0.0114595000, 0.0277090000, 0.0739974000, 0.2058550000, 0.5814550000", \
+                        "0.0073264600, 0.0092030500, 0.0134319000, 0.0278780000, 0.0740020000, 0.2058570000, 0.5814550000", \
+                        "0.0119477000, 0.0147407000, 0.0207467000, 0.0329532000, 0.0742914000, 0.2058600000, 0.5814580000", \
+                        "0.0202801000, 0.0242491000, 0.0329778000, 0.0502402000, 0.0848610000, 0.2059790000, 0.5814660000", \
+                        "0.0364786000, 0.0420610000, 0.0543579000, 0.0791566000, 0.1257160000, 0.2252180000, 0.5815420000", \
+                        "0.0697373000, 0.0772682000, 0.0945745000, 0.1295290000, 0.1965860000, 0.3187150000, 0.6115860000", \
+                        "0.1431610000, 0.1516200000, 0.1743330000, 0.2237010000, 0.3181890000, 0.4954940000, 0.8120180000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243117, 0.0040573275, 0.0115577979, 0.0329238129, 0.0937875421, 0.2671653825");
-                    values("0.0086078300, 0.0136247000, 0.0279130000, 0.0686174000, 0.1845690000, 0.5148720000, 1.4557800000", \
-                        "0.0112321000, 0.0150480000, 0.0279633000, 0.0686205000, 0.1845720000, 0.5148730000, 1.4557800000", \
-                        "0.0171337000, 0.0218667000, 0.0324812000, 0.0689517000, 0.1845770000, 0.5148790000, 1.4557900000", \
-                        "0.0259017000, 0.0326851000, 0.0473612000, 0.0787158000, 0.1848260000, 0.5149030000, 1.4557800000", \
-                        "0.0422802000, 0.0507466000, 0.0712936000, 0.1129350000, 0.2035080000, 0.5148850000, 1.4558500000", \
-                        "0.0775538000, 0.0872805000, 0.1121600000, 0.1700950000, 0.2820000000, 0.5461370000, 1.4558700000", \
-                        "0.1577250000, 0.1675370000, 0.1958180000, 0.2663050000, 0.4241050000, 0.7181200000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
+                    values("0.0093290300, 0.0143450000, 0.0286320000, 0.0693311000, 0.1852610000, 0.5154910000, 1.4561500000", \
+                        "0.0115351000, 0.0155048000, 0.0286329000, 0.0693326000, 0.1852640000, 0.5154910000, 1.4561500000", \
+                        "0.0176792000, 0.0222947000, 0.0328829000, 0.0695979000, 0.1852710000, 0.5154930000, 1.4561500000", \
+                        "0.0265182000, 0.0332576000, 0.0477568000, 0.0791056000, 0.1854850000, 0.5155240000, 1.4561600000", \
+                        "0.0416643000, 0.0504476000, 0.0714842000, 0.1131810000, 0.2038750000, 0.5155080000, 1.4562100000", \
+                        "0.0739698000, 0.0838198000, 0.1096080000, 0.1694180000, 0.2819380000, 0.5464290000, 1.4562400000", \
+                        "0.1477690000, 0.1576090000, 0.1860050000, 0.2591080000, 0.4219420000, 0.7174040000, 1.4999400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

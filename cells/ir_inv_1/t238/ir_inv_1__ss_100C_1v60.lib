@@ -58,15 +58,15 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 0.0022439680;
+            value : 0.0019376320;
             when : "!A";
         }
         leakage_power () {
             value : 0.0177350400;
             when : "A";
         }
-        area : 4.3792000000;
-        cell_leakage_power : 0.0099895040;
+        area : 3.2844000000;
+        cell_leakage_power : 0.0098363360;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0022772812;
+            capacitance : 0.0026934375;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0022207063;
+            fall_capacitance : 0.0025943562;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023338562;
+            rise_capacitance : 0.0027925187;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("-0.0020003152, -0.0028711563, -0.0051553339, -0.0109998332, -0.0256546883, -0.0621811515, -0.1531037637", \
-                        "-0.0021897824, -0.0030324795, -0.0052657499, -0.0110583964, -0.0256795939, -0.0621915579, -0.1531079829", \
-                        "-0.0024080960, -0.0032486667, -0.0054445627, -0.0111663420, -0.0257353523, -0.0622148683, -0.1531176597", \
-                        "-0.0025732480, -0.0034478507, -0.0056634331, -0.0113474188, -0.0258394979, -0.0622655003, -0.1531387109", \
-                        "-0.0026140960, -0.0035345067, -0.0058234011, -0.0115533628, -0.0260072371, -0.0623603851, -0.1531857221", \
-                        "-0.0024099520, -0.0033863627, -0.0057721051, -0.0116320828, -0.0261705795, -0.0624998075, -0.1532635029", \
-                        "-0.0016013008, -0.0026657947, -0.0052063643, -0.0112872252, -0.0260712499, -0.0625616171, -0.1533444213");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("-0.0019544576, -0.0028248038, -0.0051073095, -0.0109442028, -0.0255916763, -0.0620964608, -0.1529570681", \
+                        "-0.0021515952, -0.0029915526, -0.0052199687, -0.0110073660, -0.0256175371, -0.0621072336, -0.1529614169", \
+                        "-0.0023719840, -0.0032124566, -0.0054052183, -0.0111184764, -0.0256746651, -0.0621306688, -0.1529711465", \
+                        "-0.0025462560, -0.0034191766, -0.0056325303, -0.0113057356, -0.0257842747, -0.0621841344, -0.1529935433", \
+                        "-0.0025826240, -0.0035032566, -0.0057904023, -0.0115146396, -0.0259548139, -0.0622810416, -0.1530416041", \
+                        "-0.0023390080, -0.0033200726, -0.0057128983, -0.0115781116, -0.0261115835, -0.0624179920, -0.1531177977", \
+                        "-0.0014074016, -0.0024806902, -0.0050413847, -0.0111523292, -0.0259606123, -0.0624500096, -0.1531821481");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("0.0065899680, 0.0076224853, 0.0100747429, 0.0160287332, 0.0307382045, 0.0672878309, 0.1582143675", \
-                        "0.0064413920, 0.0074855733, 0.0099750309, 0.0159730532, 0.0307089245, 0.0672751909, 0.1582079675", \
-                        "0.0063095200, 0.0073357173, 0.0098309029, 0.0158733732, 0.0306590045, 0.0672476709, 0.1581935675", \
-                        "0.0062467680, 0.0072391573, 0.0096941669, 0.0157336932, 0.0305647645, 0.0672012709, 0.1581631675", \
-                        "0.0063011200, 0.0072585493, 0.0096533989, 0.0156250532, 0.0304406045, 0.0671190309, 0.1581279675", \
-                        "0.0065937920, 0.0075112853, 0.0098329829, 0.0156936932, 0.0303937245, 0.0670292709, 0.1580703675", \
-                        "0.0074740640, 0.0083285653, 0.0105402789, 0.0162306532, 0.0307041245, 0.0671206309, 0.1580543675");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("0.0069249600, 0.0079896554, 0.0104923657, 0.0164903044, 0.0312195557, 0.0677603488, 0.1586303703", \
+                        "0.0067326240, 0.0077928714, 0.0103272457, 0.0163872644, 0.0311677157, 0.0677366688, 0.1586191703", \
+                        "0.0065881120, 0.0076159434, 0.0101272777, 0.0162207044, 0.0310691557, 0.0676853088, 0.1585951703", \
+                        "0.0065313760, 0.0075215434, 0.0099745897, 0.0160272644, 0.0309091557, 0.0675944288, 0.1585423703", \
+                        "0.0066055040, 0.0075612714, 0.0099509897, 0.0159139844, 0.0307345957, 0.0674504288, 0.1584687703", \
+                        "0.0069431360, 0.0078612554, 0.0101797577, 0.0160272644, 0.0307021157, 0.0673189088, 0.1583535703", \
+                        "0.0079351840, 0.0087924394, 0.0110045737, 0.0166835844, 0.0311195557, 0.0674670688, 0.1583183703");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1187587754;
+            max_capacitance : 0.1186862732;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("0.0240888000, 0.0295627000, 0.0425596000, 0.0740217000, 0.1516470000, 0.3444590000, 0.8241200000", \
-                        "0.0293696000, 0.0349625000, 0.0481989000, 0.0799093000, 0.1576720000, 0.3505550000, 0.8302470000", \
-                        "0.0425322000, 0.0482352000, 0.0615834000, 0.0935921000, 0.1716240000, 0.3646160000, 0.8443710000", \
-                        "0.0653184000, 0.0747899000, 0.0927028000, 0.1255940000, 0.2039050000, 0.3971460000, 0.8769460000", \
-                        "0.1004170000, 0.1161370000, 0.1457700000, 0.1958430000, 0.2788990000, 0.4722920000, 0.9522770000", \
-                        "0.1535960000, 0.1794910000, 0.2284780000, 0.3111820000, 0.4403200000, 0.6463640000, 1.1261800000", \
-                        "0.2345420000, 0.2760400000, 0.3554810000, 0.4912840000, 0.7040340000, 1.0225100000, 1.5285300000");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("0.0183249000, 0.0218677000, 0.0302775000, 0.0506100000, 0.1007440000, 0.2252400000, 0.5349080000", \
+                        "0.0239625000, 0.0275747000, 0.0361344000, 0.0566300000, 0.1068520000, 0.2313950000, 0.5410830000", \
+                        "0.0363715000, 0.0409861000, 0.0499359000, 0.0706011000, 0.1209920000, 0.2455920000, 0.5553220000", \
+                        "0.0559366000, 0.0636496000, 0.0782929000, 0.1032090000, 0.1537070000, 0.2784430000, 0.5881610000", \
+                        "0.0858554000, 0.0987744000, 0.1232280000, 0.1645810000, 0.2295450000, 0.3543570000, 0.6641190000", \
+                        "0.1302790000, 0.1518600000, 0.1927350000, 0.2616710000, 0.3689040000, 0.5300740000, 0.8395620000", \
+                        "0.1946460000, 0.2298850000, 0.2972870000, 0.4119260000, 0.5902590000, 0.8552960000, 1.2458200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("0.0265326000, 0.0332673000, 0.0492716000, 0.0880916000, 0.1839300000, 0.4220030000, 1.0142700000", \
-                        "0.0318000000, 0.0385660000, 0.0547506000, 0.0938099000, 0.1897980000, 0.4279520000, 1.0202500000", \
-                        "0.0451668000, 0.0517492000, 0.0678859000, 0.1071480000, 0.2033970000, 0.4416770000, 1.0340500000", \
-                        "0.0674470000, 0.0785340000, 0.0990846000, 0.1384510000, 0.2348990000, 0.4734380000, 1.0658700000", \
-                        "0.0970202000, 0.1160990000, 0.1513190000, 0.2091600000, 0.3081070000, 0.5468050000, 1.1394800000", \
-                        "0.1309760000, 0.1627470000, 0.2224600000, 0.3213000000, 0.4707920000, 0.7166050000, 1.3093200000", \
-                        "0.1617180000, 0.2112270000, 0.3073470000, 0.4724500000, 0.7268760000, 1.0952300000, 1.7017300000");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("0.0282066000, 0.0351255000, 0.0514327000, 0.0905274000, 0.1864940000, 0.4245140000, 1.0164100000", \
+                        "0.0332338000, 0.0400945000, 0.0565398000, 0.0959705000, 0.1922170000, 0.4303970000, 1.0223700000", \
+                        "0.0465276000, 0.0531231000, 0.0693563000, 0.1089210000, 0.2055440000, 0.4439830000, 1.0361100000", \
+                        "0.0699405000, 0.0805760000, 0.1006050000, 0.1399160000, 0.2366580000, 0.4754840000, 1.0678000000", \
+                        "0.1015200000, 0.1197650000, 0.1539470000, 0.2108710000, 0.3095770000, 0.5484810000, 1.1411600000", \
+                        "0.1396260000, 0.1699210000, 0.2276690000, 0.3245810000, 0.4726680000, 0.7180390000, 1.3106700000", \
+                        "0.1802630000, 0.2270540000, 0.3193070000, 0.4802310000, 0.7312040000, 1.0973300000, 1.7029700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("0.0154003000, 0.0222070000, 0.0391463000, 0.0813020000, 0.1862070000, 0.4472730000, 1.0969500000", \
-                        "0.0154001000, 0.0222068000, 0.0391468000, 0.0813017000, 0.1862110000, 0.4472740000, 1.0969500000", \
-                        "0.0179694000, 0.0234876000, 0.0391734000, 0.0813023000, 0.1862120000, 0.4472780000, 1.0969600000", \
-                        "0.0305069000, 0.0363406000, 0.0481125000, 0.0832346000, 0.1862120000, 0.4472770000, 1.0969700000", \
-                        "0.0537607000, 0.0627686000, 0.0798391000, 0.1102550000, 0.1932110000, 0.4472850000, 1.0969900000", \
-                        "0.0959206000, 0.1106280000, 0.1377250000, 0.1835740000, 0.2598450000, 0.4642130000, 1.0969900000", \
-                        "0.1714040000, 0.1958510000, 0.2407080000, 0.3144820000, 0.4303460000, 0.6172350000, 1.1316000000");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("0.0104410000, 0.0147685000, 0.0255381000, 0.0523373000, 0.1190170000, 0.2849420000, 0.6978150000", \
+                        "0.0104411000, 0.0147687000, 0.0255373000, 0.0523385000, 0.1190230000, 0.2849430000, 0.6978160000", \
+                        "0.0150167000, 0.0179364000, 0.0266907000, 0.0523371000, 0.1190230000, 0.2849550000, 0.6978180000", \
+                        "0.0260180000, 0.0304961000, 0.0392947000, 0.0584610000, 0.1191680000, 0.2849480000, 0.6978310000", \
+                        "0.0468258000, 0.0538611000, 0.0672032000, 0.0907030000, 0.1369030000, 0.2855430000, 0.6978590000", \
+                        "0.0855062000, 0.0970502000, 0.1184160000, 0.1545460000, 0.2137170000, 0.3275130000, 0.6987500000", \
+                        "0.1566330000, 0.1761400000, 0.2118460000, 0.2703980000, 0.3619630000, 0.5066210000, 0.7904660000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442833, 0.0030964821, 0.0077058022, 0.0191764027, 0.0477217571, 0.1187587754");
-                    values("0.0219484000, 0.0311169000, 0.0539357000, 0.1107210000, 0.2520360000, 0.6037100000, 1.4788700000", \
-                        "0.0219487000, 0.0311172000, 0.0539355000, 0.1107210000, 0.2520390000, 0.6037120000, 1.4788800000", \
-                        "0.0249099000, 0.0324348000, 0.0539357000, 0.1107210000, 0.2520390000, 0.6037160000, 1.4788800000", \
-                        "0.0415467000, 0.0484903000, 0.0632577000, 0.1120640000, 0.2520390000, 0.6037190000, 1.4788900000", \
-                        "0.0710598000, 0.0821043000, 0.1026130000, 0.1399430000, 0.2569750000, 0.6037190000, 1.4788900000", \
-                        "0.1213270000, 0.1405430000, 0.1750510000, 0.2309200000, 0.3246680000, 0.6149870000, 1.4788800000", \
-                        "0.2025060000, 0.2354150000, 0.2961380000, 0.3928510000, 0.5353400000, 0.7682720000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
+                    values("0.0231036000, 0.0322715000, 0.0550835000, 0.1118490000, 0.2530970000, 0.6045680000, 1.4791400000", \
+                        "0.0231038000, 0.0322716000, 0.0550840000, 0.1118480000, 0.2530980000, 0.6045680000, 1.4791400000", \
+                        "0.0255673000, 0.0332884000, 0.0550841000, 0.1118500000, 0.2530980000, 0.6045700000, 1.4791400000", \
+                        "0.0420119000, 0.0485810000, 0.0638169000, 0.1130030000, 0.2531000000, 0.6045720000, 1.4791400000", \
+                        "0.0713857000, 0.0823021000, 0.1027470000, 0.1402680000, 0.2577970000, 0.6045690000, 1.4791600000", \
+                        "0.1208130000, 0.1397990000, 0.1742810000, 0.2304370000, 0.3247100000, 0.6155880000, 1.4791500000", \
+                        "0.1988540000, 0.2311900000, 0.2917800000, 0.3894040000, 0.5334390000, 0.7677550000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -58,15 +58,15 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 0.0002041218;
+            value : 0.0001093855;
             when : "!A";
         }
         leakage_power () {
             value : 0.1325131200;
             when : "A";
         }
-        area : 4.3792000000;
-        cell_leakage_power : 0.0663586209;
+        area : 3.2844000000;
+        cell_leakage_power : 0.0663112527;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0024607556;
+            capacitance : 0.0029016056;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0024062833;
+            fall_capacitance : 0.0028332889;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0025152278;
+            rise_capacitance : 0.0029699222;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("-0.0026765460, -0.0039286376, -0.0075483209, -0.0177383670, -0.0457195529, -0.1219523765, -0.3293549098", \
-                        "-0.0029360340, -0.0041709950, -0.0077295701, -0.0178377990, -0.0457602599, -0.1219680671, -0.3293607508", \
-                        "-0.0031183560, -0.0044053190, -0.0079774607, -0.0180122424, -0.0458464745, -0.1220022995, -0.3293738818", \
-                        "-0.0030798540, -0.0044488970, -0.0081382547, -0.0182142492, -0.0459835337, -0.1220670599, -0.3293995300", \
-                        "-0.0025042770, -0.0040039190, -0.0079079807, -0.0182253912, -0.0460976249, -0.1221493469, -0.3294363814", \
-                        "-0.0005603598, -0.0022667325, -0.0065668277, -0.0174179238, -0.0457798061, -0.1220771075, -0.3294233638", \
-                        "0.0046488240, 0.0026798410, -0.0022181987, -0.0141387612, -0.0437522141, -0.1210645715, -0.3289828624");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("-0.0026224560, -0.0038738360, -0.0074889140, -0.0176720192, -0.0456427773, -0.1218507899, -0.3291767252", \
+                        "-0.0028843740, -0.0041339540, -0.0076849466, -0.0177797744, -0.0456869907, -0.1218677513, -0.3291830126", \
+                        "-0.0030847320, -0.0043664960, -0.0079322234, -0.0179566136, -0.0457732683, -0.1219017731, -0.3291961868", \
+                        "-0.0030432240, -0.0044135120, -0.0080972654, -0.0181621988, -0.0459161685, -0.1219696079, -0.3292222850", \
+                        "-0.0024133356, -0.0039161036, -0.0078323054, -0.0181560428, -0.0460197009, -0.1220455265, -0.3292556750", \
+                        "-0.0003235320, -0.0020238568, -0.0063386420, -0.0172425050, -0.0456414021, -0.1219356653, -0.3292201160", \
+                        "0.0052298460, 0.0032811820, -0.0016039634, -0.0135838268, -0.0433579581, -0.1207696685, -0.3286828772");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("0.0078267960, 0.0093674170, 0.0133557793, 0.0238215468, 0.0519402679, 0.1282313335, 0.3356565914", \
-                        "0.0076631400, 0.0091623790, 0.0131484193, 0.0236818668, 0.0518706079, 0.1282007335, 0.3356421914", \
-                        "0.0076299660, 0.0090671050, 0.0129709393, 0.0234917868, 0.0517485679, 0.1281359335, 0.3356115914", \
-                        "0.0078221880, 0.0091972270, 0.0129853393, 0.0233701068, 0.0515939479, 0.1280351335, 0.3355485914", \
-                        "0.0085245840, 0.0098175790, 0.0134538793, 0.0236037468, 0.0515921479, 0.1279559335, 0.3354729914", \
-                        "0.0105157980, 0.0116590510, 0.0150405793, 0.0248099268, 0.0522928879, 0.1282007335, 0.3355287914", \
-                        "0.0156988620, 0.0165882790, 0.0194831593, 0.0285470868, 0.0551019679, 0.1298909335, 0.3362865914");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("0.0082942380, 0.0098608840, 0.0139203886, 0.0244854172, 0.0526640499, 0.1289615989, 0.3363244714", \
+                        "0.0081108720, 0.0096149680, 0.0136318486, 0.0242550172, 0.0525369699, 0.1289039989, 0.3363010714", \
+                        "0.0080811360, 0.0095189200, 0.0134259286, 0.0239803372, 0.0523314099, 0.1287959989, 0.3362488714", \
+                        "0.0082897920, 0.0096689320, 0.0134576086, 0.0238397572, 0.0520948899, 0.1286159989, 0.3361444714", \
+                        "0.0090281520, 0.0103333660, 0.0139814086, 0.0241273972, 0.0520929099, 0.1284647989, 0.3359986714", \
+                        "0.0111138840, 0.0122776180, 0.0156888886, 0.0254775772, 0.0529317099, 0.1287581989, 0.3360148714", \
+                        "0.0165690900, 0.0174716620, 0.0203994886, 0.0295180372, 0.0560935899, 0.1307741989, 0.3369310714");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2024701288;
+            max_capacitance : 0.2024023016;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("0.0135983000, 0.0170387000, 0.0259186000, 0.0492854000, 0.1122220000, 0.2830950000, 0.7477330000", \
-                        "0.0179000000, 0.0214584000, 0.0304125000, 0.0539343000, 0.1169740000, 0.2878980000, 0.7525570000", \
-                        "0.0239977000, 0.0296285000, 0.0410843000, 0.0648416000, 0.1279980000, 0.2989850000, 0.7636810000", \
-                        "0.0309564000, 0.0396155000, 0.0573617000, 0.0897946000, 0.1536760000, 0.3246650000, 0.7893530000", \
-                        "0.0372118000, 0.0502123000, 0.0771594000, 0.1271300000, 0.2127620000, 0.3843040000, 0.8487330000", \
-                        "0.0380747000, 0.0573355000, 0.0974597000, 0.1729530000, 0.3045380000, 0.5232880000, 0.9865240000", \
-                        "0.0212181000, 0.0492599000, 0.1082810000, 0.2203810000, 0.4191880000, 0.7550540000, 1.3076100000");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("0.0110697000, 0.0133542000, 0.0192624000, 0.0348037000, 0.0766411000, 0.1902060000, 0.4989880000", \
+                        "0.0150997000, 0.0179580000, 0.0240178000, 0.0396452000, 0.0815420000, 0.1951390000, 0.5039350000", \
+                        "0.0201739000, 0.0246796000, 0.0338819000, 0.0509897000, 0.0929172000, 0.2065330000, 0.5153450000", \
+                        "0.0256861000, 0.0326889000, 0.0470927000, 0.0734048000, 0.1194310000, 0.2329340000, 0.5416860000", \
+                        "0.0295122000, 0.0402617000, 0.0624690000, 0.1034140000, 0.1731540000, 0.2943190000, 0.6026440000", \
+                        "0.0253703000, 0.0417114000, 0.0756248000, 0.1385790000, 0.2468180000, 0.4250980000, 0.7442560000", \
+                        "-0.0024562300, 0.0218033000, 0.0728498000, 0.1687060000, 0.3350900000, 0.6114610000, 1.0604500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("0.0160818000, 0.0206982000, 0.0327002000, 0.0642625000, 0.1490960000, 0.3792640000, 1.0050600000", \
-                        "0.0213754000, 0.0258276000, 0.0377682000, 0.0694801000, 0.1544850000, 0.3847540000, 1.0106000000", \
-                        "0.0312564000, 0.0375824000, 0.0502812000, 0.0818710000, 0.1670240000, 0.3974330000, 1.0233600000", \
-                        "0.0450881000, 0.0552324000, 0.0753826000, 0.1113440000, 0.1963000000, 0.4267960000, 1.0528100000", \
-                        "0.0647610000, 0.0802793000, 0.1121450000, 0.1691300000, 0.2648360000, 0.4949670000, 1.1208800000", \
-                        "0.0954334000, 0.1176150000, 0.1648700000, 0.2540830000, 0.4037720000, 0.6534780000, 1.2786200000", \
-                        "0.1474130000, 0.1783540000, 0.2451990000, 0.3764880000, 0.6108570000, 0.9907050000, 1.6443400000");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("0.0171013000, 0.0217864000, 0.0339863000, 0.0658180000, 0.1508220000, 0.3810100000, 1.0066200000", \
+                        "0.0223408000, 0.0268121000, 0.0388386000, 0.0707935000, 0.1560630000, 0.3864340000, 1.0121200000", \
+                        "0.0327683000, 0.0388298000, 0.0512803000, 0.0829620000, 0.1683690000, 0.3989810000, 1.0248300000", \
+                        "0.0475529000, 0.0572583000, 0.0768496000, 0.1123900000, 0.1974240000, 0.4281360000, 1.0541600000", \
+                        "0.0688400000, 0.0837459000, 0.1147390000, 0.1708130000, 0.2659660000, 0.4961100000, 1.1220600000", \
+                        "0.1030320000, 0.1241430000, 0.1699390000, 0.2575680000, 0.4058130000, 0.6547580000, 1.2796800000", \
+                        "0.1639730000, 0.1929100000, 0.2567280000, 0.3847160000, 0.6161120000, 0.9934560000, 1.6458200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("0.0076853200, 0.0117563000, 0.0228298000, 0.0529458000, 0.1348580000, 0.3576650000, 0.9636930000", \
-                        "0.0091630200, 0.0124549000, 0.0228303000, 0.0529491000, 0.1348640000, 0.3576650000, 0.9636930000", \
-                        "0.0151455000, 0.0188220000, 0.0268608000, 0.0533429000, 0.1348720000, 0.3576740000, 0.9636970000", \
-                        "0.0253078000, 0.0309467000, 0.0423254000, 0.0643760000, 0.1358130000, 0.3577020000, 0.9637090000", \
-                        "0.0429599000, 0.0514976000, 0.0689239000, 0.1007880000, 0.1603280000, 0.3586630000, 0.9637940000", \
-                        "0.0756083000, 0.0882309000, 0.1141920000, 0.1626080000, 0.2463350000, 0.4079140000, 0.9638870000", \
-                        "0.1387760000, 0.1572550000, 0.1957870000, 0.2678200000, 0.3948020000, 0.6084700000, 1.0547200000");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("0.0055450600, 0.0082545900, 0.0156258000, 0.0356662000, 0.0901799000, 0.2384500000, 0.6417200000", \
+                        "0.0078915400, 0.0097887800, 0.0160337000, 0.0356715000, 0.0901852000, 0.2384520000, 0.6417210000", \
+                        "0.0130347000, 0.0158946000, 0.0219247000, 0.0375878000, 0.0902014000, 0.2384680000, 0.6417270000", \
+                        "0.0221953000, 0.0265759000, 0.0355283000, 0.0523429000, 0.0947064000, 0.2384960000, 0.6417420000", \
+                        "0.0387210000, 0.0453666000, 0.0589934000, 0.0841865000, 0.1284520000, 0.2464900000, 0.6418170000", \
+                        "0.0698636000, 0.0799264000, 0.1004990000, 0.1385980000, 0.2049630000, 0.3186390000, 0.6530220000", \
+                        "0.1306020000, 0.1457020000, 0.1770780000, 0.2347500000, 0.3349540000, 0.5045690000, 0.8002990000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599883, 0.0036991362, 0.0100615637, 0.0273672173, 0.0744381892, 0.2024701288");
-                    values("0.0121727000, 0.0183730000, 0.0352390000, 0.0811112000, 0.2058860000, 0.5452720000, 1.4683900000", \
-                        "0.0131099000, 0.0185536000, 0.0352387000, 0.0811133000, 0.2058880000, 0.5452730000, 1.4683900000", \
-                        "0.0203658000, 0.0244492000, 0.0374921000, 0.0811135000, 0.2058910000, 0.5452780000, 1.4684000000", \
-                        "0.0325616000, 0.0394226000, 0.0532730000, 0.0874671000, 0.2058920000, 0.5452810000, 1.4684100000", \
-                        "0.0522400000, 0.0634114000, 0.0852775000, 0.1237350000, 0.2188380000, 0.5452920000, 1.4684300000", \
-                        "0.0849845000, 0.1015410000, 0.1364050000, 0.1982550000, 0.2991870000, 0.5673130000, 1.4684200000", \
-                        "0.1471630000, 0.1694310000, 0.2190960000, 0.3164630000, 0.4784830000, 0.7378260000, 1.4999900000");
+                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
+                    values("0.0129970000, 0.0191973000, 0.0360608000, 0.0819252000, 0.2066670000, 0.5459470000, 1.4687300000", \
+                        "0.0136647000, 0.0192370000, 0.0360592000, 0.0819265000, 0.2066680000, 0.5459480000, 1.4687300000", \
+                        "0.0207899000, 0.0247389000, 0.0380682000, 0.0819243000, 0.2066760000, 0.5459530000, 1.4687300000", \
+                        "0.0330065000, 0.0397220000, 0.0534790000, 0.0879854000, 0.2066720000, 0.5459680000, 1.4687400000", \
+                        "0.0525365000, 0.0635124000, 0.0851948000, 0.1236910000, 0.2193050000, 0.5459590000, 1.4687700000", \
+                        "0.0838693000, 0.1002160000, 0.1350440000, 0.1971360000, 0.2985990000, 0.5676520000, 1.4687400000", \
+                        "0.1428690000, 0.1643480000, 0.2134390000, 0.3114950000, 0.4751230000, 0.7363410000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -58,15 +58,15 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 5.063390e-05;
+            value : 1.467018e-05;
             when : "!A";
         }
         leakage_power () {
-            value : 0.4210732500;
+            value : 0.2205840000;
             when : "A";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.2105619419;
+        cell_leakage_power : 0.1102993351;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0022458923;
+            capacitance : 0.0030456718;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0022312513;
+            fall_capacitance : 0.0030208718;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0022605333;
+            rise_capacitance : 0.0030704718;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("-0.0029834805, -0.0045786404, -0.0092968827, -0.0230431833, -0.0622654865, -0.1733624397, -0.4876075527", \
-                        "-0.0031809570, -0.0047977892, -0.0094951763, -0.0231626481, -0.0623149444, -0.1733812279, -0.4876143211", \
-                        "-0.0030851925, -0.0048277802, -0.0096372240, -0.0233081337, -0.0623976088, -0.1734153666, -0.4876269513", \
-                        "-0.0018417828, -0.0039320965, -0.0092475009, -0.0232496103, -0.0624344774, -0.1734391468, -0.4876372200", \
-                        "0.0022345245, -0.0002734967, -0.0066072516, -0.0220193923, -0.0619637806, -0.1732706200, -0.4875682621", \
-                        "0.0127552035, 0.0098266843, 0.0023416260, -0.0158186205, -0.0590818385, -0.1719827158, -0.4870187677", \
-                        "0.0379236000, 0.0346581208, 0.0260549910, 0.0047303430, -0.0457655498, -0.1658120650, -0.4841249268");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("-0.0031454865, -0.0047180508, -0.0094801117, -0.0235606416, -0.0640825022, -0.1797266159, -0.5092210083", \
+                        "-0.0033643350, -0.0049736958, -0.0097177953, -0.0236959501, -0.0641406161, -0.1797483604, -0.5092288161", \
+                        "-0.0032923020, -0.0050208078, -0.0098808348, -0.0238620687, -0.0642331962, -0.1797843359, -0.5092418772", \
+                        "-0.0023283741, -0.0042810363, -0.0095078056, -0.0237944505, -0.0642575303, -0.1797948620, -0.5092457090", \
+                        "0.0007987610, -0.0014497864, -0.0073380172, -0.0225731967, -0.0637086930, -0.1795589374, -0.5091343913", \
+                        "0.0089552385, 0.0063689082, -0.0003721083, -0.0173951491, -0.0607472319, -0.1780460455, -0.5084072460", \
+                        "0.0286482300, 0.0257395647, 0.0180573222, -0.0013259791, -0.0493042478, -0.1715174728, -0.5049582050");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("0.0087632805, 0.0106271593, 0.0157870710, 0.0299615880, 0.0694389877, 0.1806502655, 0.4949415837", \
-                        "0.0088098660, 0.0105790723, 0.0156102060, 0.0297564480, 0.0693083377, 0.1805878655, 0.4949162337", \
-                        "0.0093094560, 0.0109799923, 0.0158122260, 0.0297166680, 0.0691852927, 0.1805040155, 0.4948733337", \
-                        "0.0108520035, 0.0123798388, 0.0169496610, 0.0304206180, 0.0694237777, 0.1805098655, 0.4948382337", \
-                        "0.0150192510, 0.0162734233, 0.0203744460, 0.0331552980, 0.0711748777, 0.1813132655, 0.4950702837", \
-                        "0.0255401250, 0.0263961658, 0.0296125710, 0.0410732730, 0.0773659327, 0.1852386155, 0.4969871337", \
-                        "0.0506957100, 0.0512017258, 0.0532992210, 0.0622734780, 0.0952086277, 0.1988574155, 0.5053877337");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("0.0094355235, 0.0113583342, 0.0166915422, 0.0313733759, 0.0722871637, 0.1881081182, 0.5176733725", \
+                        "0.0093929160, 0.0112157307, 0.0164025522, 0.0310303709, 0.0720609637, 0.1880047682, 0.5176304725", \
+                        "0.0096965700, 0.0114312057, 0.0164355072, 0.0308191859, 0.0717684637, 0.1878195182, 0.5175446725", \
+                        "0.0107590080, 0.0123820257, 0.0171704622, 0.0311883209, 0.0717341437, 0.1876167182, 0.5174042725", \
+                        "0.0137746830, 0.0151684782, 0.0195847572, 0.0330495959, 0.0728056687, 0.1879501682, 0.5173516225", \
+                        "0.0217134450, 0.0226798197, 0.0262911972, 0.0386966009, 0.0770851387, 0.1904754182, 0.5184065725", \
+                        "0.0412434750, 0.0417258597, 0.0440313222, 0.0541289009, 0.0898336537, 0.1999056182, 0.5239016725");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2557177469;
+            max_capacitance : 0.2670722827;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("0.0094772900, 0.0119449000, 0.0186987000, 0.0373133000, 0.0894986000, 0.2368260000, 0.6533490000", \
-                        "0.0114346000, 0.0148493000, 0.0221409000, 0.0407776000, 0.0930083000, 0.2403640000, 0.6569000000", \
-                        "0.0121650000, 0.0171582000, 0.0280354000, 0.0490886000, 0.1012210000, 0.2485590000, 0.6650960000", \
-                        "0.0100163000, 0.0169324000, 0.0322809000, 0.0631789000, 0.1206850000, 0.2676540000, 0.6840600000", \
-                        "-0.0001968660, 0.0094195900, 0.0307727000, 0.0741722000, 0.1571740000, 0.3126460000, 0.7281330000", \
-                        "-0.0306532000, -0.0176555000, 0.0118881000, 0.0723946000, 0.1893870000, 0.4070160000, 0.8316190000", \
-                        "-0.1082140000, -0.0919002000, -0.0525885000, 0.0310702000, 0.1943140000, 0.5030830000, 1.0676200000");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("0.0079261000, 0.0096389600, 0.0142006000, 0.0268266000, 0.0624316000, 0.1636530000, 0.4518960000", \
+                        "0.0093924400, 0.0121275000, 0.0179538000, 0.0306500000, 0.0662685000, 0.1675040000, 0.4557530000", \
+                        "0.0097844200, 0.0138260000, 0.0226112000, 0.0394949000, 0.0752557000, 0.1764290000, 0.4646610000", \
+                        "0.0069220500, 0.0127561000, 0.0255302000, 0.0507108000, 0.0963851000, 0.1972410000, 0.4852760000", \
+                        "-0.0051416000, 0.0033087400, 0.0218211000, 0.0584251000, 0.1263360000, 0.2463600000, 0.5332300000", \
+                        "-0.0404784000, -0.0284820000, -0.0018051200, 0.0512982000, 0.1502040000, 0.3284640000, 0.6460020000", \
+                        "-0.1312080000, -0.1150220000, -0.0775984000, -0.0011656100, 0.1424280000, 0.4027620000, 0.8655430000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("0.0118498000, 0.0154003000, 0.0252956000, 0.0526241000, 0.1288890000, 0.3438150000, 0.9512500000", \
-                        "0.0160852000, 0.0199832000, 0.0295788000, 0.0568032000, 0.1331690000, 0.3482020000, 0.9556900000", \
-                        "0.0223662000, 0.0279460000, 0.0401094000, 0.0671782000, 0.1433340000, 0.3583990000, 0.9659490000", \
-                        "0.0328590000, 0.0403869000, 0.0574824000, 0.0918479000, 0.1676920000, 0.3822850000, 0.9897240000", \
-                        "0.0524701000, 0.0624248000, 0.0851624000, 0.1333270000, 0.2257070000, 0.4387550000, 1.0451000000", \
-                        "0.0910632000, 0.1042860000, 0.1346860000, 0.1989300000, 0.3288920000, 0.5726410000, 1.1752400000", \
-                        "0.1729570000, 0.1892000000, 0.2290750000, 0.3152150000, 0.4895520000, 0.8330350000, 1.4825600000");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("0.0131328000, 0.0168130000, 0.0270859000, 0.0554586000, 0.1347040000, 0.3591620000, 0.9978920000", \
+                        "0.0180718000, 0.0217037000, 0.0316412000, 0.0598734000, 0.1392950000, 0.3639540000, 1.0027900000", \
+                        "0.0256284000, 0.0312152000, 0.0433209000, 0.0710721000, 0.1502920000, 0.3751010000, 1.0140900000", \
+                        "0.0378055000, 0.0457862000, 0.0635428000, 0.0982849000, 0.1767800000, 0.4012230000, 1.0402700000", \
+                        "0.0605813000, 0.0710539000, 0.0955004000, 0.1462590000, 0.2400470000, 0.4628900000, 1.1011500000", \
+                        "0.1067250000, 0.1203860000, 0.1523860000, 0.2218670000, 0.3590890000, 0.6085510000, 1.2436800000", \
+                        "0.2052300000, 0.2223960000, 0.2640890000, 0.3553630000, 0.5448870000, 0.9063920000, 1.5784500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("0.0058307900, 0.0085297700, 0.0169294000, 0.0408378000, 0.1084510000, 0.2996580000, 0.8403730000", \
-                        "0.0089369900, 0.0112864000, 0.0179743000, 0.0408390000, 0.1084540000, 0.2996590000, 0.8403730000", \
-                        "0.0142403000, 0.0178197000, 0.0254391000, 0.0438630000, 0.1084550000, 0.2996620000, 0.8403750000", \
-                        "0.0239152000, 0.0287267000, 0.0396042000, 0.0613934000, 0.1143580000, 0.2996870000, 0.8403780000", \
-                        "0.0434485000, 0.0498295000, 0.0643004000, 0.0948177000, 0.1533540000, 0.3086410000, 0.8404180000", \
-                        "0.0853980000, 0.0932236000, 0.1123120000, 0.1529700000, 0.2354280000, 0.3891510000, 0.8503630000", \
-                        "0.1816960000, 0.1891320000, 0.2114850000, 0.2652030000, 0.3751340000, 0.5939470000, 1.0077700000");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("0.0045347600, 0.0061628400, 0.0115251000, 0.0277747000, 0.0740591000, 0.2059040000, 0.5814600000", \
+                        "0.0073960300, 0.0092602400, 0.0134815000, 0.0279394000, 0.0740638000, 0.2059050000, 0.5814600000", \
+                        "0.0120513000, 0.0148243000, 0.0208063000, 0.0330049000, 0.0743503000, 0.2059090000, 0.5814620000", \
+                        "0.0204264000, 0.0243692000, 0.0330654000, 0.0502970000, 0.0849108000, 0.2060260000, 0.5814710000", \
+                        "0.0366830000, 0.0422298000, 0.0544815000, 0.0792407000, 0.1257640000, 0.2252590000, 0.5815470000", \
+                        "0.0700041000, 0.0775020000, 0.0947502000, 0.1296470000, 0.1966600000, 0.3187510000, 0.6115900000", \
+                        "0.1434340000, 0.1519020000, 0.1745760000, 0.2238690000, 0.3182950000, 0.4955490000, 0.8120230000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014139536, 0.0039985294, 0.0113074698, 0.0319764746, 0.0904265007, 0.2557177469");
-                    values("0.0095140200, 0.0145748000, 0.0290436000, 0.0699552000, 0.1856540000, 0.5128400000, 1.4380900000", \
-                        "0.0123855000, 0.0163103000, 0.0292801000, 0.0699592000, 0.1856560000, 0.5128410000, 1.4380900000", \
-                        "0.0181500000, 0.0230556000, 0.0342463000, 0.0706670000, 0.1856650000, 0.5128400000, 1.4380900000", \
-                        "0.0273484000, 0.0339077000, 0.0487749000, 0.0814775000, 0.1864940000, 0.5128540000, 1.4381000000", \
-                        "0.0459409000, 0.0535791000, 0.0729867000, 0.1149660000, 0.2080160000, 0.5131450000, 1.4381500000", \
-                        "0.0874909000, 0.0956913000, 0.1177990000, 0.1723340000, 0.2856950000, 0.5521790000, 1.4381700000", \
-                        "0.1840350000, 0.1912790000, 0.2144020000, 0.2768800000, 0.4263370000, 0.7270540000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
+                    values("0.0094954400, 0.0145104000, 0.0287998000, 0.0694934000, 0.1854150000, 0.5156120000, 1.4561700000", \
+                        "0.0116560000, 0.0156459000, 0.0288000000, 0.0694937000, 0.1854190000, 0.5156130000, 1.4561700000", \
+                        "0.0178489000, 0.0224375000, 0.0330169000, 0.0697544000, 0.1854260000, 0.5156140000, 1.4561700000", \
+                        "0.0267665000, 0.0334612000, 0.0479014000, 0.0792396000, 0.1856370000, 0.5156450000, 1.4561700000", \
+                        "0.0419706000, 0.0507267000, 0.0717001000, 0.1133190000, 0.2040060000, 0.5156320000, 1.4562200000", \
+                        "0.0743045000, 0.0841398000, 0.1098910000, 0.1696240000, 0.2820620000, 0.5465360000, 1.4562500000", \
+                        "0.1480830000, 0.1579430000, 0.1863270000, 0.2593820000, 0.4221260000, 0.7174900000, 1.5000200000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

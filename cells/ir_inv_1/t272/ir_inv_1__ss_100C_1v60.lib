@@ -58,15 +58,15 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 0.0022439680;
+            value : 0.0019376320;
             when : "!A";
         }
         leakage_power () {
-            value : 0.2254544000;
+            value : 0.0177350400;
             when : "A";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.1138491840;
+        cell_leakage_power : 0.0098363360;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0021646906;
+            capacitance : 0.0027374812;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0021307250;
+            fall_capacitance : 0.0026392937;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0021986563;
+            rise_capacitance : 0.0028356687;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("-0.0020479008, -0.0029434136, -0.0053015773, -0.0113741500, -0.0267615487, -0.0655218094, -0.1630221537", \
-                        "-0.0022398752, -0.0031110824, -0.0054169997, -0.0114358924, -0.0267889935, -0.0655330830, -0.1630267425", \
-                        "-0.0024612800, -0.0033280856, -0.0056029117, -0.0115546556, -0.0268492943, -0.0655585518, -0.1630371569", \
-                        "-0.0026277280, -0.0035281176, -0.0058246797, -0.0117427948, -0.0269625407, -0.0656136190, -0.1630603201", \
-                        "-0.0026569920, -0.0036021016, -0.0059706157, -0.0119457516, -0.0271388495, -0.0657161214, -0.1631082769", \
-                        "-0.0023863840, -0.0034002616, -0.0058795277, -0.0119972556, -0.0272920383, -0.0658593486, -0.1631920209", \
-                        "-0.0012849664, -0.0024351096, -0.0051444573, -0.0115527852, -0.0271366719, -0.0658991310, -0.1632702913");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("-0.0019414880, -0.0028132026, -0.0050962670, -0.0109336564, -0.0255782469, -0.0620741622, -0.1529087440", \
+                        "-0.0021356608, -0.0029781690, -0.0052094254, -0.0109968052, -0.0256041061, -0.0620849334, -0.1529130944", \
+                        "-0.0023588640, -0.0031977962, -0.0053928302, -0.0111075268, -0.0256611925, -0.0621083846, -0.1529228352", \
+                        "-0.0025348000, -0.0034074282, -0.0056196782, -0.0112941860, -0.0257708053, -0.0621618838, -0.1529452576", \
+                        "-0.0025734240, -0.0034938762, -0.0057804622, -0.0115041380, -0.0259414981, -0.0622588950, -0.1529930112", \
+                        "-0.0023326080, -0.0033128522, -0.0057045102, -0.0115682020, -0.0260986725, -0.0623959974, -0.1530696528", \
+                        "-0.0014052384, -0.0024768650, -0.0050353358, -0.0111437716, -0.0259482917, -0.0624283222, -0.1531342112");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("0.0070087680, 0.0080488424, 0.0105589683, 0.0167431444, 0.0321867457, 0.0709713314, 0.1684803023", \
-                        "0.0068684160, 0.0079201704, 0.0104672563, 0.0166892244, 0.0321614657, 0.0709594914, 0.1684755023", \
-                        "0.0067457280, 0.0077811944, 0.0103336883, 0.0165977044, 0.0321126657, 0.0709335714, 0.1684611023", \
-                        "0.0067072160, 0.0077075144, 0.0102168243, 0.0164735444, 0.0320285057, 0.0708921314, 0.1684323023", \
-                        "0.0068287520, 0.0077905064, 0.0102307283, 0.0164055444, 0.0319310657, 0.0708250914, 0.1684019023", \
-                        "0.0073055040, 0.0082197224, 0.0105702003, 0.0166031444, 0.0319721857, 0.0707876514, 0.1683715023", \
-                        "0.0086528640, 0.0094918984, 0.0117054163, 0.0175170644, 0.0325750657, 0.0710692514, 0.1684595023");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("0.0070021280, 0.0080646358, 0.0105632498, 0.0165613340, 0.0312872875, 0.0678193690, 0.1586598864", \
+                        "0.0068089440, 0.0078684598, 0.0104003698, 0.0164582940, 0.0312356075, 0.0677956890, 0.1586518864", \
+                        "0.0066625280, 0.0076894998, 0.0102001618, 0.0162915740, 0.0311370475, 0.0677441690, 0.1586278864", \
+                        "0.0066039360, 0.0075939638, 0.0100466258, 0.0160981340, 0.0309768875, 0.0676542490, 0.1585734864", \
+                        "0.0066764800, 0.0076323798, 0.0100220658, 0.0159843740, 0.0308020075, 0.0675089690, 0.1585014864", \
+                        "0.0070123520, 0.0079309078, 0.0102497618, 0.0160968540, 0.0307690475, 0.0673774490, 0.1583862864", \
+                        "0.0080014720, 0.0088598838, 0.0110730738, 0.0167523740, 0.0311860075, 0.0675251290, 0.1583510864");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1264660138;
+            max_capacitance : 0.1186557138;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("0.0250648000, 0.0305707000, 0.0438936000, 0.0765784000, 0.1580930000, 0.3627020000, 0.8770680000", \
-                        "0.0303272000, 0.0359474000, 0.0495009000, 0.0824402000, 0.1641050000, 0.3687920000, 0.8831940000", \
-                        "0.0435604000, 0.0491873000, 0.0628444000, 0.0960798000, 0.1780300000, 0.3828400000, 0.8973120000", \
-                        "0.0671790000, 0.0763698000, 0.0941685000, 0.1280320000, 0.2102660000, 0.4153450000, 0.9298770000", \
-                        "0.1038360000, 0.1190660000, 0.1484410000, 0.1990290000, 0.2852050000, 0.4904470000, 1.0051800000", \
-                        "0.1603100000, 0.1852490000, 0.2335770000, 0.3168540000, 0.4487150000, 0.6644550000, 1.1790400000", \
-                        "0.2491270000, 0.2886770000, 0.3663290000, 0.5021560000, 0.7185750000, 1.0460700000, 1.5813000000");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("0.0184814000, 0.0220178000, 0.0304212000, 0.0507486000, 0.1008730000, 0.2253380000, 0.5349170000", \
+                        "0.0241208000, 0.0277271000, 0.0362794000, 0.0567691000, 0.1069800000, 0.2314920000, 0.5410930000", \
+                        "0.0365888000, 0.0411647000, 0.0500816000, 0.0707402000, 0.1211200000, 0.2456890000, 0.5553310000", \
+                        "0.0562965000, 0.0639442000, 0.0785069000, 0.1033470000, 0.1538340000, 0.2785400000, 0.5881700000", \
+                        "0.0864551000, 0.0992633000, 0.1235800000, 0.1648080000, 0.2296770000, 0.3544540000, 0.6641280000", \
+                        "0.1312760000, 0.1526720000, 0.1933200000, 0.2620440000, 0.3691170000, 0.5301730000, 0.8395710000", \
+                        "0.1962620000, 0.2312130000, 0.2982500000, 0.4125430000, 0.5906080000, 0.8554530000, 1.2458300000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("0.0258276000, 0.0322535000, 0.0477742000, 0.0859032000, 0.1810730000, 0.4200020000, 1.0206700000", \
-                        "0.0308090000, 0.0372554000, 0.0529231000, 0.0912571000, 0.1865590000, 0.4255590000, 1.0262600000", \
-                        "0.0433724000, 0.0497242000, 0.0652918000, 0.1037660000, 0.1992790000, 0.4383840000, 1.0391500000", \
-                        "0.0625252000, 0.0734980000, 0.0943023000, 0.1332270000, 0.2288000000, 0.4680790000, 1.0688700000", \
-                        "0.0855432000, 0.1040560000, 0.1391950000, 0.1982670000, 0.2976750000, 0.5368010000, 1.1376700000", \
-                        "0.1065580000, 0.1364030000, 0.1944640000, 0.2937180000, 0.4473580000, 0.6964680000, 1.2967000000", \
-                        "0.1126840000, 0.1575860000, 0.2478460000, 0.4090640000, 0.6660680000, 1.0466700000, 1.6655000000");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("0.0285106000, 0.0354155000, 0.0517090000, 0.0907922000, 0.1867390000, 0.4247000000, 1.0164300000", \
+                        "0.0335308000, 0.0403838000, 0.0568176000, 0.0962354000, 0.1924610000, 0.4305830000, 1.0223900000", \
+                        "0.0468095000, 0.0534039000, 0.0696320000, 0.1091860000, 0.2057880000, 0.4441680000, 1.0361300000", \
+                        "0.0704406000, 0.0809819000, 0.1008980000, 0.1401790000, 0.2369010000, 0.4756690000, 1.0678200000", \
+                        "0.1023720000, 0.1204550000, 0.1544370000, 0.2111810000, 0.3098190000, 0.5486650000, 1.1411800000", \
+                        "0.1410200000, 0.1710680000, 0.2284960000, 0.3251030000, 0.4729600000, 0.7182210000, 1.3106800000", \
+                        "0.1823820000, 0.2288420000, 0.3206460000, 0.4811030000, 0.7316930000, 1.0975500000, 1.7029800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("0.0167453000, 0.0236711000, 0.0410887000, 0.0848950000, 0.1950580000, 0.4720950000, 1.1687800000", \
-                        "0.0167452000, 0.0236710000, 0.0410896000, 0.0848964000, 0.1950620000, 0.4720960000, 1.1687900000", \
-                        "0.0190454000, 0.0248018000, 0.0410891000, 0.0848962000, 0.1950620000, 0.4721020000, 1.1687900000", \
-                        "0.0317687000, 0.0375405000, 0.0496204000, 0.0865706000, 0.1950610000, 0.4721050000, 1.1688000000", \
-                        "0.0555204000, 0.0644087000, 0.0815836000, 0.1127400000, 0.2011650000, 0.4721070000, 1.1688100000", \
-                        "0.0985975000, 0.1129110000, 0.1400190000, 0.1867570000, 0.2655860000, 0.4864050000, 1.1688100000", \
-                        "0.1773170000, 0.2003290000, 0.2441730000, 0.3186950000, 0.4378810000, 0.6331750000, 1.1964900000");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("0.0106199000, 0.0149466000, 0.0257164000, 0.0525108000, 0.1191770000, 0.2850610000, 0.6978160000", \
+                        "0.0106199000, 0.0149463000, 0.0257166000, 0.0525120000, 0.1191820000, 0.2850630000, 0.6978170000", \
+                        "0.0151508000, 0.0180630000, 0.0268468000, 0.0525104000, 0.1191840000, 0.2850730000, 0.6978190000", \
+                        "0.0262195000, 0.0306618000, 0.0394214000, 0.0585994000, 0.1193250000, 0.2850680000, 0.6978330000", \
+                        "0.0471464000, 0.0541189000, 0.0673903000, 0.0908280000, 0.1370220000, 0.2856580000, 0.6978610000", \
+                        "0.0860384000, 0.0974711000, 0.1187110000, 0.1547350000, 0.2138310000, 0.3276040000, 0.6987350000", \
+                        "0.1575350000, 0.1768520000, 0.2123370000, 0.2707010000, 0.3621350000, 0.5066970000, 0.7904880000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012573919, 0.0031620685, 0.0079519184, 0.0199973549, 0.0502890223, 0.1264660138");
-                    values("0.0218647000, 0.0305643000, 0.0524430000, 0.1074640000, 0.2458330000, 0.5937990000, 1.4688600000", \
-                        "0.0218651000, 0.0305643000, 0.0524428000, 0.1074650000, 0.2458340000, 0.5938000000, 1.4688600000", \
-                        "0.0259015000, 0.0327021000, 0.0525455000, 0.1074650000, 0.2458340000, 0.5938050000, 1.4688600000", \
-                        "0.0439451000, 0.0506264000, 0.0643653000, 0.1099440000, 0.2458360000, 0.5938100000, 1.4688800000", \
-                        "0.0759359000, 0.0866675000, 0.1068810000, 0.1429290000, 0.2534950000, 0.5938050000, 1.4688700000", \
-                        "0.1297940000, 0.1486940000, 0.1834660000, 0.2400410000, 0.3321210000, 0.6105430000, 1.4688800000", \
-                        "0.2186730000, 0.2501090000, 0.3106240000, 0.4100650000, 0.5566400000, 0.7870870000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
+                    values("0.0234827000, 0.0326497000, 0.0554593000, 0.1122150000, 0.2534360000, 0.6048210000, 1.4791400000", \
+                        "0.0234827000, 0.0326493000, 0.0554598000, 0.1122160000, 0.2534380000, 0.6048210000, 1.4791400000", \
+                        "0.0258647000, 0.0336209000, 0.0554598000, 0.1122150000, 0.2534380000, 0.6048220000, 1.4791400000", \
+                        "0.0423224000, 0.0487804000, 0.0640991000, 0.1133470000, 0.2534380000, 0.6048260000, 1.4791500000", \
+                        "0.0718880000, 0.0827018000, 0.1030330000, 0.1405210000, 0.2581080000, 0.6048240000, 1.4791600000", \
+                        "0.1216950000, 0.1404920000, 0.1747530000, 0.2307300000, 0.3249390000, 0.6158270000, 1.4791500000", \
+                        "0.2003310000, 0.2323930000, 0.2926190000, 0.3899030000, 0.5337080000, 0.7679240000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -58,15 +58,15 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 0.0002041218;
+            value : 0.0001093862;
             when : "!A";
         }
         leakage_power () {
-            value : 0.5019768000;
+            value : 0.1325131200;
             when : "A";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.2510904609;
+        cell_leakage_power : 0.0663112531;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0022542722;
+            capacitance : 0.0029471972;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0022047111;
+            fall_capacitance : 0.0028768278;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023038333;
+            rise_capacitance : 0.0030175667;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("-0.0025743780, -0.0038386879, -0.0074257301, -0.0174034023, -0.0446015362, -0.1182404608, -0.3173458084", \
-                        "-0.0028225440, -0.0040647877, -0.0075961091, -0.0174958485, -0.0446407636, -0.1182556780, -0.3173514802", \
-                        "-0.0030101040, -0.0042934057, -0.0078289589, -0.0176592705, -0.0447234142, -0.1182886126, -0.3173641486", \
-                        "-0.0029941200, -0.0043562437, -0.0079922009, -0.0178571157, -0.0448582324, -0.1183535440, -0.3173898328", \
-                        "-0.0023387418, -0.0038821993, -0.0077809709, -0.0178875357, -0.0449802868, -0.1184404984, -0.3174293590", \
-                        "7.606260e-05, -0.0017649529, -0.0062604281, -0.0171030705, -0.0447152620, -0.1184021008, -0.3174345448", \
-                        "0.0066703320, 0.0044769503, -0.0008635529, -0.0133477917, -0.0427507222, -0.1175203258, -0.3170772394");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("-0.0026045514, -0.0038582542, -0.0074759262, -0.0176589612, -0.0456265550, -0.1218236151, -0.3291144117", \
+                        "-0.0028655280, -0.0041129092, -0.0076714440, -0.0177665418, -0.0456707612, -0.1218405855, -0.3291207009", \
+                        "-0.0030697020, -0.0043534432, -0.0079175328, -0.0179431848, -0.0457570604, -0.1218746505, -0.3291338967", \
+                        "-0.0030322800, -0.0044005492, -0.0080850408, -0.0181488798, -0.0459001748, -0.1219425573, -0.3291600273", \
+                        "-0.0024081408, -0.0039089332, -0.0078222948, -0.0181439298, -0.0460039376, -0.1220186199, -0.3291935217", \
+                        "-0.0003260610, -0.0020229742, -0.0063330342, -0.0172324188, -0.0456262904, -0.1219090827, -0.3291581265", \
+                        "0.0052179120, 0.0032736248, -0.0016050948, -0.0135778158, -0.0433445240, -0.1207436691, -0.3286211055");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("0.0080986140, 0.0096097583, 0.0135215971, 0.0237474723, 0.0510783008, 0.1247764934, 0.3239064182", \
-                        "0.0079480440, 0.0094209023, 0.0133268371, 0.0236180523, 0.0510140408, 0.1247440934, 0.3238938182", \
-                        "0.0079529580, 0.0093627623, 0.0131822971, 0.0234483123, 0.0509011808, 0.1246864934, 0.3238632182", \
-                        "0.0082506420, 0.0095946923, 0.0132872371, 0.0233935923, 0.0507836408, 0.1246000934, 0.3238056182", \
-                        "0.0092273760, 0.0104822183, 0.0140048971, 0.0238345923, 0.0509193608, 0.1245910934, 0.3237570182", \
-                        "0.0118847880, 0.0129845243, 0.0162291571, 0.0256209123, 0.0520805408, 0.1251238934, 0.3239604182", \
-                        "0.0186206400, 0.0194781143, 0.0222260371, 0.0308405523, 0.0562102808, 0.1278202934, 0.3253176182");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("0.0083914020, 0.0099561608, 0.0140151972, 0.0245755962, 0.0527506954, 0.1290383205, 0.3363643299", \
+                        "0.0082049580, 0.0097077608, 0.0137230572, 0.0243451962, 0.0526263154, 0.1289825205, 0.3363409299", \
+                        "0.0081723780, 0.0096102188, 0.0135169572, 0.0240703362, 0.0524176954, 0.1288709205, 0.3362887299", \
+                        "0.0083786400, 0.0097582868, 0.0135473772, 0.0239288562, 0.0521826154, 0.1286909205, 0.3361843299", \
+                        "0.0091139580, 0.0104203628, 0.0140695572, 0.0242154162, 0.0521784754, 0.1285397205, 0.3360331299", \
+                        "0.0111935880, 0.0123603488, 0.0157745172, 0.0255643362, 0.0530163754, 0.1288331205, 0.3360547299", \
+                        "0.0166383360, 0.0175460588, 0.0204802572, 0.0296024562, 0.0561771754, 0.1308473205, 0.3369709299");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1950777666;
+            max_capacitance : 0.2023710309;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("0.0139496000, 0.0172992000, 0.0259811000, 0.0488072000, 0.1099740000, 0.2750310000, 0.7210870000", \
-                        "0.0183295000, 0.0217485000, 0.0305035000, 0.0534693000, 0.1147290000, 0.2798340000, 0.7259100000", \
-                        "0.0247368000, 0.0301370000, 0.0412193000, 0.0643951000, 0.1257630000, 0.2909260000, 0.7370340000", \
-                        "0.0320357000, 0.0403917000, 0.0576355000, 0.0893134000, 0.1514500000, 0.3166110000, 0.7627090000", \
-                        "0.0387288000, 0.0512721000, 0.0774776000, 0.1263800000, 0.2102920000, 0.3762550000, 0.8220960000", \
-                        "0.0402621000, 0.0587874000, 0.0977377000, 0.1715230000, 0.3005880000, 0.5148630000, 0.9598800000", \
-                        "0.0248195000, 0.0515063000, 0.1084950000, 0.2177880000, 0.4124160000, 0.7416640000, 1.2809600000");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("0.0111566000, 0.0134377000, 0.0193421000, 0.0348809000, 0.0767131000, 0.1902610000, 0.4989920000", \
+                        "0.0152171000, 0.0180534000, 0.0240979000, 0.0397223000, 0.0816138000, 0.1951950000, 0.5039380000", \
+                        "0.0203569000, 0.0248284000, 0.0339885000, 0.0510668000, 0.0929893000, 0.2065880000, 0.5153480000", \
+                        "0.0259675000, 0.0329186000, 0.0472571000, 0.0735099000, 0.1195010000, 0.2329890000, 0.5416890000", \
+                        "0.0299421000, 0.0406126000, 0.0627214000, 0.1035770000, 0.1732490000, 0.2943740000, 0.6026470000", \
+                        "0.0260206000, 0.0422440000, 0.0760094000, 0.1388270000, 0.2469620000, 0.4251650000, 0.7442590000", \
+                        "-0.0014990400, 0.0225973000, 0.0734304000, 0.1690840000, 0.3353120000, 0.6115640000, 1.0604500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("0.0164792000, 0.0211463000, 0.0332764000, 0.0650729000, 0.1500490000, 0.3791760000, 0.9982900000", \
-                        "0.0215116000, 0.0260032000, 0.0380465000, 0.0699640000, 0.1550980000, 0.3843240000, 1.0034800000", \
-                        "0.0308840000, 0.0371889000, 0.0499569000, 0.0816547000, 0.1668790000, 0.3962210000, 1.0154500000", \
-                        "0.0434614000, 0.0534137000, 0.0735116000, 0.1097410000, 0.1945220000, 0.4238360000, 1.0431100000", \
-                        "0.0606876000, 0.0754935000, 0.1066020000, 0.1635430000, 0.2597890000, 0.4881950000, 1.1071400000", \
-                        "0.0867926000, 0.1074170000, 0.1522370000, 0.2393090000, 0.3891420000, 0.6389540000, 1.2559800000", \
-                        "0.1299140000, 0.1579470000, 0.2198470000, 0.3443690000, 0.5735550000, 0.9541640000, 1.6033000000");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("0.0172765000, 0.0219563000, 0.0341490000, 0.0659740000, 0.1509680000, 0.3811220000, 1.0066200000", \
+                        "0.0225058000, 0.0269767000, 0.0390006000, 0.0709498000, 0.1562080000, 0.3865460000, 1.0121300000", \
+                        "0.0330158000, 0.0390300000, 0.0514378000, 0.0831169000, 0.1685130000, 0.3990930000, 1.0248400000", \
+                        "0.0479466000, 0.0575751000, 0.0770723000, 0.1125430000, 0.1975670000, 0.4282480000, 1.0541700000", \
+                        "0.0694318000, 0.0842362000, 0.1150910000, 0.1710330000, 0.2661070000, 0.4962200000, 1.1220600000", \
+                        "0.1038580000, 0.1248440000, 0.1704700000, 0.2579150000, 0.4060090000, 0.6548670000, 1.2796800000", \
+                        "0.1650960000, 0.1938730000, 0.2574760000, 0.3852360000, 0.6164190000, 0.9935940000, 1.6458200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("0.0082778300, 0.0123076000, 0.0232046000, 0.0526581000, 0.1322760000, 0.3475010000, 0.9292910000", \
-                        "0.0096224200, 0.0129574000, 0.0232044000, 0.0526588000, 0.1322800000, 0.3475010000, 0.9292920000", \
-                        "0.0157100000, 0.0192748000, 0.0271831000, 0.0530876000, 0.1322880000, 0.3475100000, 0.9292940000", \
-                        "0.0262051000, 0.0316376000, 0.0427062000, 0.0642224000, 0.1333700000, 0.3475350000, 0.9293170000", \
-                        "0.0448833000, 0.0529150000, 0.0696376000, 0.1006950000, 0.1584900000, 0.3488230000, 0.9293770000", \
-                        "0.0807546000, 0.0922777000, 0.1165280000, 0.1629200000, 0.2445510000, 0.4000990000, 0.9298610000", \
-                        "0.1537990000, 0.1696240000, 0.2042840000, 0.2714320000, 0.3931710000, 0.6013180000, 1.0266800000");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("0.0056402700, 0.0083501200, 0.0157223000, 0.0357623000, 0.0902680000, 0.2385170000, 0.6417190000", \
+                        "0.0079694200, 0.0098593200, 0.0161186000, 0.0357676000, 0.0902718000, 0.2385180000, 0.6417190000", \
+                        "0.0131477000, 0.0159869000, 0.0219943000, 0.0376681000, 0.0902899000, 0.2385340000, 0.6417250000", \
+                        "0.0223697000, 0.0267153000, 0.0356270000, 0.0524093000, 0.0947935000, 0.2385640000, 0.6417400000", \
+                        "0.0389853000, 0.0455792000, 0.0591452000, 0.0842820000, 0.1285090000, 0.2465490000, 0.6418170000", \
+                        "0.0702640000, 0.0802490000, 0.1007280000, 0.1387450000, 0.2050480000, 0.3186810000, 0.6530240000", \
+                        "0.1311950000, 0.1461920000, 0.1774280000, 0.2349740000, 0.3350860000, 0.5046280000, 0.8002940000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013515838, 0.0036535573, 0.0098761776, 0.0266969625, 0.0721663621, 0.1950777666");
-                    values("0.0132615000, 0.0195793000, 0.0366575000, 0.0828213000, 0.2076150000, 0.5449510000, 1.4568300000", \
-                        "0.0143353000, 0.0198495000, 0.0366574000, 0.0828245000, 0.2076180000, 0.5449530000, 1.4568300000", \
-                        "0.0222437000, 0.0262634000, 0.0393111000, 0.0828236000, 0.2076180000, 0.5449580000, 1.4568300000", \
-                        "0.0358207000, 0.0426722000, 0.0564822000, 0.0903106000, 0.2076220000, 0.5449630000, 1.4568500000", \
-                        "0.0577392000, 0.0688594000, 0.0910342000, 0.1298860000, 0.2232520000, 0.5449640000, 1.4568600000", \
-                        "0.0956938000, 0.1116030000, 0.1462190000, 0.2094100000, 0.3116760000, 0.5727850000, 1.4568500000", \
-                        "0.1715810000, 0.1917910000, 0.2390030000, 0.3357990000, 0.5019350000, 0.7627240000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
+                    values("0.0132185000, 0.0194187000, 0.0362798000, 0.0821406000, 0.2068680000, 0.5461000000, 1.4687300000", \
+                        "0.0138527000, 0.0194442000, 0.0362813000, 0.0821409000, 0.2068690000, 0.5461010000, 1.4687300000", \
+                        "0.0209720000, 0.0248890000, 0.0382587000, 0.0821423000, 0.2068770000, 0.5461050000, 1.4687300000", \
+                        "0.0332763000, 0.0399362000, 0.0536123000, 0.0881669000, 0.2068750000, 0.5461220000, 1.4687400000", \
+                        "0.0529770000, 0.0638622000, 0.0854304000, 0.1238420000, 0.2194770000, 0.5461100000, 1.4687700000", \
+                        "0.0845030000, 0.1007550000, 0.1354340000, 0.1973700000, 0.2987290000, 0.5677890000, 1.4687400000", \
+                        "0.1436820000, 0.1650730000, 0.2140150000, 0.3118790000, 0.4753290000, 0.7364440000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
