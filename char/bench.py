@@ -33,6 +33,10 @@ BLOCK_TIMEOUT_S = 900
 TRANSITION_FLOOR = 0.004
 TRANSITION_PER_PF = 2.0
 STEP_FLOOR = 0.0002
+# A point whose output has not settled when a hold ends runs again with every hold doubled, at
+# most this many times (by count); then it fails. The first hold suits ir_inv_1's drive; a
+# weaker output (ir_c2_1's) needs longer ones at its largest loads.
+HOLD_DOUBLINGS = 3
 
 
 class BenchError(Exception):
@@ -86,15 +90,29 @@ def pwl(points):
 def input_pwl(level0, level1, t1, t2, ramp, tstop):
     """Six corners: level0 until t1, ramp to level1, hold, at t2 ramp back, hold until tstop.
 
-    Times in ns, levels in V. Every input source always has these six corners, so `alter`
-    keeps the vector length the deck was parsed with.
+    Times in ns, levels in V (the deck's initial source: a cell with one input has these
+    six corners in every block too).
     """
     ns = 1e-9
     return [(0.0, level0), (t1 * ns, level0), ((t1 + ramp) * ns, level1),
             (t2 * ns, level1), ((t2 + ramp) * ns, level0), (tstop * ns, level0)]
 
 
-def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=False):
+def sequence_pwl(level0, times, levels, ramp, tstop):
+    """Corners of an input through a sequence of events: level0 from 0, and at each event time
+    a ramp from the level before it to the event's level (a flat one where this input does not
+    move), held until tstop. Times in ns, levels in V. Every input of one block gets the same
+    corner times (`alter` replaces the whole vector)."""
+    ns = 1e-9
+    pts, v = [(0.0, level0)], level0
+    for t, lv in zip(times, levels):
+        pts += [(t * ns, v), ((t + ramp) * ns, lv)]
+        v = lv
+    pts.append((tstop * ns, v))
+    return pts
+
+
+def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=False, held=False):
     c = spec.CORNERS[corner]
     pdk = os.environ.get("PDK_ROOT")
     models = ""
@@ -109,6 +127,11 @@ def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=Fal
         raise BenchError(f"{netlist}: a {cell} netlist with no device")
     ins = "".join(fill("input.sp", PIN=p.lower(), PWL=pwl(input_pwl(0, 0, 1, 3, 1, 5))) for p in inputs)
     loads = "".join(fill("load.sp", PIN=p.lower(), CLOAD=si(spec.LOAD_MIN * 1e-12)) for p in outputs)
+    if held:
+        # A state-holding cell: each output's operating point is guided to the value the cell
+        # holds (a nodeset), which the session sets per block through a source that carries
+        # no current (hold.sp).
+        loads += "".join(fill("hold.sp", PIN=p.lower()) for p in outputs)
     supply = {"VPWR": "n_vpwr", "VGND": "n_vgnd", "VPB": "n_vpb", "VNB": "n_vnb"}
     nodes = []
     for p in ports:
@@ -131,6 +154,11 @@ def write_deck(path, cell, corner, netlist, ports, inputs, outputs, physical=Fal
             raise BenchError("deck.sp: the bias sources are not where the bench expects them")
     pathlib.Path(path).write_text(text)
     (pathlib.Path(path).parent / ".spiceinit").write_text((BENCH / "spiceinit").read_text())
+
+
+def hold_alters(hold, vdd):
+    """Commands that guide each output's operating point to its held value {output: 0/1}."""
+    return [f"alter v_hs_{o.lower()} dc = {si(vdd if v else 0.0)}" for o, v in hold.items()]
 
 
 class Session:
@@ -205,37 +233,58 @@ class Session:
             pass
 
 
-def point_plan(slew, cload):
-    """Edge times (ns) of one table point: slew in ns (20-80 %), load in pF.
+def point_plan(slew, cload, events=None, hold_scale=1):
+    """Event times (ns) of one table point: slew in ns (20-80 %), load in pF; events as
+    cells.arc_sequence gives them (default: the related input's rise then fall).
 
-    The hold after each ramp lets the output settle before the next edge; measure.py checks
-    that it did (a hold too short fails the point, it never yields a figure). The step limit
-    resolves both the input ramp and the output edge: it is a twentieth of the shorter of the
-    ramp and a low estimate of the output transition (TRANSITION_FLOOR + TRANSITION_PER_PF * C),
-    so the 20/80 % crossings are read between close points.
+    Every event (a measured edge or a preset step of another input) is a ramp at the point's
+    slew followed by a hold that lets the output settle before the next one (hold_scale times
+    the first estimate); measure.py checks that it did (a hold too short fails the point, it
+    never yields a figure; the characterizer may run it again with longer holds). Edge 1's figures
+    are read from its start t1 until the next event starts (w1e), edge 2's from t2 until tend.
+    The step limit resolves both the input ramp and the output edge: it is a twentieth of the
+    shorter of the ramp and a low estimate of the output transition (TRANSITION_FLOOR +
+    TRANSITION_PER_PF * C), so the 20/80 % crossings are read between close points.
     """
+    if events is None:
+        events = [{"edge": 1}, {"edge": 2}]
     ramp = slew * spec.RAMP_PER_SLEW
-    hold = 2.0 * ramp + 1.0 + 60.0 * cload
-    t1 = 0.1
-    t2 = t1 + ramp + hold
+    hold = (2.0 * ramp + 1.0 + 60.0 * cload) * hold_scale
+    times, t = [], 0.1
+    for _ in events:
+        times.append(t)
+        t += ramp + hold
+    k1 = [i for i, e in enumerate(events) if e["edge"] == 1]
+    k2 = [i for i, e in enumerate(events) if e["edge"] == 2]
+    if len(k1) != 1 or len(k2) != 1 or k2[0] < k1[0] or k2[0] != len(events) - 1:
+        raise BenchError(f"a point needs edge 1, then edge 2 last: {events}")
+    t1, t2 = times[k1[0]], times[k2[0]]
+    w1e = times[k1[0] + 1]
     tend = t2 + ramp + hold         # edge 2 is read until here, just inside the run
     tstop = tend + 0.01
     tmax = max(STEP_FLOOR, min(ramp, TRANSITION_FLOOR + TRANSITION_PER_PF * cload) / 20.0)
-    return {"ramp": ramp, "t1": t1, "t2": t2, "tend": tend, "tstop": tstop, "tmax": tmax}
+    return {"ramp": ramp, "t1": t1, "t2": t2, "w1e": w1e, "tend": tend, "tstop": tstop,
+            "tmax": tmax, "times": times}
 
 
-def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
-    """Commands for one table point of a combinational arc; returns (text, plan)."""
-    plan = point_plan(slew, cload)
+def arc_point_block(pid, cell, arc, seq, inputs, slew, cload, vdd, held=False, hold_scale=1):
+    """Commands for one table point of an arc, through the input sequence `seq`
+    (cells.arc_sequence); `held`: the deck has the hold sources of a state-holding cell, set
+    to the outputs' values at the start. Returns (text, plan)."""
+    plan = point_plan(slew, cload, seq["events"], hold_scale)
     ns = 1e-9
     alters = []
     for p in inputs:
-        if p == arc["related"]:
-            lv0, lv1 = 0.0, vdd
-        else:
-            lv0 = lv1 = vdd if arc["side"][p] else 0.0
-        pts = input_pwl(lv0, lv1, plan["t1"], plan["t2"], plan["ramp"], plan["tstop"])
+        levels, v = [], seq["start"][p]
+        for e in seq["events"]:
+            if e["pin"] == p:
+                v = e["to"]
+            levels.append(vdd * v)
+        pts = sequence_pwl(vdd * seq["start"][p], plan["times"], levels, plan["ramp"], plan["tstop"])
         alters.append(f"alter @v_{p.lower()}[pwl] = [ {pwl(pts)} ]")
+    if held:
+        alters += hold_alters(seq["hold"], vdd)
+    y0, y1 = seq["y"]
     out_edge1 = "rise" if y1 > y0 else "fall"
     out_edge2 = "fall" if out_edge1 == "rise" else "rise"
 
@@ -248,16 +297,23 @@ def arc_point_block(pid, cell, arc, y0, y1, inputs, slew, cload, vdd):
     text = fill("arc_point.cmd", REL=arc["related"].lower(), OUT=arc["output"].lower(), ID=pid,
                 ALTER_INPUTS="\n".join(alters), CLOAD=si(cload * 1e-12),
                 TSTEP=si(plan["tmax"] * ns), TSTOP=si(plan["tstop"] * ns), TMAX=si(plan["tmax"] * ns),
-                VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns), TEND=si(plan["tend"] * ns),
+                VMID=si(spec.DELAY_THRESHOLD * vdd), T1=si(plan["t1"] * ns), T2=si(plan["t2"] * ns),
+                W1E=si(plan["w1e"] * ns), TEND=si(plan["tend"] * ns),
                 T1E=si((plan["t1"] + plan["ramp"]) * ns), T2E=si((plan["t2"] + plan["ramp"]) * ns),
                 IN1="rise", IN2="fall", OUT1=out_edge1, OUT2=out_edge2,
                 OUT1_A=si(a1), OUT1_B=si(b1), OUT2_A=si(a2), OUT2_B=si(b2))
     return text, plan
 
 
-def leak_block(pid, inputs, state, vdd):
+def leak_block(pid, inputs, state, vdd, outputs=(), hold=None):
+    """Commands for one static state: the inputs at their levels, each output's operating
+    point guided to its held value when `hold` is given ({output: 0/1}, a state-holding cell),
+    and the answer: VPWR current and each output's voltage."""
     alters = []
     for p in inputs:
         lv = vdd if state[p] else 0.0
         alters.append(f"alter @v_{p.lower()}[pwl] = [ {pwl(input_pwl(lv, lv, 1, 3, 1, 5))} ]")
-    return fill("leak_state.cmd", ID=pid, ALTER_INPUTS="\n".join(alters))
+    if hold is not None:
+        alters += hold_alters(hold, vdd)
+    outs = "".join(f" v_{o.lower()} $&v(n_{o.lower()})" for o in outputs)
+    return fill("leak_state.cmd", ID=pid, ALTER_INPUTS="\n".join(alters), OUTPUTS=outs)

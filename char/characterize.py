@@ -9,9 +9,12 @@ output in build/<t>/char/: <cell>__<suffix>.lib (a complete library with this on
 <cell>__<suffix>.run/, the deck and the whole ngspice session log.
 
 One ngspice session per run: the models are loaded once, then every point is sent to it.
-Order: leakage of every static input state; for each arc, max_capacitance by bisection at the
+Order: leakage of every static state (every input state; for a state-holding cell every input
+state with each value it holds there); for each arc, max_capacitance by bisection at the
 largest input slew; then the 7 x 7 tables on the spec's slew axis and the load axis that ends
-at the output's max_capacitance. Input pin capacitance is read at one stated table point
+at the output's max_capacitance. Each table point runs the arc's input sequence
+(cells.arc_sequence): for a state-holding cell, preset steps of the other inputs bring it into
+the held state each measured edge starts from. Input pin capacitance is read at one stated table point
 (PINCAP_SLEW_INDEX, PINCAP_LOAD_INDEX). Any failed, missing or non-finite measurement, or any
 model parameter error in the ngspice output, stops the run with exit 1 and writes no library.
 """
@@ -58,13 +61,27 @@ def lef_area(lef, cell):
 
 
 def run_leakage(sess, cell, entry, vdd, physical):
+    """Leakage of every static state (cells.static_states): the DC operating point with the
+    inputs at their levels; for a state-holding cell each output's operating point guided to
+    the value it holds there. Each output must sit at the state's value."""
     out = []
-    states = [None] if physical else celltable.input_states(cell)
+    if physical:
+        states = [None]
+    else:
+        states = celltable.static_states(cell)
+    outputs = list(entry["outputs"])
+    keys = ("ivpwr",) + tuple(f"v_{o.lower()}" for o in outputs)
     for k, st in enumerate(states):
         pid = f"leak{k}"
-        text = sess.run(bench.leak_block(pid, entry["inputs"], st or {}, vdd), pid)
-        raw = measure.parse_record(text, pid, ("ivpwr",))
-        out.append({"when": celltable.when_string(st) if st else None,
+        if st is None:
+            text = sess.run(bench.leak_block(pid, entry["inputs"], {}, vdd), pid)
+            raw = measure.parse_record(text, pid, ("ivpwr",))
+        else:
+            hold = st["outputs"] if entry["kind"] == "state" else None
+            text = sess.run(bench.leak_block(pid, entry["inputs"], st["inputs"], vdd, outputs, hold), pid)
+            raw = measure.parse_record(text, pid, keys)
+            measure.static_outputs_ok(raw, st["outputs"], vdd, f"{pid} ({st['when']})")
+        out.append({"when": st["when"] if st else None,
                     "value": measure.leakage_nw(raw["ivpwr"], vdd, pid)})
     return out
 
@@ -78,8 +95,11 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
     c = spec.CORNERS[corner]
     vdd = c["vdd"]
     physical = entry["kind"] == "physical"
-    if entry["kind"] not in ("comb", "physical"):
+    if entry["kind"] not in ("comb", "state", "physical"):
         raise measure.MeasureError(f"{cell}: kind {entry['kind']} has no bench yet")
+    # Every arc's input sequence first: an arc the cell's function or statetable does not
+    # sensitize fails before any simulation.
+    seqs = [celltable.arc_sequence(cell, a) for a in entry["arcs"]]
     for f in (netlist, lef):
         if not pathlib.Path(f).is_file():
             raise measure.MeasureError(f"missing input {f}")
@@ -97,7 +117,8 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
         shutil.rmtree(run_dir)
     run_dir.mkdir()
     deck = run_dir / "bench.sp"
-    bench.write_deck(deck, cell, corner, netlist, ports, entry["inputs"], list(entry["outputs"]), physical)
+    bench.write_deck(deck, cell, corner, netlist, ports, entry["inputs"], list(entry["outputs"]), physical,
+                     held=entry["kind"] == "state")
 
     data = {"cell": cell, "template": template, "corner": corner, "suffix": c["suffix"], "vdd": vdd,
             "temp": c["temp"], "kind": entry["kind"], "area": area}
@@ -105,7 +126,7 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
     try:
         data["leakage"] = run_leakage(sess, cell, entry, vdd, physical)
         if not physical:
-            data["inputs"], data["outputs"] = run_arcs(sess, cell, entry, vdd, progress)
+            data["inputs"], data["outputs"] = run_arcs(sess, cell, entry, seqs, vdd, progress)
     finally:
         sess.close()
 
@@ -125,29 +146,43 @@ def characterize(cell, template, corner, netlist, lef, out_dir, progress=print):
     return data
 
 
-def run_arcs(sess, cell, entry, vdd, progress):
+def run_arcs(sess, cell, entry, seqs, vdd, progress):
     slews = list(spec.SLEW_AXIS)
+    held = entry["kind"] == "state"
     arcs_done = []
-    for a_i, arc in enumerate(entry["arcs"]):
-        y0, y1, sense = celltable.arc_edges(cell, arc)
+    for arc, seq in zip(entry["arcs"], seqs):
+        y0, y1 = seq["y"]
         tag = f"{arc['related']}_{arc['output']}"
-        memo = {}
+        retried = []
 
-        def point(slew, cload, pid):
-            text, _ = bench.arc_point_block(pid, cell, arc, y0, y1, entry["inputs"], slew, cload, vdd)
-            raw = measure.parse_record(sess.run(text, pid), pid, measure.ARC_KEYS)
-            return measure.arc_point_figures(raw, y0, y1, vdd, cload, pid)
+        def point(slew, cload, pid, arc=arc, seq=seq, y0=y0, y1=y1, retried=retried):
+            # every hold doubled while the output has not settled, a fixed number of times
+            for n in range(bench.HOLD_DOUBLINGS + 1):
+                q = pid if n == 0 else f"{pid}_h{2 ** n}"
+                text, _ = bench.arc_point_block(q, cell, arc, seq, entry["inputs"], slew, cload,
+                                                vdd, held, hold_scale=2 ** n)
+                raw = measure.parse_record(sess.run(text, q), q, measure.ARC_KEYS)
+                try:
+                    fig = measure.arc_point_figures(raw, y0, y1, vdd, cload, q)
+                except measure.NotSettled as e:
+                    last = e
+                    continue
+                if n:
+                    retried.append((pid, 2 ** n))
+                return fig
+            raise measure.MeasureError(f"{last} (holds up to {2 ** bench.HOLD_DOUBLINGS} x)")
+
+        done = []
 
         def worst_at(cload):
-            pid = f"{tag}_mc{len(memo)}"
-            fig = point(slews[-1], cload, pid)
-            memo[cload] = fig
-            return measure.worst_transition(fig)
+            pid = f"{tag}_mc{len(done)}"
+            done.append(cload)
+            return measure.worst_transition(point(slews[-1], cload, pid))
 
         cmax, tried = measure.find_max_capacitance(worst_at)
         progress(f"{cell} {tag}: max_capacitance {cmax:.6g} pF after {len(tried)} points")
-        arcs_done.append({"arc": arc, "y": (y0, y1), "sense": sense, "cmax": cmax, "tag": tag,
-                          "point": point, "tried": tried})
+        arcs_done.append({"arc": arc, "seq": seq, "cmax": cmax, "tag": tag, "point": point,
+                          "tried": tried, "retried": retried})
 
     # An output's max_capacitance is the least over the arcs that drive it.
     outputs = {}
@@ -172,11 +207,16 @@ def run_arcs(sess, cell, entry, vdd, progress):
                                                        "fall_capacitance": fig["fall_capacitance"]})
         for k, t in tables.items():
             measure.table_ok(t, len(slews), len(loads), f"{cell} {a['tag']} {k}")
-        measure.check_corner_transition(tables)
-        progress(f"{cell} {a['tag']}: {len(slews) * len(loads)} table points")
-        outputs[p]["arcs"].append({"related": a["arc"]["related"], "sense": a["sense"],
-                                   "side": a["arc"]["side"], "slews": slews, "loads": loads,
-                                   "tables": tables, "max_capacitance_search": a["tried"]})
+        measure.check_corner_transition(tables, limiting=a["cmax"] == outputs[p]["max_capacitance"])
+        progress(f"{cell} {a['tag']}: {len(slews) * len(loads)} table points; "
+                 f"{len(a['retried'])} point(s) of the arc ran again with longer holds")
+        seq = a["seq"]
+        outputs[p]["arcs"].append({"related": a["arc"]["related"], "sense": seq["sense"],
+                                   "side": a["arc"]["side"], "rise_side": a["arc"].get("rise", {}),
+                                   "fall_side": a["arc"].get("fall", {}), "start": seq["start"],
+                                   "events": seq["events"], "slews": slews, "loads": loads,
+                                   "tables": tables, "max_capacitance_search": a["tried"],
+                                   "longer_holds": a["retried"]})
     inputs = {}
     for p in entry["inputs"]:
         if p not in pincap:

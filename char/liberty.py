@@ -149,10 +149,12 @@ def cell_lines(d):
     ind = "    "
     out = [f'{ind}cell ("{name}") {{']
     leak = d.get("leakage")
-    if entry["kind"] == "comb":
-        states = [celltable.when_string(s) for s in celltable.input_states(name)]
+    logic = entry["kind"] in ("comb", "state")
+    if logic:
+        states = [s["when"] for s in celltable.static_states(name)]
         if not isinstance(leak, list) or sorted(x.get("when") for x in leak) != sorted(states):
             raise LibertyError(f"{name}: leakage states {leak!r}, want one for each of {states}")
+        leak = sorted(leak, key=lambda x: states.index(x["when"]))
         for x in leak:
             out += [f"{ind}    leakage_power () {{",
                     f"{ind}        value : {num(x.get('value'), name + ' leakage ' + str(x.get('when')))};",
@@ -178,7 +180,7 @@ def cell_lines(d):
                 f'{ind}        pg_type : "{kind}";'] + ([f"{ind}        {extra}"] if extra else []) + [
                 f'{ind}        voltage_name : "{pg}";',
                 f"{ind}    }}"]
-    if entry["kind"] == "comb":
+    if logic:
         ins = d.get("inputs") or {}
         for p in entry["inputs"]:
             x = ins.get(p)
@@ -209,9 +211,11 @@ def cell_lines(d):
             if sorted(a.get("related") for a in arcs) != sorted(want):
                 raise LibertyError(f"{name}.{p}: arcs from {[a.get('related') for a in arcs]}, want {want}")
             mc = x.get("max_capacitance")
+            # a state-holding cell's output is driven by its statetable's internal nodes
+            attr = "state_function" if entry["kind"] == "state" else "function"
             out += [f'{ind}    pin ("{p}") {{',
                     f'{ind}        direction : "output";',
-                    f'{ind}        function : "{fn}";']
+                    f'{ind}        {attr} : "{fn}";']
             for a in arcs:
                 w = f"{name}.{p} from {a['related']}"
                 if a["loads"][-1] != mc:
@@ -248,6 +252,18 @@ def cell_lines(d):
                         f'{ind}            timing_type : "combinational";',
                         f"{ind}        }}"]
             out.append(f"{ind}    }}")
+    if entry["kind"] == "state":
+        st = entry["statetable"]
+        for n in st["nodes"]:
+            out += [f'{ind}    pin ("{n}") {{',
+                    f'{ind}        direction : "internal";',
+                    f'{ind}        internal_node : "{n}";',
+                    f'{ind}        related_ground_pin : "VGND";',
+                    f'{ind}        related_power_pin : "VPWR";',
+                    f"{ind}    }}"]
+        out += [f'{ind}    statetable ("{" ".join(st["inputs"])}", "{" ".join(st["nodes"])}") {{',
+                f'{ind}        table : "{st["table"]}";',
+                f"{ind}    }}"]
     out.append(f"{ind}}}")
     return out
 

@@ -31,6 +31,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSettled(MeasureError):
+    """The output had not reached its rail when a hold ended (the caller may lengthen it)."""
+
+
 def parse_record(text, pid, keys):
     """The values of the one `@V pid k v ...` line in text, as floats; every key must be there."""
     rec = None
@@ -64,20 +68,25 @@ def parse_record(text, pid, keys):
     return vals
 
 
-ARC_KEYS = ("d1", "d2", "s1", "s2", "q1", "q2", "qin1", "qin2", "v0", "v1", "v2")
+ARC_KEYS = ("d1", "d2", "s1", "s2", "q1", "q2", "qin1", "qin2", "v0", "v1e", "v1", "v2")
 
 
 def arc_point_figures(raw, y0, y1, vdd, cload, pid="point"):
     """Figures of one table point from its raw answer.
 
-    Edge 1 is the related input rising (output y0 -> y1), edge 2 falling (y1 -> y0).
+    Edge 1 is the related input rising (output y0 -> y1), edge 2 falling (y1 -> y0). The
+    output must sit at its rail at the start of edge 1 (v0), at the end of edge 1's window
+    (v1e), at the start of edge 2 (v1: held through any preset step between) and at the end.
     Returns cell_rise, cell_fall, rise_transition, fall_transition (ns), rise_power,
     fall_power (internal energy, pJ), rise_capacitance, fall_capacitance of the input (pF).
     """
     tol = SETTLE_FRACTION * vdd
-    for k, want in (("v0", y0), ("v1", y1), ("v2", y0)):
+    if abs(raw["v0"] - y0 * vdd) > tol:
+        raise MeasureError(f"{pid}: output {raw['v0']:.4g} V at the start (v0), not in the "
+                           f"state the point starts from ({y0 * vdd:.4g} V)")
+    for k, want in (("v1e", y1), ("v1", y1), ("v2", y0)):
         if abs(raw[k] - want * vdd) > tol:
-            raise MeasureError(f"{pid}: output {raw[k]:.4g} V at {k}, not settled at {want * vdd:.4g} V")
+            raise NotSettled(f"{pid}: output {raw[k]:.4g} V at {k}, not settled at {want * vdd:.4g} V")
     for k in ("s1", "s2"):
         if raw[k] <= 0:
             raise MeasureError(f"{pid}: transition {k} = {raw[k]} is not positive")
@@ -189,6 +198,18 @@ def load_axis(cmax, n=spec.LOAD_POINTS, cmin=spec.LOAD_MIN):
     return axis
 
 
+def static_outputs_ok(raw, want, vdd, pid="leakage"):
+    """Each output's voltage in a static state (raw["v_<pin>"]) at its rail {pin: 0/1}, within
+    SETTLE_FRACTION of VDD; a held value the cell does not keep shows here."""
+    tol = SETTLE_FRACTION * vdd
+    for o, v in want.items():
+        got = raw[f"v_{o.lower()}"]
+        if abs(got - v * vdd) > tol:
+            raise MeasureError(f"{pid}: output {o} at {got:.4g} V, the state wants "
+                               f"{v * vdd:.4g} V")
+    return True
+
+
 def leakage_nw(ivpwr, vdd, pid="leakage"):
     """VPWR current (ngspice branch current, A, negative when the source delivers) x VDD, in nW."""
     if not math.isfinite(ivpwr):
@@ -209,11 +230,16 @@ def table_ok(values, rows, cols, name="table"):
     return True
 
 
-def check_corner_transition(tables, limit=spec.MAX_TRANSITION, rel=0.01):
+def check_corner_transition(tables, limit=spec.MAX_TRANSITION, rel=0.01, limiting=True):
     """At the largest slew and the last load (= max_capacitance) the slower transition must be
-    the limit itself (within rel): the table and the search agree, else something is wrong."""
+    the limit itself (within rel): the table and the search agree, else something is wrong.
+    An arc that does not set its output's max_capacitance (another arc of the output reaches
+    the limit at a smaller load) must stay at or below it there (within rel)."""
     w = max(tables["rise_transition"][-1][-1], tables["fall_transition"][-1][-1])
-    if abs(w - limit) > rel * limit:
+    if limiting and abs(w - limit) > rel * limit:
         raise MeasureError(f"slower transition at max slew and max_capacitance is {w:.4f} ns, "
                            f"not {limit} ns")
+    if not limiting and w > limit * (1 + rel):
+        raise MeasureError(f"slower transition at max slew and max_capacitance is {w:.4f} ns, "
+                           f"past {limit} ns on an arc that does not set max_capacitance")
     return w

@@ -7,6 +7,7 @@ in a tmp folder, never to the product.
 """
 import pathlib
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -61,7 +62,31 @@ def _pin_span(text, pin):
     return m.start(), i
 
 
-def _values_span(text, group, pin=None):
+def _related_spans(text, pin, related):
+    """Spans of the timing() and internal_power() groups of pin whose related_pin is
+    `related`."""
+    a, b = _pin_span(text, pin)
+    out = []
+    for m in re.compile(r"\b(timing|internal_power)\s*\(\s*\)\s*\{").finditer(text, a, b):
+        depth, i = 1, m.end()
+        while depth:
+            depth += text[i] == "{"
+            depth -= text[i] == "}"
+            i += 1
+        if re.search(r'related_pin\s*:\s*"%s"\s*;' % re.escape(related), text[m.end():i]):
+            out.append((m.start(), i))
+    assert out, f"no group of pin {pin} related to {related}"
+    return out
+
+
+def _values_span(text, group, pin=None, related=None):
+    if related is not None:
+        for a, b in _related_spans(text, pin, related):
+            m = re.compile(r"\b%s\s*\([^)]*\)\s*\{" % re.escape(group)).search(text, a, b)
+            if m:
+                v = re.compile(r"\bvalues\s*\(").search(text, m.end(), b)
+                return v.end(), text.index(");", v.end())
+        raise AssertionError(f"no group {group} related to {related}")
     a, b = _pin_span(text, pin)
     m = re.compile(r"\b%s\s*\([^)]*\)\s*\{" % re.escape(group)).search(text, a, b)
     assert m, f"no group {group}"
@@ -78,15 +103,15 @@ def _write_rows(rows):
     return ", \\\n    ".join('"' + ", ".join("%.10g" % x for x in r) + '"' for r in rows)
 
 
-def scale_table(text, group, factor, pin=None):
-    a, b = _values_span(text, group, pin)
+def scale_table(text, group, factor, pin=None, related=None):
+    a, b = _values_span(text, group, pin, related)
     rows = [[x * factor for x in r] for r in _rows(text[a:b])]
     return text[:a] + _write_rows(rows) + text[b:]
 
 
-def swap_tables(text, g1, g2, pin=None):
-    a1, b1 = _values_span(text, g1, pin)
-    a2, b2 = _values_span(text, g2, pin)
+def swap_tables(text, g1, g2, pin=None, related=None):
+    a1, b1 = _values_span(text, g1, pin, related)
+    a2, b2 = _values_span(text, g2, pin, related)
     v1, v2 = text[a1:b1], text[a2:b2]
     if a1 < a2:
         return text[:a1] + v2 + text[b1:a2] + v1 + text[b2:]
@@ -128,9 +153,10 @@ def swap_when(text, w1, w2):
     return t2.replace("when : \"@@W1@@\";", f'when : "{w2}";')
 
 
-def set_string_attr(text, name, value, pin=None):
-    """Set a quoted attribute (function, timing_sense, ...) inside the pin's span."""
-    a, b = _pin_span(text, pin)
+def set_string_attr(text, name, value, pin=None, related=None):
+    """Set a quoted attribute (function, timing_sense, ...) inside the pin's span (inside its
+    timing group related to `related` when given)."""
+    a, b = _pin_span(text, pin) if related is None else _related_spans(text, pin, related)[0]
     m = re.compile(r'\b%s\s*:\s*"([^"]*)"\s*;' % re.escape(name)).search(text, a, b)
     assert m, f"no attribute {name}"
     return text[:m.start(1)] + value + text[m.end(1):]
@@ -155,11 +181,14 @@ def scale_leakage(text, when, factor):
 def apply_libedit(src, editfile, dst, **subst):
     """Apply a .libedit case to a copy: one edit a line, `#` lines are comments.
 
-    scale-table GROUP FACTOR [PIN] | swap-tables G1 G2 [PIN] | scale-attr NAME FACTOR [PIN]
-    | swap-attrs N1 N2 [PIN] | set-attr NAME VALUE [PIN] | swap-when W1 W2
-    | scale-leakage WHEN FACTOR | set-string NAME TEXT [PIN] (a quoted attribute; TEXT has
-    no spaces)
-    VALUE may be {KEY}, filled from subst (a figure the test measured).
+    scale-table GROUP FACTOR [PIN [RELATED]] | swap-tables G1 G2 [PIN [RELATED]]
+    | scale-attr NAME FACTOR [PIN] | swap-attrs N1 N2 [PIN] | set-attr NAME VALUE [PIN]
+    | swap-when W1 W2 | scale-leakage WHEN FACTOR
+    | set-string NAME TEXT [PIN [RELATED]] (a quoted attribute; TEXT has no spaces)
+    | replace-once "OLD" "NEW" (text that occurs exactly once, quoted as a shell would)
+    RELATED picks the timing() or internal_power() group of the pin whose related_pin it is
+    (a cell with several arcs). VALUE may be {KEY}, filled from subst (a figure the test
+    measured).
     """
     text = pathlib.Path(src).read_text()
     n = 0
@@ -167,14 +196,18 @@ def apply_libedit(src, editfile, dst, **subst):
         line = line.strip()
         if not line or line.startswith("#"):
             continue
-        f = line.split()
+        f = shlex.split(line)
         op, args = f[0], f[1:]
         pin = None
+        rel = args[3] if len(args) > 3 else None
         if op == "scale-table":
             pin = args[2] if len(args) > 2 else None
-            text = scale_table(text, args[0], float(args[1]), pin)
+            text = scale_table(text, args[0], float(args[1]), pin, rel)
         elif op == "swap-tables":
-            text = swap_tables(text, args[0], args[1], args[2] if len(args) > 2 else None)
+            text = swap_tables(text, args[0], args[1], args[2] if len(args) > 2 else None, rel)
+        elif op == "replace-once":
+            assert len(args) == 2 and text.count(args[0]) == 1, f"{editfile}: {args[0]!r} not once"
+            text = text.replace(args[0], args[1])
         elif op == "scale-attr":
             text = scale_attr(text, args[0], float(args[1]), args[2] if len(args) > 2 else None)
         elif op == "swap-attrs":
@@ -185,7 +218,7 @@ def apply_libedit(src, editfile, dst, **subst):
         elif op == "scale-leakage":
             text = scale_leakage(text, args[0], float(args[1]))
         elif op == "set-string":
-            text = set_string_attr(text, args[0], args[1], args[2] if len(args) > 2 else None)
+            text = set_string_attr(text, args[0], args[1], args[2] if len(args) > 2 else None, rel)
         elif op == "swap-when":
             text = swap_when(text, args[0], args[1])
         else:

@@ -190,7 +190,7 @@ def test_point_settle_tolerance_at_limit():
 
 # ---------------------------------------------------------------- parsing ngspice answers
 
-GOOD = "@V p1 d1 1.2E-11 d2 2.2E-11 s1 7E-12 s2 1.8E-11 q1 8.8E-16 q2 -5.2E-15 qin1 -4.5E-15 qin2 4.5E-15 v0 1.8 v1 -1E-09 v2 1.8"
+GOOD = "@V p1 d1 1.2E-11 d2 2.2E-11 s1 7E-12 s2 1.8E-11 q1 8.8E-16 q2 -5.2E-15 qin1 -4.5E-15 qin2 4.5E-15 v0 1.8 v1e -1E-09 v1 -1E-09 v2 1.8"
 
 
 def test_parse_good():

@@ -42,8 +42,9 @@ VDD_TT = library.corners()["tt"]["vdd"]
 
 def fake_measured(lib_path, path):
     """A bench result equal to the Liberty's own figures at the points the gate asks for: the
-    inverter's levels in both input states, each output edge opposite to its input edge, and
-    the applied slew and load equal to the points asked."""
+    inverter's levels in both input states from both held values (a copy per state and held
+    value, as the bench makes them), each output edge opposite to its input edge, and the
+    applied slew and load equal to the points asked."""
     lib = libparse.parse_file(lib_path)
     cell = libparse.cells(lib)["syn_inv"]
     pins = {p.args[0]: p for p in cell.sub("pin")}
@@ -77,9 +78,11 @@ def fake_measured(lib_path, path):
     leak = {lp.get("when"): float(lp.get("value")) for lp in cell.sub("leakage_power")}
     res = {"vdd": VDD_TT, "ports": ["A", "VGND", "VPWR", "Y"], "inputs": ["A"], "outputs": ["Y"],
            "points": res_points,
-           "states": [{"state": {"A": 0}, "power_nw": leak["!A"], "outputs_v": {"Y": VDD_TT}},
-                      {"state": {"A": 1}, "power_nw": leak["A"], "outputs_v": {"Y": 0.0}}]}
-    req = {"cell": "syn_inv", "corner": "tt", "arc": ["A", "Y"], "outputs": ["Y"],
+           "arcs": [{"arc": ["A", "Y"], "side_rise": {}, "held_rise": {"Y": 1}, "side_fall": {},
+                     "held_fall": {"Y": 0}, "steps": []}],
+           "states": [{"state": {"A": a}, "held": {"Y": h}, "power_nw": leak["A" if a else "!A"],
+                       "outputs_v": {"Y": 0.0 if a else VDD_TT}} for a in (0, 1) for h in (0, 1)]}
+    req = {"cell": "syn_inv", "corner": "tt", "arcs": [["A", "Y"]], "outputs": ["Y"],
            "points": [list(p) for p in points]}
     pathlib.Path(path).write_text(json.dumps({"syn_inv": {"request": req, "result": res}}))
     return path
@@ -100,6 +103,11 @@ def arc(lib, meas, corner="tt", netlist="unused.spice"):
 
 def fails_of(out):
     return [l for l in out.splitlines() if l.startswith("FAIL")]
+
+
+def copies(r, a, held=None):
+    """The bench's static copies of input state A=a (from held value `held`, or all)."""
+    return [s for s in r["states"] if s["state"] == {"A": a} and (held is None or s["held"] == {"Y": held})]
 
 
 def edit_measured(meas, edit):
@@ -230,14 +238,19 @@ def test_power_limit(syn, group, point, pct, passes):
         assert len(fails) == 1 and f"{group} [{i}][{j}]" in fails[0], out
 
 
+def set_power(r, a, v):
+    for s in copies(r, a):
+        s["power_nw"] = v
+
+
 @pytest.mark.parametrize("state", [0, 1])
 def test_leakage_state_limit(syn, state):
     lib, meas = syn
     keep = pathlib.Path(meas).read_text()
-    v = json.loads(keep)["syn_inv"]["result"]["states"][state]["power_nw"]
+    v = copies(json.loads(keep)["syn_inv"]["result"], state)[0]["power_nw"]
     for k, passes in ((1.102, False), (0.898, False), (1.098, True), (0.902, True)):
         pathlib.Path(meas).write_text(keep)
-        edit_measured(meas, lambda r: r["states"][state].__setitem__("power_nw", v / k))
+        edit_measured(meas, lambda r: set_power(r, state, v / k))
         rc, out = arc(lib, meas)
         assert (rc == 0) == passes, (k, out)
         if not passes:
@@ -379,14 +392,15 @@ def test_function_missing_fails(syn):
 @pytest.mark.parametrize("state,edge", [(0, "high"), (1, "low")])
 def test_function_level_limit(syn, state, edge):
     """The bench's level counts as 1 (0) within 10 % of VDD of the rail: just past it the
-    state is undecided and fails; just inside it passes."""
+    state is undecided and fails; just inside it passes. (Edited: the copy that started from
+    the other value, so that the state's leakage still comes from the copy that kept it.)"""
     lib, meas = syn
     keep = pathlib.Path(meas).read_text()
     frac = arc_check.LEVEL_FRAC
     for k, passes in ((1.002, False), (0.998, True)):
         v = (1 - frac * k) * VDD_TT if edge == "high" else frac * k * VDD_TT
         pathlib.Path(meas).write_text(keep)
-        edit_measured(meas, lambda r: r["states"][state]["outputs_v"].__setitem__("Y", v))
+        edit_measured(meas, lambda r: copies(r, state, held=state)[0]["outputs_v"].__setitem__("Y", v))
         rc, out = arc(lib, meas)
         assert (rc == 0) == passes, (k, out)
         if not passes:
@@ -396,9 +410,22 @@ def test_function_level_limit(syn, state, edge):
 
 def test_function_level_missing_fails(syn):
     lib, meas = syn
-    edit_measured(meas, lambda r: r["states"][1]["outputs_v"].pop("Y"))
+    edit_measured(meas, lambda r: copies(r, 1, held=1)[0]["outputs_v"].pop("Y"))
     rc, out = arc(lib, meas)
     assert rc != 0 and "undecided" in out, out
+
+
+@pytest.mark.parametrize("a", [0, 1])
+def test_function_held_value_fails(syn, a):
+    """A cell that keeps the value it started from in one input state (the bench's copy from
+    the other value stays there): no function describes it, and the input state fails."""
+    lib, meas = syn
+    # the inverter gives Y = !A; the copy that started from Y = A stays there
+    edit_measured(meas, lambda r: copies(r, a, held=a)[0]["outputs_v"].__setitem__("Y", VDD_TT * a))
+    rc, out = arc(lib, meas)
+    fails = fails_of(out)
+    assert rc != 0 and any("function" in l and "in 1 of 2 input states" in l for l in fails), out
+    assert any(f"leakage_power when {{'A': {a}}}" in l and "holding" in l for l in fails), out
 
 
 def test_pins_other_than_the_netlist_fail(syn):
@@ -510,12 +537,15 @@ def test_report_written_on_a_failing_item(syn, tmp_path):
 
 # ---- part 2: the real bench on the built library ------------------------------------------
 
-CELL = "ir_inv_1"   # the library's cell with an arc; the planted faults below are written for it
+CELL = "ir_inv_1"   # the inverter's own planted faults below are written for it
 TEMPLATES = library.templates()
 CORNERS = list(library.corners())
 FIRST_T, FIRST_K = TEMPLATES[0], CORNERS[0]
 REAL = [(t, k) for t in TEMPLATES for k in CORNERS]
-OTHER = [(c, t) for c in library.cells() if c != CELL for t in TEMPLATES]
+# Every cell of the one list with timing arcs (its description's kind is logic), and the rest.
+LOGIC = [c for c in library.cells() if library.kind(c) == "logic"]
+REAL_LOGIC = [(c, t, k) for c in LOGIC for t in TEMPLATES for k in CORNERS]
+OTHER = [(c, t) for c in library.cells() if c not in LOGIC for t in TEMPLATES]
 BENCH_CASES = CASES / "bench"
 
 
@@ -572,16 +602,31 @@ def reuse(real, lib):
                 "--measured", real["meas"])
 
 
-def test_real_arc_passes(real):
-    assert real["rc"] == 0, real["out"]
-    out = real["out"]
-    assert f"PASS {CELL}/Y function '(!A)'" in out, out
-    assert f"PASS {CELL} A->Y timing_sense: Liberty negative_unate, bench negative_unate" in out, out
-    for i, j in arc_check.CHECK_POINTS:
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            assert f"PASS {CELL} A->Y {kind} [{i}][{j}]" in out, (kind, i, j)
-        assert f"PASS {CELL} input slew applied (20-80 % at the pin) [{i}][{j}]" in out
-        assert f"PASS {CELL} load applied (charge / output swing) [{i}][{j}]" in out
+def liberty_arcs(lib):
+    """[(related pin, output)] of every timing arc of the one cell of a Liberty file."""
+    cell = list(libparse.cells(libparse.parse_file(lib)).values())[0]
+    return [(tg.get("related_pin"), pin.args[0]) for pin in cell.sub("pin") for tg in pin.sub("timing")]
+
+
+@pytest.mark.parametrize("cell,t,k", REAL_LOGIC, ids=[f"{c}-{t}-{k}" for c, t, k in REAL_LOGIC])
+def test_real_arc_passes(tmp_path_factory, cell, t, k):
+    """Every logic cell of the list at every template and corner: every arc's sense, tables and
+    applied slew and load, each output's function or statetable, against the bench."""
+    r = bench_once(tmp_path_factory, cell, t, k)
+    assert r["rc"] == 0, r["out"]
+    out = r["out"]
+    arcs = liberty_arcs(r["committed"])
+    assert arcs, r["committed"]
+    for o in {o for _, o in arcs}:
+        assert re.search(rf"^PASS {cell}/{o} function '.*': equals the bench's truth table", out, re.M) or \
+            re.search(rf"^PASS {cell} statetable and state_function of \[.*'{o}'.*\]: equal the bench", out, re.M), out
+    for rp, o in arcs:
+        assert re.search(rf"^PASS {cell} {rp}->{o} timing_sense: Liberty (\w+), bench \1 ", out, re.M), out
+        for i, j in arc_check.CHECK_POINTS:
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                assert f"PASS {cell} {rp}->{o} {kind} [{i}][{j}]" in out, (rp, kind, i, j)
+            assert f"PASS {cell} {rp}->{o} input slew applied (20-80 % at the pin) [{i}][{j}]" in out
+            assert f"PASS {cell} {rp}->{o} load applied (charge / output swing) [{i}][{j}]" in out
     assert out.splitlines()[-1].startswith("RESULT PASS")
 
 
@@ -626,26 +671,6 @@ def test_real_entry_damage_caught(real, tmp_path, case, word):
     assert rc != 0 and any(word in l for l in fails), out
 
 
-# (case, words of the one FAIL line): each planted on a copy of the committed Liberty
-SENSE_FUNCTION_CASES = [
-    ("positive_unate", ["A->Y timing_sense", "Liberty positive_unate, bench negative_unate"]),
-    ("function_A", ["/Y function '(A)'", "in 2 of 2 input states"]),
-    ("function_const0", ["/Y function '(!A&A)'", "in 1 of 2 input states", "{'A': 0}"]),
-    ("function_const1", ["/Y function '(!A|A)'", "in 1 of 2 input states", "{'A': 1}"]),
-]
-
-
-@pytest.mark.parametrize("case,words", SENSE_FUNCTION_CASES)
-def test_real_sense_and_function_damage_caught(real, tmp_path, case, words):
-    """The bench's own simulation tells the inverter's sense and function: a Liberty with
-    positive_unate, or a function wrong in one or both states, fails on that item alone."""
-    assert real["rc"] == 0, real["out"]
-    lib = damaged(real, BENCH_CASES / f"{case}.libedit", tmp_path)
-    rc, out = reuse(real, lib)
-    fails = fails_of(out)
-    assert rc != 0 and len(fails) == 1 and all(w in fails[0] for w in words), out
-
-
 def test_real_max_for_mean_leakage_caught(real, tmp_path):
     assert real["rc"] == 0, real["out"]
     leak = leakage_values(real["committed"].read_text())
@@ -655,31 +680,51 @@ def test_real_max_for_mean_leakage_caught(real, tmp_path):
     assert rc != 0 and f"FAIL {CELL} cell_leakage_power" in out, out
 
 
-def _transitions_at_maxcap(meas):
-    data = json.loads(meas.read_text())[CELL]["result"]["points"]
+N_PER_ARC = len(arc_check.CHECK_POINTS) + len(arc_check.MAXCAP_FACTORS) + 1
+
+
+def _transitions_at_maxcap(meas, cell=CELL, arc=0):
+    data = json.loads(meas.read_text())[cell]["result"]["points"][arc * N_PER_ARC:(arc + 1) * N_PER_ARC]
     return data[len(arc_check.CHECK_POINTS):-1]
 
 
-def test_real_rise_fall_differ_enough(real):
-    """A swap is caught only where rise and fall differ by more than twice the limit: at one
-    of the points checked at least (the tables), at the pin-capacitance point, between the
-    two leakage states and at the max_capacitance points."""
-    assert real["rc"] == 0, real["out"]
-    data = json.loads(real["meas"].read_text())[CELL]["result"]
-    table_pts = data["points"][:len(arc_check.CHECK_POINTS)]
-    pincap = data["points"][-1]
-    pairs = [("cell_rise", "cell_fall", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
-             ("rise_transition", "fall_transition", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
-             ("rise_power", "fall_power", arc_check.POWER_TOL, arc_check.POWER_FLOOR_PJ, table_pts),
-             ("rise_capacitance", "fall_capacitance", arc_check.CAP_TOL, 0.0, [pincap])]
-    for a, b, tol, floor, pts in pairs:
-        apart = [abs(p[a] - p[b]) > 2.2 * max(tol * max(abs(p[a]), abs(p[b])), floor) for p in pts]
-        assert any(apart), (a, b, [(p[a], p[b]) for p in pts])
-    l0, l1 = (x["power_nw"] for x in data["states"])
-    assert abs(l0 - l1) > 2.2 * arc_check.LEAK_TOL * max(l0, l1), (l0, l1)
-    for p in _transitions_at_maxcap(real["meas"]):
-        hi, lo = max(p["rise_transition"], p["fall_transition"]), min(p["rise_transition"], p["fall_transition"])
-        assert hi > lo * (1 + 2.2 * arc_check.MAXCAP_TOL)
+def kept_states(result):
+    """Leakage of the bench's distinct states: the copies whose outputs kept their start."""
+    out = {}
+    for s in result["states"]:
+        lv = {o: round(v / result["vdd"]) for o, v in s["outputs_v"].items()}
+        if not s.get("held") or lv == s["held"]:
+            out.setdefault(json.dumps([s["state"], lv], sort_keys=True), s["power_nw"])
+    return out
+
+
+@pytest.mark.parametrize("cell,t,k", REAL_LOGIC, ids=[f"{c}-{t}-{k}" for c, t, k in REAL_LOGIC])
+def test_real_rise_fall_differ_enough(tmp_path_factory, cell, t, k):
+    """A swap is caught only where rise and fall differ by more than twice the limit: for every
+    arc at one of the points checked at least (the tables), at the pin-capacitance point and
+    at the max_capacitance points; and a swap of two leakage states where some two states'
+    figures lie that far apart."""
+    r = bench_once(tmp_path_factory, cell, t, k)
+    assert r["rc"] == 0, r["out"]
+    data = json.loads(r["meas"].read_text())[cell]["result"]
+    n_arcs = len(data["points"]) // N_PER_ARC
+    assert n_arcs == len(liberty_arcs(r["committed"]))
+    for n in range(n_arcs):
+        arc_pts = data["points"][n * N_PER_ARC:(n + 1) * N_PER_ARC]
+        table_pts = arc_pts[:len(arc_check.CHECK_POINTS)]
+        pincap = arc_pts[-1]
+        pairs = [("cell_rise", "cell_fall", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
+                 ("rise_transition", "fall_transition", arc_check.ARC_REL, arc_check.ARC_ABS_NS, table_pts),
+                 ("rise_power", "fall_power", arc_check.POWER_TOL, arc_check.POWER_FLOOR_PJ, table_pts),
+                 ("rise_capacitance", "fall_capacitance", arc_check.CAP_TOL, 0.0, [pincap])]
+        for a, b, tol, floor, pts in pairs:
+            apart = [abs(p[a] - p[b]) > 2.2 * max(tol * max(abs(p[a]), abs(p[b])), floor) for p in pts]
+            assert any(apart), (n, a, b, [(p[a], p[b]) for p in pts])
+        for p in _transitions_at_maxcap(r["meas"], cell, n):
+            hi, lo = max(p["rise_transition"], p["fall_transition"]), min(p["rise_transition"], p["fall_transition"])
+            assert hi > lo * (1 + 2.2 * arc_check.MAXCAP_TOL)
+    leak = sorted(kept_states(data).values())
+    assert leak[-1] - leak[0] > 2.2 * arc_check.LEAK_TOL * leak[-1], leak
 
 
 # -- bench reruns at the first template and corner only ------------------------------------
@@ -687,6 +732,80 @@ def test_real_rise_fall_differ_enough(real):
 @pytest.fixture(scope="module")
 def first(tmp_path_factory):
     return bench_once(tmp_path_factory, CELL, FIRST_T, FIRST_K)
+
+
+# -- planted faults of each logic cell, on a copy of its committed Liberty ----------------
+# cell -> [(case file, words that must appear in a FAIL line, only that FAIL line)]
+PLANTED = {
+    "ir_inv_1": [
+        ("positive_unate", ["A->Y timing_sense", "Liberty positive_unate, bench negative_unate"], True),
+        ("function_A", ["/Y function '(A)'", "in 2 of 2 input states"], True),
+        ("function_const0", ["/Y function '(!A&A)'", "in 1 of 2 input states", "{'A': 0}"], True),
+        ("function_const1", ["/Y function '(!A|A)'", "in 1 of 2 input states", "{'A': 1}"], True),
+    ],
+    "ir_c2_1": [
+        ("c2_negative_unate", ["A->Y timing_sense", "Liberty negative_unate, bench positive_unate"], True),
+        ("c2_statetable_follow_held", ["statetable and state_function", "in 1 of 8",
+                                       "{'A': 1, 'B': 1} from state {'IQ': 0}"], True),
+        ("c2_statetable_hold_follows", ["statetable and state_function", "in 1 of 8",
+                                        "{'A': 0, 'B': 1} from state {'IQ': 0}"], True),
+        ("c2_swap_cell_B", ["B->Y cell_rise"], False),
+        ("c2_swap_transition_B", ["B->Y rise_transition"], False),
+        ("c2_x2_cell_fall_B", ["B->Y cell_fall"], False),
+        ("c2_x2_rise_power_A", ["A->Y internal_power rise_power"], False),
+        ("c2_x2_capacitance_B", ["B capacitance"], True),
+        ("c2_x2_leakage_held", ["leakage_power when {'A': 0, 'B': 1, 'Y': 1}"], True),
+        ("c2_swap_leakage_held", ["leakage_power when {'A': 1, 'B': 0, 'Y': 0}",
+                                  "leakage_power when {'A': 1, 'B': 0, 'Y': 1}"], False),
+        ("c2_function_for_statetable", ["function '(A&B)'", "in 2 of 4 input states"], False),
+    ],
+}
+PLANTS = [(c, case, words, only, t, k) for c in library.cells() for case, words, only in PLANTED.get(c, [])
+          for t, k in REAL]
+
+
+def test_every_logic_cell_has_planted_faults():
+    assert [c for c in LOGIC if not PLANTED.get(c)] == []
+
+
+@pytest.mark.parametrize("cell,case,words,only,t,k", PLANTS,
+                         ids=[f"{c}-{case}-{t}-{k}" for c, case, _, _, t, k in PLANTS])
+def test_real_planted_fault_caught(tmp_path_factory, tmp_path, cell, case, words, only, t, k):
+    """Each fault planted in a copy of the committed Liberty (the bench's saved run reused):
+    a sense, a statetable row, a function, a factor of 2, a rise/fall or state swap."""
+    r = bench_once(tmp_path_factory, cell, t, k)
+    assert r["rc"] == 0, r["out"]
+    lib = damaged(r, BENCH_CASES / f"{case}.libedit", tmp_path)
+    rc, out = reuse(r, lib)
+    fails = fails_of(out)
+    assert rc != 0, out
+    for w in words:
+        assert any(w in l for l in fails), (w, out)
+    if only:
+        assert len(fails) == 1, out
+
+
+SIDE_PATCH = BENCH_CASES / "side_input_wrong.patch"
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_real_bench_side_input_wrong_caught(tmp_path_factory, tmp_path, cell):
+    """A copy of the bench that times each arc with its side inputs at the wrong value
+    (tests/cases/liberty/bench/side_input_wrong.patch): for a cell with side inputs (ir_c2_1:
+    B->Y with A low while B rises) no output edge follows and the gate fails; a cell with one
+    input has no side input and the copy still passes it."""
+    r = bench_once(tmp_path_factory, cell, FIRST_T, FIRST_K)
+    assert r["rc"] == 0, r["out"]
+    top = gate_copy(tmp_path)
+    bench_py = top / "signoff" / "liberty" / "bench" / "arc_bench.py"
+    apply_patch(LIBGATE / "bench" / "arc_bench.py", SIDE_PATCH, bench_py)
+    rc, out = gate_env("arc_check.py", "--lib", r["committed"], "--netlist", r["pex"],
+                       "--corner", FIRST_K, "--workdir", tmp_path / "wk", env=dict(os.environ), top=top)
+    data = json.loads(r["meas"].read_text())[cell]["result"]
+    if len(data["inputs"]) > 1:
+        assert rc != 0 and f"FAIL {cell} bench:" in out and "did not switch" in out, out
+    else:
+        assert rc == 0, out
 
 
 def test_real_max_capacitance_damage_caught(first, tmp_path):

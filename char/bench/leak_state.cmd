@@ -1,6 +1,6 @@
-* One static input state: DC operating point, VPWR current.
+* One static state: DC operating point, VPWR current and each output's voltage.
 @ALTER_INPUTS@
 op
 let ivpwr = vpwr#branch
-echo @V @ID@ ivpwr $&ivpwr
+echo @V @ID@ ivpwr $&ivpwr@OUTPUTS@
 destroy all

@@ -7,7 +7,9 @@
 The bench (bench/arc_bench.py, written apart from the characterizer) simulates the extracted
 netlist with parasitics at the corner's models, temperature and VDD (§6; the corners are
 library.tcl's), exactly at the Liberty's own table points, so no interpolation is needed.
-Checked, with their limits:
+Every timing arc of every output is re-simulated; for a cell with side inputs the bench finds
+the state each edge starts from in its own truth table (bench/arc_bench.py). Checked, with
+their limits:
 
   entry                                points                    limit
   cell_rise, cell_fall,                [0][0], [0][6], [6][0],   5 % or 2 ps, whichever is
@@ -20,16 +22,25 @@ Checked, with their limits:
   leakage_power per `when` state       DC operating point        LEAK_TOL (10 %) or
                                                                  LEAK_FLOOR_NW (1 fW)
   cell_leakage_power                   mean of every state       the same
-  max_capacitance                      slew [6], loads 0.9/1.0/  MAXCAP_TOL (5 %)
-                                       1.1 x the Liberty value
+  max_capacitance                      slew [6], loads 0.9/1.0/  MAXCAP_TOL (5 %), against
+                                       1.1 x the Liberty value   the least over the output's
+                                                                 arcs
   max_transition (every pin)           -                         1.5 ns (§7), within 1 %
-  function of each output              every input state, DC     truth tables equal; the
-                                       operating point           bench's level within
-                                                                 LEVEL_FRAC (10 %) of VDD of
+  function of each output              every input state from    truth tables equal; the
+                                       each held output value,   bench's level within
+                                       DC operating point        LEVEL_FRAC (10 %) of VDD of
                                                                  a rail, else undecided (fail)
-  timing_sense of the arc              every point, which output the same sense at every
+  statetable and state_function        the same, every input     the next state's outputs
+  (a state-holding cell)               state from each internal  equal to the bench's levels
+                                       state the outputs show    from the present ones
+  timing_sense of each arc             every point, which output the same sense at every
                                        edge follows which input  point, equal to the Liberty's
                                        edge
+
+`when` of a combinational cell names its inputs; of a state-holding cell (a statetable) its
+inputs and outputs, so that each held value is a state of its own. The Liberty's states must
+be the bench's: every static state the bench finds (for a held value, the bench's copy that
+kept it) once, none other.
   input slew applied at the pin        every point, both edges   APPLIED_TOL (1 %) of the
   (20-80 %) and load applied (charge                             table's index value
   into it / output swing)
@@ -44,11 +55,13 @@ agree on the figures while neither applied the table's point.
 Also checked: the table axes are §7's (seven input slews; seven loads geometric from
 0.0005 pF to max_capacitance), the units are the kit's, the library's voltage and temperature
 are the corner's, and the Liberty's input and output pins are the netlist's signal ports. An
-entry type the bench does not check fails the gate, and so does a crash of the gate itself.
+entry type the bench does not check fails the gate, and so does a statetable symbol it does
+not read, a side-input state it cannot decide, and a crash of the gate itself.
 The report is written whether the gate passes or fails; its last line is
 `RESULT PASS|FAIL <lib> at <corner>`. Exit 0 only when every item passes.
 """
 import argparse
+import itertools
 import json
 import os
 import pathlib
@@ -98,9 +111,11 @@ SENSES = {("fall", "rise"): "negative_unate", ("rise", "fall"): "positive_unate"
 # Attributes that carry no figure the bench could check (names of pins and supplies).
 PLAIN_PIN_ATTRS = {"direction", "related_power_pin", "related_ground_pin", "clock",
                    "power_down_function"}
-# Pin attributes the bench checks (the input ones on the arc's input pin).
+# Pin attributes the bench checks (the input ones on an arc's input pin).
 CHECKED_INPUT_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition"}
-CHECKED_OUTPUT_ATTRS = {"function", "max_capacitance", "max_transition"}
+CHECKED_OUTPUT_ATTRS = {"function", "state_function", "max_capacitance", "max_transition"}
+# An internal pin names a statetable node (checked), nothing else.
+CHECKED_INTERNAL_ATTRS = {"internal_node"}
 PLAIN_CELL_ATTRS = {"area", "cell_footprint", "driver_waveform_rise", "driver_waveform_fall",
                     "dont_touch", "dont_use", "is_filler_cell", "is_tap_cell",
                     "is_decap_cell", "cell_description"}
@@ -129,17 +144,18 @@ def within(lib_v, sim_v, rel, floor=0.0):
     return abs(lib_v - sim_v) <= lim * (1 + 1e-9), lim
 
 
-def parse_when(expr, inputs):
-    """State {pin: 0/1} of a `when` made of pins, !pins and & (every input named once)."""
+def parse_when(expr, pins):
+    """State {pin: 0/1} of a `when` made of pins, !pins and & (every one of `pins` named once,
+    no other)."""
     st = {}
     for term in expr.replace(" ", "").split("&"):
         neg = term.startswith("!")
         name = term[1:] if neg else term
-        if name not in inputs or name in st:
+        if name not in pins or name in st:
             raise ValueError(f"unreadable when {expr!r}")
         st[name] = 0 if neg else 1
-    if set(st) != set(inputs):
-        raise ValueError(f"when {expr!r} does not set every input {inputs}")
+    if set(st) != set(pins):
+        raise ValueError(f"when {expr!r} does not set every pin of {pins}")
     return st
 
 
@@ -175,58 +191,94 @@ def load_axis_ok(idx2, maxcap):
 
 
 def gather(name, cell, rep):
-    """What the bench must simulate for this cell, and the Liberty figures to compare."""
+    """What the bench must simulate for this cell, and the Liberty's claims to compare."""
     pins = {p.args[0]: p for p in cell.sub("pin")}
     for g in cell.groups:
-        if g.name not in ("pin", "pg_pin", "leakage_power"):
+        if g.name not in ("pin", "pg_pin", "leakage_power", "statetable"):
             rep.fail(f"{g.name}", "entry type not checked by the bench")
     for a in cell.attrs:
         if a.name not in PLAIN_CELL_ATTRS | {"cell_leakage_power"}:
             rep.fail(f"cell attribute {a.name}", "not checked by the bench")
     inputs = [n for n, p in pins.items() if p.get("direction") == "input"]
     outputs = [n for n, p in pins.items() if p.get("direction") == "output"]
+    internals = [n for n, p in pins.items() if p.get("direction") == "internal"]
     for n, p in pins.items():
         d = p.get("direction")
-        if d not in ("input", "output"):
+        if d not in ("input", "output", "internal"):
             rep.fail(f"{name}/{n} direction", f"{d!r} not checked by the bench")
-    # each output's function, read now (checked against the bench's truth table later)
+    # the statetable of a state-holding cell
+    st = None
+    sts = cell.sub("statetable")
+    if len(sts) > 1:
+        rep.fail(f"{name} statetable", f"{len(sts)} statetables, the bench reads one")
+        return None
+    if sts:
+        try:
+            st = libparse.statetable(sts[0])
+        except libparse.LibertyError as e:
+            rep.fail(f"{name} statetable", str(e))
+            return None
+        if sorted(st["inputs"]) != sorted(inputs):
+            rep.fail(f"{name} statetable", f"inputs {st['inputs']}, the cell's are {inputs}")
+            return None
+        clash = set(st["nodes"]) & (set(inputs) | set(outputs))
+        if clash:
+            rep.fail(f"{name} statetable", f"internal node(s) {sorted(clash)} named as pins")
+            return None
+    for n in internals:
+        node = pins[n].get("internal_node")
+        if st is None or node not in st["nodes"]:
+            rep.fail(f"{name}/{n} internal_node", f"{node!r} names no statetable node")
+    # each output's function or state_function, read now (checked against the bench later)
     functions = {}
     for o in outputs:
-        f = pins[o].get("function")
-        if f is None:
-            rep.fail(f"{name}/{o} function", "missing")
+        f, sf = pins[o].get("function"), pins[o].get("state_function")
+        if (f is None) == (sf is None):
+            rep.fail(f"{name}/{o} function", "missing" if f is None else
+                     "both function and state_function given")
             continue
+        kind, text = ("function", f) if sf is None else ("state_function", sf)
         try:
-            tree = libparse.parse_function(f)
+            tree = libparse.parse_function(text)
         except libparse.LibertyError as e:
-            rep.fail(f"{name}/{o} function", str(e))
+            rep.fail(f"{name}/{o} {kind}", str(e))
             continue
-        extra = libparse.function_pins(tree) - set(inputs)
+        known = set(inputs) | (set(st["nodes"]) if kind == "state_function" and st else set())
+        extra = libparse.function_pins(tree) - known
+        if kind == "state_function" and st is None:
+            rep.fail(f"{name}/{o} state_function", f"{text!r} without a statetable")
+            continue
         if extra:
-            rep.fail(f"{name}/{o} function", f"{f!r} names {sorted(extra)}, not input pins")
+            rep.fail(f"{name}/{o} {kind}", f"{text!r} names {sorted(extra)}, not input pins"
+                     + (" or statetable nodes" if kind == "state_function" else ""))
             continue
-        functions[o] = (f, tree)
-    job = {"inputs": inputs, "outputs": outputs, "arc": None, "functions": functions}
-    arcs = []
+        functions[o] = (kind, text, tree)
+    if st is not None and not any(k == "state_function" for k, _, _ in functions.values()):
+        rep.fail(f"{name} statetable", "drives no output (no state_function)")
+    job = {"inputs": inputs, "outputs": outputs, "functions": functions, "statetable": st,
+           "arcs": []}
     for o in outputs:
         for t in pins[o].sub("timing"):
-            arcs.append((o, t))
-    if arcs:
-        o, t = arcs[0]  # one arc per cell (§8)
-        rp = t.get("related_pin")
-        tt = t.get("timing_type", "combinational")
-        if tt != "combinational" or rp not in inputs:
-            rep.fail(f"arc {rp}->{o}", f"timing_type {tt} not checked by the bench")
-            return None
-        for a in t.attrs:
-            if a.name not in TIMING_ATTRS:
-                rep.fail(f"{name} {rp}->{o} {a.name}", "not checked by the bench")
-        job["arc"] = (rp, o, t)
-    if outputs and not arcs:
-        rep.fail("outputs", f"output pins {outputs} without a timing arc")
+            rp = t.get("related_pin")
+            tt = t.get("timing_type", "combinational")
+            if tt != "combinational" or rp not in inputs:
+                rep.fail(f"arc {rp}->{o}", f"timing_type {tt} not checked by the bench")
+                return None
+            if (rp, o) in [(a[0], a[1]) for a in job["arcs"]]:
+                rep.fail(f"arc {rp}->{o}", "two timing groups; the bench cannot tell them apart")
+                return None
+            for a in t.attrs:
+                if a.name not in TIMING_ATTRS:
+                    rep.fail(f"{name} {rp}->{o} {a.name}", "not checked by the bench")
+            job["arcs"].append((rp, o, t))
+    for o in outputs:
+        if not [a for a in job["arcs"] if a[1] == o]:
+            rep.fail("outputs", f"output pin {o} without a timing arc")
+    related = {a[0] for a in job["arcs"]}
     for n, p in pins.items():
-        checked = CHECKED_OUTPUT_ATTRS if n in outputs else (
-            CHECKED_INPUT_ATTRS if job["arc"] and n == job["arc"][0] else set())
+        checked = (CHECKED_OUTPUT_ATTRS if n in outputs else
+                   CHECKED_INTERNAL_ATTRS if n in internals else
+                   CHECKED_INPUT_ATTRS if n in related else set())
         for a in p.attrs:
             if a.name not in PLAIN_PIN_ATTRS | checked:
                 rep.fail(f"{name}/{n} {a.name}", "not checked by the bench")
@@ -241,24 +293,40 @@ def level(v, vdd):
     return None
 
 
-def check_function(name, job, res, rep):
-    """Each output's Liberty function against the bench's levels in every input state."""
+def bench_levels(res):
+    """[(input state, held outputs, {output: level or None}, copy)] of the bench's static
+    copies."""
     vdd = res["vdd"]
+    out = []
+    for s in res["states"]:
+        lv = {o: (None if v is None else level(v, vdd)) for o, v in
+              ((o, s["outputs_v"].get(o)) for o in res["outputs"])}
+        out.append((s["state"], s.get("held", {}), lv, s))
+    return out
+
+
+def check_function(name, job, res, rep):
+    """Each combinational output's function against the bench's levels in every input state,
+    from every held value (a cell that keeps a held value somewhere has no function)."""
+    copies = bench_levels(res)
+    n = len({state_key(st) for st, _, _, _ in copies})
     for o in job["outputs"]:
-        if o not in job["functions"]:
-            continue  # already failed in gather
-        f, tree = job["functions"][o]
-        wrong, undecided = [], []
-        for s in res["states"]:
-            st, v = s["state"], s["outputs_v"].get(o)
-            got = None if v is None else level(v, vdd)
+        if o not in job["functions"] or job["functions"][o][0] != "function":
+            continue
+        _, f, tree = job["functions"][o]
+        wrong, undecided = {}, []
+        for st, held, lv, s in copies:
+            got = lv[o]
             if got is None:
-                undecided.append(f"{st}: {v if v is None else round(v, 4)} V")
+                v = s["outputs_v"].get(o)
+                undecided.append(f"{st}{' from ' + str(held) if held else ''}: "
+                                 f"{v if v is None else round(v, 4)} V")
                 continue
             want = libparse.evaluate_function(tree, st)
             if want != got:
-                wrong.append(f"{st}: Liberty {want}, bench {got} ({v:.4g} V)")
-        n = len(res["states"])
+                wrong.setdefault(state_key(st), []).append(
+                    f"{st}{' from ' + str(held) if held else ''}: Liberty {want}, bench {got} "
+                    f"({s['outputs_v'][o]:.4g} V)")
         if undecided:
             rep.fail(f"{name}/{o} function {f!r}",
                      f"bench level undecided (not within {LEVEL_FRAC:.0%} of VDD of a rail) in "
@@ -266,10 +334,82 @@ def check_function(name, job, res, rep):
         if wrong:
             rep.fail(f"{name}/{o} function {f!r}",
                      f"truth table differs from the bench's in {len(wrong)} of {n} input "
-                     f"states: " + "; ".join(wrong))
+                     f"states: " + "; ".join(x for v in wrong.values() for x in v))
         if not wrong and not undecided:
             rep.item(True, f"{name}/{o} function {f!r}",
                      f"equals the bench's truth table in all {n} input states")
+
+
+def _vectors(names):
+    return [dict(zip(names, v)) for v in itertools.product((0, 1), repeat=len(names))]
+
+
+def check_statetable(name, job, res, rep):
+    """The statetable and the state_function outputs against the bench: in every input state,
+    from every internal state, the bench's copy that starts from the outputs that state shows
+    must settle at the outputs of the statetable's next state."""
+    st = job["statetable"]
+    if st is None:
+        return
+    souts = [o for o in job["outputs"] if job["functions"].get(o, ("",))[0] == "state_function"]
+    if len(souts) != len([o for o in job["outputs"] if o in job["functions"]]):
+        rep.fail(f"{name} statetable", "outputs with a function beside a statetable are not "
+                                       "checked by the bench")
+        return
+    by = {(state_key(s), state_key(h)): (lv, c) for s, h, lv, c in bench_levels(res)}
+    what = f"{name} statetable and state_function of {souts}"
+    wrong, undecided, told = [], [], {}
+    pairs = 0
+    for vals in _vectors(job["inputs"]):
+        for q in _vectors(st["nodes"]):
+            pairs += 1
+            try:
+                q2 = libparse.state_next(st, vals, q)
+                y_pre = {o: libparse.evaluate_function(job["functions"][o][2], {**vals, **q}) for o in souts}
+                y_post = {o: libparse.evaluate_function(job["functions"][o][2], {**vals, **q2}) for o in souts}
+            except libparse.LibertyError as e:
+                rep.fail(what, str(e))
+                return
+            k = (state_key(vals), state_key(y_pre))
+            if told.setdefault(k, y_post) != y_post:
+                undecided.append(f"{vals}: two internal states show outputs {y_pre} and lead to "
+                                 f"{told[k]} and {y_post}")
+                continue
+            if k not in by:
+                undecided.append(f"{vals} from {y_pre}: no bench copy")
+                continue
+            lv, c = by[k]
+            got = {o: lv[o] for o in souts}
+            if None in got.values():
+                undecided.append(f"{vals} from {y_pre}: bench level undecided "
+                                 f"({ {o: round(c['outputs_v'][o], 4) for o in souts} } V)")
+            elif got != y_post:
+                wrong.append(f"{vals} from state {q} (outputs {y_pre}): Liberty {y_post}, "
+                             f"bench {got}")
+    if undecided:
+        rep.fail(what, "undecided in " + "; ".join(undecided))
+    if wrong:
+        rep.fail(what, f"differ from the bench in {len(wrong)} of {pairs} (input state, "
+                       f"internal state) pairs: " + "; ".join(wrong))
+    if not wrong and not undecided:
+        rep.item(True, what, f"equal the bench in all {pairs} (input state, internal state) pairs")
+
+
+def bench_states(job, res):
+    """The bench's distinct static states {key: (pins state, power)}: from each copy whose
+    outputs kept the value they started from (a held value, or the one the inputs force), keyed
+    by the inputs for a combinational cell and by inputs and outputs for a state-holding one;
+    and the input states where a combinational cell shows more than one state (it holds)."""
+    state_cell = job["statetable"] is not None
+    out, seen = {}, {}
+    for st, held, lv, s in bench_levels(res):
+        if None in lv.values() or (held and lv != held):
+            continue
+        seen.setdefault(state_key(st), set()).add(state_key(lv))
+        pins_state = {**st, **lv} if state_cell else dict(st)
+        out.setdefault(state_key(pins_state), (pins_state, s["power_nw"]))
+    many = set() if state_cell else {k for k, v in seen.items() if len(v) > 1}
+    return out, many
 
 
 def check_sense(name, rp, o, t, pts, rep):
@@ -291,7 +431,7 @@ def check_sense(name, rp, o, t, pts, rep):
              f"-> output {seen[0][1]} at all {len(pts)} points)")
 
 
-def check_applied(name, points, where, pts, rep):
+def check_applied(name, arc, points, where, pts, rep):
     """The slew and load the bench applied, measured in its simulation, against the points
     asked (the table's index values)."""
     for (slew, load), w, p in zip(points, where, pts):
@@ -302,14 +442,46 @@ def check_applied(name, points, where, pts, rep):
                  ("applied_load_rise", "applied_load_fall"))):
             got = [p.get(k) for k in keys]
             if None in got:
-                rep.fail(f"{name} {what} {w}", "not measured by the bench")
+                rep.fail(f"{name} {arc} {what} {w}", "not measured by the bench")
                 continue
             off = [abs(g - want) / want for g in got]
             ok = all(x <= APPLIED_TOL * (1 + 1e-9) for x in off)
-            rep.item(ok, f"{name} {what} {w}",
+            rep.item(ok, f"{name} {arc} {what} {w}",
                      f"table {want:.6g} {unit}, bench {got[0]:.6g} at the input rise, "
                      f"{got[1]:.6g} at the input fall (off {max(off):.3%}), limit "
                      f"{APPLIED_TOL:.0%}")
+
+
+def arc_tables(name, rp, o, t, opin, rep):
+    """(tables {kind: (index, rows)}, the output's max_capacitance) of one arc, or None after
+    a failure."""
+    tabs = {}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        g = t.sub(kind)
+        if len(g) != 1:
+            rep.fail(f"{name} {rp}->{o} {kind}", f"{len(g)} tables")
+            return None
+        tabs[kind] = libparse.table(g[0], f"{name}/{o}/{kind}")
+    for g in t.groups:
+        if g.name not in tabs:
+            rep.fail(f"{name} {rp}->{o} {g.name}", "entry type not checked by the bench")
+    ips = [ip for ip in opin.sub("internal_power") if ip.get("related_pin") == rp]
+    if len(ips) != 1:
+        rep.fail(f"{name}/{o} internal_power", f"{len(ips)} groups related to {rp}, want one")
+    for ip in ips[:1]:
+        for a in ip.attrs:
+            if a.name != "related_pin":
+                rep.fail(f"{name}/{o} internal_power {a.name}", "not checked by the bench")
+        for kind in ("rise_power", "fall_power"):
+            g = ip.sub(kind)
+            if len(g) != 1:
+                rep.fail(f"{name}/{o} internal_power {kind}", f"{len(g)} tables")
+                continue
+            tabs[kind] = libparse.table(g[0], f"{name}/{o}/{kind}")
+        for g in ip.groups:
+            if g.name not in ("rise_power", "fall_power"):
+                rep.fail(f"{name}/{o} internal_power {g.name}", "not checked by the bench")
+    return tabs
 
 
 def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
@@ -317,15 +489,17 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
     if got is None:
         return None
     job, pins = got
-    inputs = job["inputs"]
-    # leakage states given in the Liberty
+    inputs, outputs = job["inputs"], job["outputs"]
+    state_cell = job["statetable"] is not None
+    # leakage states given in the Liberty: inputs, and for a state-holding cell the outputs
+    when_pins = inputs + (outputs if state_cell else [])
     leak_lib = []
     for lp in cell.sub("leakage_power"):
         w = lp.get("when")
         try:
             if not inputs:
                 raise ValueError(f"when {w!r} on a cell without inputs")
-            st = parse_when(w, inputs)
+            st = parse_when(w, when_pins)
         except (ValueError, AttributeError) as e:
             rep.fail(f"{name} leakage_power", str(e))
             continue
@@ -336,82 +510,60 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
             if a.name not in ("when", "value", "related_pg_pin"):
                 rep.fail(f"{name} leakage_power/{a.name}", "not checked by the bench")
         leak_lib.append((st, float(lp.get("value"))))
-    if inputs and len(leak_lib) != 2 ** len(inputs):
-        rep.fail(f"{name} leakage_power", f"{len(leak_lib)} states given, {2 ** len(inputs)} "
-                                          f"exist (§7: one per input state)")
 
-    points, where, axes = [], [], None
-    if job["arc"]:
-        rp, o, t = job["arc"]
+    # every output's arcs: tables, axes (§7), the points to simulate
+    jobs_arcs, req_arcs, req_points = [], [], []
+    for o in outputs:
         opin = pins[o]
         maxcap = opin.get("max_capacitance")
-        maxcap = float(maxcap) if maxcap is not None else None
         if maxcap is None:
             rep.fail(f"{name}/{o} max_capacitance", "missing")
             return None
-        tabs = {}
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            g = t.sub(kind)
-            if len(g) != 1:
-                rep.fail(f"{name} {rp}->{o} {kind}", f"{len(g)} tables")
+        maxcap = float(maxcap)
+        rps = [a[0] for a in job["arcs"] if a[1] == o]
+        for ip in opin.sub("internal_power"):
+            if ip.get("related_pin") not in rps:
+                rep.fail(f"{name}/{o} internal_power", f"related_pin {ip.get('related_pin')} "
+                                                        f"is no arc of {o}")
+        for rp, _, t in [a for a in job["arcs"] if a[1] == o]:
+            tabs = arc_tables(name, rp, o, t, opin, rep)
+            if tabs is None:
                 return None
-            tabs[kind] = libparse.table(g[0], f"{name}/{o}/{kind}")
-        for g in t.groups:
-            if g.name not in tabs:
-                rep.fail(f"{name} {rp}->{o} {g.name}", "entry type not checked by the bench")
-        ips = opin.sub("internal_power")
-        for ip in ips:
-            if ip.get("related_pin") != rp:
-                rep.fail(f"{name}/{o} internal_power", f"related_pin {ip.get('related_pin')}")
-                continue
-            for a in ip.attrs:
-                if a.name != "related_pin":
-                    rep.fail(f"{name}/{o} internal_power {a.name}", "not checked by the bench")
-            for kind in ("rise_power", "fall_power"):
-                g = ip.sub(kind)
-                if len(g) != 1:
-                    rep.fail(f"{name}/{o} internal_power {kind}", f"{len(g)} tables")
-                    continue
-                tabs[kind] = libparse.table(g[0], f"{name}/{o}/{kind}")
-            for g in ip.groups:
-                if g.name not in ("rise_power", "fall_power"):
-                    rep.fail(f"{name}/{o} internal_power {g.name}", "not checked by the bench")
-        if not ips:
-            rep.fail(f"{name}/{o} internal_power", "missing")
-        for p, pg in pins.items():
-            for g in pg.groups:
-                if g.name not in ("timing", "internal_power"):
-                    rep.fail(f"{name}/{p} {g.name}", "entry type not checked by the bench")
-            if p in inputs and pg.sub("internal_power"):
-                rep.fail(f"{name}/{p} internal_power", "input pin power not checked by the bench")
-        # axes (§7): every table on the same slew and load points
-        idx1, idx2 = tabs["cell_rise"][0].get("index_1"), tabs["cell_rise"][0].get("index_2")
-        for kind, (ix, rows) in tabs.items():
-            same = close_list(ix.get("index_1"), idx1) and close_list(ix.get("index_2"), idx2)
-            shape = idx1 and idx2 and len(rows) == len(idx1) and all(len(r) == len(idx2) for r in rows)
-            if not same or not shape:
-                rep.fail(f"{name} {kind} axes", "differ from cell_rise's or do not fit the values")
+            idx1, idx2 = tabs["cell_rise"][0].get("index_1"), tabs["cell_rise"][0].get("index_2")
+            for kind, (ix, rows) in tabs.items():
+                same = close_list(ix.get("index_1"), idx1) and close_list(ix.get("index_2"), idx2)
+                shape = idx1 and idx2 and len(rows) == len(idx1) and all(len(r) == len(idx2) for r in rows)
+                if not same or not shape:
+                    rep.fail(f"{name} {rp}->{o} {kind} axes", "differ from cell_rise's or do not fit the values")
+                    return None
+            ok1 = idx1 is not None and len(idx1) == 7 and all(
+                abs(a - b) <= 1e-4 * b for a, b in zip(idx1, SLEWS))
+            rep.item(ok1, f"{name} {rp}->{o} input slew axis", f"{idx1} (§7: {SLEWS})")
+            ok2 = idx2 is not None and load_axis_ok(idx2, maxcap)
+            rep.item(ok2, f"{name} {rp}->{o} load axis", f"{idx2}, geometric from {LOAD_MIN_PF} "
+                                                          f"to max_capacitance {maxcap} (§7)")
+            if not (ok1 and ok2):
                 return None
-        ok1 = idx1 is not None and len(idx1) == 7 and all(
-            abs(a - b) <= 1e-4 * b for a, b in zip(idx1, SLEWS))
-        rep.item(ok1, f"{name} input slew axis", f"{idx1} (§7: {SLEWS})")
-        ok2 = idx2 is not None and load_axis_ok(idx2, maxcap)
-        rep.item(ok2, f"{name} load axis", f"{idx2}, geometric from {LOAD_MIN_PF} to "
-                                            f"max_capacitance {maxcap} (§7)")
-        if not (ok1 and ok2):
-            return None
-        axes = (idx1, idx2, tabs)
-        points = [(idx1[i], idx2[j]) for i, j in CHECK_POINTS]
-        where = [f"[{i}][{j}] slew {idx1[i]} ns load {idx2[j]} pF" for i, j in CHECK_POINTS]
-        points += [(idx1[-1], maxcap * f) for f in MAXCAP_FACTORS]
-        where += [f"slew {idx1[-1]} ns load {f} x max_capacitance" for f in MAXCAP_FACTORS]
-        points += [(idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]])]
-        where += ["[%d][%d] slew %s ns load %s pF (pin capacitance)"
-                  % (PINCAP_POINT + (idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]]))]
+            points = [(idx1[i], idx2[j]) for i, j in CHECK_POINTS]
+            where = [f"[{i}][{j}] slew {idx1[i]} ns load {idx2[j]} pF" for i, j in CHECK_POINTS]
+            points += [(idx1[-1], maxcap * f) for f in MAXCAP_FACTORS]
+            where += [f"slew {idx1[-1]} ns load {f} x max_capacitance" for f in MAXCAP_FACTORS]
+            points += [(idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]])]
+            where += ["[%d][%d] slew %s ns load %s pF (pin capacitance)"
+                      % (PINCAP_POINT + (idx1[PINCAP_POINT[0]], idx2[PINCAP_POINT[1]]))]
+            jobs_arcs.append({"rp": rp, "o": o, "t": t, "tabs": tabs, "points": points,
+                              "where": where, "maxcap": maxcap})
+            req_arcs.append([rp, o])
+            req_points += [list(p) for p in points]
+    for p, pg in pins.items():
+        for g in pg.groups:
+            if g.name not in ("timing", "internal_power"):
+                rep.fail(f"{name}/{p} {g.name}", "entry type not checked by the bench")
+        if p not in outputs and pg.sub("internal_power"):
+            rep.fail(f"{name}/{p} internal_power", "input pin power not checked by the bench")
 
-    arc = list(job["arc"][:2]) if job["arc"] else None
-    req = {"cell": name, "corner": corner, "arc": arc, "outputs": job["outputs"],
-           "points": [list(p) for p in points]}
+    req = {"cell": name, "corner": corner, "arcs": req_arcs, "outputs": outputs,
+           "points": req_points}
     if measured is not None:
         m = measured.get(name)
         if m is None or m["request"] != json.loads(json.dumps(req)):
@@ -421,45 +573,63 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
     else:
         t_start = time.monotonic()
         try:
-            res = bench.simulate(netlist, name, corner, job["outputs"], arc, points,
+            res = bench.simulate(netlist, name, corner, outputs,
+                                 [((a["rp"], a["o"]), a["points"]) for a in jobs_arcs],
                                  workdir=workdir)
         except bench.BenchError as e:
             rep.fail(f"{name} bench", str(e))
             return None
         rep.info(f"{name} bench run time", f"{time.monotonic() - t_start:.1f} s "
-                                           f"({len(points)} points, {len(res['states'])} states)")
+                                           f"({len(req_points)} points, {len(res['states'])} states)")
     ran = {"request": json.loads(json.dumps(req)), "result": res}
+    for a in res.get("arcs", []):
+        if a.get("side_rise") or a.get("side_fall"):
+            rep.info(f"{name} {a['arc'][0]}->{a['arc'][1]} side inputs (the bench's own choice)",
+                     f"rise with {a['side_rise']} from outputs {a['held_rise']}, fall with "
+                     f"{a['side_fall']} from {a['held_fall']}, steps between {a['steps']}")
 
     # pins: the Liberty's signal pins are the netlist's signal ports
-    ok = sorted(res["inputs"]) == sorted(inputs) and sorted(res["outputs"]) == sorted(job["outputs"])
-    rep.item(ok, f"{name} pins", f"Liberty inputs {inputs} outputs {job['outputs']}; netlist "
+    ok = sorted(res["inputs"]) == sorted(inputs) and sorted(res["outputs"]) == sorted(outputs)
+    rep.item(ok, f"{name} pins", f"Liberty inputs {inputs} outputs {outputs}; netlist "
                                  f"ports {res['ports']} give inputs {res['inputs']}")
     if not ok:
         return ran
 
-    # function: a truth table over every input state
+    # function (a truth table over every input state from every held value) and statetable
     check_function(name, job, res, rep)
+    check_statetable(name, job, res, rep)
 
-    # leakage
-    by_state = {state_key(r["state"]): r["power_nw"] for r in res["states"]}
+    # leakage: the Liberty's states are the bench's distinct states
+    states, many = bench_states(job, res)
+    for k in sorted(many):
+        rep.fail(f"{name} leakage_power when {dict(k)}",
+                 "the bench finds the cell holding a value here; a `when` of the inputs alone "
+                 "cannot tell its states apart")
     for st, v_lib in leak_lib:
-        sim = by_state.get(state_key(st))
-        if sim is None:
-            rep.fail(f"{name} leakage_power when {st}", "no bench result for this state")
+        got_state = states.get(state_key(st))
+        if got_state is None:
+            rep.fail(f"{name} leakage_power when {st}", "no bench state is this one")
             continue
+        sim = got_state[1]
         ok, lim = within(v_lib, sim, LEAK_TOL, LEAK_FLOOR_NW)
         rep.item(ok, f"{name} leakage_power when {st}",
                  f"Liberty {v_lib:.6g} nW, bench {sim:.6g} nW, limit {lim:.3g}")
+    if inputs:
+        lib_keys = {state_key(s) for s, _ in leak_lib}
+        missing = [dict(k) for k in states if k not in lib_keys]
+        if missing or len(leak_lib) != len(states):
+            rep.fail(f"{name} leakage_power", f"{len(leak_lib)} states given, the bench finds "
+                                              f"{len(states)} (§7: one per state); not given: {missing}")
     clp = cell.get("cell_leakage_power")
-    if not res["states"]:
+    if not states:
         rep.fail(f"{name} cell_leakage_power", "the bench gave no state")
     elif clp is None:
         rep.fail(f"{name} cell_leakage_power", "missing")
     else:
-        mean = sum(r["power_nw"] for r in res["states"]) / len(res["states"])
+        mean = sum(v for _, v in states.values()) / len(states)
         ok, lim = within(float(clp), mean, LEAK_TOL, LEAK_FLOOR_NW)
         rep.item(ok, f"{name} cell_leakage_power",
-                 f"Liberty {float(clp):.6g} nW, bench mean of {len(res['states'])} states "
+                 f"Liberty {float(clp):.6g} nW, bench mean of {len(states)} states "
                  f"{mean:.6g} nW, limit {lim:.3g}")
 
     for p, pg in pins.items():
@@ -468,68 +638,96 @@ def check_cell(name, cell, lib, corner, netlist, rep, measured, workdir):
             ok = abs(float(mt) - MAX_TRANSITION_NS) <= 0.01 * MAX_TRANSITION_NS
             rep.item(ok, f"{name}/{p} max_transition", f"{mt} ns, §7: {MAX_TRANSITION_NS} ns")
 
-    if not job["arc"]:
+    if not jobs_arcs:
         return ran
-    rp, o, t = job["arc"]
-    idx1, idx2, tabs = axes
-    pts = res["points"]
-    if len(pts) != len(points):
-        rep.fail(f"{name} bench", f"{len(pts)} points measured, {len(points)} asked")
+    pts_all = res["points"]
+    if len(pts_all) != len(req_points):
+        rep.fail(f"{name} bench", f"{len(pts_all)} points measured, {len(req_points)} asked")
         return ran
-    check_sense(name, rp, o, t, pts, rep)
-    check_applied(name, points, where, pts, rep)
-    for n, (i, j) in enumerate(CHECK_POINTS):
-        p = pts[n]
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                     "rise_power", "fall_power"):
-            if kind not in tabs:
-                rep.fail(f"{name} {rp}->{o} {kind}", "missing")
+    n_per = len(CHECK_POINTS) + len(MAXCAP_FACTORS) + 1
+    caps, crossings = {}, {}
+    for a_i, a in enumerate(jobs_arcs):
+        rp, o, t, tabs = a["rp"], a["o"], a["t"], a["tabs"]
+        pts = pts_all[a_i * n_per:(a_i + 1) * n_per]
+        arc = f"{rp}->{o}"
+        check_sense(name, rp, o, t, pts, rep)
+        check_applied(name, arc, a["points"], a["where"], pts, rep)
+        for n, (i, j) in enumerate(CHECK_POINTS):
+            p = pts[n]
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                         "rise_power", "fall_power"):
+                if kind not in tabs:
+                    rep.fail(f"{name} {arc} {kind}", "missing")
+                    continue
+                if kind not in p:
+                    rep.fail(f"{name} {arc} {kind} {a['where'][n]}", "no such output edge in the bench")
+                    continue
+                v = tabs[kind][1][i][j]
+                if kind.endswith("_power"):
+                    ok, lim = within(v, p[kind], POWER_TOL, POWER_FLOOR_PJ)
+                    rep.item(ok, f"{name} {arc} internal_power {kind} {a['where'][n]}",
+                             f"Liberty {v:.6g} pJ, bench {p[kind]:.6g} pJ, limit {lim:.3g}")
+                else:
+                    ok, lim = within(v, p[kind], ARC_REL, ARC_ABS_NS)
+                    rep.item(ok, f"{name} {arc} {kind} {a['where'][n]}",
+                             f"Liberty {v:.6g} ns, bench {p[kind]:.6g} ns, limit {lim:.3g}")
+        # pin capacitance at its defined point (the arc's last point)
+        caps.setdefault(rp, []).append(pts[-1])
+        # max_capacitance: load where the slower output transition at the largest slew is 1.5 ns
+        mc = pts[len(CHECK_POINTS):len(CHECK_POINTS) + len(MAXCAP_FACTORS)]
+        loads = [p["load"] for p in mc]
+        slow = [max(p.get("rise_transition", 0.0), p.get("fall_transition", 0.0)) for p in mc]
+        crossings.setdefault(o, []).append((arc, crossing(loads, slow, MAX_TRANSITION_NS), slow, loads))
+    # an input's capacitance: the largest over the arcs it is the related pin of
+    for rp, pcs in caps.items():
+        ipin = pins[rp]
+        got = {}
+        for kind in ("rise_capacitance", "fall_capacitance"):
+            v = ipin.get(kind)
+            if v is None:
+                rep.fail(f"{name}/{rp} {kind}", "missing")
                 continue
-            if kind not in p:
-                rep.fail(f"{name} {rp}->{o} {kind} {where[n]}", "no such output edge in the bench")
-                continue
-            v = tabs[kind][1][i][j]
-            if kind.endswith("_power"):
-                ok, lim = within(v, p[kind], POWER_TOL, POWER_FLOOR_PJ)
-                rep.item(ok, f"{name} {rp}->{o} internal_power {kind} {where[n]}",
-                         f"Liberty {v:.6g} pJ, bench {p[kind]:.6g} pJ, limit {lim:.3g}")
-            else:
-                ok, lim = within(v, p[kind], ARC_REL, ARC_ABS_NS)
-                rep.item(ok, f"{name} {rp}->{o} {kind} {where[n]}",
-                         f"Liberty {v:.6g} ns, bench {p[kind]:.6g} ns, limit {lim:.3g}")
-    # pin capacitance at its defined point (the last point asked)
-    pc = pts[-1]
-    ipin = pins[rp]
-    caps = {}
-    for kind in ("rise_capacitance", "fall_capacitance"):
-        v = ipin.get(kind)
+            sim = largest(pcs, kind)
+            got[kind] = sim
+            ok, lim = within(float(v), sim, CAP_TOL)
+            rep.item(ok, f"{name}/{rp} {kind}",
+                     f"Liberty {float(v):.6g} pF, bench {sim:.6g} pF"
+                     + (f" (largest of {len(pcs)} arcs)" if len(pcs) > 1 else "") + f", limit {lim:.3g}")
+        v = ipin.get("capacitance")
         if v is None:
-            rep.fail(f"{name}/{rp} {kind}", "missing")
-            continue
-        caps[kind] = pc[kind]
-        ok, lim = within(float(v), pc[kind], CAP_TOL)
-        rep.item(ok, f"{name}/{rp} {kind}",
-                 f"Liberty {float(v):.6g} pF, bench {pc[kind]:.6g} pF, limit {lim:.3g}")
-    v = ipin.get("capacitance")
-    if v is None:
-        rep.fail(f"{name}/{rp} capacitance", "missing")
-    elif len(caps) == 2:
-        m = (caps["rise_capacitance"] + caps["fall_capacitance"]) / 2
-        ok, lim = within(float(v), m, CAP_TOL)
-        rep.item(ok, f"{name}/{rp} capacitance",
-                 f"Liberty {float(v):.6g} pF, bench mean of rise and fall {m:.6g} pF, limit {lim:.3g}")
-    # max_capacitance: load where the slower output transition at the largest slew is 1.5 ns
-    mc = pts[len(CHECK_POINTS):len(CHECK_POINTS) + len(MAXCAP_FACTORS)]
-    loads = [p["load"] for p in mc]
-    slow = [max(p.get("rise_transition", 0.0), p.get("fall_transition", 0.0)) for p in mc]
-    c_cross = crossing(loads, slow, MAX_TRANSITION_NS)
-    maxcap = float(pins[o].get("max_capacitance"))
-    ok = c_cross is not None and abs(maxcap - c_cross) <= MAXCAP_TOL * c_cross * (1 + 1e-9)
-    rep.item(ok, f"{name}/{o} max_capacitance",
-             f"Liberty {maxcap:.6g} pF, bench {c_cross if c_cross is None else round(c_cross, 6)} pF "
-             f"(slower transition {['%.4g' % s for s in slow]} ns at {['%.4g' % c for c in loads]} pF), "
-             f"limit {MAXCAP_TOL * 100:.0f} %")
+            rep.fail(f"{name}/{rp} capacitance", "missing")
+        elif len(got) == 2:
+            m = (got["rise_capacitance"] + got["fall_capacitance"]) / 2
+            ok, lim = within(float(v), m, CAP_TOL)
+            rep.item(ok, f"{name}/{rp} capacitance",
+                     f"Liberty {float(v):.6g} pF, bench mean of rise and fall {m:.6g} pF, limit {lim:.3g}")
+    # an output's max_capacitance: the least crossing over its arcs
+    for o, cr in crossings.items():
+        maxcap = float(pins[o].get("max_capacitance"))
+        c_cross = least_crossing([c for _, c, _, _ in cr])
+        ok = c_cross is not None and abs(maxcap - c_cross) <= MAXCAP_TOL * c_cross * (1 + 1e-9)
+        per = "; ".join(f"{arc}: {c if c is None else round(c, 6)} pF (slower transition "
+                        f"{['%.4g' % s for s in slow]} ns at {['%.4g' % c2 for c2 in loads]} pF)"
+                        for arc, c, slow, loads in cr)
+        rep.item(ok, f"{name}/{o} max_capacitance",
+                 f"Liberty {maxcap:.6g} pF, bench {c_cross if c_cross is None else round(c_cross, 6)} pF"
+                 + (" (the least of its arcs)" if len(cr) > 1 else "") + f", limit "
+                 f"{MAXCAP_TOL * 100:.0f} %; {per}")
     return ran
+
+
+def largest(points, kind):
+    """An input's pin capacitance of one kind: the largest over its arcs' points (the worst
+    load it presents to its driver, as the characterizer takes it)."""
+    return max(p[kind] for p in points)
+
+
+def least_crossing(crossings):
+    """An output's max_capacitance from its arcs' crossings: the least (the first arc to reach
+    1.5 ns); None when any arc's crossing is unknown."""
+    if not crossings or any(c is None for c in crossings):
+        return None
+    return min(crossings)
 
 
 def close_list(a, b, rel=1e-4):

@@ -386,3 +386,65 @@ def evaluate_function(tree, state):
         return 1 - evaluate_function(tree[1], state)
     a, b = evaluate_function(tree[1], state), evaluate_function(tree[2], state)
     return {"xor": a ^ b, "and": a & b, "or": a | b}[op]
+
+
+# ---- Liberty statetable (state-holding cells) -------------------------------------------
+# Written for the gates, apart from the characterizer's reader (char/cells.py). The Liberty
+# reference's statetable group: statetable ("INPUT NAMES", "INTERNAL NODE NAMES") { table :
+# "ROW, ROW, ..."; }, each row `inputs : present state : next state`. Read here: L, H and -
+# (either) for the inputs and the present state, L, H and N (unchanged) for the next state.
+# Any other symbol (edges R, F, ..., X, the don't-care next state -) is refused: the gate
+# cannot decide what such a row claims.
+
+_ST_IN = {"L": 0, "H": 1, "-": None}
+_ST_NEXT = {"L": 0, "H": 1, "N": None}
+
+
+def statetable(group):
+    """{"inputs", "nodes", "rows": [(inputs, present, next)]} of a statetable group; the table
+    must give every (input state, present state) exactly one next state."""
+    if len(group.args) != 2:
+        raise LibertyError(f"line {group.line}: statetable needs (\"INPUTS\", \"NODES\"), got {group.args}")
+    ins, nodes = group.args[0].split(), group.args[1].split()
+    if not ins or not nodes or len(set(ins + nodes)) != len(ins) + len(nodes):
+        raise LibertyError(f"line {group.line}: statetable names {group.args} unreadable")
+    a = group.attr("table")
+    if a is None or a.kind != "simple":
+        raise LibertyError(f"line {group.line}: statetable without a table")
+    for x in group.items:
+        if x is not a:
+            raise LibertyError(f"line {x.line}: {x.name} in a statetable is not read by the gate")
+    rows = []
+    for n, text in enumerate(a.value.split(","), 1):
+        cols = text.split(":")
+        if len(cols) != 3:
+            raise LibertyError(f"statetable row {n} {text.strip()!r}: not `inputs : state : next`")
+        i, p, q = (c.split() for c in cols)
+        if len(i) != len(ins) or len(p) != len(nodes) or len(q) != len(nodes):
+            raise LibertyError(f"statetable row {n} {text.strip()!r}: wrong number of symbols")
+        bad = [s for s in i + p if s not in _ST_IN] + [s for s in q if s not in _ST_NEXT]
+        if bad:
+            raise LibertyError(f"statetable row {n} {text.strip()!r}: symbol(s) {bad} not read "
+                               f"by the gate")
+        rows.append(([_ST_IN[s] for s in i], [_ST_IN[s] for s in p], [_ST_NEXT[s] for s in q]))
+    st = {"inputs": ins, "nodes": nodes, "rows": rows}
+    for v in range(2 ** len(ins)):
+        vals = {x: (v >> k) & 1 for k, x in enumerate(reversed(ins))}
+        for w in range(2 ** len(nodes)):
+            state_next(st, vals, {x: (w >> k) & 1 for k, x in enumerate(reversed(nodes))})
+    return st
+
+
+def state_next(st, vals, present):
+    """The next internal state {node: 0/1} at inputs vals {pin: 0/1} from present {node: 0/1}:
+    the rows that match must agree, and one must match."""
+    found = []
+    for i, p, q in st["rows"]:
+        if all(s is None or s == vals[x] for s, x in zip(i, st["inputs"])) and \
+                all(s is None or s == present[x] for s, x in zip(p, st["nodes"])):
+            found.append({x: (present[x] if s is None else s) for s, x in zip(q, st["nodes"])})
+    if not found:
+        raise LibertyError(f"statetable: no row for inputs {vals}, state {present}")
+    if any(f != found[0] for f in found):
+        raise LibertyError(f"statetable: rows disagree for inputs {vals}, state {present}")
+    return found[0]

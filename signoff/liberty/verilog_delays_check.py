@@ -2,14 +2,16 @@
 """Gate: the Verilog model's delays equal the Liberty values they were taken from
 (Library specification, §7 and §8).
 
-    verilog_delays_check.py [--top DIR] [--report R] [CELL ...]
+    verilog_delays_check.py [--top DIR] [--report R] [CELL ...]   (default: every cell of
+                                                                    library.tcl)
     verilog_delays_check.py --verilog V --lib LIB      (one pair; tests)
 
 The delays are taken at T272, tt (tt_025C_1v80), input-slew index 0, load index 0: each
 specify path `(IN => OUT) = (RISE, FALL);` (or `*>`, with an optional `min:typ:max` triple
 whose three numbers must then be equal) must carry cell_rise[0][0] and cell_fall[0][0] of the
 Liberty arc IN -> OUT of the committed cells/<cell>/t272/<cell>__tt_025C_1v80.lib, in the
-unit of the file's `timescale`. "Equal" means the same number (the Liberty's own text, or
+unit of the file's `timescale`; a cell with several arcs (ir_c2_1: A->Y and B->Y) has one path
+per arc. "Equal" means the same number (the Liberty's own text, or
 that text with trailing zeros dropped; a ps timescale scales it by 1000, compared to 1e-12
 relative for the float product). A rounded figure is not equal. Every Liberty arc
 needs its path and every path its arc; a cell without arcs has no specify path.
@@ -162,7 +164,8 @@ def main(argv=None):
         cell = a.cell or pathlib.Path(a.verilog).stem
         results += check_pair(a.verilog, a.lib, cell)
     else:
-        cells = a.cells or sorted(p.name for p in (top / "cells").iterdir() if p.is_dir())
+        # the one list of the tree checked: a cell not listed yet is not checked
+        cells = a.cells or library.cells(top / "library.tcl")
         for c in cells:
             results += check_pair(top / "cells" / c / f"{c}.v",
                                   top / "cells" / c / TEMPLATE / f"{c}__{SUFFIX}.lib", c)

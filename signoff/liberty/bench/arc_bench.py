@@ -23,15 +23,26 @@ arc_check.py can compare them with the Liberty:
     divided by the output swing), so that a scaling error of the ramp or the load common to
     the bench and the characterizer shows;
   - which output edge follows each input edge at every point (the arc's timing_sense);
-  - every output's voltage in every state of the cell's inputs (DC operating point: its
-    function as a truth table). The inputs are the netlist's ports other than the supplies
-    and the outputs named by the caller.
+  - every output's voltage in every state of the cell's inputs, from each value the outputs
+    may hold: one DC operating point per input state and held value, its Newton start guided
+    by a nodeset of each output to that value. A combinational cell gives the same levels
+    from every start; a state-holding cell keeps the held value where it holds. This is the
+    cell's function (or its statetable) as a truth table. The inputs are the netlist's ports
+    other than the supplies and the outputs named by the caller.
 
-One ngspice session per netlist and corner: the discrete models are loaded once, and every
-point and state is a separate copy of the cell with its own sources and load, in one run (so
-one load of the models serves all of them). One thread (`set num_threads=1`). ngspice runs
-through signoff/tool.py (missing or not answering: the bench fails naming ngspice). Any error
-or model-parameter report in ngspice's output fails.
+Side inputs and held values of an arc are found from the bench's own truth table, never from
+the characterizer: for the related input's rise (fall) the bench looks for the one state of
+the other inputs, with the one value the outputs hold there, from which that edge moves the
+arc's output (none, or more than one: the bench cannot decide, and fails). Each point's copy
+starts in the rise edge's state (a nodeset of the outputs to their held value); between the
+two edges the side inputs that differ move one at a time, each step keeping every output.
+
+One ngspice run per netlist and corner where the cell has one input (the models are loaded
+once; every point and state is a separate copy of the cell with its own sources and load).
+A cell with side inputs takes two: the states first, whose truth table gives the side inputs,
+then the points. One thread (`set num_threads=1`). ngspice runs through signoff/tool.py
+(missing or not answering: the bench fails naming ngspice). Any error or model-parameter
+report in ngspice's output fails.
 """
 import itertools
 import os
@@ -60,6 +71,8 @@ SETTLE = 14e-9       # time left after the slowest ramp for the cell to settle (
 GMIN = 1e-18         # far below the leakage currents measured (the default 1e-12 S adds pA)
 TIMEOUT_S = 900      # a crash guard only; a time-out is a failure
 MAX_INPUTS = 10      # every input state is a copy of the cell: 2^10 copies at most
+MAX_OUTPUTS = 2      # and each held value of the outputs another copy
+LEVEL_FRAC = 0.10    # a static output within 10 % of VDD of a rail is at that rail (§8)
 
 
 class BenchError(Exception):
@@ -131,14 +144,93 @@ def input_states(inputs):
     return [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def simulate(netlist, cell, corner_name, outputs, arc, points, workdir=None):
+def level(v, vdd):
+    if v is None:
+        return None
+    if v <= LEVEL_FRAC * vdd:
+        return 0
+    if v >= (1 - LEVEL_FRAC) * vdd:
+        return 1
+    return None
+
+
+def _key(d):
+    return tuple(sorted(d.items()))
+
+
+def truth_table(states, vdd):
+    """{(input state key, held key): {output: 0/1}} from the static copies; an undecided level
+    is an error (the bench cannot decide)."""
+    table = {}
+    for s in states:
+        lv = {o: level(v, vdd) for o, v in s["outputs_v"].items()}
+        bad = [o for o, x in lv.items() if x is None]
+        if bad:
+            raise BenchError(f"output {bad} undecided (not within {LEVEL_FRAC:.0%} of VDD of a rail) "
+                             f"at {s['state']} from held {s['held']}")
+        table[(_key(s["state"]), _key(s["held"]))] = lv
+    return table
+
+
+def plan_arc(in_pin, out_pin, inputs, outputs, table):
+    """From the truth table: the state each edge of the arc starts from and the side-input
+    steps between them. Returns {"side_rise", "held_rise", "side_fall", "held_fall",
+    "steps": [(pin, value)]}; a state the bench cannot decide raises BenchError."""
+    others = [p for p in inputs if p != in_pin]
+    helds = [dict(zip(outputs, v)) for v in itertools.product((0, 1), repeat=len(outputs))]
+
+    def settle(st, held):
+        return table[(_key(st), _key(held))]
+
+    def edges(rel_from, want=None):
+        found = []
+        for side in input_states(others):
+            pre, post = {**side, in_pin: rel_from}, {**side, in_pin: 1 - rel_from}
+            for h in helds:
+                if settle(pre, h) != h:
+                    continue                    # the cell does not hold h here
+                h2 = settle(post, h)
+                if settle(post, h2) != h2:
+                    raise BenchError(f"{in_pin}->{out_pin}: at {post} from {h} the outputs do not settle")
+                if h2[out_pin] != h[out_pin] and (want is None or (h[out_pin], h2[out_pin]) == want):
+                    found.append((side, h, h2))
+        edge = "rise" if rel_from == 0 else "fall"
+        if len(found) != 1:
+            raise BenchError(f"{in_pin}->{out_pin}: the bench cannot decide the {edge} edge's side "
+                             f"inputs: {len(found)} states of {others} and held outputs move "
+                             f"{out_pin} ({[(f[0], f[1]) for f in found]})")
+        return found[0]
+
+    side_r, held_r, after_r = edges(0)
+    side_f, held_f, _ = edges(1, want=(after_r[out_pin], held_r[out_pin]))
+    if held_f != after_r:
+        raise BenchError(f"{in_pin}->{out_pin}: the fall edge starts from outputs {held_f}, the "
+                         f"rise edge leaves {after_r}")
+    moved = [p for p in others if side_r[p] != side_f[p]]
+    for order in itertools.permutations(moved):
+        st, ok = {**side_r, in_pin: 1}, True
+        for p in order:
+            st = {**st, p: side_f[p]}
+            if settle(st, after_r) != after_r:
+                ok = False
+                break
+        if ok:
+            return {"side_rise": side_r, "held_rise": held_r, "side_fall": side_f,
+                    "held_fall": held_f, "steps": [(p, side_f[p]) for p in order]}
+    raise BenchError(f"{in_pin}->{out_pin}: no order of the side steps {moved} keeps the outputs "
+                     f"at {after_r} between the edges")
+
+
+def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
     """Run the bench.
 
     outputs: the cell's output pins (the other non-supply ports are its inputs).
-    arc: (input pin, output pin) of the timed arc, or None.
-    points: list of (slew_ns, load_pf) for the arc.
-    Returns {"vdd", "ports", "inputs", "outputs", "states": [...], "points": [...]} in ns, pF,
-    pJ, nW, V; "states" holds every input state with its leakage and output voltages.
+    arcs: [((input pin, output pin), [(slew_ns, load_pf), ...]), ...]: the arcs and the
+    points to simulate on each.
+    Returns {"vdd", "ports", "inputs", "outputs", "states": [...], "arcs": [...], "points":
+    [...]} in ns, pF, pJ, nW, V; "states" holds every input state with every held value of the
+    outputs (its leakage and output voltages), "arcs" each arc's plan, "points" every arc's
+    points in arc order.
     """
     section, temp, vdd = corner(corner_name)
     pdk = os.environ.get("PDK_ROOT")
@@ -158,31 +250,29 @@ def simulate(netlist, cell, corner_name, outputs, arc, points, workdir=None):
         if o not in ports or o in SUPPLY_HIGH + SUPPLY_LOW:
             raise BenchError(f"{cell}: output {o} is not a signal port of the netlist {ports}")
     inputs = [p for p in ports if p not in SUPPLY_HIGH + SUPPLY_LOW and p not in outputs]
-    if len(inputs) > MAX_INPUTS:
-        raise BenchError(f"{cell}: {len(inputs)} inputs, the bench takes {MAX_INPUTS} at most")
+    if len(inputs) > MAX_INPUTS or len(outputs) > MAX_OUTPUTS:
+        raise BenchError(f"{cell}: {len(inputs)} inputs, {len(outputs)} outputs; the bench takes "
+                         f"{MAX_INPUTS} and {MAX_OUTPUTS} at most")
     # VPWR and VGND are every cell's; VPB and VNB are absent where the cell ties its wells
     # to the rails inside (ir_tap).
     for s in ("VPWR", "VGND"):
         if s not in ports:
             raise BenchError(f"{cell}: port {s} missing from the netlist")
-    if points:
-        if arc is None:
-            raise BenchError(f"{cell}: table points without an arc")
-        in_pin, out_pin = arc
+    for (in_pin, out_pin), pts in arcs:
         if in_pin not in inputs or out_pin not in outputs:
             raise BenchError(f"{cell}: arc {in_pin}->{out_pin} not from an input to an output "
                              f"(inputs {inputs}, outputs {outputs})")
-        if inputs != [in_pin]:
-            # side inputs need a sensitizing state; only single-input cells are handled yet
-            raise BenchError(f"{cell}: bench handles single-input arcs only (inputs {inputs})")
-    states = input_states(inputs)
+        if not pts:
+            raise BenchError(f"{cell}: arc {in_pin}->{out_pin} without points")
+    helds = [dict(zip(outputs, v)) for v in itertools.product((0, 1), repeat=len(outputs))]
+    statics = [(st, h) for st in input_states(inputs) for h in helds]
 
-    lines = [f"* Liberty arc bench: {cell} at {corner_name}",
-             f'.lib "{models}" {section}',
-             f'.include "{netlist}"',
-             f".temp {temp}",
-             f".option gmin={GMIN}",
-             f"Vvpb vpb 0 {vdd}"]
+    head = [f"* Liberty arc bench: {cell} at {corner_name}",
+            f'.lib "{models}" {section}',
+            f'.include "{netlist}"',
+            f".temp {temp}",
+            f".option gmin={GMIN}",
+            f"Vvpb vpb 0 {vdd}"]
 
     def inst(name, conn):
         nodes = []
@@ -199,124 +289,191 @@ def simulate(netlist, cell, corner_name, outputs, arc, points, workdir=None):
                 raise BenchError(f"{cell}: copy {name} leaves input {p} unconnected")
         return f"X{name} " + " ".join(nodes) + f" {cell}"
 
-    # dynamic copies: input rises at T0, falls at T1; the load is fed through a 0 V source
-    # so that the charge into it can be measured
-    ramp_max = max([ramp_s(s) for s, _ in points], default=0)
-    t1 = T0 + ramp_max + SETTLE
-    tend = t1 + ramp_max + SETTLE
-    for k, (slew, load) in enumerate(points):
-        ramp = ramp_s(slew)
-        a, y, vp = f"a{k}", f"y{k}", f"vp{k}"
-        lines.append(f"Vin{k} {a} 0 PWL(0 0 {T0:.6e} 0 {T0 + ramp:.6e} {vdd} "
-                     f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)")
-        lines.append(f"Vpwr{k} {vp} 0 {vdd}")
-        lines.append(f"Vml{k} {y} yl{k} 0")
-        lines.append(f"Cl{k} yl{k} 0 {load * 1e-12:.6e}")
-        lines.append(inst(f"d{k}", {in_pin: a, out_pin: y, "VPWR": vp}))
-    # static copies, one per input state: leakage and the output levels
-    for k, st in enumerate(states):
-        conn = {"VPWR": f"sp{k}"}
-        lines.append(f"Vspwr{k} sp{k} 0 {vdd}")
-        for pin in inputs:
-            lines.append(f"Vs{k}_{pin} s{k}_{pin} 0 {vdd if st[pin] else 0}")
-            conn[pin] = f"s{k}_{pin}"
-        for j, o in enumerate(outputs):
-            conn[o] = f"so{k}_{j}"
-        lines.append(inst(f"s{k}", conn))
+    def out_node(name, conn, o):
+        return conn.get(o, f"{name}_open{outputs.index(o)}")
 
-    ctl = [".control", "op"]
-    for k in range(len(states)):
-        ctl.append(f"let lk{k} = -i(Vspwr{k})")
-        ctl.append(f'echo "LEAK {k}" $&lk{k}')
-        for j in range(len(outputs)):
-            ctl.append(f"let ov{k}x{j} = v(so{k}_{j})")
-            ctl.append(f'echo "OUT {k} {j}" $&ov{k}x{j}')
-    if points:
-        ctl.append(f"tran 1p {tend:.6e}")
+    def static_deck():
+        """One copy per input state and held value: leakage and the output levels."""
+        lines, ctl = [], ["op"]
+        for k, (st, h) in enumerate(statics):
+            conn = {"VPWR": f"sp{k}"}
+            lines.append(f"Vspwr{k} sp{k} 0 {vdd}")
+            for pin in inputs:
+                lines.append(f"Vs{k}_{pin} s{k}_{pin} 0 {vdd if st[pin] else 0}")
+                conn[pin] = f"s{k}_{pin}"
+            for j, o in enumerate(outputs):
+                conn[o] = f"so{k}_{j}"
+                lines.append(f".nodeset v(so{k}_{j})={vdd if h[o] else 0}")
+            lines.append(inst(f"s{k}", conn))
+            ctl.append(f"let lk{k} = -i(Vspwr{k})")
+            ctl.append(f'echo "LEAK {k}" $&lk{k}')
+            for j in range(len(outputs)):
+                ctl.append(f"let ov{k}x{j} = v(so{k}_{j})")
+                ctl.append(f'echo "OUT {k} {j}" $&ov{k}x{j}')
+        return lines, ctl
+
+    def read_statics(out):
+        leak, levels = {}, {}
+        for m in re.finditer(r"^LEAK (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
+            leak[int(m.group(1))] = float(m.group(2))
+        for m in re.finditer(r"^OUT (\d+) (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
+            levels[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
+        res = []
+        for k, (st, h) in enumerate(statics):
+            if k not in leak:
+                raise BenchError(f"no leakage result for state {st} from held {h}")
+            miss = [o for j, o in enumerate(outputs) if (k, j) not in levels]
+            if miss:
+                raise BenchError(f"no output level of {miss} in state {st} from held {h}")
+            res.append({"state": st, "held": h, "power_nw": leak[k] * vdd * 1e9,
+                        "outputs_v": {o: levels[(k, j)] for j, o in enumerate(outputs)}})
+        return res
+
+    def dynamic_deck(plans):
+        """One copy per point: starts in the rise edge's state, the related input rises at T0,
+        the side steps follow one at a time, it falls at t1."""
+        ramp_max = max(ramp_s(s) for _, pts in arcs for s, _ in pts)
+        n_steps = max(len(pl["steps"]) for pl in plans)
+        te1 = T0 + ramp_max + SETTLE                      # end of the rise edge's window
+        t_steps = [te1 + i * (ramp_max + SETTLE) for i in range(n_steps)]
+        t1 = te1 + n_steps * (ramp_max + SETTLE)
+        tend = t1 + ramp_max + SETTLE
+        lines, ctl, where = [], [f"tran 1p {tend:.6e}"], []
         h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
-        for k, (slew, load) in enumerate(points):
-            ramp = ramp_s(slew)
-            for e, td, te in (("r", T0, t1), ("f", t1, tend)):
-                m = f"k{k}{e}"
-                ctl += [
-                    f"meas tran {m}y0 find v(y{k}) at={td:.6e}",
-                    f"meas tran {m}yend find v(y{k}) at={te:.6e}",
-                    f"meas tran {m}d trig v(a{k}) val={h} td={td:.6e} cross=1 "
-                    f"targ v(y{k}) val={h} td={td:.6e} cross=1",
-                    f"meas tran {m}t20 when v(y{k})={lo} td={td:.6e} cross=1",
-                    f"meas tran {m}t80 when v(y{k})={hi} td={td:.6e} cross=1",
-                    # the slew applied: the input pin's own 20-80 % time
-                    f"meas tran {m}a20 when v(a{k})={lo} td={td:.6e} cross=1",
-                    f"meas tran {m}a80 when v(a{k})={hi} td={td:.6e} cross=1",
-                    # the load applied: charge into it over the whole edge window
-                    f"meas tran {m}ql integ i(Vml{k}) from={td:.6e} to={te:.6e}",
-                    f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={td + ramp:.6e}",
-                    f"meas tran {m}qvp integ i(Vpwr{k}) from={td:.6e} to={te:.6e}",
-                    # just before the next edge starts (at te the next ramp begins)
-                    f"meas tran {m}iin find i(Vin{k}) at={te - 20e-12:.6e}",
-                ]
-    ctl += [".endc", ".end"]
-    deck = "\n".join(lines + ctl) + "\n"
+        k = 0
+        for ((in_pin, out_pin), pts), pl in zip(arcs, plans):
+            for slew, load in pts:
+                ramp = ramp_s(slew)
+                a, y, vp = f"a{k}", f"y{k}", f"vp{k}"
+                lines.append(f"Vin{k} {a} 0 PWL(0 0 {T0:.6e} 0 {T0 + ramp:.6e} {vdd} "
+                             f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)")
+                lines.append(f"Vpwr{k} {vp} 0 {vdd}")
+                lines.append(f"Vml{k} {y} yl{k} 0")
+                lines.append(f"Cl{k} yl{k} 0 {load * 1e-12:.6e}")
+                conn = {in_pin: a, out_pin: y, "VPWR": vp}
+                for p in inputs:
+                    if p == in_pin:
+                        continue
+                    v0 = pl["side_rise"][p]
+                    pw = [f"0 {vdd * v0}"]
+                    for (sp, sv), ts in zip(pl["steps"], t_steps):
+                        if sp == p:
+                            pw += [f"{ts:.6e} {vdd * v0}", f"{ts + ramp:.6e} {vdd * sv}"]
+                            v0 = sv
+                    lines.append(f"Vd{k}_{p} d{k}_{p} 0 PWL({' '.join(pw)})")
+                    conn[p] = f"d{k}_{p}"
+                # the copy starts in the state the rise edge starts from (with one input, a
+                # state the bench checks is forced)
+                for o, v in pl["held_rise"].items():
+                    lines.append(f".nodeset v({out_node(f'd{k}', conn, o)})={vdd * v}")
+                lines.append(inst(f"d{k}", conn))
+                for e, td, te in (("r", T0, te1), ("f", t1, tend)):
+                    m = f"k{k}{e}"
+                    ctl += [
+                        f"meas tran {m}y0 find v(y{k}) at={td:.6e}",
+                        f"meas tran {m}yend find v(y{k}) at={te:.6e}",
+                        f"meas tran {m}d trig v(a{k}) val={h} td={td:.6e} cross=1 "
+                        f"targ v(y{k}) val={h} td={td:.6e} cross=1",
+                        f"meas tran {m}t20 when v(y{k})={lo} td={td:.6e} cross=1",
+                        f"meas tran {m}t80 when v(y{k})={hi} td={td:.6e} cross=1",
+                        # the slew applied: the input pin's own 20-80 % time
+                        f"meas tran {m}a20 when v(a{k})={lo} td={td:.6e} cross=1",
+                        f"meas tran {m}a80 when v(a{k})={hi} td={td:.6e} cross=1",
+                        # the load applied: charge into it over the whole edge window
+                        f"meas tran {m}ql integ i(Vml{k}) from={td:.6e} to={te:.6e}",
+                        f"meas tran {m}qin integ i(Vin{k}) from={td:.6e} to={td + ramp:.6e}",
+                        f"meas tran {m}qvp integ i(Vpwr{k}) from={td:.6e} to={te:.6e}",
+                        # just before the next edge starts (at te the next ramp begins)
+                        f"meas tran {m}iin find i(Vin{k}) at={te - 20e-12:.6e}",
+                    ]
+                where.append((k, slew, load))
+                k += 1
+        return lines, ctl
 
-    if workdir is None:
-        with tempfile.TemporaryDirectory(prefix="libbench_") as wd:
-            out = run_ngspice(deck, wd)
+    def run(lines, ctl, sub):
+        deck = "\n".join(head + lines + [".control"] + ctl + [".endc", ".end"]) + "\n"
+        if workdir is None:
+            with tempfile.TemporaryDirectory(prefix="libbench_") as wd:
+                return run_ngspice(deck, wd)
+        wd = pathlib.Path(workdir) / sub
+        os.makedirs(wd, exist_ok=True)
+        return run_ngspice(deck, wd)
+
+    s_lines, s_ctl = static_deck()
+    if len(inputs) == 1:
+        # No side input: the arcs' plans need no truth table first, one run does both.
+        plans = [{"side_rise": {}, "held_rise": None, "side_fall": {}, "held_fall": None,
+                  "steps": []} for _ in arcs]
+        d_lines, d_ctl = dynamic_deck([{**pl, "held_rise": {}} for pl in plans]) if arcs else ([], [])
+        out = run(s_lines + d_lines, s_ctl + d_ctl, "run")
+        states = read_statics(out)
+        table = truth_table(states, vdd)
+        for ((in_pin, out_pin), _), pl in zip(arcs, plans):
+            # the one input's states must force the outputs (no held value), else which one
+            # the points started from is unknown
+            for v in (0, 1):
+                got = {_key(table[(_key({in_pin: v}), _key(h))]) for h in helds}
+                if len(got) != 1:
+                    raise BenchError(f"{in_pin}->{out_pin}: the cell holds its outputs at "
+                                     f"{in_pin}={v}; the bench cannot decide the state the edge "
+                                     f"started from")
+            pl["held_rise"] = table[(_key({in_pin: 0}), _key(helds[0]))]
+            pl["held_fall"] = table[(_key({in_pin: 1}), _key(helds[0]))]
     else:
-        os.makedirs(workdir, exist_ok=True)
-        out = run_ngspice(deck, workdir)
+        out_s = run(s_lines, s_ctl, "states")
+        states = read_statics(out_s)
+        table = truth_table(states, vdd)
+        plans = [plan_arc(i, o, inputs, outputs, table) for (i, o), _ in arcs]
+        out = run(*dynamic_deck(plans), "points") if arcs else ""
 
     vals = {}
     for m in re.finditer(r"^(k\d+[rf]\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
-    leak, levels = {}, {}
-    for m in re.finditer(r"^LEAK (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
-        leak[int(m.group(1))] = float(m.group(2))
-    for m in re.finditer(r"^OUT (\d+) (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
-        levels[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
 
     res = {"cell": cell, "corner": corner_name, "vdd": vdd, "netlist": str(netlist),
-           "ports": ports, "inputs": inputs, "outputs": outputs,
-           "arc": list(arc) if arc else None, "points": [], "states": []}
-    for k, st in enumerate(states):
-        if k not in leak:
-            raise BenchError(f"no leakage result for state {st}")
-        miss = [o for j, o in enumerate(outputs) if (k, j) not in levels]
-        if miss:
-            raise BenchError(f"no output level of {miss} in state {st}")
-        res["states"].append({"state": st, "power_nw": leak[k] * vdd * 1e9,
-                              "outputs_v": {o: levels[(k, j)] for j, o in enumerate(outputs)}})
-    for k, (slew, load) in enumerate(points):
-        p = {"slew": slew, "load": load}
-        for e in "rf":
-            m = f"k{k}{e}"
-            need = ("y0", "yend", "d", "t20", "t80", "a20", "a80", "ql", "qin", "qvp", "iin")
-            miss = [n for n in need if m + n not in vals]
-            if miss:
-                raise BenchError(f"point {k} ({slew} ns, {load} pF) edge {e}: no result for {miss}")
-            y0, yend = vals[m + "y0"], vals[m + "yend"]
-            # settled: output within 0.1 % of VDD of a rail at both ends of the window
-            for v in (y0, yend):
-                if min(abs(v), abs(v - vdd)) > 1e-3 * vdd:
-                    raise BenchError(f"point {k} edge {e}: output not settled ({v:.4g} V)")
-            if abs(vals[m + "iin"]) > 1e-9:
-                raise BenchError(f"point {k} edge {e}: input current not settled")
-            out_rises = yend > y0
-            if abs(yend - y0) < 0.9 * vdd:
-                raise BenchError(f"point {k} edge {e}: output did not switch")
-            oe = "rise" if out_rises else "fall"
-            delay = vals[m + "d"] * 1e9
-            trans = abs(vals[m + "t80"] - vals[m + "t20"]) * 1e9
-            # charge from the input source (ngspice current runs + to - inside the source)
-            q_in = -vals[m + "qin"]
-            e_vpwr = -vals[m + "qvp"] * vdd
-            ie = "rise" if e == "r" else "fall"
-            p[f"{ie}_capacitance"] = abs(q_in) / vdd * 1e12
-            p[f"cell_{oe}"] = delay
-            p[f"{oe}_transition"] = trans
-            p[f"{oe}_power"] = (e_vpwr - 0.5 * load * 1e-12 * vdd ** 2) * 1e12
-            p[f"input_{ie}_output"] = oe
-            p[f"applied_slew_{ie}"] = abs(vals[m + "a80"] - vals[m + "a20"]) * 1e9
-            # i(Vml) runs from the output node into the load: positive while charging it
-            p[f"applied_load_{ie}"] = vals[m + "ql"] / (yend - y0) * 1e12
-        res["points"].append(p)
+           "ports": ports, "inputs": inputs, "outputs": outputs, "states": states,
+           "arcs": [{"arc": [i, o], **{k: v for k, v in pl.items()}} for ((i, o), _), pl in zip(arcs, plans)],
+           "points": []}
+    k = 0
+    for (arc, pts), pl in zip(arcs, plans):
+        for slew, load in pts:
+            p = {"slew": slew, "load": load}
+            held_end = None
+            for e in "rf":
+                m = f"k{k}{e}"
+                need = ("y0", "yend", "d", "t20", "t80", "a20", "a80", "ql", "qin", "qvp", "iin")
+                miss = [n for n in need if m + n not in vals]
+                if miss:
+                    raise BenchError(f"point {k} ({slew} ns, {load} pF) edge {e}: no result for {miss}")
+                y0, yend = vals[m + "y0"], vals[m + "yend"]
+                # settled: output within 0.1 % of VDD of a rail at both ends of the window
+                for v in (y0, yend):
+                    if min(abs(v), abs(v - vdd)) > 1e-3 * vdd:
+                        raise BenchError(f"point {k} edge {e}: output not settled ({v:.4g} V)")
+                if held_end is not None and abs(y0 - held_end) > 1e-3 * vdd:
+                    raise BenchError(f"point {k}: the output moved between the edges "
+                                     f"({held_end:.4g} V -> {y0:.4g} V)")
+                held_end = yend
+                if abs(vals[m + "iin"]) > 1e-9:
+                    raise BenchError(f"point {k} edge {e}: input current not settled")
+                out_rises = yend > y0
+                if abs(yend - y0) < 0.9 * vdd:
+                    raise BenchError(f"point {k} ({arc[0]}->{arc[1]}) edge {e}: output did not switch")
+                oe = "rise" if out_rises else "fall"
+                delay = vals[m + "d"] * 1e9
+                trans = abs(vals[m + "t80"] - vals[m + "t20"]) * 1e9
+                # charge from the input source (ngspice current runs + to - inside the source)
+                q_in = -vals[m + "qin"]
+                e_vpwr = -vals[m + "qvp"] * vdd
+                ie = "rise" if e == "r" else "fall"
+                p[f"{ie}_capacitance"] = abs(q_in) / vdd * 1e12
+                p[f"cell_{oe}"] = delay
+                p[f"{oe}_transition"] = trans
+                p[f"{oe}_power"] = (e_vpwr - 0.5 * load * 1e-12 * vdd ** 2) * 1e12
+                p[f"input_{ie}_output"] = oe
+                p[f"applied_slew_{ie}"] = abs(vals[m + "a80"] - vals[m + "a20"]) * 1e9
+                # i(Vml) runs from the output node into the load: positive while charging it
+                p[f"applied_load_{ie}"] = vals[m + "ql"] / (yend - y0) * 1e12
+            res["points"].append(p)
+            k += 1
     return res
