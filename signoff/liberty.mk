@@ -3,7 +3,7 @@
 # <report>.ok only on a pass, so a failed gate runs again on the next make. Per cell <c>,
 # template <t> and corner <k> (lists from library.tcl, read by the top Makefile):
 #   build/<t>/<c>/liberty_compare_<k>.rpt  committed against regenerated: 1 % or 0.5 ps
-#   build/<t>/<c>/liberty_arc_<k>.rpt      one arc re-simulated by the independent bench
+#   build/<t>/<c>/liberty_arc_<k>.rpt      every arc re-simulated by the independent bench
 #   build/<t>/<c>/liberty_sta_<k>.rpt      OpenSTA reads the committed and the regenerated file
 # per template and corner:
 #   build/<t>/char/liberty_sta_<k>.rpt     OpenSTA reads the merged library

@@ -156,9 +156,11 @@ def swap_when(text, w1, w2):
 def set_string_attr(text, name, value, pin=None, related=None):
     """Set a quoted attribute (function, timing_sense, ...) inside the pin's span (inside its
     timing group related to `related` when given)."""
-    a, b = _pin_span(text, pin) if related is None else _related_spans(text, pin, related)[0]
-    m = re.compile(r'\b%s\s*:\s*"([^"]*)"\s*;' % re.escape(name)).search(text, a, b)
-    assert m, f"no attribute {name}"
+    spans = [_pin_span(text, pin)] if related is None else _related_spans(text, pin, related)
+    found = [m for m in (re.compile(r'\b%s\s*:\s*"([^"]*)"\s*;' % re.escape(name)).search(text, a, b)
+                         for a, b in spans) if m]
+    assert found, f"no attribute {name}"
+    m = found[0]
     return text[:m.start(1)] + value + text[m.end(1):]
 
 

@@ -398,3 +398,67 @@ def test_c2_merge(c2, tmp_path):
     assert r.returncode == 0, r.stderr
     lib = libread.parse(out.read_text())
     assert lib.find("cell", C2)[0].find("statetable")
+
+
+# ---------------------------------------------------------------- the built libraries
+
+sys.path.insert(0, str(cu.TOP))
+import library  # noqa: E402  (the one list)
+
+LOGIC = [c for c in library.cells() if library.kind(c) == "logic"]
+BUILT = [(c, t, k) for c in LOGIC for t in library.templates() for k in library.corners()]
+
+
+@pytest.mark.parametrize("cell,t,k", BUILT, ids=[f"{c}-{t}-{k}" for c, t, k in BUILT])
+def test_built_liberty_has_the_arcs_file_form(cell, t, k):
+    """Every logic cell of the list, as `make char` wrote it: each output's function or
+    state_function, the statetable and internal pins of a state-holding cell, one leakage
+    state per static state with its `when`, and every arc of the arcs file with the sense
+    that its function or statetable gives."""
+    lib = cu.TOP / "build" / t / "char" / f"{cell}__{library.suffix(k)}.lib"
+    assert lib.is_file(), f"{lib} missing: build the library first (make library)"
+    c = libread.parse(lib.read_text()).find("cell", cell)[0]
+    e = cells.CELLS[cell]
+    assert [g.attrs["when"] for g in c.find("leakage_power")] == [s["when"] for s in cells.static_states(cell)]
+    attr = "state_function" if e["kind"] == "state" else "function"
+    for o, expr in e["outputs"].items():
+        y = c.find("pin", o)[0]
+        assert y.attrs[attr] == expr
+        got = {(tg.attrs["related_pin"], tg.attrs["timing_sense"]) for tg in y.find("timing")}
+        want = {(a["related"], cells.arc_sequence(cell, a)["sense"]) for a in e["arcs"] if a["output"] == o}
+        assert got == want
+    sts = c.find("statetable")
+    if e["kind"] == "state":
+        st = e["statetable"]
+        assert len(sts) == 1 and sts[0].args == [" ".join(st["inputs"]), " ".join(st["nodes"])]
+        assert sts[0].attrs["table"] == st["table"]
+        assert [p.attrs["internal_node"] for p in c.find("pin") if p.attrs.get("direction") == "internal"] == st["nodes"]
+    else:
+        assert not sts
+
+
+def test_state_cell_characterizer_without_ngspice_fails(tmp_path):
+    """The characterizer on a state-holding cell with ngspice missing or never answering fails
+    naming it (its session is the one every cell uses)."""
+    from tool_util import hanging, names_tool, path_without
+    top = tmp_path / "top"
+    for d in ("char", "cells"):
+        shutil.copytree(cu.TOP / d, top / d, ignore=shutil.ignore_patterns("__pycache__"))
+    (top / "signoff").mkdir()
+    shutil.copy(cu.TOP / "signoff" / "tool.py", top / "signoff" / "tool.py")
+    shutil.copy(cu.TOP / "library.py", top / "library.py")
+    lst = (cu.TOP / "library.tcl").read_text()
+    if not re.search(r"^cell ir_c2_1\b", lst, re.M):
+        lst = re.sub(r"^(cell ir_inv_1\b.*)$", r"\1\ncell ir_c2_1 central", lst, count=1, flags=re.M)
+    (top / "library.tcl").write_text(lst)
+    n, lef = tmp_path / "n.spice", tmp_path / "c.lef"
+    n.write_text(f".subckt {C2} A B VGND VNB VPB VPWR Y\n"
+                 "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends\n")
+    lef.write_text(f"MACRO {C2}\n  SIZE 3.680 BY 2.720 ;\nEND {C2}\n")
+    for how in ("missing", "hanging"):
+        env = (path_without if how == "missing" else hanging)("ngspice", tmp_path / how)
+        r = subprocess.run([sys.executable, str(top / "char" / "characterize.py"), C2, "t272", "tt",
+                            "--netlist", str(n), "--lef", str(lef), "--out-dir", str(tmp_path / "out")],
+                           capture_output=True, text=True, timeout=300, env=env)
+        assert r.returncode == 1 and names_tool(r.stderr, "ngspice"), (how, r.stderr)
+        assert not list((tmp_path / "out").glob("*.lib"))

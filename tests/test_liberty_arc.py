@@ -1,17 +1,18 @@
-"""Tests of signoff/liberty/arc_check.py and its bench (Library specification, §8: one arc per
-cell re-simulated by a bench written apart from the characterizer, within 5 % or 2 ps; every
-other entry type compared tightly enough to catch a factor of 2, a rise/fall swap and a min
-taken for a max; each output's function and the arc's timing_sense found by the bench's own
-simulation; the input slew and load the bench applied measured against the table's index).
+"""Tests of signoff/liberty/arc_check.py and its bench (Library specification, §8: the arcs of
+each cell re-simulated by a bench written apart from the characterizer, within 5 % or 2 ps;
+every other entry type compared tightly enough to catch a factor of 2, a rise/fall swap and a
+min taken for a max; each output's function and each arc's timing_sense found by the bench's
+own simulation; the input slew and load the bench applied measured against the table's index).
 
-The first part feeds the gate a saved bench result made up from the synthetic Liberty (no
-simulation): it tests the limits on each side. The second part runs the real bench on the
-built library: ir_inv_1 (the cell with an arc) at every template and corner of library.tcl,
-the other cells at every template at the first corner (the make rules run them at every
-corner); it plants each damage of tests/cases/liberty/bench/ in a copy of a committed
-Liberty, and each planted bench bug (tests/cases/liberty/bench/*.patch) in a copy of the
-bench. It fails when the library is not built. The real bench runs once per test session
-for each cell, template and corner, whichever pytest worker asks first (a lock in the
+The first part feeds the gate a saved bench result made up from the synthetic inverter
+Liberty (no simulation): it tests the limits on each side (tests/test_liberty_arc_state.py
+does the same for a synthetic two-input C-element). The second part runs the real bench on the
+built library: every logic cell of library.tcl at every template and corner, the other cells
+at every template at the first corner (the make rules run them at every corner); it plants
+each damage of tests/cases/liberty/bench/ in a copy of a committed Liberty (PLANTED: each
+logic cell's own list), and each planted bench bug (tests/cases/liberty/bench/*.patch) in a
+copy of the bench. It fails when the library is not built. The real bench runs once per test
+session for each cell, template and corner, whichever pytest worker asks first (a lock in the
 session's shared temporary folder).
 """
 import fcntl
@@ -803,7 +804,9 @@ def test_real_bench_side_input_wrong_caught(tmp_path_factory, tmp_path, cell):
                        "--corner", FIRST_K, "--workdir", tmp_path / "wk", env=dict(os.environ), top=top)
     data = json.loads(r["meas"].read_text())[cell]["result"]
     if len(data["inputs"]) > 1:
-        assert rc != 0 and f"FAIL {cell} bench:" in out and "did not switch" in out, out
+        # no output edge: either the bench's own check or ngspice's failed measurement says so
+        assert rc != 0 and f"FAIL {cell} bench:" in out, out
+        assert "did not switch" in out or "trig(TARG) : out of interval" in out, out
     else:
         assert rc == 0, out
 

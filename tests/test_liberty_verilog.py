@@ -1,6 +1,8 @@
 """Tests of signoff/liberty/verilog_delays_check.py (Library specification, §7, §8: the
 Verilog model's delays equal the Liberty values they were taken from: T272, tt, input-slew
 index 0, load index 0)."""
+import re
+
 import pytest
 
 from liberty_util import CASES, TOP, gate
@@ -86,3 +88,69 @@ def test_project_models():
     rc, out = gate("verilog_delays_check.py", "--top", TOP)
     assert rc == 0, out
     assert "ir_inv_1 A->Y rise" in out and "ir_inv_1 A->Y fall" in out
+
+
+# ---- two arcs: the synthetic C-element (a statetable cell) -------------------------------
+
+LIB_C2 = CASES / "syn_c2__tt_025C_1v80.lib"
+# cell_rise[0][0] and cell_fall[0][0] of each arc of the synthetic file
+C2_DELAYS = {"A": ("0.0670000", "0.1045000"), "B": ("0.0730000", "0.1145000")}
+
+MODEL_C2 = """`timescale 1ns / 1ps
+primitive syn_c2_udp (Y, A, B);
+    output Y;
+    reg Y;
+    input A, B;
+    table
+        0 0 : ? : 0 ;
+        1 1 : ? : 1 ;
+        0 1 : ? : - ;
+        1 0 : ? : - ;
+    endtable
+endprimitive
+module syn_c2 (input A, input B, output Y);
+    syn_c2_udp c (Y, A, B);
+    specify
+        (A => Y) = ({ar}, {af});
+        (B => Y) = ({br}, {bf});
+    endspecify
+endmodule
+"""
+
+
+def c2_model(**kw):
+    v = {"ar": C2_DELAYS["A"][0], "af": C2_DELAYS["A"][1], "br": C2_DELAYS["B"][0], "bf": C2_DELAYS["B"][1]}
+    v.update(kw)
+    return MODEL_C2.format(**v)
+
+
+def check_c2(tmp_path, text):
+    v = tmp_path / "syn_c2.v"
+    v.write_text(text)
+    return gate("verilog_delays_check.py", "--verilog", v, "--lib", LIB_C2)
+
+
+def test_two_arcs_equal_pass(tmp_path):
+    rc, out = check_c2(tmp_path, c2_model())
+    assert rc == 0, out
+    assert out.count("PASS syn_c2 ") == 4, out
+
+
+@pytest.mark.parametrize("kw,bad", [
+    ({"br": "0.0731"}, "B->Y rise"), ({"bf": "0.1144"}, "B->Y fall"),   # one figure of B off
+    ({"ar": "0.0671"}, "A->Y rise"),
+    ({"br": C2_DELAYS["A"][0], "bf": C2_DELAYS["A"][1]}, "B->Y"),       # B given A's delays
+])
+def test_two_arcs_one_off_fails_alone(tmp_path, kw, bad):
+    rc, out = check_c2(tmp_path, c2_model(**kw))
+    fails = [l for l in out.splitlines() if l.startswith("FAIL")]
+    assert rc != 0 and fails and all(bad in l for l in fails), out
+
+
+@pytest.mark.parametrize("edit,word", [
+    (lambda t: re.sub(r"\n\s*\(B => Y\)[^\n]*", "", t), "Liberty arc without a specify path"),
+    (lambda t: t.replace("(B => Y)", "(C => Y)"), "specify path without a Liberty arc"),
+])
+def test_two_arcs_path_missing_fails(tmp_path, edit, word):
+    rc, out = check_c2(tmp_path, edit(c2_model()))
+    assert rc != 0 and word in out, out

@@ -453,8 +453,8 @@ def check_applied(name, arc, points, where, pts, rep):
 
 
 def arc_tables(name, rp, o, t, opin, rep):
-    """(tables {kind: (index, rows)}, the output's max_capacitance) of one arc, or None after
-    a failure."""
+    """The tables {kind: (index, rows)} of one arc (timing and internal_power), or None after a
+    failure."""
     tabs = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         g = t.sub(kind)

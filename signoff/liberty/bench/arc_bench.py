@@ -24,18 +24,26 @@ arc_check.py can compare them with the Liberty:
     the bench and the characterizer shows;
   - which output edge follows each input edge at every point (the arc's timing_sense);
   - every output's voltage in every state of the cell's inputs, from each value the outputs
-    may hold: one DC operating point per input state and held value, its Newton start guided
-    by a nodeset of each output to that value. A combinational cell gives the same levels
-    from every start; a state-holding cell keeps the held value where it holds. This is the
-    cell's function (or its statetable) as a truth table. The inputs are the netlist's ports
-    other than the supplies and the outputs named by the caller.
+    may hold: one copy per input state and held value, whose outputs are held at that value
+    through a switch (1 ohm to the copy's own VPWR or to VGND) and then let go; the level
+    after SETTLE is the copy's. A combinational cell gives the same levels from every held
+    value; a state-holding cell keeps it where it holds. This is the cell's function (or its
+    statetable) as a truth table. The inputs are the netlist's ports other than the supplies
+    and the outputs named by the caller;
+  - leakage in each state: the DC operating point with the outputs held at their values by
+    those switches (so the operating point is the one state, never a choice of Newton's; a
+    held output sits within nanovolts of its rail anyway, and the current its switch carries
+    comes from the copy's own VPWR or goes to VGND, as the cell's own device would carry it).
+    A copy whose output did not keep the value it was held at is not that state; its
+    figure is not used.
 
 Side inputs and held values of an arc are found from the bench's own truth table, never from
 the characterizer: for the related input's rise (fall) the bench looks for the one state of
 the other inputs, with the one value the outputs hold there, from which that edge moves the
 arc's output (none, or more than one: the bench cannot decide, and fails). Each point's copy
-starts in the rise edge's state (a nodeset of the outputs to their held value); between the
-two edges the side inputs that differ move one at a time, each step keeping every output.
+starts in the rise edge's state (its outputs held at their value until HOLD_END, then let
+go); between the two edges the side inputs that differ move one at a time, each step keeping
+every output.
 
 One ngspice run per netlist and corner where the cell has one input (the models are loaded
 once; every point and state is a separate copy of the cell with its own sources and load).
@@ -68,6 +76,11 @@ BAD = re.compile(r"error|fatal|warning|could not find|not found|unknown|abort|si
 
 T0 = 0.2e-9          # start of the first input edge (s)
 SETTLE = 14e-9       # time left after the slowest ramp for the cell to settle (s)
+RELEASE = 0.1e-9     # the static copies' outputs are let go here (s)
+HOLD_END = 0.1e-9    # a point's copy that starts in a held state: its outputs let go here,
+HELD_T0 = 2.0e-9     # and its first edge starts here (the internal nodes were solved with the
+                     # output held, so only the switch's own step settles in between)
+HOLD_MODEL = ".model irhold sw(vt=0.5 vh=0.1 ron=1 roff=1e15)"   # on: 1 ohm; off: 2 fA at 2 V
 GMIN = 1e-18         # far below the leakage currents measured (the default 1e-12 S adds pA)
 TIMEOUT_S = 900      # a crash guard only; a time-out is a failure
 MAX_INPUTS = 10      # every input state is a copy of the cell: 2^10 copies at most
@@ -272,6 +285,7 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
             f'.include "{netlist}"',
             f".temp {temp}",
             f".option gmin={GMIN}",
+            HOLD_MODEL,
             f"Vvpb vpb 0 {vdd}"]
 
     def inst(name, conn):
@@ -289,12 +303,20 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
                 raise BenchError(f"{cell}: copy {name} leaves input {p} unconnected")
         return f"X{name} " + " ".join(nodes) + f" {cell}"
 
-    def out_node(name, conn, o):
-        return conn.get(o, f"{name}_open{outputs.index(o)}")
+    def holds(name, conn, held, ctl):
+        """Switches that hold each output at its value while v(ctl) is high: to the copy's own
+        VPWR node for 1, to VGND for 0."""
+        out = []
+        for j, o in enumerate(outputs):
+            node = conn.get(o, f"{name}_open{j}")
+            out.append(f"Sh{name}_{j} {node} {conn['VPWR'] if held[o] else '0'} {ctl} 0 irhold")
+        return out
 
-    def static_deck():
-        """One copy per input state and held value: leakage and the output levels."""
-        lines, ctl = [], ["op"]
+    def static_deck(t_read):
+        """One copy per input state and held value: leakage with the outputs held, then the
+        level each output settles at once let go (read at t_read, within the transient)."""
+        lines = [f"Vrel rel 0 PWL(0 1 {RELEASE:.6e} 1 {RELEASE + 1e-12:.6e} 0)"]
+        ctl, meas = ["op"], []
         for k, (st, h) in enumerate(statics):
             conn = {"VPWR": f"sp{k}"}
             lines.append(f"Vspwr{k} sp{k} 0 {vdd}")
@@ -303,25 +325,24 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
                 conn[pin] = f"s{k}_{pin}"
             for j, o in enumerate(outputs):
                 conn[o] = f"so{k}_{j}"
-                lines.append(f".nodeset v(so{k}_{j})={vdd if h[o] else 0}")
+            lines += holds(f"s{k}", conn, h, "rel")
             lines.append(inst(f"s{k}", conn))
             ctl.append(f"let lk{k} = -i(Vspwr{k})")
             ctl.append(f'echo "LEAK {k}" $&lk{k}')
             for j in range(len(outputs)):
-                ctl.append(f"let ov{k}x{j} = v(so{k}_{j})")
-                ctl.append(f'echo "OUT {k} {j}" $&ov{k}x{j}')
-        return lines, ctl
+                meas.append(f"meas tran s{k}o{j} find v(so{k}_{j}) at={t_read:.6e}")
+        return lines, ctl, meas
 
     def read_statics(out):
         leak, levels = {}, {}
         for m in re.finditer(r"^LEAK (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
             leak[int(m.group(1))] = float(m.group(2))
-        for m in re.finditer(r"^OUT (\d+) (\d+) ([-+0-9.eE]+)\s*$", out, re.M):
+        for m in re.finditer(r"^s(\d+)o(\d+)\s*=\s*([-+0-9.eE]+)", out, re.M):
             levels[(int(m.group(1)), int(m.group(2)))] = float(m.group(3))
         res = []
         for k, (st, h) in enumerate(statics):
             if k not in leak:
-                raise BenchError(f"no leakage result for state {st} from held {h}")
+                raise BenchError(f"no leakage result for state {st} held at {h}")
             miss = [o for j, o in enumerate(outputs) if (k, j) not in levels]
             if miss:
                 raise BenchError(f"no output level of {miss} in state {st} from held {h}")
@@ -329,23 +350,26 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
                         "outputs_v": {o: levels[(k, j)] for j, o in enumerate(outputs)}})
         return res
 
-    def dynamic_deck(plans):
-        """One copy per point: starts in the rise edge's state, the related input rises at T0,
-        the side steps follow one at a time, it falls at t1."""
+    def dynamic_deck(plans, held_start):
+        """One copy per point: starts in the rise edge's state (its outputs held at their value
+        until HOLD_END where held_start), the related input rises at t0, the side steps follow
+        one at a time, it falls at t1."""
         ramp_max = max(ramp_s(s) for _, pts in arcs for s, _ in pts)
         n_steps = max(len(pl["steps"]) for pl in plans)
-        te1 = T0 + ramp_max + SETTLE                      # end of the rise edge's window
+        t0 = HELD_T0 if held_start else T0
+        te1 = t0 + ramp_max + SETTLE                      # end of the rise edge's window
         t_steps = [te1 + i * (ramp_max + SETTLE) for i in range(n_steps)]
         t1 = te1 + n_steps * (ramp_max + SETTLE)
         tend = t1 + ramp_max + SETTLE
-        lines, ctl, where = [], [f"tran 1p {tend:.6e}"], []
+        lines = [f"Vhd hd 0 PWL(0 1 {HOLD_END:.6e} 1 {HOLD_END + 1e-12:.6e} 0)"] if held_start else []
+        ctl = []
         h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
         k = 0
         for ((in_pin, out_pin), pts), pl in zip(arcs, plans):
             for slew, load in pts:
                 ramp = ramp_s(slew)
                 a, y, vp = f"a{k}", f"y{k}", f"vp{k}"
-                lines.append(f"Vin{k} {a} 0 PWL(0 0 {T0:.6e} 0 {T0 + ramp:.6e} {vdd} "
+                lines.append(f"Vin{k} {a} 0 PWL(0 0 {t0:.6e} 0 {t0 + ramp:.6e} {vdd} "
                              f"{t1:.6e} {vdd} {t1 + ramp:.6e} 0)")
                 lines.append(f"Vpwr{k} {vp} 0 {vdd}")
                 lines.append(f"Vml{k} {y} yl{k} 0")
@@ -362,12 +386,10 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
                             v0 = sv
                     lines.append(f"Vd{k}_{p} d{k}_{p} 0 PWL({' '.join(pw)})")
                     conn[p] = f"d{k}_{p}"
-                # the copy starts in the state the rise edge starts from (with one input, a
-                # state the bench checks is forced)
-                for o, v in pl["held_rise"].items():
-                    lines.append(f".nodeset v({out_node(f'd{k}', conn, o)})={vdd * v}")
+                if held_start:
+                    lines += holds(f"d{k}", conn, pl["held_rise"], "hd")
                 lines.append(inst(f"d{k}", conn))
-                for e, td, te in (("r", T0, te1), ("f", t1, tend)):
+                for e, td, te in (("r", t0, te1), ("f", t1, tend)):
                     m = f"k{k}{e}"
                     ctl += [
                         f"meas tran {m}y0 find v(y{k}) at={td:.6e}",
@@ -386,9 +408,8 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
                         # just before the next edge starts (at te the next ramp begins)
                         f"meas tran {m}iin find i(Vin{k}) at={te - 20e-12:.6e}",
                     ]
-                where.append((k, slew, load))
                 k += 1
-        return lines, ctl
+        return lines, ctl, tend
 
     def run(lines, ctl, sub):
         deck = "\n".join(head + lines + [".control"] + ctl + [".endc", ".end"]) + "\n"
@@ -399,13 +420,15 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
         os.makedirs(wd, exist_ok=True)
         return run_ngspice(deck, wd)
 
-    s_lines, s_ctl = static_deck()
-    if len(inputs) == 1:
-        # No side input: the arcs' plans need no truth table first, one run does both.
-        plans = [{"side_rise": {}, "held_rise": None, "side_fall": {}, "held_fall": None,
-                  "steps": []} for _ in arcs]
-        d_lines, d_ctl = dynamic_deck([{**pl, "held_rise": {}} for pl in plans]) if arcs else ([], [])
-        out = run(s_lines + d_lines, s_ctl + d_ctl, "run")
+    if len(inputs) <= 1 and arcs:
+        # No side input: the arcs' plans need no truth table first, one run does both (the
+        # static copies' levels read at the end of the points' transient).
+        plans = [{"side_rise": {}, "held_rise": {}, "side_fall": {}, "held_fall": {}, "steps": []}
+                 for _ in arcs]
+        d_lines, d_ctl, tend = dynamic_deck(plans, held_start=False)
+        s_lines, s_ctl, s_meas = static_deck(tend)
+        # (each run goes a little past the last time read, so that no reading sits on its end)
+        out = run(s_lines + d_lines, s_ctl + [f"tran 1p {tend + 1e-10:.6e}"] + d_ctl + s_meas, "run")
         states = read_statics(out)
         table = truth_table(states, vdd)
         for ((in_pin, out_pin), _), pl in zip(arcs, plans):
@@ -420,11 +443,17 @@ def simulate(netlist, cell, corner_name, outputs, arcs, workdir=None):
             pl["held_rise"] = table[(_key({in_pin: 0}), _key(helds[0]))]
             pl["held_fall"] = table[(_key({in_pin: 1}), _key(helds[0]))]
     else:
-        out_s = run(s_lines, s_ctl, "states")
+        t_read = RELEASE + SETTLE
+        s_lines, s_ctl, s_meas = static_deck(t_read)
+        out_s = run(s_lines, s_ctl + ([f"tran 1p {t_read + 1e-10:.6e}"] + s_meas if outputs else []),
+                    "states")
         states = read_statics(out_s)
         table = truth_table(states, vdd)
         plans = [plan_arc(i, o, inputs, outputs, table) for (i, o), _ in arcs]
-        out = run(*dynamic_deck(plans), "points") if arcs else ""
+        out = ""
+        if arcs:
+            d_lines, d_ctl, tend = dynamic_deck(plans, held_start=True)
+            out = run(d_lines, [f"tran 1p {tend + 1e-10:.6e}"] + d_ctl, "points")
 
     vals = {}
     for m in re.finditer(r"^(k\d+[rf]\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):

@@ -52,6 +52,7 @@ A description (`cells/<cell>/<cell>.tcl`) names the cell, its pins in port order
 
 Beside the description go the schematic netlist (`<cell>.cdl`, written as its own source),
 the Verilog model (`<cell>.v`) and, for a logic cell, `<cell>.arcs.tcl` (each output's Liberty
-function and the arcs to time). A `cell NAME` line in `library.tcl` then puts the cell through
+function, or for a cell that holds state a statetable and each output's state function, and
+the arcs to time with the side inputs each edge needs; `cells/ir_c2_1/ir_c2_1.arcs.tcl` is one). A `cell NAME` line in `library.tcl` then puts the cell through
 every gate, the characterizer and the tests; `make views char-commit verilog-delays` writes its
 committed LEF, Liberty and model delays.

@@ -53,7 +53,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | item | why not yet |
 |---|---|
 | damaged copy "two inputs of an asymmetric cell swapped" | no asymmetric cell in this release (ir_inv_1 has one input) |
-| the independent arc bench (signoff/liberty/arc_check.py) for cells with more than one input: it times single-input arcs only, so side inputs need their sensitizing states and a `non_unate` arc its own sense rule; a Liberty it cannot decide fails | found while closing issue 5; no cell with two inputs is built yet (ir_c2_1, ir_xor2_1, ir_mux2_1 need it) |
 
 ## Fault and timing-error tests (§9)
 

@@ -5,8 +5,8 @@ Benches, measurement and Liberty writing are kept apart:
 | file | what it does |
 |---|---|
 | `spec.py` | the figures taken from the specification: corners (§6, read from the one list `library.tcl`), slew axis, load axis rule, thresholds, max_transition (§7) |
-| `cells.py` | each listed cell as the characterizer sees it: kind and pins from its description, Liberty functions and arcs (related pin, output, side-input values) from `cells/<cell>/<cell>.arcs.tcl`; a new combinational cell adds its own `arcs.tcl` beside its other views, nothing here |
-| `bench/` | SPICE: the deck (`deck.sp`, `input.sp`, `load.sp`), the command blocks of one table point (`arc_point.cmd`) and one static state (`leak_state.cmd`), the session's `.spiceinit` |
+| `cells.py` | each listed cell as the characterizer sees it: kind and pins from its description, Liberty functions (or a statetable and state functions) and arcs (related pin, output, side-input values for both edges or per edge) from `cells/<cell>/<cell>.arcs.tcl`; a new combinational or state-holding cell adds its own `arcs.tcl` beside its other views, nothing here. It gives each cell's static states (with the values a state-holding cell keeps) and each arc's input sequence |
+| `bench/` | SPICE: the deck (`deck.sp`, `input.sp`, `load.sp`, and for a state-holding cell `hold.sp`), the command blocks of one table point (`arc_point.cmd`) and one static state (`leak_state.cmd`), the session's `.spiceinit` |
 | `bench.py` | fills the templates and drives one `ngspice -p` session per cell and corner (models loaded once, every point sent to it) |
 | `logcheck.py` | reads every ngspice answer; a model parameter error, any error, failed measurement or unknown warning fails the run |
 | `measure.py` | ngspice answers to figures (delay, transition, internal energy, pin capacitance, leakage), max_capacitance by bisection (by count), the load axis, every worst/least/greatest selection |
@@ -25,3 +25,20 @@ Stated choices (each also written in the library's header comment):
 - max_capacitance: bisection in log(C), 12 halvings after bracketing by doubling, at input slew
   1.5 ns, on the slower of the two output transitions; the table corner must then show 1.5 ns;
 - ir_tap and ir_fill_1: area, leakage and power pins only (as the kit's decap cells).
+- a state-holding cell (ir_c2_1): its Liberty form is the kit's (as sky130_fd_sc_hd__dlclkp):
+  a `statetable` over the inputs and internal nodes, an internal pin per node, outputs with
+  `state_function`; every arc `combinational` with its timing_sense;
+- its leakage is given in every stable state, each input state with each value the cell keeps
+  there, `when` naming the inputs and the outputs (`!A&B&Y`); the DC operating point of a held
+  state is found with the outputs' nodeset at the held value, set per block through a 0 V
+  source between the output and a node whose nodeset is 0 V (it carries no current, so it
+  changes no figure), and the output must then sit at that value;
+- each table point of such a cell starts in its rise edge's held state (the other inputs at
+  their new value since t = 0, the operating point guided as above), and between the two
+  measured edges the other inputs step, one at a time with the outputs kept, to the fall
+  edge's state (ir_c2_1: A rises with B high, B falls, A falls with B low); edge 1's figures
+  are read until that step begins;
+- an output's max_capacitance is the least over its arcs (the other arcs stay at or below
+  1.5 ns there); an input's pin capacitance the largest over the arcs it is related pin of;
+- a point whose output has not settled when a hold ends runs again with every hold doubled,
+  at most 3 times (ir_c2_1's weaker output needs it at its largest loads at ss).
