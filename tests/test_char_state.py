@@ -393,10 +393,10 @@ def test_c2_merge(c2, tmp_path):
         f.write_text(json.dumps(d))
         files.append(str(f))
     out = tmp_path / "m.lib"
-    r = subprocess.run([sys.executable, str(cu.CHAR / "liberty.py"), "merge", "-o", str(out), *files],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    # in this process, where the fixture put ir_c2_1 in the cell table (listed or not)
+    assert liberty.main(["merge", "-o", str(out), *files]) == 0
     lib = libread.parse(out.read_text())
+    assert [g.args[0] for g in lib.find("cell")][:2] == ["ir_inv_1", C2] or C2 not in library.cells()
     assert lib.find("cell", C2)[0].find("statetable")
 
 
