@@ -8,7 +8,6 @@ arcs file whether library.tcl lists it or not. A planted bug (tests/cases/char/*
 applied to a copy.
 """
 import json
-import pathlib
 import re
 import shutil
 import subprocess
@@ -24,7 +23,6 @@ import cells  # noqa: E402
 import liberty  # noqa: E402
 import libread  # noqa: E402
 import measure  # noqa: E402
-import spec  # noqa: E402
 
 sys.path.insert(0, str(cu.TOP / "signoff"))
 from tool import run_tool  # noqa: E402
