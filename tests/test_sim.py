@@ -1,10 +1,13 @@
 """Simulation gate (signoff/sim/sim.py; Library specification, §8): the built cells pass at tt and
 ss; the verdict needs every corner; levels are judged at 10 % of VDD on both sides; bad inputs
 and bad ngspice output fail."""
+import subprocess
+
 import pytest
 
 from cellgate_util import BUILD, CASES, TOP, apply_patch, copy, gate, need, verdict_line
 from conftest import CELLS, library
+from sim.hold import hold_cells
 
 # The gate's mode is the cell's kind (its description's), as signoff/lvs.mk passes it.
 MODES = {c: library.kind(c) for c in CELLS}
@@ -164,3 +167,61 @@ def test_sequence_covers_every_state():
         seq = S.sequence(n)
         assert {tuple(s) for s in seq} == {tuple((k >> (n - 1 - i)) & 1 for i in range(n))
                                            for k in range(2 ** n)}
+
+
+def test_sequence_makes_every_single_input_change_once():
+    """Every step changes one input; every change of every state, in both directions, comes
+    exactly once; the walk starts and ends with all inputs 0 (where the model resolves)."""
+    import sim.sim as S
+    for n in range(1, 5):
+        seq = [tuple(s) for s in S.sequence(n)]
+        assert seq[0] == seq[-1] == (0,) * n
+        moves = list(zip(seq, seq[1:]))
+        assert all(sum(a != b for a, b in zip(x, y)) == 1 for x, y in moves)
+        assert len(moves) == len(set(moves)) == n * 2 ** n
+
+
+def test_sequence_two_inputs_holds_both_values_in_both_orders():
+    """For two inputs (a C-element): 0 held with A first and with B first, 1 held with A first
+    and with B first, each value set from both hold states; the fixed walk is the stated one."""
+    import sim.sim as S
+    seq = ["".join(map(str, s)) for s in S.sequence(2)]
+    assert seq == ["00", "10", "00", "01", "11", "10", "11", "01", "00"]
+    moves = set(zip(seq, seq[1:]))
+    assert {("00", "10"), ("00", "01"), ("11", "01"), ("11", "10")} <= moves   # holds
+    assert {("10", "11"), ("01", "11"), ("10", "00"), ("01", "00")} <= moves   # set, reset
+    assert S.sequence(1) == [[0], [1], [0]]
+
+
+# The one list's C-elements (state-holding); with none listed these fail on the name.
+C_ELEMENTS = hold_cells(CELLS) or ["no_c_element_in_library_tcl"]
+
+
+@pytest.mark.parametrize("cell", C_ELEMENTS)
+@pytest.mark.parametrize("patch,why", [("model_and", " FAIL"),
+                                       ("model_never_resolves", "x or z is undecided")])
+def test_state_holding_model_is_evaluated(tmp_path, cell, patch, why):
+    """The expectation of a state-holding cell comes from its model: a copy turned into an AND
+    gate (no hold) fails on the held 1; a copy whose initial x never resolves fails as undecided."""
+    bad = copy(need(TOP / "cells" / cell / (cell + ".v")), tmp_path / "model" / (cell + ".v"))
+    apply_patch(need(CASES / "sim" / ("%s_%s.patch" % (cell, patch))), bad)
+    rc, text = sim(tmp_path, cell, need(BUILD / "t272" / cell / "pex" / (cell + ".spice")),
+                   verilog=bad)
+    assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+    assert why in text, text
+    if patch == "model_and":
+        assert "ERROR" not in text, text
+        failed = [l for l in text.splitlines() if l.endswith("FAIL") and " step " in l]
+        assert failed and all(" in 10: Y expected 0" in l or " in 01: Y expected 0" in l
+                              for l in failed), text
+
+
+@pytest.mark.parametrize("cell", C_ELEMENTS)
+@pytest.mark.parametrize("defines", [[], ["-DFUNCTIONAL"], ["-DUSE_POWER_PINS"],
+                                     ["-DFUNCTIONAL", "-DUSE_POWER_PINS"], ["-gspecify"]])
+def test_state_holding_model_compiles(tmp_path, cell, defines):
+    """The model compiles in Icarus with and without FUNCTIONAL (no specify), with power pins."""
+    v = need(TOP / "cells" / cell / (cell + ".v"))
+    p = subprocess.run(["iverilog", *defines, "-o", str(tmp_path / "m.vvp"), str(v)],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr

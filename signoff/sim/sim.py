@@ -3,8 +3,14 @@
 netlist with parasitics, at the corners tt and ss (§6), against the cell's Verilog model.
 
 Logic cells (--mode logic):
-  The input sequence visits every input state: all 2^n states counting up, then back down
-  (so each state is reached from both neighbours). Each state is held for STEP seconds with
+  The input sequence makes every single-input change, each in both directions, exactly once:
+  a closed walk of the n-input cube from all inputs 0 back to all inputs 0 (see sequence()).
+  It visits every state, reaches each from every neighbour and changes one input at a time, so
+  a state-holding cell is shown holding each value after each input moves first, and setting
+  and resetting (for a two-input C-element: 00 10 00 01 11 10 11 01 00 holds 0 with A first
+  and B first, 1 with B first and A first, and switches both ways). The walk starts at all
+  inputs 0, where the model's initial x must resolve (a cell whose output is undecided there
+  fails, as any x does). Each state is held for STEP seconds with
   EDGE-second input edges; each output carries a LOAD capacitor to VGND. The expected outputs
   come from the Verilog model itself, simulated by Icarus (iverilog/vvp) on the same sequence;
   nothing is written in here. At the end of each step (SAMPLE_BEFORE before the next edge)
@@ -130,10 +136,22 @@ def verilog_ports(vfile, cell, work):
 
 
 def sequence(n):
-    """Every state of n inputs: counting up then back down, as lists of bits (MSB first)."""
-    up = list(range(2 ** n))
-    seq = up + up[-2::-1] if n else [0]
-    return [[(s >> (n - 1 - i)) & 1 for i in range(n)] for s in seq]
+    """The input states of n inputs as lists of bits (first input first): an Euler circuit of
+    the n-cube with every edge taken in both directions, i.e. every single-input change in
+    both directions exactly once, from all inputs 0 back to all inputs 0 (2^n * n + 1 states).
+    Built by Hierholzer's algorithm, each state's changes tried in input order, so the walk is
+    fixed: n = 1 gives 0 1 0; n = 2 gives 00 10 00 01 11 10 11 01 00."""
+    if not n:
+        return [[]]
+    unused = {s: [s ^ (1 << (n - 1 - i)) for i in range(n)] for s in range(2 ** n)}
+    stack, walk = [0], []
+    while stack:
+        if unused[stack[-1]]:
+            stack.append(unused[stack[-1]].pop(0))
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return [[(s >> (n - 1 - i)) & 1 for i in range(n)] for s in walk]
 
 
 def model_outputs(vfile, cell, ins, outs, seq, work):
