@@ -3,3 +3,4 @@ include $(TOP)/signoff/drc.mk
 include $(TOP)/signoff/lvs.mk
 include $(TOP)/signoff/liberty.mk
 include $(TOP)/signoff/conform.mk
+include $(TOP)/signoff/hold.mk

@@ -20,6 +20,8 @@ from conftest import BUILD, CELLS, CORNERS, TEMPLATES, TOP
 
 sys.path.insert(0, str(TOP / "signoff" / "drc"))
 import drcgate  # noqa: E402  (the DRC gate's own strict report readers)
+sys.path.insert(0, str(TOP / "signoff"))
+from sim.hold import hold_cells  # noqa: E402  (the C-elements of the one list: the hold test's cells)
 
 # Cell gates, one report per template and cell (signoff/lvs.mk, signoff/conform.mk).
 CELL_GATES = ["lvs", "sim", "lef", "xor", "conform"]
@@ -44,6 +46,9 @@ def cases():
         for c in CELLS:
             for g in CELL_GATES:
                 out.append((f"{g}-{t}-{c}", BUILD / t / c / f"{g}.rpt", "cell"))
+            if c in hold_cells(CELLS):
+                # The C-element hold test (Library specification, §9; signoff/hold.mk).
+                out.append((f"hold-{t}-{c}", BUILD / t / c / "hold.rpt", "cell"))
             for k in CORNERS:
                 for g in LIB_CASE_GATES:
                     out.append((f"liberty_{g}-{t}-{c}-{k}", BUILD / t / c / f"liberty_{g}_{k}.rpt",

@@ -57,7 +57,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | item | why not yet |
 |---|---|
 | upset pulse (5 ps / 50 ps, 50 fC) on ir_dlat_1, ir_dff_1, ir_biserff_1; critical charge per latch node | cells not built |
-| C-element hold test on the extracted netlist | ir_c2_1 not built |
 | Razor ERR test (late data, data meeting setup) | ir_razorff_1 not built |
 | short-path rule at ss with 3-sigma mismatch figures; fraction of failing samples | cells and block not built |
 | planted patch: shadow latch clocked by CLK instead of CLKD | ir_razorff_1 not built |

@@ -26,6 +26,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/ext/<cell>.spice` | Magic extraction for LVS (no parasitics) |
 | `build/<t>/<cell>/pex/<cell>.spice` | Magic extraction with parasitic capacitance, for simulation and characterization |
 | `build/<t>/<cell>/{lvs,sim,lef,xor,conform}.rpt` | the cell gates' reports, each ending in `VERDICT: PASS` or `VERDICT: FAIL` |
+| `build/<t>/<cell>/hold.rpt` | the C-element hold test (Library specification, §9; `signoff/sim/hold.py`, `signoff/hold.mk`) for the C-elements of the list (`ir_c2_<drive>`), ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
 | `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
@@ -40,5 +41,5 @@ Every gate writes its report whether it passes or fails, and a stamp (`.ok`) onl
 
 ## Make targets
 
-`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks`; `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
+`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks` (`cellgates` holds the C-element hold test, `make hold-all`); `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
 `make compare KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...] [LIMIT=F]` or `make compare CELL=<cell> ARC=IN:OUT [TEMPLATE=t]` runs the comparison bench (not part of `make library`; `COMPARE_CORNERS="tt ss ff"` for more corners), `make compare-table` prints one table of every result.
