@@ -9,6 +9,7 @@
 #   corner   NAME MODEL_SECTION TEMPERATURE_C VDD_V LIBERTY_SUFFIX BLOCK_RC_RULES   (§6)
 
 cell ir_inv_1 central
+cell ir_c2_1 central
 cell ir_tap
 cell ir_fill_1
 

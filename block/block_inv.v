@@ -3,8 +3,10 @@
 // output y[i]: odd chains give y = ~a, even ones y = a. Each stage is its own
 // module kept through synthesis (keep_hierarchy) and flattened after mapping,
 // since double inversions would otherwise fold away. The library has no
-// buffers or flops yet, so the design maps to ir_inv_1 only; ir_tap and
-// ir_fill_1 are added by place and route.
+// buffers or flops yet, so the inverter chains map to ir_inv_1 only; the
+// C-element ir_c2_1, which synthesis cannot infer, is instanced: c follows a[0]
+// and a[7] when they agree and holds otherwise. ir_tap and ir_fill_1 are added
+// by place and route.
 (* keep_hierarchy *)
 module block_inv_stage (
     input  wire a,
@@ -15,8 +17,10 @@ endmodule
 
 module block_inv (
     input  wire [7:0] a,
-    output wire [7:0] y
+    output wire [7:0] y,
+    output wire       c
 );
+    ir_c2_1 u_c2 (.A(a[0]), .B(a[7]), .Y(c));
     genvar i, k;
     generate
         for (i = 0; i < 8; i = i + 1) begin : g_bit

@@ -80,6 +80,12 @@ proc ir::notch_filled {all layer net a b} {
     } elseif {$oy1 < $oy2} {
         set bridge [list [expr {min($ax2, $bx2)}] $oy1 [expr {max($ax1, $bx1)}] $oy2]
     } else {
+        # Across a corner: a third shape of the net that overlaps both by a width each way.
+        foreach s $all {
+            lassign $s l n r
+            if {$l ne $layer || $n ne $net || $r eq $a || $r eq $b} continue
+            if {[r_overlap $r $a] && [r_overlap $r $b]} { return 1 }
+        }
         return 0
     }
     foreach s $all {
@@ -87,4 +93,53 @@ proc ir::notch_filled {all layer net a b} {
         if {$l eq $layer && $n eq $net && [r_contains $r $bridge]} { return 1 }
     }
     return 0
+}
+
+# Fill the notches between pieces of one net on li1 and met1: each pair closer than the
+# spacing with nothing of the net between them gets the rectangle that spans the gap and
+# overlaps both by a wire width, when that rectangle keeps the spacing to every other net.
+# Returns the shapes with their fills, or "" when a notch cannot be filled so.
+proc ir::fill_notches {shapes} {
+    set space [layer_space]
+    set width [dict create locali [rule li_width] metal1 [rule m1_width]]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set added 0
+        set all [lmap s $shapes { lassign $s l nn r; list [expr {$l eq "railli" ? "locali" : $l}] $nn $r }]
+        set n [llength $all]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $all $i] li ni ri
+            if {$li ni {locali metal1}} continue
+            set s [dict get $space $li]
+            set w [dict get $width $li]
+            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                lassign [lindex $all $j] lj nj rj
+                if {$lj ne $li || $nj ne $ni} continue
+                set gap [r_gap $ri $rj]
+                if {$gap <= 0 || $gap >= $s || [notch_filled $all $li $ni $ri $rj]} continue
+                lassign $ri ax1 ay1 ax2 ay2; lassign $rj bx1 by1 bx2 by2
+                # The span between the two, along each axis: their overlap, or the gap widened
+                # into both by a wire width.
+                if {max($ax1,$bx1) < min($ax2,$bx2)} {
+                    set fx1 [expr {max($ax1,$bx1)}]; set fx2 [expr {min($ax2,$bx2)}]
+                } else {
+                    set fx1 [expr {min($ax2,$bx2) - $w}]; set fx2 [expr {max($ax1,$bx1) + $w}]
+                }
+                if {max($ay1,$by1) < min($ay2,$by2)} {
+                    set fy1 [expr {max($ay1,$by1)}]; set fy2 [expr {min($ay2,$by2)}]
+                } else {
+                    set fy1 [expr {min($ay2,$by2) - $w}]; set fy2 [expr {max($ay1,$by1) + $w}]
+                }
+                set fill [list $fx1 $fy1 $fx2 $fy2]
+                foreach o $all {
+                    lassign $o lo no ro
+                    if {$lo eq $li && $no ne $ni && [r_gap $fill $ro] < $s} { return "" }
+                }
+                lappend shapes [list $li $ni $fill]
+                lappend all [list $li $ni $fill]
+                incr added
+            }
+        }
+        if {!$added} { return $shapes }
+    }
+    return $shapes
 }

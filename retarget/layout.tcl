@@ -7,7 +7,7 @@
 namespace eval ir {
     # Counts that bound the search (never time): placements by skips, gate-contact plans per
     # placement.
-    variable max_skip_plans 40
+    variable max_skip_plans 60
     variable max_pad_plans 4
     variable max_pad_enum 400
 }
@@ -324,20 +324,27 @@ proc ir::pad_plans {groups static diffs straps band} {
     return [lmap sp [lrange [lsort -integer -index 0 [lsort -integer -index 1 $scored]] 0 [expr {$max_pad_plans - 1}]] { lindex $sp 2 }]
 }
 
-# Skip plans: no skip, then one skip at each column boundary, then two, up to max_skip_plans.
+# Skip plans: no skip, then every way of placing one skip at the column boundaries, then two,
+# then three, up to max_skip_plans.
 proc ir::skip_plans {ncol} {
     variable max_skip_plans
     set nb [expr {max($ncol - 1, 0)}]
-    set zero [lrepeat $nb 0]
-    set plans [list $zero]
-    for {set a 0} {$a < $nb} {incr a} { lappend plans [lreplace $zero $a $a 1] }
-    for {set a 0} {$a < $nb} {incr a} {
-        for {set b $a} {$b < $nb} {incr b} {
-            set p $zero
-            lset p $a [expr {[lindex $p $a] + 1}]
-            lset p $b [expr {[lindex $p $b] + 1}]
-            lappend plans $p
+    set plans [list [lrepeat $nb 0]]
+    set level [list [lrepeat $nb 0]]
+    for {set k 1} {$k <= 3} {incr k} {
+        set next {}
+        foreach p $level {
+            # Add one skip at or after the last boundary that has one, so each plan comes once.
+            set from 0
+            for {set a 0} {$a < $nb} {incr a} { if {[lindex $p $a] > 0} { set from $a } }
+            for {set a $from} {$a < $nb} {incr a} {
+                set q $p
+                lset q $a [expr {[lindex $q $a] + 1}]
+                lappend next $q
+            }
         }
+        lappend plans {*}$next
+        set level $next
     }
     return [lrange $plans 0 [expr {$max_skip_plans - 1}]]
 }
@@ -396,6 +403,9 @@ proc ir::build_logic {d tpl tname folded outdir} {
                             [lmap s $padshapes { lrange $s 0 2 }] \
                             [dict get $rt shapes]]
             set shapes [lsearch -all -inline -not -index 0 $shapes diff]
+            set filled [fill_notches $shapes]
+            if {$filled eq ""} { set lastfail [list spacing "a notch of the wiring cannot be filled"]; continue }
+            set shapes $filled
             set all [concat $shapes [lmap s $diffs { lrange $s 0 2 }] [lsearch -all -inline -index 0 [rail_shapes $tpl $width] metal1]]
             # The full spacing check: a plan whose wiring breaks a rule is dropped like one that
             # does not route.
@@ -404,6 +414,7 @@ proc ir::build_logic {d tpl tname folded outdir} {
             set bridges [lmap s [lsearch -all -inline -index 3 $diffs bridge*] {
                 list [expr {[lindex $s 3] eq "bridgen" ? "ndiff" : "pdiff"}] [lindex $s 1] [lindex $s 2]
             }]
+            puts "irowretarget: [dict get $d name] in $tname: placement $tried (skips {$skips}), width [expr {$width / $site}] sites"
             return [dict create width $width shapes [concat $shapes $bridges] insts [dict get $dv insts] pins [dict get $rt pins]]
         }
     }

@@ -203,6 +203,38 @@ proc ir::piece_conflicts {} {
     }
 }
 
+# Conflicts of some added pieces with every piece (both ways), through x bins.
+proc ir::piece_conflicts_of {ids} {
+    variable bin
+    upvar P P CF CF
+    set bins [dict create]
+    foreach e [array names P] {
+        foreach lr [lindex $P($e) 0] {
+            lassign $lr l r
+            lassign $r x1 y1 x2 y2
+            for {set b [expr {$x1 / $bin}]} {$b <= $x2 / $bin} {incr b} { dict lappend bins "$l $b" [list $e $x1 $y1 $x2 $y2] }
+        }
+    }
+    foreach e $ids {
+        set seen [dict create]
+        foreach lr [lindex $P($e) 0] {
+            lassign $lr l r
+            lassign $r x1 y1 x2 y2
+            set s [space_of $l]
+            for {set b [expr {($x1 - $s) / $bin - 1}]} {$b <= ($x2 + $s) / $bin + 1} {incr b} {
+                if {![dict exists $bins "$l $b"]} continue
+                foreach o [dict get $bins "$l $b"] {
+                    lassign $o f ox1 oy1 ox2 oy2
+                    if {$f eq $e || [dict exists $seen $f]} continue
+                    if {[gap_of [expr {max($ox1 - $x2, $x1 - $ox2, 0)}] [expr {max($oy1 - $y2, $y1 - $oy2, 0)}]] < $s} { dict set seen $f 1 }
+                }
+            }
+        }
+        set CF($e) [dict keys $seen]
+        foreach f $CF($e) { if {$f ni $ids} { lappend CF($f) $e } }
+    }
+}
+
 # Which nets may take each piece, given the shapes already drawn: array OPEN, piece -> "" (any
 # net), a net name (only that net), or "-" (none).
 proc ir::piece_open {static width} {
@@ -311,7 +343,7 @@ proc ir::pf_mark {net pieces sign} {
 
 # Route one net: its terminals joined terminal by terminal, then its pin. Returns the pieces
 # and the pin's label node, or "" when some terminal cannot be reached.
-proc ir::pf_net {rg net tl pin pinnodes pf} {
+proc ir::pf_net {rg net tl pin pinnodes pf {pinpiece {}}} {
     upvar P P ADJ ADJ OPEN OPEN CF CF OCC OCC HIST HIST NEAR NEAR
     set sets [lmap r $tl { term_nodes $rg $r }]
     foreach s $sets { if {$s eq ""} { return "" } }
@@ -342,8 +374,8 @@ proc ir::pf_net {rg net tl pin pinnodes pf} {
         set r [pf_path $net $ltree $targets $pf]
         if {$r eq ""} { return "" }
         lassign $r nodes ps
-        lappend pieces {*}$ps
         set label [lindex $nodes end]
+        lappend pieces {*}$ps [dict get $pinpiece $label]
     }
     return [list $pieces $label]
 }
@@ -366,22 +398,33 @@ proc ir::route_cell {tpl g width terms static pins rows} {
         piece_conflicts
         dict set piece_cache $key [list [array get P] [array get ADJ] [array get CF]]
     }
-    piece_open $static $width
     set xs [dict get $rg xs]; set ys [dict get $rg ys]
-    set bynet [dict create]
-    foreach t $terms { dict lappend bynet [lindex $t 0] [lindex $t 1] }
-    foreach p $pins { if {![dict exists $bynet $p]} { return [dict create failed $p shapes {} pins {}] } }
-    # Pin points: li1 nodes on the template's pin grid whose label square is open.
+    # Pin pieces: a pin's 0.17 um li1 square on a point of the pin grid, with the room the
+    # block's router needs to land on it from above (an mcon and its met1 landing, long in x,
+    # held clear of every other net's met1 by the met1 spacing), where the template asks for
+    # it (pin_access_room). The room is judged, never drawn.
     lassign [dict get $tpl pin_grid] px0 pdx py0 pdy
-    set pinnodes [dict create]
+    set hm [expr {[rule mcon_size] / 2 + [rule m1_mcon_encl_dir]}]
+    set hw [expr {[rule mcon_size] / 2 + [rule m1_mcon_encl]}]
+    set pinpiece [dict create]
     foreach x [track_lines [u $px0] [u $pdx] 0 $width] {
         set i [lsearch -exact -integer $xs $x]
         if {$i < 0} continue
         foreach y [track_lines [u $py0] [u $pdy] 0 [dict get $g H]] {
             set j [lsearch -exact -integer $ys $y]
-            if {$j >= 0} { dict lappend pinnodes "l $i $j" 1 }
+            if {$j < 0} continue
+            set id "pin $i $j"
+            set rects [list [list locali [wire_rect locali $x $y $x $y]]]
+            if {[dict get $tpl pin_access_room] eq "yes"} { lappend rects [list metal1 [r_around $x $y $hm $hw] room] }
+            set P($id) [list $rects 0 "l $i $j" "l $i $j"]
+            dict set pinpiece "l $i $j" $id
         }
     }
+    piece_conflicts_of [dict values $pinpiece]
+    piece_open $static $width
+    set bynet [dict create]
+    foreach t $terms { dict lappend bynet [lindex $t 0] [lindex $t 1] }
+    foreach p $pins { if {![dict exists $bynet $p]} { return [dict create failed $p shapes {} pins {}] } }
     set nets [lsort -unique [dict keys $bynet]]
     array set OCC {}; array set HIST {}
     set routes [dict create]
@@ -391,21 +434,16 @@ proc ir::route_cell {tpl g width terms static pins rows} {
             set tl [dict get $bynet $net]
             if {[llength $tl] < 2 && $net ni $pins} { dict set routes $net {{} {}}; continue }
             if {[dict exists $routes $net]} { pf_mark $net [lindex [dict get $routes $net] 0] -1 }
-            # A pin's label square must be open to the net.
-            set pn {}
-            dict for {n -} $pinnodes {
-                lassign $n - i j
-                set ok 1
-                set lab [wire_rect locali [lindex $xs $i] [lindex $ys $j] [lindex $xs $i] [lindex $ys $j]]
-                foreach st $static {
-                    lassign $st l sn r
-                    if {$l ni {locali railli}} continue
-                    set gap [r_gap $lab $r]
-                    if {($sn ne $net && $gap < [rule li_space]) || ($sn eq $net && $gap > 0 && $gap < [rule li_space])} { set ok 0; break }
-                }
-                if {$ok} { lappend pn $n }
+            # The pin points open to the net, those clear of other nets' pieces first.
+            set pn {}; set busy {}
+            dict for {n id} $pinpiece {
+                if {$OPEN($id) ne "" && $OPEN($id) ne $net} continue
+                set taken 0
+                if {[info exists OCC($id)]} { dict for {on c} $OCC($id) { if {$on ne $net} { set taken 1 } } }
+                if {$taken} { lappend busy $n } else { lappend pn $n }
             }
-            set r [pf_net $rg $net $tl [expr {$net in $pins}] $pn $pf]
+            if {$pn eq ""} { set pn $busy }
+            set r [pf_net $rg $net $tl [expr {$net in $pins}] $pn $pf $pinpiece]
             if {$r eq ""} { return [dict create failed $net shapes {} pins {}] }
             dict set routes $net $r
             pf_mark $net [lindex $r 0] 1
@@ -431,13 +469,14 @@ proc ir::route_cell {tpl g width terms static pins rows} {
     dict for {net r} $routes {
         lassign $r ps label
         foreach e [lsort -unique $ps] {
-            foreach lr [lindex $P($e) 0] { lappend shapes [list [lindex $lr 0] $net [lindex $lr 1]] }
+            foreach lr [lindex $P($e) 0] {
+                if {[lindex $lr 2] eq "room"} continue
+                lappend shapes [list [lindex $lr 0] $net [lindex $lr 1]]
+            }
         }
         if {$label ne ""} {
             lassign $label - i j
-            set lab [wire_rect locali [lindex $xs $i] [lindex $ys $j] [lindex $xs $i] [lindex $ys $j]]
-            lappend shapes [list locali $net $lab]
-            lappend labels [list $net locali $lab]
+            lappend labels [list $net locali [wire_rect locali [lindex $xs $i] [lindex $ys $j] [lindex $xs $i] [lindex $ys $j]]]
         }
     }
     return [dict create failed "" shapes $shapes pins $labels]

@@ -9,7 +9,10 @@
 # x of the first diffusion-contact column, so that the diffusion starts 0.145 um from the
 # cell's edge (half the diffusion spacing and a little more, as the kit's hd cells). Wires
 # run on the tracks: T272 takes the sky130hd platform's li1 and met1 tracks; T238 has its own
-# (here the same pitches: its height is 7 met1 pitches).
+# (here the same pitches: its height is 7 met1 pitches). pin_access_room: whether the router
+# holds, over every signal pin, the room the block's router needs to land on it from met1
+# (T272, whose cells the routed block uses); T238's channel is too low for ir_c2_1 to keep it,
+# and no T238 block is built yet (the unmet list).
 # T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE. Its tap bands keep 0.38 um
 # (nsdm.1/psdm.1) corner to corner from the neighbours' NSDM top (0.92) and PSDM bottom (1.23).
 
@@ -42,6 +45,7 @@ namespace eval ir::templates {
         gate_pitch      0.42
         grid_x0         0.27
         tracks          {li1 {xoffset 0.23 xpitch 0.46 yoffset 0.17 ypitch 0.34} met1 {xoffset 0.17 xpitch 0.34 yoffset 0.17 ypitch 0.34}}
+        pin_access_room yes
     }
 
     dict set T t238 {
@@ -70,6 +74,7 @@ namespace eval ir::templates {
         gate_pitch      0.42
         grid_x0         0.27
         tracks          {li1 {xoffset 0.23 xpitch 0.46 yoffset 0.17 ypitch 0.34} met1 {xoffset 0.17 xpitch 0.34 yoffset 0.17 ypitch 0.34}}
+        pin_access_room no
     }
 
     proc names {} { variable T; return [dict keys $T] }

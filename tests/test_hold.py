@@ -2,10 +2,10 @@
 value while the inputs differ, with each input moving first, and switches when they agree, at tt
 and ss, within 10 % of VDD of the rail.
 
-The cells are the one list's C-elements (library.py, hold.hold_cells). Until a C-element's
-layout exists, build/<t>/<cell>/pex/<cell>.spice is the stand-in tests/standin.py builds from
-the schematic netlist; the copies without feedback below are built from the schematic the same
-way (tests/cases/sim/<cell>_no_feedback.patch).
+The cells are the one list's C-elements (library.py, hold.hold_cells), judged on their
+extraction with parasitics, build/<t>/<cell>/pex/<cell>.spice; the copies without feedback
+below are that netlist with the feedback devices removed by a patch
+(tests/cases/sim/<cell>_<t>_no_feedback.patch).
 """
 import pathlib
 import re
@@ -16,7 +16,6 @@ import pytest
 from cellgate_util import BUILD, CASES, PY, TOP, apply_patch, copy, gate, need, verdict_line
 from conftest import CELLS, TEMPLATES
 from tool_util import hanging, names_tool, path_without
-import standin
 
 import sim.hold as H
 
@@ -42,10 +41,10 @@ def built(cell):
 
 
 def without_feedback(tmp_path, cell):
-    """The stand-in of the cell's schematic with its feedback devices removed (the patch)."""
-    cdl = copy(need(TOP / "cells" / cell / (cell + ".cdl")), tmp_path / "nofb" / (cell + ".cdl"))
-    apply_patch(need(CASES / "sim" / (cell + "_no_feedback.patch")), cdl)
-    return standin.write(cdl, tmp_path / "nofb" / (cell + ".spice"))
+    """A copy of the cell's extracted netlist with its feedback devices removed (the patch)."""
+    sp = copy(built(cell), tmp_path / "nofb" / (cell + ".spice"))
+    apply_patch(need(CASES / "sim" / ("%s_%s_no_feedback.patch" % (cell, T0))), sp)
+    return sp
 
 
 # ---------------------------------------------------------------- the walk and the judge

@@ -74,3 +74,25 @@ def test_damaged_layout_caught_by_output_levels(tmp_path, damaged):
     # caught by the level comparison, not by an ngspice error
     assert "ERROR" not in out and "singular" not in out.lower(), out
     assert re.search(r"^tt step \d+ in \d+: Y expected \d, [-0-9.]+ V  FAIL$", out, re.M), out
+
+
+@pytest.mark.parametrize("t", ["t272", "t238"])
+def test_asymmetric_inputs_swapped_caught_by_lvs(t, tmp_path):
+    """Library specification, §8: two inputs of an asymmetric cell swapped. In ir_c2_1, A drives
+    the rail end of both series stacks and B the output end; the patch exchanges their labels
+    in a copy of the layout, and LVS must fail. The undamaged copy, extracted the same way,
+    must pass, so that the failure is the swap's."""
+    src = need(BUILD / t / "ir_c2_1" / "ir_c2_1.mag")
+    cdl = need(TOP / "cells/ir_c2_1/ir_c2_1.cdl")
+    for damaged in (False, True):
+        work = tmp_path / ("swapped" if damaged else "intact")
+        mag = copy(src, work / "lay/ir_c2_1.mag")
+        if damaged:
+            apply_patch(CASES / "lvs" / f"ir_c2_1_{t}_inputs_swapped.patch", mag)
+        ext, _ = extract_copy(mag, "ir_c2_1", work / "out")
+        rc, text = gate("lvs/lvs.py", "--cell", "ir_c2_1", "--layout", ext, "--schematic", cdl,
+                        "--report", work / "lvs.rpt", "--work", work / "w")
+        if damaged:
+            assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
+        else:
+            assert rc == 0 and verdict_line(text) == "VERDICT: PASS", text

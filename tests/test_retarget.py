@@ -132,3 +132,21 @@ def test_planted_matched_fold_split_is_caught(tmp_path):
     assert r.returncode != 0
     assert "matched group pgroup: cannot be kept in template t272: on the placed instances MP2 has wf 0.420, MP1 has wf 0.840" in r.stderr
     assert not out.exists()
+
+
+def test_split_gate_column_in_t272(tmp_path):
+    """A column whose pfet and nfet have different gate nets: the poly is split, each half with
+    its own gate contact, and the extracted devices keep their own gates."""
+    devs = emit_and_extract(CASES / "good_split.tcl", "tc_split", "t272", tmp_path)
+    gates = {x["model"].split("__")[1]: x["g"] for x in devs}
+    assert gates == {"pfet_01v8": "A", "special_nfet_01v8": "B"}, devs
+
+
+def test_split_gate_column_that_does_not_fit_is_named(tmp_path):
+    """T238's channel between a 0.36 um nfet and a 0.42 um pfet is too low for two gate
+    contacts one above the other: emission stops naming the column, and leaves nothing."""
+    out = tmp_path / "out"
+    r = emit(CASES / "good_split.tcl", "t238", out)
+    assert r.returncode != 0
+    assert "column {MP MN}: its gate is split (two gate nets), and its devices leave no room" in r.stderr
+    assert not out.exists()

@@ -89,6 +89,12 @@ def outline(ly, c):
         reg = region(ly, c, L[name])
         if name == "met1":   # the rails: the met1 shapes across the whole width
             reg = db.Region([p for p in reg.each() if p.bbox().left <= 0 and p.bbox().right >= w])
+        if name == "npc":    # where a neighbour meets it: NPC at either edge, (side, bottom, top)
+            big = 10 ** 7
+            out[name] = sorted((side,) + r3((b.bottom * ly.dbu, b.top * ly.dbu))
+                               for side, x in (("left", 0), ("right", w - 1))
+                               for b in (p.bbox() for p in (reg & db.Region(db.Box(x, -big, x + 1, big))).each()))
+            continue
         out[name] = sorted(r3((b.left * ly.dbu, b.bottom * ly.dbu, (b.right - w) * ly.dbu, b.top * ly.dbu))
                            for b in (p.bbox() for p in reg.each()))
     out["li1 rows"] = [r3((a * ly.dbu, b * ly.dbu)) for a, b in full_width_rows(region(ly, c, L["li1"]), w)]
@@ -125,8 +131,9 @@ def test_emitted_cell_has_the_specified_height(tmpl, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_t272_row_geometry_is_the_kits(cell):
     """T272 abuts sky130_fd_sc_hd (Library specification, §4): nwell (with its overhang), NSDM,
-    PSDM, NPC, the met1 rails, the li1 rails and areaid.standardc of each T272 cell equal those
-    of the kit cell of its kind, read from the kit's GDS; HVTP equal in tap and fill cells, and
+    PSDM, NPC at the cell's edges (gate contacts inside the cell add NPC of their own, judged by
+    the conformance gate), the met1 rails, the li1 rails and areaid.standardc of each T272 cell
+    equal those of the kit cell of its kind, read from the kit's GDS; HVTP equal in tap and fill cells, and
     none in logic cells, whose kit likes carry it for their hvt pfets (§2)."""
     kind = library.kind(cell)
     mine = outline(*read(BUILD / "t272" / cell / f"{cell}.gds", cell))

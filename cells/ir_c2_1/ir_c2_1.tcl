@@ -32,13 +32,14 @@ device MPB2 pfet_01v8 W 0.42 L 0.15 fingers 1 D WP G B S VPWR B VPB
 device MNY  nfet_01v8 W 0.40 L 0.15 fingers 1 D Z  G Y S WN   B VNB
 device MNA2 nfet_01v8 W 0.40 L 0.15 fingers 1 D WN G A S VGND B VNB
 device MNB2 nfet_01v8 W 0.40 L 0.15 fingers 1 D WN G B S VGND B VNB
-# Column order, left to right: Y | I | VPWR | B2 | W | Y-feedback | Z | B1 | X | A1 | VPWR | A2 | W.
+# Column order, left to right: Y | I | VPWR | B2 | W | A2 | VPWR | A1 | X | B1 | Z | Y-feedback | W.
+# The two A devices share a gate contact across their VPWR junction.
 column MPI  MNI
 column MPB2 MNB2
-column MPY  MNY
-column MPB1 MNB1
-column MPA1 MNA1
 column MPA2 MNA2
+column MPA1 MNA1
+column MPB1 MNB1
+column MPY  MNY
 # The A-side and B-side devices of each stack and of each feedback pair.
 matched stack_p    MPA1 MPB1
 matched stack_n    MNA1 MNB1

@@ -18,15 +18,15 @@ A value is within 10 % of VDD of its rail (Library specification, §8): 0 is <= 
 LEVEL_STEP (1 mV): 0.1*VDD passes, 0.1*VDD + 1 mV fails, and likewise at 0.9*VDD.
 
 The hold time (HOLD_STEPS x HOLD_STEP = 500 x 10 us = 5 ms per case) outlasts what the cell
-without its feedback devices keeps. With MPY and MNY removed (tests/cases/sim/
-ir_c2_1_no_feedback.patch), Z floats while the inputs differ; on the stand-in netlist built
-from the schematic (ir_c2_1 has no layout yet; tests/standin.py), in this walk, Z drifts past
-10 % of VDD within at most 11 steps (110 us) at tt and 40 steps (400 us) at ss, and the output
-leaves its band within at most 29 steps (290 us) at both corners, in the cases where it does:
-at tt "Y=1, A first" and "Y=1, B first", at ss "Y=0, B first" and "Y=1, B first". In the case
-"Y=0, A first" Z stays within 10 % of VDD of its rail over 10 ms at both corners, so no hold
-time shows the feedback missing there. tests/test_hold.py measures this again on every run over
-two hold times and holds the hold time to at least HOLD_MARGIN (4) times the slowest drift.
+without its feedback devices keeps. With them removed from a copy of the extracted T272 netlist
+(tests/cases/sim/ir_c2_1_t272_no_feedback.patch), Z floats while the inputs differ; in this
+walk (tests/test_hold.py::test_hold_outlasts_the_drift_without_feedback, run 2026-12-17), Z
+drifts past 10 % of VDD within at most 21 steps (210 us) at tt and 62 steps (620 us) at ss, and
+the output leaves its band within at most 45 steps (450 us) at tt and 61 steps (610 us) at ss,
+in the cases where it does. In the case "Y=0, A first" Z stays within 10 % of VDD of its rail
+over 10 ms at both corners, so no hold time shows the feedback missing there. That test
+measures this again on every run over two hold times and holds the hold time to at least
+HOLD_MARGIN (4) times the slowest drift.
 
 A case passes when every one of its samples is in its band; the corner when the start, every
 hold case (2 x inputs of them) and every switch pass; the gate when tt and ss both pass. Any
@@ -249,9 +249,6 @@ def main(argv=None):
         net = pathlib.Path(a.netlist)
         if not net.is_file() or not net.read_text().strip():
             raise HoldError("netlist missing or empty: %s" % a.netlist)
-        first = net.read_text().splitlines()[0].strip()
-        if "STAND-IN" in first:
-            lines.append("netlist is a stand-in, not an extraction: %s" % first)
         ins, out = signal_pins(a.cell)
         lines.append("inputs %s, output %s" % (" ".join(ins), out))
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners) or 1) as ex:

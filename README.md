@@ -43,12 +43,14 @@ A description (`cells/<cell>/<cell>.tcl`) names the cell, its pins in port order
     cell ir_inv_1
     pin A    input  signal
     ...
-    device MN nfet_01v8 W 0.52 L 0.15 fingers 1 D Y G A S VGND B VNB
+    device MN nfet_01v8 W 0.84 L 0.15 fingers 1 D Y G A S VGND B VNB
     device MP pfet_01v8 W 1.00 L 0.15 fingers 1 D Y G A S VPWR B VPB
     column MP MN
 
 `retarget/emit.sh DESCRIPTION TEMPLATE OUTDIR` emits it; bad input stops with
-`irowretarget: FILE: ITEM: RULE` and leaves nothing behind.
+`irowretarget: FILE: ITEM: RULE` and leaves nothing behind. The template file gives each
+template's grid (gate pitch, li1 and met1 tracks); `docs/retarget.md` says how a cell is
+folded, placed on the grid, contacted and wired.
 
 Beside the description go the schematic netlist (`<cell>.cdl`, written as its own source),
 the Verilog model (`<cell>.v`) and, for a logic cell, `<cell>.arcs.tcl` (each output's Liberty

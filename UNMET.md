@@ -7,9 +7,8 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 
 | release | cell | why not yet |
 |---|---|---|
-| 1 | ir_c2_1 | not drawn yet: needs columns whose two devices have different gate nets (series stacks), which the retargeter does not draw yet |
 | 1 | ir_dly4_1 | not drawn yet |
-| 1 | ir_dlat_1 | not drawn yet: needs transmission gates / clocked stacks (two gate nets per column) |
+| 1 | ir_dlat_1 | not drawn yet (its clocked stacks need split columns, which T238 cannot hold yet: see "Rows and templates") |
 | 2 | ir_inv_2, ir_inv_4 | not drawn yet |
 | 2 | ir_buf_2, ir_buf_4 | not drawn yet |
 | 2 | ir_tiehilo | not drawn yet |
@@ -30,6 +29,8 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | item | why not yet |
 |---|---|
 | T333 (3.33 um, abutting sky130_fd_sc_hs) | later template, not built |
+| a split column (pfet and nfet on different gate nets) in T238 | T238's channel between a 0.36 um nfet and a 0.42 um pfet is 1.12 um; two gate contacts one above the other need their rows 0.54 um apart, each 0.19 um (nfet) and 0.235 um (pfet) clear of the diffusion, so emission stops with a named error (tests/test_retarget.py::test_split_gate_column_that_does_not_fit_is_named). T272 draws them. Needs another contact arrangement (contacts beside the gate, or poly jogs) |
+| wiring hints in descriptions (§3: nets, layers, relative order) | the language has no hint command yet; no cell has needed one |
 
 ## Characterization and Liberty (§6, §7)
 
@@ -39,10 +40,11 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | setup, hold, min_pulse_width and clock arcs | not built: no latch or flop yet |
 | ir_razorff_1 shadow hold arc (D against CLKD) | not built |
 
-## Sign-off figures not met (§8)
+## Figures not met
 
-| gate | cell, template | figure | why |
+| item | cell, template | figure | why |
 |---|---|---|---|
+| area goal (issue 6): at most 6 sites in T272 | ir_c2_1, T272 and T238 | 9 sites (4.14 um; 11.26 um² in T272, 9.85 um² in T238) | the static form with conditional feedback has six gates, so it cannot fit 6 sites at the 0.42 um gate pitch (6 gates and the end contacts take 3.04 um); adjacent gate contacts need rows 0.54 um apart, and the two skips the router needs to wire it add 0.84 um. A weak-keeper form (four gates) was measured and dropped: a 0.36/0.57 um keeper holds the internal node at 0.28 V against two 0.78 um pfets in series at the sf corner |
 | KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
 | the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 
@@ -50,7 +52,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 
 | item | why not yet |
 |---|---|
-| damaged copy "two inputs of an asymmetric cell swapped" | no asymmetric cell in this release (ir_inv_1 has one input) |
 
 ## Fault and timing-error tests (§9)
 
@@ -68,5 +69,5 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 |---|---|
 | ir_dly4_1 delay at tt, ss, ff and mismatch sigma beside sky130_fd_sc_hd__dlygate4sd3_1 | ir_dly4_1 not built |
 | ir_dlat_1 beside sky130_fd_sc_hd__dlxtp_1 | ir_dlat_1 not built |
-| C-element hold waveform picture | ir_c2_1 not built |
+| C-element hold waveform picture | the report step (issue 7) is not built; the hold gate (signoff/sim/hold.py) runs the waveform but draws no picture |
 | every cell's area, delay and energy beside the nearest kit cell; T238 area ratio to T272 | not built as a report step yet: the bench (`make compare`, bench/compare.py) measures one cell at a time; `make report` (issue 7) is to run it on every cell and its kit neighbour |
