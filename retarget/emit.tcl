@@ -49,7 +49,7 @@ proc ir::draw_row {tpl width cellname kind} {
         lassign [dict get $tpl psdm] y1 y2
         dict lappend hints PSDM 0 [u $y1] $width [u $y2]
     }
-    # HVTP only where it makes no device hvt (Library specification, §2): tap and fill cells.
+    # HVTP only in tap and fill cells, and only where the template's policy is a band (§2).
     set hp [dict get $tpl hvtp_policy]
     if {[lindex $hp 0] eq "band" && $kind in {tap fill}} {
         dict lappend hints HVTP 0 [u [lindex $hp 1]] $width [u [lindex $hp 2]]

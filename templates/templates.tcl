@@ -3,7 +3,10 @@
 #
 # T272 abuts sky130_fd_sc_hd: its height, SITE, rail, well and implant edges are the kit's
 # (read off the kit's hd cells' GDS: nwell 1.305..2.91 with 0.19 overhang, NSDM -0.19..1.015,
-# PSDM 1.355..2.91, HVTP 1.25..2.72, met1 rails 0.48 tall centred on the edges).
+# PSDM 1.355..2.91, met1 rails 0.48 tall centred on the edges). The kit's cells carry HVTP
+# 1.25..2.72 (hvt pfets in its logic cells); project cells carry none (hvtp_policy none, §2):
+# HVTP islands in taps and fillers alone would meet corner to corner across the rows of a
+# block (hvtp.1), and a one-site gap between kit cells' HVTP keeps hvtp.2.
 # The grid (§3, §4): gates sit on gate_pitch, the kit's contacted poly pitch in its hd cells
 # (0.15 um gate, 0.05 um licon-to-gate inside areaid.standardc, 0.17 um licon); grid_x0 is the
 # x of the first diffusion-contact column, so that the diffusion starts 0.145 um from the
@@ -32,7 +35,7 @@ namespace eval ir::templates {
         nwell           {1.305 2.91 0.19}
         nsdm            {-0.19 1.015}
         psdm            {1.355 2.91}
-        hvtp_policy     {band 1.25 2.72 cells {ir_tap ir_fill_*}}
+        hvtp_policy     {none}
         nfet            {ybot 0.235 wmax 0.65}
         pfet            {ytop 2.485 wmax 1.00}
         gate_y          1.16

@@ -5,8 +5,9 @@
   50 ps and 5 fF by this test, apart from the bench's own interpolation); §6 expects 0-16 %.
 - The bench's Liberty limit on each side of LIMIT, for each edge (the other edge in range),
   on copies of the kit Liberty cut down to inv_1 with one table scaled.
-- A leading side input (PIN=lead) times a C-element, ir_c2_1's schematic netlist as a
-  stand-in for its layout: both edges, and the leakage of each held value.
+- A leading side input (PIN=lead) times a C-element, on ir_c2_1's schematic netlist given with
+  --netlist (the bench's path for a netlist that is not a build product): both edges, and the
+  leakage of each held value.
 - Garbled inputs fail, never give a figure: a missing cell (not in the LEF; in the LEF but not
   in the GDS; a project cell not in library.tcl; a project cell not built), an unknown arc,
   side inputs missing, unknown or not sensitizing the arc, an unknown corner, a LEF without
@@ -272,7 +273,7 @@ def test_side_inputs_not_sensitizing(tmp_path):
 
 
 def test_leading_side_input_c_element(tmp_path):
-    """ir_c2_1's schematic netlist (a stand-in until its layout exists) with B leading A: Y
+    """ir_c2_1's schematic netlist, given with --netlist, with B leading A: Y
     rises after A rises and falls after A falls; with A and B apart Y holds either value, and
     the leakage of each held value is written."""
     rc, out, rpt, data = bench(tmp_path, "--cell", "ir_c2_1", "--netlist",

@@ -1,7 +1,7 @@
 """Row templates against the Library specification, §4 and §2, and T272 against the kit, read off
 the emitted cells' GDS, apart from the template file: heights, T272's SITE and met1 rails as §4
-gives them, and T272's nwell, implant, NPC, HVTP, rail and areaid edges equal to those of the
-matching sky130_fd_sc_hd cell read from the kit at run time; no hvt device.
+gives them, and T272's nwell, implant, NPC (at the edges), rail and areaid edges equal to those of the
+matching sky130_fd_sc_hd cell read from the kit at run time; no HVTP and no hvt device.
 
 Each cell against its own template file (every edge, the width in sites, the LEF header) is the
 template conformance gate's, tested in tests/test_conform.py."""
@@ -133,18 +133,15 @@ def test_t272_row_geometry_is_the_kits(cell):
     """T272 abuts sky130_fd_sc_hd (Library specification, §4): nwell (with its overhang), NSDM,
     PSDM, NPC at the cell's edges (gate contacts inside the cell add NPC of their own, judged by
     the conformance gate), the met1 rails, the li1 rails and areaid.standardc of each T272 cell
-    equal those of the kit cell of its kind, read from the kit's GDS; HVTP equal in tap and fill cells, and
-    none in logic cells, whose kit likes carry it for their hvt pfets (§2)."""
+    equal those of the kit cell of its kind, read from the kit's GDS; HVTP in none of them,
+    where the kit's cells of every kind carry it (the template file says why)."""
     kind = library.kind(cell)
     mine = outline(*read(BUILD / "t272" / cell / f"{cell}.gds", cell))
     kit = outline(*read(KIT_GDS, KIT_LIKE[kind]))
     for name in ("areaid_sc", "nwell", "nsdm", "psdm", "npc", "met1", "li1 rows"):
         assert mine[name] == kit[name], (name, mine[name], KIT_LIKE[kind], kit[name])
         assert mine[name] or name == "npc", (name, "nothing to compare")
-    if kind == "logic":
-        assert mine["hvtp"] == [] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
-    else:
-        assert mine["hvtp"] == kit["hvtp"] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
+    assert mine["hvtp"] == [] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
 
 
 @pytest.mark.parametrize("tmpl", TEMPLATES)
@@ -156,7 +153,6 @@ def test_no_hvt_or_lvt_device(tmpl, cell):
     text = sp.read_text()
     assert ".subckt " + cell in text
     assert not re.search(r"(hvt|lvt)", text)
-    # HVTP is drawn only in tap and fill cells, where it makes no device hvt.
+    # No project cell carries HVTP.
     gds = BUILD / tmpl / cell / f"{cell}.gds"
-    if library.kind(cell) == "logic":
-        assert layer_boxes(gds, cell, L["hvtp"]) == []
+    assert layer_boxes(gds, cell, L["hvtp"]) == []

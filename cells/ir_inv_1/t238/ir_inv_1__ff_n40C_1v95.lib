@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0029989000;
+            capacitance : 0.0030468949;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029750564;
+            fall_capacitance : 0.0030244359;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030227436;
+            rise_capacitance : 0.0030693538;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("-0.0031672485, -0.0047363314, -0.0095056791, -0.0235756863, -0.0641006152, -0.1797561140, -0.5092887946", \
-                        "-0.0033812220, -0.0049893829, -0.0097327527, -0.0237108096, -0.0641587252, -0.1797778448, -0.5092965946", \
-                        "-0.0033051330, -0.0050351494, -0.0098955387, -0.0238769964, -0.0642511825, -0.1798137580, -0.5093096303", \
-                        "-0.0023319601, -0.0042876676, -0.0095197523, -0.0238086626, -0.0642751948, -0.1798241632, -0.5093134114", \
-                        "0.0008056854, -0.0014477012, -0.0073429673, -0.0225850668, -0.0637255619, -0.1795879285, -0.5092019864", \
-                        "0.0089738610, 0.0063818276, -0.0003679167, -0.0174010386, -0.0607626734, -0.1780744808, -0.5084746637", \
-                        "0.0286768950, 0.0257635016, 0.0180722583, -0.0013230546, -0.0493146602, -0.1715446504, -0.5050252385");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("-0.0033405255, -0.0049020097, -0.0096458555, -0.0237154129, -0.0642483951, -0.1799410269, -0.5096025279", \
+                        "-0.0035624940, -0.0051686527, -0.0098882346, -0.0238597539, -0.0643080105, -0.1799633115, -0.5096105209", \
+                        "-0.0034749195, -0.0052060927, -0.0100606731, -0.0240315196, -0.0644047305, -0.1800011785, -0.5096242782", \
+                        "-0.0024784870, -0.0044434360, -0.0096840111, -0.0239701726, -0.0644366325, -0.1800148695, -0.5096293794", \
+                        "0.0006894654, -0.0015784180, -0.0074928020, -0.0227490319, -0.0638956011, -0.1797853155, -0.5095209145", \
+                        "0.0088911030, 0.0062823713, -0.0004929786, -0.0175533661, -0.0609368369, -0.1782802704, -0.5087991259", \
+                        "0.0286238550, 0.0256960643, 0.0179779284, -0.0014525866, -0.0494814195, -0.1717575301, -0.5053585186");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("0.0093242565, 0.0112478966, 0.0165855783, 0.0312706104, 0.0721846333, 0.1880181896, 0.5176212175", \
-                        "0.0092855880, 0.0111082961, 0.0162952233, 0.0309242904, 0.0719586283, 0.1879089896, 0.5175783175", \
-                        "0.0095925960, 0.0113268716, 0.0163303233, 0.0307142754, 0.0716684683, 0.1877295896, 0.5174905675", \
-                        "0.0106595775, 0.0122804801, 0.0170674233, 0.0310851654, 0.0716325883, 0.1875326396, 0.5173521175", \
-                        "0.0136848465, 0.0150733871, 0.0194850333, 0.0329480004, 0.0727054783, 0.1878602396, 0.5172994675", \
-                        "0.0216393450, 0.0225974816, 0.0261984933, 0.0385977354, 0.0769863133, 0.1903854896, 0.5183544175", \
-                        "0.0411849750, 0.0416599016, 0.0439520733, 0.0540364704, 0.0897373633, 0.1998176396, 0.5238495175");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("0.0091438425, 0.0110748473, 0.0164329434, 0.0311418584, 0.0720797280, 0.1879569419, 0.5176881164", \
+                        "0.0091148265, 0.0109394588, 0.0161343984, 0.0307832534, 0.0718426080, 0.1878496919, 0.5176471664", \
+                        "0.0094305510, 0.0111643328, 0.0161696934, 0.0305636834, 0.0715440630, 0.1876566419, 0.5175574664", \
+                        "0.0105098955, 0.0121259558, 0.0169101084, 0.0309308684, 0.0714970680, 0.1874557919, 0.5174112164", \
+                        "0.0135628935, 0.0149359643, 0.0193351284, 0.0327950684, 0.0725641080, 0.1877658419, 0.5173488164", \
+                        "0.0215634900, 0.0224968943, 0.0260675034, 0.0384510434, 0.0768443580, 0.1902852419, 0.5183940164", \
+                        "0.0411533850, 0.0416068943, 0.0438600834, 0.0539071334, 0.0895998930, 0.1997134919, 0.5238774164");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2671007403;
+            max_capacitance : 0.2671968356;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("0.0078566300, 0.0095819300, 0.0141457000, 0.0267733000, 0.0623813000, 0.1636120000, 0.4518890000", \
-                        "0.0092874600, 0.0120423000, 0.0178928000, 0.0305970000, 0.0662183000, 0.1674640000, 0.4557460000", \
-                        "0.0096326900, 0.0137010000, 0.0225204000, 0.0394364000, 0.0752056000, 0.1763890000, 0.4646540000", \
-                        "0.0067037900, 0.0125768000, 0.0253992000, 0.0506245000, 0.0963332000, 0.1972010000, 0.4852690000", \
-                        "-0.0054563200, 0.0030498000, 0.0216320000, 0.0582998000, 0.1262600000, 0.2463200000, 0.5332230000", \
-                        "-0.0409200000, -0.0288513000, -0.0020776300, 0.0511174000, 0.1500930000, 0.3284080000, 0.6459950000", \
-                        "-0.1317900000, -0.1155280000, -0.0779853000, -0.0014270000, 0.1422680000, 0.4026820000, 0.8655370000");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("0.0077239900, 0.0094858000, 0.0140643000, 0.0267046000, 0.0623262000, 0.1635920000, 0.4519830000", \
+                        "0.0090420700, 0.0118628000, 0.0177924000, 0.0305246000, 0.0661616000, 0.1674430000, 0.4558400000", \
+                        "0.0092379400, 0.0133937000, 0.0223262000, 0.0393446000, 0.0751454000, 0.1763660000, 0.4647470000", \
+                        "0.0061036600, 0.0120999000, 0.0250743000, 0.0504448000, 0.0962632000, 0.1971760000, 0.4853610000", \
+                        "-0.0063489400, 0.0023307400, 0.0211292000, 0.0579942000, 0.1261150000, 0.2462920000, 0.5333120000", \
+                        "-0.0421932000, -0.0299017000, -0.0028326500, 0.0506409000, 0.1498360000, 0.3283310000, 0.6460800000", \
+                        "-0.1334760000, -0.1169860000, -0.0790816000, -0.0021446000, 0.1418620000, 0.4025280000, 0.8656250000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("0.0130063000, 0.0166875000, 0.0269638000, 0.0553406000, 0.1345930000, 0.3590730000, 0.9978770000", \
-                        "0.0179257000, 0.0215853000, 0.0315220000, 0.0597558000, 0.1391840000, 0.3638660000, 1.0027700000", \
-                        "0.0254167000, 0.0310424000, 0.0431950000, 0.0709560000, 0.1501830000, 0.3750130000, 1.0140800000", \
-                        "0.0375116000, 0.0455376000, 0.0633601000, 0.0981646000, 0.1766710000, 0.4011360000, 1.0402600000", \
-                        "0.0602007000, 0.0707255000, 0.0952429000, 0.1460840000, 0.2399400000, 0.4628030000, 1.1011400000", \
-                        "0.1062320000, 0.1199580000, 0.1520490000, 0.2216200000, 0.3589350000, 0.6084650000, 1.2436700000", \
-                        "0.2046270000, 0.2218490000, 0.2636470000, 0.3550380000, 0.5446670000, 0.9062800000, 1.5784400000");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("0.0127279000, 0.0164240000, 0.0267329000, 0.0551533000, 0.1344500000, 0.3590150000, 0.9980720000", \
+                        "0.0176018000, 0.0213375000, 0.0312835000, 0.0595482000, 0.1390280000, 0.3638010000, 1.0029700000", \
+                        "0.0248849000, 0.0306352000, 0.0429382000, 0.0707347000, 0.1500080000, 0.3749370000, 1.0142700000", \
+                        "0.0367187000, 0.0448921000, 0.0629243000, 0.0979258000, 0.1764800000, 0.4010430000, 1.0404400000", \
+                        "0.0591323000, 0.0698250000, 0.0945704000, 0.1456730000, 0.2397440000, 0.4626900000, 1.1013000000", \
+                        "0.1048190000, 0.1187490000, 0.1511220000, 0.2209820000, 0.3585910000, 0.6083430000, 1.2438100000", \
+                        "0.2028870000, 0.2202820000, 0.2623990000, 0.3541530000, 0.5441190000, 0.9060740000, 1.5785600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("0.0044844800, 0.0061046100, 0.0114595000, 0.0277090000, 0.0739974000, 0.2058550000, 0.5814550000", \
-                        "0.0073264600, 0.0092030500, 0.0134319000, 0.0278780000, 0.0740020000, 0.2058570000, 0.5814550000", \
-                        "0.0119477000, 0.0147407000, 0.0207467000, 0.0329532000, 0.0742914000, 0.2058600000, 0.5814580000", \
-                        "0.0202801000, 0.0242491000, 0.0329778000, 0.0502402000, 0.0848610000, 0.2059790000, 0.5814660000", \
-                        "0.0364786000, 0.0420610000, 0.0543579000, 0.0791566000, 0.1257160000, 0.2252180000, 0.5815420000", \
-                        "0.0697373000, 0.0772682000, 0.0945745000, 0.1295290000, 0.1965860000, 0.3187150000, 0.6115860000", \
-                        "0.1431610000, 0.1516200000, 0.1743330000, 0.2237010000, 0.3181890000, 0.4954940000, 0.8120180000");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("0.0043263100, 0.0059229500, 0.0112633000, 0.0275142000, 0.0738163000, 0.2057180000, 0.5814650000", \
+                        "0.0071126900, 0.0090261500, 0.0132670000, 0.0276883000, 0.0738208000, 0.2057200000, 0.5814660000", \
+                        "0.0116325000, 0.0144828000, 0.0205600000, 0.0327951000, 0.0741132000, 0.2057240000, 0.5814680000", \
+                        "0.0198341000, 0.0238845000, 0.0327085000, 0.0500585000, 0.0847031000, 0.2058430000, 0.5814770000", \
+                        "0.0358583000, 0.0415486000, 0.0539807000, 0.0788983000, 0.1255570000, 0.2250950000, 0.5815530000", \
+                        "0.0689357000, 0.0765642000, 0.0940435000, 0.1291710000, 0.1963570000, 0.3185980000, 0.6115860000", \
+                        "0.1423570000, 0.1507780000, 0.1736060000, 0.2231940000, 0.3178710000, 0.4953300000, 0.8120050000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242542, 0.0040570002, 0.0115563995, 0.0329185019, 0.0937686314, 0.2671007403");
-                    values("0.0093290300, 0.0143450000, 0.0286320000, 0.0693311000, 0.1852610000, 0.5154910000, 1.4561500000", \
-                        "0.0115351000, 0.0155048000, 0.0286329000, 0.0693326000, 0.1852640000, 0.5154910000, 1.4561500000", \
-                        "0.0176792000, 0.0222947000, 0.0328829000, 0.0695979000, 0.1852710000, 0.5154930000, 1.4561500000", \
-                        "0.0265182000, 0.0332576000, 0.0477568000, 0.0791056000, 0.1854850000, 0.5155240000, 1.4561600000", \
-                        "0.0416643000, 0.0504476000, 0.0714842000, 0.1131810000, 0.2038750000, 0.5155080000, 1.4562100000", \
-                        "0.0739698000, 0.0838198000, 0.1096080000, 0.1694180000, 0.2819380000, 0.5464290000, 1.4562400000", \
-                        "0.1477690000, 0.1576090000, 0.1860050000, 0.2591080000, 0.4219420000, 0.7174040000, 1.4999400000");
+                    index_2("0.0005000000, 0.0014243396, 0.0040574867, 0.0115584782, 0.0329263969, 0.0937967433, 0.2671968356");
+                    values("0.0088326300, 0.0138498000, 0.0281415000, 0.0688471000, 0.1848080000, 0.5151480000, 1.4561800000", \
+                        "0.0111656000, 0.0150761000, 0.0281412000, 0.0688509000, 0.1848100000, 0.5151490000, 1.4561800000", \
+                        "0.0171881000, 0.0218944000, 0.0324847000, 0.0691223000, 0.1848140000, 0.5151510000, 1.4561800000", \
+                        "0.0257934000, 0.0326701000, 0.0473444000, 0.0787127000, 0.1850340000, 0.5151820000, 1.4561900000", \
+                        "0.0407610000, 0.0496336000, 0.0708631000, 0.1127880000, 0.2034930000, 0.5151600000, 1.4562400000", \
+                        "0.0729780000, 0.0828740000, 0.1087810000, 0.1688250000, 0.2815930000, 0.5461230000, 1.4562700000", \
+                        "0.1468420000, 0.1566190000, 0.1850530000, 0.2583110000, 0.4214290000, 0.7171820000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0026934375;
+            capacitance : 0.0027382531;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0025943562;
+            fall_capacitance : 0.0026305875;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027925187;
+            rise_capacitance : 0.0028459188;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("-0.0019544576, -0.0028248038, -0.0051073095, -0.0109442028, -0.0255916763, -0.0620964608, -0.1529570681", \
-                        "-0.0021515952, -0.0029915526, -0.0052199687, -0.0110073660, -0.0256175371, -0.0621072336, -0.1529614169", \
-                        "-0.0023719840, -0.0032124566, -0.0054052183, -0.0111184764, -0.0256746651, -0.0621306688, -0.1529711465", \
-                        "-0.0025462560, -0.0034191766, -0.0056325303, -0.0113057356, -0.0257842747, -0.0621841344, -0.1529935433", \
-                        "-0.0025826240, -0.0035032566, -0.0057904023, -0.0115146396, -0.0259548139, -0.0622810416, -0.1530416041", \
-                        "-0.0023390080, -0.0033200726, -0.0057128983, -0.0115781116, -0.0261115835, -0.0624179920, -0.1531177977", \
-                        "-0.0014074016, -0.0024806902, -0.0050413847, -0.0111523292, -0.0259606123, -0.0624500096, -0.1531821481");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("-0.0020700736, -0.0029300528, -0.0052034152, -0.0110395649, -0.0256939076, -0.0622251408, -0.1531649990", \
+                        "-0.0022711360, -0.0031048208, -0.0053214008, -0.0111037681, -0.0257203460, -0.0622360448, -0.1531693942", \
+                        "-0.0025020320, -0.0033312896, -0.0055139528, -0.0112204801, -0.0257788964, -0.0622602384, -0.1531794182", \
+                        "-0.0026740640, -0.0035426016, -0.0057475384, -0.0114140033, -0.0258922868, -0.0623154432, -0.1532024886", \
+                        "-0.0027058400, -0.0036257216, -0.0059102584, -0.0116301697, -0.0260695396, -0.0624156208, -0.1532498310", \
+                        "-0.0024552160, -0.0034380416, -0.0058323064, -0.0116977377, -0.0262335172, -0.0625583568, -0.1533303238", \
+                        "-0.0015119328, -0.0025898656, -0.0051562136, -0.0112724833, -0.0260877460, -0.0625974880, -0.1534006246");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("0.0069249600, 0.0079896554, 0.0104923657, 0.0164903044, 0.0312195557, 0.0677603488, 0.1586303703", \
-                        "0.0067326240, 0.0077928714, 0.0103272457, 0.0163872644, 0.0311677157, 0.0677366688, 0.1586191703", \
-                        "0.0065881120, 0.0076159434, 0.0101272777, 0.0162207044, 0.0310691557, 0.0676853088, 0.1585951703", \
-                        "0.0065313760, 0.0075215434, 0.0099745897, 0.0160272644, 0.0309091557, 0.0675944288, 0.1585423703", \
-                        "0.0066055040, 0.0075612714, 0.0099509897, 0.0159139844, 0.0307345957, 0.0674504288, 0.1584687703", \
-                        "0.0069431360, 0.0078612554, 0.0101797577, 0.0160272644, 0.0307021157, 0.0673189088, 0.1583535703", \
-                        "0.0079351840, 0.0087924394, 0.0110045737, 0.0166835844, 0.0311195557, 0.0674670688, 0.1583183703");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("0.0068093280, 0.0078880704, 0.0104058216, 0.0164142623, 0.0311553148, 0.0677246016, 0.1586739226", \
+                        "0.0066148480, 0.0076850784, 0.0102328136, 0.0163065823, 0.0311017148, 0.0677001216, 0.1586627226", \
+                        "0.0064731680, 0.0075056064, 0.0100260776, 0.0161333023, 0.0309993148, 0.0676470016, 0.1586387226", \
+                        "0.0064201440, 0.0074123744, 0.0098700776, 0.0159329823, 0.0308330748, 0.0675537216, 0.1585843226", \
+                        "0.0064983040, 0.0074544864, 0.0098461896, 0.0158155423, 0.0306516348, 0.0674028416, 0.1585059226", \
+                        "0.0068404960, 0.0077577504, 0.0100763016, 0.0159272223, 0.0306140348, 0.0672647616, 0.1583859226", \
+                        "0.0078408800, 0.0086948384, 0.0109043176, 0.0165841823, 0.0310292348, 0.0674070016, 0.1583443226");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1186862732;
+            max_capacitance : 0.1187797480;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("0.0183249000, 0.0218677000, 0.0302775000, 0.0506100000, 0.1007440000, 0.2252400000, 0.5349080000", \
-                        "0.0239625000, 0.0275747000, 0.0361344000, 0.0566300000, 0.1068520000, 0.2313950000, 0.5410830000", \
-                        "0.0363715000, 0.0409861000, 0.0499359000, 0.0706011000, 0.1209920000, 0.2455920000, 0.5553220000", \
-                        "0.0559366000, 0.0636496000, 0.0782929000, 0.1032090000, 0.1537070000, 0.2784430000, 0.5881610000", \
-                        "0.0858554000, 0.0987744000, 0.1232280000, 0.1645810000, 0.2295450000, 0.3543570000, 0.6641190000", \
-                        "0.1302790000, 0.1518600000, 0.1927350000, 0.2616710000, 0.3689040000, 0.5300740000, 0.8395620000", \
-                        "0.1946460000, 0.2298850000, 0.2972870000, 0.4119260000, 0.5902590000, 0.8552960000, 1.2458200000");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("0.0180499000, 0.0216311000, 0.0300794000, 0.0504406000, 0.1006130000, 0.2252040000, 0.5351450000", \
+                        "0.0236631000, 0.0273121000, 0.0359183000, 0.0564529000, 0.1067170000, 0.2313580000, 0.5413190000", \
+                        "0.0359050000, 0.0406418000, 0.0496977000, 0.0704094000, 0.1208520000, 0.2455520000, 0.5555570000", \
+                        "0.0550649000, 0.0629790000, 0.0778677000, 0.1029980000, 0.1535540000, 0.2783980000, 0.5883940000", \
+                        "0.0842899000, 0.0975473000, 0.1224110000, 0.1641360000, 0.2293640000, 0.3543010000, 0.6643460000", \
+                        "0.1275440000, 0.1496880000, 0.1912500000, 0.2608130000, 0.3685070000, 0.5299990000, 0.8397800000", \
+                        "0.1900690000, 0.2261920000, 0.2946940000, 0.4103640000, 0.5894810000, 0.8550700000, 1.2460300000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("0.0282066000, 0.0351255000, 0.0514327000, 0.0905274000, 0.1864940000, 0.4245140000, 1.0164100000", \
-                        "0.0332338000, 0.0400945000, 0.0565398000, 0.0959705000, 0.1922170000, 0.4303970000, 1.0223700000", \
-                        "0.0465276000, 0.0531231000, 0.0693563000, 0.1089210000, 0.2055440000, 0.4439830000, 1.0361100000", \
-                        "0.0699405000, 0.0805760000, 0.1006050000, 0.1399160000, 0.2366580000, 0.4754840000, 1.0678000000", \
-                        "0.1015200000, 0.1197650000, 0.1539470000, 0.2108710000, 0.3095770000, 0.5484810000, 1.1411600000", \
-                        "0.1396260000, 0.1699210000, 0.2276690000, 0.3245810000, 0.4726680000, 0.7180390000, 1.3106700000", \
-                        "0.1802630000, 0.2270540000, 0.3193070000, 0.4802310000, 0.7312040000, 1.0973300000, 1.7029700000");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("0.0275971000, 0.0346031000, 0.0510056000, 0.0901734000, 0.1862220000, 0.4244270000, 1.0168500000", \
+                        "0.0326220000, 0.0395395000, 0.0560707000, 0.0955900000, 0.1919320000, 0.4303060000, 1.0228000000", \
+                        "0.0459543000, 0.0525711000, 0.0688553000, 0.1085030000, 0.2052380000, 0.4438820000, 1.0365400000", \
+                        "0.0687776000, 0.0796924000, 0.1000490000, 0.1394630000, 0.2363170000, 0.4753630000, 1.0682200000", \
+                        "0.0993552000, 0.1180850000, 0.1528480000, 0.2102800000, 0.3092000000, 0.5483270000, 1.1415700000", \
+                        "0.1358570000, 0.1669110000, 0.2256150000, 0.3234120000, 0.4721420000, 0.7178480000, 1.3110400000", \
+                        "0.1743150000, 0.2221330000, 0.3157530000, 0.4780660000, 0.7301420000, 1.0970400000, 1.7033000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("0.0104410000, 0.0147685000, 0.0255381000, 0.0523373000, 0.1190170000, 0.2849420000, 0.6978150000", \
-                        "0.0104411000, 0.0147687000, 0.0255373000, 0.0523385000, 0.1190230000, 0.2849430000, 0.6978160000", \
-                        "0.0150167000, 0.0179364000, 0.0266907000, 0.0523371000, 0.1190230000, 0.2849550000, 0.6978180000", \
-                        "0.0260180000, 0.0304961000, 0.0392947000, 0.0584610000, 0.1191680000, 0.2849480000, 0.6978310000", \
-                        "0.0468258000, 0.0538611000, 0.0672032000, 0.0907030000, 0.1369030000, 0.2855430000, 0.6978590000", \
-                        "0.0855062000, 0.0970502000, 0.1184160000, 0.1545460000, 0.2137170000, 0.3275130000, 0.6987500000", \
-                        "0.1566330000, 0.1761400000, 0.2118460000, 0.2703980000, 0.3619630000, 0.5066210000, 0.7904660000");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("0.0099102000, 0.0142395000, 0.0250120000, 0.0518241000, 0.1185450000, 0.2845930000, 0.6978280000", \
+                        "0.0099098700, 0.0142395000, 0.0250115000, 0.0518244000, 0.1185520000, 0.2845940000, 0.6978290000", \
+                        "0.0145615000, 0.0175004000, 0.0261902000, 0.0518260000, 0.1185480000, 0.2846080000, 0.6978320000", \
+                        "0.0253365000, 0.0299195000, 0.0388391000, 0.0579915000, 0.1186920000, 0.2846040000, 0.6978470000", \
+                        "0.0457566000, 0.0529841000, 0.0665399000, 0.0902233000, 0.1364630000, 0.2851920000, 0.6978690000", \
+                        "0.0837804000, 0.0956663000, 0.1174110000, 0.1538550000, 0.2132550000, 0.3271640000, 0.6987510000", \
+                        "0.1537890000, 0.1738800000, 0.2102550000, 0.2693610000, 0.3613120000, 0.5062600000, 0.7904040000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441567, 0.0030958518, 0.0077034497, 0.0191685971, 0.0476974775, 0.1186862732");
-                    values("0.0231036000, 0.0322715000, 0.0550835000, 0.1118490000, 0.2530970000, 0.6045680000, 1.4791400000", \
-                        "0.0231038000, 0.0322716000, 0.0550840000, 0.1118480000, 0.2530980000, 0.6045680000, 1.4791400000", \
-                        "0.0255673000, 0.0332884000, 0.0550841000, 0.1118500000, 0.2530980000, 0.6045700000, 1.4791400000", \
-                        "0.0420119000, 0.0485810000, 0.0638169000, 0.1130030000, 0.2531000000, 0.6045720000, 1.4791400000", \
-                        "0.0713857000, 0.0823021000, 0.1027470000, 0.1402680000, 0.2577970000, 0.6045690000, 1.4791600000", \
-                        "0.1208130000, 0.1397990000, 0.1742810000, 0.2304370000, 0.3247100000, 0.6155880000, 1.4791500000", \
-                        "0.1988540000, 0.2311900000, 0.2917800000, 0.3894040000, 0.5334390000, 0.7677550000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012443200, 0.0030966644, 0.0077064826, 0.0191786603, 0.0477287800, 0.1187797480");
+                    values("0.0219796000, 0.0311491000, 0.0539698000, 0.1107620000, 0.2520970000, 0.6038290000, 1.4791600000", \
+                        "0.0219799000, 0.0311494000, 0.0539700000, 0.1107620000, 0.2520990000, 0.6038310000, 1.4791700000", \
+                        "0.0246022000, 0.0322353000, 0.0539699000, 0.1107630000, 0.2521000000, 0.6038340000, 1.4791700000", \
+                        "0.0410001000, 0.0478806000, 0.0628802000, 0.1119430000, 0.2520980000, 0.6038320000, 1.4791700000", \
+                        "0.0697800000, 0.0810041000, 0.1017890000, 0.1394040000, 0.2568310000, 0.6038340000, 1.4791900000", \
+                        "0.1180980000, 0.1376480000, 0.1727760000, 0.2294530000, 0.3239190000, 0.6148690000, 1.4791700000", \
+                        "0.1943960000, 0.2275610000, 0.2892300000, 0.3878350000, 0.5325230000, 0.7671330000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

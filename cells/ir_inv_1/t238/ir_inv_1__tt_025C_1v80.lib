@@ -88,14 +88,14 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0029016056;
+            capacitance : 0.0029508472;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028332889;
+            fall_capacitance : 0.0028853333;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029699222;
+            rise_capacitance : 0.0030163611;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("-0.0026224560, -0.0038738360, -0.0074889140, -0.0176720192, -0.0456427773, -0.1218507899, -0.3291767252", \
-                        "-0.0028843740, -0.0041339540, -0.0076849466, -0.0177797744, -0.0456869907, -0.1218677513, -0.3291830126", \
-                        "-0.0030847320, -0.0043664960, -0.0079322234, -0.0179566136, -0.0457732683, -0.1219017731, -0.3291961868", \
-                        "-0.0030432240, -0.0044135120, -0.0080972654, -0.0181621988, -0.0459161685, -0.1219696079, -0.3292222850", \
-                        "-0.0024133356, -0.0039161036, -0.0078323054, -0.0181560428, -0.0460197009, -0.1220455265, -0.3292556750", \
-                        "-0.0003235320, -0.0020238568, -0.0063386420, -0.0172425050, -0.0456414021, -0.1219356653, -0.3292201160", \
-                        "0.0052298460, 0.0032811820, -0.0016039634, -0.0135838268, -0.0433579581, -0.1207696685, -0.3286828772");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("-0.0027733680, -0.0040101918, -0.0076125546, -0.0177911764, -0.0457690384, -0.1220086239, -0.3294382505", \
+                        "-0.0030411540, -0.0042767898, -0.0078154884, -0.0179017630, -0.0458143336, -0.1220259453, -0.3294446657", \
+                        "-0.0032417100, -0.0045201138, -0.0080700264, -0.0180842380, -0.0459043156, -0.1220614233, -0.3294583835", \
+                        "-0.0031923720, -0.0045616398, -0.0082437084, -0.0183009418, -0.0460532674, -0.1221315279, -0.3294854447", \
+                        "-0.0025479738, -0.0040564878, -0.0079771104, -0.0183007798, -0.0461641852, -0.1222122651, -0.3295209263", \
+                        "-0.0004362246, -0.0021465553, -0.0064738908, -0.0173877010, -0.0457934698, -0.1221100269, -0.3294896009", \
+                        "0.0051442920, 0.0031826262, -0.0017211024, -0.0137206618, -0.0435124072, -0.1209524973, -0.3289595369");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("0.0082942380, 0.0098608840, 0.0139203886, 0.0244854172, 0.0526640499, 0.1289615989, 0.3363244714", \
-                        "0.0081108720, 0.0096149680, 0.0136318486, 0.0242550172, 0.0525369699, 0.1289039989, 0.3363010714", \
-                        "0.0080811360, 0.0095189200, 0.0134259286, 0.0239803372, 0.0523314099, 0.1287959989, 0.3362488714", \
-                        "0.0082897920, 0.0096689320, 0.0134576086, 0.0238397572, 0.0520948899, 0.1286159989, 0.3361444714", \
-                        "0.0090281520, 0.0103333660, 0.0139814086, 0.0241273972, 0.0520929099, 0.1284647989, 0.3359986714", \
-                        "0.0111138840, 0.0122776180, 0.0156888886, 0.0254775772, 0.0529317099, 0.1287581989, 0.3360148714", \
-                        "0.0165690900, 0.0174716620, 0.0203994886, 0.0295180372, 0.0560935899, 0.1307741989, 0.3369310714");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("0.0081390600, 0.0097192182, 0.0138015756, 0.0243826922, 0.0525754808, 0.1289120691, 0.3363779605", \
+                        "0.0079615800, 0.0094709262, 0.0135002556, 0.0241432922, 0.0524493008, 0.1288544691, 0.3363545605", \
+                        "0.0079383420, 0.0093781002, 0.0132909156, 0.0238588922, 0.0522316808, 0.1287392691, 0.3362987605", \
+                        "0.0081532260, 0.0095320722, 0.0133224156, 0.0237120122, 0.0519874208, 0.1285538691, 0.3361943605", \
+                        "0.0089000280, 0.0102022122, 0.0138485556, 0.0239973122, 0.0519775208, 0.1283918691, 0.3360413605", \
+                        "0.0110032020, 0.0121580922, 0.0155616156, 0.0253487522, 0.0528125408, 0.1286762691, 0.3360485605", \
+                        "0.0164891520, 0.0173760942, 0.0202857156, 0.0293942522, 0.0559746008, 0.1306868691, 0.3369557605");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2024023016;
+            max_capacitance : 0.2024948392;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_inv_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("0.0110697000, 0.0133542000, 0.0192624000, 0.0348037000, 0.0766411000, 0.1902060000, 0.4989880000", \
-                        "0.0150997000, 0.0179580000, 0.0240178000, 0.0396452000, 0.0815420000, 0.1951390000, 0.5039350000", \
-                        "0.0201739000, 0.0246796000, 0.0338819000, 0.0509897000, 0.0929172000, 0.2065330000, 0.5153450000", \
-                        "0.0256861000, 0.0326889000, 0.0470927000, 0.0734048000, 0.1194310000, 0.2329340000, 0.5416860000", \
-                        "0.0295122000, 0.0402617000, 0.0624690000, 0.1034140000, 0.1731540000, 0.2943190000, 0.6026440000", \
-                        "0.0253703000, 0.0417114000, 0.0756248000, 0.1385790000, 0.2468180000, 0.4250980000, 0.7442560000", \
-                        "-0.0024562300, 0.0218033000, 0.0728498000, 0.1687060000, 0.3350900000, 0.6114610000, 1.0604500000");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("0.0109099000, 0.0132152000, 0.0191483000, 0.0347069000, 0.0765639000, 0.1901790000, 0.4991160000", \
+                        "0.0148518000, 0.0177814000, 0.0238939000, 0.0395429000, 0.0814628000, 0.1951110000, 0.5040630000", \
+                        "0.0197288000, 0.0243439000, 0.0336802000, 0.0508793000, 0.0928333000, 0.2065030000, 0.5154720000", \
+                        "0.0249436000, 0.0321093000, 0.0467160000, 0.0732091000, 0.1193390000, 0.2329000000, 0.5418120000", \
+                        "0.0283215000, 0.0393169000, 0.0618262000, 0.1030500000, 0.1729950000, 0.2942790000, 0.6027660000", \
+                        "0.0235162000, 0.0402214000, 0.0745856000, 0.1379510000, 0.2465090000, 0.4250200000, 0.7443730000", \
+                        "-0.0052310200, 0.0195319000, 0.0712257000, 0.1676900000, 0.3345480000, 0.6112770000, 1.0605600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("0.0171013000, 0.0217864000, 0.0339863000, 0.0658180000, 0.1508220000, 0.3810100000, 1.0066200000", \
-                        "0.0223408000, 0.0268121000, 0.0388386000, 0.0707935000, 0.1560630000, 0.3864340000, 1.0121200000", \
-                        "0.0327683000, 0.0388298000, 0.0512803000, 0.0829620000, 0.1683690000, 0.3989810000, 1.0248300000", \
-                        "0.0475529000, 0.0572583000, 0.0768496000, 0.1123900000, 0.1974240000, 0.4281360000, 1.0541600000", \
-                        "0.0688400000, 0.0837459000, 0.1147390000, 0.1708130000, 0.2659660000, 0.4961100000, 1.1220600000", \
-                        "0.1030320000, 0.1241430000, 0.1699390000, 0.2575680000, 0.4058130000, 0.6547580000, 1.2796800000", \
-                        "0.1639730000, 0.1929100000, 0.2567280000, 0.3847160000, 0.6161120000, 0.9934560000, 1.6458200000");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("0.0167235000, 0.0214463000, 0.0337038000, 0.0655904000, 0.1506460000, 0.3809410000, 1.0068600000", \
+                        "0.0219919000, 0.0264756000, 0.0385357000, 0.0705425000, 0.1558760000, 0.3863590000, 1.0123700000", \
+                        "0.0321893000, 0.0383967000, 0.0509729000, 0.0826878000, 0.1681610000, 0.3988970000, 1.0250700000", \
+                        "0.0465409000, 0.0564831000, 0.0763579000, 0.1121050000, 0.1971930000, 0.4280330000, 1.0544000000", \
+                        "0.0672257000, 0.0824500000, 0.1138670000, 0.1703320000, 0.2657170000, 0.4959830000, 1.1222700000", \
+                        "0.1006970000, 0.1222020000, 0.1685270000, 0.2567140000, 0.4054060000, 0.6546100000, 1.2798700000", \
+                        "0.1607340000, 0.1901680000, 0.2546540000, 0.3833390000, 0.6153730000, 0.9932150000, 1.6459900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("0.0055450600, 0.0082545900, 0.0156258000, 0.0356662000, 0.0901799000, 0.2384500000, 0.6417200000", \
-                        "0.0078915400, 0.0097887800, 0.0160337000, 0.0356715000, 0.0901852000, 0.2384520000, 0.6417210000", \
-                        "0.0130347000, 0.0158946000, 0.0219247000, 0.0375878000, 0.0902014000, 0.2384680000, 0.6417270000", \
-                        "0.0221953000, 0.0265759000, 0.0355283000, 0.0523429000, 0.0947064000, 0.2384960000, 0.6417420000", \
-                        "0.0387210000, 0.0453666000, 0.0589934000, 0.0841865000, 0.1284520000, 0.2464900000, 0.6418170000", \
-                        "0.0698636000, 0.0799264000, 0.1004990000, 0.1385980000, 0.2049630000, 0.3186390000, 0.6530220000", \
-                        "0.1306020000, 0.1457020000, 0.1770780000, 0.2347500000, 0.3349540000, 0.5045690000, 0.8002990000");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("0.0052572900, 0.0079667700, 0.0153382000, 0.0353878000, 0.0899195000, 0.2382520000, 0.6417250000", \
+                        "0.0076434400, 0.0095502200, 0.0157561000, 0.0353873000, 0.0899261000, 0.2382540000, 0.6417250000", \
+                        "0.0126734000, 0.0155949000, 0.0216959000, 0.0373267000, 0.0899385000, 0.2382700000, 0.6417300000", \
+                        "0.0216449000, 0.0261295000, 0.0351988000, 0.0521112000, 0.0944624000, 0.2382950000, 0.6417450000", \
+                        "0.0378960000, 0.0447003000, 0.0585105000, 0.0838617000, 0.1282440000, 0.2462950000, 0.6418180000", \
+                        "0.0686283000, 0.0789306000, 0.0997850000, 0.1381240000, 0.2046670000, 0.3184710000, 0.6530070000", \
+                        "0.1287970000, 0.1442100000, 0.1760070000, 0.2340560000, 0.3345280000, 0.5043490000, 0.8002720000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599123, 0.0036987231, 0.0100598783, 0.0273611050, 0.0744174081, 0.2024023016");
-                    values("0.0129970000, 0.0191973000, 0.0360608000, 0.0819252000, 0.2066670000, 0.5459470000, 1.4687300000", \
-                        "0.0136647000, 0.0192370000, 0.0360592000, 0.0819265000, 0.2066680000, 0.5459480000, 1.4687300000", \
-                        "0.0207899000, 0.0247389000, 0.0380682000, 0.0819243000, 0.2066760000, 0.5459530000, 1.4687300000", \
-                        "0.0330065000, 0.0397220000, 0.0534790000, 0.0879854000, 0.2066720000, 0.5459680000, 1.4687400000", \
-                        "0.0525365000, 0.0635124000, 0.0851948000, 0.1236910000, 0.2193050000, 0.5459590000, 1.4687700000", \
-                        "0.0838693000, 0.1002160000, 0.1350440000, 0.1971360000, 0.2985990000, 0.5676520000, 1.4687400000", \
-                        "0.1428690000, 0.1643480000, 0.2134390000, 0.3114950000, 0.4751230000, 0.7363410000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013600159, 0.0036992867, 0.0100621777, 0.0273694440, 0.0744457598, 0.2024948392");
+                    values("0.0123392000, 0.0185402000, 0.0354070000, 0.0812833000, 0.2060690000, 0.5454940000, 1.4687400000", \
+                        "0.0130731000, 0.0185953000, 0.0354065000, 0.0812840000, 0.2060720000, 0.5454950000, 1.4687400000", \
+                        "0.0202434000, 0.0242600000, 0.0374764000, 0.0812860000, 0.2060750000, 0.5455000000, 1.4687400000", \
+                        "0.0321886000, 0.0390705000, 0.0530226000, 0.0874147000, 0.2060720000, 0.5455130000, 1.4687500000", \
+                        "0.0512218000, 0.0624703000, 0.0844846000, 0.1232290000, 0.2187650000, 0.5455080000, 1.4687800000", \
+                        "0.0819820000, 0.0986195000, 0.1338950000, 0.1964410000, 0.2981950000, 0.5672240000, 1.4687600000", \
+                        "0.1404450000, 0.1621980000, 0.2117380000, 0.3103680000, 0.4745080000, 0.7360130000, 1.5000100000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

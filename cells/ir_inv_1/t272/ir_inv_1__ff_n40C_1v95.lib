@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0030456718;
+            capacitance : 0.0031002872;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0030208718;
+            fall_capacitance : 0.0030767436;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030704718;
+            rise_capacitance : 0.0031238308;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("-0.0031454865, -0.0047180508, -0.0094801117, -0.0235606416, -0.0640825022, -0.1797266159, -0.5092210083", \
-                        "-0.0033643350, -0.0049736958, -0.0097177953, -0.0236959501, -0.0641406161, -0.1797483604, -0.5092288161", \
-                        "-0.0032923020, -0.0050208078, -0.0098808348, -0.0238620687, -0.0642331962, -0.1797843359, -0.5092418772", \
-                        "-0.0023283741, -0.0042810363, -0.0095078056, -0.0237944505, -0.0642575303, -0.1797948620, -0.5092457090", \
-                        "0.0007987610, -0.0014497864, -0.0073380172, -0.0225731967, -0.0637086930, -0.1795589374, -0.5091343913", \
-                        "0.0089552385, 0.0063689082, -0.0003721083, -0.0173951491, -0.0607472319, -0.1780460455, -0.5084072460", \
-                        "0.0286482300, 0.0257395647, 0.0180573222, -0.0013259791, -0.0493042478, -0.1715174728, -0.5049582050");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("-0.0033158580, -0.0048838949, -0.0096358112, -0.0236994722, -0.0642286704, -0.1799075549, -0.5095229926", \
+                        "-0.0035457825, -0.0051484319, -0.0098786817, -0.0238445347, -0.0642883501, -0.1799298824, -0.5095310052", \
+                        "-0.0034632390, -0.0051923849, -0.0100453482, -0.0240163258, -0.0643853002, -0.1799679074, -0.5095448248", \
+                        "-0.0024778377, -0.0044388893, -0.0096731712, -0.0239572018, -0.0644178516, -0.1799819123, -0.5095500411", \
+                        "0.0006779468, -0.0015839567, -0.0074902281, -0.0227391109, -0.0638781696, -0.1797529257, -0.5094418317", \
+                        "0.0088663575, 0.0062641771, -0.0005007612, -0.0175496383, -0.0609219891, -0.1782489671, -0.5087205871", \
+                        "0.0285875850, 0.0256655071, 0.0179577828, -0.0014585893, -0.0494721351, -0.1717280634, -0.5052806604");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("0.0094355235, 0.0113583342, 0.0166915422, 0.0313733759, 0.0722871637, 0.1881081182, 0.5176733725", \
-                        "0.0093929160, 0.0112157307, 0.0164025522, 0.0310303709, 0.0720609637, 0.1880047682, 0.5176304725", \
-                        "0.0096965700, 0.0114312057, 0.0164355072, 0.0308191859, 0.0717684637, 0.1878195182, 0.5175446725", \
-                        "0.0107590080, 0.0123820257, 0.0171704622, 0.0311883209, 0.0717341437, 0.1876167182, 0.5174042725", \
-                        "0.0137746830, 0.0151684782, 0.0195847572, 0.0330495959, 0.0728056687, 0.1879501682, 0.5173516225", \
-                        "0.0217134450, 0.0226798197, 0.0262911972, 0.0386966009, 0.0770851387, 0.1904754182, 0.5184065725", \
-                        "0.0412434750, 0.0417258597, 0.0440313222, 0.0541289009, 0.0898336537, 0.1999056182, 0.5239016725");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("0.0092735370, 0.0112055941, 0.0165576828, 0.0312637757, 0.0722009034, 0.1880637261, 0.5177531826", \
+                        "0.0092396850, 0.0110653696, 0.0162606978, 0.0309075107, 0.0719663184, 0.1879564761, 0.5177083326", \
+                        "0.0095514315, 0.0112857781, 0.0162922878, 0.0306854057, 0.0716636784, 0.1877634261, 0.5176186326", \
+                        "0.0106253355, 0.0122438521, 0.0170301678, 0.0310518107, 0.0716153184, 0.1875489261, 0.5174723826", \
+                        "0.0136668480, 0.0150464116, 0.0194510928, 0.0329134757, 0.0726807984, 0.1878706761, 0.5174099826", \
+                        "0.0216492900, 0.0225925021, 0.0261754728, 0.0385661357, 0.0769594884, 0.1903881261, 0.5184512826", \
+                        "0.0412218300, 0.0416837821, 0.0439524528, 0.0540146207, 0.0897117084, 0.1998144261, 0.5239366326");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2670722827;
+            max_capacitance : 0.2671626127;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("0.0079261000, 0.0096389600, 0.0142006000, 0.0268266000, 0.0624316000, 0.1636530000, 0.4518960000", \
-                        "0.0093924400, 0.0121275000, 0.0179538000, 0.0306500000, 0.0662685000, 0.1675040000, 0.4557530000", \
-                        "0.0097844200, 0.0138260000, 0.0226112000, 0.0394949000, 0.0752557000, 0.1764290000, 0.4646610000", \
-                        "0.0069220500, 0.0127561000, 0.0255302000, 0.0507108000, 0.0963851000, 0.1972410000, 0.4852760000", \
-                        "-0.0051416000, 0.0033087400, 0.0218211000, 0.0584251000, 0.1263360000, 0.2463600000, 0.5332300000", \
-                        "-0.0404784000, -0.0284820000, -0.0018051200, 0.0512982000, 0.1502040000, 0.3284640000, 0.6460020000", \
-                        "-0.1312080000, -0.1150220000, -0.0775984000, -0.0011656100, 0.1424280000, 0.4027620000, 0.8655430000");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("0.0078083200, 0.0095532100, 0.0141299000, 0.0267685000, 0.0623867000, 0.1636410000, 0.4519910000", \
+                        "0.0091670800, 0.0119634000, 0.0178651000, 0.0305880000, 0.0662218000, 0.1674920000, 0.4558480000", \
+                        "0.0094166600, 0.0135401000, 0.0224324000, 0.0394141000, 0.0752055000, 0.1764150000, 0.4647550000", \
+                        "0.0063592200, 0.0123083000, 0.0252266000, 0.0505460000, 0.0963249000, 0.1972240000, 0.4853690000", \
+                        "-0.0059819100, 0.0026306600, 0.0213470000, 0.0581398000, 0.1262050000, 0.2463390000, 0.5333200000", \
+                        "-0.0416805000, -0.0294755000, -0.0025199500, 0.0508491000, 0.1499640000, 0.3283960000, 0.6460870000", \
+                        "-0.1328060000, -0.1164040000, -0.0786387000, -0.0018460600, 0.1420440000, 0.4026190000, 0.8656310000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("0.0131328000, 0.0168130000, 0.0270859000, 0.0554586000, 0.1347040000, 0.3591620000, 0.9978920000", \
-                        "0.0180718000, 0.0217037000, 0.0316412000, 0.0598734000, 0.1392950000, 0.3639540000, 1.0027900000", \
-                        "0.0256284000, 0.0312152000, 0.0433209000, 0.0710721000, 0.1502920000, 0.3751010000, 1.0140900000", \
-                        "0.0378055000, 0.0457862000, 0.0635428000, 0.0982849000, 0.1767800000, 0.4012230000, 1.0402700000", \
-                        "0.0605813000, 0.0710539000, 0.0955004000, 0.1462590000, 0.2400470000, 0.4628900000, 1.1011500000", \
-                        "0.1067250000, 0.1203860000, 0.1523860000, 0.2218670000, 0.3590890000, 0.6085510000, 1.2436800000", \
-                        "0.2052300000, 0.2223960000, 0.2640890000, 0.3553630000, 0.5448870000, 0.9063920000, 1.5784500000");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("0.0128756000, 0.0165709000, 0.0268768000, 0.0552933000, 0.1345830000, 0.3591210000, 0.9980900000", \
+                        "0.0177761000, 0.0214757000, 0.0314236000, 0.0596871000, 0.1391600000, 0.3639070000, 1.0029800000", \
+                        "0.0251350000, 0.0308385000, 0.0430866000, 0.0708712000, 0.1501380000, 0.3750420000, 1.0142900000", \
+                        "0.0370621000, 0.0451816000, 0.0631368000, 0.0980669000, 0.1766070000, 0.4011460000, 1.0404600000", \
+                        "0.0595743000, 0.0702045000, 0.0948675000, 0.1458750000, 0.2398690000, 0.4627920000, 1.1013100000", \
+                        "0.1053890000, 0.1192420000, 0.1515090000, 0.2212660000, 0.3587690000, 0.6084430000, 1.2438300000", \
+                        "0.2035790000, 0.2209090000, 0.2629050000, 0.3545250000, 0.5443710000, 0.9062030000, 1.5785800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("0.0045347600, 0.0061628400, 0.0115251000, 0.0277747000, 0.0740591000, 0.2059040000, 0.5814600000", \
-                        "0.0073960300, 0.0092602400, 0.0134815000, 0.0279394000, 0.0740638000, 0.2059050000, 0.5814600000", \
-                        "0.0120513000, 0.0148243000, 0.0208063000, 0.0330049000, 0.0743503000, 0.2059090000, 0.5814620000", \
-                        "0.0204264000, 0.0243692000, 0.0330654000, 0.0502970000, 0.0849108000, 0.2060260000, 0.5814710000", \
-                        "0.0366830000, 0.0422298000, 0.0544815000, 0.0792407000, 0.1257640000, 0.2252590000, 0.5815470000", \
-                        "0.0700041000, 0.0775020000, 0.0947502000, 0.1296470000, 0.1966600000, 0.3187510000, 0.6115900000", \
-                        "0.1434340000, 0.1519020000, 0.1745760000, 0.2238690000, 0.3182950000, 0.4955490000, 0.8120230000");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("0.0043800400, 0.0059849700, 0.0113380000, 0.0275890000, 0.0738860000, 0.2057720000, 0.5814660000", \
+                        "0.0071929500, 0.0090905900, 0.0133235000, 0.0277577000, 0.0738906000, 0.2057740000, 0.5814670000", \
+                        "0.0117520000, 0.0145790000, 0.0206259000, 0.0328494000, 0.0741795000, 0.2057770000, 0.5814690000", \
+                        "0.0200035000, 0.0240215000, 0.0328080000, 0.0501229000, 0.0847590000, 0.2058950000, 0.5814790000", \
+                        "0.0360945000, 0.0417422000, 0.0541222000, 0.0789934000, 0.1256120000, 0.2251370000, 0.5815540000", \
+                        "0.0692411000, 0.0768319000, 0.0942442000, 0.1293050000, 0.1964410000, 0.3186370000, 0.6115860000", \
+                        "0.1426620000, 0.1510980000, 0.1738820000, 0.2233850000, 0.3179900000, 0.4953900000, 0.8120080000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014242289, 0.0040568562, 0.0115557839, 0.0329161637, 0.0937603060, 0.2670722827");
-                    values("0.0094954400, 0.0145104000, 0.0287998000, 0.0694934000, 0.1854150000, 0.5156120000, 1.4561700000", \
-                        "0.0116560000, 0.0156459000, 0.0288000000, 0.0694937000, 0.1854190000, 0.5156130000, 1.4561700000", \
-                        "0.0178489000, 0.0224375000, 0.0330169000, 0.0697544000, 0.1854260000, 0.5156140000, 1.4561700000", \
-                        "0.0267665000, 0.0334612000, 0.0479014000, 0.0792396000, 0.1856370000, 0.5156450000, 1.4561700000", \
-                        "0.0419706000, 0.0507267000, 0.0717001000, 0.1133190000, 0.2040060000, 0.5156320000, 1.4562200000", \
-                        "0.0743045000, 0.0841398000, 0.1098910000, 0.1696240000, 0.2820620000, 0.5465360000, 1.4562500000", \
-                        "0.1480830000, 0.1579430000, 0.1863270000, 0.2593820000, 0.4221260000, 0.7174900000, 1.5000200000");
+                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
+                    values("0.0090218400, 0.0140392000, 0.0283285000, 0.0690327000, 0.1849830000, 0.5152830000, 1.4561800000", \
+                        "0.0112986000, 0.0152310000, 0.0283289000, 0.0690355000, 0.1849850000, 0.5152840000, 1.4561800000", \
+                        "0.0173863000, 0.0220573000, 0.0326332000, 0.0693013000, 0.1849900000, 0.5152850000, 1.4561800000", \
+                        "0.0260815000, 0.0329057000, 0.0475102000, 0.0788594000, 0.1852060000, 0.5153160000, 1.4561900000", \
+                        "0.0411115000, 0.0499523000, 0.0711113000, 0.1129480000, 0.2036400000, 0.5152970000, 1.4562400000", \
+                        "0.0733578000, 0.0832381000, 0.1091030000, 0.1690620000, 0.2817350000, 0.5462430000, 1.4562700000", \
+                        "0.1471930000, 0.1569960000, 0.1854190000, 0.2586220000, 0.4216340000, 0.7172790000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0027374812;
+            capacitance : 0.0027876094;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0026392937;
+            fall_capacitance : 0.0026806562;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028356687;
+            rise_capacitance : 0.0028945625;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("-0.0019414880, -0.0028132026, -0.0050962670, -0.0109336564, -0.0255782469, -0.0620741622, -0.1529087440", \
-                        "-0.0021356608, -0.0029781690, -0.0052094254, -0.0109968052, -0.0256041061, -0.0620849334, -0.1529130944", \
-                        "-0.0023588640, -0.0031977962, -0.0053928302, -0.0111075268, -0.0256611925, -0.0621083846, -0.1529228352", \
-                        "-0.0025348000, -0.0034074282, -0.0056196782, -0.0112941860, -0.0257708053, -0.0621618838, -0.1529452576", \
-                        "-0.0025734240, -0.0034938762, -0.0057804622, -0.0115041380, -0.0259414981, -0.0622588950, -0.1529930112", \
-                        "-0.0023326080, -0.0033128522, -0.0057045102, -0.0115682020, -0.0260986725, -0.0623959974, -0.1530696528", \
-                        "-0.0014052384, -0.0024768650, -0.0050353358, -0.0111437716, -0.0259482917, -0.0624283222, -0.1531342112");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("-0.0020550928, -0.0029198070, -0.0051927577, -0.0110284297, -0.0256795351, -0.0622008234, -0.1531115236", \
+                        "-0.0022538880, -0.0030919878, -0.0053113273, -0.0110922777, -0.0257059655, -0.0622117322, -0.1531160436", \
+                        "-0.0024887200, -0.0033204294, -0.0055034937, -0.0112094073, -0.0257645303, -0.0622359770, -0.1531260916", \
+                        "-0.0026624800, -0.0035311494, -0.0057358633, -0.0114027657, -0.0258780631, -0.0622913274, -0.1531492212", \
+                        "-0.0026974560, -0.0036169734, -0.0059012233, -0.0116196665, -0.0260557799, -0.0623917530, -0.1531992676", \
+                        "-0.0024502400, -0.0034319814, -0.0058248393, -0.0116885785, -0.0262204695, -0.0625348202, -0.1532783812", \
+                        "-0.0015119696, -0.0025878838, -0.0051515817, -0.0112648505, -0.0260756343, -0.0625747770, -0.1533486212");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("0.0070021280, 0.0080646358, 0.0105632498, 0.0165613340, 0.0312872875, 0.0678193690, 0.1586598864", \
-                        "0.0068089440, 0.0078684598, 0.0104003698, 0.0164582940, 0.0312356075, 0.0677956890, 0.1586518864", \
-                        "0.0066625280, 0.0076894998, 0.0102001618, 0.0162915740, 0.0311370475, 0.0677441690, 0.1586278864", \
-                        "0.0066039360, 0.0075939638, 0.0100466258, 0.0160981340, 0.0309768875, 0.0676542490, 0.1585734864", \
-                        "0.0066764800, 0.0076323798, 0.0100220658, 0.0159843740, 0.0308020075, 0.0675089690, 0.1585014864", \
-                        "0.0070123520, 0.0079309078, 0.0102497618, 0.0160968540, 0.0307690475, 0.0673774490, 0.1583862864", \
-                        "0.0080014720, 0.0088598838, 0.0110730738, 0.0167523740, 0.0311860075, 0.0675251290, 0.1583510864");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("0.0069003840, 0.0079765786, 0.0104917847, 0.0164983975, 0.0312360105, 0.0677953686, 0.1587159436", \
+                        "0.0067043680, 0.0077730906, 0.0103188567, 0.0163894375, 0.0311825705, 0.0677707286, 0.1587047436", \
+                        "0.0065600800, 0.0075920346, 0.0101115767, 0.0162164775, 0.0310796905, 0.0677176086, 0.1586807436", \
+                        "0.0065047680, 0.0074968346, 0.0099544247, 0.0160161575, 0.0309124905, 0.0676240086, 0.1586263436", \
+                        "0.0065810080, 0.0075374106, 0.0099292407, 0.0158977575, 0.0307308905, 0.0674723286, 0.1585479436", \
+                        "0.0069211200, 0.0078389786, 0.0101579447, 0.0160084775, 0.0306926505, 0.0673339286, 0.1584263436", \
+                        "0.0079180480, 0.0087734426, 0.0109842167, 0.0166643175, 0.0311070505, 0.0674756886, 0.1583847436");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1186557138;
+            max_capacitance : 0.1187456691;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("0.0184814000, 0.0220178000, 0.0304212000, 0.0507486000, 0.1008730000, 0.2253380000, 0.5349170000", \
-                        "0.0241208000, 0.0277271000, 0.0362794000, 0.0567691000, 0.1069800000, 0.2314920000, 0.5410930000", \
-                        "0.0365888000, 0.0411647000, 0.0500816000, 0.0707402000, 0.1211200000, 0.2456890000, 0.5553310000", \
-                        "0.0562965000, 0.0639442000, 0.0785069000, 0.1033470000, 0.1538340000, 0.2785400000, 0.5881700000", \
-                        "0.0864551000, 0.0992633000, 0.1235800000, 0.1648080000, 0.2296770000, 0.3544540000, 0.6641280000", \
-                        "0.1312760000, 0.1526720000, 0.1933200000, 0.2620440000, 0.3691170000, 0.5301730000, 0.8395710000", \
-                        "0.1962620000, 0.2312130000, 0.2982500000, 0.4125430000, 0.5906080000, 0.8554530000, 1.2458300000");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("0.0182370000, 0.0218104000, 0.0302519000, 0.0506076000, 0.1007680000, 0.2253250000, 0.5351670000", \
+                        "0.0238512000, 0.0274933000, 0.0360918000, 0.0566196000, 0.1068720000, 0.2314790000, 0.5413420000", \
+                        "0.0361657000, 0.0408557000, 0.0498713000, 0.0705762000, 0.1210070000, 0.2456730000, 0.5555790000", \
+                        "0.0554926000, 0.0633280000, 0.0781215000, 0.1031640000, 0.1537080000, 0.2785190000, 0.5884160000", \
+                        "0.0849988000, 0.0981221000, 0.1228250000, 0.1644030000, 0.2295240000, 0.3544210000, 0.6643680000", \
+                        "0.1287180000, 0.1506380000, 0.1919310000, 0.2612470000, 0.3687600000, 0.5301190000, 0.8398010000", \
+                        "0.1919620000, 0.2277370000, 0.2958090000, 0.4110770000, 0.5898880000, 0.8552630000, 1.2460400000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("0.0285106000, 0.0354155000, 0.0517090000, 0.0907922000, 0.1867390000, 0.4247000000, 1.0164300000", \
-                        "0.0335308000, 0.0403838000, 0.0568176000, 0.0962354000, 0.1924610000, 0.4305830000, 1.0223900000", \
-                        "0.0468095000, 0.0534039000, 0.0696320000, 0.1091860000, 0.2057880000, 0.4441680000, 1.0361300000", \
-                        "0.0704406000, 0.0809819000, 0.1008980000, 0.1401790000, 0.2369010000, 0.4756690000, 1.0678200000", \
-                        "0.1023720000, 0.1204550000, 0.1544370000, 0.2111810000, 0.3098190000, 0.5486650000, 1.1411800000", \
-                        "0.1410200000, 0.1710680000, 0.2284960000, 0.3251030000, 0.4729600000, 0.7182210000, 1.3106800000", \
-                        "0.1823820000, 0.2288420000, 0.3206460000, 0.4811030000, 0.7316930000, 1.0975500000, 1.7029800000");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("0.0279577000, 0.0349478000, 0.0513347000, 0.0904903000, 0.1865170000, 0.4246580000, 1.0168900000", \
+                        "0.0329720000, 0.0398812000, 0.0564005000, 0.0959073000, 0.1922270000, 0.4305370000, 1.0228500000", \
+                        "0.0462847000, 0.0529010000, 0.0691809000, 0.1088180000, 0.2055310000, 0.4441110000, 1.0365800000", \
+                        "0.0693745000, 0.0801749000, 0.1003970000, 0.1397750000, 0.2366080000, 0.4755910000, 1.0682600000", \
+                        "0.1003650000, 0.1188980000, 0.1534240000, 0.2106470000, 0.3094880000, 0.5485530000, 1.1416100000", \
+                        "0.1374980000, 0.1682540000, 0.2265790000, 0.3240210000, 0.4724880000, 0.7180700000, 1.3110800000", \
+                        "0.1767890000, 0.2242110000, 0.3173030000, 0.4790760000, 0.7307140000, 1.0973000000, 1.7033400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("0.0106199000, 0.0149466000, 0.0257164000, 0.0525108000, 0.1191770000, 0.2850610000, 0.6978160000", \
-                        "0.0106199000, 0.0149463000, 0.0257166000, 0.0525120000, 0.1191820000, 0.2850630000, 0.6978170000", \
-                        "0.0151508000, 0.0180630000, 0.0268468000, 0.0525104000, 0.1191840000, 0.2850730000, 0.6978190000", \
-                        "0.0262195000, 0.0306618000, 0.0394214000, 0.0585994000, 0.1193250000, 0.2850680000, 0.6978330000", \
-                        "0.0471464000, 0.0541189000, 0.0673903000, 0.0908280000, 0.1370220000, 0.2856580000, 0.6978610000", \
-                        "0.0860384000, 0.0974711000, 0.1187110000, 0.1547350000, 0.2138310000, 0.3276040000, 0.6987350000", \
-                        "0.1575350000, 0.1768520000, 0.2123370000, 0.2707010000, 0.3621350000, 0.5066970000, 0.7904880000");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("0.0101130000, 0.0144416000, 0.0252141000, 0.0520190000, 0.1187270000, 0.2847290000, 0.6978320000", \
+                        "0.0101129000, 0.0144416000, 0.0252140000, 0.0520200000, 0.1187330000, 0.2847310000, 0.6978330000", \
+                        "0.0147155000, 0.0176391000, 0.0263644000, 0.0520218000, 0.1187300000, 0.2847430000, 0.6978360000", \
+                        "0.0255678000, 0.0301069000, 0.0389787000, 0.0581429000, 0.1188710000, 0.2847380000, 0.6978510000", \
+                        "0.0461277000, 0.0532778000, 0.0667492000, 0.0903594000, 0.1365970000, 0.2853230000, 0.6978750000", \
+                        "0.0843997000, 0.0961493000, 0.1177450000, 0.1540660000, 0.2133800000, 0.3272650000, 0.6987330000", \
+                        "0.1548410000, 0.1747010000, 0.2108130000, 0.2697020000, 0.3615040000, 0.5063470000, 0.7904220000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012441033, 0.0030955861, 0.0077024578, 0.0191653066, 0.0476872429, 0.1186557138");
-                    values("0.0234827000, 0.0326497000, 0.0554593000, 0.1122150000, 0.2534360000, 0.6048210000, 1.4791400000", \
-                        "0.0234827000, 0.0326493000, 0.0554598000, 0.1122160000, 0.2534380000, 0.6048210000, 1.4791400000", \
-                        "0.0258647000, 0.0336209000, 0.0554598000, 0.1122150000, 0.2534380000, 0.6048220000, 1.4791400000", \
-                        "0.0423224000, 0.0487804000, 0.0640991000, 0.1133470000, 0.2534380000, 0.6048260000, 1.4791500000", \
-                        "0.0718880000, 0.0827018000, 0.1030330000, 0.1405210000, 0.2581080000, 0.6048240000, 1.4791600000", \
-                        "0.1216950000, 0.1404920000, 0.1747530000, 0.2307300000, 0.3249390000, 0.6158270000, 1.4791500000", \
-                        "0.2003310000, 0.2323930000, 0.2926190000, 0.3899030000, 0.5337080000, 0.7679240000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
+                    values("0.0224088000, 0.0315772000, 0.0543946000, 0.1111770000, 0.2524810000, 0.6041180000, 1.4791700000", \
+                        "0.0224084000, 0.0315776000, 0.0543953000, 0.1111780000, 0.2524810000, 0.6041180000, 1.4791700000", \
+                        "0.0249289000, 0.0326061000, 0.0543953000, 0.1111770000, 0.2524810000, 0.6041210000, 1.4791800000", \
+                        "0.0413586000, 0.0480921000, 0.0631927000, 0.1123290000, 0.2524840000, 0.6041200000, 1.4791800000", \
+                        "0.0703638000, 0.0814629000, 0.1021120000, 0.1396850000, 0.2571790000, 0.6041200000, 1.4792000000", \
+                        "0.1191280000, 0.1384490000, 0.1733140000, 0.2297810000, 0.3241680000, 0.6151310000, 1.4791800000", \
+                        "0.1961150000, 0.2289520000, 0.2901910000, 0.3884000000, 0.5328240000, 0.7673240000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0029471972;
+            capacitance : 0.0030026444;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028768278;
+            fall_capacitance : 0.0029345611;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030175667;
+            rise_capacitance : 0.0030707278;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("-0.0026045514, -0.0038582542, -0.0074759262, -0.0176589612, -0.0456265550, -0.1218236151, -0.3291144117", \
-                        "-0.0028655280, -0.0041129092, -0.0076714440, -0.0177665418, -0.0456707612, -0.1218405855, -0.3291207009", \
-                        "-0.0030697020, -0.0043534432, -0.0079175328, -0.0179431848, -0.0457570604, -0.1218746505, -0.3291338967", \
-                        "-0.0030322800, -0.0044005492, -0.0080850408, -0.0181488798, -0.0459001748, -0.1219425573, -0.3291600273", \
-                        "-0.0024081408, -0.0039089332, -0.0078222948, -0.0181439298, -0.0460039376, -0.1220186199, -0.3291935217", \
-                        "-0.0003260610, -0.0020229742, -0.0063330342, -0.0172324188, -0.0456262904, -0.1219090827, -0.3291581265", \
-                        "0.0052179120, 0.0032736248, -0.0016050948, -0.0135778158, -0.0433445240, -0.1207436691, -0.3286211055");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("-0.0027541620, -0.0039952910, -0.0075989347, -0.0177774837, -0.0457519526, -0.1219799525, -0.3293725272", \
+                        "-0.0030256020, -0.0042609620, -0.0077997913, -0.0178879425, -0.0457972730, -0.1219972991, -0.3293789496", \
+                        "-0.0032268060, -0.0045061580, -0.0080604313, -0.0180704121, -0.0458874386, -0.1220328905, -0.3293927160", \
+                        "-0.0031827240, -0.0045510140, -0.0082310713, -0.0182878611, -0.0460366532, -0.1221031463, -0.3294198582", \
+                        "-0.0025450146, -0.0040509380, -0.0079683073, -0.0182895891, -0.0461483936, -0.1221843191, -0.3294555234", \
+                        "-0.0004422744, -0.0021484462, -0.0064702717, -0.0173788143, -0.0457789526, -0.1220827649, -0.3294245580", \
+                        "0.0051274800, 0.0031710040, -0.0017252233, -0.0137165451, -0.0434999564, -0.1209262649, -0.3288951348");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("0.0083914020, 0.0099561608, 0.0140151972, 0.0245755962, 0.0527506954, 0.1290383205, 0.3363643299", \
-                        "0.0082049580, 0.0097077608, 0.0137230572, 0.0243451962, 0.0526263154, 0.1289825205, 0.3363409299", \
-                        "0.0081723780, 0.0096102188, 0.0135169572, 0.0240703362, 0.0524176954, 0.1288709205, 0.3362887299", \
-                        "0.0083786400, 0.0097582868, 0.0135473772, 0.0239288562, 0.0521826154, 0.1286909205, 0.3361843299", \
-                        "0.0091139580, 0.0104203628, 0.0140695572, 0.0242154162, 0.0521784754, 0.1285397205, 0.3360331299", \
-                        "0.0111935880, 0.0123603488, 0.0157745172, 0.0255643362, 0.0530163754, 0.1288331205, 0.3360547299", \
-                        "0.0166383360, 0.0175460588, 0.0204802572, 0.0296024562, 0.0561771754, 0.1308473205, 0.3369709299");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("0.0082528560, 0.0098294380, 0.0139104407, 0.0244893189, 0.0526814524, 0.1290022285, 0.3364331574", \
+                        "0.0080711280, 0.0095807500, 0.0136084007, 0.0242497389, 0.0525522124, 0.1289464285, 0.3364079574", \
+                        "0.0080445960, 0.0094845040, 0.0133972607, 0.0239644389, 0.0523356724, 0.1288312285, 0.3363557574", \
+                        "0.0082566360, 0.0096361360, 0.0134271407, 0.0238162989, 0.0520890724, 0.1286440285, 0.3362477574", \
+                        "0.0089997840, 0.0103034680, 0.0139511207, 0.0241003389, 0.0520779124, 0.1284820285, 0.3361019574", \
+                        "0.0110957760, 0.0122543440, 0.0156613007, 0.0254499789, 0.0529118524, 0.1287664285, 0.3361019574", \
+                        "0.0165694680, 0.0174627340, 0.0203798207, 0.0294927789, 0.0560724724, 0.1307752285, 0.3370073574");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2023710309;
+            max_capacitance : 0.2024618782;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("0.0111566000, 0.0134377000, 0.0193421000, 0.0348809000, 0.0767131000, 0.1902610000, 0.4989920000", \
-                        "0.0152171000, 0.0180534000, 0.0240979000, 0.0397223000, 0.0816138000, 0.1951950000, 0.5039380000", \
-                        "0.0203569000, 0.0248284000, 0.0339885000, 0.0510668000, 0.0929893000, 0.2065880000, 0.5153480000", \
-                        "0.0259675000, 0.0329186000, 0.0472571000, 0.0735099000, 0.1195010000, 0.2329890000, 0.5416890000", \
-                        "0.0299421000, 0.0406126000, 0.0627214000, 0.1035770000, 0.1732490000, 0.2943740000, 0.6026470000", \
-                        "0.0260206000, 0.0422440000, 0.0760094000, 0.1388270000, 0.2469620000, 0.4251650000, 0.7442590000", \
-                        "-0.0014990400, 0.0225973000, 0.0734304000, 0.1690840000, 0.3353120000, 0.6115640000, 1.0604500000");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("0.0110134000, 0.0133150000, 0.0192438000, 0.0347998000, 0.0766515000, 0.1902490000, 0.4991320000", \
+                        "0.0149928000, 0.0178964000, 0.0239891000, 0.0396356000, 0.0815500000, 0.1951820000, 0.5040780000", \
+                        "0.0199459000, 0.0245198000, 0.0338063000, 0.0509714000, 0.0929207000, 0.2065730000, 0.5154870000", \
+                        "0.0252752000, 0.0323783000, 0.0469092000, 0.0733349000, 0.1194260000, 0.2329700000, 0.5418270000", \
+                        "0.0288255000, 0.0397255000, 0.0621194000, 0.1032390000, 0.1731080000, 0.2943480000, 0.6027810000", \
+                        "0.0242758000, 0.0408391000, 0.0750294000, 0.1382390000, 0.2466780000, 0.4251030000, 0.7443870000", \
+                        "-0.0041171600, 0.0204497000, 0.0718934000, 0.1681250000, 0.3348040000, 0.6114030000, 1.0605700000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("0.0172765000, 0.0219563000, 0.0341490000, 0.0659740000, 0.1509680000, 0.3811220000, 1.0066200000", \
-                        "0.0225058000, 0.0269767000, 0.0390006000, 0.0709498000, 0.1562080000, 0.3865460000, 1.0121300000", \
-                        "0.0330158000, 0.0390300000, 0.0514378000, 0.0831169000, 0.1685130000, 0.3990930000, 1.0248400000", \
-                        "0.0479466000, 0.0575751000, 0.0770723000, 0.1125430000, 0.1975670000, 0.4282480000, 1.0541700000", \
-                        "0.0694318000, 0.0842362000, 0.1150910000, 0.1710330000, 0.2661070000, 0.4962200000, 1.1220600000", \
-                        "0.1038580000, 0.1248440000, 0.1704700000, 0.2579150000, 0.4060090000, 0.6548670000, 1.2796800000", \
-                        "0.1650960000, 0.1938730000, 0.2574760000, 0.3852360000, 0.6164190000, 0.9935940000, 1.6458200000");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("0.0169294000, 0.0216466000, 0.0338974000, 0.0657772000, 0.1508220000, 0.3810820000, 1.0068900000", \
+                        "0.0221843000, 0.0266684000, 0.0387262000, 0.0707288000, 0.1560500000, 0.3865000000, 1.0124000000", \
+                        "0.0324842000, 0.0386344000, 0.0511582000, 0.0828713000, 0.1683350000, 0.3990370000, 1.0251000000", \
+                        "0.0470063000, 0.0568556000, 0.0766196000, 0.1122840000, 0.1973640000, 0.4281720000, 1.0544300000", \
+                        "0.0679187000, 0.0830216000, 0.1142760000, 0.1705900000, 0.2658860000, 0.4961200000, 1.1223000000", \
+                        "0.1016590000, 0.1230130000, 0.1691400000, 0.2571160000, 0.4056360000, 0.6547450000, 1.2798900000", \
+                        "0.1620350000, 0.1912790000, 0.2555130000, 0.3839380000, 0.6157330000, 0.9933860000, 1.6460100000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("0.0056402700, 0.0083501200, 0.0157223000, 0.0357623000, 0.0902680000, 0.2385170000, 0.6417190000", \
-                        "0.0079694200, 0.0098593200, 0.0161186000, 0.0357676000, 0.0902718000, 0.2385180000, 0.6417190000", \
-                        "0.0131477000, 0.0159869000, 0.0219943000, 0.0376681000, 0.0902899000, 0.2385340000, 0.6417250000", \
-                        "0.0223697000, 0.0267153000, 0.0356270000, 0.0524093000, 0.0947935000, 0.2385640000, 0.6417400000", \
-                        "0.0389853000, 0.0455792000, 0.0591452000, 0.0842820000, 0.1285090000, 0.2465490000, 0.6418170000", \
-                        "0.0702640000, 0.0802490000, 0.1007280000, 0.1387450000, 0.2050480000, 0.3186810000, 0.6530240000", \
-                        "0.1311950000, 0.1461920000, 0.1774280000, 0.2349740000, 0.3350860000, 0.5046280000, 0.8002940000");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("0.0053657600, 0.0080770800, 0.0154477000, 0.0354932000, 0.0900194000, 0.2383300000, 0.6417300000", \
+                        "0.0077305800, 0.0096269200, 0.0158550000, 0.0354966000, 0.0900252000, 0.2383310000, 0.6417310000", \
+                        "0.0128036000, 0.0156998000, 0.0217713000, 0.0374182000, 0.0900400000, 0.2383470000, 0.6417360000", \
+                        "0.0218470000, 0.0262891000, 0.0353117000, 0.0521831000, 0.0945432000, 0.2383750000, 0.6417510000", \
+                        "0.0382026000, 0.0449445000, 0.0586820000, 0.0839707000, 0.1283070000, 0.2463660000, 0.6418260000", \
+                        "0.0690932000, 0.0793014000, 0.1000460000, 0.1382920000, 0.2047640000, 0.3185200000, 0.6530160000", \
+                        "0.1294810000, 0.1447730000, 0.1764060000, 0.2343080000, 0.3346770000, 0.5044180000, 0.8002720000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013598773, 0.0036985326, 0.0100591011, 0.0273582868, 0.0744078269, 0.2023710309");
-                    values("0.0132185000, 0.0194187000, 0.0362798000, 0.0821406000, 0.2068680000, 0.5461000000, 1.4687300000", \
-                        "0.0138527000, 0.0194442000, 0.0362813000, 0.0821409000, 0.2068690000, 0.5461010000, 1.4687300000", \
-                        "0.0209720000, 0.0248890000, 0.0382587000, 0.0821423000, 0.2068770000, 0.5461050000, 1.4687300000", \
-                        "0.0332763000, 0.0399362000, 0.0536123000, 0.0881669000, 0.2068750000, 0.5461220000, 1.4687400000", \
-                        "0.0529770000, 0.0638622000, 0.0854304000, 0.1238420000, 0.2194770000, 0.5461100000, 1.4687700000", \
-                        "0.0845030000, 0.1007550000, 0.1354340000, 0.1973700000, 0.2987290000, 0.5677890000, 1.4687400000", \
-                        "0.1436820000, 0.1650730000, 0.2140150000, 0.3118790000, 0.4753290000, 0.7364440000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
+                    values("0.0125904000, 0.0187909000, 0.0356549000, 0.0815282000, 0.2062990000, 0.5456720000, 1.4687500000", \
+                        "0.0132810000, 0.0188268000, 0.0356565000, 0.0815308000, 0.2063010000, 0.5456730000, 1.4687500000", \
+                        "0.0204548000, 0.0244262000, 0.0376891000, 0.0815304000, 0.2063070000, 0.5456780000, 1.4687500000", \
+                        "0.0325033000, 0.0393178000, 0.0532005000, 0.0876206000, 0.2063020000, 0.5456920000, 1.4687600000", \
+                        "0.0517350000, 0.0628751000, 0.0847550000, 0.1234020000, 0.2189630000, 0.5456860000, 1.4688000000", \
+                        "0.0827148000, 0.0992399000, 0.1343420000, 0.1967060000, 0.2983440000, 0.5673840000, 1.4687700000", \
+                        "0.1413780000, 0.1630270000, 0.2123970000, 0.3108060000, 0.4747410000, 0.7361320000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -1,7 +1,7 @@
 # A test input of tests/test_compare_bench.py: the pins of ir_c2_1 (its description's, with
 # their directions and uses) in a LEF MACRO, so that the bench can time the cell's schematic
-# netlist before its layout exists. The SIZE is a placeholder for the bench's area reader, not
-# the cell's area.
+# netlist given with --netlist. The SIZE is a placeholder for the bench's area reader, not the
+# cell's area.
 VERSION 5.7 ;
 MACRO ir_c2_1
   CLASS CORE ;

@@ -31,6 +31,7 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | T333 (3.33 um, abutting sky130_fd_sc_hs) | later template, not built |
 | a split column (pfet and nfet on different gate nets) in T238 | T238's channel between a 0.36 um nfet and a 0.42 um pfet is 1.12 um; two gate contacts one above the other need their rows 0.54 um apart, each 0.19 um (nfet) and 0.235 um (pfet) clear of the diffusion, so emission stops with a named error (tests/test_retarget.py::test_split_gate_column_that_does_not_fit_is_named). T272 draws them. Needs another contact arrangement (contacts beside the gate, or poly jogs) |
 | wiring hints in descriptions (§3: nets, layers, relative order) | the language has no hint command yet; no cell has needed one |
+| T238 pins with room for a block router to land on them from met1 | T238's template file says `pin_access_room no`: with the room held over each signal pin, ir_c2_1 found no wiring in 224 placements in T238. T272 holds it (its cells are in the routed block). Needed before a T238 block (reg8_ft) is routed |
 
 ## Characterization and Liberty (§6, §7)
 
@@ -44,7 +45,8 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 
 | item | cell, template | figure | why |
 |---|---|---|---|
-| area goal (issue 6): at most 6 sites in T272 | ir_c2_1, T272 and T238 | 9 sites (4.14 um; 11.26 um² in T272, 9.85 um² in T238) | the static form with conditional feedback has six gates, so it cannot fit 6 sites at the 0.42 um gate pitch (6 gates and the end contacts take 3.04 um); adjacent gate contacts need rows 0.54 um apart, and the two skips the router needs to wire it add 0.84 um. A weak-keeper form (four gates) was measured and dropped: a 0.36/0.57 um keeper holds the internal node at 0.28 V against two 0.78 um pfets in series at the sf corner |
+| area goal (issue 6): at most 6 sites in T272 | ir_c2_1, T272 | 8 sites (3.68 um, 10.01 um², as the kit's maj3_1) | the static form with conditional feedback has six gates, so it cannot fit 6 sites at the 0.42 um gate pitch (6 gates and the end contacts take 3.04 um); two neighbouring gate contacts need rows 0.54 um apart (0.477 um across a corner), and the wiring needs one skip more (0.42 um). A weak-keeper form (four gates) was measured and dropped: a 0.36/0.57 um keeper holds the internal node at 0.28 V against two 0.78 um pfets in series at the sf corner |
+| T238 area at most 0.875 x T272 (issue 6) | ir_c2_1, T238 | 10 sites (4.60 um, 10.95 um²), 1.09 x its T272 area | T238's channel between the 0.40 um nfets and 0.42 um pfets holds two gate-contact rows and no li1 track between them, so the router needs three skips (emission log: placement 97) |
 | KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
 | the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 

@@ -13,7 +13,7 @@ cell goes through these steps, each in its own file; every rule value comes from
 | devices | `devices.tcl` | each device drawn by the kit's generator with the standard-cell values it accepts (licon 0.05 um from the gate inside `areaid.standardc`, 0.04 um of diffusion beyond an end contact where the other sides keep 0.06 um, no finger stretch), so that fingers sit on the gate pitch: a two-finger device takes the width of the kit's own two-finger cells |
 | gate contacts | `layout.tcl` | one contact per poly group in the channel: on the template's gate row, or on a row just clear of the column's own nfet (licon.14) or pfet (licon.9 + psdm.5a); at a finger or at an edge junction with no other gate beside it; a column whose two devices have different gate nets has its poly split, the pfet's contact on the upper row and the nfet's on the lower; plans are tried in a fixed order |
 | wire | `route.tcl` | a negotiated-congestion router (below) |
-| check | `geometry.tcl` | the full spacing check (every layer, both nets and notches of one net, Euclidean across corners as the kit's decks measure) before anything is painted; a plan that fails it is dropped like one that does not route |
+| check | `geometry.tcl` | notches between pieces of one net are filled where the fill keeps the spacing to every other net; then the full spacing check (every layer, both nets and notches of one net, Euclidean across corners as the kit's decks measure) before anything is painted; a plan that fails it is dropped like one that does not route |
 | matched groups | `readback.tcl` | type, L, W per finger, finger count and orientation read back from the device instances, once as drawn and once from the saved cell |
 
 The router works on the cell's grid: li1 runs on the template's li1 tracks and on the gate
@@ -25,7 +25,11 @@ come too close to a shape already drawn (another net's contact column or gate co
 the cell's edge half a spacing in). Nets are routed by the cheapest path and then again in
 rounds in which a piece in conflict with another net costs more each round (PathFinder), for a
 fixed number of rounds. A signal pin ends on a point of the template's pin grid with a 0.17 um
-square of li1. The net still in conflict, or with no path, is named when no plan routes.
+square of li1; where the template says `pin_access_room yes` (T272), the room a block's router
+needs to land on the pin from met1 (an mcon and its met1 landing, kept the met1 spacing from
+every other net) is held too. The net still in conflict, or with no path, is named when no plan
+routes. The emission log names the placement that routed (`placement N (skips {...}), width W
+sites`).
 
 The bounds of the search are counts (`max_skip_plans`, `max_pad_plans`, `max_pad_enum` in
 `layout.tcl`, `route_rounds` in `route.tcl`), never time. A wiring hint language (§3) is not
