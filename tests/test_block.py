@@ -184,7 +184,7 @@ def test_sta_fails_on_a_black_box_opensta_links_silently(tmp_path):
     net = _patched_netlist(tmp_path, "netlist_black_box_silent.patch")
     v = assert_fails(tmp_path, "sta", "tt", "--netlist", net, "--spef", need(OUT / "block_tt.spef"))
     assert _sta_warnings(tmp_path / "out" / "sta_tt.log") == []
-    assert "black box u36 ir_bb_load" in v, v
+    assert "black box u_bb ir_bb_load" in v, v
 
 
 def test_silent_black_box_passes_without_the_black_box_listing(tmp_path):
@@ -255,7 +255,7 @@ def _checks(tmp_path, text):
     return f, tmp_path / "route_drc.rpt", d
 
 
-GOOD_CHECKS = ("route_violations 0\ninstances ir_inv_1 36\ninstances ir_tap 6\n"
+GOOD_CHECKS = ("route_violations 0\ninstances ir_inv_1 36\ninstances ir_c2_1 1\ninstances ir_tap 6\n"
                "instances ir_fill_1 400\nsignal_nets 44\nunrouted_nets 0\n")
 
 
@@ -270,11 +270,12 @@ def test_pnr_judge_passes_a_clean_case(tmp_path):
     GOOD_CHECKS.replace("instances ir_tap 6\n", ""),
     GOOD_CHECKS.replace("instances ir_fill_1 400\n", ""),
     GOOD_CHECKS.replace("instances ir_inv_1 36\n", ""),
+    GOOD_CHECKS.replace("instances ir_c2_1 1\n", ""),
     GOOD_CHECKS + "instances sky130_fd_sc_hd__buf_1 1\n",
     GOOD_CHECKS.replace("signal_nets 44", "signal_nets 0"),
     GOOD_CHECKS.replace("route_violations 0\n", ""),
     GOOD_CHECKS + "garbage\n",
-], ids=["violation", "unrouted-count", "unrouted-net", "no-tap", "no-fill", "no-inv", "foreign-cell",
+], ids=["violation", "unrouted-count", "unrouted-net", "no-tap", "no-fill", "no-inv", "no-c2", "foreign-cell",
         "no-net", "no-violation-line", "garbage"])
 def test_pnr_judge_fails(tmp_path, bad):
     with pytest.raises(G.Fail):
@@ -295,7 +296,8 @@ def test_pnr_judge_fails_on_truncated_def(tmp_path):
         G.judge_pnr(f, drc, d, [])
 
 
-PORTS = "".join(f"port a[{i}] input\n" for i in range(8)) + "".join(f"port y[{i}] output\n" for i in range(8))
+PORTS = ("".join(f"port a[{i}] input\n" for i in range(8)) + "".join(f"port y[{i}] output\n" for i in range(8))
+         + "port c output\n")
 STA_OK = ("liberty irsc_t272__tt_025C_1v80 {vdd} {temp}\nunits_begin\n time 1ns\n capacitance 1pF\n"
           " resistance 1kohm\nunits_end\n" + PORTS + """instances 36
 black_boxes 0

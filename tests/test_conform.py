@@ -237,16 +237,28 @@ def test_each_edge_one_grid_step_in_and_out(tmp_path, cell, t, group):
     moved = 0
     for shape, e in sorted(shapes.items()):
         left, right = e["left"], e.get("right", width)
-        at = (mid(left, right), mid(e["bottom"], e["top"]))
+        # The middle of the shape. The NPC band's edges are also judged against the NPC a logic
+        # cell's own gate contacts add: a band edge moved out may leave NPC beyond both, which
+        # names that item too, so for NPC the moved edge must be among the failed items.
+        xs = [mid(left, right)]
         for side, coord in sorted(e.items()):
             axis = "x" if side in ("left", "right") else "y"
             for delta in (GRID, -GRID):
-                with contextlib.redirect_stdout(io.StringIO()):
-                    PLANT.edge(str(gds), str(out), cell, LAYER[shape.split()[0]], axis, str(coord),
-                               str(delta), str(at[0]), str(at[1]))
-                rc, t2 = conform_in(tmp_path, cell, t, out, lef)
-                assert rc != 0 and verdict_line(t2) == "VERDICT: FAIL", (shape, side, delta, t2)
-                assert failed(t2) == {f"{shape} {side}"}, (shape, side, delta, t2)
+                named = []
+                for x in xs:
+                    at = (x, mid(e["bottom"], e["top"]))
+                    with contextlib.redirect_stdout(io.StringIO()):
+                        PLANT.edge(str(gds), str(out), cell, LAYER[shape.split()[0]], axis, str(coord),
+                                   str(delta), str(at[0]), str(at[1]))
+                    rc, t2 = conform_in(tmp_path, cell, t, out, lef)
+                    assert rc != 0 and verdict_line(t2) == "VERDICT: FAIL", (shape, side, delta, x, t2)
+                    if shape.startswith("npc"):
+                        named.append(f"{shape} {side}" in failed(t2))
+                    else:
+                        named.append(failed(t2) == {f"{shape} {side}"})
+                    if named[-1]:
+                        break
+                assert any(named), (shape, side, delta, t2)
                 moved += 1
     assert moved >= 2 * 3, "too few edges moved"
 

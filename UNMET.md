@@ -48,6 +48,7 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | area goal (issue 6): at most 6 sites in T272 | ir_c2_1, T272 | 8 sites (3.68 um, 10.01 um², as the kit's maj3_1) | the static form with conditional feedback has six gates, so it cannot fit 6 sites at the 0.42 um gate pitch (6 gates and the end contacts take 3.04 um); two neighbouring gate contacts need rows 0.54 um apart (0.477 um across a corner), and the wiring needs one skip more (0.42 um). A weak-keeper form (four gates) was measured and dropped: a 0.36/0.57 um keeper holds the internal node at 0.28 V against two 0.78 um pfets in series at the sf corner |
 | T238 area at most 0.875 x T272 (issue 6) | ir_c2_1, T238 | 10 sites (4.60 um, 10.95 um²), 1.09 x its T272 area | T238's channel between the 0.40 um nfets and 0.42 um pfets holds two gate-contact rows and no li1 track between them, so the router needs three skips (emission log: placement 97) |
 | KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
+| planted fault "held-state leakages swapped" caught by the independent arc bench | ir_c2_1, T272 at ss | the two held states with A=1, B=0 leak 0.00629 and 0.00648 nW, 3 % apart, inside the bench's 10 % leakage limit: the swap is within tolerance and passes | held-value confusion in leakage is caught only where the held states differ by more than the limit (at the other corners and in T238 they do). Listed miss `tests/test_liberty_arc.py::test_real_planted_fault_caught[ir_c2_1-c2_swap_leakage_held-t272-ss]` in tests/misses.txt |
 | the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 
 ## Sign-off faults (§8)
