@@ -171,42 +171,19 @@ proc ir::space_of {layer} {
     return [expr {$layer eq "locali" ? [rule li_space] : ($layer eq "metal1" ? [rule m1_space] : [rule mcon_space])}]
 }
 
-# Piece-to-piece conflicts (array CF: piece -> list of pieces), through x bins.
+# Piece-to-piece conflicts (array CF: piece -> list of pieces).
 proc ir::piece_conflicts {} {
-    variable bin
     upvar P P CF CF
     array unset CF
-    set bins [dict create]
-    foreach e [array names P] {
-        foreach lr [lindex $P($e) 0] {
-            lassign $lr l r
-            lassign $r x1 y1 x2 y2
-            for {set b [expr {$x1 / $bin}]} {$b <= $x2 / $bin} {incr b} { dict lappend bins "$l $b" [list $e $x1 $y1 $x2 $y2] }
-        }
-    }
-    foreach e [array names P] {
-        set seen [dict create]
-        foreach lr [lindex $P($e) 0] {
-            lassign $lr l r
-            lassign $r x1 y1 x2 y2
-            set s [space_of $l]
-            for {set b [expr {($x1 - $s) / $bin - 1}]} {$b <= ($x2 + $s) / $bin + 1} {incr b} {
-                if {![dict exists $bins "$l $b"]} continue
-                foreach o [dict get $bins "$l $b"] {
-                    lassign $o f ox1 oy1 ox2 oy2
-                    if {$f == $e || [dict exists $seen $f]} continue
-                    if {[gap_of [expr {max($ox1 - $x2, $x1 - $ox2, 0)}] [expr {max($oy1 - $y2, $y1 - $oy2, 0)}]] < $s} { dict set seen $f 1 }
-                }
-            }
-        }
-        set CF($e) [dict keys $seen]
-    }
+    piece_conflicts_of [array names P]
 }
 
 # Conflicts of some added pieces with every piece (both ways), through x bins.
 proc ir::piece_conflicts_of {ids} {
     variable bin
     upvar P P CF CF
+    set given [dict create]
+    foreach e $ids { dict set given $e 1 }
     set bins [dict create]
     foreach e [array names P] {
         foreach lr [lindex $P($e) 0] {
@@ -231,7 +208,7 @@ proc ir::piece_conflicts_of {ids} {
             }
         }
         set CF($e) [dict keys $seen]
-        foreach f $CF($e) { if {$f ni $ids} { lappend CF($f) $e } }
+        foreach f $CF($e) { if {![dict exists $given $f]} { lappend CF($f) $e } }
     }
 }
 

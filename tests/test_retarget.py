@@ -150,3 +150,22 @@ def test_split_gate_column_that_does_not_fit_is_named(tmp_path):
     assert r.returncode != 0
     assert "column {MP MN}: its gate is split (two gate nets), and its devices leave no room" in r.stderr
     assert not out.exists()
+
+
+def test_planted_matched_fold_on_the_c_element_is_caught(tmp_path):
+    """Library specification, §9, on ir_c2_1 itself: a copy of the retargeter that folds the
+    B-side device of each matched pair into two fingers (tests/cases/retarget/
+    fold_matched_c2.patch). Its devices are of the minimum width, so the plan cannot stay
+    consistent; the check of the folding plan stops emission, naming the device, and nothing
+    is left behind."""
+    work = tmp_path / "copy"
+    copy_retargeter(work)
+    p = subprocess.run(["patch", "-p1", "-i", str(CASES / "fold_matched_c2.patch")], cwd=work,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    out = tmp_path / "out"
+    r = emit(TOP / "cells" / "ir_c2_1" / "ir_c2_1.tcl", "t272", out,
+             emit_sh=work / "retarget" / "emit.sh")
+    assert r.returncode != 0
+    assert "device MPB1: folding changed total W in template t272" in r.stderr, r.stderr
+    assert not out.exists()

@@ -10,7 +10,7 @@ and NPC with the case's: the NPC band of the built cell (one rectangle, the temp
 case's poly contacts (each a 0.17 um licon square on a poly pad) and the NPC the case draws
 for them. Every other layer stays as built.
 
-The NPC drawn by a case that must pass is what the kit's rules give, worked out here by hand
+The NPC drawn by a case that must pass is what the kit's rules give, derived in this script
 from sky130A.tech (cifoutput `layer NPC pc`): each contact square grown by 0.1 um; two grown
 squares closer than 0.26 um side by side joined (grow 0.13, shrink 0.13); two grown squares
 catecorner, 0.1 um apart both ways, joined by Magic's bridge of the 0.27 um rule, the
