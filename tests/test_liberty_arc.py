@@ -563,9 +563,22 @@ def shared_dir(tmp_path_factory):
     return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
 
 
+def main_job_measured(cell, t, k, f):
+    """The measurements the main job's own arc gate saved (make library: liberty_arc_<k>), when
+    that run passed and is newer than the committed Liberty and the extraction it judged."""
+    meas = TOP / "build" / t / cell / f"liberty_arc_{k}.measured.json"
+    ok = TOP / "build" / t / cell / f"liberty_arc_{k}.rpt.ok"
+    if not (meas.is_file() and ok.is_file()):
+        return None
+    newest = max(f["committed"].stat().st_mtime, f["pex"].stat().st_mtime)
+    return meas if meas.stat().st_mtime >= newest else None
+
+
 def bench_once(tmp_path_factory, cell, t, k):
-    """The real bench on a committed Liberty, run once per session whichever worker asks first;
-    its output and its saved measurements."""
+    """The real bench on a committed Liberty, once per session whichever worker asks first;
+    its output and its measurements. The main job's arc gate has run the same bench on the
+    same files and saved its measurements: they are judged again here (arc_check.py
+    --measured) rather than simulated twice; without them the bench runs here."""
     root = shared_dir(tmp_path_factory) / "arc_bench_runs"
     root.mkdir(exist_ok=True)
     key = f"{cell}-{t}-{k}"
@@ -578,9 +591,14 @@ def bench_once(tmp_path_factory, cell, t, k):
             f = paths(cell, t, k)
             for p in (f["committed"], f["pex"]):
                 assert p.is_file(), f"{p} missing: build the library first (make library)"
-            meas = d / "measured.json"
-            rc, out = gate("arc_check.py", "--lib", f["committed"], "--netlist", f["pex"],
-                           "--corner", k, "--save-measured", meas, "--workdir", d / "work")
+            meas = main_job_measured(cell, t, k, f)
+            if meas is not None:
+                rc, out = gate("arc_check.py", "--lib", f["committed"], "--netlist", f["pex"],
+                               "--corner", k, "--measured", meas)
+            else:
+                meas = d / "measured.json"
+                rc, out = gate("arc_check.py", "--lib", f["committed"], "--netlist", f["pex"],
+                               "--corner", k, "--save-measured", meas, "--workdir", d / "work")
             done.write_text(json.dumps({"rc": rc, "out": out, "meas": str(meas)}))
         r = json.loads(done.read_text())
     r.update(paths(cell, t, k), t=t, k=k, meas=pathlib.Path(r["meas"]))
