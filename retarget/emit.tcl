@@ -49,10 +49,16 @@ proc ir::draw_row {tpl width cellname kind} {
         lassign [dict get $tpl psdm] y1 y2
         dict lappend hints PSDM 0 [u $y1] $width [u $y2]
     }
-    # HVTP only in tap and fill cells, and only where the template's policy is a band (§2).
+    # HVTP where the template's policy is a band that names the cell (§4; the band keeps every
+    # pfet gate 0.18 um away, hvtp.4, so that it makes no device hvt, §2).
     set hp [dict get $tpl hvtp_policy]
-    if {[lindex $hp 0] eq "band" && $kind in {tap fill}} {
-        dict lappend hints HVTP 0 [u [lindex $hp 1]] $width [u [lindex $hp 2]]
+    if {[lindex $hp 0] eq "band"} {
+        foreach pattern [lindex $hp 4] {
+            if {[string match $pattern $cellname]} {
+                dict lappend hints HVTP 0 [u [lindex $hp 1]] $width [u [lindex $hp 2]]
+                break
+            }
+        }
     }
     # areaid.standardc over the whole cell, devices or not.
     dict lappend hints STDCELL 0 0 $width $H

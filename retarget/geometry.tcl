@@ -80,13 +80,14 @@ proc ir::notch_filled {all layer net a b} {
     } elseif {$oy1 < $oy2} {
         set bridge [list [expr {min($ax2, $bx2)}] $oy1 [expr {max($ax1, $bx1)}] $oy2]
     } else {
-        # Across a corner: a third shape of the net that overlaps both by a width each way.
+        # Across a corner: neither facing corner is a corner of the net's shapes any more, as
+        # where a third shape overlaps both, or the pieces are joined into an L around the gap.
+        set others {}
         foreach s $all {
             lassign $s l n r
-            if {$l ne $layer || $n ne $net || $r eq $a || $r eq $b} continue
-            if {[r_overlap $r $a] && [r_overlap $r $b]} { return 1 }
+            if {$l eq $layer && $n eq $net && $r ne $a && $r ne $b} { lappend others $r }
         }
-        return 0
+        return [expr {[corner_covered $others $a $b] && [corner_covered $others $b $a]}]
     }
     foreach s $all {
         lassign $s l n r
@@ -95,9 +96,68 @@ proc ir::notch_filled {all layer net a b} {
     return 0
 }
 
+# Whether the corner of rectangle a that faces rectangle b (the two lie across a corner) is no
+# corner of a and the shapes others together: one of them holds the unit square beside that
+# corner, outside a, along one of a's two sides that meet there.
+proc ir::corner_covered {others a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set sx [expr {$bx1 >= $ax2 ? 1 : -1}]
+    set sy [expr {$by1 >= $ay2 ? 1 : -1}]
+    set cx [expr {$sx > 0 ? $ax2 : $ax1}]
+    set cy [expr {$sy > 0 ? $ay2 : $ay1}]
+    # Beyond a's side in x (inside its y range), and beyond its side in y (inside its x range).
+    set beside [list [list $cx [expr {$cy - $sy}] [expr {$cx + $sx}] $cy] \
+                     [list [expr {$cx - $sx}] $cy $cx [expr {$cy + $sy}]]]
+    foreach sq $beside {
+        lassign $sq x1 y1 x2 y2
+        set sq [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+        foreach r $others { if {[r_contains $r $sq]} { return 1 } }
+    }
+    return 0
+}
+
+# The fills that close the notch between rectangles a and b, in order of preference: the span
+# between the two along each axis (their overlap, or the gap widened into both by a wire width
+# w); across a corner then each piece stretched until it shares a side with the other, b's
+# first.
+proc ir::notch_fills {a b w} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set xover [expr {max($ax1,$bx1) < min($ax2,$bx2)}]
+    set yover [expr {max($ay1,$by1) < min($ay2,$by2)}]
+    if {$xover} {
+        set fx1 [expr {max($ax1,$bx1)}]; set fx2 [expr {min($ax2,$bx2)}]
+    } else {
+        set fx1 [expr {min($ax2,$bx2) - $w}]; set fx2 [expr {max($ax1,$bx1) + $w}]
+    }
+    if {$yover} {
+        set fy1 [expr {max($ay1,$by1)}]; set fy2 [expr {min($ay2,$by2)}]
+    } else {
+        set fy1 [expr {min($ay2,$by2) - $w}]; set fy2 [expr {max($ay1,$by1) + $w}]
+    }
+    set fills [list [list $fx1 $fy1 $fx2 $fy2]]
+    if {$xover || $yover} { return $fills }
+    foreach {p q} [list $b $a $a $b] {
+        lassign $p px1 py1 px2 py2; lassign $q qx1 qy1 qx2 qy2
+        # p stretched over q's height and across the gap to q's side, then over q's width and
+        # across the gap to q's top or bottom: it overlaps p and shares a side with q.
+        lappend fills [list [expr {min($px1,$qx2)}] [expr {min($py1,$qy1)}] [expr {max($px2,$qx1)}] [expr {max($py2,$qy2)}]]
+        lappend fills [list [expr {min($px1,$qx1)}] [expr {min($py1,$qy2)}] [expr {max($px2,$qx2)}] [expr {max($py2,$qy1)}]]
+    }
+    # Each piece stretched over the other's height or width alone: the notch left beside it is
+    # a side-by-side one, filled on the next pass.
+    foreach {p q} [list $b $a $a $b] {
+        lassign $p px1 py1 px2 py2; lassign $q qx1 qy1 qx2 qy2
+        lappend fills [list $px1 [expr {min($py1,$qy1)}] $px2 [expr {max($py2,$qy2)}]]
+        lappend fills [list [expr {min($px1,$qx1)}] $py1 [expr {max($px2,$qx2)}] $py2]
+    }
+    return $fills
+}
+
 # Fill the notches between pieces of one net on li1 and met1: each pair closer than the
 # spacing with nothing of the net between them gets the rectangle that spans the gap and
 # overlaps both by a wire width, when that rectangle keeps the spacing to every other net.
+# Across a corner, where that square comes too near another net, one of the two pieces is
+# stretched until it shares a side with the other instead (notch_fills).
 # Returns the shapes with their fills, or "" when a notch cannot be filled so.
 proc ir::fill_notches {shapes} {
     set space [layer_space]
@@ -116,24 +176,16 @@ proc ir::fill_notches {shapes} {
                 if {$lj ne $li || $nj ne $ni} continue
                 set gap [r_gap $ri $rj]
                 if {$gap <= 0 || $gap >= $s || [notch_filled $all $li $ni $ri $rj]} continue
-                lassign $ri ax1 ay1 ax2 ay2; lassign $rj bx1 by1 bx2 by2
-                # The span between the two, along each axis: their overlap, or the gap widened
-                # into both by a wire width.
-                if {max($ax1,$bx1) < min($ax2,$bx2)} {
-                    set fx1 [expr {max($ax1,$bx1)}]; set fx2 [expr {min($ax2,$bx2)}]
-                } else {
-                    set fx1 [expr {min($ax2,$bx2) - $w}]; set fx2 [expr {max($ax1,$bx1) + $w}]
+                set fill ""
+                foreach f [notch_fills $ri $rj $w] {
+                    set clear 1
+                    foreach o $all {
+                        lassign $o lo no ro
+                        if {$lo eq $li && $no ne $ni && [r_gap $f $ro] < $s} { set clear 0; break }
+                    }
+                    if {$clear} { set fill $f; break }
                 }
-                if {max($ay1,$by1) < min($ay2,$by2)} {
-                    set fy1 [expr {max($ay1,$by1)}]; set fy2 [expr {min($ay2,$by2)}]
-                } else {
-                    set fy1 [expr {min($ay2,$by2) - $w}]; set fy2 [expr {max($ay1,$by1) + $w}]
-                }
-                set fill [list $fx1 $fy1 $fx2 $fy2]
-                foreach o $all {
-                    lassign $o lo no ro
-                    if {$lo eq $li && $no ne $ni && [r_gap $fill $ro] < $s} { return "" }
-                }
+                if {$fill eq ""} { return "" }
                 lappend shapes [list $li $ni $fill]
                 lappend all [list $li $ni $fill]
                 incr added

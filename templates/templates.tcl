@@ -3,10 +3,19 @@
 #
 # T272 abuts sky130_fd_sc_hd: its height, SITE, rail, well and implant edges are the kit's
 # (read off the kit's hd cells' GDS: nwell 1.305..2.91 with 0.19 overhang, NSDM -0.19..1.015,
-# PSDM 1.355..2.91, met1 rails 0.48 tall centred on the edges). The kit's cells carry HVTP
-# 1.25..2.72 (hvt pfets in its logic cells); project cells carry none (hvtp_policy none, §2):
-# HVTP islands in taps and fillers alone would meet corner to corner across the rows of a
-# block (hvtp.1), and a one-site gap between kit cells' HVTP keeps hvtp.2.
+# PSDM 1.355..2.91, met1 rails 0.48 tall centred on the edges).
+# HVTP (§4, §2): the kit's cells carry HVTP 1.25..2.72 (hvt pfets in its logic cells). Where two
+# rows share a VPWR rail and one goes kit -> project at some x while the other goes project ->
+# kit at the same x, two kit HVTP shapes would meet at one corner (hvtp.1, hvtp.2, 0.38 um,
+# Euclidean). So every T272 cell, taps and fillers included, carries a full-width HVTP band at
+# its VPWR edge, 2.53..2.72: half of hvtp.1's 0.38 um, so that the bands of two rows sharing a
+# VPWR rail make 0.38 um together and join the kit's HVTP on either side. A band with no partner
+# row is 0.19 um wide and breaks hvtp.1, so a T272 block's outer edges are VGND rails: an even
+# number of rows, the first one N (block_rows). The band makes no device hvt (§2): every pfet
+# gate stays 0.18 um below it (hvtp.4), so the pfet row's top is 2.53 - 0.18 = 2.35, and its
+# widest finger 2.35 - 1.485 = 0.865 um (the bottom, 1.485, is the nwell's 0.18 um enclosure of
+# the pfet diffusion above the kit's nwell edge 1.305; before the band the top was the kit's
+# 2.485 and the widest finger 1.00).
 # The grid (§3, §4): gates sit on gate_pitch, the kit's contacted poly pitch in its hd cells
 # (0.15 um gate, 0.05 um licon-to-gate inside areaid.standardc, 0.17 um licon); grid_x0 is the
 # x of the first diffusion-contact column, so that the diffusion starts 0.145 um from the
@@ -16,7 +25,8 @@
 # holds, over every signal pin, the room the block's router needs to land on it from met1
 # (T272, whose cells the routed block uses); T238's channel is too low for ir_c2_1 to keep it,
 # and no T238 block is built yet (the unmet list).
-# T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE. Its tap bands keep 0.38 um
+# T238 is 2.38 um (7 x 0.34 um met1 pitches) with its own SITE. It abuts no kit cell, so it
+# carries no HVTP and its blocks may have any number of rows (block_rows any). Its tap bands keep 0.38 um
 # (nsdm.1/psdm.1) corner to corner from the neighbours' NSDM top (0.92) and PSDM bottom (1.23).
 
 namespace eval ir::templates {
@@ -35,9 +45,10 @@ namespace eval ir::templates {
         nwell           {1.305 2.91 0.19}
         nsdm            {-0.19 1.015}
         psdm            {1.355 2.91}
-        hvtp_policy     {none}
+        hvtp_policy     {band 2.53 2.72 cells {*}}
+        block_rows      {even first N}
         nfet            {ybot 0.235 wmax 0.65}
-        pfet            {ytop 2.485 wmax 1.00}
+        pfet            {ytop 2.35 wmax 0.865}
         gate_y          1.16
         npc_band        {0.975 1.345}
         tap_policy      {cell ir_tap distance 14}
@@ -65,6 +76,7 @@ namespace eval ir::templates {
         nsdm            {-0.19 0.92}
         psdm            {1.23 2.57}
         hvtp_policy     {none}
+        block_rows      {any}
         nfet            {ybot 0.235 wmax 0.52}
         pfet            {ytop 2.145 wmax 0.79}
         gate_y          1.03

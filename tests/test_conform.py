@@ -592,15 +592,17 @@ def test_tclsh_missing_or_hanging_fails(tmp_path, how):
     assert names_tool(text, "tclsh"), text
 
 
-def test_hvtp_policy_naming_a_logic_cell_fails(tmp_path):
-    """A template whose hvtp_policy names ir_inv_1 (templates_t272_hvtp_logic.patch): HVTP
-    would make its pfets hvt (Library specification, §2)."""
+def test_hvtp_band_other_than_the_templates_fails(tmp_path):
+    """A template whose T272 band starts at 1.25 um, the kit's HVTP edge
+    (templates_t272_hvtp_band_1_25.patch), judged against cells emitted with the band at
+    2.53 um: the band's bottom edge fails, and no other HVTP edge does. (That the band makes no
+    pfet hvt is the HVTP gate's, tests/test_hvtp.py.)"""
     built("ir_inv_1", "t272")
     tf = copy(TOP / "templates/templates.tcl", tmp_path / "templates.tcl")
-    apply_patch(CONFORM_CASES / "templates_t272_hvtp_logic.patch", tf)
+    apply_patch(CONFORM_CASES / "templates_t272_hvtp_band_1_25.patch", tf)
     rc, text = conform(tmp_path, "ir_inv_1", "t272", templates=tf)[:2]
     assert rc != 0 and verdict_line(text) == "VERDICT: FAIL", text
-    assert {"hvtp policy", "hvtp shape"} <= failed(text), text
+    assert {r for r in failed(text) if r.startswith("hvtp")} == {"hvtp bottom"}, text
 
 
 # ---- NPC: the band and the poly contacts' NPC ------------------------------------------------

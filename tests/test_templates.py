@@ -1,7 +1,8 @@
 """Row templates against the Library specification, §4 and §2, and T272 against the kit, read off
 the emitted cells' GDS, apart from the template file: heights, T272's SITE and met1 rails as §4
 gives them, and T272's nwell, implant, NPC (at the edges), rail and areaid edges equal to those of the
-matching sky130_fd_sc_hd cell read from the kit at run time; no HVTP and no hvt device.
+matching sky130_fd_sc_hd cell read from the kit at run time; T272's HVTP band (§4) inside the
+kit's HVTP and meeting it at the VPWR edge, T238 without HVTP; no hvt device.
 
 Each cell against its own template file (every edge, the width in sites, the LEF header) is the
 template conformance gate's, tested in tests/test_conform.py."""
@@ -133,15 +134,21 @@ def test_t272_row_geometry_is_the_kits(cell):
     """T272 abuts sky130_fd_sc_hd (Library specification, §4): nwell (with its overhang), NSDM,
     PSDM, NPC at the cell's edges (gate contacts inside the cell add NPC of their own, judged by
     the conformance gate), the met1 rails, the li1 rails and areaid.standardc of each T272 cell
-    equal those of the kit cell of its kind, read from the kit's GDS; HVTP in none of them,
-    where the kit's cells of every kind carry it (the template file says why)."""
+    equal those of the kit cell of its kind, read from the kit's GDS. HVTP: a full-width band
+    at the VPWR edge, 0.19 um tall (half of hvtp.1's 0.38 um, so that two rows sharing a VPWR
+    rail make 0.38 um together), lying inside the kit cell's HVTP and reaching its top, so that
+    it joins the kit's HVTP on either side (the template file says why)."""
     kind = library.kind(cell)
     mine = outline(*read(BUILD / "t272" / cell / f"{cell}.gds", cell))
     kit = outline(*read(KIT_GDS, KIT_LIKE[kind]))
     for name in ("areaid_sc", "nwell", "nsdm", "psdm", "npc", "met1", "li1 rows"):
         assert mine[name] == kit[name], (name, mine[name], KIT_LIKE[kind], kit[name])
         assert mine[name] or name == "npc", (name, "nothing to compare")
-    assert mine["hvtp"] == [] and kit["hvtp"], (mine["hvtp"], kit["hvtp"])
+    (band,) = mine["hvtp"]
+    (kit_hvtp,) = kit["hvtp"]
+    assert band[0] == 0 and band[2] == 0 and band[3] == 2.72 and round(band[3] - band[1], 3) == 0.19, band
+    assert kit_hvtp[0] == 0 and kit_hvtp[2] == 0 and kit_hvtp[1] <= band[1] and kit_hvtp[3] == band[3], \
+        (band, kit_hvtp)
 
 
 @pytest.mark.parametrize("tmpl", TEMPLATES)
@@ -153,6 +160,9 @@ def test_no_hvt_or_lvt_device(tmpl, cell):
     text = sp.read_text()
     assert ".subckt " + cell in text
     assert not re.search(r"(hvt|lvt)", text)
-    # No project cell carries HVTP.
-    gds = BUILD / tmpl / cell / f"{cell}.gds"
-    assert layer_boxes(gds, cell, L["hvtp"]) == []
+    # T238 cells carry no HVTP; T272 cells carry only their band (test above), which the HVTP
+    # gate holds 0.18 um clear of every pfet gate (signoff/hvtp/, tests/test_hvtp.py): Magic's
+    # extraction does not see mask-hint HVTP.
+    if tmpl == "t238":
+        gds = BUILD / tmpl / cell / f"{cell}.gds"
+        assert layer_boxes(gds, cell, L["hvtp"]) == []

@@ -19,8 +19,8 @@ and W the width of the cell's boundary:
   - li1 rails: the same with li_rail_width; the li1 rail is the full-width rectangle through
     the cell's edge, and li1 leaving it towards the inside (the cell's own ties) is allowed;
   - HVTP: where the template's hvtp_policy is `band` and names the cell, one rectangle
-    (0, y1, W, y2); elsewhere none (§2: HVTP only where it makes no device hvt, so a policy
-    that names a logic cell fails).
+    (0, y1, W, y2); elsewhere none. That the band makes no device hvt (§2: no pfet gate under
+    HVTP or within 0.18 um of it, hvtp.4) is the HVTP gate's (signoff/hvtp/), not this one's.
 What each kind carries besides:
   - logic: NSDM and PSDM, one rectangle each, (0, y1, W, y2) from `nsdm` and `psdm`; NPC as
     below; LEF CLASS CORE;
@@ -625,9 +625,6 @@ def judge(cell, template, gds, lef, templates_file, top):
     else:
         for layer in ("nsdm", "psdm"):
             judge_rectangles(items, layer, layer_region(ly, c, layer), [(layer, R(*t[layer]))])
-    if kind == "logic":   # §2: HVTP only where it makes no device hvt
-        items.add(not t["hvtp"], "hvtp policy", "does not name a logic cell",
-                  "names it" if t["hvtp"] else "does not name it")
     judge_rectangles(items, "hvtp", layer_region(ly, c, "hvtp"),
                      [("hvtp", R(*t["hvtp"]))] if t["hvtp"] else [])
     if kind == "logic":
