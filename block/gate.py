@@ -222,8 +222,52 @@ def step_pnr(p, a, rep):
     judge_pnr(p.out / "pnr_checks.rpt", p.out / "route_drc.rpt", p.out / "block.def", rep, cells)
 
 
-def judge_pnr(checks, route_drc, def_file, rep, cells=None):
-    """Routing violations 0, no unrouted net, every cell of the release placed."""
+def template_block_rows(template=TEMPLATE, templates=TOP / "templates" / "templates.tcl"):
+    """The template's rule for a block's rows (templates.tcl `block_rows`, §4): a list of words,
+    `even first N` or `any`; read through tclsh, never retyped here."""
+    script = (f"source {{{templates}}}; puts [dict get [ir::templates::get {template}] block_rows]")
+    try:
+        r = tool.run_tool(["tclsh"], 60, input=script + "\n")
+    except tool.ToolError as err:
+        raise Fail(f"reading block_rows of {template}: {err}")
+    words = r.stdout.split()
+    if r.returncode != 0 or words not in (["even", "first", "N"], ["any"]):
+        raise Fail(f"block_rows of {template} not read: {(r.stderr or r.stdout).strip()!r}")
+    return words
+
+
+def judge_rows(def_text, rule):
+    """The DEF's rows against the template's rule: their count, and the orientation of the
+    lowest; rows alternate N and FS from it so that each pair shares a rail. With `even first
+    N` (T272: the HVTP band at a VPWR edge needs the row across that rail), the outer edges are
+    VGND rails. Returns the errors."""
+    rows = re.findall(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+(N|FS)\s+DO\s+\d+\s+BY\s+1\b",
+                      def_text, re.M)
+    if len(rows) != len(re.findall(r"^ROW\b", def_text, re.M)):
+        return ["a ROW line of the DEF not read"]
+    if not rows:
+        return ["no ROW in the DEF"]
+    ys = sorted({int(y) for _, y, _ in rows})
+    orient = {}
+    for _, y, o in rows:
+        if orient.setdefault(int(y), o) != o:
+            return [f"rows at y {y} of both orientations"]
+    errs = []
+    for k, y in enumerate(ys):
+        want = ("N", "FS")[k % 2] if orient[ys[0]] == "N" else ("FS", "N")[k % 2]
+        if orient[y] != want:
+            errs.append(f"row {k} at y {y} is {orient[y]}: rows do not alternate")
+    if rule == ["even", "first", "N"]:
+        if len(ys) % 2:
+            errs.append(f"{len(ys)} rows: the template asks for an even number")
+        if orient[ys[0]] != "N":
+            errs.append(f"the first row is {orient[ys[0]]}: the template asks for N")
+    return errs
+
+
+def judge_pnr(checks, route_drc, def_file, rep, cells=None, rows_rule=None):
+    """Routing violations 0, no unrouted net, every cell of the release placed, and the rows as
+    the template's block_rows asks (read from the template file unless rows_rule is given)."""
     if cells is None:
         logic, tap, fills = block_cells()
         cells = logic + [tap] + fills
@@ -261,6 +305,11 @@ def judge_pnr(checks, route_drc, def_file, rep, cells=None):
     d = need_file(def_file, "DEF").read_text()
     if not re.search(r"^END DESIGN\s*$", d, re.M) or f"DESIGN {DESIGN} ;" not in d:
         errs.append(f"{def_file} is not a complete DEF of {DESIGN}")
+    rule = rows_rule if rows_rule is not None else template_block_rows()
+    row_errs = judge_rows(d, rule)
+    nrows = len(set(re.findall(r"^ROW\s+\S+\s+\S+\s+-?\d+\s+(-?\d+)", d, re.M)))
+    rep.append(f"rows {nrows} (template block_rows: {' '.join(rule)})")
+    errs += row_errs
     if errs:
         raise Fail("; ".join(errs))
 

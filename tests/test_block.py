@@ -247,11 +247,18 @@ def test_drc_passes_with_spacing_at_the_rule(tmp_path, step):
 
 # ------------------------------------------------ the judges on written cases
 
-def _checks(tmp_path, text):
+def _rows(n, first="N"):
+    """n ROW lines of a DEF, 2.72 um apart, alternating from `first`."""
+    other = {"N": "FS", "FS": "N"}
+    return "".join(f"ROW ROW_{k} unithd 5520 {5440 + 2720 * k} {first if k % 2 == 0 else other[first]} "
+                   f"DO 60 BY 1 STEP 460 0 ;\n" for k in range(n))
+
+
+def _checks(tmp_path, text, rows=None):
     f = tmp_path / "pnr_checks.rpt"
     f.write_text(text)
     d = tmp_path / "block.def"
-    d.write_text("VERSION 5.8 ;\nDESIGN block_inv ;\nEND DESIGN\n")
+    d.write_text("VERSION 5.8 ;\nDESIGN block_inv ;\n" + (_rows(10) if rows is None else rows) + "END DESIGN\n")
     return f, tmp_path / "route_drc.rpt", d
 
 
@@ -288,6 +295,45 @@ def test_pnr_judge_fails_on_route_drc_entries(tmp_path):
     drc.write_text("violation type: Short\n")
     with pytest.raises(G.Fail):
         G.judge_pnr(f, drc, d, [])
+
+
+def test_built_block_has_an_even_number_of_rows_the_first_n():
+    """Library specification, §4 (T272, HVTP row): where the arrangement needs a partner across
+    every VPWR rail, a T272 block has an even number of rows; the first is N, so that both
+    outer edges are VGND rails. Read from the routed block's DEF, apart from the template file."""
+    d = need(BUILD / "block" / "block.def").read_text()
+    rows = sorted((int(y), o) for y, o in
+                  re.findall(r"^ROW\s+\S+\s+\S+\s+-?\d+\s+(-?\d+)\s+(\S+)", d, re.M))
+    assert rows and len(rows) % 2 == 0, rows
+    assert [o for _, o in rows] == ["N", "FS"] * (len(rows) // 2), rows
+
+
+def test_template_asks_t272_blocks_for_even_rows_first_n():
+    # The template file's rule is §4's: T272 even rows, the first N; T238 (no band) any count.
+    assert G.template_block_rows("t272") == ["even", "first", "N"]
+    assert G.template_block_rows("t238") == ["any"]
+
+
+@pytest.mark.parametrize("rows, why", [
+    (_rows(9), "9 rows"),
+    (_rows(11), "11 rows"),
+    (_rows(10, first="FS"), "first row FS"),
+    (_rows(10).replace("5440 FS", "5440 N").replace("8160 FS", "8160 N"), "two N rows in turn"),
+    ("", "no row"),
+    (_rows(10).replace("DO 60 BY 1", "DO 60 BY"), "garbled ROW line"),
+], ids=["nine", "eleven", "first-fs", "not-alternating", "none", "garbled"])
+def test_pnr_judge_fails_on_rows_the_template_does_not_allow(tmp_path, rows, why):
+    with pytest.raises(G.Fail):
+        G.judge_pnr(*_checks(tmp_path, GOOD_CHECKS, rows=rows), [], rows_rule=["even", "first", "N"])
+
+
+def test_pnr_judge_rows_at_the_limit(tmp_path):
+    # 10 and 2 rows from N pass; 9 rows pass only under a template that allows any count.
+    for n in (10, 2):
+        G.judge_pnr(*_checks(tmp_path, GOOD_CHECKS, rows=_rows(n)), [], rows_rule=["even", "first", "N"])
+    G.judge_pnr(*_checks(tmp_path, GOOD_CHECKS, rows=_rows(9)), [], rows_rule=["any"])
+    assert G.judge_rows(_rows(9, first="FS"), ["any"]) == []
+    assert G.judge_rows(_rows(10), ["even", "first", "N"]) == []
 
 
 def test_pnr_judge_fails_on_truncated_def(tmp_path):
