@@ -55,6 +55,7 @@ _spec.loader.exec_module(compare)
 import pictures  # noqa: E402  (bench/pictures.py: the hold gate's cells and corners)
 
 PAIRS = HERE / "pairs.txt"
+BEFORE_BAND = HERE / "t272_before_band.txt"   # issue 13: T272 figures before its HVTP band
 REPORT_CORNER = "tt"
 REF_TEMPLATE, DENSE_TEMPLATE = "t272", "t238"   # §4: the area ratio is T238 over T272
 DELAY_CELL = "ir_dly4_1"                        # §11, release 1: with its mismatch sigma
@@ -130,6 +131,9 @@ def sections(corners=None, pairs=None):
          + [(f"{k} core-s", "cost") for k in corners]
          + [("all corners core-s", "cost"), ("ngspice runs", "count"), ("goal", "costgoal"),
             ("runs", "runs")]),
+        (f"{ref} before and after its HVTP band (issue 13)",
+         [("item", "key"), ("figure", "key"), ("before", "fig"), ("after", "fig"),
+          ("after/before", "fig"), ("runs", "runs")]),
         ("Pictures (drawn by make report under build/report/, not committed)", None),
         ("Not measured", None),
         ("Runs", [("run", "key"), ("command", "command"), ("commit", "commit"), ("date", "date")]),
@@ -595,13 +599,21 @@ def build_report(release, build, pairs_path=PAIRS):
         f"{len(corners)} corners. They are timings of the machine that ran them: the report "
         f"test holds each row's run count, not its seconds."]
 
+    # T272 before and after its HVTP band
+    out[7] = band_cost(inp, secs[7][1], cells, proj) + [
+        "",
+        f"Before: {rel(BEFORE_BAND)}, the figures of the report committed before the band (its "
+        f"runs named there); after: this report's bench runs at {REPORT_CORNER} and the template "
+        f"file. The band (2.53 to 2.72 um, Library specification, §4) keeps every pfet gate "
+        f"0.18 um below it (hvtp.4), so the pfet row's top and its widest finger come down."]
+
     # Pictures
     hold_cells = pictures.hold_module().hold_cells(cells)
-    out[7] = [f"- build/report/layout/<template>/<cell>.png: each cell's layout in each template "
+    out[8] = [f"- build/report/layout/<template>/<cell>.png: each cell's layout in each template "
               f"({', '.join(templates)}), drawn by KLayout with the kit's layer properties "
               f"(bench/pictures.py)."]
     if hold_cells:
-        out[7].append(f"- build/report/hold/<template>/<cell>_<corner>.svg: the hold waveform of "
+        out[8].append(f"- build/report/hold/<template>/<cell>_<corner>.svg: the hold waveform of "
                       f"{', '.join(hold_cells)} (Library specification, §9) at each corner of its "
                       f"hold gate, drawn from the samples the gate judged "
                       f"(signoff/sim/hold.py).")
@@ -625,10 +637,10 @@ def build_report(release, build, pairs_path=PAIRS):
         whys.setdefault(why, []).append(what)
     for why, whats in whys.items():
         notes.append(f"- {', '.join(dict.fromkeys(whats))}: {why}.")
-    out[8] = notes or ["- Nothing: every figure above was measured."]
+    out[9] = notes or ["- Nothing: every figure above was measured."]
 
     # Runs
-    out[9] = table(secs[9][1], [[f"R{i}", f"`{cmd}`", commit, date]
+    out[10] = table(secs[10][1], [[f"R{i}", f"`{cmd}`", commit, date]
                                 for i, (cmd, commit, date) in enumerate(inp.runs, 1)])
 
     k = compare
@@ -651,6 +663,70 @@ def build_report(release, build, pairs_path=PAIRS):
     for i, (head, _) in enumerate(secs):
         text += ["", f"## {head}", ""] + out[i]
     return "\n".join(text) + "\n", inp.failed
+
+
+def read_before_band(path=BEFORE_BAND):
+    """{(item, figure): value} from bench/t272_before_band.txt: `before ITEM FIGURE VALUE` lines,
+    ITEM a cell or `template`."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    out = {}
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        f = raw.split()
+        if not f or f[0].startswith("#"):
+            continue
+        if f[0] != "before" or len(f) != 4:
+            raise ReportError(f"{path.name}:{n}: cannot read {raw!r} (before ITEM FIGURE VALUE)")
+        try:
+            out[f[1], f[2]] = float(f[3])
+        except ValueError:
+            raise ReportError(f"{path.name}:{n}: {f[3]!r} is not a number")
+    return out
+
+
+def template_pfet(template):
+    """The template's pfet row {ytop, wmax} in um, read through tclsh from the template file."""
+    script = (f"source {{{TOP / 'templates' / 'templates.tcl'}}}; "
+              f"puts [dict get [ir::templates::get {template}] pfet]\n")
+    try:
+        r = run_tool(["tclsh"], GIT_LIMIT_S, input=script)
+    except ToolError as e:
+        raise ReportError(f"template {template}: {e}")
+    f = r.stdout.split()
+    if r.returncode != 0 or len(f) != 4 or set(f[0::2]) != {"ytop", "wmax"}:
+        raise ReportError(f"template {template}: pfet row not read: {r.stderr.strip() or r.stdout!r}")
+    return {k: float(v) for k, v in zip(f[0::2], f[1::2])}
+
+
+# The figures set before and after the band: (report figure, before file's figure, bench key).
+BAND_FIGURES = [("area um^2", "area_um2", None), ("delay rise ps", "rise_ps", "delay_rise_ps"),
+                ("delay fall ps", "fall_ps", "delay_fall_ps"),
+                ("energy per cycle fJ", "energy_fj", "energy_cycle_fj")]
+
+
+def band_cost(inp, cols, cells, proj):
+    """Rows of the T272 before-and-after table: the pfet row, then each cell's figures."""
+    before = read_before_band()
+    pfet = template_pfet(REF_TEMPLATE)
+    rows = []
+    for fig, key, name in (("pfet row top um", "pfet_ytop_um", "ytop"),
+                           ("pfet widest finger um", "pfet_wmax_um", "wmax")):
+        b = before.get(("template", key))
+        rows.append(["template", fig, fmt(b), fmt(pfet[name]), fmt(ratio(pfet[name], b)), NA])
+    for c in cells:
+        d, r = proj[c, REF_TEMPLATE]
+        for fig, key, bench_key in BAND_FIGURES:
+            b = before.get((c, key))
+            if b is None:
+                continue
+            if bench_key is None:
+                v = d and d["area_um2"]
+            else:
+                v = d and d["corners"][REPORT_CORNER][bench_key]
+            f = fmt_area if fig.startswith("area") else fmt
+            rows.append([c, fig, f(b), f(v), fmt(ratio(v, b)), runs_text(r)])
+    return table(cols, rows)
 
 
 def build_path(build, where, cell, corner):

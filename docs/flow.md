@@ -10,7 +10,7 @@ One folder per concern; every build product goes under `build/` (ignored by git)
 | `retarget/` | the Magic Tcl retargeter: reads a description and a template name, calls the kit's device generator, places, folds and wires, writes `.mag`, `.gds`, `.lef` |
 | `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `conform/`, `liberty/`, and `extract.sh`), and `mismatch/`, the bench written apart from the mismatch run that the tests run with another seed; each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse. Every tool runs through `tool.py`, which fails the gate naming the tool when it is missing from `PATH` or gives no answer within the gate's limit (`IR_TOOL_LIMIT_S` replaces every gate's limit). Every ngspice deck of the project (characterizer, gates, comparison bench, the mismatch run and its independent bench) holds the kit's model section through `kitmodels.py`: the section's own lines, paths absolute, in place of a `.lib` line, over which ngspice 45 spends about 12 s more CPU per run (15.1 s against 2.6 s for a deck with one extracted inverter) |
 | `char/` | characterization: benches (`char/bench/`), measurement, Liberty writing, kept apart; and the mismatch run (`mismatch.py`, deck `bench/mismatch.sp`, make rules `mismatch.mk`, Library specification, §6): one arc's delay over 50 samples of the kit's `<section>_mm` models in one ngspice session per corner, seed 1, for the cells flagged `mismatch` in `library.tcl` and for a kit cell |
-| `bench/` | the comparison bench (Library specification, §6 and §11): `compare.py` measures any cell, project or kit, at input slew 50 ps and load 5 fF: area from its LEF, the delays of a named arc, energy per full input cycle, leakage per input state; a kit cell is read from the kit's GDS (`kit_gds.tcl`) into `build/kit/<cell>/` and extracted there by `signoff/extract.sh`; its SPICE deck is `compare.sp`, its make rules `compare.mk` (`--area-only` for a cell with no arc, `--leak-only PIN=V` for a latch's open states). The release report (§11): `report.py` (writer, and the reader the report test compares with), `pairs.txt` (each cell's nearest kit cell and the bench both are run on), `pictures.py` (layouts, hold waveform), make rules `report.mk`; the committed report is `docs/reports/release-<N>.md` |
+| `bench/` | the comparison bench (Library specification, §6 and §11): `compare.py` measures any cell, project or kit, at input slew 50 ps and load 5 fF: area from its LEF, the delays of a named arc, energy per full input cycle, leakage per input state; a kit cell is read from the kit's GDS (`kit_gds.tcl`) into `build/kit/<cell>/` and extracted there by `signoff/extract.sh`; its SPICE deck is `compare.sp`, its make rules `compare.mk` (`--area-only` for a cell with no arc, `--leak-only PIN=V` for a latch's open states). The release report (§11): `report.py` (writer, and the reader the report test compares with), `pairs.txt` (each cell's nearest kit cell and the bench both are run on), `t272_before_band.txt` (T272's figures before its HVTP band, issue 13, set beside the report's own), `pictures.py` (layouts, hold waveform), make rules `report.mk`; the committed report is `docs/reports/release-<N>.md` |
 | `block/` | the routed block: Verilog, SDC, Yosys, OpenROAD and OpenSTA scripts, its steps and gates (`gate.py`); its cells and corners are those of `library.tcl` |
 | `tests/` | pytest tests of every gate; `tests/test_verdicts.py` reads every verdict the main job writes (the list `make list-verdicts` prints); `tests/misses.txt` the listed misses, each an exact node id with the failure it is listed for; `tests/cases/` inputs the project writes itself, `tests/fixtures/` files taken from elsewhere |
 | `UNMET.md` | the unmet list (Library specification, §12) |
