@@ -40,11 +40,13 @@ proc ir::r_around {x y hx hy} {
 }
 
 # shapes: list of {layer net rect}. Returns "" when clean, else a description of the first
-# conflict: two nets closer than the layer's spacing, or two pieces of one net closer than it
-# with nothing of that net between them (a notch). railli is the li1 of a supply rail: checked
+# conflict: two nets closer than the layer's spacing, two pieces of one net closer than it
+# with nothing of that net between them (a notch), or two overlapping pieces of one net whose
+# jog is narrower than the layer's width. railli is the li1 of a supply rail: checked
 # as li1, painted with the row.
 proc ir::spacing_conflict {shapes {extra {}}} {
     set space [layer_space]
+    set width [dict create locali [rule li_width] metal1 [rule m1_width]]
     set all [lmap s [concat $shapes $extra] {
         lassign $s l nn r; list [expr {$l eq "railli" ? "locali" : $l}] $nn $r
     }]
@@ -64,9 +66,55 @@ proc ir::spacing_conflict {shapes {extra {}}} {
             if {$gap > 0 && ![notch_filled $all $li $ni $ri $rj]} {
                 return "$li of net $ni: $ri and $rj leave a notch narrower than [expr {$s*0.005}] um"
             }
+            if {$gap == 0 && [dict exists $width $li] && [jog_neck $ri $rj] < [dict get $width $li] &&
+                ![jog_filled $all $li $ni $ri $rj]} {
+                return "$li of net $ni: $ri and $rj overlap in a jog narrower than [expr {[dict get $width $li]*0.005}] um"
+            }
         }
     }
     return ""
+}
+
+# The narrowest width across the joint of two overlapping rectangles that leave it on opposite
+# sides in both x and y (a jog, as a wire on a track meeting a pad a little off it): measured
+# corner to corner across the overlap, as the decks' Euclidean width check does. Rectangles
+# that do not form such a jog return a width no rule reaches.
+proc ir::jog_neck {a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set xjog [expr {($ax1 < $bx1 && $ax2 < $bx2) || ($bx1 < $ax1 && $bx2 < $ax2)}]
+    set yjog [expr {($ay1 < $by1 && $ay2 < $by2) || ($by1 < $ay1 && $by2 < $ay2)}]
+    if {!$xjog || !$yjog} { return 1e9 }
+    set ox [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set oy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    return [expr {hypot($ox, $oy)}]
+}
+
+# Whether a third shape of the net fills one of the two inner corners of the jog of a and b
+# (the corners of their overlap that are corners of neither): it holds the unit square at that
+# corner that lies outside both, so the joint is no longer narrow there.
+proc ir::jog_filled {all layer net a b} {
+    lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
+    set ox1 [expr {max($ax1, $bx1)}]; set ox2 [expr {min($ax2, $bx2)}]
+    set oy1 [expr {max($ay1, $by1)}]; set oy2 [expr {min($ay2, $by2)}]
+    set squares {}
+    foreach cx [list $ox1 $ox2] {
+        foreach cy [list $oy1 $oy2] {
+            if {([lsearch [list $ax1 $ax2] $cx] >= 0 && [lsearch [list $ay1 $ay2] $cy] >= 0) ||
+                ([lsearch [list $bx1 $bx2] $cx] >= 0 && [lsearch [list $by1 $by2] $cy] >= 0)} continue
+            foreach {dx dy} {-1 -1 -1 0 0 -1 0 0} {
+                set sq [list [expr {$cx + $dx}] [expr {$cy + $dy}] [expr {$cx + $dx + 1}] [expr {$cy + $dy + 1}]]
+                if {![r_contains $a $sq] && ![r_contains $b $sq]} { lappend squares $sq }
+            }
+        }
+    }
+    foreach s $all {
+        lassign $s l n r
+        if {$l ne $layer || $n ne $net || $r eq $a || $r eq $b} continue
+        foreach sq $squares {
+            if {[r_contains $r $sq]} { return 1 }
+        }
+    }
+    return 0
 }
 
 # Whether the gap between two shapes of one net is bridged by a third shape of that net that

@@ -369,6 +369,26 @@ proc ir::skip_plans {ncol} {
     return [lrange $plans 0 [expr {$max_skip_plans - 1}]]
 }
 
+# NPC: Magic draws it around each poly contact (licon.15) and unites it with the template's
+# band; a contact's NPC that stays apart from the band must keep npc.2 to it. Returns "" when
+# clean, else a description.
+proc ir::npc_conflict {tpl padshapes} {
+    lassign [dict get $tpl npc_band] y1 y2
+    set by1 [u $y1]; set by2 [u $y2]
+    set grow [rule npc_polycont_encl]
+    foreach s $padshapes {
+        lassign $s l n r
+        if {$l ne "pc"} continue
+        lassign $r x1 ry1 x2 ry2
+        set ny1 [expr {$ry1 - $grow}]; set ny2 [expr {$ry2 + $grow}]
+        set gap [expr {max($by1 - $ny2, $ny1 - $by2)}]
+        if {$gap > 0 && $gap < [rule npc_space]} {
+            return "the NPC of net $n's gate contact $r stands [expr {$gap*0.005}] um from the template's NPC band"
+        }
+    }
+    return ""
+}
+
 # Build the whole logic cell as shapes. Returns dict width shapes insts pins.
 proc ir::build_logic {d tpl tname folded outdir} {
     set g [grid $tpl]
@@ -430,6 +450,7 @@ proc ir::build_logic {d tpl tname folded outdir} {
             # The full spacing check: a plan whose wiring breaks a rule is dropped like one that
             # does not route.
             set conflict [spacing_conflict $all]
+            if {$conflict eq ""} { set conflict [npc_conflict $tpl $padshapes] }
             if {$conflict ne ""} { set lastfail [list spacing $conflict]; continue }
             set bridges [lmap s [lsearch -all -inline -index 3 $diffs bridge*] {
                 list [expr {[lindex $s 3] eq "bridgen" ? "ndiff" : "pdiff"}] [lindex $s 1] [lindex $s 2]

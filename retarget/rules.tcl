@@ -31,6 +31,8 @@ namespace eval ir {
         m1_mcon_encl            {0.03  m1.4} \
         m1_mcon_encl_dir        {0.06  "m1.5, one of two adjacent sides"} \
         m1_min_area             {0.083 m1.6} \
+        npc_space               {0.27  npc.2} \
+        npc_polycont_encl       {0.10  "licon.15, as Magic draws NPC around a poly contact"} \
         pwell_gap               {0.34  "no kit rule: the pwell that carries the VNB label stops this far below the nwell"} \
         label_size              {0.17  "no kit rule: the square of a VPB or VNB label"} \
     ]
