@@ -2,6 +2,8 @@
 # sky130A.tech checks them). Each value is named once, in um, beside its rule name; layout code
 # reads them with [ir::rule NAME] (internal units) and never writes a rule number of its own.
 # Template numbers (heights, rails, bands, the grid and tracks) live in templates/templates.tcl.
+# hvtp_gate_space (pfet gate to HVTP) is the limit of the HVTP gate, signoff/hvtp/hvtp.py, which
+# reads it here through tclsh; T272's HVTP band keeps its pfet row this far away.
 
 namespace eval ir {
     variable rules [dict create \
@@ -20,6 +22,7 @@ namespace eval ir {
         poly_space              {0.21  poly.2} \
         poly_diff_space         {0.075 poly.4} \
         poly_endcap             {0.13  poly.8} \
+        hvtp_gate_space         {0.18  hvtp.4} \
         li_width                {0.17  li.1} \
         li_space                {0.17  li.3} \
         li_licon_encl_dir       {0.08  "li.5, one of two adjacent sides"} \

@@ -4,3 +4,5 @@ include $(TOP)/signoff/lvs.mk
 include $(TOP)/signoff/liberty.mk
 include $(TOP)/signoff/conform.mk
 include $(TOP)/signoff/hold.mk
+# After drc.mk: the HVTP gate judges its layouts too.
+include $(TOP)/signoff/hvtp.mk

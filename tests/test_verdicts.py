@@ -27,8 +27,9 @@ import library  # noqa: E402
 # Cells flagged `mismatch` in the one list: their mismatch run per template and corner.
 MISMATCH_CELLS = library.mismatch_cells()
 
-# Cell gates, one report per template and cell (signoff/lvs.mk, signoff/conform.mk).
-CELL_GATES = ["lvs", "sim", "lef", "xor", "conform"]
+# Cell gates, one report per template and cell (signoff/lvs.mk, signoff/conform.mk,
+# signoff/hvtp.mk).
+CELL_GATES = ["lvs", "sim", "lef", "xor", "conform", "hvtp"]
 # Liberty gates per template, cell and corner (signoff/liberty.mk).
 LIB_CASE_GATES = ["compare", "arc", "sta"]
 # DRC decks (signoff/drc.mk): report suffix and reader.
@@ -67,6 +68,8 @@ def cases():
         for n in drc_layouts(t):
             for d in DRC_DECKS:
                 out.append((f"drc_{d}-{t}-{n}", BUILD / t / "arrays" / f"{n}.{d}.rpt", d))
+            # The HVTP gate on the same layouts (signoff/hvtp.mk).
+            out.append((f"hvtp_layout-{t}-{n}", BUILD / t / "arrays" / f"{n}.hvtp.rpt", "cell"))
     for c in CELLS:
         out.append((f"liberty_verilog-{c}", BUILD / "liberty" / f"verilog_delays_{c}.rpt", "liberty"))
     for s in BLOCK_STEPS + [f"sta_{k}" for k in CORNERS] + ["block"]:

@@ -8,7 +8,7 @@ One folder per concern; every build product goes under `build/` (ignored by git)
 | `cells/<cell>/` | the cell's views side by side: `<cell>.tcl` (description, the retargeter's input), `<cell>.cdl` (schematic netlist, written as its own source, never derived from the layout), `<cell>.v` (Verilog model; its `specify` delays are written from the Liberty by `char/verilog_delays.py`), for a logic cell `<cell>.arcs.tcl` (its outputs' Liberty functions and the arcs the characterizer times), and per template `t272/<cell>.lef`, `t238/<cell>.lef`, and per template and corner `t272/<cell>__<suffix>.lib`, `t238/<cell>__<suffix>.lib` (copied from the build by `make views` and `make char-commit`) |
 | `templates/templates.tcl` | every number of every row template (Library specification, §4), and only there |
 | `retarget/` | the Magic Tcl retargeter: reads a description and a template name, calls the kit's device generator, places, folds and wires, writes `.mag`, `.gds`, `.lef` |
-| `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `conform/`, `liberty/`, and `extract.sh`), and `mismatch/`, the bench written apart from the mismatch run that the tests run with another seed; each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse. Every tool runs through `tool.py`, which fails the gate naming the tool when it is missing from `PATH` or gives no answer within the gate's limit (`IR_TOOL_LIMIT_S` replaces every gate's limit). Every ngspice deck of the project (characterizer, gates, comparison bench, the mismatch run and its independent bench) holds the kit's model section through `kitmodels.py`: the section's own lines, paths absolute, in place of a `.lib` line, over which ngspice 45 spends about 12 s more CPU per run (15.1 s against 2.6 s for a deck with one extracted inverter) |
+| `signoff/` | the sign-off gates of the Library specification, §8 (`drc/`, `lvs/`, `sim/`, `lef/`, `xor/`, `conform/`, `hvtp/`, `liberty/`, and `extract.sh`), and `mismatch/`, the bench written apart from the mismatch run that the tests run with another seed; each reads its tool's output itself and exits non-zero on a miss or on anything it cannot parse. Every tool runs through `tool.py`, which fails the gate naming the tool when it is missing from `PATH` or gives no answer within the gate's limit (`IR_TOOL_LIMIT_S` replaces every gate's limit). Every ngspice deck of the project (characterizer, gates, comparison bench, the mismatch run and its independent bench) holds the kit's model section through `kitmodels.py`: the section's own lines, paths absolute, in place of a `.lib` line, over which ngspice 45 spends about 12 s more CPU per run (15.1 s against 2.6 s for a deck with one extracted inverter) |
 | `char/` | characterization: benches (`char/bench/`), measurement, Liberty writing, kept apart; and the mismatch run (`mismatch.py`, deck `bench/mismatch.sp`, make rules `mismatch.mk`, Library specification, §6): one arc's delay over 50 samples of the kit's `<section>_mm` models in one ngspice session per corner, seed 1, for the cells flagged `mismatch` in `library.tcl` and for a kit cell |
 | `bench/` | the comparison bench (Library specification, §6 and §11): `compare.py` measures any cell, project or kit, at input slew 50 ps and load 5 fF: area from its LEF, the delays of a named arc, energy per full input cycle, leakage per input state; a kit cell is read from the kit's GDS (`kit_gds.tcl`) into `build/kit/<cell>/` and extracted there by `signoff/extract.sh`; its SPICE deck is `compare.sp`, its make rules `compare.mk` (`--area-only` for a cell with no arc, `--leak-only PIN=V` for a latch's open states). The release report (§11): `report.py` (writer, and the reader the report test compares with), `pairs.txt` (each cell's nearest kit cell and the bench both are run on), `pictures.py` (layouts, hold waveform), make rules `report.mk`; the committed report is `docs/reports/release-<N>.md` |
 | `block/` | the routed block: Verilog, SDC, Yosys, OpenROAD and OpenSTA scripts, its steps and gates (`gate.py`); its cells and corners are those of `library.tcl` |
@@ -26,6 +26,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/ext/<cell>.spice` | Magic extraction for LVS (no parasitics) |
 | `build/<t>/<cell>/pex/<cell>.spice` | Magic extraction with parasitic capacitance, for simulation and characterization |
 | `build/<t>/<cell>/{lvs,sim,lef,xor,conform}.rpt` | the cell gates' reports, each ending in `VERDICT: PASS` or `VERDICT: FAIL` |
+| `build/<t>/<cell>/hvtp.rpt`, `build/<t>/arrays/<layout>.hvtp.rpt` | the HVTP gate (`signoff/hvtp/`, `signoff/hvtp.mk`) on each cell's GDS and each DRC layout's: no project pfet gate under HVTP or within `hvtp_gate_space` (`retarget/rules.tcl`, hvtp.4) of it, the kit cells' HVTP included (Magic's extraction does not see the mask-hint HVTP); one item per pfet gate, ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/hold.rpt` | the C-element hold test (Library specification, §9; `signoff/sim/hold.py`, `signoff/hold.mk`) for the C-elements of the list (`ir_c2_<drive>`), ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
 | `build/<t>/arrays/` | the tap sandwiches and the abutment array (`array`, its one pair sequence in `array.sequence`) checked by the three DRC decks: Magic, `sky130A_mr.drc`, `sky130A.lydrc` (reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`) |
@@ -44,7 +45,7 @@ Every gate writes its report whether it passes or fails, and a stamp (`.ok`) onl
 
 ## Make targets
 
-`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks mismatch` (`cellgates` holds the C-element hold test, `make hold-all`); `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
+`make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks mismatch` (`cellgates` holds the C-element hold test, `make hold-all`, and the HVTP gate on each cell; `drc` the HVTP gate on each DRC layout; `make hvtp` runs the HVTP gate alone); `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
 `make compare KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...] [LIMIT=F]` or `make compare CELL=<cell> ARC=IN:OUT [TEMPLATE=t]` runs the comparison bench (not part of `make library`; `COMPARE_CORNERS="tt ss ff"` for more corners), `make compare-table` prints one table of every result.
 `make mismatch` runs the mismatch run of every flagged cell, template and corner; `make mismatch-kit KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...]` runs it on a kit cell at every corner (`MISMATCH_CORNERS` to choose), not part of `make library`.
 `make report` runs the bench on every pair of `bench/pairs.txt` (each cell in every template, and its kit cell; saved runs are reused), draws the pictures and writes `build/report/release-<N>.md` (`RELEASE`, 1 by default); `make report-commit` copies it to `docs/reports/`. `make test` runs it after the library, and `tests/test_report.py` holds the committed report to the regenerated one.
