@@ -1,7 +1,7 @@
 """A gate whose tool is missing from PATH, or never answers, fails and names the tool (the cell
 gates LVS and simulation, OpenSTA's Liberty read, the characterizer, and the emission and
-extraction that feed every gate; the DRC gates, the template conformance gate, the arc bench
-and the routed block's steps have the same tests beside their other tests).
+extraction that feed every gate; the DRC gates, the template conformance gate, the HVTP gate,
+the arc bench and the routed block's steps have the same tests beside their other tests).
 
 The hanging stand-in is ended by the gate's own limit, set short through IR_TOOL_LIMIT_S
 (tests/tool_util.py)."""
