@@ -38,8 +38,8 @@ module ir_c2_1 (
 `ifndef FUNCTIONAL
     specify
         // delays: cell_rise, cell_fall at input slew index 0 (0.01 ns), load index 0 (0.0005 pF) of ir_c2_1__tt_025C_1v80.lib (ir_t272_ir_c2_1__tt_025C_1v80)
-        (A => Y) = (0.117812, 0.215426);
-        (B => Y) = (0.120061, 0.227628);
+        (A => Y) = (0.113912, 0.203579);
+        (B => Y) = (0.113442, 0.209894);
     endspecify
 `endif
 endmodule

@@ -17,7 +17,7 @@ module ir_dly4_1 (
 `ifndef FUNCTIONAL
     specify
         // delays: cell_rise, cell_fall at input slew index 0 (0.01 ns), load index 0 (0.0005 pF) of ir_dly4_1__tt_025C_1v80.lib (ir_t272_ir_dly4_1__tt_025C_1v80)
-        (A => X) = (1.55204, 1.36984);
+        (A => X) = (1.53717, 1.35461);
     endspecify
 `endif
 endmodule

@@ -17,7 +17,7 @@ module ir_inv_1 (
 `ifndef FUNCTIONAL
     specify
         // delays: cell_rise, cell_fall at input slew index 0 (0.01 ns), load index 0 (0.0005 pF) of ir_inv_1__tt_025C_1v80.lib (ir_t272_ir_inv_1__tt_025C_1v80)
-        (A => Y) = (0.0169294, 0.0110134);
+        (A => Y) = (0.0168581, 0.0109754);
     endspecify
 `endif
 endmodule

@@ -81,7 +81,7 @@ library ("ir_t272_ir_c2_1__ff_n40C_1v95") {
             value : 0.0095355780;
             when : "A&B&Y";
         }
-        area : 10.0096000000;
+        area : 11.2608000000;
         cell_leakage_power : 0.0520963755;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -104,24 +104,24 @@ library ("ir_t272_ir_c2_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0026790897;
+            capacitance : 0.0026090077;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0026199179;
+            fall_capacitance : 0.0025556154;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0027382615;
+            rise_capacitance : 0.0026624000;
         }
         pin ("B") {
-            capacitance : 0.0031002769;
+            capacitance : 0.0030971897;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029719282;
+            fall_capacitance : 0.0029716769;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0032286256;
+            rise_capacitance : 0.0032227026;
         }
         pin ("Y") {
             direction : "output";
@@ -129,54 +129,54 @@ library ("ir_t272_ir_c2_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0223087800, 0.0210059145, 0.0177395538, 0.0094054255, -0.0118973533, -0.0656011532, -0.1997332254", \
-                        "0.0221650650, 0.0208608345, 0.0175921338, 0.0092560555, -0.0120445783, -0.0657483782, -0.1998808404", \
-                        "0.0220314900, 0.0207233595, 0.0174470538, 0.0091051255, -0.0121927783, -0.0658915082, -0.2000231904", \
-                        "0.0219419850, 0.0206227395, 0.0173288838, 0.0089789605, -0.0123072433, -0.0659860832, -0.2001006054", \
-                        "0.0222471600, 0.0208959345, 0.0175505988, 0.0091608955, -0.0121046383, -0.0657345332, -0.1998201954", \
-                        "0.0241125300, 0.0227086545, 0.0192695238, 0.0107733505, -0.0105378133, -0.0641407982, -0.1981814154", \
-                        "0.0294750300, 0.0280200645, 0.0244752438, 0.0158351605, -0.0055699933, -0.0591556232, -0.1931258454");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0209681550, 0.0196784072, 0.0164268812, 0.0080965891, -0.0132062639, -0.0669020537, -0.2010041741", \
+                        "0.0208334100, 0.0195378122, 0.0162853112, 0.0079557991, -0.0133466639, -0.0670414787, -0.2011434041", \
+                        "0.0207111450, 0.0194184722, 0.0161560262, 0.0078222241, -0.0134790689, -0.0671693987, -0.2012748341", \
+                        "0.0206259300, 0.0193166822, 0.0160384412, 0.0076976191, -0.0135859289, -0.0672575387, -0.2013411341", \
+                        "0.0208679250, 0.0195270872, 0.0161967812, 0.0078210541, -0.0134381189, -0.0670617587, -0.2011162991", \
+                        "0.0226868850, 0.0212926172, 0.0178677362, 0.0093894391, -0.0119106839, -0.0655062437, -0.1995280241", \
+                        "0.0280345650, 0.0265886222, 0.0230623412, 0.0144492991, -0.0069290189, -0.0604927937, -0.1944311141");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0125111415, 0.0140488215, 0.0178206738, 0.0269694655, 0.0491177567, 0.1034320618, 0.2379419346", \
-                        "0.0123184620, 0.0138530415, 0.0176147538, 0.0267530155, 0.0489102767, 0.1032392068, 0.2377605846", \
-                        "0.0120875235, 0.0136017645, 0.0173288838, 0.0264365305, 0.0486127067, 0.1030139818, 0.2375772846", \
-                        "0.0118910220, 0.0133803615, 0.0170617338, 0.0261171205, 0.0483038267, 0.1027852468, 0.2374290846", \
-                        "0.0121944615, 0.0136547265, 0.0172805238, 0.0262569355, 0.0483919667, 0.1029192118, 0.2376903846", \
-                        "0.0139164090, 0.0153484185, 0.0189189138, 0.0278067955, 0.0498493967, 0.1043631868, 0.2392289346", \
-                        "0.0186195750, 0.0200379345, 0.0235856538, 0.0324470155, 0.0545019017, 0.1091537518, 0.2442462846");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0128139765, 0.0143597042, 0.0181358612, 0.0272748391, 0.0493969261, 0.1036819963, 0.2381611759", \
+                        "0.0126144915, 0.0141524387, 0.0179164862, 0.0270480541, 0.0491810611, 0.1034809513, 0.2379681259", \
+                        "0.0123443190, 0.0138624347, 0.0175922012, 0.0266972491, 0.0488647711, 0.1032317413, 0.2377614259", \
+                        "0.0121190160, 0.0136116452, 0.0172969712, 0.0263565841, 0.0485451661, 0.1030084663, 0.2376132259", \
+                        "0.0124152405, 0.0138772937, 0.0175083512, 0.0264911341, 0.0486305761, 0.1031447713, 0.2378862259", \
+                        "0.0141394110, 0.0155744177, 0.0191496662, 0.0280464541, 0.0500987311, 0.1046152663, 0.2394618259", \
+                        "0.0187843500, 0.0202070522, 0.0237623912, 0.0326373391, 0.0547153561, 0.1093939363, 0.2444908759");
                 }
                 related_pin : "A";
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0225687150, 0.0212765745, 0.0180256188, 0.0096823255, -0.0116818783, -0.0654652382, -0.1996530804", \
-                        "0.0221028600, 0.0208042845, 0.0175441638, 0.0091932655, -0.0121715233, -0.0659617082, -0.2001614454", \
-                        "0.0216925800, 0.0203834745, 0.0171032688, 0.0087361855, -0.0126289933, -0.0664146932, -0.2006138454", \
-                        "0.0215605650, 0.0202337145, 0.0169232838, 0.0085409905, -0.0128015683, -0.0665593832, -0.2007413754", \
-                        "0.0220375350, 0.0206695395, 0.0172959288, 0.0088703455, -0.0124308733, -0.0661069832, -0.2002488054", \
-                        "0.0241918950, 0.0227560395, 0.0192552888, 0.0106832605, -0.0106840633, -0.0643260482, -0.1984080054", \
-                        "0.0299241150, 0.0284358045, 0.0248147388, 0.0160498555, -0.0054715183, -0.0591390482, -0.1931777154");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0207351300, 0.0194572772, 0.0162075062, 0.0078294391, -0.0135927539, -0.0674201687, -0.2016127691", \
+                        "0.0203324550, 0.0190460222, 0.0157863062, 0.0074060941, -0.0140182439, -0.0678499487, -0.2020544441", \
+                        "0.0199875000, 0.0186860522, 0.0154064462, 0.0070139491, -0.0144066839, -0.0682335137, -0.2024415191", \
+                        "0.0198939000, 0.0185741222, 0.0152664362, 0.0068669191, -0.0145176389, -0.0683150237, -0.2025052841", \
+                        "0.0203737950, 0.0190117022, 0.0156461012, 0.0072218191, -0.0140991689, -0.0678062687, -0.2019557741", \
+                        "0.0225158700, 0.0210888422, 0.0176054612, 0.0090526741, -0.0123114089, -0.0659678087, -0.2000638841", \
+                        "0.0282383400, 0.0267580772, 0.0231567212, 0.0144260941, -0.0070641539, -0.0607178237, -0.1947495491");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0133181100, 0.0148585005, 0.0186353838, 0.0277880755, 0.0498969767, 0.1041245068, 0.2385600846", \
-                        "0.0131517165, 0.0146856135, 0.0184487688, 0.0275887855, 0.0497199167, 0.1039726018, 0.2384138346", \
-                        "0.0127922730, 0.0142990260, 0.0180148938, 0.0271081105, 0.0492838967, 0.1036457818, 0.2381486346", \
-                        "0.0123697275, 0.0138517740, 0.0175193988, 0.0265572355, 0.0487367267, 0.1032171718, 0.2378366346", \
-                        "0.0125392020, 0.0139917060, 0.0176028588, 0.0265568455, 0.0486708167, 0.1031916268, 0.2379594846", \
-                        "0.0143951145, 0.0158193825, 0.0193734588, 0.0282344305, 0.0502444667, 0.1047331018, 0.2395877346", \
-                        "0.0196639950, 0.0210735795, 0.0246029688, 0.0334302055, 0.0554345867, 0.1100371018, 0.2450984346");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0136244745, 0.0151719572, 0.0189492062, 0.0280669291, 0.0500922961, 0.1042352113, 0.2386077259", \
+                        "0.0134505150, 0.0149861417, 0.0187440662, 0.0278516491, 0.0499115311, 0.1040848663, 0.2384614759", \
+                        "0.0130456755, 0.0145505702, 0.0182628062, 0.0273401641, 0.0494704411, 0.1037676013, 0.2382040759", \
+                        "0.0126061455, 0.0140890247, 0.0177573662, 0.0267902641, 0.0489546661, 0.1033902763, 0.2379310759", \
+                        "0.0127833810, 0.0142379852, 0.0178533062, 0.0268095691, 0.0489176161, 0.1034113363, 0.2381241259", \
+                        "0.0146434665, 0.0160712192, 0.0196320962, 0.0285017791, 0.0505189561, 0.1050025363, 0.2398245259", \
+                        "0.0198601650, 0.0212756522, 0.0248155862, 0.0336597241, 0.0556923061, 0.1103279863, 0.2453859259");
                 }
                 related_pin : "B";
             }
-            max_capacitance : 0.1182076873;
+            max_capacitance : 0.1181918601;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -184,48 +184,48 @@ library ("ir_t272_ir_c2_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.1334180000, 0.1385750000, 0.1498440000, 0.1726630000, 0.2179580000, 0.3151700000, 0.5465630000", \
-                        "0.1370980000, 0.1422480000, 0.1535120000, 0.1763350000, 0.2216400000, 0.3188670000, 0.5502780000", \
-                        "0.1457050000, 0.1508420000, 0.1620790000, 0.1848830000, 0.2301930000, 0.3274400000, 0.5588710000", \
-                        "0.1660060000, 0.1711210000, 0.1823140000, 0.2050850000, 0.2504020000, 0.3476770000, 0.5791950000", \
-                        "0.2115330000, 0.2167250000, 0.2280980000, 0.2512190000, 0.2968710000, 0.3943210000, 0.6258180000", \
-                        "0.2995050000, 0.3050630000, 0.3172550000, 0.3419380000, 0.3897590000, 0.4887010000, 0.7204650000", \
-                        "0.4689060000, 0.4750890000, 0.4886650000, 0.5160980000, 0.5677720000, 0.6698240000, 0.9025200000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.1276730000, 0.1326220000, 0.1434590000, 0.1655140000, 0.2098070000, 0.3062860000, 0.5375640000", \
+                        "0.1315600000, 0.1365090000, 0.1473390000, 0.1693960000, 0.2136970000, 0.3101930000, 0.5414920000", \
+                        "0.1406400000, 0.1455720000, 0.1563760000, 0.1784170000, 0.2227320000, 0.3192580000, 0.5505910000", \
+                        "0.1612020000, 0.1661100000, 0.1768730000, 0.1988870000, 0.2432140000, 0.3397780000, 0.5712140000", \
+                        "0.2058670000, 0.2108630000, 0.2218330000, 0.2442420000, 0.2889450000, 0.3856630000, 0.6170640000", \
+                        "0.2919090000, 0.2972730000, 0.3090750000, 0.3330570000, 0.3798590000, 0.4779090000, 0.7094420000", \
+                        "0.4590150000, 0.4649900000, 0.4781800000, 0.5049300000, 0.5555710000, 0.6565840000, 0.8889570000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0751757000, 0.0820900000, 0.0988966000, 0.1395340000, 0.2379950000, 0.4796040000, 1.0781000000", \
-                        "0.0783966000, 0.0852967000, 0.1020670000, 0.1426660000, 0.2411540000, 0.4828120000, 1.0813300000", \
-                        "0.0852430000, 0.0920723000, 0.1087060000, 0.1491720000, 0.2477510000, 0.4896610000, 1.0883400000", \
-                        "0.0967459000, 0.1035140000, 0.1199930000, 0.1602130000, 0.2587840000, 0.5010390000, 1.1001200000", \
-                        "0.1068110000, 0.1135840000, 0.1299130000, 0.1697950000, 0.2681030000, 0.5104560000, 1.1099200000", \
-                        "0.1008140000, 0.1080030000, 0.1246220000, 0.1642060000, 0.2619450000, 0.5041320000, 1.1038900000", \
-                        "0.0417048000, 0.0502873000, 0.0690710000, 0.1098550000, 0.2075390000, 0.4500010000, 1.0503800000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0734092000, 0.0803221000, 0.0971304000, 0.1377340000, 0.2360860000, 0.4775610000, 1.0759000000", \
+                        "0.0766987000, 0.0835948000, 0.1003650000, 0.1409340000, 0.2393240000, 0.4808560000, 1.0792300000", \
+                        "0.0834980000, 0.0903165000, 0.1069490000, 0.1474090000, 0.2459260000, 0.4877170000, 1.0862500000", \
+                        "0.0945315000, 0.1012630000, 0.1177450000, 0.1579750000, 0.2565270000, 0.4986960000, 1.0976300000", \
+                        "0.1035160000, 0.1102440000, 0.1265290000, 0.1664040000, 0.2647050000, 0.5070070000, 1.1063300000", \
+                        "0.0956847000, 0.1028060000, 0.1193350000, 0.1588800000, 0.2566300000, 0.4987920000, 1.0984400000", \
+                        "0.0336997000, 0.0422153000, 0.0608918000, 0.1015880000, 0.1993190000, 0.4418540000, 1.0421900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0340844000, 0.0375256000, 0.0455707000, 0.0641216000, 0.1084940000, 0.2222010000, 0.5168970000", \
-                        "0.0340846000, 0.0375264000, 0.0455716000, 0.0641220000, 0.1084990000, 0.2222030000, 0.5168980000", \
-                        "0.0340887000, 0.0375326000, 0.0455812000, 0.0641311000, 0.1085040000, 0.2222150000, 0.5168990000", \
-                        "0.0341264000, 0.0375812000, 0.0456422000, 0.0641846000, 0.1085280000, 0.2222230000, 0.5169060000", \
-                        "0.0362094000, 0.0396220000, 0.0475695000, 0.0657119000, 0.1093720000, 0.2224900000, 0.5169570000", \
-                        "0.0421190000, 0.0456196000, 0.0536932000, 0.0718357000, 0.1144880000, 0.2252720000, 0.5175850000", \
-                        "0.0511987000, 0.0549709000, 0.0635259000, 0.0820407000, 0.1235560000, 0.2306830000, 0.5194750000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0326381000, 0.0359787000, 0.0438422000, 0.0622026000, 0.1066870000, 0.2211410000, 0.5166420000", \
+                        "0.0326418000, 0.0359797000, 0.0438428000, 0.0622054000, 0.1066940000, 0.2211440000, 0.5166450000", \
+                        "0.0326476000, 0.0359853000, 0.0438531000, 0.0622134000, 0.1066990000, 0.2211560000, 0.5166470000", \
+                        "0.0326928000, 0.0360419000, 0.0439178000, 0.0622663000, 0.1067200000, 0.2211570000, 0.5166530000", \
+                        "0.0349017000, 0.0382100000, 0.0459737000, 0.0639146000, 0.1076380000, 0.2214320000, 0.5166870000", \
+                        "0.0408605000, 0.0442584000, 0.0521313000, 0.0700031000, 0.1126030000, 0.2240410000, 0.5172460000", \
+                        "0.0496819000, 0.0533643000, 0.0617507000, 0.0800081000, 0.1213640000, 0.2290680000, 0.5188940000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0410674000, 0.0499887000, 0.0725089000, 0.1292080000, 0.2708070000, 0.6231250000, 1.4993100000", \
-                        "0.0410651000, 0.0499872000, 0.0725079000, 0.1292070000, 0.2708050000, 0.6231200000, 1.4993000000", \
-                        "0.0410797000, 0.0499990000, 0.0725113000, 0.1292020000, 0.2708020000, 0.6231230000, 1.4993000000", \
-                        "0.0417023000, 0.0504665000, 0.0727552000, 0.1292470000, 0.2707930000, 0.6231160000, 1.4993100000", \
-                        "0.0438465000, 0.0521503000, 0.0737183000, 0.1295880000, 0.2709200000, 0.6231250000, 1.4993200000", \
-                        "0.0497000000, 0.0571902000, 0.0770758000, 0.1308760000, 0.2712470000, 0.6233700000, 1.4993900000", \
-                        "0.0601032000, 0.0674643000, 0.0860232000, 0.1359110000, 0.2727210000, 0.6242290000, 1.4998200000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0412639000, 0.0502389000, 0.0728374000, 0.1295930000, 0.2711880000, 0.6234550000, 1.4995000000", \
+                        "0.0412623000, 0.0502372000, 0.0728368000, 0.1295930000, 0.2711880000, 0.6234540000, 1.4995000000", \
+                        "0.0412745000, 0.0502457000, 0.0728356000, 0.1295860000, 0.2711830000, 0.6234570000, 1.4995000000", \
+                        "0.0418554000, 0.0506666000, 0.0730436000, 0.1296310000, 0.2711720000, 0.6234530000, 1.4995100000", \
+                        "0.0439247000, 0.0522660000, 0.0739234000, 0.1299000000, 0.2712770000, 0.6234660000, 1.4995200000", \
+                        "0.0497553000, 0.0572667000, 0.0772078000, 0.1311330000, 0.2716080000, 0.6236840000, 1.4995900000", \
+                        "0.0601519000, 0.0675182000, 0.0861147000, 0.1360970000, 0.2730610000, 0.6245780000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -233,48 +233,48 @@ library ("ir_t272_ir_c2_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.1404650000, 0.1457010000, 0.1570900000, 0.1799920000, 0.2252320000, 0.3223020000, 0.5535440000", \
-                        "0.1415780000, 0.1467710000, 0.1581080000, 0.1809770000, 0.2262160000, 0.3232910000, 0.5545280000", \
-                        "0.1491400000, 0.1542710000, 0.1654990000, 0.1882660000, 0.2334610000, 0.3305200000, 0.5617520000", \
-                        "0.1732320000, 0.1783240000, 0.1894670000, 0.2121460000, 0.2573250000, 0.3544100000, 0.5856750000", \
-                        "0.2315530000, 0.2367330000, 0.2480500000, 0.2709640000, 0.3164630000, 0.4137710000, 0.6451040000", \
-                        "0.3333210000, 0.3391030000, 0.3516980000, 0.3767660000, 0.4246530000, 0.5239420000, 0.7559350000", \
-                        "0.5167030000, 0.5232400000, 0.5375430000, 0.5661910000, 0.6186390000, 0.7202120000, 0.9529970000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.1309190000, 0.1359700000, 0.1469360000, 0.1690350000, 0.2131910000, 0.3094300000, 0.5404560000", \
+                        "0.1324550000, 0.1374550000, 0.1483540000, 0.1704130000, 0.2145670000, 0.3108130000, 0.5418410000", \
+                        "0.1405530000, 0.1454750000, 0.1562520000, 0.1782010000, 0.2223080000, 0.3185360000, 0.5495550000", \
+                        "0.1651260000, 0.1699970000, 0.1806800000, 0.2025450000, 0.2466430000, 0.3428970000, 0.5739660000", \
+                        "0.2227200000, 0.2276760000, 0.2385930000, 0.2608540000, 0.3053600000, 0.4018580000, 0.6329840000", \
+                        "0.3223910000, 0.3279380000, 0.3400350000, 0.3641320000, 0.4106630000, 0.5088320000, 0.7406380000", \
+                        "0.5036770000, 0.5099410000, 0.5236760000, 0.5511960000, 0.6017310000, 0.7016810000, 0.9340130000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0759520000, 0.0828739000, 0.0997037000, 0.1403630000, 0.2386810000, 0.4799640000, 1.0781800000", \
-                        "0.0791660000, 0.0860680000, 0.1028440000, 0.1434450000, 0.2418320000, 0.4831930000, 1.0814100000", \
-                        "0.0866511000, 0.0934552000, 0.1100410000, 0.1504470000, 0.2489840000, 0.4907590000, 1.0891900000", \
-                        "0.0989938000, 0.1058140000, 0.1222910000, 0.1624270000, 0.2609460000, 0.5031960000, 1.1021600000", \
-                        "0.1088170000, 0.1155110000, 0.1317280000, 0.1715260000, 0.2698960000, 0.5122380000, 1.1117300000", \
-                        "0.1028620000, 0.1099120000, 0.1262610000, 0.1655630000, 0.2631610000, 0.5053810000, 1.1052500000", \
-                        "0.0448182000, 0.0533049000, 0.0718095000, 0.1120620000, 0.2094070000, 0.4517490000, 1.0522300000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0725602000, 0.0794795000, 0.0962946000, 0.1368190000, 0.2347970000, 0.4757150000, 1.0736400000", \
+                        "0.0757767000, 0.0826635000, 0.0994042000, 0.1398790000, 0.2379750000, 0.4790000000, 1.0769300000", \
+                        "0.0831398000, 0.0899139000, 0.1064590000, 0.1467950000, 0.2451660000, 0.4866530000, 1.0848100000", \
+                        "0.0943192000, 0.1009990000, 0.1175330000, 0.1576540000, 0.2560940000, 0.4981570000, 1.0968800000", \
+                        "0.1026460000, 0.1092610000, 0.1253870000, 0.1650860000, 0.2632770000, 0.5055250000, 1.1047700000", \
+                        "0.0945345000, 0.1013960000, 0.1175250000, 0.1567370000, 0.2542660000, 0.4962240000, 1.0959200000", \
+                        "0.0334679000, 0.0416555000, 0.0596123000, 0.0994511000, 0.1968220000, 0.4392040000, 1.0394000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0340911000, 0.0375302000, 0.0455747000, 0.0641423000, 0.1085440000, 0.2222430000, 0.5169230000", \
-                        "0.0340834000, 0.0375239000, 0.0455701000, 0.0641398000, 0.1085420000, 0.2222320000, 0.5169030000", \
-                        "0.0340886000, 0.0375333000, 0.0455861000, 0.0641551000, 0.1085470000, 0.2222370000, 0.5169050000", \
-                        "0.0341307000, 0.0375913000, 0.0456648000, 0.0642265000, 0.1085750000, 0.2222510000, 0.5169220000", \
-                        "0.0369202000, 0.0402159000, 0.0479306000, 0.0658471000, 0.1093850000, 0.2225020000, 0.5169500000", \
-                        "0.0465167000, 0.0499121000, 0.0575681000, 0.0746189000, 0.1159650000, 0.2264150000, 0.5181320000", \
-                        "0.0579367000, 0.0617741000, 0.0703095000, 0.0881161000, 0.1271520000, 0.2317280000, 0.5208340000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0326388000, 0.0359812000, 0.0438556000, 0.0622570000, 0.1067730000, 0.2211910000, 0.5166550000", \
+                        "0.0326404000, 0.0359802000, 0.0438574000, 0.0622608000, 0.1067770000, 0.2211880000, 0.5166500000", \
+                        "0.0326503000, 0.0359923000, 0.0438747000, 0.0622725000, 0.1067810000, 0.2212010000, 0.5166510000", \
+                        "0.0327077000, 0.0360653000, 0.0439660000, 0.0623424000, 0.1068050000, 0.2212060000, 0.5166690000", \
+                        "0.0357614000, 0.0389856000, 0.0465273000, 0.0642329000, 0.1077380000, 0.2214810000, 0.5166960000", \
+                        "0.0449484000, 0.0481866000, 0.0555184000, 0.0721376000, 0.1134780000, 0.2249530000, 0.5178770000", \
+                        "0.0557747000, 0.0594291000, 0.0675663000, 0.0846914000, 0.1233470000, 0.2292080000, 0.5199850000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012433192, 0.0030916850, 0.0076879024, 0.0191170326, 0.0475371456, 0.1182076873");
-                    values("0.0410736000, 0.0499945000, 0.0725141000, 0.1292160000, 0.2708180000, 0.6231430000, 1.4993400000", \
-                        "0.0410687000, 0.0499905000, 0.0725110000, 0.1292100000, 0.2708110000, 0.6231270000, 1.4993100000", \
-                        "0.0410905000, 0.0500085000, 0.0725178000, 0.1292040000, 0.2708000000, 0.6231190000, 1.4993100000", \
-                        "0.0419193000, 0.0506830000, 0.0729514000, 0.1293100000, 0.2707930000, 0.6231190000, 1.4993100000", \
-                        "0.0438786000, 0.0521354000, 0.0736737000, 0.1296300000, 0.2711240000, 0.6231440000, 1.4993100000", \
-                        "0.0499164000, 0.0572759000, 0.0769784000, 0.1307470000, 0.2712280000, 0.6235590000, 1.4994800000", \
-                        "0.0604510000, 0.0677255000, 0.0860951000, 0.1356750000, 0.2725960000, 0.6242170000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012432914, 0.0030915470, 0.0076873877, 0.0191153262, 0.0475318415, 0.1181918601");
+                    values("0.0412700000, 0.0502439000, 0.0728420000, 0.1295980000, 0.2711920000, 0.6234620000, 1.4995200000", \
+                        "0.0412684000, 0.0502434000, 0.0728417000, 0.1295970000, 0.2711930000, 0.6234580000, 1.4995100000", \
+                        "0.0413025000, 0.0502652000, 0.0728465000, 0.1295880000, 0.2711840000, 0.6234560000, 1.4995100000", \
+                        "0.0419170000, 0.0507639000, 0.0731770000, 0.1297620000, 0.2711720000, 0.6234540000, 1.4995100000", \
+                        "0.0435947000, 0.0519399000, 0.0736140000, 0.1295960000, 0.2713070000, 0.6235010000, 1.4995200000", \
+                        "0.0491432000, 0.0565898000, 0.0765464000, 0.1307380000, 0.2713060000, 0.6235920000, 1.4996200000", \
+                        "0.0592120000, 0.0664494000, 0.0848941000, 0.1350170000, 0.2727510000, 0.6243050000, 1.4998400000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -58,31 +58,31 @@ library ("ir_t272_ir_c2_1__ss_100C_1v60") {
 
     cell ("ir_c2_1") {
         leakage_power () {
-            value : 0.0060972480;
+            value : 0.0044639360;
             when : "!A&!B&!Y";
         }
         leakage_power () {
-            value : 0.0073720800;
+            value : 0.0073652000;
             when : "!A&B&!Y";
         }
         leakage_power () {
-            value : 0.0070448160;
+            value : 0.0070448000;
             when : "!A&B&Y";
         }
         leakage_power () {
-            value : 0.0062887200;
+            value : 0.0045958720;
             when : "A&!B&!Y";
         }
         leakage_power () {
-            value : 0.0064821600;
+            value : 0.0064640800;
             when : "A&!B&Y";
         }
         leakage_power () {
-            value : 0.0029178240;
+            value : 0.0028246400;
             when : "A&B&Y";
         }
-        area : 10.0096000000;
-        cell_leakage_power : 0.0060338080;
+        area : 11.2608000000;
+        cell_leakage_power : 0.0054597547;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,24 +104,24 @@ library ("ir_t272_ir_c2_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0024729656;
+            capacitance : 0.0024048031;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0024330312;
+            fall_capacitance : 0.0023665812;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0025129000;
+            rise_capacitance : 0.0024430250;
         }
         pin ("B") {
-            capacitance : 0.0027723000;
+            capacitance : 0.0027708437;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0027411625;
+            fall_capacitance : 0.0027351750;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028034375;
+            rise_capacitance : 0.0028065125;
         }
         pin ("Y") {
             direction : "output";
@@ -129,54 +129,54 @@ library ("ir_t272_ir_c2_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0148313920, 0.0141913510, 0.0128025456, 0.0097515900, 0.0030438398, -0.0115406943, -0.0428243892", \
-                        "0.0147885440, 0.0141483590, 0.0127592016, 0.0097094460, 0.0029995198, -0.0115845343, -0.0428736692", \
-                        "0.0147352960, 0.0140955590, 0.0127065296, 0.0096577020, 0.0029483198, -0.0116370143, -0.0429263092", \
-                        "0.0146733920, 0.0140324550, 0.0126416336, 0.0095909500, 0.0028819038, -0.0117034143, -0.0430175092", \
-                        "0.0146106240, 0.0139658150, 0.0125681616, 0.0095093340, 0.0027987358, -0.0117829343, -0.0430936692", \
-                        "0.0145092480, 0.0138543270, 0.0124408176, 0.0093674940, 0.0026611358, -0.0118944543, -0.0431778292", \
-                        "0.0144004960, 0.0137330790, 0.0122993776, 0.0092032860, 0.0024931198, -0.0120298463, -0.0432648692");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0136853600, 0.0130495233, 0.0116615385, 0.0086077416, 0.0018887708, -0.0126956762, -0.0439489943", \
+                        "0.0136442720, 0.0130065793, 0.0116188985, 0.0085662376, 0.0018471388, -0.0127375322, -0.0439920503", \
+                        "0.0135934400, 0.0129550113, 0.0115690105, 0.0085162216, 0.0017985308, -0.0127904762, -0.0440457943", \
+                        "0.0135406560, 0.0128996833, 0.0115097785, 0.0084564936, 0.0017391548, -0.0128494842, -0.0441459383", \
+                        "0.0134899360, 0.0128457953, 0.0114498265, 0.0083867336, 0.0016679548, -0.0129169562, -0.0442107703", \
+                        "0.0133910720, 0.0127373473, 0.0113260825, 0.0082534376, 0.0015436988, -0.0130128122, -0.0442812023", \
+                        "0.0132817760, 0.0126159073, 0.0111841305, 0.0080909416, 0.0013829628, -0.0131383002, -0.0443601303");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0087114080, 0.0094976550, 0.0111472656, 0.0145760700, 0.0216753598, 0.0362930657, 0.0681396108", \
-                        "0.0086205280, 0.0094077670, 0.0110577936, 0.0144895100, 0.0215972798, 0.0362569057, 0.0680636108", \
-                        "0.0085056960, 0.0092924070, 0.0109423216, 0.0143757500, 0.0214966398, 0.0362292257, 0.0679634508", \
-                        "0.0083839200, 0.0091675590, 0.0108119536, 0.0142408700, 0.0213721598, 0.0362170657, 0.0668173708", \
-                        "0.0082059040, 0.0089814950, 0.0106133136, 0.0140317500, 0.0211710398, 0.0361201057, 0.0672978508", \
-                        "0.0080057920, 0.0087723270, 0.0103885776, 0.0137880700, 0.0209235198, 0.0359138657, 0.0674930508", \
-                        "0.0078931520, 0.0086488710, 0.0102480336, 0.0136229500, 0.0207356798, 0.0357298657, 0.0673970508");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0089097440, 0.0096995873, 0.0113480505, 0.0147687976, 0.0218409468, 0.0363838758, 0.0682717897", \
+                        "0.0088312160, 0.0096174593, 0.0112679865, 0.0146926376, 0.0217753468, 0.0363633958, 0.0681994697", \
+                        "0.0087172000, 0.0095048673, 0.0111542905, 0.0145811176, 0.0216804668, 0.0363542758, 0.0680991497", \
+                        "0.0085831680, 0.0093676673, 0.0110106585, 0.0144348776, 0.0215510268, 0.0363509158, 0.0668477897", \
+                        "0.0083873920, 0.0091645953, 0.0107982585, 0.0142131176, 0.0213411068, 0.0362675558, 0.0673737097", \
+                        "0.0081753280, 0.0089427233, 0.0105608185, 0.0139606376, 0.0210929468, 0.0360693158, 0.0676106697", \
+                        "0.0080505440, 0.0088072833, 0.0104079065, 0.0137843176, 0.0208969468, 0.0358838758, 0.0675253897");
                 }
                 related_pin : "A";
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0150091520, 0.0143718310, 0.0129856016, 0.0099333500, 0.0031993598, -0.0114381343, -0.0428005492", \
-                        "0.0149462880, 0.0143100550, 0.0129253296, 0.0098767100, 0.0031449598, -0.0114909343, -0.0428575092", \
-                        "0.0148070880, 0.0141703270, 0.0127862096, 0.0097388700, 0.0030107198, -0.0116240543, -0.0429944692", \
-                        "0.0145867840, 0.0139472230, 0.0125593456, 0.0095089340, 0.0027827998, -0.0118485343, -0.0432200692", \
-                        "0.0143504960, 0.0137042950, 0.0123035376, 0.0092385180, 0.0025105918, -0.0121082303, -0.0434692372", \
-                        "0.0141411520, 0.0134808870, 0.0120568656, 0.0089665660, 0.0022406878, -0.0123359743, -0.0436508052", \
-                        "0.0140457280, 0.0133719590, 0.0119278096, 0.0088173020, 0.0020927518, -0.0124388703, -0.0436815732");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0135358080, 0.0129007393, 0.0115098425, 0.0084392456, 0.0016623228, -0.0130194522, -0.0443988983", \
+                        "0.0134629760, 0.0128283073, 0.0114400985, 0.0083743816, 0.0016012988, -0.0130759002, -0.0444610903", \
+                        "0.0133318400, 0.0126969793, 0.0113101945, 0.0082441736, 0.0014778908, -0.0131969082, -0.0445819543", \
+                        "0.0131407200, 0.0125025153, 0.0111108185, 0.0080422216, 0.0012786588, -0.0133913082, -0.0447774103", \
+                        "0.0129346720, 0.0122880993, 0.0108814425, 0.0078012936, 0.0010411388, -0.0136113402, -0.0449863543", \
+                        "0.0127177600, 0.0120561313, 0.0106283225, 0.0075315336, 0.0007930108, -0.0138022202, -0.0451259863", \
+                        "0.0126255360, 0.0119523073, 0.0105075385, 0.0073960296, 0.0006675548, -0.0138699322, -0.0451153463");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0091603360, 0.0099485670, 0.0116013616, 0.0150331900, 0.0221220798, 0.0367311457, 0.0684908108", \
-                        "0.0091235040, 0.0099121830, 0.0115665296, 0.0150043900, 0.0221075198, 0.0367540257, 0.0684748108", \
-                        "0.0090395200, 0.0098277830, 0.0114821616, 0.0149234300, 0.0220468798, 0.0367719457, 0.0684224908", \
-                        "0.0088657760, 0.0096495750, 0.0112947856, 0.0147264700, 0.0218627198, 0.0367041057, 0.0673144908", \
-                        "0.0085034400, 0.0092744070, 0.0108985136, 0.0143071100, 0.0214454398, 0.0364037857, 0.0675903308", \
-                        "0.0080733120, 0.0088350150, 0.0104436656, 0.0138325500, 0.0209591998, 0.0359548257, 0.0675476108", \
-                        "0.0078583520, 0.0086096550, 0.0102012336, 0.0135655100, 0.0206660798, 0.0356511457, 0.0673228108");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0093818720, 0.0101716993, 0.0118203065, 0.0152300776, 0.0222623868, 0.0367555558, 0.0685348297", \
+                        "0.0093381120, 0.0101277313, 0.0117785945, 0.0151967976, 0.0222468668, 0.0367849958, 0.0685148297", \
+                        "0.0092470880, 0.0100350913, 0.0116867865, 0.0151135976, 0.0221940668, 0.0368192358, 0.0684605897", \
+                        "0.0090638560, 0.0098460833, 0.0114827065, 0.0149015976, 0.0220059068, 0.0367766758, 0.0672457097", \
+                        "0.0086708480, 0.0094398913, 0.0110628665, 0.0144623976, 0.0215849468, 0.0365109158, 0.0676084297", \
+                        "0.0082410880, 0.0090018593, 0.0106092985, 0.0139945576, 0.0211121468, 0.0360880358, 0.0676364297", \
+                        "0.0080339360, 0.0087852673, 0.0103764825, 0.0137391976, 0.0208348668, 0.0358070758, 0.0674466697");
                 }
                 related_pin : "B";
             }
-            max_capacitance : 0.0463698041;
+            max_capacitance : 0.0463444143;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -184,48 +184,48 @@ library ("ir_t272_ir_c2_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.4446170000, 0.4558970000, 0.4772110000, 0.5154000000, 0.5820710000, 0.7017050000, 0.9320340000", \
-                        "0.4494100000, 0.4606990000, 0.4820270000, 0.5202350000, 0.5868850000, 0.7065050000, 0.9368280000", \
-                        "0.4613090000, 0.4726010000, 0.4939390000, 0.5321710000, 0.5988510000, 0.7185020000, 0.9488830000", \
-                        "0.4869300000, 0.4982020000, 0.5195150000, 0.5577350000, 0.6244360000, 0.7441280000, 0.9740940000", \
-                        "0.5432910000, 0.5545070000, 0.5757280000, 0.6138560000, 0.6805630000, 0.8002850000, 1.0302900000", \
-                        "0.6711680000, 0.6823230000, 0.7034800000, 0.7416270000, 0.8085490000, 0.9285450000, 1.1587100000", \
-                        "0.9172280000, 0.9296450000, 0.9530190000, 0.9945860000, 1.0658900000, 1.1901900000, 1.4226700000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.4135760000, 0.4241230000, 0.4441720000, 0.4803550000, 0.5443750000, 0.6612300000, 0.8899420000", \
+                        "0.4182960000, 0.4288690000, 0.4489300000, 0.4851350000, 0.5491570000, 0.6660080000, 0.8947130000", \
+                        "0.4304500000, 0.4410250000, 0.4610930000, 0.4973140000, 0.5613510000, 0.6782080000, 0.9069740000", \
+                        "0.4573590000, 0.4679110000, 0.4879520000, 0.5241650000, 0.5882280000, 0.7051430000, 0.9332220000", \
+                        "0.5153510000, 0.5258440000, 0.5457960000, 0.5819280000, 0.6459840000, 0.7629320000, 0.9910710000", \
+                        "0.6439100000, 0.6543690000, 0.6743060000, 0.7105360000, 0.7748530000, 0.8920710000, 1.1203300000", \
+                        "0.8832260000, 0.8949860000, 0.9172160000, 0.9570160000, 1.0259600000, 1.1475800000, 1.3781500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.2432950000, 0.2570080000, 0.2850480000, 0.3420670000, 0.4590880000, 0.7033250000, 1.2191800000", \
-                        "0.2492130000, 0.2629230000, 0.2909740000, 0.3480160000, 0.4650590000, 0.7092700000, 1.2250600000", \
-                        "0.2620950000, 0.2758030000, 0.3038520000, 0.3609150000, 0.4780180000, 0.7222690000, 1.2380400000", \
-                        "0.2890520000, 0.3027180000, 0.3306930000, 0.3876850000, 0.5048380000, 0.7492590000, 1.2651300000", \
-                        "0.3486140000, 0.3621690000, 0.3899770000, 0.4468190000, 0.5640720000, 0.8089370000, 1.3252900000", \
-                        "0.4693680000, 0.4831010000, 0.5110960000, 0.5680580000, 0.6852460000, 0.9304160000, 1.4474200000", \
-                        "0.6756570000, 0.6901240000, 0.7191110000, 0.7768660000, 0.8943790000, 1.1397500000, 1.6571100000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.2321510000, 0.2456700000, 0.2734340000, 0.3301040000, 0.4467440000, 0.6905520000, 1.2058700000", \
+                        "0.2380490000, 0.2515840000, 0.2793600000, 0.3360620000, 0.4527390000, 0.6965580000, 1.2118500000", \
+                        "0.2514530000, 0.2649850000, 0.2927650000, 0.3494970000, 0.4662410000, 0.7101010000, 1.2253600000", \
+                        "0.2791760000, 0.2926640000, 0.3203710000, 0.3770470000, 0.4938720000, 0.7379180000, 1.2533100000", \
+                        "0.3388680000, 0.3522510000, 0.3798090000, 0.4363920000, 0.5533940000, 0.7979180000, 1.3137800000", \
+                        "0.4575700000, 0.4711080000, 0.4988130000, 0.5554840000, 0.6724910000, 0.9173820000, 1.4338900000", \
+                        "0.6584570000, 0.6726540000, 0.7012360000, 0.7585470000, 0.8757490000, 1.1208600000, 1.6377400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0933197000, 0.1007650000, 0.1159180000, 0.1463730000, 0.2078760000, 0.3362380000, 0.6153270000", \
-                        "0.0933162000, 0.1007610000, 0.1159130000, 0.1463660000, 0.2078680000, 0.3362340000, 0.6153200000", \
-                        "0.0933160000, 0.1007600000, 0.1159100000, 0.1463600000, 0.2078600000, 0.3362270000, 0.6153220000", \
-                        "0.0933202000, 0.1007660000, 0.1159180000, 0.1463670000, 0.2078600000, 0.3362270000, 0.6153210000", \
-                        "0.0933605000, 0.1008200000, 0.1159950000, 0.1464550000, 0.2079210000, 0.3362480000, 0.6153230000", \
-                        "0.0939023000, 0.1013820000, 0.1165660000, 0.1469720000, 0.2082700000, 0.3363940000, 0.6153590000", \
-                        "0.1091460000, 0.1166190000, 0.1316970000, 0.1616250000, 0.2214240000, 0.3461520000, 0.6200600000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0886716000, 0.0959130000, 0.1107330000, 0.1407760000, 0.2020460000, 0.3309950000, 0.6118760000", \
+                        "0.0886887000, 0.0959212000, 0.1107360000, 0.1407810000, 0.2020470000, 0.3309970000, 0.6118840000", \
+                        "0.0886881000, 0.0959218000, 0.1107470000, 0.1407790000, 0.2020480000, 0.3310070000, 0.6118930000", \
+                        "0.0886905000, 0.0959293000, 0.1107560000, 0.1407920000, 0.2020540000, 0.3310110000, 0.6119010000", \
+                        "0.0887360000, 0.0959927000, 0.1108300000, 0.1408820000, 0.2021140000, 0.3310310000, 0.6118950000", \
+                        "0.0894908000, 0.0967277000, 0.1115400000, 0.1414750000, 0.2024930000, 0.3311870000, 0.6119560000", \
+                        "0.1053100000, 0.1125770000, 0.1273390000, 0.1568310000, 0.2163220000, 0.3414730000, 0.6168440000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.1090850000, 0.1254070000, 0.1605230000, 0.2364220000, 0.4002260000, 0.7511130000, 1.4987300000", \
-                        "0.1090680000, 0.1253900000, 0.1605010000, 0.2363930000, 0.4001860000, 0.7510650000, 1.4986300000", \
-                        "0.1090630000, 0.1253850000, 0.1604940000, 0.2363840000, 0.4001680000, 0.7510360000, 1.4986100000", \
-                        "0.1090790000, 0.1254030000, 0.1605140000, 0.2363960000, 0.4001690000, 0.7510360000, 1.4986000000", \
-                        "0.1092730000, 0.1255770000, 0.1606430000, 0.2364530000, 0.4001640000, 0.7510160000, 1.4985900000", \
-                        "0.1130870000, 0.1290520000, 0.1633730000, 0.2380670000, 0.4007160000, 0.7510080000, 1.4985500000", \
-                        "0.1233080000, 0.1384660000, 0.1713610000, 0.2437860000, 0.4038250000, 0.7524360000, 1.4990400000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.1085830000, 0.1250410000, 0.1604130000, 0.2366890000, 0.4007950000, 0.7516320000, 1.4987500000", \
+                        "0.1085900000, 0.1250450000, 0.1604120000, 0.2366860000, 0.4007930000, 0.7516460000, 1.4987500000", \
+                        "0.1085880000, 0.1250450000, 0.1604150000, 0.2366860000, 0.4007940000, 0.7516450000, 1.4987400000", \
+                        "0.1086080000, 0.1250640000, 0.1604290000, 0.2366940000, 0.4007930000, 0.7516450000, 1.4987600000", \
+                        "0.1087890000, 0.1252200000, 0.1605300000, 0.2367260000, 0.4007740000, 0.7516170000, 1.4987400000", \
+                        "0.1124810000, 0.1284860000, 0.1631130000, 0.2382030000, 0.4012650000, 0.7515990000, 1.4987000000", \
+                        "0.1223560000, 0.1375790000, 0.1706580000, 0.2434760000, 0.4040450000, 0.7529100000, 1.4991500000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -233,48 +233,48 @@ library ("ir_t272_ir_c2_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.4684900000, 0.4798570000, 0.5012750000, 0.5394750000, 0.6059190000, 0.7250740000, 0.9544340000", \
-                        "0.4712420000, 0.4826450000, 0.5041290000, 0.5424160000, 0.6089070000, 0.7281060000, 0.9574780000", \
-                        "0.4784300000, 0.4898130000, 0.5112880000, 0.5496100000, 0.6161590000, 0.7353990000, 0.9647730000", \
-                        "0.4991160000, 0.5104140000, 0.5317730000, 0.5700120000, 0.6365470000, 0.7558090000, 0.9851870000", \
-                        "0.5565220000, 0.5677130000, 0.5888820000, 0.6269080000, 0.6933980000, 0.8127300000, 1.0421700000", \
-                        "0.7022670000, 0.7133440000, 0.7343740000, 0.7723340000, 0.8390570000, 0.9588130000, 1.1885900000", \
-                        "0.9958800000, 1.0080500000, 1.0310000000, 1.0719700000, 1.1427500000, 1.2671900000, 1.4994900000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.4270420000, 0.4376720000, 0.4577920000, 0.4938540000, 0.5573520000, 0.6734120000, 0.9005650000", \
+                        "0.4292910000, 0.4399930000, 0.4601920000, 0.4963670000, 0.5599740000, 0.6761060000, 0.9032900000", \
+                        "0.4367310000, 0.4474010000, 0.4675800000, 0.5037800000, 0.5674470000, 0.6836170000, 0.9108170000", \
+                        "0.4584170000, 0.4689800000, 0.4890150000, 0.5251070000, 0.5887600000, 0.7049460000, 0.9321140000", \
+                        "0.5170950000, 0.5275250000, 0.5473470000, 0.5832450000, 0.6468860000, 0.7631680000, 0.9904040000", \
+                        "0.6634400000, 0.6737970000, 0.6935640000, 0.7295580000, 0.7936010000, 0.9104150000, 1.1380100000", \
+                        "0.9441490000, 0.9555540000, 0.9771580000, 1.0160400000, 1.0840100000, 1.2053100000, 1.4361900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.2498730000, 0.2636160000, 0.2917280000, 0.3488080000, 0.4656540000, 0.7093300000, 1.2245300000", \
-                        "0.2552820000, 0.2690310000, 0.2971610000, 0.3543140000, 0.4712670000, 0.7149490000, 1.2300600000", \
-                        "0.2678100000, 0.2815440000, 0.3096630000, 0.3668600000, 0.4839870000, 0.7278220000, 1.2428300000", \
-                        "0.2965350000, 0.3102020000, 0.3381860000, 0.3952210000, 0.5124430000, 0.7566820000, 1.2719300000", \
-                        "0.3627590000, 0.3762490000, 0.4039430000, 0.4606510000, 0.5778750000, 0.8228540000, 1.3390900000", \
-                        "0.4949590000, 0.5086390000, 0.5366110000, 0.5937100000, 0.7107840000, 0.9559950000, 1.4731800000", \
-                        "0.7047200000, 0.7189550000, 0.7475520000, 0.8048240000, 0.9221490000, 1.1680900000, 1.6859700000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.2329910000, 0.2465340000, 0.2743120000, 0.3308310000, 0.4468330000, 0.6895470000, 1.2038000000", \
+                        "0.2381770000, 0.2517430000, 0.2795600000, 0.3361920000, 0.4523430000, 0.6950910000, 1.2092600000", \
+                        "0.2505800000, 0.2641300000, 0.2919410000, 0.3486590000, 0.4650550000, 0.7079740000, 1.2220700000", \
+                        "0.2792830000, 0.2927310000, 0.3203640000, 0.3769390000, 0.4935830000, 0.7370660000, 1.2514200000", \
+                        "0.3450690000, 0.3583520000, 0.3857400000, 0.4421110000, 0.5589990000, 0.8034910000, 1.3189700000", \
+                        "0.4707780000, 0.4841990000, 0.5117680000, 0.5685430000, 0.6854290000, 0.9302690000, 1.4468200000", \
+                        "0.6694980000, 0.6833000000, 0.7112340000, 0.7677840000, 0.8845430000, 1.1298500000, 1.6471700000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.0933250000, 0.1007640000, 0.1159100000, 0.1463770000, 0.2079450000, 0.3363680000, 0.6154350000", \
-                        "0.0933154000, 0.1007530000, 0.1158950000, 0.1463560000, 0.2079200000, 0.3363420000, 0.6154050000", \
-                        "0.0933095000, 0.1007480000, 0.1158880000, 0.1463430000, 0.2079010000, 0.3363250000, 0.6153970000", \
-                        "0.0933152000, 0.1007560000, 0.1159010000, 0.1463540000, 0.2078970000, 0.3363150000, 0.6153890000", \
-                        "0.0933625000, 0.1008250000, 0.1160070000, 0.1464860000, 0.2079880000, 0.3363410000, 0.6153930000", \
-                        "0.0938923000, 0.1014050000, 0.1166400000, 0.1470990000, 0.2084110000, 0.3365070000, 0.6154200000", \
-                        "0.1101550000, 0.1173350000, 0.1320210000, 0.1616170000, 0.2215980000, 0.3467440000, 0.6206270000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.0886671000, 0.0959081000, 0.1107400000, 0.1408430000, 0.2022230000, 0.3312060000, 0.6119980000", \
+                        "0.0886771000, 0.0959174000, 0.1107420000, 0.1408410000, 0.2022160000, 0.3312030000, 0.6119980000", \
+                        "0.0886856000, 0.0959127000, 0.1107430000, 0.1408360000, 0.2022130000, 0.3312070000, 0.6120020000", \
+                        "0.0886974000, 0.0959325000, 0.1107560000, 0.1408380000, 0.2022010000, 0.3311950000, 0.6120020000", \
+                        "0.0887700000, 0.0960295000, 0.1109030000, 0.1409910000, 0.2022830000, 0.3312120000, 0.6120050000", \
+                        "0.0895187000, 0.0968074000, 0.1116790000, 0.1416810000, 0.2027050000, 0.3313550000, 0.6120380000", \
+                        "0.1062230000, 0.1131200000, 0.1273550000, 0.1564080000, 0.2160040000, 0.3423240000, 0.6182000000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010637695, 0.0022632112, 0.0048150703, 0.0102442502, 0.0217950424, 0.0463698041");
-                    values("0.1091090000, 0.1254330000, 0.1605470000, 0.2364610000, 0.4002870000, 0.7512000000, 1.4988400000", \
-                        "0.1090880000, 0.1254090000, 0.1605190000, 0.2364210000, 0.4002400000, 0.7511360000, 1.4987600000", \
-                        "0.1090720000, 0.1253920000, 0.1604960000, 0.2363890000, 0.4001900000, 0.7510880000, 1.4986800000", \
-                        "0.1090820000, 0.1254070000, 0.1605170000, 0.2363990000, 0.4001750000, 0.7510490000, 1.4986300000", \
-                        "0.1093240000, 0.1256300000, 0.1606920000, 0.2364830000, 0.4001690000, 0.7510130000, 1.4985900000", \
-                        "0.1136540000, 0.1296420000, 0.1639940000, 0.2386540000, 0.4010390000, 0.7509970000, 1.4985300000", \
-                        "0.1250080000, 0.1396680000, 0.1719690000, 0.2440630000, 0.4044500000, 0.7539000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010636724, 0.0022627981, 0.0048137519, 0.0102405103, 0.0217850970, 0.0463444143");
+                    values("0.1085880000, 0.1250470000, 0.1604210000, 0.2367090000, 0.4008230000, 0.7516730000, 1.4988100000", \
+                        "0.1085940000, 0.1250480000, 0.1604150000, 0.2366990000, 0.4008170000, 0.7516670000, 1.4987800000", \
+                        "0.1085990000, 0.1250470000, 0.1604130000, 0.2366940000, 0.4008090000, 0.7516640000, 1.4987800000", \
+                        "0.1086280000, 0.1250850000, 0.1604520000, 0.2367120000, 0.4008010000, 0.7516530000, 1.4987600000", \
+                        "0.1089090000, 0.1253310000, 0.1606250000, 0.2367690000, 0.4007800000, 0.7516090000, 1.4987300000", \
+                        "0.1124940000, 0.1287880000, 0.1635980000, 0.2388300000, 0.4017530000, 0.7516030000, 1.4986800000", \
+                        "0.1228370000, 0.1376530000, 0.1703110000, 0.2430610000, 0.4041110000, 0.7539950000, 1.5000100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -58,7 +58,7 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
 
     cell ("ir_c2_1") {
         leakage_power () {
-            value : 0.0206688600;
+            value : 0.0206686800;
             when : "!A&!B&!Y";
         }
         leakage_power () {
@@ -70,7 +70,7 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             when : "!A&B&Y";
         }
         leakage_power () {
-            value : 0.0208090800;
+            value : 0.0208081800;
             when : "A&!B&!Y";
         }
         leakage_power () {
@@ -78,11 +78,11 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             when : "A&!B&Y";
         }
         leakage_power () {
-            value : 0.0076788720;
+            value : 0.0076788000;
             when : "A&B&Y";
         }
-        area : 10.0096000000;
-        cell_leakage_power : 0.0246221220;
+        area : 11.2608000000;
+        cell_leakage_power : 0.0246219300;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,24 +104,24 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0025880528;
+            capacitance : 0.0025203722;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0025405500;
+            fall_capacitance : 0.0024758389;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0026355556;
+            rise_capacitance : 0.0025649056;
         }
         pin ("B") {
-            capacitance : 0.0029295222;
+            capacitance : 0.0029295806;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0028642278;
+            fall_capacitance : 0.0028649722;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0029948167;
+            rise_capacitance : 0.0029941889;
         }
         pin ("Y") {
             direction : "output";
@@ -129,54 +129,54 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0188895600, 0.0179100003, 0.0155600627, 0.0098298875, -0.0041134642, -0.0375020774, -0.1165344787", \
-                        "0.0187972200, 0.0178189203, 0.0154670027, 0.0097384475, -0.0042027442, -0.0375904574, -0.1166268187", \
-                        "0.0186928200, 0.0177123603, 0.0153595427, 0.0096286475, -0.0043132642, -0.0377002574, -0.1167382387", \
-                        "0.0185963400, 0.0176112003, 0.0152488427, 0.0095111075, -0.0044299042, -0.0378111374, -0.1168440787", \
-                        "0.0184937400, 0.0174951003, 0.0151118627, 0.0093599075, -0.0045640042, -0.0379128374, -0.1169234587", \
-                        "0.0185536800, 0.0175300203, 0.0151068227, 0.0093192275, -0.0045938842, -0.0378870974, -0.1168469587", \
-                        "0.0196088400, 0.0185511603, 0.0160705427, 0.0102141875, -0.0037322242, -0.0369955574, -0.1159032187");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0176176800, 0.0166453526, 0.0142967951, 0.0085626857, -0.0053897749, -0.0387790670, -0.1177984398", \
+                        "0.0175264200, 0.0165542726, 0.0142075151, 0.0084752057, -0.0054785149, -0.0388683470, -0.1178887998", \
+                        "0.0174313800, 0.0164554526, 0.0141070751, 0.0083727857, -0.0055812949, -0.0389718470, -0.1179931998", \
+                        "0.0173476800, 0.0163663526, 0.0140098751, 0.0082682057, -0.0056837149, -0.0390679670, -0.1180857198", \
+                        "0.0172452600, 0.0162518726, 0.0138732551, 0.0081215057, -0.0058070149, -0.0391585070, -0.1181568198", \
+                        "0.0172672200, 0.0162482726, 0.0138311351, 0.0080493257, -0.0058635349, -0.0391597670, -0.1181101998", \
+                        "0.0182689200, 0.0172146926, 0.0147413951, 0.0088926257, -0.0050493949, -0.0383125070, -0.1172159598");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0108085320, 0.0120064683, 0.0147837227, 0.0211520675, 0.0357455558, 0.0695912626, 0.1488145013", \
-                        "0.0106603740, 0.0118579323, 0.0146345027, 0.0210048275, 0.0356058758, 0.0694582426, 0.1486903013", \
-                        "0.0105007680, 0.0116934843, 0.0144590027, 0.0208199675, 0.0354287558, 0.0693041626, 0.1485607013", \
-                        "0.0102769020, 0.0114546783, 0.0141962027, 0.0205371875, 0.0351639758, 0.0690973426, 0.1484149013", \
-                        "0.0100625580, 0.0112229283, 0.0139330427, 0.0202382075, 0.0348666158, 0.0688658626, 0.1483069013", \
-                        "0.0101372040, 0.0112777023, 0.0139524827, 0.0202074275, 0.0347976758, 0.0688187026, 0.1483609013", \
-                        "0.0110716380, 0.0121918323, 0.0148290827, 0.0210262475, 0.0355507958, 0.0695415826, 0.1491403013");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0110728080, 0.0122777426, 0.0150556751, 0.0214146857, 0.0359864651, 0.0698118730, 0.1490193402", \
+                        "0.0109294920, 0.0121301966, 0.0149069951, 0.0212699657, 0.0358478651, 0.0696772330, 0.1488897402", \
+                        "0.0107542080, 0.0119489186, 0.0147161951, 0.0210694457, 0.0356594051, 0.0695114530, 0.1487493402", \
+                        "0.0105006060, 0.0116805926, 0.0144240551, 0.0207645257, 0.0353829251, 0.0692913130, 0.1485927402", \
+                        "0.0102652380, 0.0114284486, 0.0141412751, 0.0204509657, 0.0350783651, 0.0690607330, 0.1484829402", \
+                        "0.0103221900, 0.0114650246, 0.0141434351, 0.0204038057, 0.0349980851, 0.0690144730, 0.1485369402", \
+                        "0.0112386600, 0.0123614066, 0.0150027551, 0.0212055257, 0.0357359051, 0.0697294330, 0.1493163402");
                 }
                 related_pin : "A";
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0191496600, 0.0181771203, 0.0158370827, 0.0101029475, -0.0038875642, -0.0373515974, -0.1164451987", \
-                        "0.0188992800, 0.0179274603, 0.0155841827, 0.0098522075, -0.0041357842, -0.0376003574, -0.1167052987", \
-                        "0.0185538600, 0.0175762803, 0.0152258027, 0.0094878875, -0.0045001042, -0.0379641374, -0.1170717787", \
-                        "0.0182386800, 0.0172512003, 0.0148839827, 0.0091296875, -0.0048552442, -0.0383064974, -0.1174092787", \
-                        "0.0180750600, 0.0170681403, 0.0146690627, 0.0088913675, -0.0050658442, -0.0384629174, -0.1175305987", \
-                        "0.0182669400, 0.0172314003, 0.0147862427, 0.0089711075, -0.0049605442, -0.0382701374, -0.1172584387", \
-                        "0.0195822000, 0.0185054403, 0.0159926027, 0.0100961075, -0.0038807242, -0.0371552174, -0.1160760187");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0174330000, 0.0164676926, 0.0141203951, 0.0083537057, -0.0056952349, -0.0392089070, -0.1183288998", \
+                        "0.0172108800, 0.0162432326, 0.0138986351, 0.0081346457, -0.0059135749, -0.0394277870, -0.1185524598", \
+                        "0.0169107840, 0.0159374846, 0.0135834551, 0.0078153257, -0.0062312749, -0.0397445870, -0.1188710598", \
+                        "0.0166448520, 0.0156589166, 0.0132858611, 0.0075041057, -0.0065307949, -0.0400295270, -0.1191540198", \
+                        "0.0164903400, 0.0154839926, 0.0130819391, 0.0072910217, -0.0066980149, -0.0401332070, -0.1192231398", \
+                        "0.0166782060, 0.0156454346, 0.0132036731, 0.0073887257, -0.0065554549, -0.0398918270, -0.1189043598", \
+                        "0.0179962200, 0.0169241726, 0.0144184751, 0.0085310057, -0.0054421549, -0.0387272270, -0.1176655998");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0114488280, 0.0126487803, 0.0154302827, 0.0218011475, 0.0363627758, 0.0701399026, 0.1492987013", \
-                        "0.0113555700, 0.0125549463, 0.0153361427, 0.0217120475, 0.0362900558, 0.0700779826, 0.1492393013", \
-                        "0.0111610620, 0.0123532203, 0.0151170827, 0.0214778675, 0.0360783758, 0.0699068026, 0.1490953013", \
-                        "0.0107358120, 0.0119066943, 0.0146368427, 0.0209632475, 0.0355905758, 0.0695228626, 0.1488181013", \
-                        "0.0102891960, 0.0114417183, 0.0141382427, 0.0204259475, 0.0350453558, 0.0690527026, 0.1484959013", \
-                        "0.0102736080, 0.0114066003, 0.0140675027, 0.0203021075, 0.0348711158, 0.0688831426, 0.1484347013", \
-                        "0.0113981220, 0.0125110983, 0.0151341827, 0.0213092075, 0.0358074758, 0.0697766626, 0.1493653013");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0117228600, 0.0129261026, 0.0157056551, 0.0220455857, 0.0365401451, 0.0702516130, 0.1493649402", \
+                        "0.0116222580, 0.0128239526, 0.0156008951, 0.0219505457, 0.0364647251, 0.0701842930, 0.1492983402", \
+                        "0.0114133140, 0.0126032186, 0.0153613151, 0.0216974657, 0.0362467451, 0.0700170730, 0.1491579402", \
+                        "0.0109479060, 0.0121161926, 0.0148436351, 0.0211583657, 0.0357634451, 0.0696554530, 0.1488843402", \
+                        "0.0104956380, 0.0116485706, 0.0143444951, 0.0206298857, 0.0352376651, 0.0692185930, 0.1486197402", \
+                        "0.0104908860, 0.0116249906, 0.0142877951, 0.0205235057, 0.0350891651, 0.0690870130, 0.1486071402", \
+                        "0.0116258040, 0.0127410806, 0.0153676151, 0.0215469857, 0.0360478451, 0.0700125730, 0.1495827402");
                 }
                 related_pin : "B";
             }
-            max_capacitance : 0.0850280856;
+            max_capacitance : 0.0850194196;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -184,48 +184,48 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.2154260000, 0.2225710000, 0.2372570000, 0.2655170000, 0.3189260000, 0.4262570000, 0.6637000000", \
-                        "0.2197910000, 0.2269380000, 0.2416340000, 0.2699110000, 0.3233320000, 0.4306760000, 0.6681320000", \
-                        "0.2297230000, 0.2368570000, 0.2515390000, 0.2798140000, 0.3332580000, 0.4406330000, 0.6781310000", \
-                        "0.2519910000, 0.2590980000, 0.2737350000, 0.3019830000, 0.3554300000, 0.4628350000, 0.7003710000", \
-                        "0.3031430000, 0.3102040000, 0.3247810000, 0.3530160000, 0.4065460000, 0.5140460000, 0.7516470000", \
-                        "0.4046600000, 0.4122370000, 0.4278040000, 0.4576460000, 0.5131240000, 0.6219500000, 0.8597740000", \
-                        "0.5777420000, 0.5863600000, 0.6040180000, 0.6374730000, 0.6979250000, 0.8115000000, 1.0514100000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.2035790000, 0.2103410000, 0.2243230000, 0.2514220000, 0.3033030000, 0.4093350000, 0.6463810000", \
+                        "0.2080000000, 0.2147790000, 0.2287690000, 0.2558790000, 0.3077720000, 0.4138150000, 0.6508710000", \
+                        "0.2185050000, 0.2252710000, 0.2392450000, 0.2663570000, 0.3182770000, 0.4243590000, 0.6614690000", \
+                        "0.2415540000, 0.2482930000, 0.2622250000, 0.2893060000, 0.3412390000, 0.4473680000, 0.6845470000", \
+                        "0.2930100000, 0.2997090000, 0.3135950000, 0.3406890000, 0.3927240000, 0.4989490000, 0.7361930000", \
+                        "0.3920200000, 0.3992590000, 0.4141870000, 0.4429750000, 0.4970320000, 0.6045940000, 0.8419970000", \
+                        "0.5591760000, 0.5674390000, 0.5844410000, 0.6167950000, 0.6757090000, 0.7876520000, 1.0267200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.1178120000, 0.1267290000, 0.1470030000, 0.1929200000, 0.2977880000, 0.5409480000, 1.1106300000", \
-                        "0.1221070000, 0.1310220000, 0.1512910000, 0.1972170000, 0.3021100000, 0.5452710000, 1.1149200000", \
-                        "0.1310480000, 0.1399320000, 0.1601390000, 0.2060080000, 0.3109510000, 0.5542200000, 1.1239200000", \
-                        "0.1503740000, 0.1591700000, 0.1792240000, 0.2249560000, 0.3300200000, 0.5736340000, 1.1436000000", \
-                        "0.1851070000, 0.1939340000, 0.2139530000, 0.2595740000, 0.3645750000, 0.6085490000, 1.1790000000", \
-                        "0.2312490000, 0.2403310000, 0.2605890000, 0.3060770000, 0.4108540000, 0.6549520000, 1.2257700000", \
-                        "0.2749920000, 0.2850640000, 0.3065460000, 0.3526410000, 0.4569710000, 0.7006370000, 1.2717700000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.1139120000, 0.1227780000, 0.1429780000, 0.1887900000, 0.2934910000, 0.5364800000, 1.1059900000", \
+                        "0.1184100000, 0.1272720000, 0.1474690000, 0.1932940000, 0.2980260000, 0.5410200000, 1.1105200000", \
+                        "0.1275760000, 0.1364040000, 0.1565400000, 0.2023210000, 0.3071260000, 0.5502390000, 1.1197900000", \
+                        "0.1468270000, 0.1555650000, 0.1755510000, 0.2212350000, 0.3262130000, 0.5696920000, 1.1395200000", \
+                        "0.1805910000, 0.1893380000, 0.2092580000, 0.2548240000, 0.3597930000, 0.6036610000, 1.1739600000", \
+                        "0.2244150000, 0.2333860000, 0.2534830000, 0.2988520000, 0.4035940000, 0.6476140000, 1.2182900000", \
+                        "0.2635790000, 0.2735220000, 0.2947890000, 0.3406510000, 0.4449070000, 0.6885420000, 1.2595500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0487910000, 0.0534353000, 0.0637858000, 0.0865768000, 0.1378500000, 0.2598100000, 0.5581630000", \
-                        "0.0487905000, 0.0534349000, 0.0637845000, 0.0865751000, 0.1378500000, 0.2598110000, 0.5581640000", \
-                        "0.0487920000, 0.0534374000, 0.0637879000, 0.0865775000, 0.1378520000, 0.2598250000, 0.5581650000", \
-                        "0.0488067000, 0.0534586000, 0.0638190000, 0.0866084000, 0.1378680000, 0.2598280000, 0.5581730000", \
-                        "0.0490206000, 0.0536867000, 0.0640562000, 0.0868106000, 0.1379760000, 0.2598570000, 0.5581970000", \
-                        "0.0553503000, 0.0600112000, 0.0702851000, 0.0925861000, 0.1424820000, 0.2621220000, 0.5586500000", \
-                        "0.0678813000, 0.0727821000, 0.0834311000, 0.1059880000, 0.1550780000, 0.2714800000, 0.5630120000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0465092000, 0.0510184000, 0.0611441000, 0.0836873000, 0.1349970000, 0.2578010000, 0.5574590000", \
+                        "0.0465144000, 0.0510234000, 0.0611492000, 0.0836909000, 0.1350040000, 0.2578040000, 0.5574630000", \
+                        "0.0465177000, 0.0510223000, 0.0611506000, 0.0836946000, 0.1350040000, 0.2578130000, 0.5574690000", \
+                        "0.0465360000, 0.0510457000, 0.0611830000, 0.0837256000, 0.1350180000, 0.2578160000, 0.5574850000", \
+                        "0.0468166000, 0.0513374000, 0.0614633000, 0.0839470000, 0.1351330000, 0.2578470000, 0.5574860000", \
+                        "0.0533641000, 0.0578863000, 0.0679230000, 0.0899453000, 0.1398070000, 0.2601730000, 0.5579330000", \
+                        "0.0659488000, 0.0706929000, 0.0810646000, 0.1032420000, 0.1520930000, 0.2689940000, 0.5618650000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0588219000, 0.0698728000, 0.0962908000, 0.1595320000, 0.3098050000, 0.6642710000, 1.4988000000", \
-                        "0.0588175000, 0.0698684000, 0.0962855000, 0.1595240000, 0.3097950000, 0.6642520000, 1.4987600000", \
-                        "0.0588212000, 0.0698736000, 0.0962915000, 0.1595250000, 0.3097900000, 0.6642500000, 1.4987600000", \
-                        "0.0589385000, 0.0699683000, 0.0963455000, 0.1595320000, 0.3097800000, 0.6642400000, 1.4987600000", \
-                        "0.0606249000, 0.0713896000, 0.0973705000, 0.1599930000, 0.3098710000, 0.6642250000, 1.4987500000", \
-                        "0.0652054000, 0.0753533000, 0.1001820000, 0.1614350000, 0.3104490000, 0.6645110000, 1.4987500000", \
-                        "0.0770803000, 0.0860523000, 0.1083770000, 0.1659300000, 0.3118970000, 0.6651020000, 1.4992600000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0588406000, 0.0699762000, 0.0965422000, 0.1599570000, 0.3103060000, 0.6647320000, 1.4991500000", \
+                        "0.0588412000, 0.0699753000, 0.0965433000, 0.1599560000, 0.3103060000, 0.6647320000, 1.4991400000", \
+                        "0.0588478000, 0.0699829000, 0.0965482000, 0.1599570000, 0.3103040000, 0.6647350000, 1.4991400000", \
+                        "0.0589634000, 0.0700690000, 0.0965910000, 0.1599560000, 0.3102900000, 0.6647250000, 1.4991400000", \
+                        "0.0605513000, 0.0713817000, 0.0975121000, 0.1603500000, 0.3103680000, 0.6647090000, 1.4991400000", \
+                        "0.0650158000, 0.0752075000, 0.1001620000, 0.1616510000, 0.3108700000, 0.6649580000, 1.4991400000", \
+                        "0.0769365000, 0.0859060000, 0.1082720000, 0.1659870000, 0.3122460000, 0.6655460000, 1.4996100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
@@ -233,48 +233,48 @@ library ("ir_t272_ir_c2_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.2276280000, 0.2348680000, 0.2496820000, 0.2780170000, 0.3313090000, 0.4383910000, 0.6755640000", \
-                        "0.2291190000, 0.2363460000, 0.2511550000, 0.2795100000, 0.3328340000, 0.4399350000, 0.6771090000", \
-                        "0.2358390000, 0.2430000000, 0.2577230000, 0.2860100000, 0.3393170000, 0.4464170000, 0.6835880000", \
-                        "0.2582860000, 0.2653730000, 0.2799690000, 0.3081270000, 0.3613900000, 0.4684970000, 0.7056600000", \
-                        "0.3187620000, 0.3257760000, 0.3402630000, 0.3683560000, 0.4217050000, 0.5289580000, 0.7662310000", \
-                        "0.4453760000, 0.4529020000, 0.4683380000, 0.4979820000, 0.5534820000, 0.6621270000, 0.8997280000", \
-                        "0.6425770000, 0.6515820000, 0.6698420000, 0.7037070000, 0.7637770000, 0.8766400000, 1.1171300000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.2098940000, 0.2167730000, 0.2308950000, 0.2580010000, 0.3096320000, 0.4152620000, 0.6518760000", \
+                        "0.2116560000, 0.2185270000, 0.2326320000, 0.2597540000, 0.3114200000, 0.4170760000, 0.6537010000", \
+                        "0.2190210000, 0.2258090000, 0.2398030000, 0.2668440000, 0.3184900000, 0.4241380000, 0.6607580000", \
+                        "0.2422440000, 0.2489460000, 0.2627940000, 0.2897000000, 0.3413080000, 0.4469610000, 0.6835680000", \
+                        "0.3032280000, 0.3098600000, 0.3236160000, 0.3505060000, 0.4022620000, 0.5080790000, 0.7447880000", \
+                        "0.4260000000, 0.4331390000, 0.4478250000, 0.4762400000, 0.5300750000, 0.6375650000, 0.8745690000", \
+                        "0.6166150000, 0.6251470000, 0.6424660000, 0.6746710000, 0.7324110000, 0.8430100000, 1.0823800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.1200610000, 0.1289960000, 0.1493100000, 0.1952570000, 0.2999480000, 0.5427020000, 1.1120200000", \
-                        "0.1243840000, 0.1333100000, 0.1536130000, 0.1995850000, 0.3043550000, 0.5471230000, 1.1163700000", \
-                        "0.1343150000, 0.1431950000, 0.1633930000, 0.2092590000, 0.3141490000, 0.5571170000, 1.1264000000", \
-                        "0.1569150000, 0.1656650000, 0.1856370000, 0.2312770000, 0.3363370000, 0.5799370000, 1.1496700000", \
-                        "0.1948370000, 0.2036260000, 0.2236240000, 0.2693550000, 0.3742750000, 0.6182910000, 1.1887500000", \
-                        "0.2417380000, 0.2506720000, 0.2706770000, 0.3159230000, 0.4207170000, 0.6651600000, 1.2360200000", \
-                        "0.2850920000, 0.2950750000, 0.3161870000, 0.3615860000, 0.4654360000, 0.7090800000, 1.2807600000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.1134420000, 0.1223180000, 0.1425300000, 0.1882260000, 0.2924400000, 0.5347100000, 1.1036600000", \
+                        "0.1177050000, 0.1265710000, 0.1467720000, 0.1925160000, 0.2968470000, 0.5391440000, 1.1080300000", \
+                        "0.1276210000, 0.1364170000, 0.1564830000, 0.2021450000, 0.3066950000, 0.5492560000, 1.1181900000", \
+                        "0.1497520000, 0.1584210000, 0.1782860000, 0.2238130000, 0.3287000000, 0.5720140000, 1.1414200000", \
+                        "0.1849820000, 0.1936440000, 0.2134540000, 0.2590620000, 0.3639080000, 0.6077360000, 1.1779000000", \
+                        "0.2280270000, 0.2367650000, 0.2564960000, 0.3015110000, 0.4060820000, 0.6502460000, 1.2209000000", \
+                        "0.2658320000, 0.2753880000, 0.2958670000, 0.3407390000, 0.4444180000, 0.6878550000, 1.2590400000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0487970000, 0.0534381000, 0.0637844000, 0.0865918000, 0.1379090000, 0.2598760000, 0.5582070000", \
-                        "0.0487881000, 0.0534293000, 0.0637757000, 0.0865817000, 0.1379010000, 0.2598620000, 0.5581820000", \
-                        "0.0487893000, 0.0534323000, 0.0637815000, 0.0865866000, 0.1379000000, 0.2598630000, 0.5581840000", \
-                        "0.0488077000, 0.0534616000, 0.0638283000, 0.0866353000, 0.1379220000, 0.2598680000, 0.5582070000", \
-                        "0.0489982000, 0.0536822000, 0.0640828000, 0.0868687000, 0.1380420000, 0.2599040000, 0.5582050000", \
-                        "0.0569645000, 0.0613824000, 0.0712709000, 0.0932519000, 0.1429460000, 0.2623100000, 0.5586450000", \
-                        "0.0751698000, 0.0797562000, 0.0895315000, 0.1101060000, 0.1565920000, 0.2719500000, 0.5647720000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0465078000, 0.0510189000, 0.0611544000, 0.0837454000, 0.1351130000, 0.2578890000, 0.5574860000", \
+                        "0.0465091000, 0.0510202000, 0.0611582000, 0.0837483000, 0.1351160000, 0.2578860000, 0.5574830000", \
+                        "0.0465169000, 0.0510277000, 0.0611665000, 0.0837530000, 0.1351130000, 0.2578940000, 0.5574850000", \
+                        "0.0465432000, 0.0510676000, 0.0612194000, 0.0838012000, 0.1351290000, 0.2578930000, 0.5574960000", \
+                        "0.0468147000, 0.0513581000, 0.0615266000, 0.0840517000, 0.1352410000, 0.2579150000, 0.5575030000", \
+                        "0.0549853000, 0.0592066000, 0.0687636000, 0.0903768000, 0.1403060000, 0.2606190000, 0.5579850000", \
+                        "0.0724517000, 0.0767678000, 0.0860395000, 0.1059390000, 0.1521680000, 0.2685530000, 0.5634080000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011768887, 0.0027701342, 0.0065202794, 0.0153472866, 0.0361240972, 0.0850280856");
-                    values("0.0588339000, 0.0698846000, 0.0963037000, 0.1595510000, 0.3098370000, 0.6643150000, 1.4988600000", \
-                        "0.0588245000, 0.0698747000, 0.0962916000, 0.1595340000, 0.3098140000, 0.6642840000, 1.4988200000", \
-                        "0.0588249000, 0.0698780000, 0.0962962000, 0.1595290000, 0.3097960000, 0.6642600000, 1.4987800000", \
-                        "0.0589669000, 0.0699940000, 0.0963624000, 0.1595350000, 0.3097770000, 0.6642380000, 1.4987600000", \
-                        "0.0608147000, 0.0717514000, 0.0977568000, 0.1603720000, 0.3099480000, 0.6642200000, 1.4987500000", \
-                        "0.0657782000, 0.0757076000, 0.1003090000, 0.1615290000, 0.3108830000, 0.6650510000, 1.4987500000", \
-                        "0.0791634000, 0.0876881000, 0.1092090000, 0.1659600000, 0.3119210000, 0.6654450000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011768687, 0.0027700400, 0.0065199471, 0.0153462438, 0.0361210290, 0.0850194196");
+                    values("0.0588471000, 0.0699825000, 0.0965502000, 0.1599670000, 0.3103190000, 0.6647520000, 1.4991800000", \
+                        "0.0588504000, 0.0699835000, 0.0965490000, 0.1599640000, 0.3103150000, 0.6647480000, 1.4991700000", \
+                        "0.0588583000, 0.0699944000, 0.0965592000, 0.1599640000, 0.3103090000, 0.6647410000, 1.4991500000", \
+                        "0.0590421000, 0.0701331000, 0.0966258000, 0.1599630000, 0.3102840000, 0.6647210000, 1.4991400000", \
+                        "0.0604579000, 0.0712858000, 0.0976920000, 0.1606500000, 0.3105580000, 0.6647040000, 1.4991300000", \
+                        "0.0648842000, 0.0749488000, 0.0998210000, 0.1614000000, 0.3109130000, 0.6653160000, 1.4991400000", \
+                        "0.0771668000, 0.0857638000, 0.1076120000, 0.1651890000, 0.3119660000, 0.6654600000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t238_ir_dly4_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0015946641;
+            capacitance : 0.0016173795;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015354667;
+            fall_capacitance : 0.0015550462;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016538615;
+            rise_capacitance : 0.0016797128;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_dly4_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("0.0551395650, 0.0534049781, 0.0494388989, 0.0403165798, 0.0183050799, -0.0363156161, -0.1725106656", \
-                        "0.0548870400, 0.0531512831, 0.0491834489, 0.0400566448, 0.0180433899, -0.0365784761, -0.1727668956", \
-                        "0.0546627900, 0.0529260581, 0.0489552989, 0.0398290798, 0.0178154349, -0.0368081861, -0.1729964106", \
-                        "0.0546167700, 0.0528814031, 0.0489135689, 0.0397898848, 0.0177772149, -0.0368460161, -0.1730338506", \
-                        "0.0550555200, 0.0533219081, 0.0493589489, 0.0402397498, 0.0182311749, -0.0363910811, -0.1725906156", \
-                        "0.0568762350, 0.0551432081, 0.0511816139, 0.0420629998, 0.0200548149, -0.0345670511, -0.1707502056", \
-                        "0.0622995750, 0.0605665481, 0.0566043689, 0.0474873148, 0.0254781549, -0.0291448811, -0.1653340806");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("0.0552169800, 0.0534862801, 0.0495236590, 0.0404035024, 0.0183920246, -0.0362340791, -0.1724294393", \
+                        "0.0549558750, 0.0532218601, 0.0492586540, 0.0401357674, 0.0181190246, -0.0365023991, -0.1726973693", \
+                        "0.0547230450, 0.0529886401, 0.0490232890, 0.0399017674, 0.0178867796, -0.0367406891, -0.1729372193", \
+                        "0.0546707850, 0.0529375501, 0.0489745390, 0.0398547724, 0.0178432946, -0.0367849541, -0.1729805093", \
+                        "0.0551060250, 0.0533751301, 0.0494154340, 0.0402989824, 0.0182915996, -0.0363360641, -0.1725394193", \
+                        "0.0569244000, 0.0551935051, 0.0512357590, 0.0421210624, 0.0201103646, -0.0345126191, -0.1707077843", \
+                        "0.0623459850, 0.0606154801, 0.0566567590, 0.0475420624, 0.0255327296, -0.0290927891, -0.1652906843");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("0.0511272450, 0.0525175331, 0.0560406239, 0.0648752698, 0.0868852149, 0.1416821389, 0.2780294244", \
-                        "0.0510753750, 0.0524588381, 0.0559754939, 0.0647949298, 0.0868005849, 0.1416021889, 0.2779455744", \
-                        "0.0508938300, 0.0522667631, 0.0557602139, 0.0645542998, 0.0865470849, 0.1413486889, 0.2776979244", \
-                        "0.0504628800, 0.0518248931, 0.0552963089, 0.0640634848, 0.0860377449, 0.1408241389, 0.2772396744", \
-                        "0.0502261500, 0.0515811431, 0.0550455389, 0.0637992598, 0.0857756649, 0.1405608889, 0.2769471744", \
-                        "0.0513095700, 0.0526678781, 0.0561289589, 0.0648787798, 0.0868614249, 0.1416567889, 0.2781288744", \
-                        "0.0564971550, 0.0578548781, 0.0613161539, 0.0700745548, 0.0920406249, 0.1468379389, 0.2831871744");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("0.0510876600, 0.0524785201, 0.0559984390, 0.0648352474, 0.0868413146, 0.1416386809, 0.2779907257", \
+                        "0.0510361800, 0.0524211901, 0.0559296040, 0.0647435974, 0.0867599996, 0.1415587309, 0.2779049257", \
+                        "0.0508491750, 0.0522213151, 0.0557156890, 0.0645164224, 0.0864914846, 0.1413032809, 0.2776533757", \
+                        "0.0504115950, 0.0517730101, 0.0552428140, 0.0640164424, 0.0859899446, 0.1408021309, 0.2771873257", \
+                        "0.0501664800, 0.0515245801, 0.0549822940, 0.0637383724, 0.0857095346, 0.1404998809, 0.2768675257", \
+                        "0.0512475600, 0.0526029301, 0.0560639590, 0.0648169174, 0.0867876896, 0.1415938309, 0.2779907257", \
+                        "0.0564273450, 0.0577862251, 0.0612456940, 0.0700037224, 0.0919746896, 0.1467632809, 0.2831172757");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1196162133;
+            max_capacitance : 0.1196201574;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_dly4_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("0.8512660000, 0.8612080000, 0.8808770000, 0.9170850000, 0.9825750000, 1.1073700000, 1.3661100000", \
-                        "0.8556410000, 0.8655410000, 0.8851330000, 0.9212470000, 0.9866830000, 1.1114800000, 1.3702200000", \
-                        "0.8669570000, 0.8767900000, 0.8962610000, 0.9322280000, 0.9975970000, 1.1223700000, 1.3811100000", \
-                        "0.8943560000, 0.9041300000, 0.9234890000, 0.9593200000, 1.0246300000, 1.1494100000, 1.4081500000", \
-                        "0.9561050000, 0.9658610000, 0.9851850000, 1.0209700000, 1.0862600000, 1.2110400000, 1.4698100000", \
-                        "1.0692400000, 1.0790000000, 1.0983300000, 1.1341100000, 1.1994000000, 1.3241900000, 1.5829700000", \
-                        "1.2583000000, 1.2680600000, 1.2873900000, 1.3231900000, 1.3884900000, 1.5133000000, 1.7720900000");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("0.8508260000, 0.8607630000, 0.8804260000, 0.9166070000, 0.9820460000, 1.1067700000, 1.3654500000", \
+                        "0.8551710000, 0.8650650000, 0.8846480000, 0.9207310000, 0.9861210000, 1.1108400000, 1.3695200000", \
+                        "0.8664560000, 0.8762860000, 0.8957480000, 0.9316850000, 0.9970020000, 1.1217000000, 1.3803800000", \
+                        "0.8938400000, 0.9036090000, 0.9229600000, 0.9587610000, 1.0240200000, 1.1487300000, 1.4074000000", \
+                        "0.9556120000, 0.9653600000, 0.9846760000, 1.0204300000, 1.0856700000, 1.2103800000, 1.4690800000", \
+                        "1.0688500000, 1.0786000000, 1.0979100000, 1.1336700000, 1.1989100000, 1.3236200000, 1.5823400000", \
+                        "1.2580200000, 1.2677700000, 1.2870800000, 1.3228400000, 1.3880900000, 1.5128200000, 1.7715500000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("1.0229300000, 1.0345000000, 1.0584800000, 1.1074900000, 1.2136900000, 1.4640600000, 2.0741000000", \
-                        "1.0262700000, 1.0378500000, 1.0618300000, 1.1108300000, 1.2170300000, 1.4674000000, 2.0774400000", \
-                        "1.0317000000, 1.0432700000, 1.0672500000, 1.1162600000, 1.2224600000, 1.4728000000, 2.0828400000", \
-                        "1.0405900000, 1.0521800000, 1.0761600000, 1.1251700000, 1.2313700000, 1.4817500000, 2.0918100000", \
-                        "1.0520300000, 1.0635500000, 1.0875200000, 1.1365300000, 1.2427300000, 1.4931100000, 2.1032500000", \
-                        "1.0575700000, 1.0691500000, 1.0931200000, 1.1421200000, 1.2483300000, 1.4987100000, 2.1088400000", \
-                        "1.0397300000, 1.0513300000, 1.0753000000, 1.1243000000, 1.2305100000, 1.4808900000, 2.0910200000");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("1.0226600000, 1.0342200000, 1.0582000000, 1.1071900000, 1.2133900000, 1.4637700000, 2.0738300000", \
+                        "1.0260000000, 1.0375800000, 1.0615500000, 1.1105400000, 1.2167400000, 1.4671100000, 2.0771800000", \
+                        "1.0314400000, 1.0430200000, 1.0669900000, 1.1159800000, 1.2221800000, 1.4725300000, 2.0825900000", \
+                        "1.0403600000, 1.0519300000, 1.0759100000, 1.1249000000, 1.2311000000, 1.4814900000, 2.0915700000", \
+                        "1.0517600000, 1.0633400000, 1.0873100000, 1.1363100000, 1.2425100000, 1.4929000000, 2.1030500000", \
+                        "1.0574300000, 1.0690100000, 1.0929800000, 1.1419800000, 1.2481800000, 1.4985700000, 2.1087300000", \
+                        "1.0397000000, 1.0512800000, 1.0752500000, 1.1242500000, 1.2304600000, 1.4808500000, 2.0909900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("0.0474982000, 0.0536021000, 0.0663970000, 0.0923394000, 0.1467920000, 0.2677130000, 0.5582970000", \
-                        "0.0474982000, 0.0536021000, 0.0663971000, 0.0923404000, 0.1467970000, 0.2677150000, 0.5582980000", \
-                        "0.0474982000, 0.0536020000, 0.0663975000, 0.0923406000, 0.1467990000, 0.2677270000, 0.5583050000", \
-                        "0.0474983000, 0.0536018000, 0.0663973000, 0.0923405000, 0.1467980000, 0.2677320000, 0.5583360000", \
-                        "0.0474984000, 0.0536022000, 0.0663976000, 0.0923406000, 0.1467980000, 0.2677330000, 0.5583540000", \
-                        "0.0475004000, 0.0536043000, 0.0663994000, 0.0923417000, 0.1467970000, 0.2677320000, 0.5583560000", \
-                        "0.0475087000, 0.0536096000, 0.0664039000, 0.0923572000, 0.1468330000, 0.2677800000, 0.5583650000");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("0.0472112000, 0.0533310000, 0.0661362000, 0.0920827000, 0.1465380000, 0.2674630000, 0.5580850000", \
+                        "0.0472147000, 0.0533302000, 0.0661375000, 0.0920886000, 0.1465440000, 0.2674660000, 0.5580880000", \
+                        "0.0472136000, 0.0533319000, 0.0661381000, 0.0920851000, 0.1465470000, 0.2674770000, 0.5580940000", \
+                        "0.0472149000, 0.0533317000, 0.0661392000, 0.0920881000, 0.1465450000, 0.2674830000, 0.5581230000", \
+                        "0.0472154000, 0.0533296000, 0.0661380000, 0.0920867000, 0.1465450000, 0.2674830000, 0.5581420000", \
+                        "0.0472173000, 0.0533328000, 0.0661390000, 0.0920877000, 0.1465460000, 0.2674850000, 0.5581450000", \
+                        "0.0472252000, 0.0533381000, 0.0661434000, 0.0921041000, 0.1465820000, 0.2675300000, 0.5581600000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012457761, 0.0031039164, 0.0077335701, 0.0192685944, 0.0480087106, 0.1196162133");
-                    values("0.0382719000, 0.0489180000, 0.0726481000, 0.1278520000, 0.2661050000, 0.6179720000, 1.4999800000", \
-                        "0.0382718000, 0.0489183000, 0.0726483000, 0.1278540000, 0.2661080000, 0.6179730000, 1.4999800000", \
-                        "0.0382719000, 0.0489179000, 0.0726483000, 0.1278540000, 0.2661070000, 0.6179800000, 1.4999800000", \
-                        "0.0382719000, 0.0489186000, 0.0726484000, 0.1278540000, 0.2661070000, 0.6179830000, 1.4999900000", \
-                        "0.0382721000, 0.0489185000, 0.0726489000, 0.1278540000, 0.2661080000, 0.6179790000, 1.5000000000", \
-                        "0.0382729000, 0.0489196000, 0.0726499000, 0.1278550000, 0.2661080000, 0.6179800000, 1.4999900000", \
-                        "0.0382792000, 0.0489261000, 0.0726563000, 0.1278620000, 0.2661120000, 0.6179850000, 1.4999900000");
+                    index_2("0.0005000000, 0.0012457830, 0.0031039505, 0.0077336976, 0.0192690179, 0.0480100298, 0.1196201574");
+                    values("0.0381773000, 0.0488303000, 0.0725615000, 0.1277740000, 0.2660500000, 0.6179480000, 1.4999900000", \
+                        "0.0381888000, 0.0488295000, 0.0725651000, 0.1277800000, 0.2660520000, 0.6179490000, 1.4999900000", \
+                        "0.0381878000, 0.0488338000, 0.0725662000, 0.1277800000, 0.2660550000, 0.6179550000, 1.4999900000", \
+                        "0.0381893000, 0.0488334000, 0.0725655000, 0.1277780000, 0.2660550000, 0.6179580000, 1.5000000000", \
+                        "0.0381831000, 0.0488298000, 0.0725662000, 0.1277810000, 0.2660560000, 0.6179530000, 1.5000000000", \
+                        "0.0381898000, 0.0488312000, 0.0725674000, 0.1277790000, 0.2660560000, 0.6179560000, 1.5000000000", \
+                        "0.0381899000, 0.0488396000, 0.0725722000, 0.1277870000, 0.2660620000, 0.6179610000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

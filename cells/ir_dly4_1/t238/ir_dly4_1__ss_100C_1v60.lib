@@ -88,14 +88,14 @@ library ("ir_t238_ir_dly4_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0014179219;
+            capacitance : 0.0014330469;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013946875;
+            fall_capacitance : 0.0014091062;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0014411562;
+            rise_capacitance : 0.0014569875;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_dly4_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("0.0312827200, 0.0305486977, 0.0290083098, 0.0257589632, 0.0188422548, 0.0040763230, -0.0274343317", \
-                        "0.0312225600, 0.0304901377, 0.0289502298, 0.0256991232, 0.0187849748, 0.0040134430, -0.0274994517", \
-                        "0.0311208000, 0.0303866177, 0.0288462298, 0.0255948032, 0.0186793748, 0.0039086430, -0.0276210517", \
-                        "0.0309758400, 0.0302418177, 0.0287009498, 0.0254485632, 0.0185320148, 0.0037596830, -0.0277924117", \
-                        "0.0308164800, 0.0300821377, 0.0285412698, 0.0252885632, 0.0183720148, 0.0036011230, -0.0279757717", \
-                        "0.0306683200, 0.0299338177, 0.0283942298, 0.0251423232, 0.0182278548, 0.0034560030, -0.0281336917", \
-                        "0.0306433600, 0.0299088577, 0.0283678298, 0.0251165632, 0.0182014548, 0.0034318430, -0.0281600917");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("0.0313521600, 0.0306198685, 0.0290795456, 0.0258276865, 0.0189131281, 0.0041406832, -0.0273757589", \
+                        "0.0312921600, 0.0305587485, 0.0290192256, 0.0257664065, 0.0188505681, 0.0040765232, -0.0274442389", \
+                        "0.0311857600, 0.0304507485, 0.0289105856, 0.0256587265, 0.0187393681, 0.0039661232, -0.0275727189", \
+                        "0.0310374400, 0.0303016285, 0.0287590656, 0.0255072065, 0.0185880081, 0.0038189232, -0.0277440789", \
+                        "0.0308723200, 0.0301381085, 0.0285953856, 0.0253427265, 0.0184264081, 0.0036499632, -0.0279343189", \
+                        "0.0307211200, 0.0299872285, 0.0284469056, 0.0251937665, 0.0182744081, 0.0034997232, -0.0280906389", \
+                        "0.0306937600, 0.0299593885, 0.0284160256, 0.0251657665, 0.0182484881, 0.0034730032, -0.0281266389");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("0.0292363200, 0.0299693377, 0.0315307098, 0.0348570432, 0.0419222548, 0.0569083230, 0.0886354283", \
-                        "0.0292251200, 0.0299578177, 0.0315188698, 0.0348440832, 0.0419080148, 0.0568921630, 0.0886247083", \
-                        "0.0291939200, 0.0299253377, 0.0314865498, 0.0348098432, 0.0418700948, 0.0568537630, 0.0885866283", \
-                        "0.0291008000, 0.0298315777, 0.0313913498, 0.0347101632, 0.0417657748, 0.0567417630, 0.0884936683", \
-                        "0.0288480000, 0.0295776577, 0.0311345498, 0.0344495232, 0.0414996948, 0.0564723230, 0.0882693483", \
-                        "0.0284593600, 0.0291888577, 0.0307441498, 0.0340588032, 0.0411065748, 0.0560739230, 0.0878781483", \
-                        "0.0281259200, 0.0288552577, 0.0304111898, 0.0337253632, 0.0407712148, 0.0557408030, 0.0875424683");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("0.0292112000, 0.0299445085, 0.0315070656, 0.0348326465, 0.0418977681, 0.0568834032, 0.0886146411", \
+                        "0.0291987200, 0.0299310685, 0.0314933056, 0.0348187265, 0.0418816081, 0.0568670832, 0.0886037611", \
+                        "0.0291662400, 0.0298957085, 0.0314560256, 0.0347854465, 0.0418414481, 0.0568206832, 0.0885631211", \
+                        "0.0290744000, 0.0298062685, 0.0313613056, 0.0346838465, 0.0417356881, 0.0567149232, 0.0884861611", \
+                        "0.0288153600, 0.0295451485, 0.0310976256, 0.0344163265, 0.0414662481, 0.0564349232, 0.0882253611", \
+                        "0.0284220800, 0.0291497885, 0.0307057856, 0.0340217665, 0.0410636881, 0.0560394032, 0.0878378411", \
+                        "0.0280844800, 0.0288134685, 0.0303673856, 0.0336824065, 0.0407304081, 0.0556984432, 0.0875080811");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.0466806966;
+            max_capacitance : 0.0466866867;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_dly4_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("2.5160800000, 2.5428300000, 2.5880900000, 2.6603500000, 2.7734700000, 2.9527100000, 3.2478200000", \
-                        "2.5215900000, 2.5483700000, 2.5936000000, 2.6658100000, 2.7789100000, 2.9581000000, 3.2532100000", \
-                        "2.5347700000, 2.5614900000, 2.6066800000, 2.6788500000, 2.7918200000, 2.9709200000, 3.2659700000", \
-                        "2.5660300000, 2.5927300000, 2.6378500000, 2.7099100000, 2.8227200000, 3.0016800000, 3.2966900000", \
-                        "2.6394800000, 2.6661500000, 2.7112200000, 2.7831700000, 2.8958300000, 3.0746500000, 3.3696300000", \
-                        "2.8058300000, 2.8324700000, 2.8775400000, 2.9494600000, 3.0620600000, 3.2408300000, 3.5357800000", \
-                        "3.1156300000, 3.1422700000, 3.1873200000, 3.2592400000, 3.3718700000, 3.5506300000, 3.8455900000");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("2.5144500000, 2.5411700000, 2.5863300000, 2.6585400000, 2.7715800000, 2.9506600000, 3.2456000000", \
+                        "2.5199500000, 2.5466600000, 2.5918300000, 2.6639900000, 2.7769700000, 2.9560200000, 3.2509600000", \
+                        "2.5330400000, 2.5597300000, 2.6048500000, 2.6769300000, 2.7898000000, 2.9687600000, 3.2636700000", \
+                        "2.5642500000, 2.5909100000, 2.6359700000, 2.7079400000, 2.8206500000, 2.9994300000, 3.2942400000", \
+                        "2.6376600000, 2.6642900000, 2.7092900000, 2.7811700000, 2.8937300000, 3.0723800000, 3.3671700000", \
+                        "2.8040600000, 2.8306800000, 2.8756600000, 2.9475100000, 3.0600200000, 3.2386300000, 3.5334200000", \
+                        "3.1143300000, 3.1409500000, 3.1859300000, 3.2577800000, 3.3702900000, 3.5489000000, 3.8436900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("2.6717200000, 2.7003300000, 2.7509400000, 2.8374900000, 2.9870800000, 3.2615600000, 3.8038500000", \
-                        "2.6785800000, 2.7072000000, 2.7578100000, 2.8443400000, 2.9939800000, 3.2684400000, 3.8107500000", \
-                        "2.6933600000, 2.7219800000, 2.7726000000, 2.8591700000, 3.0088200000, 3.2832900000, 3.8255500000", \
-                        "2.7235600000, 2.7521900000, 2.8028100000, 2.8893800000, 3.0390200000, 3.3135000000, 3.8557800000", \
-                        "2.7833000000, 2.8119200000, 2.8625300000, 2.9490900000, 3.0987500000, 3.3732300000, 3.9155400000", \
-                        "2.8996700000, 2.9283000000, 2.9789300000, 3.0654800000, 3.2151200000, 3.4895900000, 4.0319100000", \
-                        "3.1001700000, 3.1288000000, 3.1794300000, 3.2659800000, 3.4155700000, 3.6900500000, 4.2323600000");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("2.6708200000, 2.6993400000, 2.7499500000, 2.8365200000, 2.9861100000, 3.2605800000, 3.8029600000", \
+                        "2.6776200000, 2.7062400000, 2.7568600000, 2.8434200000, 2.9930200000, 3.2674900000, 3.8098700000", \
+                        "2.6924900000, 2.7211100000, 2.7717300000, 2.8582700000, 3.0078600000, 3.2823400000, 3.8247200000", \
+                        "2.7227700000, 2.7513800000, 2.8020000000, 2.8885600000, 3.0381400000, 3.3125700000, 3.8548500000", \
+                        "2.7825400000, 2.8111600000, 2.8617800000, 2.9483400000, 3.0979300000, 3.3724100000, 3.9147800000", \
+                        "2.8990400000, 2.9276600000, 2.9782800000, 3.0648500000, 3.2144400000, 3.4889200000, 4.0313100000", \
+                        "3.0997800000, 3.1284000000, 3.1790200000, 3.2655900000, 3.4151800000, 3.6896600000, 4.2320600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("0.1347390000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993550000, 0.4457390000, 0.7243330000", \
-                        "0.1347390000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993560000, 0.4457400000, 0.7243350000", \
-                        "0.1347390000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993560000, 0.4457430000, 0.7243440000", \
-                        "0.1347390000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993560000, 0.4457440000, 0.7243410000", \
-                        "0.1347390000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993560000, 0.4457440000, 0.7243430000", \
-                        "0.1347400000, 0.1488660000, 0.1741530000, 0.2190000000, 0.2993560000, 0.4457440000, 0.7243420000", \
-                        "0.1347420000, 0.1488690000, 0.1741560000, 0.2190020000, 0.2993580000, 0.4457460000, 0.7243420000");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("0.1340040000, 0.1481440000, 0.1734280000, 0.2182760000, 0.2986220000, 0.4449820000, 0.7235670000", \
+                        "0.1340180000, 0.1481480000, 0.1734340000, 0.2182820000, 0.2986250000, 0.4449840000, 0.7235690000", \
+                        "0.1340280000, 0.1481590000, 0.1734470000, 0.2183010000, 0.2986440000, 0.4449980000, 0.7235770000", \
+                        "0.1340290000, 0.1481610000, 0.1734470000, 0.2183000000, 0.2986510000, 0.4450270000, 0.7236000000", \
+                        "0.1340220000, 0.1481560000, 0.1734500000, 0.2183070000, 0.2986530000, 0.4450260000, 0.7236070000", \
+                        "0.1340290000, 0.1481600000, 0.1734480000, 0.2183070000, 0.2986510000, 0.4450270000, 0.7236260000", \
+                        "0.1340230000, 0.1481580000, 0.1734520000, 0.2183080000, 0.2986570000, 0.4450320000, 0.7236420000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010649549, 0.0022682580, 0.0048311850, 0.0102899884, 0.0219167477, 0.0466806966");
-                    values("0.1219160000, 0.1437100000, 0.1852340000, 0.2647900000, 0.4245350000, 0.7643450000, 1.4999900000", \
-                        "0.1219160000, 0.1437100000, 0.1852340000, 0.2647900000, 0.4245360000, 0.7643530000, 1.4999900000", \
-                        "0.1219160000, 0.1437100000, 0.1852340000, 0.2647900000, 0.4245380000, 0.7643550000, 1.5000000000", \
-                        "0.1219160000, 0.1437100000, 0.1852340000, 0.2647900000, 0.4245370000, 0.7643560000, 1.5000000000", \
-                        "0.1219170000, 0.1437110000, 0.1852350000, 0.2647910000, 0.4245370000, 0.7643560000, 1.5000000000", \
-                        "0.1219170000, 0.1437110000, 0.1852360000, 0.2647920000, 0.4245380000, 0.7643570000, 1.5000000000", \
-                        "0.1219210000, 0.1437130000, 0.1852380000, 0.2647940000, 0.4245420000, 0.7643610000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010649777, 0.0022683550, 0.0048314949, 0.0102908687, 0.0219190913, 0.0466866867");
+                    values("0.1216260000, 0.1434220000, 0.1849430000, 0.2644990000, 0.4242710000, 0.7641730000, 1.4999800000", \
+                        "0.1216390000, 0.1434300000, 0.1849500000, 0.2645030000, 0.4242750000, 0.7641830000, 1.4999800000", \
+                        "0.1216480000, 0.1434380000, 0.1849690000, 0.2645220000, 0.4242920000, 0.7641910000, 1.4999900000", \
+                        "0.1216460000, 0.1434370000, 0.1849720000, 0.2645240000, 0.4243020000, 0.7642030000, 1.4999900000", \
+                        "0.1216590000, 0.1434490000, 0.1849660000, 0.2645320000, 0.4242890000, 0.7641960000, 1.5000100000", \
+                        "0.1216520000, 0.1434440000, 0.1849700000, 0.2645170000, 0.4242950000, 0.7642080000, 1.5000000000", \
+                        "0.1216740000, 0.1434550000, 0.1849770000, 0.2645310000, 0.4243020000, 0.7642100000, 1.5000100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

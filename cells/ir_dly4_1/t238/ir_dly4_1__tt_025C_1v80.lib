@@ -88,14 +88,14 @@ library ("ir_t238_ir_dly4_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0015105028;
+            capacitance : 0.0015298917;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0014693889;
+            fall_capacitance : 0.0014869222;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015516167;
+            rise_capacitance : 0.0015728611;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t238_ir_dly4_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("0.0430093800, 0.0417975537, 0.0390893056, 0.0329209693, 0.0185478884, -0.0153606805, -0.0955285859", \
-                        "0.0428535000, 0.0416425737, 0.0389307256, 0.0327609493, 0.0183878684, -0.0155262805, -0.0956914859", \
-                        "0.0426465000, 0.0414350337, 0.0387231856, 0.0325514293, 0.0181763684, -0.0157376005, -0.0959094659", \
-                        "0.0424602000, 0.0412480137, 0.0385352656, 0.0323626093, 0.0179870084, -0.0159244405, -0.0961110659", \
-                        "0.0423655200, 0.0411545937, 0.0384429256, 0.0322727893, 0.0179000684, -0.0160099405, -0.0962075459", \
-                        "0.0425971800, 0.0413858937, 0.0386763856, 0.0325067893, 0.0181353284, -0.0157736005, -0.0959715659", \
-                        "0.0437373000, 0.0425249337, 0.0398148856, 0.0336465493, 0.0192754484, -0.0146349205, -0.0948343259");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("0.0430867800, 0.0418796186, 0.0391702344, 0.0330029774, 0.0186250361, -0.0152830960, -0.0954572551", \
+                        "0.0429264000, 0.0417168986, 0.0390066144, 0.0328373774, 0.0184630361, -0.0154495960, -0.0956260951", \
+                        "0.0427147200, 0.0415043186, 0.0387938544, 0.0326210174, 0.0182445161, -0.0156697360, -0.0958471351", \
+                        "0.0425197800, 0.0413093786, 0.0385980144, 0.0324273374, 0.0180490361, -0.0158680960, -0.0960588151", \
+                        "0.0424216800, 0.0412130786, 0.0385024344, 0.0323339174, 0.0179574161, -0.0159537760, -0.0961565551", \
+                        "0.0426508200, 0.0414411386, 0.0387321144, 0.0325612574, 0.0181894361, -0.0157233760, -0.0959311951", \
+                        "0.0437909400, 0.0425803586, 0.0398711544, 0.0337031774, 0.0193272161, -0.0145830760, -0.0947908951");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("0.0401164200, 0.0412159737, 0.0438278056, 0.0500081893, 0.0645490484, 0.0987272795, 0.1791134341", \
-                        "0.0400874400, 0.0411853737, 0.0437946856, 0.0499702093, 0.0644964884, 0.0986838995, 0.1790756341", \
-                        "0.0399970800, 0.0410924937, 0.0436935256, 0.0498598693, 0.0643893884, 0.0985676195, 0.1789406341", \
-                        "0.0397251000, 0.0408156537, 0.0434078656, 0.0495612493, 0.0640760084, 0.0982491995, 0.1786418341", \
-                        "0.0392783400, 0.0403652937, 0.0429522856, 0.0490939693, 0.0635993684, 0.0977660795, 0.1781522341", \
-                        "0.0390054600, 0.0400898937, 0.0426761656, 0.0488144293, 0.0633196484, 0.0974915795, 0.1778912341", \
-                        "0.0396403200, 0.0407251137, 0.0433110256, 0.0494509093, 0.0639528884, 0.0981230195, 0.1785464341");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("0.0400842000, 0.0411839186, 0.0437964144, 0.0499749974, 0.0645162161, 0.0986939840, 0.1790816249", \
+                        "0.0400588200, 0.0411536786, 0.0437602344, 0.0499379174, 0.0644764361, 0.0986513240, 0.1790420249", \
+                        "0.0399625200, 0.0410575586, 0.0436615944, 0.0498223574, 0.0643489961, 0.0985165040, 0.1789124249", \
+                        "0.0396849600, 0.0407684786, 0.0433620744, 0.0495195974, 0.0640368761, 0.0982076240, 0.1786028249", \
+                        "0.0392335200, 0.0403215386, 0.0429037944, 0.0490434974, 0.0635481761, 0.0977308040, 0.1781240249", \
+                        "0.0389527200, 0.0400360586, 0.0426197544, 0.0487626974, 0.0632572961, 0.0974341640, 0.1778756249", \
+                        "0.0395854200, 0.0406707386, 0.0432515544, 0.0493944974, 0.0638970161, 0.0980609240, 0.1785056249");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.0860139296;
+            max_capacitance : 0.0860180093;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t238_ir_dly4_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("1.3446800000, 1.3600200000, 1.3884700000, 1.4376500000, 1.5211700000, 1.6684600000, 1.9469100000", \
-                        "1.3496200000, 1.3649300000, 1.3933300000, 1.4424400000, 1.5258900000, 1.6731600000, 1.9516200000", \
-                        "1.3618400000, 1.3771000000, 1.4054200000, 1.4544100000, 1.5377400000, 1.6849600000, 1.9634100000", \
-                        "1.3913500000, 1.4065600000, 1.4347700000, 1.4836000000, 1.5668000000, 1.7139900000, 1.9924100000", \
-                        "1.4597200000, 1.4749000000, 1.5030600000, 1.5518000000, 1.6349300000, 1.7821000000, 2.0605700000", \
-                        "1.5965200000, 1.6117100000, 1.6398500000, 1.6885900000, 1.7717000000, 1.9188800000, 2.1973600000", \
-                        "1.8164100000, 1.8315900000, 1.8597500000, 1.9084900000, 1.9916400000, 2.1388100000, 2.4172900000");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("1.3438700000, 1.3592000000, 1.3876300000, 1.4367600000, 1.5202100000, 1.6674000000, 1.9457400000", \
+                        "1.3487600000, 1.3640700000, 1.3924500000, 1.4415100000, 1.5249000000, 1.6720700000, 1.9504100000", \
+                        "1.3609300000, 1.3762100000, 1.4045100000, 1.4534300000, 1.5366900000, 1.6838200000, 1.9621600000", \
+                        "1.3904100000, 1.4056300000, 1.4338300000, 1.4826000000, 1.5657300000, 1.7128200000, 1.9911300000", \
+                        "1.4587800000, 1.4739800000, 1.5021200000, 1.5508100000, 1.6338600000, 1.7809300000, 2.0592800000", \
+                        "1.5957300000, 1.6109200000, 1.6390500000, 1.6877300000, 1.7707700000, 1.9178500000, 2.1962200000", \
+                        "1.8159100000, 1.8311000000, 1.8592400000, 1.9079200000, 1.9909600000, 2.1380400000, 2.4164100000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("1.5233100000, 1.5405200000, 1.5736300000, 1.6358200000, 1.7571300000, 2.0157800000, 2.6018700000", \
-                        "1.5283600000, 1.5455700000, 1.5786800000, 1.6408700000, 1.7621700000, 2.0208200000, 2.6069100000", \
-                        "1.5383100000, 1.5554900000, 1.5886200000, 1.6508100000, 1.7721200000, 2.0307400000, 2.6168100000", \
-                        "1.5564000000, 1.5736100000, 1.6067200000, 1.6689100000, 1.7902200000, 2.0488700000, 2.6349200000", \
-                        "1.5896500000, 1.6068400000, 1.6399500000, 1.7021400000, 1.8234500000, 2.0821100000, 2.6682100000", \
-                        "1.6386800000, 1.6558900000, 1.6889800000, 1.7511300000, 1.8724400000, 2.1310900000, 2.7172100000", \
-                        "1.7027100000, 1.7199100000, 1.7530200000, 1.8152000000, 1.9365100000, 2.1951700000, 2.7812900000");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("1.5228800000, 1.5400500000, 1.5731600000, 1.6353200000, 1.7566100000, 2.0152700000, 2.6014000000", \
+                        "1.5279300000, 1.5451100000, 1.5782100000, 1.6403700000, 1.7616700000, 2.0203300000, 2.6064600000", \
+                        "1.5378900000, 1.5550800000, 1.5881800000, 1.6503400000, 1.7716200000, 2.0302500000, 2.6163800000", \
+                        "1.5560100000, 1.5732000000, 1.6063100000, 1.6684600000, 1.7897600000, 2.0484100000, 2.6345000000", \
+                        "1.5892900000, 1.6064800000, 1.6395800000, 1.7017500000, 1.8230400000, 2.0817000000, 2.6678400000", \
+                        "1.6383800000, 1.6555700000, 1.6886800000, 1.7508400000, 1.8721400000, 2.1308000000, 2.7169500000", \
+                        "1.7026200000, 1.7198100000, 1.7529200000, 1.8150800000, 1.9363800000, 2.1950500000, 2.7812000000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("0.0709528000, 0.0798909000, 0.0972082000, 0.1300550000, 0.1947630000, 0.3279170000, 0.6205270000", \
-                        "0.0709529000, 0.0798909000, 0.0972083000, 0.1300550000, 0.1947660000, 0.3279210000, 0.6205310000", \
-                        "0.0709529000, 0.0798909000, 0.0972083000, 0.1300540000, 0.1947670000, 0.3279300000, 0.6205360000", \
-                        "0.0709530000, 0.0798908000, 0.0972083000, 0.1300540000, 0.1947660000, 0.3279340000, 0.6205670000", \
-                        "0.0709530000, 0.0798908000, 0.0972083000, 0.1300550000, 0.1947670000, 0.3279350000, 0.6205650000", \
-                        "0.0709536000, 0.0798916000, 0.0972090000, 0.1300550000, 0.1947680000, 0.3279310000, 0.6205600000", \
-                        "0.0709654000, 0.0799033000, 0.0972207000, 0.1300660000, 0.1947770000, 0.3279440000, 0.6205700000");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("0.0705423000, 0.0794911000, 0.0968146000, 0.1296620000, 0.1943700000, 0.3275170000, 0.6201510000", \
+                        "0.0705486000, 0.0794958000, 0.0968231000, 0.1296670000, 0.1943760000, 0.3275200000, 0.6201520000", \
+                        "0.0705492000, 0.0794967000, 0.0968215000, 0.1296720000, 0.1943860000, 0.3275400000, 0.6201580000", \
+                        "0.0705499000, 0.0794948000, 0.0968204000, 0.1296730000, 0.1943820000, 0.3275400000, 0.6201870000", \
+                        "0.0705496000, 0.0794929000, 0.0968230000, 0.1296740000, 0.1943850000, 0.3275370000, 0.6201770000", \
+                        "0.0705504000, 0.0794964000, 0.0968213000, 0.1296730000, 0.1943900000, 0.3275380000, 0.6201880000", \
+                        "0.0705604000, 0.0795093000, 0.0968345000, 0.1296830000, 0.1943910000, 0.3275530000, 0.6201930000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011791520, 0.0027807990, 0.0065579696, 0.0154656862, 0.0364727905, 0.0860139296");
-                    values("0.0620825000, 0.0761931000, 0.1057210000, 0.1690140000, 0.3145520000, 0.6645640000, 1.4999900000", \
-                        "0.0620826000, 0.0761930000, 0.1057210000, 0.1690140000, 0.3145550000, 0.6645670000, 1.4999900000", \
-                        "0.0620825000, 0.0761932000, 0.1057210000, 0.1690140000, 0.3145550000, 0.6645730000, 1.4999900000", \
-                        "0.0620828000, 0.0761935000, 0.1057210000, 0.1690140000, 0.3145560000, 0.6645700000, 1.5000000000", \
-                        "0.0620834000, 0.0761937000, 0.1057220000, 0.1690140000, 0.3145560000, 0.6645710000, 1.5000000000", \
-                        "0.0620842000, 0.0761947000, 0.1057230000, 0.1690150000, 0.3145570000, 0.6645710000, 1.4999900000", \
-                        "0.0620884000, 0.0761989000, 0.1057270000, 0.1690200000, 0.3145590000, 0.6645770000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011791613, 0.0027808430, 0.0065581251, 0.0154661752, 0.0364742321, 0.0860180093");
+                    values("0.0619276000, 0.0760433000, 0.1055700000, 0.1688690000, 0.3144370000, 0.6645010000, 1.4999800000", \
+                        "0.0619379000, 0.0760557000, 0.1055800000, 0.1688740000, 0.3144400000, 0.6645060000, 1.4999900000", \
+                        "0.0619337000, 0.0760509000, 0.1055800000, 0.1688820000, 0.3144490000, 0.6645130000, 1.4999900000", \
+                        "0.0619486000, 0.0760464000, 0.1055830000, 0.1688790000, 0.3144440000, 0.6645130000, 1.5000000000", \
+                        "0.0619466000, 0.0760565000, 0.1055830000, 0.1688840000, 0.3144490000, 0.6645150000, 1.4999900000", \
+                        "0.0619441000, 0.0760475000, 0.1055800000, 0.1688780000, 0.3144490000, 0.6645160000, 1.4999900000", \
+                        "0.0619521000, 0.0760614000, 0.1055880000, 0.1688860000, 0.3144520000, 0.6645160000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

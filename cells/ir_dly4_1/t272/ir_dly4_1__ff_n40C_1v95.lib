@@ -88,14 +88,14 @@ library ("ir_t272_ir_dly4_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0014710590;
+            capacitance : 0.0014588231;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0014230615;
+            fall_capacitance : 0.0014099897;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0015190564;
+            rise_capacitance : 0.0015076564;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_dly4_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("0.0558353250, 0.0541069831, 0.0501454053, 0.0410154787, 0.0189972203, -0.0356109710, -0.1717322906", \
-                        "0.0556099050, 0.0538819531, 0.0499168653, 0.0407842087, 0.0187647803, -0.0358471160, -0.1719631706", \
-                        "0.0554127600, 0.0536818831, 0.0497162103, 0.0405821887, 0.0185629553, -0.0360477710, -0.1721694806", \
-                        "0.0553796100, 0.0536516581, 0.0496873503, 0.0405564487, 0.0185389703, -0.0360692210, -0.1721965856", \
-                        "0.0558214800, 0.0540946981, 0.0501350703, 0.0410092387, 0.0189941003, -0.0356172110, -0.1717459406", \
-                        "0.0576369300, 0.0559117081, 0.0519532503, 0.0428280037, 0.0208138403, -0.0337970810, -0.1699148906", \
-                        "0.0630507150, 0.0613247131, 0.0573652803, 0.0482404237, 0.0262266503, -0.0283836860, -0.1645069556");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("0.0552793800, 0.0535526722, 0.0495956828, 0.0404736620, 0.0184583657, -0.0361621294, -0.1723272607", \
+                        "0.0550529850, 0.0533229622, 0.0493653878, 0.0402412220, 0.0182251457, -0.0363947644, -0.1725602857", \
+                        "0.0548542800, 0.0531240622, 0.0491629778, 0.0400370570, 0.0180205907, -0.0366108244, -0.1727693257", \
+                        "0.0548223000, 0.0530930572, 0.0491341178, 0.0400122920, 0.0179979707, -0.0366227194, -0.1727952607", \
+                        "0.0552659250, 0.0535390222, 0.0495830078, 0.0404676170, 0.0184536857, -0.0361652494, -0.1723385707", \
+                        "0.0570864450, 0.0553607122, 0.0514070378, 0.0422904770, 0.0202783007, -0.0343421944, -0.1705086907", \
+                        "0.0625097850, 0.0607836622, 0.0568288178, 0.0477128420, 0.0257002757, -0.0289229494, -0.1650884707");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("0.0520275600, 0.0534176581, 0.0569366703, 0.0657631237, 0.0877548053, 0.1425182140, 0.2787803044", \
-                        "0.0519827100, 0.0533677381, 0.0568764153, 0.0656866837, 0.0876809003, 0.1424441140, 0.2787062044", \
-                        "0.0518128650, 0.0531859981, 0.0566755653, 0.0654641887, 0.0874416353, 0.1421945140, 0.2784585544", \
-                        "0.0514039500, 0.0527651881, 0.0562321353, 0.0649963837, 0.0869595953, 0.1417284640, 0.2779398544", \
-                        "0.0511865250, 0.0525411331, 0.0559971603, 0.0647473687, 0.0867031703, 0.1414671640, 0.2777000044", \
-                        "0.0522742350, 0.0536305981, 0.0570862353, 0.0658307887, 0.0877926353, 0.1425396640, 0.2788212544", \
-                        "0.0574471950, 0.0588043381, 0.0622607553, 0.0710097937, 0.0929566253, 0.1477247140, 0.2840160544");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("0.0515324550, 0.0529261372, 0.0564479828, 0.0652768820, 0.0872777657, 0.1420561706, 0.2783655143", \
+                        "0.0514905300, 0.0528746572, 0.0563877278, 0.0651945920, 0.0871935257, 0.1419840206, 0.2782875143", \
+                        "0.0513228300, 0.0526923322, 0.0561814178, 0.0649734620, 0.0869608907, 0.1417090706, 0.2779755143", \
+                        "0.0509070900, 0.0522685972, 0.0557397428, 0.0645023420, 0.0864691007, 0.1412605706, 0.2776108643", \
+                        "0.0506892750, 0.0520459072, 0.0555069128, 0.0642505970, 0.0862146257, 0.1410090206, 0.2773047143", \
+                        "0.0517847850, 0.0531412222, 0.0565996928, 0.0653642420, 0.0873124757, 0.1420971206, 0.2784045143", \
+                        "0.0569712000, 0.0583268572, 0.0617863028, 0.0705370070, 0.0925020107, 0.1472763206, 0.2836012643");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1195556321;
+            max_capacitance : 0.1195922607;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_dly4_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("0.8658000000, 0.8757700000, 0.8955740000, 0.9321150000, 0.9981610000, 1.1236400000, 1.3829600000", \
-                        "0.8702820000, 0.8802100000, 0.8999370000, 0.9363840000, 1.0023800000, 1.1278500000, 1.3871700000", \
-                        "0.8816870000, 0.8915460000, 0.9111540000, 0.9474530000, 1.0133800000, 1.1388300000, 1.3981500000", \
-                        "0.9091170000, 0.9189190000, 0.9384160000, 0.9745780000, 1.0404400000, 1.1659000000, 1.4252200000", \
-                        "0.9708950000, 0.9806780000, 1.0001400000, 1.0362500000, 1.1020900000, 1.2275600000, 1.4869000000", \
-                        "1.0843600000, 1.0941500000, 1.1136100000, 1.1497300000, 1.2155700000, 1.3410300000, 1.6004000000", \
-                        "1.2741200000, 1.2839200000, 1.3033900000, 1.3395300000, 1.4053800000, 1.5308700000, 1.7902400000");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("0.8568100000, 0.8667710000, 0.8865070000, 0.9228560000, 0.9885590000, 1.1136000000, 1.3725500000", \
+                        "0.8612900000, 0.8712060000, 0.8908630000, 0.9271130000, 0.9927660000, 1.1178100000, 1.3767500000", \
+                        "0.8726930000, 0.8825440000, 0.9020810000, 0.9381830000, 1.0037600000, 1.1287800000, 1.3877300000", \
+                        "0.9001290000, 0.9099200000, 0.9293440000, 0.9653100000, 1.0308300000, 1.1558600000, 1.4148000000", \
+                        "0.9618540000, 0.9716250000, 0.9910120000, 1.0269300000, 1.0924300000, 1.2174600000, 1.4764300000", \
+                        "1.0750200000, 1.0847900000, 1.1041800000, 1.1401000000, 1.2055900000, 1.3306300000, 1.5896200000", \
+                        "1.2643400000, 1.2741100000, 1.2935000000, 1.3294300000, 1.3949400000, 1.5199900000, 1.7789900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("1.0404200000, 1.0519800000, 1.0760000000, 1.1251300000, 1.2314300000, 1.4817500000, 2.0915500000", \
-                        "1.0437200000, 1.0552800000, 1.0793100000, 1.1284300000, 1.2347200000, 1.4850500000, 2.0948400000", \
-                        "1.0491400000, 1.0607000000, 1.0847300000, 1.1338500000, 1.2401500000, 1.4904500000, 2.1002400000", \
-                        "1.0581000000, 1.0696700000, 1.0936900000, 1.1428200000, 1.2491200000, 1.4994600000, 2.1092600000", \
-                        "1.0696900000, 1.0812000000, 1.1052100000, 1.1543400000, 1.2606400000, 1.5109800000, 2.1208600000", \
-                        "1.0754200000, 1.0869900000, 1.1110100000, 1.1601200000, 1.2664200000, 1.5167700000, 2.1266500000", \
-                        "1.0577100000, 1.0692900000, 1.0933300000, 1.1424200000, 1.2487300000, 1.4990700000, 2.1089500000");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("1.0312900000, 1.0428600000, 1.0668600000, 1.1159200000, 1.2221800000, 1.4725500000, 2.0825100000", \
+                        "1.0345900000, 1.0461600000, 1.0701600000, 1.1192100000, 1.2254700000, 1.4758400000, 2.0858000000", \
+                        "1.0399800000, 1.0515500000, 1.0755500000, 1.1246000000, 1.2308600000, 1.4812100000, 2.0911700000", \
+                        "1.0488700000, 1.0604500000, 1.0844400000, 1.1335000000, 1.2397600000, 1.4901500000, 2.1001200000", \
+                        "1.0602300000, 1.0718000000, 1.0958000000, 1.1448600000, 1.2511200000, 1.5015100000, 2.1115600000", \
+                        "1.0658100000, 1.0773800000, 1.1013800000, 1.1504400000, 1.2567000000, 1.5071000000, 2.1171500000", \
+                        "1.0478400000, 1.0594200000, 1.0834200000, 1.1324800000, 1.2387400000, 1.4891400000, 2.0991900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("0.0484918000, 0.0546459000, 0.0675485000, 0.0936662000, 0.1482600000, 0.2691700000, 0.5592780000", \
-                        "0.0484919000, 0.0546458000, 0.0675484000, 0.0936671000, 0.1482670000, 0.2691720000, 0.5592810000", \
-                        "0.0484918000, 0.0546458000, 0.0675483000, 0.0936676000, 0.1482670000, 0.2691890000, 0.5592860000", \
-                        "0.0484918000, 0.0546458000, 0.0675483000, 0.0936669000, 0.1482660000, 0.2691930000, 0.5593010000", \
-                        "0.0484920000, 0.0546460000, 0.0675485000, 0.0936678000, 0.1482660000, 0.2691930000, 0.5593150000", \
-                        "0.0484939000, 0.0546478000, 0.0675505000, 0.0936695000, 0.1482680000, 0.2691960000, 0.5593050000", \
-                        "0.0485008000, 0.0546559000, 0.0675670000, 0.0937001000, 0.1483130000, 0.2692300000, 0.5593630000");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("0.0475337000, 0.0536906000, 0.0665636000, 0.0926076000, 0.1471400000, 0.2680650000, 0.5584670000", \
+                        "0.0475356000, 0.0536917000, 0.0665643000, 0.0926116000, 0.1471450000, 0.2680670000, 0.5584700000", \
+                        "0.0475361000, 0.0536907000, 0.0665658000, 0.0926129000, 0.1471470000, 0.2680790000, 0.5584730000", \
+                        "0.0475377000, 0.0536915000, 0.0665641000, 0.0926105000, 0.1471450000, 0.2680870000, 0.5584910000", \
+                        "0.0475383000, 0.0536912000, 0.0665645000, 0.0926105000, 0.1471460000, 0.2680850000, 0.5584910000", \
+                        "0.0475375000, 0.0536936000, 0.0665683000, 0.0926151000, 0.1471490000, 0.2680890000, 0.5584930000", \
+                        "0.0475501000, 0.0537022000, 0.0665802000, 0.0926371000, 0.1471890000, 0.2681280000, 0.5585560000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012456710, 0.0031033923, 0.0077316115, 0.0192620880, 0.0479884476, 0.1195556321");
-                    values("0.0394025000, 0.0500296000, 0.0737431000, 0.1288870000, 0.2669350000, 0.6185180000, 1.4999700000", \
-                        "0.0394025000, 0.0500296000, 0.0737433000, 0.1288880000, 0.2669390000, 0.6185200000, 1.4999700000", \
-                        "0.0394025000, 0.0500299000, 0.0737434000, 0.1288880000, 0.2669380000, 0.6185260000, 1.4999700000", \
-                        "0.0394028000, 0.0500298000, 0.0737434000, 0.1288880000, 0.2669380000, 0.6185260000, 1.4999700000", \
-                        "0.0394030000, 0.0500300000, 0.0737436000, 0.1288880000, 0.2669390000, 0.6185250000, 1.4999700000", \
-                        "0.0394038000, 0.0500308000, 0.0737446000, 0.1288890000, 0.2669380000, 0.6185290000, 1.4999800000", \
-                        "0.0394138000, 0.0500417000, 0.0737550000, 0.1288990000, 0.2669470000, 0.6185380000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012457346, 0.0031037092, 0.0077327958, 0.0192660220, 0.0480006992, 0.1195922607");
+                    values("0.0386701000, 0.0493175000, 0.0730445000, 0.1282390000, 0.2664350000, 0.6182080000, 1.4999800000", \
+                        "0.0386731000, 0.0493213000, 0.0730512000, 0.1282460000, 0.2664370000, 0.6182090000, 1.4999800000", \
+                        "0.0386819000, 0.0493151000, 0.0730494000, 0.1282460000, 0.2664360000, 0.6182140000, 1.4999800000", \
+                        "0.0386794000, 0.0493219000, 0.0730501000, 0.1282440000, 0.2664370000, 0.6182160000, 1.4999800000", \
+                        "0.0386784000, 0.0493221000, 0.0730504000, 0.1282410000, 0.2664400000, 0.6182140000, 1.4999900000", \
+                        "0.0386780000, 0.0493207000, 0.0730513000, 0.1282450000, 0.2664380000, 0.6182180000, 1.5000000000", \
+                        "0.0386873000, 0.0493302000, 0.0730634000, 0.1282570000, 0.2664490000, 0.6182270000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t272_ir_dly4_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0013143406;
+            capacitance : 0.0012992938;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0012942125;
+            fall_capacitance : 0.0012787500;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0013344687;
+            rise_capacitance : 0.0013198375;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_dly4_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("0.0317216000, 0.0309897488, 0.0294484609, 0.0262000771, 0.0192938182, 0.0045464445, -0.0269075609", \
-                        "0.0316715200, 0.0309387088, 0.0293985409, 0.0261482371, 0.0192400582, 0.0044947645, -0.0269653209", \
-                        "0.0315816000, 0.0308478288, 0.0293076609, 0.0260568771, 0.0191483782, 0.0043994045, -0.0270707609", \
-                        "0.0314520000, 0.0307180688, 0.0291775809, 0.0259258371, 0.0190157382, 0.0042659645, -0.0272232409", \
-                        "0.0313049600, 0.0305710288, 0.0290303809, 0.0257783171, 0.0188683782, 0.0041195645, -0.0273926809", \
-                        "0.0311633600, 0.0304291088, 0.0288892609, 0.0256383171, 0.0187293382, 0.0039816445, -0.0275461209", \
-                        "0.0311406400, 0.0304062288, 0.0288651009, 0.0256144771, 0.0187059782, 0.0039590845, -0.0275693209");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("0.0313707200, 0.0306384625, 0.0290979719, 0.0258472862, 0.0189345442, 0.0041731198, -0.0273183543", \
+                        "0.0313203200, 0.0305864625, 0.0290462919, 0.0257946462, 0.0188809442, 0.0041161598, -0.0273778743", \
+                        "0.0312289600, 0.0304962225, 0.0289528519, 0.0257012062, 0.0187876642, 0.0040230398, -0.0274857143", \
+                        "0.0310987200, 0.0303643825, 0.0288232519, 0.0255671262, 0.0186547042, 0.0038851198, -0.0276426743", \
+                        "0.0309508800, 0.0302165425, 0.0286750919, 0.0254212062, 0.0185055842, 0.0037406398, -0.0278146743", \
+                        "0.0308100800, 0.0300749425, 0.0285344519, 0.0252796062, 0.0183675042, 0.0036023998, -0.0279658743", \
+                        "0.0307862400, 0.0300512625, 0.0285120519, 0.0252583262, 0.0183438242, 0.0035823998, -0.0279871543");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("0.0298329600, 0.0305647888, 0.0321244609, 0.0354447171, 0.0424962182, 0.0574518845, 0.0891183591", \
-                        "0.0298235200, 0.0305542288, 0.0321143809, 0.0354323971, 0.0424824582, 0.0574398845, 0.0891111591", \
-                        "0.0297958400, 0.0305265488, 0.0320846209, 0.0354019971, 0.0424498182, 0.0574021245, 0.0890868391", \
-                        "0.0297099200, 0.0304399888, 0.0319956609, 0.0353099971, 0.0423522182, 0.0573027645, 0.0890039591", \
-                        "0.0294704000, 0.0301991888, 0.0317534209, 0.0350631171, 0.0420995782, 0.0570427645, 0.0887655591", \
-                        "0.0290972800, 0.0298254288, 0.0313782209, 0.0346859971, 0.0417194182, 0.0566579645, 0.0883917991", \
-                        "0.0287729600, 0.0295014288, 0.0310555009, 0.0343626371, 0.0413942982, 0.0563360445, 0.0880657191");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("0.0295060800, 0.0302381425, 0.0317992519, 0.0351221662, 0.0421795042, 0.0571516798, 0.0888534857", \
+                        "0.0294974400, 0.0302291825, 0.0317885319, 0.0351119262, 0.0421683042, 0.0571393598, 0.0888459657", \
+                        "0.0294694400, 0.0302040625, 0.0317589319, 0.0350784862, 0.0421326242, 0.0571033598, 0.0888186057", \
+                        "0.0293817600, 0.0301104625, 0.0316680519, 0.0349882462, 0.0420327842, 0.0570009598, 0.0887381257", \
+                        "0.0291411200, 0.0298664625, 0.0314259719, 0.0347352862, 0.0417777442, 0.0567372798, 0.0884946057", \
+                        "0.0287676800, 0.0294955825, 0.0310490119, 0.0343642462, 0.0413995042, 0.0563550398, 0.0881283657", \
+                        "0.0284440000, 0.0291711025, 0.0307245319, 0.0340373662, 0.0410764642, 0.0560300798, 0.0877986057");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.0465962820;
+            max_capacitance : 0.0466468393;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_dly4_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("2.5672100000, 2.5940300000, 2.6395300000, 2.7123900000, 2.8264900000, 3.0070600000, 3.3036500000", \
-                        "2.5728900000, 2.5996700000, 2.6451400000, 2.7179800000, 2.8320400000, 3.0125700000, 3.3091100000", \
-                        "2.5862000000, 2.6129400000, 2.6583900000, 2.7311800000, 2.8451400000, 3.0255500000, 3.3220300000", \
-                        "2.6176500000, 2.6443500000, 2.6897500000, 2.7624300000, 2.8762300000, 3.0565000000, 3.3529300000", \
-                        "2.6912300000, 2.7179100000, 2.7632500000, 2.8358200000, 2.9494600000, 3.1295900000, 3.4259800000", \
-                        "2.8576100000, 2.8842800000, 2.9296100000, 3.0021400000, 3.1157300000, 3.2958000000, 3.5921800000", \
-                        "3.1682300000, 3.1949000000, 3.2402000000, 3.3127400000, 3.4263400000, 3.6064100000, 3.9027900000");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("2.5366100000, 2.5633800000, 2.6086900000, 2.6811600000, 2.7946800000, 2.9744100000, 3.2700300000", \
+                        "2.5422500000, 2.5689800000, 2.6142800000, 2.6867500000, 2.8002000000, 2.9798700000, 3.2754700000", \
+                        "2.5555300000, 2.5822400000, 2.6275000000, 2.6998700000, 2.8132300000, 2.9928000000, 3.2883700000", \
+                        "2.5869800000, 2.6136600000, 2.6588500000, 2.7311300000, 2.8443200000, 3.0237100000, 3.3191800000", \
+                        "2.6605500000, 2.6872000000, 2.7323400000, 2.8045200000, 2.9175500000, 3.0968200000, 3.3922600000", \
+                        "2.8267900000, 2.8534300000, 2.8985400000, 2.9706900000, 3.0836700000, 3.2628900000, 3.5583400000", \
+                        "3.1363300000, 3.1629700000, 3.2080900000, 3.2802300000, 3.3932200000, 3.5724400000, 3.8678900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("2.7272100000, 2.7558400000, 2.8065400000, 2.8933800000, 3.0434700000, 3.3181900000, 3.8599500000", \
-                        "2.7339400000, 2.7625200000, 2.8132300000, 2.9001000000, 3.0502100000, 3.3249300000, 3.8667100000", \
-                        "2.7485300000, 2.7771100000, 2.8278200000, 2.9147100000, 3.0648100000, 3.3395200000, 3.8812700000", \
-                        "2.7784300000, 2.8070100000, 2.8577200000, 2.9445900000, 3.0947100000, 3.3694300000, 3.9111900000", \
-                        "2.8380500000, 2.8666300000, 2.9173400000, 3.0042200000, 3.1543400000, 3.4290600000, 3.9708400000", \
-                        "2.9546900000, 2.9832700000, 3.0340100000, 3.1208800000, 3.2709500000, 3.5456800000, 4.0874700000", \
-                        "3.1558500000, 3.1844600000, 3.2351800000, 3.3220700000, 3.4720900000, 3.7468100000, 4.2885900000");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("2.6985600000, 2.7270500000, 2.7777300000, 2.8644700000, 3.0143100000, 3.2889500000, 3.8311500000", \
+                        "2.7052000000, 2.7338100000, 2.7844900000, 2.8712200000, 3.0210700000, 3.2957100000, 3.8379100000", \
+                        "2.7197900000, 2.7484000000, 2.7990700000, 2.8857900000, 3.0356300000, 3.3102700000, 3.8524800000", \
+                        "2.7496600000, 2.7782700000, 2.8289500000, 2.9156800000, 3.0655000000, 3.3401000000, 3.8822200000", \
+                        "2.8091300000, 2.8377500000, 2.8884300000, 2.9751700000, 3.1250100000, 3.3996400000, 3.9418400000", \
+                        "2.9253000000, 2.9539100000, 3.0045900000, 3.0913300000, 3.2411700000, 3.5158200000, 4.0580400000", \
+                        "3.1256200000, 3.1542300000, 3.2049200000, 3.2916500000, 3.4415000000, 3.7161400000, 4.2583600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("0.1379360000, 0.1520780000, 0.1774480000, 0.2224260000, 0.3029100000, 0.4493510000, 0.7275720000", \
-                        "0.1379360000, 0.1520780000, 0.1774480000, 0.2224260000, 0.3029120000, 0.4493530000, 0.7275750000", \
-                        "0.1379360000, 0.1520780000, 0.1774480000, 0.2224250000, 0.3029120000, 0.4493570000, 0.7275810000", \
-                        "0.1379360000, 0.1520780000, 0.1774480000, 0.2224260000, 0.3029110000, 0.4493550000, 0.7275810000", \
-                        "0.1379360000, 0.1520780000, 0.1774480000, 0.2224260000, 0.3029110000, 0.4493550000, 0.7275830000", \
-                        "0.1379360000, 0.1520790000, 0.1774480000, 0.2224260000, 0.3029120000, 0.4493550000, 0.7275820000", \
-                        "0.1379380000, 0.1520800000, 0.1774500000, 0.2224280000, 0.3029130000, 0.4493590000, 0.7275810000");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("0.1351600000, 0.1493210000, 0.1746610000, 0.2195870000, 0.3000040000, 0.4463920000, 0.7247940000", \
+                        "0.1351730000, 0.1493270000, 0.1746670000, 0.2195910000, 0.3000080000, 0.4463950000, 0.7247970000", \
+                        "0.1351770000, 0.1493310000, 0.1746820000, 0.2196100000, 0.3000220000, 0.4464030000, 0.7248050000", \
+                        "0.1351850000, 0.1493370000, 0.1746750000, 0.2196100000, 0.3000320000, 0.4464360000, 0.7248570000", \
+                        "0.1351750000, 0.1493320000, 0.1746850000, 0.2196100000, 0.3000380000, 0.4464340000, 0.7248510000", \
+                        "0.1351840000, 0.1493370000, 0.1746840000, 0.2196100000, 0.3000410000, 0.4464440000, 0.7248660000", \
+                        "0.1351800000, 0.1493380000, 0.1746800000, 0.2196150000, 0.3000380000, 0.4464440000, 0.7248360000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0010646337, 0.0022668899, 0.0048268148, 0.0102775795, 0.0218837152, 0.0465962820");
-                    values("0.1255100000, 0.1472060000, 0.1886350000, 0.2680710000, 0.4274590000, 0.7662930000, 1.4999900000", \
-                        "0.1255120000, 0.1472070000, 0.1886350000, 0.2680710000, 0.4274610000, 0.7663020000, 1.4999900000", \
-                        "0.1255100000, 0.1472060000, 0.1886350000, 0.2680710000, 0.4274630000, 0.7663040000, 1.5000000000", \
-                        "0.1255110000, 0.1472070000, 0.1886350000, 0.2680720000, 0.4274610000, 0.7663030000, 1.5000000000", \
-                        "0.1255120000, 0.1472080000, 0.1886360000, 0.2680720000, 0.4274620000, 0.7663040000, 1.5000000000", \
-                        "0.1255120000, 0.1472080000, 0.1886370000, 0.2680730000, 0.4274630000, 0.7663050000, 1.5000000000", \
-                        "0.1255160000, 0.1472120000, 0.1886390000, 0.2680750000, 0.4274660000, 0.7663100000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010648261, 0.0022677095, 0.0048294326, 0.0102850123, 0.0219035001, 0.0466468393");
+                    values("0.1232140000, 0.1449700000, 0.1864530000, 0.2659660000, 0.4255940000, 0.7650730000, 1.4999800000", \
+                        "0.1232310000, 0.1449780000, 0.1864580000, 0.2659710000, 0.4255990000, 0.7650820000, 1.4999800000", \
+                        "0.1232570000, 0.1450000000, 0.1864800000, 0.2659900000, 0.4256150000, 0.7650910000, 1.4999800000", \
+                        "0.1232590000, 0.1449970000, 0.1864830000, 0.2660010000, 0.4256180000, 0.7651070000, 1.5000000000", \
+                        "0.1232610000, 0.1450000000, 0.1864810000, 0.2660010000, 0.4256220000, 0.7651100000, 1.5000000000", \
+                        "0.1232620000, 0.1450030000, 0.1864850000, 0.2659910000, 0.4256180000, 0.7650930000, 1.5000000000", \
+                        "0.1232480000, 0.1449980000, 0.1864870000, 0.2660020000, 0.4256240000, 0.7651120000, 1.5000000000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t272_ir_dly4_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0013966778;
+            capacitance : 0.0013833306;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0013624611;
+            fall_capacitance : 0.0013485278;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0014308944;
+            rise_capacitance : 0.0014181333;
         }
         pin ("X") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_dly4_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("0.0435805200, 0.0423723702, 0.0396625550, 0.0334924273, 0.0191223992, -0.0147669918, -0.0948686490", \
-                        "0.0434430000, 0.0422355702, 0.0395253950, 0.0333529273, 0.0189812792, -0.0149102718, -0.0950137290", \
-                        "0.0432601200, 0.0420516102, 0.0393394550, 0.0331641073, 0.0187915592, -0.0151014318, -0.0952095690", \
-                        "0.0430914600, 0.0418824102, 0.0391697150, 0.0329940073, 0.0186194792, -0.0152722518, -0.0953935290", \
-                        "0.0430038000, 0.0417963702, 0.0390856550, 0.0329122873, 0.0185406392, -0.0153514518, -0.0954840690", \
-                        "0.0432361800, 0.0420283902, 0.0393185750, 0.0331473673, 0.0187753592, -0.0151116918, -0.0952441290", \
-                        "0.0443732400, 0.0431645502, 0.0404541950, 0.0342831673, 0.0199131392, -0.0139755318, -0.0941113890");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("0.0431244000, 0.0419184379, 0.0392102168, 0.0330407867, 0.0186683713, -0.0152358570, -0.0953796946", \
+                        "0.0429872400, 0.0417791179, 0.0390698168, 0.0328994867, 0.0185241913, -0.0153811170, -0.0955263946", \
+                        "0.0428020200, 0.0415935379, 0.0388824368, 0.0327103067, 0.0183333913, -0.0155751570, -0.0957256546", \
+                        "0.0426321000, 0.0414232579, 0.0387125168, 0.0325402067, 0.0181618513, -0.0157443570, -0.0959074546", \
+                        "0.0425453400, 0.0413377579, 0.0386282768, 0.0324577667, 0.0180804913, -0.0158224770, -0.0959924146", \
+                        "0.0427809600, 0.0415730179, 0.0388642568, 0.0326944667, 0.0183211513, -0.0155836170, -0.0957569746", \
+                        "0.0439216200, 0.0427134979, 0.0400050968, 0.0338344067, 0.0194600113, -0.0144409770, -0.0946206346");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("0.0408798000, 0.0419769102, 0.0445850150, 0.0507560473, 0.0652842992, 0.0994311282, 0.1797422310", \
-                        "0.0408524400, 0.0419495502, 0.0445547750, 0.0507229273, 0.0652364192, 0.0993902682, 0.1797044310", \
-                        "0.0407707200, 0.0418631502, 0.0444638750, 0.0506224873, 0.0651293192, 0.0992772282, 0.1795946310", \
-                        "0.0405136800, 0.0416016102, 0.0441931550, 0.0503379073, 0.0648368192, 0.0989670882, 0.1793012310", \
-                        "0.0400858200, 0.0411710502, 0.0437555750, 0.0498880873, 0.0643860992, 0.0985181682, 0.1788728310", \
-                        "0.0398259000, 0.0409111302, 0.0434929550, 0.0496238473, 0.0641132192, 0.0982542882, 0.1785938310", \
-                        "0.0404605800, 0.0415450902, 0.0441285350, 0.0502588873, 0.0647565392, 0.0988860882, 0.1792238310");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("0.0404622000, 0.0415604179, 0.0441706568, 0.0503456267, 0.0648815713, 0.0990443430, 0.1793948054", \
+                        "0.0404371800, 0.0415368379, 0.0441405968, 0.0503128667, 0.0648412513, 0.0990045630, 0.1793570054", \
+                        "0.0403506000, 0.0414439579, 0.0440432168, 0.0502036067, 0.0647276713, 0.0988881030, 0.1792274054", \
+                        "0.0400946400, 0.0411798979, 0.0437732168, 0.0499175867, 0.0644310313, 0.0985781430, 0.1789502054", \
+                        "0.0396657000, 0.0407536579, 0.0433336568, 0.0494688467, 0.0639653713, 0.0981353430, 0.1785182054", \
+                        "0.0394057800, 0.0404919379, 0.0430749968, 0.0492150467, 0.0637083313, 0.0978639030, 0.1782968054", \
+                        "0.0400453200, 0.0411305779, 0.0437156168, 0.0498533267, 0.0643494913, 0.0985162230, 0.1788854054");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.0859446722;
+            max_capacitance : 0.0859857991;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_dly4_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("1.3698400000, 1.3852100000, 1.4138400000, 1.4634900000, 1.5477700000, 1.6960200000, 1.9754200000", \
-                        "1.3748900000, 1.3902300000, 1.4188200000, 1.4684000000, 1.5526000000, 1.7008300000, 1.9802300000", \
-                        "1.3872300000, 1.4025300000, 1.4310300000, 1.4804900000, 1.5645800000, 1.7127600000, 1.9921500000", \
-                        "1.4168200000, 1.4320700000, 1.4604700000, 1.5097800000, 1.5937300000, 1.7418700000, 2.0212400000", \
-                        "1.4852200000, 1.5004300000, 1.5287800000, 1.5780000000, 1.6618700000, 1.8100000000, 2.0894100000", \
-                        "1.6222500000, 1.6374800000, 1.6658100000, 1.7150200000, 1.7988800000, 1.9470100000, 2.2264300000", \
-                        "1.8431500000, 1.8583700000, 1.8867100000, 1.9359200000, 2.0198200000, 2.1679500000, 2.4473800000");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("1.3546100000, 1.3699600000, 1.3984900000, 1.4478500000, 1.5316600000, 1.6793100000, 1.9580900000", \
+                        "1.3596200000, 1.3749700000, 1.4034500000, 1.4527400000, 1.5364800000, 1.6841100000, 1.9628900000", \
+                        "1.3719700000, 1.3872700000, 1.4156700000, 1.4648200000, 1.5484500000, 1.6960200000, 1.9748100000", \
+                        "1.4015600000, 1.4168100000, 1.4451100000, 1.4941100000, 1.5775900000, 1.7251300000, 2.0038900000", \
+                        "1.4699300000, 1.4851500000, 1.5133900000, 1.5623100000, 1.6457100000, 1.7932300000, 2.0720400000", \
+                        "1.6066300000, 1.6218400000, 1.6500800000, 1.6989900000, 1.7823900000, 1.9299100000, 2.2087200000", \
+                        "1.8267200000, 1.8419400000, 1.8701700000, 1.9190900000, 2.0024900000, 2.1500100000, 2.4288200000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("1.5520400000, 1.5691800000, 1.6023800000, 1.6647800000, 1.7863600000, 2.0450700000, 2.6308700000", \
-                        "1.5569800000, 1.5741500000, 1.6073500000, 1.6697600000, 1.7913200000, 2.0500300000, 2.6358400000", \
-                        "1.5668100000, 1.5839700000, 1.6171800000, 1.6795900000, 1.8011600000, 2.0598400000, 2.6456300000", \
-                        "1.5848900000, 1.6020500000, 1.6352600000, 1.6976700000, 1.8192400000, 2.0779400000, 2.6637100000", \
-                        "1.6182700000, 1.6354400000, 1.6686300000, 1.7310300000, 1.8526000000, 2.1113200000, 2.6971400000", \
-                        "1.6676300000, 1.6848000000, 1.7179600000, 1.7803200000, 1.9018900000, 2.1606000000, 2.7464300000", \
-                        "1.7320800000, 1.7492500000, 1.7824400000, 1.8448400000, 1.9664100000, 2.2251200000, 2.8109600000");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("1.5371700000, 1.5543300000, 1.5874800000, 1.6497500000, 1.7711900000, 2.0299200000, 2.6159400000", \
+                        "1.5421100000, 1.5592900000, 1.5924400000, 1.6547200000, 1.7761600000, 2.0348800000, 2.6209100000", \
+                        "1.5519300000, 1.5691100000, 1.6022600000, 1.6645300000, 1.7859600000, 2.0446500000, 2.6306800000", \
+                        "1.5699300000, 1.5871200000, 1.6202700000, 1.6825400000, 1.8039800000, 2.0627000000, 2.6486800000", \
+                        "1.6030900000, 1.6202800000, 1.6534300000, 1.7157100000, 1.8371500000, 2.0958700000, 2.6819100000", \
+                        "1.6520500000, 1.6692300000, 1.7023800000, 1.7646600000, 1.8861000000, 2.1448300000, 2.7308800000", \
+                        "1.7160900000, 1.7332700000, 1.7664200000, 1.8287000000, 1.9501500000, 2.2088700000, 2.7949200000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("0.0725297000, 0.0815127000, 0.0989505000, 0.1319900000, 0.1968620000, 0.3300670000, 0.6222710000", \
-                        "0.0725298000, 0.0815127000, 0.0989503000, 0.1319900000, 0.1968660000, 0.3300710000, 0.6222730000", \
-                        "0.0725298000, 0.0815127000, 0.0989503000, 0.1319900000, 0.1968650000, 0.3300830000, 0.6222790000", \
-                        "0.0725297000, 0.0815126000, 0.0989505000, 0.1319900000, 0.1968660000, 0.3300820000, 0.6223050000", \
-                        "0.0725298000, 0.0815127000, 0.0989503000, 0.1319900000, 0.1968640000, 0.3300840000, 0.6223100000", \
-                        "0.0725304000, 0.0815133000, 0.0989512000, 0.1319910000, 0.1968660000, 0.3300780000, 0.6223140000", \
-                        "0.0725407000, 0.0815236000, 0.0989612000, 0.1320000000, 0.1968730000, 0.3300940000, 0.6223020000");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("0.0710809000, 0.0800656000, 0.0974614000, 0.1304160000, 0.1952130000, 0.3283890000, 0.6208320000", \
+                        "0.0710888000, 0.0800715000, 0.0974663000, 0.1304240000, 0.1952170000, 0.3283930000, 0.6208340000", \
+                        "0.0710850000, 0.0800715000, 0.0974698000, 0.1304260000, 0.1952310000, 0.3284040000, 0.6208420000", \
+                        "0.0710846000, 0.0800716000, 0.0974707000, 0.1304270000, 0.1952240000, 0.3284130000, 0.6208570000", \
+                        "0.0710876000, 0.0800675000, 0.0974683000, 0.1304280000, 0.1952220000, 0.3284080000, 0.6208670000", \
+                        "0.0710861000, 0.0800722000, 0.0974673000, 0.1304280000, 0.1952310000, 0.3284100000, 0.6208700000", \
+                        "0.0710996000, 0.0800830000, 0.0974794000, 0.1304390000, 0.1952350000, 0.3284190000, 0.6208710000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0011789937, 0.0027800524, 0.0065553288, 0.0154573832, 0.0364483159, 0.0859446722");
-                    values("0.0639033000, 0.0779718000, 0.1074630000, 0.1706920000, 0.3159750000, 0.6654710000, 1.4999900000", \
-                        "0.0639034000, 0.0779720000, 0.1074630000, 0.1706910000, 0.3159800000, 0.6654750000, 1.4999900000", \
-                        "0.0639035000, 0.0779720000, 0.1074630000, 0.1706920000, 0.3159800000, 0.6654810000, 1.4999900000", \
-                        "0.0639037000, 0.0779723000, 0.1074630000, 0.1706920000, 0.3159780000, 0.6654780000, 1.5000000000", \
-                        "0.0639042000, 0.0779728000, 0.1074640000, 0.1706920000, 0.3159800000, 0.6654790000, 1.5000000000", \
-                        "0.0639049000, 0.0779734000, 0.1074650000, 0.1706930000, 0.3159800000, 0.6654790000, 1.5000000000", \
-                        "0.0639097000, 0.0779784000, 0.1074690000, 0.1706980000, 0.3159860000, 0.6654840000, 1.5000000000");
+                    index_2("0.0005000000, 0.0011790877, 0.0027804958, 0.0065568971, 0.0154623140, 0.0364628500, 0.0859857991");
+                    values("0.0627240000, 0.0768224000, 0.1063410000, 0.1696210000, 0.3150900000, 0.6649330000, 1.4999800000", \
+                        "0.0627446000, 0.0768314000, 0.1063490000, 0.1696290000, 0.3150940000, 0.6649370000, 1.4999800000", \
+                        "0.0627449000, 0.0768303000, 0.1063490000, 0.1696340000, 0.3151020000, 0.6649400000, 1.4999800000", \
+                        "0.0627388000, 0.0768315000, 0.1063520000, 0.1696330000, 0.3151020000, 0.6649430000, 1.4999900000", \
+                        "0.0627457000, 0.0768272000, 0.1063530000, 0.1696330000, 0.3151020000, 0.6649470000, 1.4999800000", \
+                        "0.0627385000, 0.0768386000, 0.1063550000, 0.1696360000, 0.3151040000, 0.6649470000, 1.4999900000", \
+                        "0.0627511000, 0.0768356000, 0.1063600000, 0.1696370000, 0.3151030000, 0.6649490000, 1.4999900000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

@@ -58,7 +58,7 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 1.467018e-05;
+            value : 1.467055e-05;
             when : "!A";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             when : "A";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.1102993351;
+        cell_leakage_power : 0.1102993353;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0031002872;
+            capacitance : 0.0030672949;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0030767436;
+            fall_capacitance : 0.0030441744;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0031238308;
+            rise_capacitance : 0.0030904154;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("-0.0033158580, -0.0048838949, -0.0096358112, -0.0236994722, -0.0642286704, -0.1799075549, -0.5095229926", \
-                        "-0.0035457825, -0.0051484319, -0.0098786817, -0.0238445347, -0.0642883501, -0.1799298824, -0.5095310052", \
-                        "-0.0034632390, -0.0051923849, -0.0100453482, -0.0240163258, -0.0643853002, -0.1799679074, -0.5095448248", \
-                        "-0.0024778377, -0.0044388893, -0.0096731712, -0.0239572018, -0.0644178516, -0.1799819123, -0.5095500411", \
-                        "0.0006779468, -0.0015839567, -0.0074902281, -0.0227391109, -0.0638781696, -0.1797529257, -0.5094418317", \
-                        "0.0088663575, 0.0062641771, -0.0005007612, -0.0175496383, -0.0609219891, -0.1782489671, -0.5087205871", \
-                        "0.0285875850, 0.0256655071, 0.0179577828, -0.0014585893, -0.0494721351, -0.1717280634, -0.5052806604");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("-0.0032874270, -0.0048471548, -0.0096051805, -0.0236692544, -0.0641997614, -0.1798828882, -0.5095122522", \
+                        "-0.0035132175, -0.0051198038, -0.0098466646, -0.0238134628, -0.0642593164, -0.1799051591, -0.5095202453", \
+                        "-0.0034291140, -0.0051594668, -0.0100128631, -0.0239847898, -0.0643557653, -0.1799429872, -0.5095339889", \
+                        "-0.0024395007, -0.0044023793, -0.0096389233, -0.0239246323, -0.0643876615, -0.1799565884, -0.5095390667", \
+                        "0.0007198503, -0.0015437573, -0.0074526204, -0.0227048390, -0.0638466691, -0.1797269740, -0.5094305511", \
+                        "0.0089117730, 0.0063079762, -0.0004600861, -0.0175124668, -0.0608893186, -0.1782219570, -0.5087087216", \
+                        "0.0286365300, 0.0257130697, 0.0180023384, -0.0014180638, -0.0494367170, -0.1716999140, -0.5052679173");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("0.0092735370, 0.0112055941, 0.0165576828, 0.0312637757, 0.0722009034, 0.1880637261, 0.5177531826", \
-                        "0.0092396850, 0.0110653696, 0.0162606978, 0.0309075107, 0.0719663184, 0.1879564761, 0.5177083326", \
-                        "0.0095514315, 0.0112857781, 0.0162922878, 0.0306854057, 0.0716636784, 0.1877634261, 0.5176186326", \
-                        "0.0106253355, 0.0122438521, 0.0170301678, 0.0310518107, 0.0716153184, 0.1875489261, 0.5174723826", \
-                        "0.0136668480, 0.0150464116, 0.0194510928, 0.0329134757, 0.0726807984, 0.1878706761, 0.5174099826", \
-                        "0.0216492900, 0.0225925021, 0.0261754728, 0.0385661357, 0.0769594884, 0.1903881261, 0.5184512826", \
-                        "0.0412218300, 0.0416837821, 0.0439524528, 0.0540146207, 0.0897117084, 0.1998144261, 0.5239366326");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("0.0091960050, 0.0111278302, 0.0164793884, 0.0311851562, 0.0721193410, 0.1879858345, 0.5176906557", \
+                        "0.0091637715, 0.0109891462, 0.0161839634, 0.0308279162, 0.0718886560, 0.1878824845, 0.5176477557", \
+                        "0.0094768050, 0.0112111147, 0.0162167234, 0.0306101012, 0.0715871860, 0.1876874845, 0.5175580557", \
+                        "0.0105524055, 0.0121704367, 0.0169555784, 0.0309767012, 0.0715403860, 0.1874905345, 0.5174118057", \
+                        "0.0135973890, 0.0149752777, 0.0193784534, 0.0328393412, 0.0726068410, 0.1877986345, 0.5173513557", \
+                        "0.0215853300, 0.0225259897, 0.0261053684, 0.0384937562, 0.0768861160, 0.1903180345, 0.5183946057", \
+                        "0.0411629400, 0.0416229247, 0.0438870284, 0.0539449712, 0.0896406760, 0.1997462845, 0.5238799557");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2671626127;
+            max_capacitance : 0.2671729359;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ff_n40C_1v95") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("0.0078083200, 0.0095532100, 0.0141299000, 0.0267685000, 0.0623867000, 0.1636410000, 0.4519910000", \
-                        "0.0091670800, 0.0119634000, 0.0178651000, 0.0305880000, 0.0662218000, 0.1674920000, 0.4558480000", \
-                        "0.0094166600, 0.0135401000, 0.0224324000, 0.0394141000, 0.0752055000, 0.1764150000, 0.4647550000", \
-                        "0.0063592200, 0.0123083000, 0.0252266000, 0.0505460000, 0.0963249000, 0.1972240000, 0.4853690000", \
-                        "-0.0059819100, 0.0026306600, 0.0213470000, 0.0581398000, 0.1262050000, 0.2463390000, 0.5333200000", \
-                        "-0.0416805000, -0.0294755000, -0.0025199500, 0.0508491000, 0.1499640000, 0.3283960000, 0.6460870000", \
-                        "-0.1328060000, -0.1164040000, -0.0786387000, -0.0018460600, 0.1420440000, 0.4026190000, 0.8656310000");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("0.0077778800, 0.0095278400, 0.0141046000, 0.0267432000, 0.0623621000, 0.1636200000, 0.4519820000", \
+                        "0.0091248800, 0.0119282000, 0.0178377000, 0.0305631000, 0.0661975000, 0.1674710000, 0.4558390000", \
+                        "0.0093592800, 0.0134918000, 0.0223954000, 0.0393877000, 0.0751814000, 0.1763940000, 0.4647470000", \
+                        "0.0062791500, 0.0122418000, 0.0251766000, 0.0505106000, 0.0963007000, 0.1972040000, 0.4853600000", \
+                        "-0.0060948000, 0.0025368900, 0.0212773000, 0.0580917000, 0.1261720000, 0.2463190000, 0.5333120000", \
+                        "-0.0418365000, -0.0296055000, -0.0026179000, 0.0507810000, 0.1499210000, 0.3283710000, 0.6460790000", \
+                        "-0.1330100000, -0.1165800000, -0.0787747000, -0.0019413600, 0.1419830000, 0.4025870000, 0.8656240000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("0.0128756000, 0.0165709000, 0.0268768000, 0.0552933000, 0.1345830000, 0.3591210000, 0.9980900000", \
-                        "0.0177761000, 0.0214757000, 0.0314236000, 0.0596871000, 0.1391600000, 0.3639070000, 1.0029800000", \
-                        "0.0251350000, 0.0308385000, 0.0430866000, 0.0708712000, 0.1501380000, 0.3750420000, 1.0142900000", \
-                        "0.0370621000, 0.0451816000, 0.0631368000, 0.0980669000, 0.1766070000, 0.4011460000, 1.0404600000", \
-                        "0.0595743000, 0.0702045000, 0.0948675000, 0.1458750000, 0.2398690000, 0.4627920000, 1.1013100000", \
-                        "0.1053890000, 0.1192420000, 0.1515090000, 0.2212660000, 0.3587690000, 0.6084430000, 1.2438300000", \
-                        "0.2035790000, 0.2209090000, 0.2629050000, 0.3545250000, 0.5443710000, 0.9062030000, 1.5785800000");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("0.0128249000, 0.0165196000, 0.0268247000, 0.0552402000, 0.1345300000, 0.3590760000, 0.9980710000", \
+                        "0.0177161000, 0.0214269000, 0.0313737000, 0.0596358000, 0.1391090000, 0.3638620000, 1.0029600000", \
+                        "0.0250532000, 0.0307702000, 0.0430340000, 0.0708219000, 0.1500890000, 0.3749990000, 1.0142700000", \
+                        "0.0369536000, 0.0450884000, 0.0630660000, 0.0980166000, 0.1765600000, 0.4011050000, 1.0404400000", \
+                        "0.0594375000, 0.0700855000, 0.0947724000, 0.1458070000, 0.2398230000, 0.4627530000, 1.1013000000", \
+                        "0.1052150000, 0.1190900000, 0.1513890000, 0.2211740000, 0.3587090000, 0.6084040000, 1.2438100000", \
+                        "0.2033680000, 0.2207170000, 0.2627490000, 0.3544070000, 0.5442890000, 0.9061570000, 1.5785600000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("0.0043800400, 0.0059849700, 0.0113380000, 0.0275890000, 0.0738860000, 0.2057720000, 0.5814660000", \
-                        "0.0071929500, 0.0090905900, 0.0133235000, 0.0277577000, 0.0738906000, 0.2057740000, 0.5814670000", \
-                        "0.0117520000, 0.0145790000, 0.0206259000, 0.0328494000, 0.0741795000, 0.2057770000, 0.5814690000", \
-                        "0.0200035000, 0.0240215000, 0.0328080000, 0.0501229000, 0.0847590000, 0.2058950000, 0.5814790000", \
-                        "0.0360945000, 0.0417422000, 0.0541222000, 0.0789934000, 0.1256120000, 0.2251370000, 0.5815540000", \
-                        "0.0692411000, 0.0768319000, 0.0942442000, 0.1293050000, 0.1964410000, 0.3186370000, 0.6115860000", \
-                        "0.1426620000, 0.1510980000, 0.1738820000, 0.2233850000, 0.3179900000, 0.4953900000, 0.8120080000");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("0.0043656100, 0.0059676700, 0.0113158000, 0.0275667000, 0.0738652000, 0.2057560000, 0.5814660000", \
+                        "0.0071690100, 0.0090722200, 0.0133079000, 0.0277376000, 0.0738698000, 0.2057580000, 0.5814670000", \
+                        "0.0117171000, 0.0145508000, 0.0206072000, 0.0328342000, 0.0741601000, 0.2057620000, 0.5814690000", \
+                        "0.0199535000, 0.0239821000, 0.0327790000, 0.0501046000, 0.0847432000, 0.2058800000, 0.5814780000", \
+                        "0.0360263000, 0.0416868000, 0.0540830000, 0.0789658000, 0.1255970000, 0.2251260000, 0.5815540000", \
+                        "0.0691521000, 0.0767609000, 0.0941951000, 0.1292720000, 0.1964170000, 0.3186270000, 0.6115870000", \
+                        "0.1425790000, 0.1510210000, 0.1738260000, 0.2233390000, 0.3179640000, 0.4953730000, 0.8120080000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014243092, 0.0040573135, 0.0115577379, 0.0329235853, 0.0937867318, 0.2671626127");
-                    values("0.0090218400, 0.0140392000, 0.0283285000, 0.0690327000, 0.1849830000, 0.5152830000, 1.4561800000", \
-                        "0.0112986000, 0.0152310000, 0.0283289000, 0.0690355000, 0.1849850000, 0.5152840000, 1.4561800000", \
-                        "0.0173863000, 0.0220573000, 0.0326332000, 0.0693013000, 0.1849900000, 0.5152850000, 1.4561800000", \
-                        "0.0260815000, 0.0329057000, 0.0475102000, 0.0788594000, 0.1852060000, 0.5153160000, 1.4561900000", \
-                        "0.0411115000, 0.0499523000, 0.0711113000, 0.1129480000, 0.2036400000, 0.5152970000, 1.4562400000", \
-                        "0.0733578000, 0.0832381000, 0.1091030000, 0.1690620000, 0.2817350000, 0.5462430000, 1.4562700000", \
-                        "0.1471930000, 0.1569960000, 0.1854190000, 0.2586220000, 0.4216340000, 0.7172790000, 1.5000000000");
+                    index_2("0.0005000000, 0.0014243184, 0.0040573657, 0.0115579612, 0.0329244334, 0.0937897518, 0.2671729359");
+                    values("0.0089666500, 0.0139826000, 0.0282731000, 0.0689775000, 0.1849310000, 0.5152430000, 1.4561800000", \
+                        "0.0112596000, 0.0151860000, 0.0282733000, 0.0689806000, 0.1849320000, 0.5152440000, 1.4561800000", \
+                        "0.0173252000, 0.0220072000, 0.0325895000, 0.0692487000, 0.1849380000, 0.5152460000, 1.4561800000", \
+                        "0.0259949000, 0.0328358000, 0.0474586000, 0.0788161000, 0.1851550000, 0.5152760000, 1.4561900000", \
+                        "0.0410078000, 0.0498620000, 0.0710408000, 0.1128990000, 0.2035970000, 0.5152570000, 1.4562400000", \
+                        "0.0732473000, 0.0831409000, 0.1090180000, 0.1689950000, 0.2816910000, 0.5462070000, 1.4562700000", \
+                        "0.1470940000, 0.1568970000, 0.1853230000, 0.2585460000, 0.4215910000, 0.7172490000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0027876094;
+            capacitance : 0.0027568469;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0026806562;
+            fall_capacitance : 0.0026493437;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0028945625;
+            rise_capacitance : 0.0028643500;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("-0.0020550928, -0.0029198070, -0.0051927577, -0.0110284297, -0.0256795351, -0.0622008234, -0.1531115236", \
-                        "-0.0022538880, -0.0030919878, -0.0053113273, -0.0110922777, -0.0257059655, -0.0622117322, -0.1531160436", \
-                        "-0.0024887200, -0.0033204294, -0.0055034937, -0.0112094073, -0.0257645303, -0.0622359770, -0.1531260916", \
-                        "-0.0026624800, -0.0035311494, -0.0057358633, -0.0114027657, -0.0258780631, -0.0622913274, -0.1531492212", \
-                        "-0.0026974560, -0.0036169734, -0.0059012233, -0.0116196665, -0.0260557799, -0.0623917530, -0.1531992676", \
-                        "-0.0024502400, -0.0034319814, -0.0058248393, -0.0116885785, -0.0262204695, -0.0625348202, -0.1532783812", \
-                        "-0.0015119696, -0.0025878838, -0.0051515817, -0.0112648505, -0.0260756343, -0.0625747770, -0.1533486212");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("-0.0020353920, -0.0028974726, -0.0051713976, -0.0110078913, -0.0256593801, -0.0621815699, -0.1530947543", \
+                        "-0.0022389920, -0.0030712262, -0.0052905768, -0.0110718689, -0.0256857849, -0.0621924691, -0.1530992599", \
+                        "-0.0024691040, -0.0033002278, -0.0054821944, -0.0111883441, -0.0257442569, -0.0622166419, -0.1531092775", \
+                        "-0.0026409920, -0.0035092998, -0.0057156392, -0.0113815665, -0.0258574809, -0.0622717971, -0.1531323399", \
+                        "-0.0026743200, -0.0035941318, -0.0058778472, -0.0115986177, -0.0260345481, -0.0623719107, -0.1531821127", \
+                        "-0.0024255360, -0.0034078758, -0.0058010792, -0.0116648417, -0.0261984329, -0.0625142131, -0.1532610951", \
+                        "-0.0014857584, -0.0025622486, -0.0051267816, -0.0112408801, -0.0260526489, -0.0625534179, -0.1533301831");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("0.0069003840, 0.0079765786, 0.0104917847, 0.0164983975, 0.0312360105, 0.0677953686, 0.1587159436", \
-                        "0.0067043680, 0.0077730906, 0.0103188567, 0.0163894375, 0.0311825705, 0.0677707286, 0.1587047436", \
-                        "0.0065600800, 0.0075920346, 0.0101115767, 0.0162164775, 0.0310796905, 0.0677176086, 0.1586807436", \
-                        "0.0065047680, 0.0074968346, 0.0099544247, 0.0160161575, 0.0309124905, 0.0676240086, 0.1586263436", \
-                        "0.0065810080, 0.0075374106, 0.0099292407, 0.0158977575, 0.0307308905, 0.0674723286, 0.1585479436", \
-                        "0.0069211200, 0.0078389786, 0.0101579447, 0.0160084775, 0.0306926505, 0.0673339286, 0.1584263436", \
-                        "0.0079180480, 0.0087734426, 0.0109842167, 0.0166643175, 0.0311070505, 0.0674756886, 0.1583847436");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("0.0068461600, 0.0079225242, 0.0104378968, 0.0164445183, 0.0311823351, 0.0677424589, 0.1586642713", \
+                        "0.0066509760, 0.0077197722, 0.0102646968, 0.0163369983, 0.0311287351, 0.0677178189, 0.1586546713", \
+                        "0.0065075680, 0.0075392602, 0.0100588408, 0.0161640383, 0.0310263351, 0.0676648589, 0.1586290713", \
+                        "0.0064532320, 0.0074453562, 0.0099026488, 0.0159635583, 0.0308602551, 0.0675715789, 0.1585762713", \
+                        "0.0065302560, 0.0074865562, 0.0098780888, 0.0158462783, 0.0306789751, 0.0674205389, 0.1584978713", \
+                        "0.0068710880, 0.0077887962, 0.0101074808, 0.0159576383, 0.0306413751, 0.0672826189, 0.1583778713", \
+                        "0.0078688960, 0.0087239162, 0.0109341688, 0.0166141183, 0.0310565751, 0.0674250189, 0.1583362713");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.1187456691;
+            max_capacitance : 0.1187485380;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__ss_100C_1v60") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("0.0182370000, 0.0218104000, 0.0302519000, 0.0506076000, 0.1007680000, 0.2253250000, 0.5351670000", \
-                        "0.0238512000, 0.0274933000, 0.0360918000, 0.0566196000, 0.1068720000, 0.2314790000, 0.5413420000", \
-                        "0.0361657000, 0.0408557000, 0.0498713000, 0.0705762000, 0.1210070000, 0.2456730000, 0.5555790000", \
-                        "0.0554926000, 0.0633280000, 0.0781215000, 0.1031640000, 0.1537080000, 0.2785190000, 0.5884160000", \
-                        "0.0849988000, 0.0981221000, 0.1228250000, 0.1644030000, 0.2295240000, 0.3544210000, 0.6643680000", \
-                        "0.1287180000, 0.1506380000, 0.1919310000, 0.2612470000, 0.3687600000, 0.5301190000, 0.8398010000", \
-                        "0.1919620000, 0.2277370000, 0.2958090000, 0.4110770000, 0.5898880000, 0.8552630000, 1.2460400000");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("0.0181678000, 0.0217422000, 0.0301841000, 0.0505397000, 0.1007010000, 0.2252610000, 0.5351110000", \
+                        "0.0237831000, 0.0274258000, 0.0360247000, 0.0565522000, 0.1068060000, 0.2314150000, 0.5412860000", \
+                        "0.0360749000, 0.0407783000, 0.0498055000, 0.0705098000, 0.1209400000, 0.2456090000, 0.5555230000", \
+                        "0.0553501000, 0.0632081000, 0.0780300000, 0.1030990000, 0.1536430000, 0.2784550000, 0.5883600000", \
+                        "0.0847702000, 0.0979330000, 0.1226820000, 0.1643040000, 0.2294560000, 0.3543590000, 0.6643130000", \
+                        "0.1283470000, 0.1503320000, 0.1917040000, 0.2610920000, 0.3686600000, 0.5300540000, 0.8397470000", \
+                        "0.1913720000, 0.2272460000, 0.2954450000, 0.4108320000, 0.5897250000, 0.8551550000, 1.2459800000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("0.0279577000, 0.0349478000, 0.0513347000, 0.0904903000, 0.1865170000, 0.4246580000, 1.0168900000", \
-                        "0.0329720000, 0.0398812000, 0.0564005000, 0.0959073000, 0.1922270000, 0.4305370000, 1.0228500000", \
-                        "0.0462847000, 0.0529010000, 0.0691809000, 0.1088180000, 0.2055310000, 0.4441110000, 1.0365800000", \
-                        "0.0693745000, 0.0801749000, 0.1003970000, 0.1397750000, 0.2366080000, 0.4755910000, 1.0682600000", \
-                        "0.1003650000, 0.1188980000, 0.1534240000, 0.2106470000, 0.3094880000, 0.5485530000, 1.1416100000", \
-                        "0.1374980000, 0.1682540000, 0.2265790000, 0.3240210000, 0.4724880000, 0.7180700000, 1.3110800000", \
-                        "0.1767890000, 0.2242110000, 0.3173030000, 0.4790760000, 0.7307140000, 1.0973000000, 1.7033400000");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("0.0278296000, 0.0348209000, 0.0512085000, 0.0903634000, 0.1863910000, 0.4245360000, 1.0167800000", \
+                        "0.0328485000, 0.0397578000, 0.0562765000, 0.0957821000, 0.1921020000, 0.4304150000, 1.0227400000", \
+                        "0.0461675000, 0.0527830000, 0.0690608000, 0.1086960000, 0.2054080000, 0.4439910000, 1.0364700000", \
+                        "0.0691725000, 0.0800074000, 0.1002700000, 0.1396570000, 0.2364880000, 0.4754730000, 1.0681600000", \
+                        "0.1000350000, 0.1186280000, 0.1532250000, 0.2105110000, 0.3093710000, 0.5484380000, 1.1415000000", \
+                        "0.1369780000, 0.1678200000, 0.2262580000, 0.3238070000, 0.4723530000, 0.7179600000, 1.3109800000", \
+                        "0.1760150000, 0.2235540000, 0.3167990000, 0.4787320000, 0.7304950000, 1.0971700000, 1.7032500000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("0.0101130000, 0.0144416000, 0.0252141000, 0.0520190000, 0.1187270000, 0.2847290000, 0.6978320000", \
-                        "0.0101129000, 0.0144416000, 0.0252140000, 0.0520200000, 0.1187330000, 0.2847310000, 0.6978330000", \
-                        "0.0147155000, 0.0176391000, 0.0263644000, 0.0520218000, 0.1187300000, 0.2847430000, 0.6978360000", \
-                        "0.0255678000, 0.0301069000, 0.0389787000, 0.0581429000, 0.1188710000, 0.2847380000, 0.6978510000", \
-                        "0.0461277000, 0.0532778000, 0.0667492000, 0.0903594000, 0.1365970000, 0.2853230000, 0.6978750000", \
-                        "0.0843997000, 0.0961493000, 0.1177450000, 0.1540660000, 0.2133800000, 0.3272650000, 0.6987330000", \
-                        "0.1548410000, 0.1747010000, 0.2108130000, 0.2697020000, 0.3615040000, 0.5063470000, 0.7904220000");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("0.0100515000, 0.0143805000, 0.0251535000, 0.0519588000, 0.1186680000, 0.2846740000, 0.6977880000", \
+                        "0.0100523000, 0.0143805000, 0.0251539000, 0.0519589000, 0.1186740000, 0.2846760000, 0.6977900000", \
+                        "0.0146728000, 0.0176025000, 0.0263150000, 0.0519624000, 0.1186700000, 0.2846890000, 0.6977920000", \
+                        "0.0255054000, 0.0300613000, 0.0389475000, 0.0581035000, 0.1188140000, 0.2846840000, 0.6978070000", \
+                        "0.0460271000, 0.0532028000, 0.0667026000, 0.0903362000, 0.1365670000, 0.2852710000, 0.6978310000", \
+                        "0.0842268000, 0.0960223000, 0.1176620000, 0.1540310000, 0.2133680000, 0.3272290000, 0.6986930000", \
+                        "0.1545510000, 0.1744890000, 0.2106760000, 0.2696240000, 0.3614880000, 0.5063820000, 0.7903420000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012442605, 0.0030963682, 0.0077053770, 0.0191749918, 0.0477173683, 0.1187456691");
-                    values("0.0224088000, 0.0315772000, 0.0543946000, 0.1111770000, 0.2524810000, 0.6041180000, 1.4791700000", \
-                        "0.0224084000, 0.0315776000, 0.0543953000, 0.1111780000, 0.2524810000, 0.6041180000, 1.4791700000", \
-                        "0.0249289000, 0.0326061000, 0.0543953000, 0.1111770000, 0.2524810000, 0.6041210000, 1.4791800000", \
-                        "0.0413586000, 0.0480921000, 0.0631927000, 0.1123290000, 0.2524840000, 0.6041200000, 1.4791800000", \
-                        "0.0703638000, 0.0814629000, 0.1021120000, 0.1396850000, 0.2571790000, 0.6041200000, 1.4792000000", \
-                        "0.1191280000, 0.1384490000, 0.1733140000, 0.2297810000, 0.3241680000, 0.6151310000, 1.4791800000", \
-                        "0.1961150000, 0.2289520000, 0.2901910000, 0.3884000000, 0.5328240000, 0.7673240000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012442655, 0.0030963931, 0.0077054701, 0.0191753007, 0.0477183290, 0.1187485380");
+                    values("0.0222809000, 0.0314498000, 0.0542679000, 0.1110510000, 0.2523570000, 0.6040020000, 1.4790800000", \
+                        "0.0222809000, 0.0314494000, 0.0542674000, 0.1110510000, 0.2523580000, 0.6040030000, 1.4790800000", \
+                        "0.0248378000, 0.0325001000, 0.0542671000, 0.1110510000, 0.2523580000, 0.6040050000, 1.4790800000", \
+                        "0.0412578000, 0.0480407000, 0.0631076000, 0.1122140000, 0.2523590000, 0.6040030000, 1.4790900000", \
+                        "0.0701989000, 0.0813377000, 0.1020280000, 0.1396110000, 0.2570700000, 0.6040050000, 1.4791000000", \
+                        "0.1188290000, 0.1382290000, 0.1731710000, 0.2297000000, 0.3241100000, 0.6150210000, 1.4790900000", \
+                        "0.1956230000, 0.2285730000, 0.2899320000, 0.3882670000, 0.5327610000, 0.7672940000, 1.4999100000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

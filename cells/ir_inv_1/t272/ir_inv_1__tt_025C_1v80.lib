@@ -58,7 +58,7 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
 
     cell ("ir_inv_1") {
         leakage_power () {
-            value : 0.0001093862;
+            value : 0.0001093860;
             when : "!A";
         }
         leakage_power () {
@@ -66,7 +66,7 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             when : "A";
         }
         area : 3.7536000000;
-        cell_leakage_power : 0.0663112531;
+        cell_leakage_power : 0.0663112530;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -88,14 +88,14 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0030026444;
+            capacitance : 0.0029703028;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0029345611;
+            fall_capacitance : 0.0029032278;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030707278;
+            rise_capacitance : 0.0030373778;
         }
         pin ("Y") {
             direction : "output";
@@ -103,29 +103,29 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("-0.0027541620, -0.0039952910, -0.0075989347, -0.0177774837, -0.0457519526, -0.1219799525, -0.3293725272", \
-                        "-0.0030256020, -0.0042609620, -0.0077997913, -0.0178879425, -0.0457972730, -0.1219972991, -0.3293789496", \
-                        "-0.0032268060, -0.0045061580, -0.0080604313, -0.0180704121, -0.0458874386, -0.1220328905, -0.3293927160", \
-                        "-0.0031827240, -0.0045510140, -0.0082310713, -0.0182878611, -0.0460366532, -0.1221031463, -0.3294198582", \
-                        "-0.0025450146, -0.0040509380, -0.0079683073, -0.0182895891, -0.0461483936, -0.1221843191, -0.3294555234", \
-                        "-0.0004422744, -0.0021484462, -0.0064702717, -0.0173788143, -0.0457789526, -0.1220827649, -0.3294245580", \
-                        "0.0051274800, 0.0031710040, -0.0017252233, -0.0137165451, -0.0434999564, -0.1209262649, -0.3288951348");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("-0.0027288720, -0.0039682795, -0.0075728744, -0.0177517660, -0.0457273723, -0.1219587681, -0.3293620384", \
+                        "-0.0029980440, -0.0042343213, -0.0077737166, -0.0178620970, -0.0457726081, -0.1219760787, -0.3293684500", \
+                        "-0.0031991940, -0.0044784013, -0.0080330930, -0.0180441940, -0.0458624767, -0.1220115261, -0.3293821588", \
+                        "-0.0031534560, -0.0045217993, -0.0082035890, -0.0182605054, -0.0460110577, -0.1220815587, -0.3294092038", \
+                        "-0.0025131276, -0.0040202653, -0.0079386830, -0.0182609914, -0.0461220475, -0.1221622239, -0.3294446494", \
+                        "-0.0004076658, -0.0021150189, -0.0064387430, -0.0173490502, -0.0457514113, -0.1220598651, -0.3294132106", \
+                        "0.0051652260, 0.0032074367, -0.0016910630, -0.0136849954, -0.0434710903, -0.1209023427, -0.3288830548");
                 }
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("0.0082528560, 0.0098294380, 0.0139104407, 0.0244893189, 0.0526814524, 0.1290022285, 0.3364331574", \
-                        "0.0080711280, 0.0095807500, 0.0136084007, 0.0242497389, 0.0525522124, 0.1289464285, 0.3364079574", \
-                        "0.0080445960, 0.0094845040, 0.0133972607, 0.0239644389, 0.0523356724, 0.1288312285, 0.3363557574", \
-                        "0.0082566360, 0.0096361360, 0.0134271407, 0.0238162989, 0.0520890724, 0.1286440285, 0.3362477574", \
-                        "0.0089997840, 0.0103034680, 0.0139511207, 0.0241003389, 0.0520779124, 0.1284820285, 0.3361019574", \
-                        "0.0110957760, 0.0122543440, 0.0156613007, 0.0254499789, 0.0529118524, 0.1287664285, 0.3361019574", \
-                        "0.0165694680, 0.0174627340, 0.0203798207, 0.0294927789, 0.0560724724, 0.1307752285, 0.3370073574");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("0.0081853740, 0.0097635767, 0.0138430270, 0.0244217966, 0.0526143659, 0.1289399145, 0.3363799712", \
+                        "0.0080052480, 0.0095146547, 0.0135429670, 0.0241825766, 0.0524856659, 0.1288823145, 0.3363547712", \
+                        "0.0079797960, 0.0094195247, 0.0133316470, 0.0238985366, 0.0522682259, 0.1287671145, 0.3363025712", \
+                        "0.0081928980, 0.0095722367, 0.0133624270, 0.0237512966, 0.0520234259, 0.1285817145, 0.3361945712", \
+                        "0.0089372700, 0.0102405587, 0.0138874870, 0.0240362366, 0.0520140659, 0.1284215145, 0.3360361712", \
+                        "0.0110354940, 0.0121929107, 0.0155989270, 0.0253867766, 0.0528489059, 0.1287041145, 0.3360505712", \
+                        "0.0165125340, 0.0174042167, 0.0203190670, 0.0294308366, 0.0560102459, 0.1307147145, 0.3369577712");
                 }
                 related_pin : "A";
             }
-            max_capacitance : 0.2024618782;
+            max_capacitance : 0.2024713758;
             max_transition : 1.5000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
@@ -133,48 +133,48 @@ library ("ir_t272_ir_inv_1__tt_025C_1v80") {
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("0.0110134000, 0.0133150000, 0.0192438000, 0.0347998000, 0.0766515000, 0.1902490000, 0.4991320000", \
-                        "0.0149928000, 0.0178964000, 0.0239891000, 0.0396356000, 0.0815500000, 0.1951820000, 0.5040780000", \
-                        "0.0199459000, 0.0245198000, 0.0338063000, 0.0509714000, 0.0929207000, 0.2065730000, 0.5154870000", \
-                        "0.0252752000, 0.0323783000, 0.0469092000, 0.0733349000, 0.1194260000, 0.2329700000, 0.5418270000", \
-                        "0.0288255000, 0.0397255000, 0.0621194000, 0.1032390000, 0.1731080000, 0.2943480000, 0.6027810000", \
-                        "0.0242758000, 0.0408391000, 0.0750294000, 0.1382390000, 0.2466780000, 0.4251030000, 0.7443870000", \
-                        "-0.0041171600, 0.0204497000, 0.0718934000, 0.1681250000, 0.3348040000, 0.6114030000, 1.0605700000");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("0.0109754000, 0.0132775000, 0.0192067000, 0.0347628000, 0.0766157000, 0.1902180000, 0.4991170000", \
+                        "0.0149435000, 0.0178543000, 0.0239527000, 0.0395990000, 0.0815145000, 0.1951510000, 0.5040630000", \
+                        "0.0198740000, 0.0244599000, 0.0337606000, 0.0509355000, 0.0928854000, 0.2065420000, 0.5154720000", \
+                        "0.0251690000, 0.0322904000, 0.0468431000, 0.0732889000, 0.1193910000, 0.2329400000, 0.5418120000", \
+                        "0.0286683000, 0.0395961000, 0.0620229000, 0.1031730000, 0.1730650000, 0.2943190000, 0.6027660000", \
+                        "0.0240422000, 0.0406455000, 0.0748878000, 0.1381430000, 0.2466170000, 0.4250690000, 0.7443730000", \
+                        "-0.0044587600, 0.0201632000, 0.0716858000, 0.1679830000, 0.3347170000, 0.6113560000, 1.0605600000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("0.0169294000, 0.0216466000, 0.0338974000, 0.0657772000, 0.1508220000, 0.3810820000, 1.0068900000", \
-                        "0.0221843000, 0.0266684000, 0.0387262000, 0.0707288000, 0.1560500000, 0.3865000000, 1.0124000000", \
-                        "0.0324842000, 0.0386344000, 0.0511582000, 0.0828713000, 0.1683350000, 0.3990370000, 1.0251000000", \
-                        "0.0470063000, 0.0568556000, 0.0766196000, 0.1122840000, 0.1973640000, 0.4281720000, 1.0544300000", \
-                        "0.0679187000, 0.0830216000, 0.1142760000, 0.1705900000, 0.2658860000, 0.4961200000, 1.1223000000", \
-                        "0.1016590000, 0.1230130000, 0.1691400000, 0.2571160000, 0.4056360000, 0.6547450000, 1.2798900000", \
-                        "0.1620350000, 0.1912790000, 0.2555130000, 0.3839380000, 0.6157330000, 0.9933860000, 1.6460100000");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("0.0168581000, 0.0215751000, 0.0338255000, 0.0657048000, 0.1507520000, 0.3810210000, 1.0068600000", \
+                        "0.0221169000, 0.0266004000, 0.0386570000, 0.0706582000, 0.1559810000, 0.3864400000, 1.0123700000", \
+                        "0.0323848000, 0.0385520000, 0.0510917000, 0.0828035000, 0.1682670000, 0.3989770000, 1.0250700000", \
+                        "0.0468555000, 0.0567325000, 0.0765292000, 0.1122190000, 0.1972990000, 0.4281140000, 1.0544000000", \
+                        "0.0677007000, 0.0828387000, 0.1141420000, 0.1705000000, 0.2658230000, 0.4960640000, 1.1222700000", \
+                        "0.1013610000, 0.1227600000, 0.1689440000, 0.2569830000, 0.4055540000, 0.6546920000, 1.2798700000", \
+                        "0.1616360000, 0.1909340000, 0.2552450000, 0.3837460000, 0.6156120000, 0.9933170000, 1.6459900000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("0.0053657600, 0.0080770800, 0.0154477000, 0.0354932000, 0.0900194000, 0.2383300000, 0.6417300000", \
-                        "0.0077305800, 0.0096269200, 0.0158550000, 0.0354966000, 0.0900252000, 0.2383310000, 0.6417310000", \
-                        "0.0128036000, 0.0156998000, 0.0217713000, 0.0374182000, 0.0900400000, 0.2383470000, 0.6417360000", \
-                        "0.0218470000, 0.0262891000, 0.0353117000, 0.0521831000, 0.0945432000, 0.2383750000, 0.6417510000", \
-                        "0.0382026000, 0.0449445000, 0.0586820000, 0.0839707000, 0.1283070000, 0.2463660000, 0.6418260000", \
-                        "0.0690932000, 0.0793014000, 0.1000460000, 0.1382920000, 0.2047640000, 0.3185200000, 0.6530160000", \
-                        "0.1294810000, 0.1447730000, 0.1764060000, 0.2343080000, 0.3346770000, 0.5044180000, 0.8002720000");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("0.0053343600, 0.0080434900, 0.0154141000, 0.0354620000, 0.0899896000, 0.2383070000, 0.6417280000", \
+                        "0.0077062700, 0.0096063500, 0.0158271000, 0.0354636000, 0.0899957000, 0.2383080000, 0.6417280000", \
+                        "0.0127663000, 0.0156700000, 0.0217512000, 0.0373924000, 0.0900097000, 0.2383240000, 0.6417330000", \
+                        "0.0217893000, 0.0262460000, 0.0352814000, 0.0521632000, 0.0945306000, 0.2383500000, 0.6417480000", \
+                        "0.0381151000, 0.0448785000, 0.0586357000, 0.0839412000, 0.1282910000, 0.2463460000, 0.6418230000", \
+                        "0.0689588000, 0.0792033000, 0.0999795000, 0.1382530000, 0.2047400000, 0.3185080000, 0.6530130000", \
+                        "0.1292850000, 0.1446210000, 0.1763030000, 0.2342520000, 0.3346590000, 0.5043920000, 0.8002740000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013599790, 0.0036990860, 0.0100613587, 0.0273664738, 0.0744356614, 0.2024618782");
-                    values("0.0125904000, 0.0187909000, 0.0356549000, 0.0815282000, 0.2062990000, 0.5456720000, 1.4687500000", \
-                        "0.0132810000, 0.0188268000, 0.0356565000, 0.0815308000, 0.2063010000, 0.5456730000, 1.4687500000", \
-                        "0.0204548000, 0.0244262000, 0.0376891000, 0.0815304000, 0.2063070000, 0.5456780000, 1.4687500000", \
-                        "0.0325033000, 0.0393178000, 0.0532005000, 0.0876206000, 0.2063020000, 0.5456920000, 1.4687600000", \
-                        "0.0517350000, 0.0628751000, 0.0847550000, 0.1234020000, 0.2189630000, 0.5456860000, 1.4688000000", \
-                        "0.0827148000, 0.0992399000, 0.1343420000, 0.1967060000, 0.2983440000, 0.5673840000, 1.4687700000", \
-                        "0.1413780000, 0.1630270000, 0.2123970000, 0.3108060000, 0.4747410000, 0.7361320000, 1.5000000000");
+                    index_2("0.0005000000, 0.0013599897, 0.0036991438, 0.0100615947, 0.0273673297, 0.0744385713, 0.2024713758");
+                    values("0.0125156000, 0.0187152000, 0.0355817000, 0.0814545000, 0.2062310000, 0.5456180000, 1.4687400000", \
+                        "0.0132216000, 0.0187605000, 0.0355815000, 0.0814573000, 0.2062330000, 0.5456190000, 1.4687500000", \
+                        "0.0203915000, 0.0243792000, 0.0376267000, 0.0814578000, 0.2062380000, 0.5456240000, 1.4687500000", \
+                        "0.0324103000, 0.0392477000, 0.0531488000, 0.0875607000, 0.2062370000, 0.5456380000, 1.4687600000", \
+                        "0.0515839000, 0.0627575000, 0.0846784000, 0.1233550000, 0.2189050000, 0.5456320000, 1.4687900000", \
+                        "0.0824985000, 0.0990622000, 0.1342150000, 0.1966400000, 0.2983040000, 0.5673370000, 1.4687600000", \
+                        "0.1411090000, 0.1628020000, 0.2122150000, 0.3106960000, 0.4746950000, 0.7361030000, 1.5000000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
