@@ -13,7 +13,7 @@ cell goes through these steps, each in its own file; every rule value comes from
 | devices | `devices.tcl` | each device drawn by the kit's generator with the standard-cell values it accepts (licon 0.05 um from the gate inside `areaid.standardc`, 0.04 um of diffusion beyond an end contact where the other sides keep 0.06 um, no finger stretch), so that fingers sit on the gate pitch: a two-finger device takes the width of the kit's own two-finger cells |
 | gate contacts | `layout.tcl` | one contact per poly group in the channel: on the template's gate row, or on a row just clear of the column's own nfet (licon.14) or pfet (licon.9 + psdm.5a); at a finger or at an edge junction with no other gate beside it; a column whose two devices have different gate nets has its poly split, the pfet's contact on the upper row and the nfet's on the lower; in a column of one gate net whose pfet and nfet gates differ in length (ir_dly4_1's second stage), each gate's poly runs only to the bar that joins them at the contact, so that the longer gate's poly stays poly.4 clear of the other device's diffusion beside the shorter gate; plans are tried in a fixed order |
 | wire | `route.tcl` | a negotiated-congestion router (below) |
-| check | `geometry.tcl` | notches between pieces of one net are filled where the fill keeps the spacing to every other net; then the full spacing check (every layer, both nets and notches of one net, Euclidean across corners as the kit's decks measure) before anything is painted; a plan that fails it is dropped like one that does not route |
+| check | `geometry.tcl`, `layout.tcl` | notches between pieces of one net are filled where the fill keeps the spacing to every other net (across a corner, where the square that spans the gap would come too near another net, one piece is stretched until it shares a side with the other); then the full spacing check (every layer, both nets and notches of one net, Euclidean across corners as the kit's decks measure; two overlapping pieces of one net that leave each other on opposite sides in x and y, a jog, must be at least the layer's width across the joint, li.1 or m1.1, unless a third piece fills an inner corner) and the NPC check (the NPC Magic draws around a gate contact, licon.15, either meets the template's NPC band or keeps npc.2 from it) before anything is painted; a plan that fails them is dropped like one that does not route |
 | matched groups | `readback.tcl` | type, L, W per finger, finger count and orientation read back from the device instances, once as drawn and once from the saved cell |
 
 The router works on the cell's grid: li1 runs on the template's li1 tracks and on the gate
