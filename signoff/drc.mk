@@ -3,13 +3,18 @@
 #   klayout_drc  the kit's KLayout deck sky130A_mr.drc (FEOL, BEOL, off-grid)
 #   lydrc        the kit's second KLayout deck sky130A.lydrc, its FEOL, BEOL and OFFGRID groups
 #                switched on at run time (signoff/drc/drcgate.py lydrc)
-# on the layouts (signoff/drc/arrays.tcl):
-#   build/<t>/arrays/sandwich_<cell>  each cell between two tap cells,
+# on the layouts (signoff/drc/arrays.tcl), each an arrangement a user can build under the
+# template's row rule (block_rows in templates/templates.tcl: a T272 block has an even number of
+# rows, the first N, since each cell's HVTP band needs the band across its VPWR rail):
+#   build/<t>/arrays/sandwich_<cell>  each cell between two tap cells: one row (T238), or two
+#                                     rows sharing the VPWR rail, N and FS (T272);
 #   build/<t>/arrays/array            every ordered pair of the template's cells side by side,
 #                                     each flipped and not, and for T272 every cell beside each
-#                                     kit cell on both sides; one sequence, three rows (middle N,
-#                                     flipped rows above and below sharing VPWR and VGND), cut
-#                                     into runs no wider than the template's tap distance.
+#                                     kit cell on both sides: one sequence, cut into runs no
+#                                     wider than the template's tap distance, in rows of both
+#                                     orientations sharing rails with facing rows built so that
+#                                     every cell edge faces the inside of a cell across each rail
+#                                     (T238: three rows, T272: four, first N).
 # Included from signoff/signoff.mk; uses BUILD, TOP, CELLS, TEMPLATES, KIT_HD, PYTHON_EXE.
 # A gate writes its report pass or fail, ending in its verdict line
 #   <layout>.magic_drc.rpt, <layout>.klayout_drc.rpt (+ .lyrdb), <layout>.lydrc.rpt (+ .lyrdb)
@@ -19,7 +24,7 @@
 
 DRCGATE       := $(PYTHON_EXE) $(TOP)/signoff/drc/drcgate.py
 DRC_SCRIPTS   := $(TOP)/signoff/drc/drcgate.py $(TOP)/signoff/drc/arrays.tcl \
-                 $(TOP)/signoff/drc/drc_magic.tcl $(TOP)/signoff/tool.py
+                 $(TOP)/signoff/drc/rows.tcl $(TOP)/signoff/drc/drc_magic.tcl $(TOP)/signoff/tool.py
 DRC_GATES     := magic_drc klayout_drc lydrc
 # The tap cell: the cell of kind tap (the top Makefile's TAP_CELL, from the descriptions).
 DRC_TAP       := $(TAP_CELL)
@@ -35,6 +40,7 @@ DRC_KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd
 
 # Layout names per template.
 drc_layouts = $(foreach c,$(CELLS),sandwich_$(c)) array
+drc_kit_args = --kitdir $(KIT_HD)/mag --kit $(DRC_KIT_CELLS)
 drc_celldirs = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c))
 drc_cellgds = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c)/$(c).gds)
 
@@ -49,11 +55,11 @@ drc_arrays: $(DRC_ARRAYS)
 define drc_template_rules
 # Sandwiches: one per cell (explicit rules, so the emission pattern rule does not apply).
 $(foreach c,$(CELLS),
-$(BUILD)/$(1)/arrays/sandwich_$(c).gds: $(BUILD)/$(1)/$(c)/$(c).gds $(BUILD)/$(1)/$(DRC_TAP)/$(DRC_TAP).gds $(DRC_SCRIPTS)
-	$(DRCGATE) arrays sandwich sandwich_$(c) $(BUILD)/$(1)/arrays --cells $(BUILD)/$(1)/$(c) $(if $(filter $(DRC_TAP),$(c)),,$(BUILD)/$(1)/$(DRC_TAP)) --dut $(c) --tap $(DRC_TAP)
+$(BUILD)/$(1)/arrays/sandwich_$(c).gds: $(BUILD)/$(1)/$(c)/$(c).gds $(BUILD)/$(1)/$(DRC_TAP)/$(DRC_TAP).gds $(DRC_SCRIPTS) $(TOP)/templates/templates.tcl
+	$(DRCGATE) arrays sandwich sandwich_$(c) $(BUILD)/$(1)/arrays --cells $(BUILD)/$(1)/$(c) $(if $(filter $(DRC_TAP),$(c)),,$(BUILD)/$(1)/$(DRC_TAP)) --dut $(c) --tap $(DRC_TAP) --template $(1)
 )
 $(BUILD)/$(1)/arrays/array.gds: $(call drc_cellgds,$(1)) $(DRC_SCRIPTS) $(TOP)/templates/templates.tcl
-	$(DRCGATE) arrays array array $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1)) --tap $(DRC_TAP) --template $(1) $(if $(filter $(1),$(DRC_KIT_TEMPLATES)),--kitdir $(KIT_HD)/mag --kit $(DRC_KIT_CELLS))
+	$(DRCGATE) arrays array array $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1)) --tap $(DRC_TAP) --template $(1) $(if $(filter $(1),$(DRC_KIT_TEMPLATES)),$(drc_kit_args))
 
 $(BUILD)/$(1)/arrays/%.magic_drc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
 	rm -f $$@ $$(@:.ok=.rpt)

@@ -114,3 +114,86 @@ def fixed_bbox(mag):
                   pathlib.Path(mag).read_text(), re.M)
     assert m, f"no FIXED_BBOX in {mag}"
     return tuple(int(v) for v in m.groups())
+
+
+# ---- the rows of the DRC layouts (signoff/drc/rows.tcl), called through tclsh
+
+ROWS_TCL = GATE.parent / "rows.tcl"
+TEMPLATES_TCL = TOP / "templates" / "templates.tcl"
+
+
+def tcl_word(x):
+    """A Python value as one Tcl word: a list or tuple as a braced Tcl list, a dict as its
+    key-value list, anything else as its text (names and numbers, no spaces or braces)."""
+    if isinstance(x, dict):
+        x = [v for kv in x.items() for v in kv]
+    if isinstance(x, (list, tuple)):
+        return "{" + " ".join(tcl_word(e) for e in x) + "}"
+    assert re.fullmatch(r"[^\s{}\\\"\[\]$;]+", str(x)), f"not a plain Tcl word: {x!r}"
+    return str(x)
+
+
+def tcl_list(text):
+    """A Tcl list (braces nested, no backslashes or quotes) as Python lists of strings."""
+    stack, word, depth = [[]], "", 0
+    for ch in text.strip() + " ":
+        if ch == "{":
+            stack.append([])
+        elif ch == "}":
+            if word:
+                stack[-1].append(word)
+                word = ""
+            done = stack.pop()
+            stack[-1].append(done)
+        elif ch.isspace():
+            if word:
+                stack[-1].append(word)
+                word = ""
+        else:
+            word += ch
+    assert len(stack) == 1, f"unbalanced Tcl list {text!r}"
+    return stack[0]
+
+
+def rows_proc(proc, *args):
+    """Call a proc of signoff/drc/rows.tcl in tclsh; return (ok, result text or error message)."""
+    script = (f"source {{{ROWS_TCL}}}\n"
+              f"if {{[catch {{{proc} {' '.join(tcl_word(a) for a in args)}}} r]}} "
+              f"{{ puts \"ERROR $r\" }} else {{ puts \"OK $r\" }}\n")
+    p = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0 and p.stdout.startswith(("OK", "ERROR")), p.stdout + p.stderr
+    ok = p.stdout.startswith("OK")
+    return ok, p.stdout.split(" ", 1)[1].strip() if " " in p.stdout else ""
+
+
+def block_rows(t):
+    """Template t's block_rows (templates/templates.tcl), read through Tcl as the builder reads it."""
+    script = (f"source {{{TEMPLATES_TCL}}}\n"
+              f"puts [dict get [ir::templates::get {t}] block_rows]\n")
+    p = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout.split()
+
+
+def tap_distance_um(t):
+    """Template t's tap distance (um), its tap_policy's `distance`."""
+    script = (f"source {{{TEMPLATES_TCL}}}\n"
+              f"puts [dict get [dict get [ir::templates::get {t}] tap_policy] distance]\n")
+    p = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return float(p.stdout)
+
+
+def read_case_rows(path):
+    """A fixed array's case file (tests/cases/drc/mixed_<t>.rows): [(orientation N|FS,
+    [(cell, flip)])] from the bottom row up."""
+    rows = []
+    for ln in pathlib.Path(path).read_text().splitlines():
+        f = ln.split()
+        if not f or f[0].startswith("#"):
+            continue
+        assert f[0] in ("N", "FS"), ln
+        cells = [tuple(w.split(":")) for w in f[1:]]
+        assert cells and all(len(c) == 2 and c[1] in ("N", "MY") for c in cells), ln
+        rows.append((f[0], cells))
+    return rows

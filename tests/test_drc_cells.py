@@ -1,9 +1,12 @@
 """DRC gates on the project's built cells (Library specification, §8, first three rows), the
-layouts signoff/drc/arrays.tcl builds, and the damaged copies "a spacing cut below the rule" (§8)
-and an NPC band moved toward the nfet gate (npc.4, which only the third deck holds).
+layouts signoff/drc/arrays.tcl builds (sandwiches, the all-pairs array with its facing rows), the
+rows they are made of (signoff/drc/rows.tcl, on made-up widths through tclsh), and the damaged
+copies "a spacing cut below the rule" (§8) and an NPC band moved toward the nfet gate (npc.4,
+which only the third deck holds).
 
 Tests that need the built cells (`make library`, which runs `make drc`) FAIL when they are missing.
 """
+import functools
 import itertools
 import shutil
 import subprocess
@@ -22,11 +25,33 @@ SPEC_KIT = ["sky130_fd_sc_hd__" + c for c in
             ("inv_1", "nand2_1", "dfxtp_1", "mux2_1", "tapvpwrvgnd_1", "fill_1")]
 UNIT_UM = 0.005  # Magic units of a magscale 1 2 layout
 ORIENT = {"r0": "N", "m90": "MY", "m0": "MX", "r180": "R180"}
-FLIPPED = {"N": "MX", "MY": "R180"}   # a variant's orientation in a flipped (FS) row
+IN_ROW = {"N": {"N": "N", "MY": "MY"}, "MX": {"N": "MX", "MY": "R180"}}  # a variant's orientation in a row
+ROW_ORIENT = {"N": "N", "FS": "MX"}   # a case file's row orientation in Magic's terms
+OTHER = {"N": "MX", "MX": "N"}
 
 
 def layouts(t):
     return [f"sandwich_{c}" for c in CELLS] + ["array"]
+
+
+def block_rule(t):
+    """(even, first orientation) of template t's block_rows, read apart from rows.tcl's reader."""
+    spec = u.block_rows(t)
+    if spec == ["any"]:
+        return False, "N"
+    assert spec[:2] == ["even", "first"] and len(spec) == 3, spec
+    return True, ROW_ORIENT[spec[2]]
+
+
+def array_plan(t):
+    """The rows of template t's all-pairs array: (index, orientation, content), Library
+    specification, §8 (rows of both orientations sharing rails, sequence rows facing facing
+    rows) and §4 (a T272 block: an even number of rows, the first N)."""
+    even, first = block_rule(t)
+    if not even:
+        return [(-1, "MX", "facing"), (0, "N", "sequence"), (1, "MX", "facing")]
+    return [(0, first, "sequence"), (1, OTHER[first], "facing"), (2, first, "sequence"),
+            (3, OTHER[first], "facing")]
 
 
 def test_kit_list_holds_the_specification_list():
@@ -60,14 +85,38 @@ def test_built_layout_passes_all_three_decks(t, name):
         assert total == 0 and rules == {}, f"KLayout {kit_deck} report on {t}/{name}: {rules}"
 
 
+def built_boxes(t):
+    """Abutment boxes of the built cells of template t and, where they abut kit cells, of the kit
+    cells the layouts place."""
+    boxes = {c: u.fixed_bbox(BUILD / t / c / f"{c}.mag") for c in CELLS}
+    if t in KIT_TEMPLATES:
+        boxes.update({k: u.fixed_bbox(u.KIT_MAG / f"{k}.mag") for k in KIT_CELLS})
+    return boxes
+
+
 @pytest.mark.parametrize("t", TEMPLATES)
 def test_built_array_holds_every_pair(t):
     d = BUILD / t / "arrays"
     kit = KIT_CELLS if t in KIT_TEMPLATES else []
     assert (d / "array.sequence").is_file(), f"missing {d / 'array.sequence'} (run make drc)"
-    boxes = {c: u.fixed_bbox(BUILD / t / c / f"{c}.mag") for c in CELLS}
-    boxes.update({k: u.fixed_bbox(u.KIT_MAG / f"{k}.mag") for k in kit})
-    check_array(d, "array", boxes, CELLS, kit)
+    s = check_array(d, "array", built_boxes(t), CELLS, kit, array_plan(t))
+    # Every cell edge of the sequence rows faces the inside of a cell across each rail.
+    assert s["edges"] > 0 and s["shared"] == []
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_sandwich_rows_follow_the_row_rule(t, cell):
+    # T272: two rows sharing the VPWR rail (N below, FS above), each tap-cell-tap, so that the
+    # cell's HVTP band has its partner; T238 (any number of rows): one row.
+    name = f"sandwich_{cell}"
+    rows = rows_of(placements(BUILD / t / "arrays" / f"{name}.gds", name, built_boxes(t)))
+    even, first = block_rule(t)
+    want = [first, OTHER[first]] if even else ["N"]
+    assert [orient for orient, _ in rows] == want
+    for orient, row in rows:
+        assert [(c, o) for _, _, c, o in row] == [(TAP, IN_ROW[orient]["N"]), (cell, IN_ROW[orient]["N"]),
+                                                  (TAP, IN_ROW[orient]["N"])]
 
 
 # ------------------------------------------------------------ the damaged copies
@@ -80,10 +129,10 @@ def copy_cells(t, tmp_path):
     return tmp_path / "ir_inv_1"
 
 
-def damaged_sandwich(tmp_path, inv):
+def damaged_sandwich(tmp_path, inv, t):
     arr = tmp_path / "arrays"
     r = u.gate("arrays", "sandwich", "dmg", arr, "--cells", inv, tmp_path / TAP,
-               "--dut", "ir_inv_1", "--tap", TAP)
+               "--dut", "ir_inv_1", "--tap", TAP, "--template", t)
     assert r.returncode == 0, r.stdout + r.stderr
     return arr
 
@@ -115,7 +164,7 @@ def test_spacing_cut_below_rule_caught_by_all_three_decks(t, layer, tmp_path):
                         str(inv / "ir_inv_1.gds"), "ir_inv_1", layer, str(u.deck_spacing(rule))],
                        capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout + p.stderr
-    r = run_three(damaged_sandwich(tmp_path, inv), inv, tmp_path)
+    r = run_three(damaged_sandwich(tmp_path, inv, t), inv, tmp_path)
     assert r["magic"].returncode == 1 and group["magic"] in r["magic"].stdout, r["magic"].stdout + r["magic"].stderr
     for deck in ("klayout", "lydrc"):
         k = r[deck]
@@ -143,7 +192,7 @@ def test_npc_band_toward_nfet_gate(t, case, spacing, tmp_path):
                         str(inv / "ir_inv_1.gds"), "ir_inv_1", str(spacing)],
                        capture_output=True, text=True, timeout=600)
     assert p.returncode == 0 and f"-> {spacing:.3f} um" in p.stdout, p.stdout + p.stderr
-    arr = damaged_sandwich(tmp_path, inv)
+    arr = damaged_sandwich(tmp_path, inv, t)
     if case == "hole":
         r = run_three(arr, inv, tmp_path)
         for deck in ("magic", "klayout"):
@@ -192,6 +241,40 @@ def placements(gds, top, boxes):
     return sorted(out)
 
 
+def rows_of(pl):
+    """The placed rows from the bottom up: (row orientation N or MX, [(left, right, cell,
+    orientation)]), each row abutting from x 0, the rows stacked one row height apart."""
+    by_y = {}
+    for y, x0, x1, c, o in pl:
+        by_y.setdefault(y, []).append((x0, x1, c, o))
+    ys = sorted(by_y)
+    assert len({round(b - a, 3) for a, b in zip(ys, ys[1:])}) <= 1, ys
+    rows = []
+    for y in ys:
+        row = by_y[y]
+        # Abutting, no gap and no overlap, starting at 0.
+        assert row[0][0] == 0.0 and all(a[1] == b[0] for a, b in zip(row, row[1:])), row
+        flipped = {o in ("MX", "R180") for _, _, _, o in row}
+        assert len(flipped) == 1, f"row at y {y} mixes orientations"
+        rows.append(("MX" if flipped.pop() else "N", row))
+    return rows
+
+
+def inner_edges(row):
+    """x of each cell edge of a placed row, its two ends left out."""
+    return {x1 for _, x1, _, _ in row[:-1]}
+
+
+def runs(row, tap):
+    """Widths (um) of the runs of cells between taps of a placed row, its ends included."""
+    out, start = [], 0.0
+    for x0, x1, c, _ in row:
+        if c == tap:
+            out.append(round(x0 - start, 3))
+            start = x1
+    return out + [round(row[-1][1] - start, 3)]
+
+
 def expected_row(seq, splits, tap):
     """The row the sequence makes: a tap at each end and at each split, the runs on either side
     of a split sharing the cell at the split."""
@@ -202,10 +285,13 @@ def expected_row(seq, splits, tap):
     return row + seq[prev:] + [(tap, "N")]
 
 
-def check_array(folder, name, boxes, project, kit):
-    """The array's one sequence holds every wanted ordered pair exactly once and nothing else;
-    its row is that sequence cut into tap-ended runs no wider than the tap distance; the GDS
-    places the row three times (N in the middle, flipped above and below), abutting."""
+def check_array(folder, name, boxes, project, kit, plan):
+    """The array's one sequence holds every wanted ordered pair exactly once and nothing else, no
+    more than two one-site cells side by side; its sequence row is that sequence cut into
+    tap-ended runs no wider than the tap distance; the GDS places the rows of `plan` (index,
+    orientation, content) abutting, each shared rail between a sequence row and a facing row,
+    the facing row as wide, its runs within the tap distance, and no inner cell edge of a
+    sequence row at an inner cell edge of the facing row across a rail."""
     s = u.drcgate.read_sequence(folder / f"{name}.sequence")
     seq, tap = s["sequence"], s["tap"]
     pv = [(c, v) for c in project for v in ("N", "MY")]
@@ -221,30 +307,31 @@ def check_array(folder, name, boxes, project, kit):
         assert (a, k) in pairs and (k, a) in pairs
     # Size: P*P + 2*P*K + 1 cells for P project and K kit variants.
     assert len(seq) == len(pv) ** 2 + 2 * len(pv) * len(kv) + 1
+    site = min(x1 - x0 for x0, _, x1, _ in boxes.values())
+    one_site = [(boxes[c][2] - boxes[c][0]) == site for c, _ in seq]
+    assert not any(all(one_site[i:i + 3]) for i in range(len(seq) - 2)), "three one-site cells side by side"
     assert s["row"] == expected_row(seq, s["splits"], tap)
     # Every pair of the sequence stands side by side in the row.
     assert set(pairs) <= set(zip(s["row"], s["row"][1:]))
+    assert s["plan"] == plan
 
-    pl = placements(folder / f"{name}.gds", name, boxes)
-    rows = {}
-    for y, x0, x1, c, o in pl:
-        rows.setdefault(y, []).append((x0, x1, c, o))
-    ys = sorted(rows)
-    assert len(ys) == 3, ys
-    h = round(ys[1] - ys[0], 3)
-    assert round(ys[2] - ys[1], 3) == h
-    mid = rows[ys[1]]
-    assert [(c, o) for _, _, c, o in mid] == s["row"]
-    for y in (ys[0], ys[2]):
-        # The rows above and below: the same cells flipped about their shared rail.
-        assert [(c, o) for _, _, c, o in rows[y]] == [(c, FLIPPED[v]) for c, v in s["row"]]
-    for row in rows.values():
-        # Abutting, no gap and no overlap, starting at 0.
-        assert row[0][0] == 0.0 and all(a[1] == b[0] for a, b in zip(row, row[1:]))
+    rows = rows_of(placements(folder / f"{name}.gds", name, boxes))
+    assert [o for o, _ in rows] == [o for _, o, _ in sorted(plan)]
+    content = [c for _, _, c in sorted(plan)]
+    for (orient, row), what in zip(rows, content):
+        cells = s["row"] if what == "sequence" else s["facing"]
+        assert [(c, o) for _, _, c, o in row] == [(c, IN_ROW[orient][v]) for c, v in cells]
+    assert len({row[-1][1] for _, row in rows}) == 1, "rows of unequal width"
+    for (_, below), (_, above), pair in zip(rows, rows[1:], zip(content, content[1:])):
+        assert set(pair) == {"sequence", "facing"}, content
+        # Across the rail every cell edge faces the inside of a cell.
+        assert inner_edges(below) & inner_edges(above) == set()
+    seq_row = rows[content.index("sequence")][1]
+    assert s["edges"] == len(inner_edges(seq_row)) and s["shared"] == []
     # Latch-up: no run between two taps wider than the tap distance, unless one pair of the
-    # sequence alone is wider (it cannot be split).
+    # sequence alone is wider (it cannot be split); the facing row's runs, its ends too.
     run = []
-    for x0, x1, c, _ in mid:
+    for x0, x1, c, _ in seq_row:
         if c == tap:
             if run:
                 width = run[-1][1] - run[0][0]
@@ -252,6 +339,8 @@ def check_array(folder, name, boxes, project, kit):
             run = []
         else:
             run.append((x0, x1, c))
+    facing_row = rows[content.index("facing")][1]
+    assert max(runs(facing_row, tap)) <= s["distance_um"] + 1e-9
     return s
 
 
@@ -268,22 +357,25 @@ def fake_array(tmp_path, widths, project, kit, name="arr", template="t272", tap=
     return u.gate(*args)
 
 
-WIDTHS = {"ca": 276, "cb": 184, TAP: 92, "ka": 1472, "kb": 92, "kc": 828}
+# Made-up widths (Magic units, 92 a site): project cells of 5 and 2 sites and the one-site tap,
+# kit cells of 16, 1 and 9 sites.
+WIDTHS = {"ca": 460, "cb": 184, TAP: 92, "ka": 1472, "kb": 92, "kc": 828}
 
 
+@pytest.mark.parametrize("t", TEMPLATES)
 @pytest.mark.parametrize("kit", [[], ["ka", "kb"]])
-def test_array_pairs_every_variant_once_in_tap_ended_runs(kit, tmp_path):
+def test_array_pairs_every_variant_once_in_tap_ended_runs(t, kit, tmp_path):
     project = ["ca", "cb", TAP]
-    r = fake_array(tmp_path, WIDTHS, project, kit)
+    r = fake_array(tmp_path, WIDTHS, project, kit, template=t)
     assert r.returncode == 0, r.stdout + r.stderr
     boxes = {c: (0, 0, WIDTHS[c], H) for c in project + kit}
-    s = check_array(tmp_path / "out", "arr", boxes, project, kit)
+    s = check_array(tmp_path / "out", "arr", boxes, project, kit, array_plan(t))
     if kit:
         # The wide kit cell makes runs longer than the tap distance: the row is cut.
         assert s["splits"], s
 
 
-@pytest.mark.parametrize("n_project,n_kit", [(1, 0), (2, 0), (3, 0), (1, 1), (2, 3), (3, 2)])
+@pytest.mark.parametrize("n_project,n_kit", [(2, 0), (3, 0), (2, 1), (2, 3), (3, 2)])
 def test_array_size_grows_with_the_square_of_the_cell_count(n_project, n_kit, tmp_path):
     project = [TAP, "ca", "cb"][:n_project]
     kit = ["ka", "kb", "kc"][:n_kit]
@@ -292,16 +384,37 @@ def test_array_size_grows_with_the_square_of_the_cell_count(n_project, n_kit, tm
     s = u.drcgate.read_sequence(tmp_path / "out" / "arr.sequence")
     p, k = 2 * n_project, 2 * n_kit
     assert len(s["sequence"]) == p * p + 2 * p * k + 1
-    check_array(tmp_path / "out", "arr", {c: (0, 0, WIDTHS[c], H) for c in project + kit}, project, kit)
+    check_array(tmp_path / "out", "arr", {c: (0, 0, WIDTHS[c], H) for c in project + kit}, project,
+                kit, array_plan("t272"))
 
 
-def test_sandwich_is_tap_cell_tap(tmp_path):
+def test_array_of_one_site_cells_alone_fails(tmp_path):
+    # No cell wider than one site: no facing row could bridge the sequence's cell edges.
+    r = fake_array(tmp_path, WIDTHS, [TAP], ["kb"])
+    assert r.returncode == 1 and "no project cell wider than one site" in r.stderr, r.stdout + r.stderr
+
+
+def test_array_without_a_facing_row_fails(tmp_path):
+    # These made-up widths leave a stretch of the sequence row that no row of these cells can
+    # cross without a cell edge at one of its edges (rows.tcl searches every such row).
+    r = fake_array(tmp_path, WIDTHS, [TAP, "ca", "cb"], ["kc", "kb"])
+    assert r.returncode == 1 and "no facing row" in r.stderr, r.stdout + r.stderr
+    assert not (tmp_path / "out" / "arr.gds").exists()
+
+
+@pytest.mark.parametrize("t", TEMPLATES)
+def test_sandwich_is_tap_cell_tap(t, tmp_path):
     widths = {"ca": 276, TAP: 92}
     dirs = [write_cell(tmp_path, c, widths[c]) for c in ("ca", TAP)]
-    r = u.gate("arrays", "sandwich", "sw", tmp_path / "out", "--cells", *dirs, "--dut", "ca", "--tap", TAP)
+    r = u.gate("arrays", "sandwich", "sw", tmp_path / "out", "--cells", *dirs, "--dut", "ca",
+               "--tap", TAP, "--template", t)
     assert r.returncode == 0, r.stdout + r.stderr
-    pl = placements(tmp_path / "out" / "sw.gds", "sw", {c: (0, 0, w, H) for c, w in widths.items()})
-    assert [(x0, c, o) for _, x0, _, c, o in pl] == [(0.0, TAP, "N"), (0.46, "ca", "N"), (1.84, TAP, "N")]
+    rows = rows_of(placements(tmp_path / "out" / "sw.gds", "sw", {c: (0, 0, w, H) for c, w in widths.items()}))
+    even, first = block_rule(t)
+    assert [o for o, _ in rows] == ([first, OTHER[first]] if even else ["N"])
+    for o, row in rows:
+        assert [(x0, c, v) for x0, _, c, v in row] == [(0.0, TAP, IN_ROW[o]["N"]), (0.46, "ca", IN_ROW[o]["N"]),
+                                                     (1.84, TAP, IN_ROW[o]["N"])]
 
 
 def test_array_with_cells_of_unequal_height_fails(tmp_path):
@@ -329,7 +442,7 @@ def test_array_with_missing_cell_fails(tmp_path):
 
 @pytest.mark.parametrize("args,why", [
     (["--tap", TAP], "--template"),                          # no template: no tap distance
-    (["--tap", TAP, "--template", "t999"], "tap_policy"),    # an unknown template
+    (["--tap", TAP, "--template", "t999"], "unknown template"),  # an unknown template
     (["--tap", "ca", "--template", "t272"], "tap cell"),     # not the template's tap cell
     (["--tap", "kx", "--template", "t272"], "tap cell"),     # a tap not among the cells
 ])
@@ -352,6 +465,10 @@ def clean_sequence(tmp_path_factory):
     ("sequence ", "sequence 1"),                    # the count disagrees
     ("splits", "splitz"),                           # an unparsed line
     ("cell ca N\n", "cell ca R90\n"),               # an unknown variant
+    ("facing ", "facing 1"),                        # the facing row's count disagrees
+    ("rowplan 1 ", "rowplan x "),                   # a row plan without its index
+    ("edges ", "edgez "),                           # no check of the cell edges
+    (" shared 0", " shared 1"),                     # a shared edge counted but not named
 ])
 def test_garbled_sequence_fails(clean_sequence, tmp_path, edit):
     text = clean_sequence.read_text()
@@ -365,3 +482,185 @@ def test_garbled_sequence_fails(clean_sequence, tmp_path, edit):
 def test_missing_sequence_fails(tmp_path):
     with pytest.raises(u.drcgate.GateError, match="no sequence file"):
         u.drcgate.read_sequence(tmp_path / "none.sequence")
+
+
+# ------------------------------------------------------------ the rows (rows.tcl), made-up widths
+
+SITE = 92        # one site, Magic units
+
+
+def facing(row, widths, cands, spares=(), tap="t", dist=30 * SITE):
+    """rows.tcl's arr_facing_row on made-up items; (ok, facing row as [(cell, variant)] or the
+    error message)."""
+    ok, out = u.rows_proc("arr_facing_row", row, widths, cands, list(spares), tap, dist)
+    return ok, [tuple(i) for i in u.tcl_list(out)] if ok else out
+
+
+def edges_of(row, widths):
+    xs, x = [], 0
+    for c, _ in row:
+        x += widths[c]
+        xs.append(x)
+    return xs
+
+
+def check_facing(row, got, widths, tap, dist):
+    """The facing row is as wide as the row, shares none of its inner cell edges, and keeps each
+    run between its taps (its ends too) within dist."""
+    a, b = edges_of(row, widths), edges_of(got, widths)
+    assert a[-1] == b[-1]
+    assert set(a[:-1]) & set(b[:-1]) == set(), (row, got)
+    run = 0
+    for c, _ in got:
+        run = 0 if c == tap else run + widths[c]
+        assert run <= dist, got
+
+
+def facing_exists(row, widths, cands, tap, dist):
+    """Whether any facing row exists: every row of the cands searched, apart from rows.tcl."""
+    xs = list(itertools.accumulate(widths[c] for c, _ in row))
+    end, taken = xs[-1], set(xs[:-1])
+
+    @functools.lru_cache(maxsize=None)
+    def finish(x, run):
+        if x == end:
+            return True
+        for c, _ in cands:
+            x2, run2 = x + widths[c], 0 if c == tap else run + widths[c]
+            if x2 <= end and run2 <= dist and (x2 == end or x2 not in taken) and finish(x2, run2):
+                return True
+        return False
+    return finish(0, 0)
+
+
+def made_up_row(text):
+    return [(c, "N") for c in text.split()]
+
+
+# Made-up cells: the tap t and a filler o of one site, a of three, w of five, b of eight.
+MADE_UP_WIDTHS = {"t": SITE, "o": SITE, "a": 3 * SITE, "w": 5 * SITE, "b": 8 * SITE}
+# Rows with one-site cells side by side (two, and a tap between two) and in runs, as arrays.tcl
+# cuts the sequence.
+ONE_SITE_ROW = made_up_row("t b o o b t o b o t b a o t")
+ALL_B_ROW = made_up_row("t b b b b t")
+
+
+@pytest.mark.parametrize("row", [ONE_SITE_ROW, made_up_row("t b o t o b a o o b t"), ALL_B_ROW,
+                                 made_up_row("t a o o a t a o t o a t")])
+@pytest.mark.parametrize("cands", ["w a o t", "a o t", "w t", "w o t", "b o t"])
+def test_facing_row_exists_where_a_search_of_every_row_finds_one(row, cands):
+    items = made_up_row(cands)
+    ok, got = facing(row, MADE_UP_WIDTHS, items, dist=8 * SITE)
+    assert ok == facing_exists(row, MADE_UP_WIDTHS, items, "t", 8 * SITE), got
+    if ok:
+        check_facing(row, got, MADE_UP_WIDTHS, "t", 8 * SITE)
+
+
+def test_facing_row_bridges_one_site_cells_side_by_side():
+    ok, got = facing(ONE_SITE_ROW, MADE_UP_WIDTHS, made_up_row("w a o t"), dist=8 * SITE)
+    assert ok, got
+    check_facing(ONE_SITE_ROW, got, MADE_UP_WIDTHS, "t", 8 * SITE)
+    # It cannot begin with a one-site cell: the row's first edge is one site in.
+    assert MADE_UP_WIDTHS[got[0][0]] > SITE
+
+
+def test_facing_row_takes_spares_only_where_it_must():
+    ok, got = facing(ONE_SITE_ROW, MADE_UP_WIDTHS, made_up_row("w a o t"), spares=made_up_row("b"),
+                     dist=8 * SITE)
+    assert ok and ("b", "N") not in got, got
+    # Without the five-site cell the row needs it as a spare.
+    ok, got = facing(ONE_SITE_ROW, MADE_UP_WIDTHS, made_up_row("a o t"), spares=made_up_row("w"),
+                     dist=8 * SITE)
+    assert ok and ("w", "N") in got, got
+    check_facing(ONE_SITE_ROW, got, MADE_UP_WIDTHS, "t", 8 * SITE)
+
+
+def test_facing_row_keeps_its_runs_within_the_tap_distance():
+    ok, got = facing(ALL_B_ROW, MADE_UP_WIDTHS, made_up_row("w t"), dist=8 * SITE)
+    assert ok, got
+    check_facing(ALL_B_ROW, got, MADE_UP_WIDTHS, "t", 8 * SITE)
+    assert ("t", "N") in got
+
+
+@pytest.mark.parametrize("row,widths,cands,why", [
+    # Only one-site cells on either side: every edge of one row is an edge of the other.
+    ([("t", "N"), ("o", "N"), ("t", "N")], {"t": SITE, "o": SITE}, [("o", "N"), ("t", "N")],
+     "no facing row"),
+    # A stretch of five sites with edges at three sites in a row, again and again, that cells of
+    # one, three and eight sites cannot cross (as the T272 project cells alone could not cross
+    # the all-pairs sequence row).
+    ([("t", "N")] + [("o", "N"), ("o", "MY"), ("a", "N")] * 6 + [("t", "N")],
+     {"t": SITE, "o": SITE, "a": 3 * SITE, "b": 8 * SITE}, [("a", "N"), ("b", "N"), ("t", "N")],
+     "no facing row"),
+    # Cells wide enough, but no tap can stand where the runs need one.
+    ([("t", "N")] + [("a", "N")] * 12 + [("t", "N")], {"t": SITE, "a": 3 * SITE, "w": 5 * SITE},
+     [("w", "N")], "no facing row"),
+])
+def test_facing_row_that_does_not_exist_fails(row, widths, cands, why):
+    ok, out = facing(row, widths, cands, dist=10 * SITE)
+    assert not ok and why in out, out
+
+
+def pair_sequence(items, widths, np):
+    ok, out = u.rows_proc("arr_pair_sequence", items, widths, np, SITE)
+    return ok, [tuple(i) for i in u.tcl_list(out)] if ok else out
+
+
+@pytest.mark.parametrize("project,kit", [(["a", "o"], []), (["a", "b", "o", "t"], []),
+                                         (["a", "b", "o"], ["k", "q"]), (["a", "b", "o"], ["q"])])
+def test_pair_sequence_holds_each_pair_once_and_no_three_one_site_cells(project, kit):
+    widths = {"a": 3 * SITE, "b": 8 * SITE, "o": SITE, "t": SITE, "k": 9 * SITE, "q": SITE}
+    items = [(c, v) for c in project + kit for v in ("N", "MY")]
+    np = 2 * len(project)
+    ok, seq = pair_sequence(items, widths, np)
+    assert ok, seq
+    pv, kv = items[:np], items[np:]
+    want = set(itertools.product(pv, pv)) | set(itertools.product(pv, kv)) | set(itertools.product(kv, pv))
+    pairs = list(zip(seq, seq[1:]))
+    assert len(pairs) == len(set(pairs)) and set(pairs) == want
+    one = [widths[c] == SITE for c, _ in seq]
+    assert not any(all(one[i:i + 3]) for i in range(len(one) - 2)), seq
+
+
+@pytest.mark.parametrize("project,kit,why", [
+    (["o", "t"], ["k"], "no project cell wider than one site"),
+    # One wide project cell (two variants) cannot stand between the pairs of six one-site ones.
+    (["a", "o", "t", "u"], [], "too many pairs of narrow cells"),
+])
+def test_pair_sequence_that_cannot_keep_one_site_cells_apart_fails(project, kit, why):
+    widths = {"a": 3 * SITE, "o": SITE, "t": SITE, "u": SITE, "k": 9 * SITE}
+    items = [(c, v) for c in project + kit for v in ("N", "MY")]
+    ok, out = pair_sequence(items, widths, 2 * len(project))
+    assert not ok and why in out, out
+
+
+@pytest.mark.parametrize("spec,rows", [
+    (["any"], [["-1", "MX", "facing"], ["0", "N", "sequence"], ["1", "MX", "facing"]]),
+    (["even", "first", "N"], [["0", "N", "sequence"], ["1", "MX", "facing"], ["2", "N", "sequence"],
+                              ["3", "MX", "facing"]]),
+    (["even", "first", "FS"], [["0", "MX", "sequence"], ["1", "N", "facing"], ["2", "MX", "sequence"],
+                               ["3", "N", "facing"]]),
+])
+def test_array_rows_follow_the_row_rule(spec, rows):
+    ok, rule = u.rows_proc("arr_block_rule", spec)
+    assert ok, rule
+    ok, out = u.rows_proc("arr_array_rows", u.tcl_list(rule))
+    assert ok and u.tcl_list(out) == rows, out
+
+
+@pytest.mark.parametrize("spec", [["even"], ["odd"], ["even", "first", "S"], ["any", "first", "N"]])
+def test_unknown_row_rule_fails(spec):
+    ok, out = u.rows_proc("arr_block_rule", spec)
+    assert not ok and "block_rows" in out, out
+
+
+@pytest.mark.parametrize("spec,orients,why", [
+    (["even", "first", "N"], ["N", "MX", "N"], "even number"),
+    (["even", "first", "N"], ["MX", "N"], "first row MX"),
+    (["any"], ["N", "N"], "share no rail"),
+    (["even", "first", "N"], ["N", "MX", "MX", "N"], "share no rail"),
+])
+def test_fixed_rows_against_the_row_rule_fail(spec, orients, why):
+    ok, rule = u.rows_proc("arr_block_rule", spec)
+    ok, out = u.rows_proc("arr_check_row_orients", u.tcl_list(rule), orients)
+    assert not ok and why in out, out

@@ -132,11 +132,13 @@ TOOL_OF = {"magic": "magic", "klayout": "klayout", "lydrc": "klayout", "arrays":
 def gate_args(gate, tmp_path):
     """Arguments of one run of each DRC gate on inputs that pass with the tools present."""
     if gate == "arrays":
-        d = tmp_path / "ca"
+        # The tap cell alone as its own sandwich: the template names it as its tap cell.
+        d = tmp_path / u.TAP
         d.mkdir()
-        (d / "ca.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\n"
-                                  "rect 0 -48 92 48\n<< properties >>\nstring FIXED_BBOX 0 0 92 544\n<< end >>\n")
-        return ["arrays", "sandwich", "sw", tmp_path / "out", "--cells", d, "--dut", "ca", "--tap", "ca"]
+        (d / f"{u.TAP}.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\n"
+                                        "rect 0 -48 92 48\n<< properties >>\nstring FIXED_BBOX 0 0 92 544\n<< end >>\n")
+        return ["arrays", "sandwich", "sw", tmp_path / "out", "--cells", d, "--dut", u.TAP, "--tap", u.TAP,
+                "--template", "t238"]
     gds = u.write_pairs_gds(tmp_path / "at.gds", AT_RULE)
     if gate == "magic":
         return ["magic", gds, "drctop", tmp_path / "drctop.magic_drc.rpt"]

@@ -1,40 +1,65 @@
 # Magic Tcl: build the layouts the three DRC decks check (Library specification, §8, first three
-# rows).
-#   sandwich: the cell under test between two tap cells, abutting, in one row;
+# rows). Every layout is an arrangement a user can build under the template's row rule
+# (block_rows in templates/templates.tcl, §4): a T272 block has an even number of rows, the
+# first N, because each T272 cell's HVTP band at its VPWR edge is half of hvtp.1's width and
+# needs the band of the row across its VPWR rail (templates.tcl says why).
+#   sandwich: the cell under test between two tap cells, abutting: one row, or (even rule) two
+#             rows sharing the VPWR rail, N below and flipped (MX, i.e. FS) above, each
+#             tap-cell-tap.
 #   array:    every ordered pair of the template's cells side by side, each cell flipped and not
 #             (variants N and MY), and, when kit cells are given (T272), every project cell
-#             beside each kit cell on both sides; in three rows: a middle row N, a row above it
-#             flipped (MX, i.e. FS) sharing the VPWR rail and a row below it flipped sharing VGND.
+#             beside each kit cell on both sides: one sequence row, held by the sequence rows of
+#             the array, and a facing row built against it; every shared rail lies between a
+#             sequence row and a facing row, whose inner cell edges all differ, so that every
+#             cell edge faces the inside of a cell across each rail (§8). Any rule: three rows,
+#             the sequence row N between two flipped facing rows (across VPWR above, across VGND
+#             below). Even rule: four rows from the first orientation up, sequence, facing,
+#             sequence, facing: the third row has a facing row across each rail.
+#   fixed:    rows read from a case file (rows.tcl, arr_read_case), checked against the row
+#             rule, with a tap at each row end and runs no wider than the tap distance.
 #
-# The array is built from ONE sequence of cell variants in which each wanted ordered pair stands
-# side by side exactly once: an Euler circuit (Hierholzer) of the digraph whose vertices are the
-# project variants and the kit variants, with every project->project edge (a variant beside
-# itself included), every project->kit and kit->project edge, and no kit->kit edge. With P
-# project variants and K kit variants it holds P*P + 2*P*K pairs, so P*P + 2*P*K + 1 cells: its
-# size grows with the square of the cell count and no faster.
+# The sequence is ONE list of cell variants in which each wanted ordered pair stands side by
+# side exactly once: an Euler circuit of the digraph whose vertices are the project variants and
+# the kit variants, with every project->project edge (a variant beside itself included), every
+# project->kit and kit->project edge, and no kit->kit edge, laid out so that no more than two
+# one-site cells stand side by side (rows.tcl, arr_pair_sequence). With P project and K kit
+# variants it holds P*P + 2*P*K pairs, so P*P + 2*P*K + 1 cells: its size grows with the square
+# of the cell count and no faster.
 #
 # Latch-up: Magic's drc(full) checks the kit's LU.2/LU.3 (every diffusion within 15 um of a tap
-# contact), and the kit cells and most project cells are tapless. The row is therefore the
+# contact), and the kit cells and most project cells are tapless. The sequence row is the
 # sequence cut into runs no wider than the template's tap distance (tap_policy, templates.tcl):
 # where a run would grow wider, the project's tap cell is placed and the last cell is repeated
 # after it (the runs overlap by one cell), so every pair of the sequence still stands side by
 # side in the row, and the row begins and ends with a tap. A tap cell inside the sequence also
-# ends a run. The sequence, the split points and the row are written to <name>.sequence.
+# ends a run. The facing row is built so that none of its inner cell edges is one of the
+# sequence row's (rows.tcl, arr_facing_row): the project cells take their turns in it, the kit
+# cells stand only where the project cells cannot go on (the T272 project cells alone cannot
+# cross every stretch of the sequence row), and its taps keep its runs, at its ends too, within
+# the same distance. It cannot begin with a tap: the sequence row's first edge (after its tap)
+# lies one site in. The sequence, the split points, the sequence row, the facing row, the rows'
+# plan and the check of the edges, made apart from the builder, are written to <name>.sequence;
+# the run fails if any edge is shared.
 #
 # Run by signoff/drc/drcgate.py arrays, which passes its inputs in the environment:
-#   IR_ARR_KIND          sandwich | array
+#   IR_ARR_KIND          sandwich | array | fixed
 #   IR_ARR_NAME          name of the array cell (and of its .mag/.gds/.sequence)
-#   IR_ARR_OUTDIR        folder for <name>.mag, <name>.gds and <name>.sequence
+#   IR_ARR_OUTDIR        folder for <name>.mag, <name>.gds and (array) <name>.sequence
 #   IR_ARR_CELLDIRS      folders of the project cells, each holding <folder name>.mag
 #   IR_ARR_DUT           sandwich only: the cell under test
 #   IR_ARR_TAP           the project's tap cell
-#   IR_ARR_TEMPLATE      array only: the template, whose tap_policy gives the tap distance
-#   IR_ARR_TEMPLATE_FILE array only: the template file (templates/templates.tcl)
-#   IR_ARR_KITDIR        array, optional: the kit's mag folder (read at run time, never copied)
-#   IR_ARR_KITCELLS      array, optional: kit cell names
+#   IR_ARR_TEMPLATE      the template, whose tap_policy gives the tap distance, block_rows the
+#                        row rule and site the width of one site
+#   IR_ARR_TEMPLATE_FILE the template file (templates/templates.tcl)
+#   IR_ARR_KITDIR        array and fixed, optional: the kit's mag folder (read at run time,
+#                        never copied)
+#   IR_ARR_KITCELLS      array and fixed, optional: kit cell names
+#   IR_ARR_CASE          fixed only: the case file of rows
 # Cells are placed by their abutment box (FIXED_BBOX); a cell without one, or whose box
 # differs in height or vertical position from the others (rails would not line up), stops
 # the run. The script ends by printing IR_ARRAYS_COMPLETE; the wrapper fails without it.
+
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 proc arr_fail {msg} {
     puts "IR_ARRAYS_ERROR: $msg"
@@ -66,30 +91,8 @@ proc arr_fixed_bbox {magfile} {
 # One unit of a magscale 1 2 layout (arr_fixed_bbox checks every input's magscale).
 set ::arr_unit_um 0.005
 
-# Hierholzer: an Euler circuit of the digraph over np project variants (0 .. np-1) and nk kit
-# variants (np .. np+nk-1) with the edges p->q for every project p and every q (kit or
-# project, p itself included) and k->p for every kit k and project p. Returns the circuit as
-# a list of vertices: each edge is one pair of neighbours, exactly once.
-proc arr_euler {np nk} {
-    set n [expr {$np + $nk}]
-    for {set v 0} {$v < $n} {incr v} {
-        set next($v) 0
-        set deg($v) [expr {$v < $np ? $n : $np}]
-    }
-    set stack [list 0]
-    set seq {}
-    while {[llength $stack] > 0} {
-        set v [lindex $stack end]
-        if {$next($v) < $deg($v)} {
-            set w $next($v)
-            incr next($v)
-            lappend stack $w
-        } else {
-            lappend seq $v
-            set stack [lrange $stack 0 end-1]
-        }
-    }
-    return [lreverse $seq]
+proc arr_units {um} {
+    return [expr {round($um / $::arr_unit_um)}]
 }
 
 # Transform (a b c d e f) placing a cell with abutment box bb, in orientation o, with its
@@ -112,10 +115,100 @@ proc arr_orient {variant row} {
     return R180
 }
 
+# What the template says about rows (templates.tcl): the tap distance (units), the row rule
+# (rows.tcl, arr_block_rule) and the width of one site (units).
+proc arr_template {tfile tname tap} {
+    if {[catch {source $tfile} err]} { arr_fail "cannot read template file $tfile: $err" }
+    if {[catch {ir::templates::get $tname} t]} { arr_fail "template $tname: $t" }
+    foreach key {tap_policy block_rows site} {
+        if {![dict exists $t $key]} { arr_fail "template $tname has no $key" }
+    }
+    set policy [dict get $t tap_policy]
+    if {![dict exists $policy cell] || [dict get $policy cell] ne $tap} {
+        arr_fail "template $tname's tap cell is not $tap ($policy)"
+    }
+    set dist [arr_units [dict get $policy distance]]
+    if {$dist <= 0} { arr_fail "template $tname: tap distance [dict get $policy distance] um" }
+    if {[catch {arr_block_rule [dict get $t block_rows]} rule]} { arr_fail "template $tname: $rule" }
+    return [dict create distance $dist distance_um [dict get $policy distance] rule $rule \
+                site [arr_units [lindex [dict get $t site] 1]]]
+}
+
+# The wanted pairs of the sequence, each once and no other, and its size (also held by the tests).
+proc arr_check_sequence {seq np nk kitcells} {
+    set npairs [expr {$np * $np + 2 * $np * $nk}]
+    if {[llength $seq] != $npairs + 1} {
+        arr_fail "sequence of [llength $seq] cells, [expr {$npairs + 1}] expected"
+    }
+    set seen [dict create]
+    for {set j 1} {$j < [llength $seq]} {incr j} {
+        set pair [list [lindex $seq [expr {$j - 1}]] [lindex $seq $j]]
+        if {[dict exists $seen $pair]} { arr_fail "pair $pair twice in the sequence" }
+        if {[lindex $pair 0 0] in $kitcells && [lindex $pair 1 0] in $kitcells} {
+            arr_fail "kit pair $pair in the sequence"
+        }
+        dict set seen $pair 1
+    }
+}
+
+proc arr_write_items {fh items} {
+    foreach item $items { puts $fh "cell [lindex $item 0] [lindex $item 1]" }
+}
+
+# <name>.sequence: what the array is made of and the check of its edges, read by
+# drcgate.py's read_sequence and the tests.
+proc arr_write_sequence {path tap dist_um seq splits row facing plan nedges shared} {
+    set fh [open $path w]
+    puts $fh "tap $tap distance_um $dist_um"
+    puts $fh "sequence [llength $seq]"
+    arr_write_items $fh $seq
+    puts $fh "splits $splits"
+    puts $fh "row [llength $row]"
+    arr_write_items $fh $row
+    puts $fh "facing [llength $facing]"
+    arr_write_items $fh $facing
+    foreach r $plan { puts $fh "rowplan $r" }
+    puts $fh "edges $nedges shared [llength $shared] $shared"
+    puts $fh "end"
+    close $fh
+}
+
+# The all-pairs array's rows: the sequence row and the facing row in the plan of the row rule.
+proc arr_all_pairs {ours kitcells widths tap tpl outdir name} {
+    set items {}
+    foreach c $ours { lappend items [list $c N] [list $c MY] }
+    set np [llength $items]
+    foreach k $kitcells { lappend items [list $k N] [list $k MY] }
+    set nk [expr {[llength $items] - $np}]
+    if {[catch {arr_pair_sequence $items $widths $np [dict get $tpl site]} seq]} { arr_fail $seq }
+    arr_check_sequence $seq $np $nk $kitcells
+    lassign [arr_cut_runs $seq $widths $tap [dict get $tpl distance]] row splits
+    # Project cells take their turns in the facing row; kit cells go only where they must.
+    set kititems [lrange $items $np end]
+    if {[catch {arr_facing_row $row $widths [lrange $items 0 [expr {$np - 1}]] $kititems $tap [dict get $tpl distance]} facing]} {
+        arr_fail $facing
+    }
+    # Checked apart from the builder: no inner cell edge of the sequence row is one of the
+    # facing row's, so across every rail each faces the inside of a cell.
+    set shared [arr_shared_edges $row $facing $widths]
+    set plan [arr_array_rows [dict get $tpl rule]]
+    file mkdir $outdir
+    arr_write_sequence [file join $outdir $name.sequence] $tap [dict get $tpl distance_um] \
+        $seq $splits $row $facing $plan [expr {[llength [arr_edges $row $widths]] - 2}] $shared
+    if {[llength $shared] > 0} {
+        arr_fail "cell edges of the sequence row face cell edges of the facing row at x = $shared units"
+    }
+    return [lmap r $plan {
+        lassign $r i o content
+        list $i $o [expr {$content eq "sequence" ? $row : $facing}]
+    }]
+}
+
 set kind    [arr_env IR_ARR_KIND]
 set name    [arr_env IR_ARR_NAME]
 set outdir  [file normalize [arr_env IR_ARR_OUTDIR]]
 set celldirs [arr_env IR_ARR_CELLDIRS]
+if {$kind ni {sandwich array fixed}} { arr_fail "unknown IR_ARR_KIND $kind" }
 
 # Project cells: name -> abutment box.
 set ours {}
@@ -129,7 +222,7 @@ foreach d $celldirs {
 if {[llength $ours] == 0} { arr_fail "no project cells given" }
 
 set kitcells {}
-if {$kind eq "array" && [arr_env IR_ARR_KITCELLS 0] ne ""} {
+if {$kind ne "sandwich" && [arr_env IR_ARR_KITCELLS 0] ne ""} {
     set kitdir [file normalize [arr_env IR_ARR_KITDIR]]
     addpath $kitdir
     foreach k [arr_env IR_ARR_KITCELLS] {
@@ -143,108 +236,41 @@ set tap [arr_env IR_ARR_TAP]
 if {![info exists bbox($tap)] || [lsearch -exact $ours $tap] < 0} {
     arr_fail "tap cell $tap not among IR_ARR_CELLDIRS"
 }
+set tpl [arr_template [arr_env IR_ARR_TEMPLATE_FILE] [arr_env IR_ARR_TEMPLATE] $tap]
 
 # Every cell of one array has the same row height and vertical position, so rails line up.
 set first [lindex $ours 0]
 lassign $bbox($first) -> ry0 -> ry1
+set widths [dict create]
 foreach c [concat $ours $kitcells] {
-    lassign $bbox($c) -> y0 -> y1
+    lassign $bbox($c) x0 y0 x1 y1
     if {$y0 != $ry0 || $y1 != $ry1} {
         arr_fail "cell $c abutment box y $y0..$y1 differs from $first's $ry0..$ry1: rails would not line up"
     }
+    dict set widths $c [expr {$x1 - $x0}]
 }
 set h [expr {$ry1 - $ry0}]
 
-proc arr_width {c} {
-    lassign $::bbox($c) x0 -> x1
-    return [expr {$x1 - $x0}]
-}
-
-# One row: a list of {cell variant} from left to right.
+# The rows to place: {index orientation row}, index 0 the row at the cells' own height, each
+# row a list of {cell variant} from left to right.
 switch -- $kind {
     sandwich {
         set dut [arr_env IR_ARR_DUT]
         if {![info exists bbox($dut)]} { arr_fail "cell $dut not among IR_ARR_CELLDIRS" }
         set row [list [list $tap N] [list $dut N] [list $tap N]]
-        set rows {{0 N}}
+        set rows [lmap r [arr_sandwich_rows [dict get $tpl rule]] { concat $r [list $row] }]
     }
     array {
-        # The template's tap distance (um): no run of cells between two taps is wider.
-        set tfile [arr_env IR_ARR_TEMPLATE_FILE]
-        set tname [arr_env IR_ARR_TEMPLATE]
-        if {[catch {source $tfile} err]} { arr_fail "cannot read template file $tfile: $err" }
-        if {[catch {dict get [ir::templates::get $tname] tap_policy} policy]} {
-            arr_fail "template $tname has no tap_policy: $policy"
-        }
-        if {![dict exists $policy cell] || [dict get $policy cell] ne $tap} {
-            arr_fail "template $tname's tap cell is not $tap ($policy)"
-        }
-        set dist_um [dict get $policy distance]
-        set dist [expr {round($dist_um / $::arr_unit_um)}]
-        if {$dist <= 0} { arr_fail "template $tname: tap distance $dist_um um" }
-
-        set variants {}
-        foreach c $ours { lappend variants [list $c N] [list $c MY] }
-        set np [llength $variants]
-        foreach k $kitcells { lappend variants [list $k N] [list $k MY] }
-        set nk [expr {[llength $variants] - $np}]
-        set seq {}
-        foreach i [arr_euler $np $nk] { lappend seq [lindex $variants $i] }
-
-        # The sequence holds each wanted pair once and no other (checked here, and by the tests).
-        set npairs [expr {$np * $np + 2 * $np * $nk}]
-        if {[llength $seq] != $npairs + 1} {
-            arr_fail "sequence of [llength $seq] cells, [expr {$npairs + 1}] expected"
-        }
-        set seen [dict create]
-        for {set j 1} {$j < [llength $seq]} {incr j} {
-            set pair [list [lindex $seq [expr {$j - 1}]] [lindex $seq $j]]
-            if {[dict exists $seen $pair]} { arr_fail "pair $pair twice in the sequence" }
-            if {[lsearch -exact $kitcells [lindex $pair 0 0]] >= 0 &&
-                [lsearch -exact $kitcells [lindex $pair 1 0]] >= 0} {
-                arr_fail "kit pair $pair in the sequence"
-            }
-            dict set seen $pair 1
-        }
-
-        # Cut into tap-ended runs no wider than the tap distance, overlapping by one cell.
-        set row [list [list $tap N]]
-        set run 0
-        set splits {}
-        for {set j 0} {$j < [llength $seq]} {incr j} {
-            set item [lindex $seq $j]
-            set w [arr_width [lindex $item 0]]
-            if {[lindex $item 0] eq $tap} {
-                lappend row $item
-                set run 0
-                continue
-            }
-            if {$run > 0 && $run + $w > $dist} {
-                set prev [lindex $seq [expr {$j - 1}]]
-                lappend row [list $tap N] $prev
-                lappend splits [expr {$j - 1}]
-                set run [arr_width [lindex $prev 0]]
-            }
-            lappend row $item
-            incr run $w
-        }
-        lappend row [list $tap N]
-
-        file mkdir $outdir
-        set fh [open [file join $outdir $name.sequence] w]
-        puts $fh "tap $tap distance_um $dist_um"
-        puts $fh "sequence [llength $seq]"
-        foreach item $seq { puts $fh "cell [lindex $item 0] [lindex $item 1]" }
-        puts $fh "splits $splits"
-        puts $fh "row [llength $row]"
-        foreach item $row { puts $fh "cell [lindex $item 0] [lindex $item 1]" }
-        puts $fh "end"
-        close $fh
-
-        # Middle row N; the row above flipped (FS) shares VPWR, the row below flipped shares VGND.
-        set rows {{0 N} {1 MX} {-1 MX}}
+        set rows [arr_all_pairs $ours $kitcells $widths $tap $tpl $outdir $name]
     }
-    default { arr_fail "unknown IR_ARR_KIND $kind" }
+    fixed {
+        if {[catch {arr_read_case [arr_env IR_ARR_CASE]} case]} { arr_fail $case }
+        if {[catch {arr_check_fixed $case $widths $tap [dict get $tpl distance] [dict get $tpl rule]} err]} {
+            arr_fail "[arr_env IR_ARR_CASE]: $err"
+        }
+        set rows {}
+        foreach r $case { lappend rows [list [llength $rows] {*}$r] }
+    }
 }
 
 # Write the array as a .mag of placed instances, then let Magic read it, check it and save it.
@@ -257,24 +283,24 @@ puts $fh "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0"
 set n 0
 set xmax 0
 foreach r $rows {
-    lassign $r ri ro
+    lassign $r ri ro row
     set y [expr {$ry0 + $ri * $h}]
     set x 0
     foreach item $row {
         lassign $item c v
-        set o [arr_orient $v $ro]
         puts $fh "use $c ${c}_$n"
         puts $fh "timestamp 0"
-        puts $fh "transform [arr_transform $bbox($c) $o $x $y]"
+        puts $fh "transform [arr_transform $bbox($c) [arr_orient $v $ro] $x $y]"
         lassign $bbox($c) x0 y0 x1 y1
         puts $fh "box $x0 $y0 $x1 $y1"
-        set x [expr {$x + $x1 - $x0}]
+        incr x [expr {$x1 - $x0}]
         incr n
     }
     if {$x > $xmax} { set xmax $x }
 }
+set indices [lsort -integer [lmap r $rows { lindex $r 0 }]]
 puts $fh "<< properties >>"
-puts $fh "string FIXED_BBOX 0 [expr {$ry0 + [lindex [lsort -integer [lmap r $rows {lindex $r 0}]] 0] * $h}] $xmax [expr {$ry0 + ([lindex [lsort -integer [lmap r $rows {lindex $r 0}]] end] + 1) * $h}]"
+puts $fh "string FIXED_BBOX 0 [expr {$ry0 + [lindex $indices 0] * $h}] $xmax [expr {$ry0 + ([lindex $indices end] + 1) * $h}]"
 puts $fh "<< end >>"
 close $fh
 
@@ -283,10 +309,17 @@ load $name -silent
 select top cell
 expand
 set placed [llength [cellname list children]]
-set want [llength [lsort -unique [lmap item $row {lindex $item 0}]]]
+set want [llength [lsort -unique [concat {*}[lmap r $rows { lmap item [lindex $r 2] { lindex $item 0 } }]]]]
 if {$placed != $want} { arr_fail "$name: $placed distinct cells placed, $want expected" }
 # Save under the cell's own name (a path given to save would rename the cell).
 save
+# The GDS holds the cells' own GDS placed, as a block streamed from the library holds them
+# (block/def2gds.py): Magic's hierarchical output would add shapes of its own to the array cell
+# where subcells interact (implant and HVTP bridged and grown between cells, kit cells' HVTP
+# regrown from their hvt devices past their edges), shapes no block of these cells holds, which
+# can make errors of their own or fill a notch the cells leave.
+cif *hier write disable
+cif *array write disable
 gds write $gdsfile
 if {![file exists $gdsfile] || [file size $gdsfile] == 0} { arr_fail "$name: GDS not written" }
 puts "IR_ARRAYS_INSTANCES $n"

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The three DRC gates of the Library specification, §8 (first three rows), and the layouts they check.
 
-  drcgate.py arrays   sandwich NAME OUTDIR --cells DIR... --dut CELL --tap CELL
+  drcgate.py arrays   sandwich NAME OUTDIR --cells DIR... --dut CELL --tap CELL --template T
   drcgate.py arrays   array NAME OUTDIR --cells DIR... --tap CELL --template T [--kitdir DIR --kit CELL...]
+  drcgate.py arrays   fixed NAME OUTDIR --cells DIR... --tap CELL --template T --case ROWS [--kitdir DIR --kit CELL...]
   drcgate.py magic    LAYOUT TOP REPORT [--path DIR...]
   drcgate.py klayout  GDS TOP REPORT_BASE [--threads N]      the kit's sky130A_mr.drc
   drcgate.py lydrc    GDS TOP REPORT_BASE                    the kit's sky130A.lydrc
@@ -89,13 +90,16 @@ def cmd_arrays(a):
     written = [outdir / f"{a.name}.{ext}" for ext in ("mag", "gds", "sequence")]
     for f in written:
         f.unlink(missing_ok=True)
-    if a.kind == "sandwich" and not (a.dut and a.tap):
-        raise GateError("a sandwich needs --dut and --tap")
-    if a.kind == "array" and not (a.tap and a.template):
-        raise GateError("an array needs --tap and --template")
-    if bool(a.kitdir) != bool(a.kit) or (a.kit and a.kind != "array"):
+    # Every layout follows the template's row rule and tap distance, so each needs the template.
+    if not (a.tap and a.template):
+        raise GateError(f"a {a.kind} needs --tap and --template")
+    if a.kind == "sandwich" and not a.dut:
+        raise GateError("a sandwich needs --dut")
+    if (a.kind == "fixed") != bool(a.case):
+        raise GateError("a fixed array, and only it, needs --case")
+    if bool(a.kitdir) != bool(a.kit) or (a.kit and a.kind == "sandwich"):
         raise GateError("kit cells need both --kitdir and --kit, and go into an array only")
-    if a.kind == "array" and not TEMPLATES_TCL.is_file():
+    if not TEMPLATES_TCL.is_file():
         raise GateError(f"missing template file {TEMPLATES_TCL}")
     env = {
         "IR_ARR_KIND": a.kind,
@@ -108,6 +112,7 @@ def cmd_arrays(a):
         "IR_ARR_TEMPLATE_FILE": str(TEMPLATES_TCL),
         "IR_ARR_KITDIR": str(pathlib.Path(a.kitdir).resolve()) if a.kitdir else "",
         "IR_ARR_KITCELLS": " ".join(a.kit or []),
+        "IR_ARR_CASE": str(pathlib.Path(a.case).resolve()) if a.case else "",
     }
     for d in a.cells:
         c = pathlib.Path(d).name
@@ -125,13 +130,16 @@ def cmd_arrays(a):
 
 def read_sequence(path):
     """Read an array's <name>.sequence (written by arrays.tcl): the one sequence of cell
-    variants, the indices where its row is split by a tap, and the row as placed.
+    variants, the indices where its row is split by a tap, the sequence row and the facing row
+    as placed, the plan of the rows and the check of their cell edges.
     Returns {"sequence": [(cell, variant)], "splits": [i], "row": [(cell, variant)],
-    "tap": cell, "distance_um": float}. Raises GateError on anything off."""
+    "facing": [(cell, variant)], "plan": [(index, orientation, content)], "edges": n,
+    "shared": [x], "tap": cell, "distance_um": float}. Raises GateError on anything off."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise GateError(f"no sequence file {path}")
-    out = {"sequence": [], "splits": None, "row": [], "tap": None, "distance_um": None}
+    out = {"sequence": [], "splits": None, "row": [], "facing": [], "plan": [], "edges": None,
+           "shared": None, "tap": None, "distance_um": None}
     part = None
     want = {}
     for ln in path.read_text().splitlines():
@@ -140,24 +148,33 @@ def read_sequence(path):
             raise GateError(f"{path}: empty line")
         if f[0] == "tap" and len(f) == 4 and f[2] == "distance_um":
             out["tap"], out["distance_um"] = f[1], float(f[3])
-        elif f[0] in ("sequence", "row") and len(f) == 2 and f[1].isdigit():
+        elif f[0] in ("sequence", "row", "facing") and len(f) == 2 and f[1].isdigit():
             part = f[0]
             want[part] = int(f[1])
         elif f[0] == "splits":
             out["splits"] = [int(x) for x in f[1:]]
         elif f[0] == "cell" and len(f) == 3 and f[2] in ("N", "MY") and part:
             out[part].append((f[1], f[2]))
+        elif f[0] == "rowplan" and len(f) == 4 and re.fullmatch(r"-?\d+", f[1]) \
+                and f[2] in ("N", "MX") and f[3] in ("sequence", "facing"):
+            out["plan"].append((int(f[1]), f[2], f[3]))
+        elif f[0] == "edges" and len(f) >= 4 and f[2] == "shared" and f[1].isdigit() \
+                and f[3].isdigit() and int(f[3]) == len(f) - 4 \
+                and all(x.isdigit() for x in f[4:]):
+            out["edges"], out["shared"] = int(f[1]), [int(x) for x in f[4:]]
         elif f[0] == "end" and len(f) == 1:
             break
         else:
             raise GateError(f"{path}: unparsed line {ln!r}")
     else:
         raise GateError(f"{path}: no end line")
-    for k in ("sequence", "row"):
+    for k in ("sequence", "row", "facing"):
         if want.get(k) != len(out[k]):
             raise GateError(f"{path}: {k} holds {len(out[k])} cells, its header says {want.get(k)}")
     if out["tap"] is None or out["splits"] is None:
         raise GateError(f"{path}: no tap or splits line")
+    if not out["plan"] or out["edges"] is None:
+        raise GateError(f"{path}: no rowplan or edges line")
     return out
 
 
@@ -470,7 +487,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("arrays")
-    s.add_argument("kind", choices=["sandwich", "array"])
+    s.add_argument("kind", choices=["sandwich", "array", "fixed"])
     s.add_argument("name")
     s.add_argument("outdir")
     s.add_argument("--cells", nargs="+", required=True)
@@ -479,6 +496,7 @@ def main(argv=None):
     s.add_argument("--template")
     s.add_argument("--kitdir")
     s.add_argument("--kit", nargs="+")
+    s.add_argument("--case")
     s = sub.add_parser("magic")
     s.add_argument("layout")
     s.add_argument("top")
