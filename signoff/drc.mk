@@ -14,7 +14,12 @@
 #                                     wider than the template's tap distance, in rows of both
 #                                     orientations sharing rails with facing rows built so that
 #                                     every cell edge faces the inside of a cell across each rail
-#                                     (T238: three rows, T272: four, first N).
+#                                     (T238: three rows, T272: four, first N);
+#   build/<t>/arrays/mixed            (DRC_KIT_TEMPLATES) the fixed mixed array of
+#                                     tests/cases/drc/mixed_<t>.rows: each project cell at
+#                                     kit-to-project and project-to-kit edges facing each other
+#                                     across a shared VPWR and a shared VGND rail, beside the kit
+#                                     cells (tests/cases/drc/mixed_<t>.py writes it).
 # Included from signoff/signoff.mk; uses BUILD, TOP, CELLS, TEMPLATES, KIT_HD, PYTHON_EXE.
 # A gate writes its report pass or fail, ending in its verdict line
 #   <layout>.magic_drc.rpt, <layout>.klayout_drc.rpt (+ .lyrdb), <layout>.lydrc.rpt (+ .lyrdb)
@@ -39,7 +44,9 @@ DRC_KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd
                  sky130_fd_sc_hd__dlygate4sd3_1
 
 # Layout names per template.
-drc_layouts = $(foreach c,$(CELLS),sandwich_$(c)) array
+drc_layouts = $(foreach c,$(CELLS),sandwich_$(c)) array $(if $(filter $(1),$(DRC_KIT_TEMPLATES)),mixed)
+# The fixed mixed array's rows (a test case the project writes itself, Library specification, §13).
+drc_mixed_case = $(TOP)/tests/cases/drc/mixed_$(1).rows
 drc_kit_args = --kitdir $(KIT_HD)/mag --kit $(DRC_KIT_CELLS)
 drc_celldirs = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c))
 drc_cellgds = $(foreach c,$(CELLS),$(BUILD)/$(1)/$(c)/$(c).gds)
@@ -77,6 +84,13 @@ $(BUILD)/$(1)/arrays/%.lydrc.ok: $(BUILD)/$(1)/arrays/%.gds $(DRC_SCRIPTS)
 	touch $$@
 endef
 
+# The fixed mixed array, for the templates whose cells abut the kit's.
+define drc_mixed_rules
+$(BUILD)/$(1)/arrays/mixed.gds: $(call drc_cellgds,$(1)) $(DRC_SCRIPTS) $(TOP)/templates/templates.tcl $(call drc_mixed_case,$(1))
+	$(DRCGATE) arrays fixed mixed $(BUILD)/$(1)/arrays --cells $(call drc_celldirs,$(1)) --tap $(DRC_TAP) --template $(1) $(drc_kit_args) --case $(call drc_mixed_case,$(1))
+endef
+
 $(foreach t,$(TEMPLATES),$(eval $(call drc_template_rules,$(t))))
+$(foreach t,$(filter $(DRC_KIT_TEMPLATES),$(TEMPLATES)),$(eval $(call drc_mixed_rules,$(t))))
 
 VERDICTS += $(DRC_STAMPS:.ok=.rpt)

@@ -1,8 +1,10 @@
 """DRC gates on the project's built cells (Library specification, §8, first three rows), the
-layouts signoff/drc/arrays.tcl builds (sandwiches, the all-pairs array with its facing rows), the
-rows they are made of (signoff/drc/rows.tcl, on made-up widths through tclsh), and the damaged
-copies "a spacing cut below the rule" (§8) and an NPC band moved toward the nfet gate (npc.4,
-which only the third deck holds).
+layouts signoff/drc/arrays.tcl builds (sandwiches, the all-pairs array with its facing rows,
+the fixed mixed array of tests/cases/drc/mixed_t272.rows), the rows they are made of
+(signoff/drc/rows.tcl, on made-up widths through tclsh), and the damaged copies "a spacing cut
+below the rule" (§8), an NPC band moved toward the nfet gate (npc.4, which only the third deck
+holds) and a cell emitted without its HVTP band (tests/cases/drc/
+templates_t272_band_without_ir_inv_1.patch), which the fixed mixed array must catch.
 
 Tests that need the built cells (`make library`, which runs `make drc`) FAIL when they are missing.
 """
@@ -15,7 +17,8 @@ import sys
 import pytest
 
 import drc_util as u
-from conftest import BUILD
+from cellgate_util import apply_patch
+from conftest import BUILD, copy_retargeter
 
 CELLS, TEMPLATES, TAP = u.CELLS, u.TEMPLATES, u.TAP
 KIT_TEMPLATES = u.mk_list("DRC_KIT_TEMPLATES")
@@ -30,8 +33,12 @@ ROW_ORIENT = {"N": "N", "FS": "MX"}   # a case file's row orientation in Magic's
 OTHER = {"N": "MX", "MX": "N"}
 
 
+def mixed_case(t):
+    return u.CASES / f"mixed_{t}.rows"
+
+
 def layouts(t):
-    return [f"sandwich_{c}" for c in CELLS] + ["array"]
+    return [f"sandwich_{c}" for c in CELLS] + ["array"] + (["mixed"] if t in KIT_TEMPLATES else [])
 
 
 def block_rule(t):
@@ -664,3 +671,145 @@ def test_fixed_rows_against_the_row_rule_fail(spec, orients, why):
     ok, rule = u.rows_proc("arr_block_rule", spec)
     ok, out = u.rows_proc("arr_check_row_orients", u.tcl_list(rule), orients)
     assert not ok and why in out, out
+
+
+# ------------------------------------------------------------ the fixed mixed array (T272)
+
+def case_edges(row, widths):
+    """{x: (cell left of x, cell right of x)} over the inner cell edges of a case row."""
+    out, x = {}, 0
+    for (left, _), (right, _) in zip(row, row[1:]):
+        x += widths[left]
+        out[x] = (left, right)
+    return out
+
+
+def corners(rows, widths, project, kit):
+    """What the rows set at each shared rail: {(P, rail, side)}, P a project cell at an edge x
+    where one row goes kit -> project and the row across the rail goes project -> kit, side
+    `after kit` (P begins at x) or `before kit` (P ends at x); {(P, rail)} where P stands
+    diagonally across P there (the corner the HVTP bands close); the kit cells at those edges."""
+    seen, diagonal, kit_at = set(), set(), set()
+    for (o1, r1), (o2, r2) in zip(rows, rows[1:]):
+        # A row N's top edge is its VPWR rail, a flipped row's its VGND rail.
+        rail = "VPWR" if o1 == "N" else "VGND"
+        e1, e2 = case_edges(r1, widths), case_edges(r2, widths)
+        for x in e1.keys() & e2.keys():
+            for (k, p), (q, k2) in ((e1[x], e2[x]), (e2[x], e1[x])):
+                if k in kit and p in project and q in project and k2 in kit:
+                    seen |= {(p, rail, "after kit"), (q, rail, "before kit")}
+                    kit_at |= {k, k2}
+                    if p == q:
+                        diagonal.add((p, rail))
+    return seen, diagonal, kit_at
+
+
+def kit_widths():
+    return {k: b[2] - b[0] for k, b in ((k, u.fixed_bbox(u.KIT_MAG / f"{k}.mag")) for k in KIT_CELLS)}
+
+
+@pytest.mark.parametrize("t", KIT_TEMPLATES)
+def test_mixed_case_is_what_its_generator_writes(t):
+    p = subprocess.run([sys.executable, str(u.CASES / f"mixed_{t}.py")], capture_output=True,
+                       text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout == mixed_case(t).read_text(), f"rerun tests/cases/drc/mixed_{t}.py"
+
+
+@pytest.mark.parametrize("t", KIT_TEMPLATES)
+def test_mixed_case_sets_each_project_cell_at_the_four_corners(t):
+    # Library specification, §8: each project cell diagonally against kit -> project and
+    # project -> kit edges at a shared VPWR and a shared VGND rail, beside the kit cells.
+    rows = u.read_case_rows(mixed_case(t))
+    widths = {c: b[2] - b[0] for c, b in built_boxes(t).items()}
+    seen, diagonal, kit_at = corners(rows, widths, CELLS, KIT_CELLS)
+    want = {(p, rail, side) for p in CELLS for rail in ("VPWR", "VGND")
+            for side in ("after kit", "before kit")}
+    assert want - seen == set()
+    assert {(p, rail) for p in CELLS for rail in ("VPWR", "VGND")} - diagonal == set()
+    assert set(KIT_CELLS) - kit_at == set()
+    # As a block could hold it: an even number of rows, the first N, N and FS in turn (§4);
+    # a tap at each row end, runs within the tap distance, the rows ending together.
+    even, first = block_rule(t)
+    orients = [ROW_ORIENT[o] for o, _ in rows]
+    assert (len(rows) % 2 == 0 or not even) and orients[0] == first
+    assert all(a != b for a, b in zip(orients, orients[1:]))
+    dist = u.tap_distance_um(t) / UNIT_UM
+    for _, row in rows:
+        assert row[0][0] == TAP and row[-1][0] == TAP
+        run = 0
+        for c, _ in row:
+            run = 0 if c == TAP else run + widths[c]
+            assert run <= dist, row
+    assert len({sum(widths[c] for c, _ in row) for _, row in rows}) == 1
+
+
+@pytest.mark.parametrize("t", KIT_TEMPLATES)
+def test_built_mixed_array_places_the_case(t):
+    rows = u.read_case_rows(mixed_case(t))
+    placed = rows_of(placements(BUILD / t / "arrays" / "mixed.gds", "mixed", built_boxes(t)))
+    assert [o for o, _ in placed] == [ROW_ORIENT[o] for o, _ in rows]
+    for (o, row), (_, case_row) in zip(placed, rows):
+        assert [(c, v) for _, _, c, v in row] == [(c, IN_ROW[o][f]) for c, f in case_row]
+
+
+TOP_CELLS = u.TOP / "cells"
+
+
+def hvtp_boxes(gds, top):
+    """Number of HVTP shapes (78/44) in a cell's GDS, its subcells included."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    layer = ly.find_layer(78, 44)
+    return 0 if layer is None else kdb.Region(ly.cell(top).begin_shapes_rec(layer)).count()
+
+
+BAND_PATCH = u.CASES / "templates_t272_band_without_ir_inv_1.patch"
+BANDLESS = "ir_inv_1"
+HVTP_RULES = {"hvtp.1", "hvtp.2"}
+
+
+def built_klayout_rules(t, name):
+    """Rule counts of the gates' own KLayout reports on a built layout, per deck."""
+    d = BUILD / t / "arrays"
+    return {deck: u.drcgate.read_klayout_report(d / f"{name}.{suffix}.rpt", name, deck)[1]
+            for suffix, deck in (("klayout_drc", u.drcgate.DECK_MR), ("lydrc", u.drcgate.DECK_LYDRC))}
+
+
+@pytest.mark.parametrize("t", KIT_TEMPLATES)
+def test_mixed_array_catches_a_cell_without_its_hvtp_band(t, tmp_path):
+    # The gates' own reports: no layout built from the library shows an HVTP rule on either
+    # KLayout deck, the fixed mixed array included, so the band left out is what fires it
+    # (each layout's whole verdict is test_built_layout_passes_all_three_decks' and the
+    # verdict table's, tests/test_verdicts.py).
+    for tt in TEMPLATES:
+        for name in layouts(tt):
+            for deck, rules in built_klayout_rules(tt, name).items():
+                assert HVTP_RULES.isdisjoint(rules), (tt, name, deck, rules)
+    # The deliberate test bug: a copy of the retargeter whose template file leaves ir_inv_1 out
+    # of T272's HVTP band (and no other cell of the library) emits ir_inv_1.
+    work = copy_retargeter(tmp_path / "src")
+    apply_patch(BAND_PATCH, work / "templates" / "templates.tcl")
+    script = (f"source {{{work / 'templates' / 'templates.tcl'}}}\n"
+              f"set p [dict get [ir::templates::get {t}] hvtp_policy]\n"
+              f"foreach c {{{' '.join(CELLS)}}} {{ set n 0; foreach g [lindex $p 4] "
+              f"{{ if {{[string match $g $c]}} {{ set n 1 }} }}; puts \"$c $n\" }}\n")
+    p = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    assert dict(ln.split() for ln in p.stdout.splitlines()) == {c: str(int(c != BANDLESS)) for c in CELLS}
+    cells = tmp_path / "cells"
+    r = subprocess.run([str(work / "retarget" / "emit.sh"), str(TOP_CELLS / BANDLESS / f"{BANDLESS}.tcl"), t,
+                        str(cells / BANDLESS)], capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert hvtp_boxes(cells / BANDLESS / f"{BANDLESS}.gds", BANDLESS) == 0
+    # The fixed mixed array with that ir_inv_1 in place of the built one.
+    dirs = [cells / c if c == BANDLESS else BUILD / t / c for c in CELLS]
+    arr = tmp_path / "arrays"
+    r = u.gate("arrays", "fixed", "mixed", arr, "--cells", *dirs, "--tap", TAP, "--template", t,
+               "--kitdir", u.KIT_MAG, "--kit", *KIT_CELLS, "--case", mixed_case(t))
+    assert r.returncode == 0, r.stdout + r.stderr
+    for deck in ("klayout", "lydrc"):
+        k = u.gate(deck, arr / "mixed.gds", "mixed", arr / "mixed")
+        fired = {rule for _, rule in u.rule_counts(k.stdout)}
+        assert k.returncode == 1 and fired & HVTP_RULES, k.stdout + k.stderr

@@ -23,6 +23,7 @@ import drcgate  # noqa: E402  (the DRC gate's own strict report readers)
 sys.path.insert(0, str(TOP / "signoff"))
 from sim.hold import hold_cells  # noqa: E402  (the C-elements of the one list: the hold test's cells)
 import library  # noqa: E402
+from drc_util import mk_list  # noqa: E402  (a list variable of signoff/drc.mk)
 
 # Cells flagged `mismatch` in the one list: their mismatch run per template and corner.
 MISMATCH_CELLS = library.mismatch_cells()
@@ -37,10 +38,15 @@ DRC_DECKS = ["magic_drc", "klayout_drc", "lydrc"]
 BLOCK_STEPS = ["synth", "pnr", "gds", "drc_magic", "drc_klayout", "drc_lydrc", "lvs"]
 
 
+# Templates whose cells abut the kit's, which get the fixed mixed array (signoff/drc.mk's list).
+DRC_KIT_TEMPLATES = mk_list("DRC_KIT_TEMPLATES")
+
+
 def drc_layouts(t):
-    """The layouts every DRC deck checks in template t: each cell between two taps, and the
-    all-pairs abutment array (signoff/drc.mk)."""
-    return [f"sandwich_{c}" for c in CELLS] + ["array"]
+    """The layouts every DRC deck checks in template t: each cell between two taps, the
+    all-pairs abutment array and, where the cells abut the kit's, the fixed mixed array
+    (signoff/drc.mk)."""
+    return [f"sandwich_{c}" for c in CELLS] + ["array"] + (["mixed"] if t in DRC_KIT_TEMPLATES else [])
 
 
 def cases():

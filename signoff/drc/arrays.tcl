@@ -16,7 +16,8 @@
 #             below). Even rule: four rows from the first orientation up, sequence, facing,
 #             sequence, facing: the third row has a facing row across each rail.
 #   fixed:    rows read from a case file (rows.tcl, arr_read_case), checked against the row
-#             rule, with a tap at each row end and runs no wider than the tap distance.
+#             rule, with a tap at each row end and runs no wider than the tap distance: the
+#             mixed array of project and kit cells (tests/cases/drc/mixed_t272.rows).
 #
 # The sequence is ONE list of cell variants in which each wanted ordered pair stands side by
 # side exactly once: an Euler circuit of the digraph whose vertices are the project variants and

@@ -28,7 +28,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/{lvs,sim,lef,xor,conform}.rpt` | the cell gates' reports, each ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/hold.rpt` | the C-element hold test (Library specification, §9; `signoff/sim/hold.py`, `signoff/hold.mk`) for the C-elements of the list (`ir_c2_<drive>`), ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
-| `build/<t>/arrays/` | the layouts the three DRC decks check (Magic, `sky130A_mr.drc`, `sky130A.lydrc`; reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`), built by `signoff/drc/arrays.tcl` (its rows by `signoff/drc/rows.tcl`) as arrangements the template's row rule allows (`block_rows`, Library specification, §4: a T272 block has an even number of rows, the first N): the tap sandwiches `sandwich_<cell>` (one row in T238; in T272 two rows sharing the VPWR rail, N and FS, each tap-cell-tap); the abutment array `array`, one sequence holding every ordered pair (its sequence row) in rows of both orientations sharing rails with a facing row whose cell edges all lie inside the sequence row's cells (T238: three rows, T272: four), the sequence, its row, the facing row, the row plan and the check of the edges in `array.sequence`. The cells' own GDS is placed as it is (no shapes of Magic's own in the array cell), as a block streamed from the library holds it |
+| `build/<t>/arrays/` | the layouts the three DRC decks check (Magic, `sky130A_mr.drc`, `sky130A.lydrc`; reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`), built by `signoff/drc/arrays.tcl` (its rows by `signoff/drc/rows.tcl`) as arrangements the template's row rule allows (`block_rows`, Library specification, §4: a T272 block has an even number of rows, the first N): the tap sandwiches `sandwich_<cell>` (one row in T238; in T272 two rows sharing the VPWR rail, N and FS, each tap-cell-tap); the abutment array `array`, one sequence holding every ordered pair (its sequence row) in rows of both orientations sharing rails with a facing row whose cell edges all lie inside the sequence row's cells (T238: three rows, T272: four), the sequence, its row, the facing row, the row plan and the check of the edges in `array.sequence`; and in T272 the fixed mixed array `mixed`, rows of `tests/cases/drc/mixed_t272.rows` (written by `tests/cases/drc/mixed_t272.py`) that set each project cell at kit-to-project and project-to-kit edges facing each other across a VPWR and a VGND rail. The cells' own GDS is placed as it is (no shapes of Magic's own in the array cell), as a block streamed from the library holds it |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
 | `build/<t>/tracks.info`, `make_tracks.tcl`, `site.lef` | `block/tracks.py` (`make tracks`): the template's OpenROAD set-up, li1 and met1 tracks from the template file, met2 .. met5 from the sky130hd platform's `make_tracks.tcl` read at run time, and the template's SITE where the platform's tech LEF lacks it (T238's `ir_t238`; T272's `unithd` is the tech LEF's) |
 | `build/block/` | the routed block and its gates |
