@@ -26,6 +26,9 @@
 # and a stamp <layout>.<gate>.ok only on a pass, so a failed gate runs again on the next make.
 #   make drc           every gate on every layout of every template
 #   make drc_arrays    the layouts only
+#   make drc-score     a score, not a gate (not in `make library`): random mixed T272 arrays
+#                      like a review's, seeds 1..20, each through the three decks, error counts
+#                      per seed, deck and rule (signoff/drc/random_arrays.py; build/<t>/random/)
 
 DRCGATE       := $(PYTHON_EXE) $(TOP)/signoff/drc/drcgate.py
 DRC_SCRIPTS   := $(TOP)/signoff/drc/drcgate.py $(TOP)/signoff/drc/arrays.tcl \
@@ -92,5 +95,16 @@ endef
 
 $(foreach t,$(TEMPLATES),$(eval $(call drc_template_rules,$(t))))
 $(foreach t,$(filter $(DRC_KIT_TEMPLATES),$(TEMPLATES)),$(eval $(call drc_mixed_rules,$(t))))
+
+# The score of random mixed arrays (not a gate: no verdict, not in VERDICTS), in the template
+# whose cells abut the kit's; rows are filled out with the cell of kind fill.
+DRC_SCORE_TEMPLATE := $(firstword $(DRC_KIT_TEMPLATES))
+DRC_FILL = $(firstword $(foreach c,$(CELLS),$(if $(filter fill,$(call cell_kind,$(c))),$(c))))
+DRC_SCORE_JOBS ?= 3
+.PHONY: drc-score
+drc-score: $(call drc_cellgds,$(DRC_SCORE_TEMPLATE)) $(DRC_SCRIPTS) $(TOP)/signoff/drc/random_arrays.py
+	$(PYTHON_EXE) $(TOP)/signoff/drc/random_arrays.py --out $(BUILD)/$(DRC_SCORE_TEMPLATE)/random \
+	  --cells $(call drc_celldirs,$(DRC_SCORE_TEMPLATE)) --tap $(DRC_TAP) --fill $(DRC_FILL) \
+	  --template $(DRC_SCORE_TEMPLATE) $(drc_kit_args) --jobs $(DRC_SCORE_JOBS)
 
 VERDICTS += $(DRC_STAMPS:.ok=.rpt)

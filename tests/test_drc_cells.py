@@ -813,3 +813,40 @@ def test_mixed_array_catches_a_cell_without_its_hvtp_band(t, tmp_path):
         k = u.gate(deck, arr / "mixed.gds", "mixed", arr / "mixed")
         fired = {rule for _, rule in u.rule_counts(k.stdout)}
         assert k.returncode == 1 and fired & HVTP_RULES, k.stdout + k.stderr
+
+
+# ------------------------------------------------------------ the random arrays' rows (the score)
+
+def random_arrays():
+    sys.path.insert(0, str(u.GATE.parent))
+    import random_arrays as ra
+    return ra
+
+
+def test_random_arrays_are_blocks_like_the_reviews():
+    # signoff/drc/random_arrays.py (make drc-score): for each seed, the same rows every time, as
+    # a T272 block holds them (an even number of rows, the first N, N and FS in turn, ending
+    # together), of project and kit cells, a tap at each row end and no run between taps wider
+    # than the spacing.
+    ra = random_arrays()
+    t = KIT_TEMPLATES[0]
+    widths = {c: b[2] - b[0] for c, b in built_boxes(t).items()}
+    (fill,) = [c for c in CELLS if u.library.kind(c) == "fill"]
+    pool = CELLS + KIT_CELLS
+    spacing = ra.TAP_SPACING_UM / UNIT_UM
+    for seed in range(ra.SEEDS[0], ra.SEEDS[1] + 1):
+        rows = ra.random_rows(seed, pool, widths, TAP, fill)
+        assert rows == ra.random_rows(seed, pool, widths, TAP, fill)
+        assert [o for o, _ in rows] == ["N", "FS"] * (ra.ROWS // 2) and ra.ROWS % 2 == 0
+        assert len({sum(widths[c] for c, _ in r) for _, r in rows}) == 1
+        for _, r in rows:
+            assert r[0] == (TAP, "N") and r[-1] == (TAP, "N")
+            run = 0
+            for c, _ in r:
+                run = 0 if c == TAP else run + widths[c]
+                assert run <= spacing
+        assert {c for _, r in rows for c, _ in r} <= set(pool)
+    # The seeds differ, and the flips are drawn.
+    first = ra.random_rows(1, pool, widths, TAP, fill)
+    assert first != ra.random_rows(2, pool, widths, TAP, fill)
+    assert {f for _, r in first for _, f in r} == {"N", "MY"}

@@ -17,7 +17,8 @@
 #             sequence, facing: the third row has a facing row across each rail.
 #   fixed:    rows read from a case file (rows.tcl, arr_read_case), checked against the row
 #             rule, with a tap at each row end and runs no wider than the tap distance: the
-#             mixed array of project and kit cells (tests/cases/drc/mixed_t272.rows).
+#             mixed array of project and kit cells (tests/cases/drc/mixed_t272.rows) and the
+#             random arrays of the score (signoff/drc/random_arrays.py).
 #
 # The sequence is ONE list of cell variants in which each wanted ordered pair stands side by
 # side exactly once: an Euler circuit of the digraph whose vertices are the project variants and

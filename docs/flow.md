@@ -29,6 +29,7 @@ For template `<t>` in `t272`, `t238` and cell `<cell>`:
 | `build/<t>/<cell>/hold.rpt` | the C-element hold test (Library specification, §9; `signoff/sim/hold.py`, `signoff/hold.mk`) for the C-elements of the list (`ir_c2_<drive>`), ending in `VERDICT: PASS` or `VERDICT: FAIL` |
 | `build/<t>/<cell>/liberty_{compare,arc,sta}_<corner>.rpt`, `build/<t>/char/liberty_sta_<corner>.rpt`, `build/liberty/verilog_delays_<cell>.rpt` | the Liberty gates' reports, one per cell, template and corner (the merged library's per template and corner; the Verilog delays' per cell), each ending in `RESULT PASS` or `RESULT FAIL` |
 | `build/<t>/arrays/` | the layouts the three DRC decks check (Magic, `sky130A_mr.drc`, `sky130A.lydrc`; reports `<layout>.magic_drc.rpt`, `.klayout_drc.rpt`, `.lydrc.rpt`), built by `signoff/drc/arrays.tcl` (its rows by `signoff/drc/rows.tcl`) as arrangements the template's row rule allows (`block_rows`, Library specification, §4: a T272 block has an even number of rows, the first N): the tap sandwiches `sandwich_<cell>` (one row in T238; in T272 two rows sharing the VPWR rail, N and FS, each tap-cell-tap); the abutment array `array`, one sequence holding every ordered pair (its sequence row) in rows of both orientations sharing rails with a facing row whose cell edges all lie inside the sequence row's cells (T238: three rows, T272: four), the sequence, its row, the facing row, the row plan and the check of the edges in `array.sequence`; and in T272 the fixed mixed array `mixed`, rows of `tests/cases/drc/mixed_t272.rows` (written by `tests/cases/drc/mixed_t272.py`) that set each project cell at kit-to-project and project-to-kit edges facing each other across a VPWR and a VGND rail. The cells' own GDS is placed as it is (no shapes of Magic's own in the array cell), as a block streamed from the library holds it |
+| `build/<t>/random/` | `make drc-score` (not part of `make library`, no verdict): random mixed T272 arrays, seeds 1 to 20 (`signoff/drc/random_arrays.py`), each seed's rows, layout and reports in `seed_<n>/`, the error counts per seed, deck and rule in `score.txt` |
 | `build/<t>/char/<cell>__<suffix>.lib`, merged `build/<t>/char/irsc_<t>__<suffix>.lib` | the characterizer (`char/char.mk`) |
 | `build/<t>/tracks.info`, `make_tracks.tcl`, `site.lef` | `block/tracks.py` (`make tracks`): the template's OpenROAD set-up, li1 and met1 tracks from the template file, met2 .. met5 from the sky130hd platform's `make_tracks.tcl` read at run time, and the template's SITE where the platform's tech LEF lacks it (T238's `ir_t238`; T272's `unithd` is the tech LEF's) |
 | `build/block/` | the routed block and its gates |
@@ -46,5 +47,6 @@ Every gate writes its report whether it passes or fails, and a stamp (`.ok`) onl
 
 `make library` (the main job) = `cells extract drc cellgates conform char liberty-signoff block tracks mismatch` (`cellgates` holds the C-element hold test, `make hold-all`); `make central` runs the central cells' gates alone; `make list-verdicts` prints every verdict report the main job writes; `make views` and `make char-commit` copy the regenerated LEF and Liberty into `cells/`, and `make verilog-delays` writes the models' delays from the Liberty; `make test` builds the library (central cell, block, then the rest) and runs `tests/`.
 `make compare KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...] [LIMIT=F]` or `make compare CELL=<cell> ARC=IN:OUT [TEMPLATE=t]` runs the comparison bench (not part of `make library`; `COMPARE_CORNERS="tt ss ff"` for more corners), `make compare-table` prints one table of every result.
+`make drc-score` builds random mixed arrays of project and kit cells (seeds 1 to 20, `DRC_SCORE_JOBS=3` at a time) and prints each seed's DRC error counts per deck and rule and their totals: a score, not a gate (not part of `make library`).
 `make mismatch` runs the mismatch run of every flagged cell, template and corner; `make mismatch-kit KIT=<kit cell> ARC=IN:OUT [SIDE=PIN=V,...]` runs it on a kit cell at every corner (`MISMATCH_CORNERS` to choose), not part of `make library`.
 `make report` runs the bench on every pair of `bench/pairs.txt` (each cell in every template, and its kit cell; saved runs are reused), draws the pictures and writes `build/report/release-<N>.md` (`RELEASE`, 1 by default); `make report-commit` copies it to `docs/reports/`. `make test` runs it after the library, and `tests/test_report.py` holds the committed report to the regenerated one.
