@@ -28,7 +28,7 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | item | why not yet |
 |---|---|
 | T333 (3.33 um, abutting sky130_fd_sc_hs) | later template, not built |
-| a split column (pfet and nfet on different gate nets) in T238, and one clean on all three decks in T272 (issue 14) | T238's channel between a 0.36 um nfet and a 0.42 um pfet is 1.12 um; two gate contacts one above the other need their rows 0.54 um apart, each 0.19 um (nfet) and 0.235 um (pfet) clear of the diffusion, so emission stops with a named error (tests/test_retarget.py::test_split_gate_column_that_does_not_fit_is_named). T272 emitted one before its HVTP band, but its upper gate contact's NPC broke npc.2 on both KLayout decks (issue 14's review); since the band the pfet row stands 0.135 um lower and the retargeter drops a plan whose gate contact NPC comes within npc.2 of the band, so T272 split columns have less room still. Needs another contact arrangement (contacts beside the gate, or poly jogs) and the NPC fill of issue 14 |
+| a split column (pfet and nfet on different gate nets) in T238, and one clean on all three decks in T272 (issue 14) | T238's channel between a 0.36 um nfet and a 0.42 um pfet is 1.12 um; two gate contacts one above the other need their rows 0.54 um apart, each 0.19 um (nfet) and 0.235 um (pfet) clear of the diffusion, so emission stops with a named error (tests/test_retarget.py::test_split_gate_column_that_does_not_fit_is_named). T272 emitted one before its HVTP band, but its upper gate contact's NPC broke npc.2 on both KLayout decks (issue 14's review); since the band the pfet row stands 0.135 um lower and the retargeter drops a plan whose gate contact NPC comes within npc.2 of the band, so the T272 split column no longer emits. Listed miss `tests/test_retarget.py::test_split_gate_column_in_t272` in tests/misses.txt. Needs another contact arrangement (contacts beside the gate, or poly jogs) and the NPC fill of issue 14 |
 | wiring hints in descriptions (§3: nets, layers, relative order) | the language has no hint command yet; no cell has needed one |
 | T238 pins with room for a block router to land on them from met1 | T238's template file says `pin_access_room no`: with the room held over each signal pin, ir_c2_1 found no wiring in 224 placements in T238. T272 holds it (its cells are in the routed block). Needed before a T238 block (reg8_ft) is routed |
 
@@ -46,7 +46,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | area goal (issue 6): at most 6 sites in T272 | ir_c2_1, T272 | 9 sites (4.14 um, 11.26 um²; 8 sites, as the kit's maj3_1, before the HVTP band of issue 13) | the static form with conditional feedback has six gates, so it cannot fit 6 sites at the 0.42 um gate pitch (6 gates and the end contacts take 3.04 um); two neighbouring gate contacts need rows 0.54 um apart (0.477 um across a corner), and the wiring needs one skip more (0.42 um). A weak-keeper form (four gates) was measured and dropped: a 0.36/0.57 um keeper holds the internal node at 0.28 V against two 0.78 um pfets in series at the sf corner. The HVTP band put the pfet row 0.135 um lower (its top 2.35 um, hvtp.4); the 8-site placements then hold a gate contact whose NPC stands 0.08 um from the NPC band (npc.2 asks 0.27 um) or li1 jogs narrower than li.1 where a wire on a track meets a gate pad off it (both now checked by the retargeter), and the first clean plan needs a second skip (emission log: placement 37). The NPC fill of issue 14 (drawing NPC between a contact and the band) would let the npc.2 placements stand |
 | T238 area at most 0.875 x T272 (issue 6) | ir_c2_1, T238 | 10 sites (4.60 um, 10.95 um²), 0.97 x its 9-site T272 area (1.09 x the 8-site T272 area before the band) | T238's channel between the 0.40 um nfets and 0.42 um pfets holds two gate-contact rows and no li1 track between them, so the router needs three skips (emission log: placement 97) |
 | KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
-| planted fault "held-state leakages swapped" caught by the independent arc bench | ir_c2_1, T272 at ss | the two held states with A=1, B=0 leak 0.00629 and 0.00648 nW, 3 % apart, inside the bench's 10 % leakage limit: the swap is within tolerance and passes | held-value confusion in leakage is caught only where the held states differ by more than the limit (at the other corners and in T238 they do). Listed miss `tests/test_liberty_arc.py::test_real_planted_fault_caught[ir_c2_1-c2_swap_leakage_held-t272-ss]` in tests/misses.txt |
 | the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 | planted fault "leakage states swapped" caught by the independent arc bench | ir_dly4_1, T272 and T238 at tt, ss, ff | its two input states leak alike (the bench, in both templates: 0.0208701 and 0.0208714 nW at tt, 0.00828445 and 0.00828498 nW at ss, 0.0452006 and 0.0452008 nW at ff), far inside the bench's 10 % leakage limit | each state turns off one short nfet, one short pfet and two long-channel devices, so the states cannot differ enough for a swap to show; the cell is not made weaker to let it show. Listed misses `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-tt]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-ss]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-ff]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-tt]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-ss]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-ff]` in tests/misses.txt |
 | cost of characterization (issue 7): a cell with two signal pins characterized over its three corners in at most 60 core-seconds | ir_dly4_1, T238 (and T272 in some runs) | in the runs the committed report gives (the characterizer in `.ci/run` on a clean clone of 30eff98, 6 cores, 2026-12-17; sources as of 5aa76ad): 68.0 core-seconds in T238 (24.8 tt, 21.6 ss, 21.6 ff), 55.3 in T272; an earlier run of `make -k -j3 library` at 5aa76ad on a machine shared with other builds gave 68.6 in T272 and 69.5 in T238. ir_inv_1 meets it (27.7 and 30.4). Timings of a machine, not a limit any test holds | 57 or 58 simulations per corner, as many as the inverter's 59, but each transient is longer: the holds' fixed part comes from the cell's own edges (2.1 to 5.7 ns against the inverter's 1 ns floor) and one point per corner runs again with longer holds |
