@@ -9,7 +9,7 @@
 #   make conform            every cell of every template
 #   make conform-<t>-<c>    one cell of one template
 
-CONFORM_SCRIPTS := $(TOP)/signoff/conform/conform.py $(TOP)/signoff/conform/template.tcl \
+CONFORM_SCRIPTS := $(TOP)/signoff/conform/conform.py $(TOP)/signoff/conform/template.tcl $(TOP)/signoff/gds.py \
                    $(TOP)/signoff/tool.py $(TOP)/signoff/verdict.py $(TOP)/library.py \
                    $(TOP)/templates/templates.tcl
 

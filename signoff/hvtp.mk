@@ -15,7 +15,7 @@
 
 HVTP_GATE    := $(PYTHON_EXE) $(TOP)/signoff/hvtp/hvtp.py
 # The cells' descriptions give their kinds (a logic cell must show a pfet gate).
-HVTP_SCRIPTS := $(TOP)/signoff/hvtp/hvtp.py $(TOP)/signoff/hvtp/rule.tcl $(TOP)/retarget/rules.tcl \
+HVTP_SCRIPTS := $(TOP)/signoff/hvtp/hvtp.py $(TOP)/signoff/hvtp/rule.tcl $(TOP)/signoff/gds.py $(TOP)/retarget/rules.tcl \
                 $(TOP)/signoff/tool.py $(TOP)/signoff/verdict.py $(TOP)/library.py
 HVTP_CELL_OKS  := $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS),$(BUILD)/$(t)/$(c)/hvtp.ok))
 HVTP_ARRAY_OKS := $(DRC_ARRAYS:.gds=.hvtp.ok)

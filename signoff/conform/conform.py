@@ -73,6 +73,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(TOP))
 from tool import ToolError, run_tool  # noqa: E402
 from verdict import close_report  # noqa: E402
+from gds import read_cell  # noqa: E402  signoff/gds.py: the one GDS cell reader of the geometry gates
 import library  # noqa: E402
 
 # GDS (layer, datatype) of the drawn layers judged (sky130A).
@@ -228,19 +229,7 @@ def to_dbu(v, dbu):
 # ---- GDS measurement -------------------------------------------------------------------------
 
 def read_gds(path, cell):
-    import klayout.db as db
-    p = pathlib.Path(path)
-    if not p.is_file() or p.stat().st_size == 0:
-        raise ConformError(f"GDS {path}: missing or empty")
-    ly = db.Layout()
-    try:
-        ly.read(str(p))
-    except Exception as err:  # klayout raises RuntimeError on an unreadable stream
-        raise ConformError(f"GDS {path}: cannot read: {err}")
-    c = ly.cell(cell)
-    if c is None:
-        raise ConformError(f"GDS {path}: no cell {cell}")
-    return ly, c
+    return read_cell(path, cell, ConformError)
 
 
 def layer_region(ly, c, name):

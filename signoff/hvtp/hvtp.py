@@ -53,6 +53,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(TOP))
 from tool import ToolError, run_tool  # noqa: E402
 from verdict import close_report  # noqa: E402
+from gds import read_cell  # noqa: E402  signoff/gds.py: the one GDS cell reader of the geometry gates
 import library  # noqa: E402
 
 # GDS (layer, datatype) of the layers read (sky130A).
@@ -102,19 +103,7 @@ def limit_in_dbu(limit_um, dbu):
 # ---- the layout ------------------------------------------------------------------------------
 
 def read_layout(path, top_name):
-    import klayout.db as db
-    p = pathlib.Path(path)
-    if not p.is_file() or p.stat().st_size == 0:
-        raise HvtpError(f"GDS {path}: missing or empty")
-    ly = db.Layout()
-    try:
-        ly.read(str(p))
-    except Exception as err:  # klayout raises RuntimeError on an unreadable stream
-        raise HvtpError(f"GDS {path}: cannot read: {err}")
-    top = ly.cell(top_name)
-    if top is None:
-        raise HvtpError(f"GDS {path}: no cell {top_name}")
-    return ly, top
+    return read_cell(path, top_name, HvtpError)
 
 
 def region(ly, cell, name):
