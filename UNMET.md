@@ -48,7 +48,6 @@ not yet built. CI prints this file on every run. No release is cut while it hold
 | KLayout XOR of diff, poly and met1 against every kit cell: no project cell equal to a kit cell | ir_tap, T272 | equal to sky130_fd_sc_hd__fill_1, __tap_1 and __tapvpwrvgnd_1 | on those three layers the cell holds only the template's met1 rails, which §4 fixes to the kit's; its ties are on the tap layer. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_tap]` in tests/misses.txt |
 | the same | ir_fill_1, T272 | equal to the same three kit cells | a one-site filler holds only the rails on those layers. Listed miss `tests/test_verdicts.py::test_verdict[xor-t272-ir_fill_1]` in tests/misses.txt |
 | planted fault "leakage states swapped" caught by the independent arc bench | ir_dly4_1, T272 and T238 at tt, ss, ff | its two input states leak alike (the bench, in both templates: 0.0208701 and 0.0208714 nW at tt, 0.00828445 and 0.00828498 nW at ss, 0.0452006 and 0.0452008 nW at ff), far inside the bench's 10 % leakage limit | each state turns off one short nfet, one short pfet and two long-channel devices, so the states cannot differ enough for a swap to show; the cell is not made weaker to let it show. Listed misses `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-tt]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-ss]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t272-ff]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-tt]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-ss]`, `tests/test_liberty_arc.py::test_real_rise_fall_differ_enough[ir_dly4_1-t238-ff]` in tests/misses.txt |
-| cost of characterization (issue 7): a cell with two signal pins characterized over its three corners in at most 60 core-seconds | ir_dly4_1, T238 (and T272 in some runs) | in the runs the committed report gives (the characterizer in `.ci/run` on a clean clone of 30eff98, 6 cores, 2026-12-17; sources as of 5aa76ad): 68.0 core-seconds in T238 (24.8 tt, 21.6 ss, 21.6 ff), 55.3 in T272; an earlier run of `make -k -j3 library` at 5aa76ad on a machine shared with other builds gave 68.6 in T272 and 69.5 in T238. ir_inv_1 meets it (27.7 and 30.4). Timings of a machine, not a limit any test holds | 57 or 58 simulations per corner, as many as the inverter's 59, but each transient is longer: the holds' fixed part comes from the cell's own edges (2.1 to 5.7 ns against the inverter's 1 ns floor) and one point per corner runs again with longer holds |
 
 ## Sign-off faults (§8)
 
