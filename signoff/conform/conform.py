@@ -72,6 +72,7 @@ TOP = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(TOP))
 from tool import ToolError, run_tool  # noqa: E402
+import verdict  # noqa: E402
 from verdict import close_report  # noqa: E402
 from gds import read_cell  # noqa: E402  signoff/gds.py: the one GDS cell reader of the geometry gates
 import library  # noqa: E402
@@ -184,11 +185,11 @@ def description_sites(cell, top):
 
 # ---- items -----------------------------------------------------------------------------------
 
-class Items:
-    """The report's items: (ok, name, expected, found), in the order judged."""
+class Items(verdict.Items):
+    """The report's items (signoff/verdict.py), lengths written in um."""
 
     def __init__(self, dbu):
-        self.rows = []
+        super().__init__()
         self.note = None
         self.dbu = Fraction(dbu)
         self.digits = max(3, -Decimal(str(dbu)).normalize().as_tuple().exponent)
@@ -197,9 +198,6 @@ class Items:
         if v is None:
             return "unknown"
         return f"{float(Fraction(v) * self.dbu):.{self.digits}f}"
-
-    def add(self, ok, name, expected, found):
-        self.rows.append((bool(ok), name, expected, found))
 
     def coord(self, name, expected, found, why=None):
         """An edge: expected and found in database units (found None: not measured)."""
@@ -210,15 +208,6 @@ class Items:
                      "value depends on the cell width, which is unknown)")
         else:
             self.add(Fraction(found) == Fraction(expected), name, self.um(expected), self.um(found))
-
-    def lines(self):
-        w = max([len(r[1]) for r in self.rows] + [1])
-        return ["%s  %-*s  expected %s, found %s" % ("PASS" if ok else "FAIL", w + 1, name + ":",
-                                                     exp, found)
-                for ok, name, exp, found in self.rows]
-
-    def ok(self):
-        return bool(self.rows) and all(r[0] for r in self.rows)
 
 
 def to_dbu(v, dbu):

@@ -52,6 +52,7 @@ TOP = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(TOP))
 from tool import ToolError, run_tool  # noqa: E402
+import verdict  # noqa: E402
 from verdict import close_report  # noqa: E402
 from gds import read_cell  # noqa: E402  signoff/gds.py: the one GDS cell reader of the geometry gates
 import library  # noqa: E402
@@ -237,16 +238,13 @@ def nearest_hvtp(gate, index, limit):
 
 # ---- items -----------------------------------------------------------------------------------
 
-class Items:
-    """The report's items: (ok, name, expected, found), in the order judged."""
+class Items(verdict.Items):
+    """The report's items (signoff/verdict.py), lengths, areas and distances written in um."""
 
     def __init__(self, dbu):
-        self.rows = []
+        super().__init__()
         self.dbu = Decimal(str(dbu))
         self.digits = max(3, -self.dbu.normalize().as_tuple().exponent)
-
-    def add(self, ok, name, expected, found):
-        self.rows.append((bool(ok), name, expected, found))
 
     def um(self, v):
         """A length in database units as um."""
@@ -267,17 +265,6 @@ class Items:
         return "(%s, %s) to (%s, %s)" % (self.um(b.left), self.um(b.bottom), self.um(b.right),
                                          self.um(b.top))
 
-    def lines(self):
-        w = max([len(r[1]) for r in self.rows] + [1])
-        return ["%s  %-*s  expected %s, found %s" % ("PASS" if ok else "FAIL", w + 1, name + ":",
-                                                     exp, found)
-                for ok, name, exp, found in self.rows]
-
-    def failed(self):
-        return sum(1 for r in self.rows if not r[0])
-
-    def ok(self):
-        return bool(self.rows) and not self.failed()
 
 
 ORIENT = ["r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135"]
